@@ -1,0 +1,29 @@
+PYTHON := .venv/bin/python
+CONFIG := signoff/lacos.toml
+CORNER ?= tt
+
+.PHONY: venv test signoff loop vco pump outbuf plots
+
+venv: .venv/bin/python
+.venv/bin/python: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $(CONFIG)
+
+# Closed loop at one corner, then the lock-transient plot
+loop: venv
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) doc/plots.py lock build/signoff/lacos.sim.loop/spec/loop/$(CORNER)/settle_errors.txt doc/lock_transient_$(CORNER).png
+
+vco: venv
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) vco --corner $(CORNER)
+	$(PYTHON) doc/plots.py tuning build/signoff/lacos.sim.vco/spec/vco/$(CORNER)/tuning.csv doc/tuning_$(CORNER).png
+
+pump: venv
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) pump --corner $(CORNER)

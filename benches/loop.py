@@ -1,0 +1,328 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from lacos import measure, model  # noqa: E402
+from lacos.oscillator import oscillator_body, read_frequency  # noqa: E402
+from lacos.spice import Corner, SimulationError, table  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+RATIO = 32
+REFERENCE_HZ = 492.1875e6  # 15.75 GHz, mid-range
+PERIOD = 1.0 / REFERENCE_HZ
+VCO_STEP = 1.25e-12  # 50 points a 16 GHz cycle, for the fit and the transistor run alike
+SETTLE_STEP = 10e-12
+SETTLE_STOP = 3.5e-6
+SETTLE_LAG = 0.45e-9  # feedback lag set at the start, so that at least 300 ps remain after refrx
+TRANSISTOR_LAG = 0.40e-9
+ENABLE = 0.2e-9
+FIT_POINTS = (0.35, 0.45, 0.55, 0.65, 0.75, 0.85)
+WINDOW_CYCLES = 500  # reference cycles in one band-search count
+
+
+# STIMULI
+def reference_source(delay):
+    """50 ohm source with 80 ps edges; its first rising edge starts at delay."""
+    return (f"vref refsrc 0 pulse(-0.4 0.4 {delay:.6e} 80p 80p {0.5 * PERIOD - 80e-12:.6e} {PERIOD:.6e})\n"
+            "rref refsrc ref_in 50")
+
+
+def supplies():
+    return "vvdd vdd 0 {vdd}\nvvdda vdda 0 {vdda}"
+
+
+def logic(preset_until, enable_from, reset_until):
+    """The sequencer's outputs with 50 ps edges."""
+    def step(name, node, start, end, at):
+        return f"{name} {node} 0 pwl(0 {start} {at:.4e} {start} {at + 50e-12:.4e} {end})"
+    return "\n".join([step("vpreset", "preset", "{vdd}", 0, preset_until), step("ven", "en", 0, "{vdd}", enable_from),
+                      step("vrst", "rst", "{vdd}", 0, reset_until)])
+
+
+def band_sources(code, vdd):
+    bits = [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+    return "\n".join(f"vb{bit} b{bit} 0 {level * vdd}" for bit, level in zip((4, 3, 2, 1, 0), bits))
+
+
+# FITS
+def oscillator_points(corner, name, points):
+    corner.run(name, "oscillator fit", oscillator_body(corner, name, points), minutes=20)
+    return {point: read_frequency(corner, name, *point) for point in points}
+
+
+def band_search(corner, vmid):
+    """The code that successive approximation and the neighbour check pick at vmid, counting at fvco/32."""
+    cache = {}
+
+    def count(code):
+        if code not in cache:
+            cache[code] = oscillator_points(corner, f"search{code}", [(code, vmid)])[code, vmid]
+        return int(np.floor(cache[code] * WINDOW_CYCLES / (RATIO * REFERENCE_HZ)))
+
+    falling = count(31) < count(0)  # higher codes switch in more capacitance
+    code = 0
+    for bit in (4, 3, 2, 1, 0):
+        trial = code | (1 << bit)
+        fast = count(trial) > WINDOW_CYCLES
+        if fast == falling:
+            code = trial
+    near = [candidate for candidate in (code - 1, code, code + 1) if 0 <= candidate < 32]
+    best = min(near, key=lambda candidate: abs(count(candidate) - WINDOW_CYCLES))
+    return best, {code: frequency for code, frequency in cache.items()}
+
+
+def fit_oscillator(corner, code):
+    found = oscillator_points(corner, "fit", [(code, v) for v in FIT_POINTS])
+    coefficients = np.polyfit(np.array(FIT_POINTS) - 0.6, [found[code, v] for v in FIT_POINTS], 3)
+    return np.poly1d(coefficients), found
+
+
+def fit_pump(corner):
+    body = "\n".join([
+        supplies(),
+        "xbias ib_pump ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vhi vdd vdda 0 bias",
+        *(f"xq{name} {name} {name} 0 0 npn13G2 Nx=1" for name in ("ib_vco", "ib_div1", "ib_div2", "ib_div3", "ib_buf")),
+        "clo vlo 0 50f", "chi vhi 0 50f",
+        "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", "ven en 0 {vdd}", "vpreset preset 0 0",
+        "xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 pump",
+        "vctrl vctrl 0 0.6",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        "op", "print v(vmid)",
+        f"alter vup dc = {corner.vdd}", "alter vupb dc = 0",
+        "dc vctrl 0.2 1.0 0.01", "wrdata fit_up.dat i(vctrl)", "destroy all",
+        "alter vup dc = 0", f"alter vupb dc = {corner.vdd}", f"alter vdn dc = {corner.vdd}", "alter vdnb dc = 0",
+        "dc vctrl 0.2 1.0 0.01", "wrdata fit_down.dat i(vctrl)", ".endc"])
+    log = corner.run("fit_pump", "pump fit", body)
+    vmid = float(log.split("v(vmid) =")[1].split()[0])
+    up, down = table(corner.folder / "fit_up.dat"), table(corner.folder / "fit_down.dat")
+    grid = up["v-sweep"]
+    source, sink = up["i(vctrl)"].copy(), -down["i(vctrl)"]
+    return (lambda v: float(np.interp(v, grid, source))), (lambda v: float(np.interp(v, grid, sink))), vmid
+
+
+def fit_reset_delay(corner):
+    """Width of the up and down pulses with reference and feedback edges together."""
+    body = "\n".join([
+        supplies(),
+        "vclk clksrc 0 pulse(0 {vdd} 0.5n 40p 40p 0.98n 2n)", "rra clksrc ref 50", "rfb clksrc fb 50",
+        "vrst rst 0 0",
+        "xpfd ref fb rst up upb dn dnb vdd 0 pfd",
+        "xpump up upb dn dnb en preset vmid ibias vctrl vdd 0 pump",
+        "ven en 0 {vdd}", "vpreset preset 0 0", "vmid vmid 0 0.6", "iib vdd ibias 50u", "vctrl vctrl 0 0.6",
+        ".options method=trap",
+        ".tran 1p 8.4n 0 2p",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata fit_pfd.dat v(up) v(dn)", ".endc"])
+    corner.run("fit_pfd", "pfd reset pulse", body)
+    data = table(corner.folder / "fit_pfd.dat")
+    widths = []
+    for name in ("v(up)", "v(dn)"):
+        rise = measure.crossings(data["time"], data[name], corner.vdd / 2, "rise")
+        fall = measure.crossings(data["time"], data[name], corner.vdd / 2, "fall")
+        rise = rise[rise > 2e-9]
+        fall = np.array([next(f for f in fall if f > r) for r in rise])
+        widths.extend(fall - rise)
+    if not widths:
+        raise measure.MeasureError("the pfd gave no reset pulse")
+    return float(np.mean(widths))
+
+
+def fit_filter(corner):
+    """R, C1 and C2 from the response of the filter to a current step."""
+    body = "\n".join(["xfilter vctrl 0 filter", "istep 0 vctrl pulse(0 50u 10n 10p 10p 1 2)", "rleak vctrl 0 1g",
+                      ".options method=trap", ".tran 0.1n 400n 0 0.2n",
+                      ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata fit_filter.dat v(vctrl)",
+                      ".endc"])
+    corner.run("fit_filter", "filter step", body)
+    data = table(corner.folder / "fit_filter.dat")
+    time, volts = data["time"] - 10e-9, data["v(vctrl)"]
+    keep = time > 0
+
+    def response(t, r, c1, c2):
+        total = c1 + c2
+        tau = r * c1 * c2 / total
+        return 50e-6 * (t / total + r * c1 / total * c1 / total * (1 - np.exp(-t / tau)))
+
+    guess = (10e3, 73e-12, 4.2e-12)
+    found, _ = optimize.curve_fit(lambda t, r, c1, c2: response(t, r * 1e4, c1 * 1e-10, c2 * 1e-11),
+                                  time[keep], volts[keep], p0=(1.0, 0.73, 0.42))
+    return found[0] * 1e4, found[1] * 1e-10, found[2] * 1e-11
+
+
+# SETTLING RUN
+def settle_body(corner, frequency, code, lag, ideal=()):
+    f3, f2, f1, f0 = np.pad(frequency.coeffs, (4 - len(frequency.coeffs), 0))
+    phase0 = -(PERIOD / 4 + 40e-12 + lag) * REFERENCE_HZ
+    pfd = "pfd_ideal" if "pfd" in ideal else "pfd"
+    pump = "pump_ideal" if "pump" in ideal else "pump"
+    return "\n".join([
+        f'.include "{ROOT / "benches/loop/oscdiv.sp"}"', f'.include "{ROOT / "benches/loop/ideal.sp"}"' * bool(ideal),
+        supplies(), reference_source(PERIOD / 4), logic(ENABLE, ENABLE, ENABLE),
+        "xbias ib_pump ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vhi vdd vdda 0 bias",
+        *(f"xq{name} {name} {name} 0 0 npn13G2 Nx=1" for name in ("ib_vco", "ib_div1", "ib_div2", "ib_div3", "ib_buf")),
+        "clo vlo 0 50f", "chi vhi 0 50f",
+        "xrefrx ref_in ref vdd 0 refrx", "cw_ref ref 0 10f",
+        f"xpfd ref fb rst up upb dn dnb vdd 0 {pfd}",
+        f"xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 {pump}",
+        "xfilter vctrl 0 filter", "cw_vctrl vctrl 0 20f",
+        f"xosc vctrl fb vdd 0 oscdiv f0={f0:.8e} f1={f1:.8e} f2={f2:.8e} f3={f3:.8e} vfit=0.6 "
+        f"fnominal={RATIO * REFERENCE_HZ:.8e} phase0={phase0:.6f}",
+        "cw_fb fb 0 10f",
+        ".options method=trap",
+        f".tran {SETTLE_STEP:.3e} {SETTLE_STOP:.4e} 0 {SETTLE_STEP:.3e}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "save v(ref) v(fb) v(vctrl)", "run",
+        "wrdata settle.dat v(ref) v(fb) v(vctrl)", ".endc"])
+
+
+def edge_errors(data, vdd, ref="v(ref)", fb="v(fb)"):
+    reference = measure.crossings(data["time"], data[ref], vdd / 2)
+    feedback = measure.crossings(data["time"], data[fb], vdd / 2)
+    return measure.phase_errors(reference, feedback)
+
+
+def settle(corner, frequency, code, ideal=()):
+    corner.run("settle", "settling run", settle_body(corner, frequency, code, SETTLE_LAG, ideal), minutes=40)
+    data = table(corner.folder / "settle.dat")
+    times, errors = edge_errors(data, corner.vdd)
+    after = times > ENABLE
+    times, errors = times[after], errors[after]
+    voltages = np.interp(times, data["time"], data["v(vctrl)"])
+    return times, errors, voltages
+
+
+# TRANSISTOR RUN
+def transistor_body(corner, code, vlock, ref_delay, reset_until, stop, enabled):
+    return "\n".join([
+        f'.include "{ROOT / "circuits/lacos.sp"}"',
+        supplies(), reference_source(ref_delay), band_sources(code, corner.vdd),
+        logic(0.0, 0.0 if enabled else 1.0, reset_until),
+        "xpll ref_in b4 b3 b2 b1 b0 rst en preset outp outn vdd vdda 0 lacos",
+        "rconv outp outn 100", "cconvp outp 0 150f", "cconvn outn 0 150f",
+        f".ic v(xpll.vctrl)={vlock:.5f} v(xpll.xfilter.nz)={vlock:.5f} "
+        "v(xpll.vcop)={vdda+0.1} v(xpll.vcon)={vdda-0.1}",
+        ".options method=trap",
+        f".tran {VCO_STEP:.3e} {stop:.4e} 0 {VCO_STEP:.3e}",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        "save v(xpll.ref) v(xpll.fb) v(xpll.vctrl) v(xpll.vcop) v(xpll.vcon) i(vvdd) i(vvdda)", "run",
+        f"wrdata {'main' if enabled else 'twin'}.dat v(xpll.ref) v(xpll.fb) v(xpll.vctrl) v(xpll.vcop) v(xpll.vcon) "
+        "i(vvdd) i(vvdda)", ".endc"])
+
+
+def transistor_runs(corner, code, vlock):
+    """Twin run with the pump disabled, then the run with it enabled, the reference placed so that the
+    feedback lags it by TRANSISTOR_LAG at the first counted edge."""
+    start = 3.0e-9  # oscillator and dividers settled
+    stop = start + 12 * PERIOD
+    corner.run("twin", "transistor run, pump disabled",
+               transistor_body(corner, code, vlock, PERIOD / 4, start - 0.3e-9, stop, False), minutes=30)
+    twin = table(corner.folder / "twin.dat")
+    feedback = measure.crossings(twin["time"], twin["v(xpll.fb)"], corner.vdd / 2)
+    first = feedback[feedback > start + TRANSISTOR_LAG + 0.1e-9][0]
+    ref_delay = first - TRANSISTOR_LAG - 60e-12  # refrx delay estimate; the measured error is what counts
+    ref_delay -= np.floor((ref_delay - 0.1e-9) / PERIOD) * PERIOD
+    corner.run("main", "transistor run", transistor_body(corner, code, vlock, ref_delay, start - 0.3e-9, stop, True),
+               minutes=30)
+    # The reference only reaches the disabled pump, so the twin's feedback edges are measured against the main
+    # run's reference edges.
+    main = table(corner.folder / "main.dat")
+    reference = measure.crossings(main["time"], main["v(xpll.ref)"], corner.vdd / 2)
+    reference = reference[reference > first - TRANSISTOR_LAG - 0.3e-9]
+    results = {}
+    for name, data in (("twin", twin), ("main", main)):
+        feedback = measure.crossings(data["time"], data["v(xpll.fb)"], corner.vdd / 2)
+        times, errors = measure.phase_errors(reference, feedback)
+        results[name] = (times, errors, data)
+    return results
+
+
+def count_error(data, vdd):
+    """Oscillator cycles in each feedback cycle, less 32, largest magnitude."""
+    feedback = measure.crossings(data["time"], data["v(xpll.fb)"], vdd / 2)
+    oscillator = measure.crossings(data["time"], data["v(xpll.vcop)"] - data["v(xpll.vcon)"], 0.0)
+    feedback = feedback[feedback > 3.0e-9]
+    if feedback.size < 3:
+        raise measure.MeasureError("fewer than three feedback edges in the transistor run")
+    counts = [np.count_nonzero((oscillator >= a) & (oscillator < b)) for a, b in zip(feedback[:-1], feedback[1:])]
+    return int(max(abs(count - RATIO) for count in counts)), counts
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--skip-transistor", action="store_true", help="settling run only, while designing")
+    parser.add_argument("--ideal", default="", help="blocks of the settling run replaced by ideal ones: pfd,pump")
+    args = parser.parse_args()
+    corner = Corner.from_environment()
+
+    # FITS
+    up, down, vmid = fit_pump(corner)
+    code, searched = band_search(corner, vmid)
+    frequency, fitted = fit_oscillator(corner, code)
+    oscillator = lambda v: float(frequency(v - 0.6))
+    reset_delay = fit_reset_delay(corner)
+    resistance, c1, c2 = fit_filter(corner)
+    loop = model.Loop(up, down, oscillator, resistance, c1, c2, reset_delay, REFERENCE_HZ, RATIO)
+    vlock = loop.lock_voltage(0.2, 1.0)
+
+    # SETTLING RUN
+    times, errors, voltages = settle(corner, frequency, code, tuple(filter(None, args.ideal.split(","))))
+    last = times > times[-1] - 8.5 * PERIOD
+
+    # MODEL OF THE SAME START
+    start_v = float(voltages[0])
+    _, predicted, _ = model.simulate(loop, errors.size, start_v, float(errors[0]))
+    step_error = 100 * np.max(np.abs(predicted - errors)) / abs(errors[0])
+
+    np.savetxt(corner.folder / "settle_errors.txt", np.column_stack([times, errors, voltages, predicted]),
+               header="time_s error_s vctrl_v model_error_s")
+    summary = {"code": code, "searched_hz": searched, "vmid": vmid, "vlock": vlock, "reset_delay": reset_delay,
+               "resistance": resistance, "c1": c1, "c2": c2, "fit_hz": {str(k): v for k, v in fitted.items()},
+               "icp_up": up(vlock), "icp_down": down(vlock)}
+
+    # FIGURES (settling run: transistors but for a behavioural oscillator and divider; model: fitted at this corner)
+    print(f"band_code = {code}")
+    print(f"lock_v = {vlock:.4f}")
+    print(f"kvco_lock_mhz_v = {loop.gain(vlock) / 1e6:.1f}")
+    print(f"reset_delay_ps = {reset_delay * 1e12:.1f}")
+    print(f"settle_start_error_ps = {abs(errors[0]) * 1e12:.1f}")
+    print(f"settle_error_ps = {np.max(np.abs(errors[last])) * 1e12:.2f}")
+    print(f"settle_vctrl_v = {voltages[-1]:.4f}")
+    print(f"step_error_pct = {step_error:.1f}")
+    start_errors = [abs(errors[0])]
+
+    if not args.skip_transistor:
+        # FIGURES (transistor run: every analog block on transistors)
+        runs = transistor_runs(corner, code, vlock)
+        twin_times, twin_errors, _ = runs["twin"]
+        main_times, main_errors, data = runs["main"]
+        cycles = min(11, twin_errors.size, main_errors.size)
+        if cycles < 11:
+            raise measure.MeasureError(f"only {cycles} edge pairs in the transistor runs")
+        sign = np.sign(main_errors[0])
+        correction = sign * (twin_errors[10] - main_errors[10])
+        count, counts = count_error(data, corner.vdd)
+        window = (data["time"] >= main_times[0]) & (data["time"] <= main_times[10])
+        power = -(corner.vdd * np.mean(data["i(vvdd)"][window]) + corner.vdda * np.mean(data["i(vvdda)"][window]))
+        start_errors.append(abs(main_errors[0]))
+        print(f"tran_start_error_ps = {abs(main_errors[0]) * 1e12:.1f}")
+        print(f"tran_correction_ps = {correction * 1e12:.2f}")
+        print(f"tran_count_error = {count}")
+        print(f"tran_power_mw = {power * 1e3:.2f}")
+        summary |= {"main_errors": list(main_errors[:cycles]), "twin_errors": list(twin_errors[:cycles]),
+                    "counts": counts, "power_w": power}
+
+    print(f"start_error_ps = {min(start_errors) * 1e12:.1f}")
+    (corner.folder / "loop.json").write_text(json.dumps(summary, indent=1, default=float))
+    print(f"cpu_s = {corner.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,61 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from lacos import measure  # noqa: E402
+from lacos.spice import Corner, SimulationError, table  # noqa: E402
+
+LOW, HIGH, STEP = 0.35, 0.85, 0.01
+
+
+def body(corner):
+    return "\n".join([
+        "vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdda}",
+        "xbias ib_pump ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vhi vdd vdda 0 bias",
+        *(f"xq{name} {name} {name} 0 0 npn13G2 Nx=1" for name in ("ib_vco", "ib_div1", "ib_div2", "ib_div3", "ib_buf")),
+        "clo vlo 0 50f", "chi vhi 0 50f",
+        "vup upsrc 0 0", "rup upsrc up 50", "vupb upbsrc 0 {vdd}", "rupb upbsrc upb 50",
+        "vdn dnsrc 0 0", "rdn dnsrc dn 50", "vdnb dnbsrc 0 {vdd}", "rdnb dnbsrc dnb 50",
+        "ven en 0 {vdd}", "vpreset preset 0 0",
+        "xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 pump",
+        "vctrl vctrl 0 0.6",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"alter vup dc = {corner.vdd}", "alter vupb dc = 0",
+        f"dc vctrl {LOW} {HIGH} {STEP}", "wrdata pump_up.dat i(vctrl)", "destroy all",
+        "alter vup dc = 0", f"alter vupb dc = {corner.vdd}",
+        f"alter vdn dc = {corner.vdd}", "alter vdnb dc = 0",
+        f"dc vctrl {LOW} {HIGH} {STEP}", "wrdata pump_down.dat i(vctrl)",
+        ".endc"])
+
+
+def main():
+    corner = Corner.from_environment()
+    corner.run("pump", "pump currents over the window", body(corner))
+    up = table(corner.folder / "pump_up.dat")
+    down = table(corner.folder / "pump_down.dat")
+    vctrl = up["v-sweep"]
+    if not np.allclose(vctrl, down["v-sweep"]) or vctrl.min() > LOW + 1e-6 or vctrl.max() < HIGH - 1e-6:
+        raise measure.MeasureError("the two sweeps do not cover the window alike")
+    # The source's current flows into vctrl when the pump sources, so up is positive and down negative.
+    source, sink = up["i(vctrl)"], -down["i(vctrl)"]
+    if np.any(source <= 0) or np.any(sink <= 0):
+        raise measure.MeasureError("up must source and down must sink current over the whole window")
+    mismatch = measure.mismatch_pct(source, sink)
+
+    # FIGURES (schematic, pump bench)
+    print(f"mismatch_pct = {measure.worst(mismatch):.3f}")
+    print(f"iup_ua = {np.mean(source) * 1e6:.2f}")
+    print(f"idn_ua = {np.mean(sink) * 1e6:.2f}")
+    print(f"mismatch_at_ctrl_v = {vctrl[np.argmax(mismatch)]:.3f}")
+    print(f"cpu_s = {corner.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,74 @@
+.subckt bias ib_pump ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vhi vdd vdda vss
+* Junction areas are left at 0 so the model computes them from w and ng.
+
+* REFERENCE CORE
+* Each branch carries Vt ln(8)/r_ptat through its transistor plus Vbe/(r_ctat) through its
+* divider, so the current times any rppd is a resistor ratio times a bandgap voltage.
+xm_core_x core_x gate vdda vdda sg13_lv_pmos w=10u l=2u ng=1  $ 10 uA unit of every output
+xm_core_y core_y gate vdda vdda sg13_lv_pmos w=10u l=2u ng=1
+xq_x core_x core_x vss vss npn13G2 Nx=1  $ Vbe of the unit emitter
+xr_ptat core_y core_q vss rppd w=1u l=60.8u b=0  $ sets the PTAT share for a flat I R
+xq_y core_q core_q vss vss npn13G2 Nx=8  $ 8:1 gives Vt ln 8 = 54 mV
+xr_ctat_x_top core_x tap_x vss rppd w=1u l=104.4u b=0  $ 108 kohm in all, Vbe share
+xr_ctat_x_bottom tap_x vss vss rppd w=1u l=311u b=0
+xr_ctat_y_top core_y tap_y vss rppd w=1u l=104.4u b=0
+xr_ctat_y_bottom tap_y vss vss rppd w=1u l=311u b=0
+
+* CORE AMPLIFIER
+* The taps sit at three quarters of Vbe so the NMOS pair stays on at -40 C, even
+* in the state where both transistors are still off.
+xr_tail vdda amp_bias vss rppd w=0.5u l=230u b=0  $ about 10 uA, independent of the core
+xm_amp_bias amp_bias amp_bias vss vss sg13_lv_nmos w=2u l=4u ng=1
+xm_amp_tail amp_tail amp_bias vss vss sg13_lv_nmos w=2u l=4u ng=1
+xm_amp_in_y amp_load tap_y amp_tail vss sg13_lv_nmos w=10u l=2u ng=1
+xm_amp_in_x gate tap_x amp_tail vss sg13_lv_nmos w=10u l=2u ng=1
+xm_amp_load amp_load amp_load vdda vdda sg13_lv_pmos w=4u l=2u ng=1
+xm_amp_mirror gate amp_load vdda vdda sg13_lv_pmos w=4u l=2u ng=1
+xc_amp_comp gate vdda cap_cmim w=20u l=20u  $ dominant pole on the mirror gate
+
+* START-UP
+* The sense copy must beat the resistor only at full current. At -40 C the core can
+* otherwise rest with both transistors off and the dividers alone carrying about
+* 40% of the current, a state the amplifier cannot tell from the right one.
+xm_sense_copy sense_diode gate vdda vdda sg13_lv_pmos w=20u l=2u ng=2
+xm_sense_diode sense_diode sense_diode vss vss sg13_lv_nmos w=8u l=4u ng=2
+xr_sense vdd sense vss rppd w=0.5u l=192u b=0  $ 12 uA at most, below the 20 uA copy
+xm_sense sense sense_diode vss vss sg13_lv_nmos w=8u l=4u ng=2
+xm_start gate sense vss vss sg13_lv_nmos w=1u l=2u ng=1  $ weak, only opens the mirror
+
+* VDDA OUTPUTS, 100 UA EACH
+xm_out_vco ib_vco gate vdda vdda sg13_lv_pmos w=100u l=2u ng=10  $ ten units
+xm_out_div1 ib_div1 gate vdda vdda sg13_lv_pmos w=100u l=2u ng=10
+xm_out_div2 ib_div2 gate vdda vdda sg13_lv_pmos w=100u l=2u ng=10
+xm_out_div3 ib_div3 gate vdda vdda sg13_lv_pmos w=100u l=2u ng=10
+xm_out_buf ib_buf gate vdda vdda sg13_lv_pmos w=100u l=2u ng=10
+
+* TRANSFER TO VDD
+xm_transfer_copy transfer gate vdda vdda sg13_lv_pmos w=10u l=2u ng=1
+xm_transfer_diode transfer transfer vss vss sg13_lv_nmos w=4u l=4u ng=1
+xm_transfer_sink core_vdd transfer vss vss sg13_lv_nmos w=4u l=4u ng=1  $ one unit into the vdd mirror
+xm_vdd_diode core_vdd core_vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
+
+* PUMP REFERENCE, 25 UA
+xm_out_pump ib_pump core_vdd vdd vdd sg13_lv_pmos w=24u l=2u ng=2  $ 2.4 units, trimmed for the transfer loss
+
+* WINDOW LADDER, 20 UA
+xm_ladder vhi core_vdd vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ two units, 0.36 V of headroom at 1.14 V
+xr_ladder_low vlo vss vss rppd w=1u l=78u b=0  $ same rppd as the core, so the ratio holds
+xr_ladder_mid vmid_ref vlo vss rppd w=1u l=33.45u b=0
+xr_ladder_high vhi vmid_ref vss rppd w=1u l=33.45u b=0
+
+* VMID BUFFER
+* A single stage with a 60 uA tail, stable into the 73 pF that preset hangs on it.
+xm_mid_tail mid_tail transfer vss vss sg13_lv_nmos w=24u l=4u ng=2  $ 60 uA sets the slew into 77 pF
+xm_mid_in_ref mid_load vmid_ref mid_tail vss sg13_lv_nmos w=20u l=1u ng=2  $ wide for low output resistance
+xm_mid_in_out vmid vmid mid_tail vss sg13_lv_nmos w=20u l=1u ng=2
+xm_mid_load mid_load mid_load vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+xm_mid_mirror vmid mid_load vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+xc_mid vmid vss cap_cmim w=26u l=26u  $ holds vmid while preset is low
+
+* WIRES
+cw_gate gate vss 20f     $ wire
+cw_core_vdd core_vdd vss 10f  $ wire
+cw_vhi vhi vss 5f  $ wire
+.ends bias

@@ -1,0 +1,28 @@
+.subckt lacos ref_in b4 b3 b2 b1 b0 rst en preset outp outn vdd vdda vss
+
+* BIAS
+xbias ib_pump ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vhi vdd vdda vss bias
+cw_vlo vlo vss 50f    $ wire and window comparator inputs, not built yet
+cw_vhi vhi vss 50f
+
+* REFERENCE PATH
+xrefrx ref_in ref vdd vss refrx
+cw_ref ref vss 10f    $ wire, monitor and reference divide-by-4 inputs
+xpfd ref fb rst up upb dn dnb vdd vss pfd
+xpump up upb dn dnb en preset vmid ib_pump vctrl vdd vss pump
+xfilter vctrl vss filter
+cw_vctrl vctrl vss 20f    $ wire to the oscillator and window comparators
+
+* OSCILLATOR AND OUTPUT
+xvco vctrl b4 b3 b2 b1 b0 ib_vco vcop vcon vdda vss vco
+xbuf vcop vcon outp outn ib_buf vdda vss outbuf
+
+* FEEDBACK DIVIDER
+xdiv1 vcop vcon d1p d1n ib_div1 vdda vss cmldiv ntail=25 nx=2 lload=1.35u cside=10u wsw=0.8u lshift=15u
+xdiv2 d1p d1n d2p d2n ib_div2 vdda vss cmldiv ntail=6 nx=1 lload=6.5u cside=20u wsw=6u lshift=6u
+xdiv3 d2p d2n d3p d3n ib_div3 vdda vss cmldiv ntail=2 nx=1 lload=19.8u cside=12u wsw=6u lshift=6u
+xconv d3p d3n c2g vdd vdda vss cml2cmos
+xtspc1 c2g c1g c1gb vdd vss tspcdiv
+xtspc2 c1g fb fbb vdd vss tspcdiv
+cw_fb fb vss 10f    $ wire, monitor and feedback divide-by-4 inputs
+.ends lacos

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the
+specification and the plan. Each finding below was worked as a concrete case, the plan was fixed, and no
+limit was eased. A second reading of the revised plan added cases S1 to S5. The last column names the run or
+row that covers each case, or the part that will once it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The plan centred the open-loop crossover on the bandwidth row, but the row is the closed-loop -3 dB
+       bandwidth. At x1.44 loop gain it reached 3.07 MHz against the 2.4 MHz limit.
+     - High
+     - Icp 50 uA, R 10 kohm, C1 73 pF, C2 4.2 pF and Kvco 400 MHz/V give 1.42 MHz closed loop (0.93 to
+       2.05 MHz over the gain spread) and at least 62 degrees.
+     - Rows bandwidth and phase_margin (model bench, not built yet: pending). Unit test of the model on a known
+       loop (fc 1.00 MHz, x = 4.3 gives 1.505 MHz and 63.8 degrees), with the model.
+   * - R2
+     - At the slow corner a target midway between codes needed 0.81 to 0.91 V to lock with Kvco near
+       170 MHz/V, above the window. Lock never came and cal_fail never fired.
+     - High
+     - Kvco of at least 300 MHz/V inside the window at every corner. Count at fvco/32 using the Johnson
+       state bits. Retry one code towards the window after eight windows outside, cal_fail after two moves.
+     - Project rows kvco_low_edge and kvco_high_edge (vco bench). The 16-target cocotb case comes with the
+       logic (pending).
+   * - R3
+     - Counting whole fb/4 cycles resolved 62 MHz only in 2 us a decision, so cold start took 36 us at
+       typical and 128 us at slow.
+     - Medium
+     - fvco/32 counting gives 32 MHz in a 1 us window. The search then takes about 8 to 10 us.
+     - Row lock_time_stretch (model) and the cocotb cycle count, with the model and the logic (pending).
+   * - R4
+     - With the reference stopped in lock, clk_ref4 stops, lock stays high and vctrl falls to 0.15 V. At
+       power-up with no reference nothing is ever reported.
+     - High
+     - A watchdog on the feedback divide-by-4 drops lock and sets lost_lock and no_ref after 16 cycles.
+     - cocotb cases with the reference stopped low and high and a power-up with no reference, with the logic
+       (pending).
+   * - R5
+     - A vhi from a 10% reference let lock be declared up to 0.895 V, outside the 0.85 V window.
+     - High
+     - vlo 0.42 V and vhi 0.78 V from a reference held within 2%, comparator offset under 15 mV (3 sigma).
+     - Rows window_high and window_low (window bench, pending until the comparators are built). The bias
+       block's vlo and vhi are measured in its block bench.
+   * - R6
+     - A part locked at -40 C locks at 0.73 V. At 125 C the varactor threshold falls by 0.13 V and the lock
+       point moves to 0.86 V, outside the window, and the band may not change.
+     - High
+     - The varactor plate is biased from a voltage that tracks the MOS threshold, and the walk at a frozen
+       code is budgeted at 50 mV from -40 to 125 C.
+     - Oscillator walk at a frozen code across temperature (see S5; pending as a row), and a model case that
+       locks with the cold fit and runs on with the hot one (pending).
+   * - R7
+     - The sign-off CPU budget summed to 222 minutes against 150, and about 295 with the faults, which is
+       148 minutes on two cores.
+     - Medium
+     - Offset bench by bracketing with short transients, oscillator bench at the window edges only, loop
+       bench with its own fits, faults on short rows.
+     - Each bench prints cpu_s. The README records the CPU time of each bench of the last whole run.
+   * - R8
+     - A behavioural oscillator stepped like a real one made the settling run 45 minutes long.
+     - Medium
+     - The oscillator and dividers are one phase integrator of the fitted f(code, vctrl) that emits the
+       feedback edges, at a 10 ps maximum step.
+     - Loop bench, settling run (settle_error_ps, settle_vctrl_v), CPU time in the README.
+   * - R9
+     - From 100 ps the loop removes about 6 ps in ten cycles, less than the drift from trap's frequency pull
+       and the fit's error, so the sign of the correction was unreadable.
+     - Medium
+     - Both runs start at least 300 ps from lock, the fit and the transistor run share one maximum step, and
+       the correction is taken against a twin run with the pump disabled.
+     - Rows lock_start, lock_correction and lock_count (loop bench, transistor run and twin). A planted swap
+       of up and down that must read negative comes with the fault entries (pending).
+   * - R10
+     - At slow the band step is 68 MHz and 160 MHz/V over 0.5 V covers 80 MHz, an overlap of 17%.
+     - Medium
+     - Kvco of at least 300 MHz/V, as in R2.
+     - Row band_overlap (vco bench, least over all 31 adjacent pairs).
+   * - R11
+     - An 8 mA buffer gave 0.54 Vppd into the converter load, and with 150 ohm loads its tail had -0.025 V at
+       the slow-and-cold crossing.
+     - Medium
+     - 12 mA with about 75 ohm collector loads, keeping at least 0.2 V on the tail.
+     - Output buffer deck (make outbuf) at tt, fast and the slow-and-cold crossing, and row power
+       (loop.tran_power_mw).
+   * - S1
+     - At slow, half a step plus one count leaves 66 MHz of error. At 300 MHz/V that is 0.22 V, more than
+       the 0.18 V from vmid to either search-window edge, and the temperature walk adds 50 mV.
+     - High
+     - Not fixed yet. The final comparison of the band search must resolve about 8 MHz a count (a longer
+       last window), or the Kvco floor must be raised with Icp x R rescaled. The choice is made with the
+       logic.
+     - Pending (logic and band search not built). The 16-target cocotb case of R2 covers it.
+   * - S2
+     - The pump is specified as a drawn block with DRC, LVS and extracted capacitance back in the loop. Only
+       schematics exist, and 5 fF on a source drain that moves 0.1 V a cycle is already 10 ps of static
+       error.
+     - High
+     - A pump layout with a configuration of kind analog, and the mismatch, spur, static-error and monitor
+       rows on the extracted netlist.
+     - Pending (pump layout not drawn).
+   * - S3
+     - The Johnson state bits and the Gray counter are not captured together. A window edge that falls
+       between the Johnson wrap and the counter's increment reads four counts low, two bands.
+     - High
+     - Two counter copies clocked on opposite edges of the feedback divide-by-4, selected by the captured
+       Johnson bits, with equal synchroniser latency on every bit.
+     - Pending (logic not built). It needs a cocotb case with skewed arrivals.
+   * - S4
+     - The range rows pass at 0.35 and 0.85 V, but the window only lets lock stand between about 0.44 and
+       0.76 V, so a required frequency could end in cal_fail.
+     - High
+     - Measure both range ends between 0.50 and 0.70 V and widen the bank until both pass there.
+     - Project rows range_low_inner and range_high_inner (vco bench).
+   * - S5
+     - No run checks that a frozen band holds lock from -40 to 125 C. A 1% change of tank capacitance over
+       temperature moves the lock point by 0.2 V.
+     - High
+     - An oscillator row that freezes the code at one temperature extreme and finds the control voltage for
+       the same frequency at the other, both ways, at each process corner.
+     - Pending (temperature-walk bench not built yet).

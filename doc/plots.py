@@ -1,0 +1,44 @@
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def tuning(source, target):
+    data = np.genfromtxt(source, delimiter=",", names=True)
+    columns = [name for name in data.dtype.names if name.startswith("f_")]
+    volts = [float(name.split("_")[1]) for name in columns]
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
+    for row in data:
+        axes.plot(volts, [row[name] for name in columns], color="tab:blue", linewidth=0.8)
+    axes.axhspan(15.5, 16.0, color="tab:green", alpha=0.15, label="15.5 to 16.0 GHz")
+    axes.axvspan(0.42, 0.78, color="gray", alpha=0.12, label="search window")
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title("Oscillator tuning, 32 codes (schematic)")
+    axes.legend(loc="lower right", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def lock(source, target):
+    data = np.loadtxt(source)
+    time, error, vctrl, predicted = data[:, 0] * 1e6, data[:, 1] * 1e12, data[:, 2], data[:, 3] * 1e12
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(5, 4.2), dpi=110)
+    upper.plot(time, error, label="settling run", linewidth=1.0)
+    upper.plot(time, predicted, "--", label="model", linewidth=1.0)
+    upper.set_ylabel("phase error (ps)")
+    upper.legend(fontsize=7)
+    upper.set_title("Lock transient (settling run and model)")
+    lower.plot(time, vctrl, color="tab:red", linewidth=1.0)
+    lower.set_ylabel("vctrl (V)")
+    lower.set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+if __name__ == "__main__":
+    {"tuning": tuning, "lock": lock}[sys.argv[1]](sys.argv[2], sys.argv[3])

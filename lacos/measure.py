@@ -1,0 +1,131 @@
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or table that can't give the figure asked for."""
+
+
+def _trace(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasureError("time and value must be one-dimensional and of equal length")
+    if time.size < 2:
+        raise MeasureError("a trace needs at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the trace holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    return time, value
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level, by linear interpolation, for edge 'rise' or 'fall'."""
+    time, value = _trace(time, value)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def period(edges, least=2):
+    """Mean period of a list of edge times, from a straight-line fit."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < least + 1:
+        raise MeasureError(f"{edges.size} edges, fewer than the {least + 1} needed")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times must rise")
+    count = np.arange(edges.size)
+    slope, _ = np.polyfit(count, edges, 1)
+    return float(slope)
+
+
+def frequency(time, value, level, start=0.0, least=10):
+    """Mean frequency from rising crossings after start."""
+    edges = crossings(time, value, level, "rise")
+    edges = edges[edges >= start]
+    return 1.0 / period(edges, least)
+
+
+def phase_errors(reference, feedback):
+    """Feedback edge time less the nearest reference edge time, for each reference edge that has a feedback edge
+    within half a reference period. Positive means the feedback is late."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size < 2 or feedback.size < 1:
+        raise MeasureError("phase error needs two reference edges and one feedback edge")
+    half = 0.5 * np.median(np.diff(reference))
+    times, errors = [], []
+    for edge in reference:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        if abs(nearest - edge) < half:
+            times.append(edge)
+            errors.append(nearest - edge)
+    if not errors:
+        raise MeasureError("no feedback edge lies within half a period of a reference edge")
+    return np.array(times), np.array(errors)
+
+
+def mismatch_pct(up, down):
+    """2|Iup - Idn| / (Iup + Idn) in percent, point by point."""
+    up = np.abs(np.asarray(up, dtype=float))
+    down = np.abs(np.asarray(down, dtype=float))
+    if up.shape != down.shape or up.size == 0:
+        raise MeasureError("up and down currents must be equal, non-empty lists")
+    total = up + down
+    if not np.all(np.isfinite(total)) or np.any(total <= 0):
+        raise MeasureError("pump currents must be finite and not both zero")
+    return 200.0 * np.abs(up - down) / total
+
+
+def slope(x, y):
+    """Least-squares slope of y against x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.size < 2 or np.ptp(x) == 0:
+        raise MeasureError("a slope needs two or more distinct points")
+    return float(np.polyfit(x, y, 1)[0])
+
+
+def band_overlap_pct(low, high):
+    """Least overlap of adjacent bands as a share of their step, in percent.
+
+    low[k] and high[k] are band k's frequencies at the two ends of the control window, in any code order and
+    either tuning sense. Bands are ordered by their centre; the overlap of a neighbouring pair is the lower band's
+    top less the upper band's bottom, and their step is the distance between their centres."""
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    if low.shape != high.shape or low.size < 2 or not np.all(np.isfinite(low + high)):
+        raise MeasureError("each band needs a finite frequency at both window ends")
+    bottom, top = np.minimum(low, high), np.maximum(low, high)
+    order = np.argsort(0.5 * (bottom + top))
+    bottom, top = bottom[order], top[order]
+    centre = 0.5 * (bottom + top)
+    step = np.diff(centre)
+    if np.any(step <= 0):
+        raise MeasureError("two bands share a centre frequency")
+    overlap = top[:-1] - bottom[1:]
+    return float(np.min(100.0 * overlap / step))
+
+
+def reach(codes, low, high, target):
+    """Whether target lies inside any band, given each band's frequencies at the two window ends."""
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    if low.shape != high.shape or low.size != len(codes) or low.size == 0:
+        raise MeasureError("each code needs two frequencies")
+    return bool(np.any((np.minimum(low, high) <= target) & (target <= np.maximum(low, high))))
+
+
+def worst(values, sense="max"):
+    """The worst of a list of figures: the largest for sense 'max', the smallest for 'min'."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite figures to pick from")
+    return float(values.max() if sense == "max" else values.min())

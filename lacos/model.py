@@ -1,0 +1,152 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import optimize
+
+
+@dataclass
+class Loop:
+    """Charge-pump loop parameters, each taken from a block simulation at one corner."""
+
+    up: callable  # up current (A) against vctrl
+    down: callable  # down current (A, positive) against vctrl
+    frequency: callable  # oscillator frequency (Hz) against vctrl, at the chosen code
+    resistance: float
+    c1: float
+    c2: float
+    reset_delay: float  # both pump switches on for this long at every edge pair
+    reference: float  # Hz
+    ratio: int = 32
+
+    def gain(self, vctrl, dv=5e-3):
+        """Oscillator gain in Hz/V."""
+        return (self.frequency(vctrl + dv) - self.frequency(vctrl - dv)) / (2 * dv)
+
+    def lock_voltage(self, low=0.0, high=1.2):
+        target = self.ratio * self.reference
+        return optimize.brentq(lambda v: self.frequency(v) - target, low, high, xtol=1e-7)
+
+
+# LINEAR LOOP
+def open_loop(loop, frequency_hz, vctrl=None, icp=None, kvco=None):
+    """Open-loop phase gain at the given frequencies."""
+    vctrl = loop.lock_voltage() if vctrl is None else vctrl
+    icp = 0.5 * (loop.up(vctrl) + loop.down(vctrl)) if icp is None else icp
+    kvco = loop.gain(vctrl) if kvco is None else kvco
+    s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
+    total = loop.c1 + loop.c2
+    pole = loop.resistance * loop.c1 * loop.c2 / total
+    impedance = (1 + s * loop.resistance * loop.c1) / (s * total * (1 + s * pole))
+    return icp / (2 * np.pi) * impedance * 2 * np.pi * kvco / (s * loop.ratio)
+
+
+def crossover(loop, **given):
+    """Unity-gain frequency and phase margin of the open loop."""
+    magnitude = lambda f: abs(open_loop(loop, f, **given)) - 1
+    fc = optimize.brentq(magnitude, 1e3, 1e9, xtol=1.0)
+    margin = 180.0 + math.degrees(np.angle(open_loop(loop, fc, **given)))
+    return fc, margin
+
+
+def bandwidth(loop, **given):
+    """Closed-loop -3 dB frequency of the phase transfer."""
+    def excess(f):
+        g = open_loop(loop, f, **given)
+        return abs(g / (1 + g)) - 1 / math.sqrt(2)
+    fc, _ = crossover(loop, **given)
+    return optimize.brentq(excess, fc, 100 * fc, xtol=1.0)
+
+
+def loop_for(fc, x, c_ratio=None, icp=50e-6, resistance=10e3, ratio=32, reference=500e6):
+    """A loop with unity-gain frequency fc and zero and pole at fc/x and fc*x, for tests and sizing."""
+    fz, fp = fc / x, fc * x
+    c1 = 1 / (2 * np.pi * fz * resistance)
+    c2 = c1 / (fp / fz - 1)
+    trial = Loop(lambda v: icp, lambda v: icp, lambda v: 16e9 + 400e6 * (v - 0.6), resistance, c1, c2, 120e-12, reference, ratio)
+    scale = 1.0 / abs(open_loop(trial, fc, vctrl=0.6))
+    kvco = 400e6 * scale
+    return Loop(lambda v: icp, lambda v: icp, lambda v: ratio * reference + kvco * (v - 0.6), resistance, c1, c2,
+                120e-12, reference, ratio)
+
+
+# EDGE-BY-EDGE TIME DOMAIN
+class Filter:
+    """Exact response of R in series with C1, in parallel with C2, to a constant current.
+
+    State: total charge q = C2 v + C1 vz and the drop d = v - vz across R."""
+
+    def __init__(self, loop, vctrl):
+        self.c1, self.c2, self.r = loop.c1, loop.c2, loop.resistance
+        self.total = self.c1 + self.c2
+        self.tau = self.r * self.c1 * self.c2 / self.total
+        self.q = self.total * vctrl
+        self.d = 0.0
+
+    @property
+    def vctrl(self):
+        return (self.q + self.c1 * self.d) / self.total
+
+    def advance(self, current, span):
+        """Move on by span seconds; returns the integral of vctrl over it."""
+        final = current * self.r * self.c1 / self.total
+        decay = math.exp(-span / self.tau)
+        area = (self.q * span + 0.5 * current * span * span
+                + self.c1 * (final * span + (self.d - final) * self.tau * (1 - decay))) / self.total
+        self.q += current * span
+        self.d = final + (self.d - final) * decay
+        return area
+
+
+def simulate(loop, cycles, vctrl, error):
+    """Reference and feedback edges, cycle by cycle, from a start with the feedback error seconds late
+    and the control voltage at vctrl. Returns (reference edge times, phase errors, vctrl at each edge)."""
+    period = 1.0 / loop.reference
+    filt = Filter(loop, vctrl)
+    # Feedback phase in cycles, and the time it was last known.
+    phase, now = -error * loop.frequency(vctrl) / loop.ratio, 0.0
+    times, errors, voltages = [], [], []
+
+    def run(current, span):
+        nonlocal phase, now
+        v0 = filt.vctrl
+        k = loop.gain(v0)
+        f0 = loop.frequency(v0)
+        area = filt.advance(current, span)
+        phase += ((f0 - k * v0) * span + k * area) / loop.ratio
+        now += span
+
+    def restore(saved):
+        nonlocal phase, now
+        filt.q, filt.d, phase, now = saved
+
+    def time_to(target):
+        """Seconds until the feedback phase reaches target with the pump off; negative if it already has."""
+        span = (target - phase) * loop.ratio / loop.frequency(filt.vctrl)
+        for _ in range(4):
+            if span <= 0:
+                return span
+            saved = (filt.q, filt.d, phase, now)
+            run(0.0, span)
+            miss = target - phase
+            restore(saved)
+            span += miss * loop.ratio / loop.frequency(filt.vctrl)
+        return span
+
+    for cycle in range(cycles):
+        reference_edge = cycle * period
+        feedback_edge = now + time_to(float(cycle))
+        first, second = sorted((reference_edge, feedback_edge))
+        if first > now:
+            run(0.0, first - now)
+        first = max(first, now)
+        second = max(second, first)
+        late = feedback_edge > reference_edge
+        one_side = loop.up(filt.vctrl) if late else -loop.down(filt.vctrl)
+        run(one_side, second - first)
+        both = loop.up(filt.vctrl) - loop.down(filt.vctrl)
+        run(both, loop.reset_delay)
+        times.append(reference_edge)
+        errors.append(feedback_edge - reference_edge)
+        voltages.append(filt.vctrl)
+    return np.array(times), np.array(errors), np.array(voltages)

@@ -1,0 +1,89 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
+                     r"unable to open|could not find a valid modelname|^too (few|many) parameters", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or printed an error."""
+
+
+@dataclass
+class Corner:
+    """The corner that signoff runs a command bench at, from its SIGNOFF_ variables."""
+
+    name: str
+    process: str
+    vdd: float
+    vdda: float
+    temp: float
+    seed: str
+    folder: Path
+    header: Path
+    netlist: Path
+
+    @classmethod
+    def from_environment(cls):
+        need = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_VDDA", "SIGNOFF_TEMP",
+                "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+        if missing := [name for name in need if not os.environ.get(name)]:
+            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        return cls(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
+                   float(os.environ["SIGNOFF_VDDA"]), float(os.environ["SIGNOFF_TEMP"]),
+                   os.environ.get("SIGNOFF_SEED", ""), Path(os.environ["SIGNOFF_DIR"]),
+                   Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+
+    @staticmethod
+    def cpu_seconds():
+        """CPU time of this script and every simulation it has run."""
+        used = os.times()
+        return used.user + used.system + used.children_user + used.children_system
+
+    def deck(self, title, body):
+        """A whole deck: title, the corner's models and parameters, the cells, then the body."""
+        return f"{title}\n.include \"{self.header}\"\n.include \"{self.netlist}\"\n{body}\n.end\n"
+
+    def run(self, name, title, body, minutes=20):
+        """Run one deck in the bench's folder and return its log. Any error raises SimulationError."""
+        path = self.folder / f"{name}.sp"
+        path.write_text(self.deck(title, body))
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True,
+                                  timeout=60 * minutes)
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from error
+        log = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        if done.returncode != 0 or FAILURE.search(log):
+            found = FAILURE.search(log)
+            raise SimulationError(f"{name}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'})"
+                                  f"; see {self.folder / (name + '.log')}")
+        return log
+
+
+def values(log):
+    """The 'name = number' lines of a log, by lower-case name; the last one wins."""
+    return {name.lower(): float(number) for name, number in VALUE.findall(log)}
+
+
+def table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text().split("\n")
+    names = [name.lower() for name in lines[0].split()]
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {len(names)} names")
+    return {name: data[:, index] for index, name in enumerate(names)}

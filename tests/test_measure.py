@@ -1,0 +1,184 @@
+import numpy as np
+import pytest
+
+from lacos import measure
+
+
+def square(frequency, duration, delay=0.0, step=1e-12, high=1.2):
+    time = np.arange(0.0, duration, step)
+    phase = (time - delay) * frequency
+    return time, np.where((phase % 1.0) < 0.5, high, 0.0) * (time >= delay)
+
+
+def sine(frequency, duration, phase=0.0, points=200):
+    time = np.linspace(0.0, duration, int(duration * frequency * points) + 1)
+    return time, np.sin(2 * np.pi * (frequency * time + phase))
+
+
+# CROSSINGS
+def test_crossings_of_a_known_ramp():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert measure.crossings(time, value, 0.25, "rise") == pytest.approx([0.25, 2.25])
+    assert measure.crossings(time, value, 0.25, "fall") == pytest.approx([1.75, 3.75])
+
+
+def test_rising_and_falling_are_not_swapped():
+    time, value = square(1e9, 5e-9, delay=0.1e-9)
+    rise = measure.crossings(time, value, 0.6, "rise")
+    fall = measure.crossings(time, value, 0.6, "fall")
+    assert rise[0] == pytest.approx(0.1e-9, abs=1e-12)
+    assert fall[0] == pytest.approx(0.6e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("time, value", [
+    ([], []),
+    ([0.0, 1.0], [0.0]),
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0]),
+])
+def test_crossings_refuse_a_garbled_trace(time, value):
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(time, value, 0.5)
+
+
+def test_crossings_refuse_an_unknown_edge():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "both")
+
+
+# PERIOD AND FREQUENCY
+def test_frequency_of_a_sine():
+    time, value = sine(15.75e9, 3e-9)
+    assert measure.frequency(time, value, 0.0) == pytest.approx(15.75e9, rel=1e-4)
+
+
+def test_frequency_is_not_off_by_two():
+    time, value = square(2e9, 10e-9)
+    assert measure.frequency(time, value, 0.6) == pytest.approx(2e9, rel=1e-3)
+
+
+def test_frequency_skips_the_start():
+    time = np.linspace(0.0, 2e-9, 20001)
+    value = np.where(time < 1e-9, np.sin(2 * np.pi * 10e9 * time), np.sin(2 * np.pi * 12e9 * time))
+    assert measure.frequency(time, value, 0.0, start=1.05e-9, least=5) == pytest.approx(12e9, rel=1e-3)
+
+
+def test_period_needs_enough_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.period([1e-9, 2e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(*sine(1e9, 2e-9), 0.0, least=10)
+
+
+# PHASE ERROR
+def test_phase_error_sign_late_feedback_is_positive():
+    reference = np.arange(10) * 2e-9
+    times, errors = measure.phase_errors(reference, reference + 300e-12)
+    assert errors == pytest.approx(np.full(10, 300e-12))
+    assert times == pytest.approx(reference)
+
+
+def test_phase_error_sign_early_feedback_is_negative():
+    reference = np.arange(1, 11) * 2e-9
+    _, errors = measure.phase_errors(reference, reference - 120e-12)
+    assert errors == pytest.approx(np.full(10, -120e-12))
+
+
+def test_phase_error_pairs_only_nearby_edges():
+    reference = np.arange(5) * 2e-9
+    feedback = np.array([0.1e-9, 4.05e-9])
+    times, errors = measure.phase_errors(reference, feedback)
+    assert times == pytest.approx([0.0, 4e-9])
+    assert errors == pytest.approx([0.1e-9, 0.05e-9])
+
+
+def test_phase_error_refuses_missing_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors([0.0], [0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors([0.0, 2e-9], [])
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors([0.0, 2e-9, 4e-9], [10e-9])
+
+
+# PUMP MISMATCH
+def test_mismatch_of_known_currents():
+    assert measure.mismatch_pct([51e-6], [49e-6]) == pytest.approx([4.0])
+    assert measure.mismatch_pct([50e-6], [50e-6]) == pytest.approx([0.0])
+
+
+def test_mismatch_is_symmetric_and_takes_magnitudes():
+    assert measure.mismatch_pct([49e-6], [51e-6]) == pytest.approx([4.0])
+    assert measure.mismatch_pct([-51e-6], [49e-6]) == pytest.approx([4.0])
+
+
+def test_worst_mismatch_in_both_orders():
+    up = [50e-6, 51e-6, 50e-6]
+    down = [50e-6, 50e-6, 48e-6]
+    assert measure.worst(measure.mismatch_pct(up, down)) == pytest.approx(200 * 2 / 98)
+    assert measure.worst(measure.mismatch_pct(up[::-1], down[::-1])) == pytest.approx(200 * 2 / 98)
+
+
+def test_mismatch_refuses_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.mismatch_pct([], [])
+    with pytest.raises(measure.MeasureError):
+        measure.mismatch_pct([1e-6, 2e-6], [1e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.mismatch_pct([0.0], [0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.mismatch_pct([float("nan")], [1e-6])
+
+
+def test_worst_picks_the_right_end():
+    assert measure.worst([3.0, 1.0, 2.0], "min") == 1.0
+    assert measure.worst([1.0, 3.0, 2.0], "max") == 3.0
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+# TUNING
+def test_slope_of_a_known_line():
+    assert measure.slope([0.35, 0.42], [15.50e9, 15.53e9]) == pytest.approx(0.03e9 / 0.07)
+    assert measure.slope([0.42, 0.35], [15.53e9, 15.50e9]) == pytest.approx(0.03e9 / 0.07)
+    with pytest.raises(measure.MeasureError):
+        measure.slope([0.5, 0.5], [1.0, 2.0])
+
+
+def test_band_overlap_of_known_bands():
+    # step 60 MHz, each band 150 MHz wide: overlap 90 MHz, 150 %
+    low = 15.0e9 + 60e6 * np.arange(4)
+    high = low + 150e6
+    assert measure.band_overlap_pct(low, high) == pytest.approx(150.0)
+
+
+def test_band_overlap_takes_the_least_pair_in_any_order():
+    low = np.array([15.00e9, 15.06e9, 15.12e9])
+    high = np.array([15.10e9, 15.14e9, 15.20e9])  # pairs overlap by 40 and 20 MHz
+    assert measure.band_overlap_pct(low, high) == pytest.approx(100 * 20e6 / 60e6, rel=1e-6)
+    assert measure.band_overlap_pct(low[::-1], high[::-1]) == pytest.approx(100 * 20e6 / 60e6, rel=1e-6)
+    # a falling tuning sense gives the same
+    assert measure.band_overlap_pct(high, low) == pytest.approx(100 * 20e6 / 60e6, rel=1e-6)
+
+
+def test_band_gap_is_negative_overlap():
+    low = np.array([15.0e9, 15.1e9])
+    high = np.array([15.05e9, 15.15e9])
+    assert measure.band_overlap_pct(low, high) == pytest.approx(-50.0)
+
+
+def test_band_overlap_refuses_bad_tables():
+    with pytest.raises(measure.MeasureError):
+        measure.band_overlap_pct([15e9], [15.1e9])
+    with pytest.raises(measure.MeasureError):
+        measure.band_overlap_pct([15e9, float("nan")], [15.1e9, 15.2e9])
+    with pytest.raises(measure.MeasureError):
+        measure.band_overlap_pct([15e9, 15e9], [15.1e9, 15.1e9])
+
+
+def test_reach():
+    assert measure.reach([0, 1], [15.4e9, 15.6e9], [15.6e9, 15.8e9], 15.5e9)
+    assert not measure.reach([0, 1], [15.6e9, 15.7e9], [15.7e9, 15.8e9], 15.5e9)
+    with pytest.raises(measure.MeasureError):
+        measure.reach([0], [15.4e9, 15.6e9], [15.6e9, 15.8e9], 15.5e9)

@@ -1,0 +1,83 @@
+import math
+
+import numpy as np
+import pytest
+from scipy import integrate, signal
+
+from lacos import model
+
+
+def test_known_loop_bandwidth_and_margin():
+    # fc 1.00 MHz with zero and pole a factor 4.3 away
+    loop = model.loop_for(1.0e6, 4.3)
+    fc, margin = model.crossover(loop)
+    assert fc == pytest.approx(1.0e6, rel=1e-3)
+    assert margin == pytest.approx(63.8, abs=0.1)
+    assert model.bandwidth(loop) == pytest.approx(1.505e6, rel=2e-3)
+
+
+def test_margin_falls_as_the_pole_closes_in():
+    wide, narrow = model.loop_for(1e6, 4.3), model.loop_for(1e6, 2.0)
+    assert model.crossover(narrow)[1] < model.crossover(wide)[1]
+
+
+def test_bandwidth_scales_with_pump_current():
+    loop = model.loop_for(1e6, 4.3)
+    low = model.bandwidth(loop, icp=25e-6)
+    high = model.bandwidth(loop, icp=100e-6)
+    assert low < model.bandwidth(loop) < high
+
+
+def test_filter_against_a_numerical_solution():
+    loop = model.loop_for(1e6, 4.3)
+    current, span = 50e-6, 100e-9
+
+    def network(_, state):
+        vctrl, vz, _ = state
+        through = (vctrl - vz) / loop.resistance
+        return [(current - through) / loop.c2, through / loop.c1, vctrl]
+
+    solved = integrate.solve_ivp(network, (0, span), [0.6, 0.6, 0.0], rtol=1e-10, atol=1e-14)
+    filt = model.Filter(loop, 0.6)
+    area = filt.advance(current, span)
+    assert filt.vctrl == pytest.approx(solved.y[0, -1], rel=1e-6)
+    assert area == pytest.approx(solved.y[2, -1], rel=1e-6)
+    filt.advance(0.0, 1e-3)
+    assert filt.vctrl == pytest.approx(0.6 + current * span / (loop.c1 + loop.c2), rel=1e-6)
+
+
+def test_lock_voltage_of_a_linear_oscillator():
+    loop = model.loop_for(1e6, 4.3, reference=490e6)
+    assert loop.frequency(loop.lock_voltage()) == pytest.approx(32 * 490e6, rel=1e-9)
+
+
+def step_response(loop, step, times):
+    """Continuous-time phase error after a phase step of the feedback, from the linear loop."""
+    vctrl = loop.lock_voltage()
+    icp, kvco = loop.up(vctrl), loop.gain(vctrl)
+    total = loop.c1 + loop.c2
+    pole = loop.resistance * loop.c1 * loop.c2 / total
+    numerator = np.array([loop.resistance * loop.c1, 1.0]) * icp * kvco / loop.ratio
+    denominator = np.polymul([total * pole, total, 0.0], [1.0, 0.0])
+    closed = (denominator, np.polyadd(denominator, numerator))
+    _, response = signal.step(closed, T=times)
+    return step * response
+
+
+@pytest.mark.parametrize("step", [200e-12, -200e-12])
+def test_phase_step_follows_the_linear_loop(step):
+    loop = model.loop_for(1e6, 4.3)
+    cycles = 2000
+    times, errors, _ = model.simulate(loop, cycles, loop.lock_voltage(), step)
+    expected = step_response(loop, step, times)
+    assert errors[0] == pytest.approx(step, rel=1e-3)
+    assert np.max(np.abs(errors - expected)) < 0.05 * abs(step)
+    assert abs(errors[-1]) < 0.05 * abs(step)
+
+
+def test_a_swapped_pump_runs_away():
+    loop = model.loop_for(1e6, 4.3)
+    up, down = loop.up, loop.down
+    loop.up, loop.down = (lambda v: -up(v)), (lambda v: -down(v))
+    _, errors, _ = model.simulate(loop, 300, loop.lock_voltage(), 100e-12)
+    assert abs(errors[-1]) > 100e-12

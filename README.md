@@ -1,0 +1,54 @@
+# LACOS
+
+LACOS is a 16 GHz sampling-clock PLL on IHP SG13G2, a hard IP block for an RF-sampling ADC. It multiplies a
+484.375 to 500 MHz reference by 32 to give 15.5 to 16.0 GHz from a differential CML buffer. The loop is an
+integer-N, type II, third-order charge-pump PLL designed at transistor level in hand-written ngspice
+subcircuits. Its charge pump runs on the 1.2 V core supply with a replica branch whose node an amplifier holds
+at the control voltage, so the up and down sources see equal drain voltages across the lock window and their
+currents match without trim.
+
+```
+ref_in ─ refrx ─ ref ─┬──────────────► pfd ─ up/dn ─► pump ─ vctrl ─┬─ filter
+                      ├─► monitor ◄─ fb ─┘                           ├─► window ─ above/below ─► logic
+                      └─► tspc÷4 ─ clk_ref4 ─► logic ◄─ fb4 ─ tspc÷4 │
+                                                 │                   └─► vco ─┬─► outbuf ─► out_p/out_n
+                                                 │                            └─► cml÷2 ×3 ─► cml2cmos ─► tspc÷2 ×2 ─► fb
+                                                 └─ band[4:0], preset, pump_en, mon_code[5:0], lock
+bias ─► pump, vco, cml, outbuf; vmid to the pump's preset switch; vlo, vhi to the window
+```
+
+The monitor, the lock window, the divide-by-4 stages and the logic are not built yet. They are listed in
+signoff/pending.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The sign-off command `signoff` must be on the PATH, with ngspice 45 and the IHP SG13G2 PDK under `PDK_ROOT`.
+The project does not ship or test `signoff`. It is the project's sign-off, and only a run that ends in
+SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in signoff/pending.
+
+Run the tests (this is what CI runs before `signoff run`):
+
+    make test
+
+Run the closed loop at the typical corner and write the lock-transient plot (doc/lock_transient_tt.png):
+
+    make loop
+
+Other targets: `make vco` (tuning curves, doc/tuning_tt.png), `make pump`, `make outbuf` (output buffer at
+typical, fast and the slow-and-cold crossing) and `make signoff` (every bench at every corner, about the time
+given below). `CORNER=slow` or `CORNER=fast` selects another corner.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one subcircuit a block, and circuits/lacos.sp, the analog top level |
+| benches/ | sign-off benches (vco.py, pump.py, loop.py), the output buffer deck and the block decks under blocks/ |
+| lacos/ | measurements, the ngspice runner and the loop model |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review, failure notes and plots |
+| tests/ | unit tests of the measurements and the model |
