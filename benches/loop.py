@@ -8,7 +8,7 @@ from scipy import optimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lacos import measure, model  # noqa: E402
+from lacos import measure, model, search  # noqa: E402
 from lacos.oscillator import oscillator_body, read_frequency  # noqa: E402
 from lacos.spice import Corner, SimulationError, table  # noqa: E402
 
@@ -18,19 +18,24 @@ REFERENCE_HZ = 492.1875e6  # 15.75 GHz, mid-range
 PERIOD = 1.0 / REFERENCE_HZ
 VCO_STEP = 1.25e-12  # 50 points a 16 GHz cycle, for the fit and the transistor run alike
 SETTLE_STEP = 10e-12
-SETTLE_STOP = 3.5e-6
-SETTLE_LAG = 0.45e-9  # feedback lag set at the start, so that at least 300 ps remain after refrx
-TRANSISTOR_LAG = 0.40e-9
-ENABLE = 0.2e-9
+SETTLE_STOP = 2.5e-6
+LAG = 0.40e-9  # feedback behind the reference at the pfd when the runs start
+SOURCE_DELAY = PERIOD / 4
+RECEIVER_SETTLED = 5e-9
 FIT_POINTS = (0.35, 0.45, 0.55, 0.65, 0.75, 0.85)
 WINDOW_CYCLES = 500  # reference cycles in one band-search count
+RANGE_HZ = (15.5e9, 16.0e9)
 
 
 # STIMULI
 def reference_source(delay):
-    """50 ohm source with 80 ps edges; its first rising edge starts at delay."""
-    return (f"vref refsrc 0 pulse(-0.4 0.4 {delay:.6e} 80p 80p {0.5 * PERIOD - 80e-12:.6e} {PERIOD:.6e})\n"
-            "rref refsrc ref_in 50")
+    """50 ohm source, 0.8 Vpp with 80 ps edges. It starts at its mean value, mid-way up its first rising edge at
+    delay, so the receiver's coupling capacitor starts charged to its running value."""
+    rise, half = 80e-12, PERIOD / 2
+    points = [(0, 0), (rise / 2, 0.4), (half - rise / 2, 0.4), (half + rise / 2, -0.4), (PERIOD - rise / 2, -0.4),
+              (PERIOD, 0)]
+    shape = " ".join(f"{time:.6e} {volts}" for time, volts in points)
+    return f"vref refsrc 0 pwl({shape}) r=0 td={delay:.6e}\nrref refsrc ref_in 50"
 
 
 def supplies():
@@ -38,8 +43,10 @@ def supplies():
 
 
 def logic(preset_until, enable_from, reset_until):
-    """The sequencer's outputs with 50 ps edges."""
+    """The sequencer's outputs, each switching once with a 50 ps edge (none switches at or before 0)."""
     def step(name, node, start, end, at):
+        if at <= 0:
+            return f"{name} {node} 0 {end}"
         return f"{name} {node} 0 pwl(0 {start} {at:.4e} {start} {at + 50e-12:.4e} {end})"
     return "\n".join([step("vpreset", "preset", "{vdd}", 0, preset_until), step("ven", "en", 0, "{vdd}", enable_from),
                       step("vrst", "rst", "{vdd}", 0, reset_until)])
@@ -51,35 +58,43 @@ def band_sources(code, vdd):
 
 
 # FITS
+def reference_edges(corner):
+    """Rising edges of refrx's output for the reference source, which fix where the runs place the feedback."""
+    body = "\n".join([supplies(), reference_source(SOURCE_DELAY), "xrefrx ref_in ref vdd 0 refrx", "cw_ref ref 0 10f",
+                      "xpfd ref fb rst up upb dn dnb vdd 0 pfd", "vfb fb 0 0", "vrst rst 0 {vdd}",
+                      ".options method=trap", f".tran {SETTLE_STEP:.3e} {RECEIVER_SETTLED + 3 * PERIOD:.4e} 0 "
+                      f"{SETTLE_STEP:.3e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+                      "wrdata fit_ref.dat v(ref)", ".endc"])
+    corner.run("fit_ref", "reference receiver timing", body)
+    data = table(corner.folder / "fit_ref.dat")
+    edges = measure.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
+    edges = edges[edges > RECEIVER_SETTLED]
+    if edges.size < 2:
+        raise measure.MeasureError("refrx gave no settled edges")
+    return edges[0]
+
+
 def oscillator_points(corner, name, points):
     corner.run(name, "oscillator fit", oscillator_body(corner, name, points), minutes=20)
     return {point: read_frequency(corner, name, *point) for point in points}
 
 
-def band_search(corner, vmid):
+def band_search(corner, vmid, reference=REFERENCE_HZ, cache=None):
     """The code that successive approximation and the neighbour check pick at vmid, counting at fvco/32."""
-    cache = {}
+    cache = {} if cache is None else cache
 
     def count(code):
         if code not in cache:
             cache[code] = oscillator_points(corner, f"search{code}", [(code, vmid)])[code, vmid]
-        return int(np.floor(cache[code] * WINDOW_CYCLES / (RATIO * REFERENCE_HZ)))
+        return int(np.floor(cache[code] * WINDOW_CYCLES / (RATIO * reference)))
 
-    falling = count(31) < count(0)  # higher codes switch in more capacitance
-    code = 0
-    for bit in (4, 3, 2, 1, 0):
-        trial = code | (1 << bit)
-        fast = count(trial) > WINDOW_CYCLES
-        if fast == falling:
-            code = trial
-    near = [candidate for candidate in (code - 1, code, code + 1) if 0 <= candidate < 32]
-    best = min(near, key=lambda candidate: abs(count(candidate) - WINDOW_CYCLES))
-    return best, {code: frequency for code, frequency in cache.items()}
+    best = search.successive_approximation(count, WINDOW_CYCLES)
+    return best, dict(cache)
 
 
-def fit_oscillator(corner, code):
-    found = oscillator_points(corner, "fit", [(code, v) for v in FIT_POINTS])
-    coefficients = np.polyfit(np.array(FIT_POINTS) - 0.6, [found[code, v] for v in FIT_POINTS], 3)
+def fit_oscillator(corner, code, points=FIT_POINTS, name="fit"):
+    found = oscillator_points(corner, name, [(code, v) for v in points])
+    coefficients = np.polyfit(np.array(points) - 0.6, [found[code, v] for v in points], min(3, len(points) - 1))
     return np.poly1d(coefficients), found
 
 
@@ -120,16 +135,8 @@ def fit_reset_delay(corner):
         ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata fit_pfd.dat v(up) v(dn)", ".endc"])
     corner.run("fit_pfd", "pfd reset pulse", body)
     data = table(corner.folder / "fit_pfd.dat")
-    widths = []
-    for name in ("v(up)", "v(dn)"):
-        rise = measure.crossings(data["time"], data[name], corner.vdd / 2, "rise")
-        fall = measure.crossings(data["time"], data[name], corner.vdd / 2, "fall")
-        rise = rise[rise > 2e-9]
-        fall = np.array([next(f for f in fall if f > r) for r in rise])
-        widths.extend(fall - rise)
-    if not widths:
-        raise measure.MeasureError("the pfd gave no reset pulse")
-    return float(np.mean(widths))
+    widths = [measure.pulse_widths(data["time"], data[name], corner.vdd / 2, after=2e-9) for name in ("v(up)", "v(dn)")]
+    return float(np.mean(np.concatenate(widths)))
 
 
 def fit_filter(corner):
@@ -155,14 +162,15 @@ def fit_filter(corner):
 
 
 # SETTLING RUN
-def settle_body(corner, frequency, code, lag, ideal=()):
+def settle_body(corner, frequency, code, first_ref, ideal=()):
     f3, f2, f1, f0 = np.pad(frequency.coeffs, (4 - len(frequency.coeffs), 0))
-    phase0 = -(PERIOD / 4 + 40e-12 + lag) * REFERENCE_HZ
+    phase0 = -(first_ref + LAG) * REFERENCE_HZ
+    enable = first_ref - 0.3e-9
     pfd = "pfd_ideal" if "pfd" in ideal else "pfd"
     pump = "pump_ideal" if "pump" in ideal else "pump"
     return "\n".join([
         f'.include "{ROOT / "benches/loop/oscdiv.sp"}"', f'.include "{ROOT / "benches/loop/ideal.sp"}"' * bool(ideal),
-        supplies(), reference_source(PERIOD / 4), logic(ENABLE, ENABLE, ENABLE),
+        supplies(), reference_source(SOURCE_DELAY), logic(enable, enable, enable),
         "xbias ib_pump ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vhi vdd vdda 0 bias",
         *(f"xq{name} {name} {name} 0 0 npn13G2 Nx=1" for name in ("ib_vco", "ib_div1", "ib_div2", "ib_div3", "ib_buf")),
         "clo vlo 0 50f", "chi vhi 0 50f",
@@ -186,10 +194,11 @@ def edge_errors(data, vdd, ref="v(ref)", fb="v(fb)"):
 
 
 def settle(corner, frequency, code, ideal=()):
-    corner.run("settle", "settling run", settle_body(corner, frequency, code, SETTLE_LAG, ideal), minutes=40)
+    first_ref = reference_edges(corner)
+    corner.run("settle", "settling run", settle_body(corner, frequency, code, first_ref, ideal), minutes=40)
     data = table(corner.folder / "settle.dat")
     times, errors = edge_errors(data, corner.vdd)
-    after = times > ENABLE
+    after = times > first_ref - 0.2e-9
     times, errors = times[after], errors[after]
     voltages = np.interp(times, data["time"], data["v(vctrl)"])
     return times, errors, voltages
@@ -200,7 +209,7 @@ def transistor_body(corner, code, vlock, ref_delay, reset_until, stop, enabled):
     return "\n".join([
         f'.include "{ROOT / "circuits/lacos.sp"}"',
         supplies(), reference_source(ref_delay), band_sources(code, corner.vdd),
-        logic(0.0, 0.0 if enabled else 1.0, reset_until),
+        logic(0.0, 0.0 if enabled else stop, reset_until),
         "xpll ref_in b4 b3 b2 b1 b0 rst en preset outp outn vdd vdda 0 lacos",
         "rconv outp outn 100", "cconvp outp 0 150f", "cconvn outn 0 150f",
         f".ic v(xpll.vctrl)={vlock:.5f} v(xpll.xfilter.nz)={vlock:.5f} "
@@ -214,28 +223,31 @@ def transistor_body(corner, code, vlock, ref_delay, reset_until, stop, enabled):
 
 
 def transistor_runs(corner, code, vlock):
-    """Twin run with the pump disabled, then the run with it enabled, the reference placed so that the
-    feedback lags it by TRANSISTOR_LAG at the first counted edge."""
+    """Twin run with the pump disabled, then the run with it enabled, with the reference moved so that the
+    feedback lags it by LAG at the first counted edge."""
     start = 3.0e-9  # oscillator and dividers settled
-    stop = start + 12 * PERIOD
+    stop = start + 12.5 * PERIOD
     corner.run("twin", "transistor run, pump disabled",
-               transistor_body(corner, code, vlock, PERIOD / 4, start - 0.3e-9, stop, False), minutes=30)
+               transistor_body(corner, code, vlock, SOURCE_DELAY, stop, stop, False), minutes=30)
     twin = table(corner.folder / "twin.dat")
     feedback = measure.crossings(twin["time"], twin["v(xpll.fb)"], corner.vdd / 2)
-    first = feedback[feedback > start + TRANSISTOR_LAG + 0.1e-9][0]
-    ref_delay = first - TRANSISTOR_LAG - 60e-12  # refrx delay estimate; the measured error is what counts
-    ref_delay -= np.floor((ref_delay - 0.1e-9) / PERIOD) * PERIOD
-    corner.run("main", "transistor run", transistor_body(corner, code, vlock, ref_delay, start - 0.3e-9, stop, True),
+    reference = measure.crossings(twin["time"], twin["v(xpll.ref)"], corner.vdd / 2)
+    first = feedback[feedback > start + LAG + 0.1e-9][0]
+    shift = (first - LAG - reference[reference > 1e-9][0]) % PERIOD
+    # Releasing the pfd just before the first counted reference edge lets it see that edge first.
+    corner.run("main", "transistor run",
+               transistor_body(corner, code, vlock, SOURCE_DELAY + shift, first - LAG - 0.3e-9, stop, True),
                minutes=30)
-    # The reference only reaches the disabled pump, so the twin's feedback edges are measured against the main
-    # run's reference edges.
+
+    # The reference only reaches the pfd and the disabled pump in the twin, so the twin's feedback edges are
+    # measured against the main run's reference edges.
     main = table(corner.folder / "main.dat")
     reference = measure.crossings(main["time"], main["v(xpll.ref)"], corner.vdd / 2)
-    reference = reference[reference > first - TRANSISTOR_LAG - 0.3e-9]
+    reference = reference[reference > first - LAG - 0.2e-9]
     results = {}
     for name, data in (("twin", twin), ("main", main)):
-        feedback = measure.crossings(data["time"], data["v(xpll.fb)"], corner.vdd / 2)
-        times, errors = measure.phase_errors(reference, feedback)
+        edges = measure.crossings(data["time"], data["v(xpll.fb)"], corner.vdd / 2)
+        times, errors = measure.phase_errors(reference, edges)
         results[name] = (times, errors, data)
     return results
 
@@ -247,16 +259,73 @@ def count_error(data, vdd):
     feedback = feedback[feedback > 3.0e-9]
     if feedback.size < 3:
         raise measure.MeasureError("fewer than three feedback edges in the transistor run")
-    counts = [np.count_nonzero((oscillator >= a) & (oscillator < b)) for a, b in zip(feedback[:-1], feedback[1:])]
+    counts = list(measure.cycles_between(feedback, oscillator))
     return int(max(abs(count - RATIO) for count in counts)), counts
+
+
+def report_transistor(corner, code, vlock, summary):
+    """Run the transistor loop and its twin, print their figures, and return the start error."""
+    runs = transistor_runs(corner, code, vlock)
+    twin_times, twin_errors, _ = runs["twin"]
+    main_times, main_errors, data = runs["main"]
+    cycles = min(11, twin_errors.size, main_errors.size)
+    if cycles < 11:
+        raise measure.MeasureError(f"only {cycles} edge pairs in the transistor runs")
+    sign = np.sign(main_errors[0])
+    correction = sign * (twin_errors[10] - main_errors[10])
+    count, counts = count_error(data, corner.vdd)
+    window = (data["time"] >= main_times[0]) & (data["time"] <= main_times[10])
+    power = -(corner.vdd * np.mean(data["i(vvdd)"][window]) + corner.vdda * np.mean(data["i(vvdda)"][window]))
+
+    # FIGURES (transistor run: every analog block on transistors)
+    print(f"tran_start_error_ps = {abs(main_errors[0]) * 1e12:.1f}")
+    print(f"tran_correction_ps = {correction * 1e12:.2f}")
+    print(f"tran_count_error = {count}")
+    print(f"tran_power_mw = {power * 1e3:.2f}")
+    summary |= {"main_errors": list(main_errors[:cycles]), "twin_errors": list(twin_errors[:cycles]),
+                "counts": counts, "power_w": power}
+    return abs(main_errors[0])
+
+
+def report_model(corner):
+    """Bandwidth and phase margin of the loop fitted at this corner, locked at both ends of the range."""
+    up, down, vmid = fit_pump(corner)
+    reset_delay = fit_reset_delay(corner)
+    resistance, c1, c2 = fit_filter(corner)
+    cache = {}
+    for output in RANGE_HZ:
+        reference = output / RATIO
+        code, _ = band_search(corner, vmid, reference, cache)
+        frequency, _ = fit_oscillator(corner, code, (0.35, 0.5, 0.6, 0.7, 0.85), f"model{code}")
+        loop = model.Loop(up, down, lambda v: float(frequency(v - 0.6)), resistance, c1, c2, reset_delay, reference,
+                          RATIO)
+        vlock = loop.lock_voltage(0.0, 1.2)
+        fc, margin = model.crossover(loop)
+
+        # FIGURES (model, fitted at this corner)
+        print(f"# {output / 1e9:.1f} GHz: code {code}, lock at {vlock:.3f} V, Kvco {loop.gain(vlock) / 1e6:.0f} MHz/V, "
+              f"Icp {up(vlock) * 1e6:.1f} uA, fc {fc / 1e6:.3f} MHz")
+        print(f"bandwidth_mhz = {model.bandwidth(loop) / 1e6:.3f}")
+        print(f"phase_margin_deg = {margin:.2f}")
+    print(f"cpu_s = {corner.cpu_seconds():.1f}")
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--skip-transistor", action="store_true", help="settling run only, while designing")
     parser.add_argument("--ideal", default="", help="blocks of the settling run replaced by ideal ones: pfd,pump")
+    parser.add_argument("--model", action="store_true", help="fits and the model's figures at both range ends")
+    parser.add_argument("--transistor-only", metavar="CODE,VLOCK", help="the transistor run alone, while designing")
     args = parser.parse_args()
     corner = Corner.from_environment()
+    if args.transistor_only:
+        code, vlock = args.transistor_only.split(",")
+        report_transistor(corner, int(code), float(vlock), {})
+        return
+
+    if args.model:
+        report_model(corner)
+        return
 
     # FITS
     up, down, vmid = fit_pump(corner)
@@ -295,26 +364,7 @@ def main():
     start_errors = [abs(errors[0])]
 
     if not args.skip_transistor:
-        # FIGURES (transistor run: every analog block on transistors)
-        runs = transistor_runs(corner, code, vlock)
-        twin_times, twin_errors, _ = runs["twin"]
-        main_times, main_errors, data = runs["main"]
-        cycles = min(11, twin_errors.size, main_errors.size)
-        if cycles < 11:
-            raise measure.MeasureError(f"only {cycles} edge pairs in the transistor runs")
-        sign = np.sign(main_errors[0])
-        correction = sign * (twin_errors[10] - main_errors[10])
-        count, counts = count_error(data, corner.vdd)
-        window = (data["time"] >= main_times[0]) & (data["time"] <= main_times[10])
-        power = -(corner.vdd * np.mean(data["i(vvdd)"][window]) + corner.vdda * np.mean(data["i(vvdda)"][window]))
-        start_errors.append(abs(main_errors[0]))
-        print(f"tran_start_error_ps = {abs(main_errors[0]) * 1e12:.1f}")
-        print(f"tran_correction_ps = {correction * 1e12:.2f}")
-        print(f"tran_count_error = {count}")
-        print(f"tran_power_mw = {power * 1e3:.2f}")
-        summary |= {"main_errors": list(main_errors[:cycles]), "twin_errors": list(twin_errors[:cycles]),
-                    "counts": counts, "power_w": power}
-
+        start_errors.append(report_transistor(corner, code, vlock, summary))
     print(f"start_error_ps = {min(start_errors) * 1e12:.1f}")
     (corner.folder / "loop.json").write_text(json.dumps(summary, indent=1, default=float))
     print(f"cpu_s = {corner.cpu_seconds():.1f}")

@@ -129,3 +129,28 @@ def worst(values, sense="max"):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError("no finite figures to pick from")
     return float(values.max() if sense == "max" else values.min())
+
+
+def pulse_widths(time, value, level, after=0.0):
+    """Width of each high pulse that starts after the given time and ends inside the trace."""
+    rise = crossings(time, value, level, "rise")
+    fall = crossings(time, value, level, "fall")
+    rise = rise[rise > after]
+    widths = []
+    for start in rise:
+        later = fall[fall > start]
+        if later.size:
+            widths.append(later[0] - start)
+    if not widths:
+        raise MeasureError("no complete pulse in the trace")
+    return np.array(widths)
+
+
+def cycles_between(edges, fast_edges):
+    """How many fast edges fall in each interval between consecutive edges."""
+    edges = np.asarray(edges, dtype=float)
+    fast_edges = np.asarray(fast_edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("counting needs two or more edges")
+    return np.array([np.count_nonzero((fast_edges >= start) & (fast_edges < end))
+                     for start, end in zip(edges[:-1], edges[1:])])

@@ -78,7 +78,9 @@ def table(path):
     path = Path(path)
     if not path.exists():
         raise SimulationError(f"{path} was not written")
-    lines = path.read_text().split("\n")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if len(lines) < 3:
+        raise SimulationError(f"{path} holds fewer than two rows")
     names = [name.lower() for name in lines[0].split()]
     try:
         data = np.loadtxt(lines[1:], ndmin=2)

@@ -182,3 +182,33 @@ def test_reach():
     assert not measure.reach([0, 1], [15.6e9, 15.7e9], [15.7e9, 15.8e9], 15.5e9)
     with pytest.raises(measure.MeasureError):
         measure.reach([0], [15.4e9, 15.6e9], [15.6e9, 15.8e9], 15.5e9)
+
+
+# PULSES AND COUNTS
+def test_pulse_widths_of_known_pulses():
+    time, value = square(500e6, 10e-9)  # 1 ns high each 2 ns
+    assert measure.pulse_widths(time, value, 0.6) == pytest.approx(np.full(4, 1e-9), abs=2e-12)
+
+
+def test_pulse_widths_are_not_the_low_time():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    value = np.where((time % 2e-9) < 0.136e-9, 1.2, 0.0)
+    value[0] = 0.0
+    widths = measure.pulse_widths(time, value, 0.6, after=1e-9)
+    assert widths == pytest.approx(np.full(4, 0.136e-9), abs=2e-12)
+
+
+def test_pulse_widths_refuse_a_flat_trace():
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_widths([0.0, 1.0, 2.0], [0.0, 0.0, 0.0], 0.5)
+
+
+def test_cycles_between_counts_each_interval():
+    slow = np.arange(4) * 32.0
+    fast = np.concatenate([np.arange(0, 32), np.arange(32, 63), np.linspace(64, 95.9, 33)])
+    assert list(measure.cycles_between(slow, fast)) == [32, 31, 33]
+
+
+def test_cycles_between_needs_two_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.cycles_between([1.0], [0.5, 1.5])

@@ -25,11 +25,14 @@ cfb_load fb 0 10f    $ monitor and divide-by-4 estimate
 * DETECTOR
 xdut ref fb rst up upb dn dnb vdd_pfd 0 pfd
 
-* PUMP SWITCH GATES
-cup up 0 5f    $ estimate until the pump exists
-cupb upb 0 5f
-cdn dn 0 5f
-cdnb dnb 0 5f
+* PUMP AS LOAD
+vpump_supply vdd_pump 0 {vdd}
+ipump_reference vdd_pump pump_bias dc 25u
+vpump_mid pump_mid 0 0.6
+vpump_enable pump_enable 0 {vdd}
+vpump_preset pump_preset 0 0
+vpump_ctrl pump_ctrl 0 0.6
+xpump up upb dn dnb pump_enable pump_preset pump_mid pump_bias pump_ctrl vdd_pump 0 pump
 
 .options method=trap
 .control

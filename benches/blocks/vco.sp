@@ -22,9 +22,17 @@ ibias vdda ibias 100u
 xdut vctrl b4 b3 b2 b1 b0 ibias outp outn vdda 0 vco
 
 * LOAD
-* Estimated inputs of cmldiv stage 1 and outbuf, 40 fF a side, until both blocks are characterised.
-cload_p outp 0 40f
-cload_n outn 0 40f
+* The first divider, itself loaded by the second, and the output buffer into the converter input.
+ibdiv1 vdda ib_div1 100u
+ibdiv2 vdda ib_div2 100u
+ibbuf vdda ib_buf 100u
+xdiv1 outp outn d1p d1n ib_div1 vdda 0 cmldiv ntail=25 nx=2 lload=1.35u cside=10u wsw=0.8u lshift=15u
+xdiv2 d1p d1n d2p d2n ib_div2 vdda 0 cmldiv ntail=6 nx=1 lload=6.5u cside=20u wsw=6u lshift=6u
+rd2 d2p d2n 2k
+xbuf outp outn clkp clkn ib_buf vdda 0 outbuf
+rconv clkp clkn 100
+cconvp clkp 0 150f
+cconvn clkn 0 150f
 
 * TRANSIENT
 * The collector kick starts the oscillation at once, and the period is averaged over
@@ -42,13 +50,13 @@ meas tran t_first when vdiff=0 rise=1 td=1.5n
 meas tran t_last when vdiff=0 rise=26 td=1.5n
 meas tran swing_vppd pp vdiff from=2.5n to=3.5n
 meas tran isupply avg i(vsupply) from=2.5n to=3.5n
+meas tran tail_avg_v avg v(xdut.tail) from=2.5n to=3.5n
 meas tran vbc_p_max max vbc_p from=2.5n to=3.5n
 meas tran vbc_n_max max vbc_n from=2.5n to=3.5n
 meas tran tail_min_v min v(xdut.tail) from=2.5n to=3.5n
 meas tran base_vpp pp v(xdut.basep) from=2.5n to=3.5n
 let freq_ghz = 25 / (t_last - t_first) / 1e9
-let isupply_ma = -1000 * isupply
 let vbc_max_v = (vbc_p_max + vbc_n_max + abs(vbc_p_max - vbc_n_max)) / 2
-print freq_ghz isupply_ma vbc_max_v
+print freq_ghz vbc_max_v
 .endc
 .end

@@ -1,0 +1,36 @@
+import pytest
+
+from lacos import spice
+
+
+def test_table_reads_named_columns(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("time v(ref) v(fb)\n0 0 1.2\n1e-12 0.6 1.1\n2e-12 1.2 0\n")
+    data = spice.table(path)
+    assert list(data) == ["time", "v(ref)", "v(fb)"]
+    assert data["v(ref)"][1] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("text", ["time v(ref)\n0 0\n1 x\n", "time v(ref)\n0 0\n", "time v(ref)\n0 0 1\n1 1 1\n", ""])
+def test_table_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "run.dat"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        spice.table(path)
+
+
+def test_table_refuses_a_missing_file(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.table(tmp_path / "absent.dat")
+
+
+def test_values_reads_name_number_lines():
+    log = "x = 1\nfreq_ghz = 1.575e+01\nqnet = failed\nskew = -2e-11\n"
+    assert spice.values(log) == {"x": 1.0, "freq_ghz": 15.75, "skew": -2e-11}
+
+
+def test_corner_needs_signoff(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.Corner.from_environment()
