@@ -49,8 +49,8 @@ xm_transfer_diode transfer transfer vss vss sg13_lv_nmos w=4u l=4u ng=1
 xm_transfer_sink core_vdd transfer vss vss sg13_lv_nmos w=4u l=4u ng=1  $ one unit into the vdd mirror
 xm_vdd_diode core_vdd core_vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
 
-* PUMP REFERENCE, 25 UA
-xm_out_pump ib_pump core_vdd vdd vdd sg13_lv_pmos w=24u l=2u ng=2  $ 2.4 units, trimmed for the transfer loss
+* PUMP REFERENCE, 17.5 UA
+xm_out_pump ib_pump core_vdd vdd vdd sg13_lv_pmos w=16.8u l=2u ng=2  $ 1.68 units for Icp = 35 uA, trimmed for the transfer loss
 
 * WINDOW LADDER, 20 UA
 xm_ladder vhi core_vdd vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ two units, 0.36 V of headroom at 1.14 V

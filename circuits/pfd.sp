@@ -22,10 +22,10 @@ xmn_fb_b fb_y fb fb_n2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 xmn_fb_c fb_n2 fb_x vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 
 * FLIP-FLOP OUTPUTS
-xmp_up_q up_q ref_y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ fans out to both output paths
-xmn_up_q up_q ref_y vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmp_dn_q dn_q fb_y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmn_dn_q dn_q fb_y vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmp_up_q up_q ref_y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ fans out to both output paths
+xmn_up_q up_q ref_y vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmp_dn_q dn_q fb_y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xmn_dn_q dn_q fb_y vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * RESET NOR
 xmp_both_a both_n1 ref_y vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2  $ series pair sized for a fast reset edge
@@ -35,24 +35,37 @@ xmn_both_b reset fb_y vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xc_delay reset vss cap_cmim w=1.2u l=1.2u  $ 2.2 fF trims the reset pulse
 
 * UP OUTPUTS
-xmp_up_i up_i up_q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ fan-out of two to the output inverter
-xmn_up_i up_i up_q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmp_up up up_i vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ 5 fF pump switch gate plus wire
-xmn_up up up_i vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmn_up_pass up_t vdd up_q vss sg13_lv_nmos w=0.35u l=0.13u ng=1  $ always-on pass gate, sized so upb crosses with up
-xmp_up_pass up_t vss up_q vdd sg13_lv_pmos w=0.7u l=0.13u ng=1
-xmp_upb upb up_t vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmn_upb upb up_t vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmp_up_i up_i up_q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ fan-out of three to the output inverter
+xmn_up_i up_i up_q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmp_up up up_i vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2  $ about 25 fF of PMOS switch gate, edges near 40 ps
+xmn_up up up_i vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+xmn_up_pass up_t vdd up_q vss sg13_lv_nmos w=0.7u l=0.13u ng=1  $ always-on pass gate, sized so upb crosses with up
+xmp_up_pass up_t vss up_q vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
+xmp_upb upb up_t vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2  $ fall faster than rise, to meet up
+xmn_upb upb up_t vss vss sg13_lv_nmos w=3.6u l=0.13u ng=2
 
 * DOWN OUTPUTS
-xmp_dn_i dn_i dn_q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmn_dn_i dn_i dn_q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmp_dn dn dn_i vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmn_dn dn dn_i vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmn_dn_pass dn_t vdd dn_q vss sg13_lv_nmos w=0.35u l=0.13u ng=1
-xmp_dn_pass dn_t vss dn_q vdd sg13_lv_pmos w=0.7u l=0.13u ng=1
-xmp_dnb dnb dn_t vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmn_dnb dnb dn_t vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmp_dn_i dn_i dn_q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmn_dn_i dn_i dn_q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmp_dn dn dn_i vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2  $ same as up, so both flip-flops see equal loads
+xmn_dn dn dn_i vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+xmn_dn_pass dn_t vdd dn_q vss sg13_lv_nmos w=0.7u l=0.13u ng=1
+xmp_dn_pass dn_t vss dn_q vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
+xmp_dnb dnb dn_t vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xmn_dnb dnb dn_t vss vss sg13_lv_nmos w=3.6u l=0.13u ng=2
+
+* OUTPUT ALIGNMENT
+* Weak cross-coupled inverters make up and upb, and dn and dnb, switch with equal
+* edges. The pump's steering pairs turn off near one rail, so a slower edge on
+* one side of a pair shifts its charge by several picoseconds.
+xmp_up_hold_i up_i up_t vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmn_up_hold_i up_i up_t vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_up_hold_t up_t up_i vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmn_up_hold_t up_t up_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_dn_hold_i dn_i dn_t vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmn_dn_hold_i dn_i dn_t vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_dn_hold_t dn_t dn_i vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmn_dn_hold_t dn_t dn_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * WIRE
 cw_ref_y ref_y vss 1f  $ wire
