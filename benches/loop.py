@@ -25,17 +25,24 @@ RECEIVER_SETTLED = 5e-9
 FIT_POINTS = (0.35, 0.45, 0.55, 0.65, 0.75, 0.85)
 WINDOW_CYCLES = 500  # reference cycles in one band-search count
 RANGE_HZ = (15.5e9, 16.0e9)
+DETECTOR_SKEWS = (-300e-12, -40e-12, 0.0, 40e-12, 300e-12)
 
 
 # STIMULI
 def reference_source(delay):
-    """50 ohm source, 0.8 Vpp with 80 ps edges. It starts at its mean value, mid-way up its first rising edge at
-    delay, so the receiver's coupling capacitor starts charged to its running value."""
+    """The reference from a 50 ohm source. It starts at its mean value, so the receiver's coupling capacitor
+    starts charged to its running value."""
+    return trapezoid("vref", "refsrc", delay) + "\nrref refsrc ref_in 50"
+
+
+def trapezoid(name, node, delay):
+    """0.8 Vpp with 80 ps edges, starting at its mean mid-way up its first rising edge at delay."""
     rise, half = 80e-12, PERIOD / 2
     points = [(0, 0), (rise / 2, 0.4), (half - rise / 2, 0.4), (half + rise / 2, -0.4), (PERIOD - rise / 2, -0.4),
               (PERIOD, 0)]
     shape = " ".join(f"{time:.6e} {volts}" for time, volts in points)
-    return f"vref refsrc 0 pwl({shape}) r=0 td={delay:.6e}\nrref refsrc ref_in 50"
+    when = delay if isinstance(delay, str) else f"{delay:.6e}"
+    return f"{name} {node} 0 pwl({shape}) r=0 td={when}"
 
 
 def supplies():
@@ -137,6 +144,40 @@ def fit_reset_delay(corner):
     data = table(corner.folder / "fit_pfd.dat")
     widths = [measure.pulse_widths(data["time"], data[name], corner.vdd / 2, after=2e-9) for name in ("v(up)", "v(dn)")]
     return float(np.mean(np.concatenate(widths)))
+
+
+def fit_detector(corner, vlock):
+    """Net pump charge a cycle against the skew of feedback behind reference, with vctrl held at the lock
+    voltage, as an effective skew (charge over the mean pump current) for the model."""
+    stop = SOURCE_DELAY + 7 * PERIOD
+    body = [supplies(), trapezoid("vref", "refsrc", SOURCE_DELAY), "rref refsrc ref_in 50",
+            trapezoid("vfb", "fbsrc", "{source_delay + skew}"), "rfb fbsrc fb_in 50",
+            f".param source_delay={SOURCE_DELAY:.6e} skew=0",
+            "xref ref_in ref vdd 0 refrx", "xfb fb_in fb vdd 0 refrx", "cw_ref ref 0 10f", "cw_fb fb 0 10f",
+            "xpfd ref fb rst up upb dn dnb vdd 0 pfd", "vrst rst 0 0", "ven en 0 {vdd}", "vpreset preset 0 0",
+            "xbias ib_pump ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vhi vdd vdda 0 bias",
+            *(f"xq{name} {name} {name} 0 0 npn13G2 Nx=1" for name in ("ib_vco", "ib_div1", "ib_div2", "ib_div3", "ib_buf")),
+            "clo vlo 0 50f", "chi vhi 0 50f",
+            "xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 pump", f"vctrl vctrl 0 {vlock:.5f}",
+            ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, skew in enumerate(DETECTOR_SKEWS):
+        body += [f"alterparam skew = {skew:.4e}", "reset", f"tran 1p {stop:.4e} 0 2p",
+                 f"wrdata detector{index}.dat v(ref) v(fb) i(vctrl)", "destroy all"]
+    body.append(".endc")
+    corner.run("fit_detector", "pfd and pump charge against skew", "\n".join(body))
+    skews, widths = [], []
+    for index in range(len(DETECTOR_SKEWS)):
+        data = table(corner.folder / f"detector{index}.dat")
+        reference = measure.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
+        feedback = measure.crossings(data["time"], data["v(fb)"], corner.vdd / 2)
+        counted = reference[reference > SOURCE_DELAY + 2.5 * PERIOD]
+        times, errors = measure.phase_errors(counted, feedback)
+        # The source pushes charge into vctrl when the pump sources, so its current reads positive.
+        charge = measure.charge_per_cycle(data["time"], data["i(vctrl)"], counted, 3)
+        skews.append(float(np.mean(errors[:3])))
+        widths.append(charge)
+    order = np.argsort(skews)
+    return np.array(skews)[order], np.array(widths)[order]
 
 
 def fit_filter(corner):
@@ -336,6 +377,9 @@ def main():
     resistance, c1, c2 = fit_filter(corner)
     loop = model.Loop(up, down, oscillator, resistance, c1, c2, reset_delay, REFERENCE_HZ, RATIO)
     vlock = loop.lock_voltage(0.2, 1.0)
+    skews, charges = fit_detector(corner, vlock)
+    icp = 0.5 * (up(vlock) + down(vlock))
+    loop.detector = model.detector_table(skews, charges / icp)
 
     # SETTLING RUN
     times, errors, voltages = settle(corner, frequency, code, tuple(filter(None, args.ideal.split(","))))
@@ -350,13 +394,15 @@ def main():
                header="time_s error_s vctrl_v model_error_s")
     summary = {"code": code, "searched_hz": searched, "vmid": vmid, "vlock": vlock, "reset_delay": reset_delay,
                "resistance": resistance, "c1": c1, "c2": c2, "fit_hz": {str(k): v for k, v in fitted.items()},
-               "icp_up": up(vlock), "icp_down": down(vlock)}
+               "icp_up": up(vlock), "icp_down": down(vlock), "detector_skews": list(skews),
+               "detector_charges": list(charges)}
 
     # FIGURES (settling run: transistors but for a behavioural oscillator and divider; model: fitted at this corner)
     print(f"band_code = {code}")
     print(f"lock_v = {vlock:.4f}")
     print(f"kvco_lock_mhz_v = {loop.gain(vlock) / 1e6:.1f}")
     print(f"reset_delay_ps = {reset_delay * 1e12:.1f}")
+    print(f"detector_zero_ps = {np.interp(0.0, charges, skews) * 1e12:.2f}")
     print(f"settle_start_error_ps = {abs(errors[0]) * 1e12:.1f}")
     print(f"settle_error_ps = {np.max(np.abs(errors[last])) * 1e12:.2f}")
     print(f"settle_vctrl_v = {voltages[-1]:.4f}")

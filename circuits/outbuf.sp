@@ -13,8 +13,8 @@ xrbn vbb bn vss rppd w=0.5u l=10u b=0
 * INPUT COUPLING
 * The coupling caps are kept small because the tank sees them. About 25 fF a side
 * still switches the pair, since the peaking coil gives the stage its gain.
-xccp inp bp cap_cmim w=4.75u l=4.75u                           ; 34 fF
-xccn inn bn cap_cmim w=4.75u l=4.75u
+xccp inp bp cap_cmim w=4.1u l=4.1u                           ; 25 fF, the most that keeps vbc under 0.3 V at fast
+xccn inn bn cap_cmim w=4.1u l=4.1u
 cbpp bp vss 3f                                                 ; bottom plate and wire
 cbpn bn vss 3f
 

@@ -147,10 +147,31 @@ def pulse_widths(time, value, level, after=0.0):
 
 
 def cycles_between(edges, fast_edges):
-    """How many fast edges fall in each interval between consecutive edges."""
+    """Fast cycles in each interval between consecutive edges.
+
+    Each edge is matched to its nearest fast edge and the cycles are counted between those, so a fast edge that
+    falls on a slow one, as a divider's own input edge does, is counted once."""
     edges = np.asarray(edges, dtype=float)
     fast_edges = np.asarray(fast_edges, dtype=float)
     if edges.size < 2:
         raise MeasureError("counting needs two or more edges")
-    return np.array([np.count_nonzero((fast_edges >= start) & (fast_edges < end))
-                     for start, end in zip(edges[:-1], edges[1:])])
+    if fast_edges.size < 2 or edges[0] < fast_edges[0] or edges[-1] > fast_edges[-1]:
+        raise MeasureError("the fast edges must span the slow ones")
+    nearest = np.array([int(np.argmin(np.abs(fast_edges - edge))) for edge in edges])
+    return np.diff(nearest)
+
+
+def charge_per_cycle(time, current, edges, cycles):
+    """Charge a cycle, from the integral of current over whole periods that start half a period before the
+    first of the given edges."""
+    time, current = _trace(time, current)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < cycles + 1:
+        raise MeasureError(f"{edges.size} edges, fewer than the {cycles + 1} needed")
+    span = edges[cycles] - edges[0]
+    start = edges[0] - 0.5 * span / cycles
+    end = start + span
+    if start < time[0] or end > time[-1]:
+        raise MeasureError("the integration window leaves the trace")
+    grid = np.linspace(start, end, 20001)
+    return float(np.trapezoid(np.interp(grid, time, current), grid) / cycles)

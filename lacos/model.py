@@ -18,6 +18,7 @@ class Loop:
     reset_delay: float  # both pump switches on for this long at every edge pair
     reference: float  # Hz
     ratio: int = 32
+    detector: callable = None  # net pump charge a cycle over Icp (s) against phase error (s), from a PFD and pump run
 
     def gain(self, vctrl, dv=5e-3):
         """Oscillator gain in Hz/V."""
@@ -26,6 +27,23 @@ class Loop:
     def lock_voltage(self, low=0.0, high=1.2):
         target = self.ratio * self.reference
         return optimize.brentq(lambda v: self.frequency(v) - target, low, high, xtol=1e-7)
+
+
+def detector_table(skews, widths):
+    """Effective pump pulse width against phase error, interpolated in a table and continued at unit slope
+    beyond its ends, where the PFD's pulses are long and its gain is one."""
+    skews = np.asarray(skews, dtype=float)
+    widths = np.asarray(widths, dtype=float)
+    if skews.size < 2 or skews.shape != widths.shape or np.any(np.diff(skews) <= 0):
+        raise ValueError("the detector table needs two or more rising skews, each with a width")
+
+    def width(error):
+        if error < skews[0]:
+            return float(widths[0] + error - skews[0])
+        if error > skews[-1]:
+            return float(widths[-1] + error - skews[-1])
+        return float(np.interp(error, skews, widths))
+    return width
 
 
 # LINEAR LOOP
@@ -141,12 +159,19 @@ def simulate(loop, cycles, vctrl, error):
             run(0.0, first - now)
         first = max(first, now)
         second = max(second, first)
-        late = feedback_edge > reference_edge
-        one_side = loop.up(filt.vctrl) if late else -loop.down(filt.vctrl)
-        run(one_side, second - first)
-        both = loop.up(filt.vctrl) - loop.down(filt.vctrl)
-        run(both, loop.reset_delay)
+        error = feedback_edge - reference_edge
+        if loop.detector is None:
+            one_side = loop.up(filt.vctrl) if error > 0 else -loop.down(filt.vctrl)
+            run(one_side, second - first)
+            run(loop.up(filt.vctrl) - loop.down(filt.vctrl), loop.reset_delay)
+        else:
+            # The fitted charge stands for the whole pulse pair, reset overlap and switching charge included.
+            width = loop.detector(error)
+            current = loop.up(filt.vctrl) if width > 0 else -loop.down(filt.vctrl)
+            run(current, abs(width))
+            if now < second + loop.reset_delay:
+                run(0.0, second + loop.reset_delay - now)
         times.append(reference_edge)
-        errors.append(feedback_edge - reference_edge)
+        errors.append(error)
         voltages.append(filt.vctrl)
     return np.array(times), np.array(errors), np.array(voltages)

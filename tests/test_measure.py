@@ -204,11 +204,39 @@ def test_pulse_widths_refuse_a_flat_trace():
 
 
 def test_cycles_between_counts_each_interval():
-    slow = np.arange(4) * 32.0
-    fast = np.concatenate([np.arange(0, 32), np.arange(32, 63), np.linspace(64, 95.9, 33)])
+    fast = np.arange(0.0, 200.0)
+    slow = np.array([0.3, 32.3, 63.3, 96.3])
     assert list(measure.cycles_between(slow, fast)) == [32, 31, 33]
+
+
+def test_cycles_between_with_edges_on_fast_edges():
+    fast = np.arange(0.0, 200.0) * 63.4e-12
+    slow = np.array([10, 42, 74, 106]) * 63.4e-12 + np.array([1e-18, -1e-18, 1e-18, -1e-18])
+    assert list(measure.cycles_between(slow, fast)) == [32, 32, 32]
+
+
+def test_cycles_between_refuses_fast_edges_that_stop_early():
+    with pytest.raises(measure.MeasureError):
+        measure.cycles_between([0.5, 40.5], np.arange(0.0, 20.0))
 
 
 def test_cycles_between_needs_two_edges():
     with pytest.raises(measure.MeasureError):
         measure.cycles_between([1.0], [0.5, 1.5])
+
+
+# CHARGE
+def test_charge_per_cycle_of_known_pulses():
+    time = np.arange(0.0, 20e-9, 1e-12)
+    current = np.where((time % 2e-9) < 0.2e-9, 50e-6, 0.0)  # 10 fC each 2 ns
+    edges = np.arange(2e-9, 20e-9, 2e-9)
+    assert measure.charge_per_cycle(time, current, edges, 6) == pytest.approx(10e-15, rel=1e-2)
+    assert measure.charge_per_cycle(time, -current, edges, 6) == pytest.approx(-10e-15, rel=1e-2)
+
+
+def test_charge_per_cycle_refuses_a_short_trace():
+    time = np.arange(0.0, 4e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.charge_per_cycle(time, np.zeros_like(time), [1e-9, 3e-9, 5e-9, 7e-9], 3)
+    with pytest.raises(measure.MeasureError):
+        measure.charge_per_cycle(time, np.zeros_like(time), [1e-9, 3e-9], 3)

@@ -81,3 +81,43 @@ def test_a_swapped_pump_runs_away():
     loop.up, loop.down = (lambda v: -up(v)), (lambda v: -down(v))
     _, errors, _ = model.simulate(loop, 300, loop.lock_voltage(), 100e-12)
     assert abs(errors[-1]) > 100e-12
+
+
+def test_an_ideal_detector_table_matches_the_plain_model():
+    loop = model.loop_for(1e6, 4.3)
+    _, plain, _ = model.simulate(loop, 400, loop.lock_voltage(), 200e-12)
+    loop.detector = lambda error: error
+    loop.up = loop.down = lambda v: 50e-6
+    _, tabled, _ = model.simulate(loop, 400, loop.lock_voltage(), 200e-12)
+    assert np.max(np.abs(plain - tabled)) < 0.02 * 200e-12
+
+
+def test_detector_gain_speeds_the_settling():
+    loop = model.loop_for(1e6, 4.3)
+    loop.detector = lambda error: error
+    _, unity, _ = model.simulate(loop, 300, loop.lock_voltage(), 100e-12)
+    loop.detector = lambda error: 1.5 * error
+    _, higher, _ = model.simulate(loop, 300, loop.lock_voltage(), 100e-12)
+    assert abs(higher[100]) < abs(unity[100])
+
+
+def test_detector_offset_sets_the_static_error():
+    loop = model.loop_for(1e6, 4.3)
+    loop.detector = lambda error: error - 5e-12
+    _, errors, _ = model.simulate(loop, 6000, loop.lock_voltage(), 0.0)
+    assert errors[-1] == pytest.approx(5e-12, abs=0.5e-12)
+
+
+def test_detector_table_interpolates_and_extends():
+    width = model.detector_table([-300e-12, 0.0, 300e-12], [-290e-12, -10e-12, 310e-12])
+    assert width(0.0) == pytest.approx(-10e-12)
+    assert width(150e-12) == pytest.approx(150e-12)
+    assert width(400e-12) == pytest.approx(410e-12)
+    assert width(-400e-12) == pytest.approx(-390e-12)
+
+
+def test_detector_table_refuses_unordered_skews():
+    with pytest.raises(ValueError):
+        model.detector_table([0.0, -1e-12], [0.0, 0.0])
+    with pytest.raises(ValueError):
+        model.detector_table([0.0], [0.0])

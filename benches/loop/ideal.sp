@@ -1,4 +1,3 @@
-* Ideal PFD and pump, used only while the loop was first closed
 .subckt pfd_ideal ref fb rst up upb dn dnb vdd vss
 aref [ref fb rst] [refd fbd rstd] adc
 .model adc adc_bridge(in_low=0.55 in_high=0.65 rise_delay=1e-12 fall_delay=1e-12)
