@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/lacos.toml
 CORNER ?= tt
 
-.PHONY: venv test signoff loop vco pump outbuf plots
+.PHONY: venv test signoff loop vco pump outbuf results
 
 venv: .venv/bin/python
 .venv/bin/python: requirements.txt
@@ -27,3 +27,13 @@ vco: venv
 
 pump: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) pump --corner $(CORNER)
+
+# Output buffer at typical, at fast and at the slow-and-cold crossing
+outbuf:
+	signoff sim $(CONFIG) outbuf --corner tt --out build/signoff/outbuf_tt
+	signoff sim $(CONFIG) outbuf --corner fast --out build/signoff/outbuf_fast
+	signoff sim $(CONFIG) outbuf --corner slow --at temp=-40 --out build/signoff/outbuf_slow_cold
+
+# Results table of the last whole sign-off run
+results: venv
+	$(PYTHON) doc/results.py build/signoff/lacos/spec/values.csv "signoff run signoff/lacos.toml" > doc/results.md

@@ -8,12 +8,13 @@ import numpy as np  # noqa: E402
 
 
 def tuning(source, target):
-    data = np.genfromtxt(source, delimiter=",", names=True)
-    columns = [name for name in data.dtype.names if name.startswith("f_")]
-    volts = [float(name.split("_")[1]) for name in columns]
+    with open(source) as handle:
+        header = handle.readline().strip().split(",")
+    data = np.loadtxt(source, delimiter=",", skiprows=1, ndmin=2)
+    volts = [float(name.split("_")[1]) for name in header[1:]]
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
     for row in data:
-        axes.plot(volts, [row[name] for name in columns], color="tab:blue", linewidth=0.8)
+        axes.plot(volts, row[1:], color="tab:blue", linewidth=0.8)
     axes.axhspan(15.5, 16.0, color="tab:green", alpha=0.15, label="15.5 to 16.0 GHz")
     axes.axvspan(0.42, 0.78, color="gray", alpha=0.12, label="search window")
     axes.set_xlabel("vctrl (V)")

@@ -22,7 +22,12 @@ signoff/pending.
 
 ## Results
 
-RESULTS_TABLE
+Every row is run by `signoff run signoff/lacos.toml` at the typical, slow and fast corners. The whole table,
+with the worst figure at each corner and its source, is doc/results.md, generated from the last whole run by
+doc/results.py. All figures are from the schematic or from the model fitted to it. No block is drawn yet, so
+no figure is from an extracted layout.
+
+RESULTS_SUMMARY
 
 ## Use
 
@@ -39,8 +44,11 @@ Run the closed loop at the typical corner and write the lock-transient plot (doc
     make loop
 
 Other targets: `make vco` (tuning curves, doc/tuning_tt.png), `make pump`, `make outbuf` (output buffer at
-typical, fast and the slow-and-cold crossing) and `make signoff` (every bench at every corner, about the time
-given below). `CORNER=slow` or `CORNER=fast` selects another corner.
+typical, fast and the slow-and-cold crossing), `make signoff` (every bench at every corner) and `make results`
+(doc/results.md from the last whole run). `CORNER=slow` or `CORNER=fast` selects another corner.
+
+The Python packages (numpy, scipy, matplotlib, pytest) are installed by `make venv` into .venv from
+requirements.txt, and the sign-off benches run with that environment first on the PATH.
 
 ## Layout of the repository
 
