@@ -150,18 +150,24 @@ def fit_detector(corner, vlock):
     """Net pump charge a cycle against the skew of feedback behind reference, with vctrl held at the lock
     voltage, as an effective skew (charge over the mean pump current) for the model."""
     stop = SOURCE_DELAY + 7 * PERIOD
+    first_ref = reference_edges(corner)
     body = [supplies(), trapezoid("vref", "refsrc", SOURCE_DELAY), "rref refsrc ref_in 50",
             trapezoid("vfb", "fbsrc", "{source_delay + skew}"), "rfb fbsrc fb_in 50",
-            f".param source_delay={SOURCE_DELAY:.6e} skew=0",
+            f".param source_delay={SOURCE_DELAY:.6e} skew=0 release=0",
             "xref ref_in ref vdd 0 refrx", "xfb fb_in fb vdd 0 refrx", "cw_ref ref 0 10f", "cw_fb fb 0 10f",
-            "xpfd ref fb rst up upb dn dnb vdd 0 pfd", "vrst rst 0 0", "ven en 0 {vdd}", "vpreset preset 0 0",
+            "xpfd ref fb rst up upb dn dnb vdd 0 pfd", "vrst rst 0 pwl(0 {vdd} {release} {vdd} {release + 50e-12} 0)",
+            "ven en 0 {vdd}", "vpreset preset 0 0",
             "xbias ib_pump ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vhi vdd vdda 0 bias",
             *(f"xq{name} {name} {name} 0 0 npn13G2 Nx=1" for name in ("ib_vco", "ib_div1", "ib_div2", "ib_div3", "ib_buf")),
             "clo vlo 0 50f", "chi vhi 0 50f",
             "xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 pump", f"vctrl vctrl 0 {vlock:.5f}",
             ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
+    # A PFD that starts between two fixed edges can settle into either of two readings a period apart, so it is
+    # released just before the earlier edge of the pair that it must see first.
     for index, skew in enumerate(DETECTOR_SKEWS):
-        body += [f"alterparam skew = {skew:.4e}", "reset", f"tran 1p {stop:.4e} 0 2p",
+        release = first_ref + min(skew, 0.0) - 0.3e-9
+        body += [f"alterparam skew = {skew:.4e}", f"alterparam release = {release:.4e}", "reset",
+                 f"tran 1p {stop:.4e} 0 2p",
                  f"wrdata detector{index}.dat v(ref) v(fb) i(vctrl)", "destroy all"]
     body.append(".endc")
     corner.run("fit_detector", "pfd and pump charge against skew", "\n".join(body))
@@ -170,7 +176,7 @@ def fit_detector(corner, vlock):
         data = table(corner.folder / f"detector{index}.dat")
         reference = measure.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
         feedback = measure.crossings(data["time"], data["v(fb)"], corner.vdd / 2)
-        counted = reference[reference > SOURCE_DELAY + 2.5 * PERIOD]
+        counted = reference[reference > first_ref + 0.5 * PERIOD]
         times, errors = measure.phase_errors(counted, feedback)
         # The source pushes charge into vctrl when the pump sources, so its current reads positive.
         charge = measure.charge_per_cycle(data["time"], data["i(vctrl)"], counted, 3)

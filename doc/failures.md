@@ -184,3 +184,10 @@ The run then starts 401 ps from lock and reads +6.1 ps at tt.
 ### Static phase error of 30 ps
 
 The settling run locked, but held +32 ps between reference and feedback after 2.5 us, against 20 ps. The cause was in the PFD and pump, and its fix is the note on the PFD and pump static offset above.
+### Model agreement of 576% at fast
+
+The first model bench fitted the PFD and pump's charge at five fixed skews, with the PFD running from the start.
+At fast, with the feedback 300 ps early, the PFD settled into the reading a period away (up on for about
+1.7 ns a cycle) and the fit read +71 fC a cycle, so the model ran away and missed the settling run by 576%.
+A PFD between two fixed edges holds whichever reading its first edge gives it. The fit now holds the PFD reset
+until 0.3 ns before the earlier edge of each pair, and the same corner reads -13.6 fC at -300 ps.
