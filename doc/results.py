@@ -52,7 +52,9 @@ def main(values_csv, run_name):
         cells = []
         for corner in ("tt", "slow", "fast"):
             found = figures[row["name"]].get(corner)
-            if not found:
+            if corner not in row.get("corners", [corner]):
+                cells.append("not held")
+            elif not found:
                 cells.append("not run")
             elif len(found) == 1:
                 cells.append(f"{found[0]:.4g}")

@@ -27,7 +27,30 @@ with the worst figure at each corner and its source, is doc/results.md, generate
 doc/results.py. All figures are from the schematic or from the model fitted to it. No block is drawn yet, so
 no figure is from an extracted layout.
 
-RESULTS_SUMMARY
+| Row | Limit | tt | slow | fast | Run (source) |
+|---|---|---|---|---|---|
+| range_low | at most 15.5 GHz | 14.47 | 13.84 | 15.18 | vco bench (schematic) |
+| range_high | at least 16.0 GHz | 17.06 | 16.40 | 17.77 | vco bench (schematic) |
+| band_overlap | at least 30 % | 250 | 189 | 301 | vco bench (schematic) |
+| pump_mismatch | at most 2 %, 20 samples | 0.52 | 0.41 | 0.62 | pump bench (schematic, mismatch) |
+| bandwidth | 0.8 to 2.4 MHz | 1.54 to 1.68 | 1.41 to 1.51 | 1.47 to 1.73 | model bench (model fitted to the schematic) |
+| phase_margin | at least 55 deg | 63.4 | 63.0 | 63.4 | model bench (model fitted to the schematic) |
+| lock_tt, lock_corners | at most 20 ps | 3.96 | 4.45 | 1.17 | loop bench, settling run (schematic, behavioural oscillator and divider) |
+| lock_window | 0.35 to 0.85 V | 0.533 | 0.496 | 0.610 | loop bench, settling run |
+| lock_start | at least 300 ps | 386.7 | 381.3 | 400.3 | loop bench, settling and transistor runs |
+| lock_count | at most 0 | 0 | 0 | 0 | loop bench, transistor run (schematic) |
+| lock_correction | at least 1 ps | 9.35 | 6.98 | 11.86 | loop bench, transistor run against its twin (schematic) |
+| model_agreement | at most 20 % | 13.0 | 15.4 | 11.0 | loop bench, settling run against the model |
+| power | at most 60 mW | 32.7 | | | loop bench, transistor run (schematic) |
+
+Not yet built, and so open in signoff/pending: spur, static_error, monitor_error, window_high, window_low,
+jitter, logic_bench, flow_setup, flow_hold and flow_violations. The stretch rows spur_stretch and
+lock_time_stretch are not measured yet.
+
+The figures are from the last whole `signoff run` of this tree, run by .ci/run from a clean clone on eight
+cores. Its spec check took 38 minutes. Its CPU time per corner was about 18 to 21 minutes for the vco bench,
+3 to 4 minutes for the model bench, 29 to 31 minutes for the loop bench (of which the settling run is about 17)
+and a few seconds a sample for the pump bench.
 
 ## Use
 

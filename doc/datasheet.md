@@ -26,13 +26,18 @@ b4 to b0, rst, en and preset are not built yet.
 
 ## Loop
 
-| Parameter | Value | Source |
-|---|---|---|
-| Divide ratio | 32 (three CML and two TSPC divide-by-2 stages) | schematic |
-| Charge pump current | 50 uA up and down | schematic, pump bench |
-| Loop filter | R 10 kohm (rppd), C1 73 pF, C2 4.2 pF (cap_cmim) | schematic, filter fit of the loop bench |
-| PFD reset pulse | 136 ps at tt | schematic, loop bench fit |
-| Oscillator gain at lock | see the loop bench's kvco_lock_mhz_v | schematic |
+| Parameter | tt | slow | fast | Source |
+|---|---|---|---|---|
+| Divide ratio | 32 | 32 | 32 | three CML and two TSPC divide-by-2 stages |
+| Pump current at lock (up and down) | 36.4 uA | 31.6 uA | 42.7 uA | loop bench fit, schematic |
+| Loop filter | R 10 kohm, C1 73 pF, C2 4.2 pF | R and C at their wcs corners | R and C at their bcs corners | rppd and cap_cmim |
+| PFD reset pulse | 139 ps | 193 ps | 98.5 ps | loop bench fit, schematic |
+| Oscillator gain at lock, 15.75 GHz | 609 MHz/V | 587 MHz/V | 617 MHz/V | loop bench fit, schematic |
+| Lock voltage, 15.75 GHz | 0.534 V | 0.497 V | 0.611 V | loop bench fit, schematic |
+| PFD and pump zero of net charge | +4.6 ps | +5.5 ps | +0.5 ps | loop bench fit (feedback late), schematic |
+
+The pump current was set to 35 uA, below the plan's 50 uA, because the oscillator's gain near lock is about
+600 MHz/V rather than 400 MHz/V. The closed-loop bandwidth then stays between 1.4 and 1.8 MHz.
 
 ## Performance
 
