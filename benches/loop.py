@@ -9,7 +9,8 @@ from scipy import optimize
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lacos import measure, model, search  # noqa: E402
-from lacos.oscillator import oscillator_body, read_frequency  # noqa: E402
+from lacos.decks import bias_block  # noqa: E402
+from lacos.oscillator import bits, oscillator_body, read_frequency  # noqa: E402
 from lacos.spice import Corner, SimulationError, table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -60,8 +61,7 @@ def logic(preset_until, enable_from, reset_until):
 
 
 def band_sources(code, vdd):
-    bits = [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
-    return "\n".join(f"vb{bit} b{bit} 0 {level * vdd}" for bit, level in zip((4, 3, 2, 1, 0), bits))
+    return "\n".join(f"vb{bit} b{bit} 0 {level * vdd}" for bit, level in zip((4, 3, 2, 1, 0), bits(code)))
 
 
 # FITS
@@ -108,9 +108,7 @@ def fit_oscillator(corner, code, points=FIT_POINTS, name="fit"):
 def fit_pump(corner):
     body = "\n".join([
         supplies(),
-        "xbias ib_pump ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vhi vdd vdda 0 bias",
-        *(f"xq{name} {name} {name} 0 0 npn13G2 Nx=1" for name in ("ib_vco", "ib_div1", "ib_div2", "ib_div3", "ib_buf")),
-        "clo vlo 0 50f", "chi vhi 0 50f",
+        *bias_block(),
         "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", "ven en 0 {vdd}", "vpreset preset 0 0",
         "xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 pump",
         "vctrl vctrl 0 0.6",
@@ -135,8 +133,9 @@ def fit_reset_delay(corner):
         "vclk clksrc 0 pulse(0 {vdd} 0.5n 40p 40p 0.98n 2n)", "rra clksrc ref 50", "rfb clksrc fb 50",
         "vrst rst 0 0",
         "xpfd ref fb rst up upb dn dnb vdd 0 pfd",
-        "xpump up upb dn dnb en preset vmid ibias vctrl vdd 0 pump",
-        "ven en 0 {vdd}", "vpreset preset 0 0", "vmid vmid 0 0.6", "iib vdd ibias 50u", "vctrl vctrl 0 0.6",
+        *bias_block(),
+        "xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 pump",
+        "ven en 0 {vdd}", "vpreset preset 0 0", "vctrl vctrl 0 0.6",
         ".options method=trap",
         ".tran 1p 8.4n 0 2p",
         ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata fit_pfd.dat v(up) v(dn)", ".endc"])
@@ -146,20 +145,17 @@ def fit_reset_delay(corner):
     return float(np.mean(np.concatenate(widths)))
 
 
-def fit_detector(corner, vlock):
+def fit_detector(corner, vlock, first_ref):
     """Net pump charge a cycle against the skew of feedback behind reference, with vctrl held at the lock
     voltage, as an effective skew (charge over the mean pump current) for the model."""
     stop = SOURCE_DELAY + 7 * PERIOD
-    first_ref = reference_edges(corner)
     body = [supplies(), trapezoid("vref", "refsrc", SOURCE_DELAY), "rref refsrc ref_in 50",
             trapezoid("vfb", "fbsrc", "{source_delay + skew}"), "rfb fbsrc fb_in 50",
             f".param source_delay={SOURCE_DELAY:.6e} skew=0 release=0",
             "xref ref_in ref vdd 0 refrx", "xfb fb_in fb vdd 0 refrx", "cw_ref ref 0 10f", "cw_fb fb 0 10f",
             "xpfd ref fb rst up upb dn dnb vdd 0 pfd", "vrst rst 0 pwl(0 {vdd} {release} {vdd} {release + 50e-12} 0)",
             "ven en 0 {vdd}", "vpreset preset 0 0",
-            "xbias ib_pump ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vhi vdd vdda 0 bias",
-            *(f"xq{name} {name} {name} 0 0 npn13G2 Nx=1" for name in ("ib_vco", "ib_div1", "ib_div2", "ib_div3", "ib_buf")),
-            "clo vlo 0 50f", "chi vhi 0 50f",
+            *bias_block(),
             "xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 pump", f"vctrl vctrl 0 {vlock:.5f}",
             ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
     # A PFD that starts between two fixed edges can settle into either of two readings a period apart, so it is
@@ -177,7 +173,7 @@ def fit_detector(corner, vlock):
         reference = measure.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
         feedback = measure.crossings(data["time"], data["v(fb)"], corner.vdd / 2)
         counted = reference[reference > first_ref + 0.5 * PERIOD]
-        times, errors = measure.phase_errors(counted, feedback)
+        _, errors = measure.phase_errors(counted, feedback)
         # The source pushes charge into vctrl when the pump sources, so its current reads positive.
         charge = measure.charge_per_cycle(data["time"], data["i(vctrl)"], counted, 3)
         skews.append(float(np.mean(errors[:3])))
@@ -202,14 +198,13 @@ def fit_filter(corner):
         tau = r * c1 * c2 / total
         return 50e-6 * (t / total + r * c1 / total * c1 / total * (1 - np.exp(-t / tau)))
 
-    guess = (10e3, 73e-12, 4.2e-12)
     found, _ = optimize.curve_fit(lambda t, r, c1, c2: response(t, r * 1e4, c1 * 1e-10, c2 * 1e-11),
                                   time[keep], volts[keep], p0=(1.0, 0.73, 0.42))
     return found[0] * 1e4, found[1] * 1e-10, found[2] * 1e-11
 
 
 # SETTLING RUN
-def settle_body(corner, frequency, code, first_ref, ideal=()):
+def settle_body(corner, frequency, first_ref, ideal=()):
     f3, f2, f1, f0 = np.pad(frequency.coeffs, (4 - len(frequency.coeffs), 0))
     phase0 = -(first_ref + LAG) * REFERENCE_HZ
     enable = first_ref - 0.3e-9
@@ -218,9 +213,7 @@ def settle_body(corner, frequency, code, first_ref, ideal=()):
     return "\n".join([
         f'.include "{ROOT / "benches/loop/oscdiv.sp"}"', f'.include "{ROOT / "benches/loop/ideal.sp"}"' * bool(ideal),
         supplies(), reference_source(SOURCE_DELAY), logic(enable, enable, enable),
-        "xbias ib_pump ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vhi vdd vdda 0 bias",
-        *(f"xq{name} {name} {name} 0 0 npn13G2 Nx=1" for name in ("ib_vco", "ib_div1", "ib_div2", "ib_div3", "ib_buf")),
-        "clo vlo 0 50f", "chi vhi 0 50f",
+        *bias_block(),
         "xrefrx ref_in ref vdd 0 refrx", "cw_ref ref 0 10f",
         f"xpfd ref fb rst up upb dn dnb vdd 0 {pfd}",
         f"xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 {pump}",
@@ -240,9 +233,8 @@ def edge_errors(data, vdd, ref="v(ref)", fb="v(fb)"):
     return measure.phase_errors(reference, feedback)
 
 
-def settle(corner, frequency, code, ideal=()):
-    first_ref = reference_edges(corner)
-    corner.run("settle", "settling run", settle_body(corner, frequency, code, first_ref, ideal), minutes=40)
+def settle(corner, frequency, first_ref, ideal=()):
+    corner.run("settle", "settling run", settle_body(corner, frequency, first_ref, ideal), minutes=40)
     data = table(corner.folder / "settle.dat")
     times, errors = edge_errors(data, corner.vdd)
     after = times > first_ref - 0.2e-9
@@ -383,12 +375,13 @@ def main():
     resistance, c1, c2 = fit_filter(corner)
     loop = model.Loop(up, down, oscillator, resistance, c1, c2, reset_delay, REFERENCE_HZ, RATIO)
     vlock = loop.lock_voltage(0.2, 1.0)
-    skews, charges = fit_detector(corner, vlock)
+    first_ref = reference_edges(corner)
+    skews, charges = fit_detector(corner, vlock, first_ref)
     icp = 0.5 * (up(vlock) + down(vlock))
     loop.detector = model.detector_table(skews, charges / icp)
 
     # SETTLING RUN
-    times, errors, voltages = settle(corner, frequency, code, tuple(filter(None, args.ideal.split(","))))
+    times, errors, voltages = settle(corner, frequency, first_ref, tuple(filter(None, args.ideal.split(","))))
     last = times > times[-1] - 8.5 * PERIOD
 
     # MODEL OF THE SAME START

@@ -6,6 +6,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lacos import measure  # noqa: E402
+from lacos.decks import bias_block  # noqa: E402
 from lacos.spice import Corner, SimulationError, table  # noqa: E402
 
 LOW, HIGH, STEP = 0.35, 0.85, 0.01
@@ -14,9 +15,7 @@ LOW, HIGH, STEP = 0.35, 0.85, 0.01
 def body(corner):
     return "\n".join([
         "vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdda}",
-        "xbias ib_pump ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vhi vdd vdda 0 bias",
-        *(f"xq{name} {name} {name} 0 0 npn13G2 Nx=1" for name in ("ib_vco", "ib_div1", "ib_div2", "ib_div3", "ib_buf")),
-        "clo vlo 0 50f", "chi vhi 0 50f",
+        *bias_block(),
         "vup upsrc 0 0", "rup upsrc up 50", "vupb upbsrc 0 {vdd}", "rupb upbsrc upb 50",
         "vdn dnsrc 0 0", "rdn dnsrc dn 50", "vdnb dnbsrc 0 {vdd}", "rdnb dnbsrc dnb 50",
         "ven en 0 {vdd}", "vpreset preset 0 0",
