@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/lacos.toml
 CORNER ?= tt
 
-.PHONY: venv test signoff loop vco pump outbuf results
+.PHONY: venv test signoff loop vco pump outbuf results crossings
 
 venv: .venv/bin/python
 .venv/bin/python: requirements.txt
@@ -37,3 +37,7 @@ outbuf:
 # Results table of the last whole sign-off run
 results: venv
 	$(PYTHON) doc/results.py build/signoff/lacos/spec/values.csv "signoff run signoff/lacos.toml" > doc/results.md
+
+# Each block's shortest bench at the crossings of process, supply, temperature and passives
+crossings: venv
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) doc/crossings.py
