@@ -191,3 +191,19 @@ At fast, with the feedback 300 ps early, the PFD settled into the reading a peri
 1.7 ns a cycle) and the fit read +71 fC a cycle, so the model ran away and missed the settling run by 576%.
 A PFD between two fixed edges holds whichever reading its first edge gives it. The fit now holds the PFD reset
 until 0.3 ns before the earlier edge of each pair, and the same corner reads -13.6 fC at -300 ps.
+
+## Johnson divide-by-4
+
+### Operating point of the reference path at -40 C
+
+The first johnson bench stopped at tt and -40 C before its first step, because the operating point did not
+converge. Gmin stepping, source stepping and the transient operating point all failed, and at slow and cold every
+node of the reference receiver was left at NaN. The feedback path alone converged, and so did the divider alone
+with its clock held at mid-supply by a source. The receiver's output rests near mid-supply at DC, which leaves all
+nine inversions of the reference ring half on, and the solver could not find that point with the house 1 Tohm
+shunt. At slow and cold an .ic on the ring's state nodes and on the receiver's output did not help, and neither did
+more gmin or source steps. Without a shunt the whole deck converged except at slow and cold. The bench now sets
+rshunt to 10 Gohm, which converges at every corner at both ends of the temperature range (100 Gohm still failed at
+slow and cold). It leaks about 0.1 nA, which moves a 2 fF dynamic node by under 0.1 mV in a 1 ns clock phase. The
+circuit is unchanged. The top-level decks will meet the same point once the divider is placed on ref, so their
+shunt may need the same value.
