@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/lacos.toml
 CORNER ?= tt
 
-.PHONY: venv test signoff loop vco pump outbuf results
+.PHONY: venv test signoff loop vco pump outbuf johnson results
 
 venv: .venv/bin/python
 .venv/bin/python: requirements.txt
@@ -33,6 +33,12 @@ outbuf:
 	signoff sim $(CONFIG) outbuf --corner tt --out build/signoff/outbuf_tt
 	signoff sim $(CONFIG) outbuf --corner fast --out build/signoff/outbuf_fast
 	signoff sim $(CONFIG) outbuf --corner slow --at temp=-40 --out build/signoff/outbuf_slow_cold
+
+# Both divide-by-4 paths at one corner, then at fast with a low supply and hot
+johnson: venv
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) johnson --corner $(CORNER) --out build/signoff/johnson_$(CORNER)
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) johnson --corner fast --at vdd=1.14 --at temp=125 \
+		--out build/signoff/johnson_fast_low_hot
 
 # Results table of the last whole sign-off run
 results: venv

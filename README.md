@@ -17,8 +17,9 @@ ref_in ─ refrx ─ ref ─┬──────────────► pfd
 bias ─► pump, vco, cml, outbuf; vmid to the pump's preset switch; vlo, vhi to the window
 ```
 
-The monitor, the lock window, the divide-by-4 stages and the logic are not built yet. They are listed in
-signoff/pending.
+The monitor, the lock window and the logic are not built yet. They are listed in signoff/pending. The
+divide-by-4 stages (circuits/tspcdiv4.sp) are built and run in the johnson bench, but are not placed in
+circuits/lacos.sp yet.
 
 ## Results
 
@@ -66,9 +67,10 @@ Run the closed loop at the typical corner and write the lock-transient plot (doc
 
     make loop
 
-Other targets: `make vco` (tuning curves, doc/tuning_tt.png), `make pump`, `make outbuf` (output buffer at
-typical, fast and the slow-and-cold crossing), `make signoff` (every bench at every corner) and `make results`
-(doc/results.md from the last whole run). `CORNER=slow` or `CORNER=fast` selects another corner.
+Other targets: `make vco` (tuning curves, doc/tuning_tt.png), `make pump`, `make johnson` (both divide-by-4 paths,
+and fast at 1.14 V and 125 C), `make outbuf` (output buffer at typical, fast and the slow-and-cold crossing), `make
+signoff` (every bench at every corner) and `make results` (doc/results.md from the last whole run). `CORNER=slow`
+or `CORNER=fast` selects another corner.
 
 The Python packages (numpy, scipy, matplotlib, pytest) are installed by `make venv` into .venv from
 requirements.txt, and the sign-off benches run with that environment first on the PATH.

@@ -39,6 +39,29 @@ b4 to b0, rst, en and preset are not built yet.
 The pump current was set to 35 uA, below the plan's 50 uA, because the oscillator's gain near lock is about
 600 MHz/V rather than 400 MHz/V. The closed-loop bandwidth then stays between 1.4 and 1.8 MHz.
 
+## Divide-by-4 stages
+
+The reference and the feedback each pass a tspcdiv4, a two-stage Johnson counter of TSPC flip-flops, before the
+logic. Its outputs step through 00, 01, 11 and 10 as (q1, q0), one state a rising input edge, so q0 and q1 are
+both a quarter of the input rate and q1 lags q0 by one input period. Every state lies on the count, so the
+stage has no reset. It is built and measured in the johnson bench, but is not placed in circuits/lacos.sp yet.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 500 MHz from refrx (reference) or from the last tspcdiv (feedback) |
+| q0 | output | clk_ref4 or fb4, buffered for about 5 fF of cell inputs and 10 fF of wire |
+| q1 | output | ref_q1 or fbq, buffered and loaded as q0 |
+
+| Figure | tt | slow | fast | Source |
+|---|---|---|---|---|
+| Gray sequence errors, both paths | 0 | 0 | 0 | johnson bench, schematic |
+| q0 duty cycle, path farthest from 50 % | 49.4 % | 49.1 % | 49.5 % | johnson bench, schematic |
+| q0 to q1 delay | 1.001 periods | 1.002 periods | 1.001 periods | johnson bench, schematic |
+| Power of one stage | 19.7 uW | 17.5 uW | 22.6 uW | johnson bench, schematic |
+
+Each figure is the worst of -40 and 125 C, from `signoff sim` of the johnson bench at each corner. Sequence
+errors are counted over 23 steps of each path after 8 ns of start-up.
+
 ## Performance
 
 The table of every row of the specification and of the project's own rows, with the worst figure at each
