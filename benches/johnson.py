@@ -129,27 +129,28 @@ def main():
     data = table(corner.folder / "johnson.dat")
     time, supply = data["time"], float(np.median(data["v(vdd)"]))
 
-    figures = {}
-    for path, clock, q0, q1, source in (("ref", "ref", "clk_ref4", "ref_q1", "vref4"),
-                                         ("fb", "fb", "fb4", "fbq", "vfb4")):
-        figures[path] = (
-            sequence_errors(time, data[f"v({clock})"], data[f"v({q1})"], data[f"v({q0})"], supply, SETTLE),
-            duty_pct(time, data[f"v({q0})"], supply, SETTLE),
-            duty_pct(time, data[f"v({q1})"], supply, SETTLE),
-            delay_share(time, data[f"v({clock})"], data[f"v({q0})"], data[f"v({q1})"], supply, SETTLE),
-            -1e6 * supply * average_current(time, data[f"i({source})"], SETTLE))
+    paths = {"ref": ("ref", "clk_ref4", "ref_q1", "vref4"), "fb": ("fb", "fb4", "fbq", "vfb4")}
 
     # FIGURES (schematic, johnson bench)
-    for path, (errors, q0_duty, q1_duty, delay, power) in figures.items():
-        print(f"{path}_sequence_errors = {errors}")
-        print(f"{path}_q0_duty_pct = {q0_duty:.2f}")
-        print(f"{path}_q1_duty_pct = {q1_duty:.2f}")
-        print(f"{path}_q0_q1_delay_periods = {delay:.3f}")
-        print(f"{path}_power_uw = {power:.1f}")
-    print(f"sequence_errors = {sum(row[0] for row in figures.values())}")
-    print(f"q0_duty_pct = {farthest([row[1] for row in figures.values()], 50):.2f}")
-    print(f"q0_q1_delay_periods = {farthest([row[3] for row in figures.values()], 1):.3f}")
-    print(f"power_uw = {measure.worst([row[4] for row in figures.values()]):.1f}")
+    # The sequence comes first, so a ring that stops still prints its errors before the duty fails.
+    errors = {}
+    for path, (clock, q0, q1, _) in paths.items():
+        errors[path] = sequence_errors(time, data[f"v({clock})"], data[f"v({q1})"], data[f"v({q0})"], supply, SETTLE)
+        print(f"{path}_sequence_errors = {errors[path]}")
+    print(f"sequence_errors = {sum(errors.values())}")
+
+    duties, delays, powers = [], [], []
+    for path, (clock, q0, q1, source) in paths.items():
+        duties.append(duty_pct(time, data[f"v({q0})"], supply, SETTLE))
+        delays.append(delay_share(time, data[f"v({clock})"], data[f"v({q0})"], data[f"v({q1})"], supply, SETTLE))
+        powers.append(-1e6 * supply * average_current(time, data[f"i({source})"], SETTLE))
+        print(f"{path}_q0_duty_pct = {duties[-1]:.2f}")
+        print(f"{path}_q1_duty_pct = {duty_pct(time, data[f'v({q1})'], supply, SETTLE):.2f}")
+        print(f"{path}_q0_q1_delay_periods = {delays[-1]:.3f}")
+        print(f"{path}_power_uw = {powers[-1]:.1f}")
+    print(f"q0_duty_pct = {farthest(duties, 50):.2f}")
+    print(f"q0_q1_delay_periods = {farthest(delays, 1):.3f}")
+    print(f"power_uw = {measure.worst(powers):.1f}")
     print(f"cpu_s = {corner.cpu_seconds():.1f}")
 
 
