@@ -17,7 +17,7 @@ xmn5_0 n3_0 b0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * SECOND FLIP-FLOP
 * q1 takes q0 at each rising clock edge, through the inverted state sb0.
-xmp1_1 n1_1 sb0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+xmp1_1 n1_1 sb0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ sized as the first flip-flop
 xmp2_1 a1 clk n1_1 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 xmn1_1 a1 sb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmp3_1 b1 clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
