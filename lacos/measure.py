@@ -175,3 +175,54 @@ def charge_per_cycle(time, current, edges, cycles):
         raise MeasureError("the integration window leaves the trace")
     grid = np.linspace(start, end, 20001)
     return float(np.trapezoid(np.interp(grid, time, current), grid) / cycles)
+
+
+def trip_points(time, control, output, level, turn, sense):
+    """Control voltages at which a comparator output asserts and releases, over a ramp of control that rises
+    until turn and then falls.
+
+    For sense 'above' the output asserts (rises) on the way up and releases (falls) on the way down; for
+    'below' it releases on the way up and asserts on the way down. Each half must hold exactly that one edge,
+    so chatter, a missing switch or a swapped sense fails. Hysteresis is positive when the output holds its
+    state past the point where it changed."""
+    time, control = _trace(time, control)
+    _, output = _trace(time, output)
+    if sense not in ("above", "below"):
+        raise MeasureError(f"sense must be 'above' or 'below', not {sense!r}")
+    if not time[0] < turn < time[-1]:
+        raise MeasureError("the turn of the ramp lies outside the trace")
+    edges = {edge: crossings(time, output, level, edge) for edge in ("rise", "fall")}
+    first, second = ("rise", "fall") if sense == "above" else ("fall", "rise")
+    up = edges[first][edges[first] < turn]
+    down = edges[second][edges[second] > turn]
+    stray = np.count_nonzero(edges[first] > turn) + np.count_nonzero(edges[second] < turn)
+    if up.size != 1 or down.size != 1 or stray:
+        raise MeasureError(f"expected one {first} on the way up and one {second} on the way down, found "
+                           f"{up.size} and {down.size} with {stray} more")
+    up_v = float(np.interp(up[0], time, control))
+    down_v = float(np.interp(down[0], time, control))
+    asserts, releases = (up_v, down_v) if sense == "above" else (down_v, up_v)
+    hysteresis = asserts - releases if sense == "above" else releases - asserts
+    return {"assert": asserts, "release": releases, "hysteresis": hysteresis, "centre": 0.5 * (up_v + down_v),
+            "times": (float(up[0]), float(down[0]))}
+
+
+def kick(time, value, edges, near, far):
+    """Largest departure of value from its local straight line within near of each edge. The line is fitted to
+    the points between near and far on both sides of the edge, so a slow ramp does not count."""
+    time, value = _trace(time, value)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0 or not 0 < near < far:
+        raise MeasureError("a kick needs edges and 0 < near < far")
+    worst_kick = 0.0
+    for edge in edges:
+        offset = time - edge
+        fit = (np.abs(offset) > near) & (np.abs(offset) <= far)
+        if np.count_nonzero(fit & (offset < 0)) < 3 or np.count_nonzero(fit & (offset > 0)) < 3:
+            raise MeasureError(f"too few points either side of the edge at {edge:.4g} s")
+        line = np.polyfit(offset[fit], value[fit], 1)
+        inside = np.abs(offset) <= near
+        if not np.any(inside):
+            raise MeasureError(f"no point within {near:.3g} s of the edge at {edge:.4g} s")
+        worst_kick = max(worst_kick, float(np.max(np.abs(value[inside] - np.polyval(line, offset[inside])))))
+    return worst_kick

@@ -240,3 +240,87 @@ def test_charge_per_cycle_refuses_a_short_trace():
         measure.charge_per_cycle(time, np.zeros_like(time), [1e-9, 3e-9, 5e-9, 7e-9], 3)
     with pytest.raises(measure.MeasureError):
         measure.charge_per_cycle(time, np.zeros_like(time), [1e-9, 3e-9], 3)
+
+
+# COMPARATOR TRIP POINTS
+def ramp_and_comparator(threshold, hysteresis, sense, points=6001):
+    time = np.linspace(0.0, 2.0, points)
+    control = np.where(time < 1.0, 0.3 + 0.6 * time, 0.9 - 0.6 * (time - 1.0))
+    output, state = np.zeros(points), sense == "below"
+    for index, volts in enumerate(control):
+        if sense == "above":
+            state = volts > threshold + hysteresis / 2 if not state else volts > threshold - hysteresis / 2
+        else:
+            state = volts < threshold - hysteresis / 2 if not state else volts < threshold + hysteresis / 2
+        output[index] = 1.2 if state else 0.0
+    return time, control, output
+
+
+def test_trip_points_of_an_upper_comparator():
+    time, control, output = ramp_and_comparator(0.80, 0.012, "above")
+    trips = measure.trip_points(time, control, output, 0.6, 1.0, "above")
+    assert trips["assert"] == pytest.approx(0.806, abs=2e-4)
+    assert trips["release"] == pytest.approx(0.794, abs=2e-4)
+    assert trips["hysteresis"] == pytest.approx(0.012, abs=4e-4)
+    assert trips["centre"] == pytest.approx(0.800, abs=2e-4)
+
+
+def test_trip_points_of_a_lower_comparator():
+    time, control, output = ramp_and_comparator(0.40, 0.020, "below")
+    trips = measure.trip_points(time, control, output, 0.6, 1.0, "below")
+    assert trips["assert"] == pytest.approx(0.390, abs=2e-4)
+    assert trips["release"] == pytest.approx(0.410, abs=2e-4)
+    assert trips["hysteresis"] == pytest.approx(0.020, abs=4e-4)
+    assert trips["times"][0] < 1.0 < trips["times"][1]
+
+
+def test_trip_points_refuse_a_swapped_sense():
+    time, control, output = ramp_and_comparator(0.80, 0.012, "above")
+    with pytest.raises(measure.MeasureError):
+        measure.trip_points(time, control, output, 0.6, 1.0, "below")
+
+
+def test_trip_points_refuse_chatter_and_a_stuck_output():
+    time, control, output = ramp_and_comparator(0.50, 0.010, "below")
+    chatter = output.copy()
+    chatter[(time > 1.7) & (time < 1.701)] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.trip_points(time, control, chatter, 0.6, 1.0, "below")
+    with pytest.raises(measure.MeasureError):
+        measure.trip_points(time, control, np.zeros_like(time), 0.6, 1.0, "below")
+
+
+def test_trip_points_refuse_a_garbled_trace():
+    time, control, output = ramp_and_comparator(0.50, 0.010, "below")
+    with pytest.raises(measure.MeasureError):
+        measure.trip_points(time, control, output[:-1], 0.6, 1.0, "below")
+    with pytest.raises(measure.MeasureError):
+        measure.trip_points(time, control, output, 0.6, 3.0, "below")
+    with pytest.raises(measure.MeasureError):
+        measure.trip_points(time, control, output, 0.6, 1.0, "inside")
+
+
+# KICKBACK
+def test_kick_of_a_known_step_on_a_ramp():
+    time = np.linspace(0.0, 100e-6, 10001)
+    value = 0.5 + 300.0 * time + 1e-4 * np.exp(-np.abs(time - 40e-6) / 0.2e-6)
+    assert measure.kick(time, value, [40e-6], 2e-6, 10e-6) == pytest.approx(1e-4, rel=0.02)
+
+
+def test_kick_takes_the_larger_edge_in_both_orders():
+    time = np.linspace(0.0, 100e-6, 10001)
+    for first, second in [(2e-4, 5e-5), (5e-5, 2e-4)]:
+        value = (300.0 * time + first * np.exp(-np.abs(time - 30e-6) / 0.2e-6)
+                 + second * np.exp(-np.abs(time - 70e-6) / 0.2e-6))
+        assert measure.kick(time, value, [30e-6, 70e-6], 2e-6, 10e-6) == pytest.approx(2e-4, rel=0.02)
+
+
+def test_kick_refuses_edges_it_cannot_judge():
+    time = np.linspace(0.0, 100e-6, 101)
+    value = 300.0 * time
+    with pytest.raises(measure.MeasureError):
+        measure.kick(time, value, [], 2e-6, 10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.kick(time, value, [1e-6], 2e-6, 10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.kick(time, value, [50e-6], 10e-6, 2e-6)

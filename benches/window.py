@@ -1,0 +1,103 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from lacos import measure  # noqa: E402
+from lacos.spice import Corner, SimulationError, table  # noqa: E402
+
+TAPS = {"vlo": 0.40, "vlo_inner": 0.50, "vhi_inner": 0.70, "vhi": 0.80}
+LADDER_CURRENT = 20e-6
+COMPARATORS = [  # output, tap, sense, figure suffix
+    ("above", "vhi", "above", "high"),
+    ("below", "vlo", "below", "low"),
+    ("above_inner", "vhi_inner", "above", "inner_high"),
+    ("below_inner", "vlo_inner", "below", "inner_low"),
+]
+
+# RAMP
+# 0.3 V/ms keeps the error from the comparators' delay (about 1.3 us) under 0.5 mV.
+LOW, HIGH = 0.3, 0.9
+HOLD, RAMP = 50e-6, 2e-3
+TURN = 1.5 * HOLD + RAMP
+STOP = 3 * HOLD + 2 * RAMP
+SOURCE_OHMS = 100e3
+
+
+def references():
+    """The window's ladder taps and bias current.
+
+    The bias block does not have the window taps yet, so each tap is a source at its nominal voltage behind
+    the ladder's resistance below it (the ladder is fed by a current source from above), and ib_window is a
+    10 uA source from vdd. The ladder's own error is judged by the bias bench."""
+    lines = []
+    for tap, volts in TAPS.items():
+        lines += [f"v{tap} {tap}_source 0 {volts}", f"r{tap} {tap}_source {tap} {volts / LADDER_CURRENT:.0f}",
+                  f"cw{tap} {tap} 0 20f"]
+    return lines + ["iwindow vdd ib_window 10u"]
+
+
+def body():
+    ramp = (f"0 {LOW} {HOLD} {LOW} {HOLD + RAMP} {HIGH} {2 * HOLD + RAMP} {HIGH} "
+            f"{2 * HOLD + 2 * RAMP} {LOW} {STOP} {LOW}")
+    outputs = [name for name, *_ in COMPARATORS]
+    return "\n".join([
+        "vvdd vdd 0 {vdd}",
+        *references(),
+        f"vramp ramp 0 pwl({ramp})", f"rramp ramp vctrl {SOURCE_OHMS:.0f}",
+        "xfilter vctrl 0 filter",
+        "xwindow vctrl vlo vlo_inner vhi_inner vhi ib_window above below above_inner below_inner vdd 0 window",
+        *(f"cpin_{name} {name} 0 5f" for name in outputs),
+        *(f"cw_{name} {name} 0 5f" for name in outputs),
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"tran 1u {STOP:.6g} 0 1u",
+        "wrdata window.dat v(vctrl) " + " ".join(f"v({name})" for name in outputs + list(TAPS)) + " i(vvdd)",
+        ".endc"])
+
+
+def main():
+    corner = Corner.from_environment()
+    corner.run("window", "window comparators over a slow vctrl ramp", body())
+    data = table(corner.folder / "window.dat")
+    time, vctrl = data["time"], data["v(vctrl)"]
+    if time[-1] < STOP * (1 - 1e-6) or vctrl.min() > LOW + 0.01 or vctrl.max() < HIGH - 0.01:
+        raise measure.MeasureError(f"the ramp stopped at {time[-1] * 1e6:.1f} us or did not reach "
+                                   f"{LOW} and {HIGH} V")
+
+    figures, edges = {}, []
+    for output, tap, sense, suffix in COMPARATORS:
+        trips = measure.trip_points(time, vctrl, data[f"v({output})"], corner.vdd / 2, TURN, sense)
+        reference = np.mean(np.interp(trips["times"], time, data[f"v({tap})"]))
+        figures[suffix] = trips
+        figures[suffix]["offset"] = trips["centre"] - reference
+        edges += list(trips["times"])
+    kick = measure.kick(time, vctrl, edges, 2e-6, 20e-6)
+
+    # Static power with vctrl held below and above the window
+    current = -data["i(vvdd)"]
+    held = [(time > 0.5 * HOLD) & (time < HOLD), (time > TURN - 0.4 * HOLD) & (time < TURN + 0.4 * HOLD)]
+    power = corner.vdd * max(float(np.mean(current[hold])) for hold in held)
+
+    # FIGURES (schematic, window bench)
+    print(f"trip_high_v = {figures['high']['assert']:.5f}")
+    print(f"trip_low_v = {figures['low']['assert']:.5f}")
+    print(f"trip_inner_high_v = {figures['inner_high']['assert']:.5f}")
+    print(f"trip_inner_low_v = {figures['inner_low']['assert']:.5f}")
+    for suffix in ("high", "low", "inner_high", "inner_low"):
+        print(f"hysteresis_{suffix}_mv = {figures[suffix]['hysteresis'] * 1e3:.3f}")
+    for suffix in ("high", "low", "inner_high", "inner_low"):
+        print(f"offset_{suffix}_mv = {figures[suffix]['offset'] * 1e3:.3f}")
+    print(f"hysteresis_least_mv = {min(trips['hysteresis'] for trips in figures.values()) * 1e3:.3f}")
+    print(f"kick_uv = {kick * 1e6:.2f}")
+    print(f"power_uw = {power * 1e6:.2f}")
+    print(f"cpu_s = {corner.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"window bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
