@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/lacos.toml
 CORNER ?= tt
 
-.PHONY: venv test signoff loop vco pump outbuf results
+.PHONY: venv test signoff loop vco pump window outbuf results
 
 venv: .venv/bin/python
 .venv/bin/python: requirements.txt
@@ -27,6 +27,9 @@ vco: venv
 
 pump: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) pump --corner $(CORNER)
+
+window: venv
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) window --corner $(CORNER) -j 2
 
 # Output buffer at typical, at fast and at the slow-and-cold crossing
 outbuf:

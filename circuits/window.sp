@@ -1,12 +1,11 @@
-* Junction areas are left at 0 so the model computes them from w and ng.
-
 * NMOS-INPUT COMPARATOR, FOR THE 0.70 AND 0.80 V TAPS
 * out is high while inp is above inn. The cross-coupled loads are 5/4 of the diodes, so a
 * side flips only when it carries 1.25 times the other's current, which sets the hysteresis
 * at 2 n Vt ln(1.25) in weak inversion (about 12 mV at 27 C, rising with temperature).
 .subckt window_cmpn inp inn vbn out vdd vss
+* Junction areas are left at 0 so the model computes them from w and ng.
 xm_tail tail vbn vss vss sg13_lv_nmos w=4u l=4u ng=1  $ 5 uA, half the ibias diode
-xm_in_p drain_b inp tail vss sg13_lv_nmos w=8u l=4u ng=2  $ 8 um2 for offset, weak inversion for headroom
+xm_in_p drain_b inp tail vss sg13_lv_nmos w=8u l=4u ng=2  $ 32 um2 for offset, long so the drain swing cannot cancel the hysteresis
 xm_in_n drain_a inn tail vss sg13_lv_nmos w=8u l=4u ng=2
 xm_diode_a drain_a drain_a vdd vdd sg13_lv_pmos w=4u l=2u ng=4  $ four 1 um fingers
 xm_diode_b drain_b drain_b vdd vdd sg13_lv_pmos w=4u l=2u ng=4
@@ -27,11 +26,12 @@ cw_out out vss 1f  $ wire
 .ends window_cmpn
 
 * PMOS-INPUT COMPARATOR, FOR THE 0.40 AND 0.50 V TAPS
-* The mirror image of window_cmpn. At 0.50 V in, 1.14 V supply and -40 C the tail keeps
-* about 0.1 V. The input pair's n-well stays on vdd: tied to the tail, it made the kit's
+* The mirror image of window_cmpn. Its pair sits nearer moderate inversion, so the same
+* ratio gives about 20 mV of hysteresis. At 0.50 V in, 1.14 V supply and -40 C the tail
+* keeps about 0.1 V. The input pair's n-well stays on vdd. Tied to the tail, it made the kit's
 * models stop trap transients with a timestep too small when a neighbour switched.
 .subckt window_cmpp inp inn vbp out vdd vss
-xm_tail tail vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4  $ 5 uA, matches the vbp diode; wide for 0.1 V of headroom
+xm_tail tail vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=4  $ 5 uA from the vbp diode, wide to keep 0.1 V of headroom
 xm_in_p drain_b inp tail vdd sg13_lv_pmos w=8u l=2u ng=2  $ 16 um2 for offset
 xm_in_n drain_a inn tail vdd sg13_lv_pmos w=8u l=2u ng=2
 xm_diode_a drain_a drain_a vss vss sg13_lv_nmos w=2u l=4u ng=4  $ four 0.5 um fingers, long for offset

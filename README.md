@@ -17,8 +17,7 @@ ref_in ─ refrx ─ ref ─┬──────────────► pfd
 bias ─► pump, vco, cml, outbuf; vmid to the pump's preset switch; vlo, vhi to the window
 ```
 
-The monitor, the lock window, the divide-by-4 stages and the logic are not built yet. They are listed in
-signoff/pending.
+The monitor, the divide-by-4 stages and the logic are not built yet. They are listed in signoff/pending.
 
 ## Results
 
@@ -43,8 +42,9 @@ no figure is from an extracted layout.
 | model_agreement | at most 20 % | 13.0 | 15.4 | 11.0 | loop bench, settling run against the model |
 | power | at most 60 mW | 32.7 | | | loop bench, transistor run (schematic) |
 
-Not yet built, and so open in signoff/pending: spur, static_error, monitor_error, window_high, window_low,
-jitter, logic_bench, flow_setup, flow_hold and flow_violations. The stretch rows spur_stretch and
+Not yet built, and so open in signoff/pending: spur, static_error, monitor_error, jitter, logic_bench,
+flow_setup, flow_hold and flow_violations. The window rows (window_high, window_low and the project's window_*
+rows) have a bench but no figures in the table until the next whole run. The stretch rows spur_stretch and
 lock_time_stretch are not measured yet.
 
 The figures are from the last whole `signoff run` of this tree, run by .ci/run from a clean clone on eight
@@ -66,9 +66,10 @@ Run the closed loop at the typical corner and write the lock-transient plot (doc
 
     make loop
 
-Other targets: `make vco` (tuning curves, doc/tuning_tt.png), `make pump`, `make outbuf` (output buffer at
-typical, fast and the slow-and-cold crossing), `make signoff` (every bench at every corner) and `make results`
-(doc/results.md from the last whole run). `CORNER=slow` or `CORNER=fast` selects another corner.
+Other targets: `make vco` (tuning curves, doc/tuning_tt.png), `make pump`, `make window` (lock-window
+comparators, doc/window.md), `make outbuf` (output buffer at typical, fast and the slow-and-cold crossing),
+`make signoff` (every bench at every corner) and `make results` (doc/results.md from the last whole run).
+`CORNER=slow` or `CORNER=fast` selects another corner.
 
 The Python packages (numpy, scipy, matplotlib, pytest) are installed by `make venv` into .venv from
 requirements.txt, and the sign-off benches run with that environment first on the PATH.
@@ -78,7 +79,7 @@ requirements.txt, and the sign-off benches run with that environment first on th
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block, and circuits/lacos.sp, the analog top level |
-| benches/ | sign-off benches (vco.py, pump.py, loop.py), the output buffer deck and the block decks under blocks/ |
+| benches/ | sign-off benches (vco.py, pump.py, window.py, loop.py), the output buffer deck and the block decks under blocks/ |
 | lacos/ | measurements, the ngspice runner and the loop model |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, failure notes and plots |

@@ -191,3 +191,20 @@ At fast, with the feedback 300 ps early, the PFD settled into the reading a peri
 1.7 ns a cycle) and the fit read +71 fC a cycle, so the model ran away and missed the settling run by 576%.
 A PFD between two fixed edges holds whichever reading its first edge gives it. The fit now holds the PFD reset
 until 0.3 ns before the earlier edge of each pair, and the same corner reads -13.6 fC at -300 ps.
+
+## Lock-window comparators
+
+### Hysteresis cancelled by the input devices
+The first comparators had 1 um input devices and cross-coupled loads 1.25 times the diodes, which should give
+about 12 mV of hysteresis at tt. The NMOS comparators measured 1.5 to 2.5 mV. Before a flip, the drain of the
+side that was off sits near vdd and the other near 0.7 V, and the drain-induced shift of the short NMOS input
+favours the side that is about to take over, by nearly as much as the load ratio holds it back. The NMOS inputs
+are now 4 um long (12 mV at tt, 9 to 17 mV over corners with mismatch), and the PMOS inputs 2 um.
+
+### Transient stopped with a timestep too small
+With the PMOS input pairs' n-well tied to their tail, 2 to 3 of 8 mismatch samples at tt stopped near
+t = 3.47 ms with "timestep too small, trouble with node vlo", as the 0.50 V comparator switched on the way
+down. Gear integration ran through, and so did the same sample with the n-well on vdd. Decoupling capacitors on
+the shared tail biases alone did not help (3 of 8 still failed). The n-well is now on vdd, and the PMOS tails
+and their diode are 16 by 2 um so that the 0.50 V comparator's tail keeps 0.1 V at the slow-and-cold crossing.
+No sample has failed since, in 40 runs at tt, slow, fast and slow at -40 C.
