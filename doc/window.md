@@ -31,10 +31,13 @@ top level will be:
 ## Hysteresis
 
 A side of the pair flips only once it carries 1.25 times the other side's current. In weak inversion this gives 2 n
-Vt ln(1.25) of hysteresis, which we measured at 9 to 17 mV for the NMOS pairs and 15 to 24 mV for the PMOS pairs,
-which sit closer to moderate inversion. Ripple on vctrl in lock is about 0.1 mV at the reference frequency, and the
-comparators respond in about 1 us, so the smallest hysteresis is still two orders of magnitude above anything that
-could chatter an output.
+Vt ln(1.25) of hysteresis. We measured 9 to 17 mV for the NMOS pairs. The PMOS pairs sit closer to moderate
+inversion and gave 15 to 24 mV, except at the fast-and-hot crossing (ff, 1.26 V, 125 C), where they gave 7.3 to 10
+mV. That is below the weak-inversion figure. We take it to be the drain-induced shift of the 2 um inputs, as on the
+NMOS side before its inputs were lengthened, but have not proved it. With 4 um PMOS inputs the crossing gave 11 mV
+and tt gave 28 mV (DC sweep by hand, no mismatch), so we kept 2 um and its smaller gate load. Ripple on vctrl in
+lock is about 0.1 mV at the reference frequency, and the comparators respond in about 1 us, so the smallest
+hysteresis is still far above anything that could chatter an output.
 
 Hysteresis moves each assert point outwards by half its width. On each side the inner and outer comparators are the
 same circuit with the same hysteresis, so the guard band between the highest accepted lock point and the point
@@ -79,8 +82,8 @@ error is judged by the bias bench.
 
 ## Results
 
-From `signoff sim signoff/lacos.toml window` with 8 mismatch samples at each corner (schematic). The offset column
-is the wider of mean plus and minus 3 sigma.
+From `signoff sim signoff/lacos.toml window` with 8 mismatch samples at each corner (schematic). The two crossings
+were run with --at temp=-40 and --at temp=125. The offset column is the wider of mean plus and minus 3 sigma.
 
 | Corner | trip_high_v | trip_low_v | trip_inner_high_v | trip_inner_low_v | Offset, 3 sigma | Least hysteresis | Power |
 |---|---|---|---|---|---|---|---|
@@ -88,6 +91,7 @@ is the wider of mean plus and minus 3 sigma.
 | slow | 0.808 max | 0.388 min | 0.706 to 0.709 | 0.486 to 0.492 | 7.3 mV | 11.7 mV | 63 uW |
 | fast | 0.808 max | 0.387 min | 0.704 to 0.707 | 0.486 to 0.492 | 7.5 mV | 10.0 mV | 75 uW |
 | slow, -40 C | 0.807 max | 0.388 min | 0.704 to 0.707 | 0.486 to 0.492 | 7.3 mV | 9.1 mV | 63 uW |
+| fast, 125 C | 0.810 max | 0.393 min | 0.706 to 0.709 | 0.491 to 0.497 | 7.7 mV | 7.3 mV | 73 uW |
 
 The largest offset is the 0.50 V comparator's, and the same 8 draws set it at every corner. A second draw at tt
 (--seed 11) gave at most 5.1 mV. The bench takes 8 to 14 CPU seconds a sample.
