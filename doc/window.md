@@ -58,8 +58,11 @@ the mid-point of a comparator's two trip points less its tap voltage, read at th
 
 The four input gates add 0.23 to 0.30 pF to vctrl over 0.35 to 0.85 V (AC run by hand, tt, schematic), about 7% of
 the 4.2 pF ripple capacitor. The loop bench does not include the window yet, so its bandwidth and phase margin
-figures do not carry this load. When a comparator switches, vctrl departs from its ramp by 38 to 178 uV (kick_uv,
-window bench, all corners). This happens only when vctrl crosses a tap, never once a reference cycle.
+figures do not carry this load. The loop model's linear open loop, with the pump currents and oscillator gains of
+the datasheet's loop table, gives 0.8 to 1.0 deg less phase margin with C2 at 4.5 pF than at 4.2 pF (about 63
+against 62 deg), and the same bandwidth within 1%. When a comparator switches, vctrl departs from its ramp by 38 to
+178 uV (kick_uv, window bench, all corners). This happens only when vctrl crosses a tap, never once a reference
+cycle.
 
 ## Window bench
 
