@@ -1,4 +1,4 @@
-.subckt bias ib_pump ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vhi vdd vdda vss
+.subckt bias ib_pump ib_window ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vlo_inner vhi_inner vhi vdd vdda vss
 * Junction areas are left at 0 so the model computes them from w and ng.
 
 * REFERENCE CORE
@@ -7,12 +7,12 @@
 xm_core_x core_x gate vdda vdda sg13_lv_pmos w=10u l=2u ng=1  $ 10 uA unit of every output
 xm_core_y core_y gate vdda vdda sg13_lv_pmos w=10u l=2u ng=1
 xq_x core_x core_x vss vss npn13G2 Nx=1  $ Vbe of the unit emitter
-xr_ptat core_y core_q vss rppd w=1u l=60.8u b=0  $ sets the PTAT share for a flat I R
+xr_ptat core_y core_q vss rppd w=1u l=61.8u b=0  $ sets the PTAT share for a flat I R
 xq_y core_q core_q vss vss npn13G2 Nx=8  $ 8:1 gives Vt ln 8 = 54 mV
-xr_ctat_x_top core_x tap_x vss rppd w=1u l=104.4u b=0  $ 108 kohm in all, Vbe share
-xr_ctat_x_bottom tap_x vss vss rppd w=1u l=311u b=0
-xr_ctat_y_top core_y tap_y vss rppd w=1u l=104.4u b=0
-xr_ctat_y_bottom tap_y vss vss rppd w=1u l=311u b=0
+xr_ctat_x_top core_x tap_x vss rppd w=1u l=103.55u b=0  $ 106 kohm in all, Vbe share
+xr_ctat_x_bottom tap_x vss vss rppd w=1u l=308.5u b=0
+xr_ctat_y_top core_y tap_y vss rppd w=1u l=103.55u b=0
+xr_ctat_y_bottom tap_y vss vss rppd w=1u l=308.5u b=0
 
 * CORE AMPLIFIER
 * The taps sit at three quarters of Vbe so the NMOS pair stays on at -40 C, even
@@ -34,7 +34,11 @@ xm_sense_copy sense_diode gate vdda vdda sg13_lv_pmos w=20u l=2u ng=2
 xm_sense_diode sense_diode sense_diode vss vss sg13_lv_nmos w=8u l=4u ng=2
 xr_sense vdd sense vss rppd w=0.5u l=192u b=0  $ 12 uA at most, below the 20 uA copy
 xm_sense sense sense_diode vss vss sg13_lv_nmos w=8u l=4u ng=2
-xm_start gate sense vss vss sg13_lv_nmos w=1u l=2u ng=1  $ weak, only opens the mirror
+* The start path is two long devices in series. Any current it leaks into gate must be
+* balanced by the amplifier, which offsets the PTAT share; one 1/2 um device leaked
+* 0.2 uA at ff and 125 C and raised every tap by 2%.
+xm_start gate sense start_stack vss sg13_lv_nmos w=1u l=20u ng=1  $ weak, only opens the mirror
+xm_start_stack start_stack sense vss vss sg13_lv_nmos w=1u l=20u ng=1
 
 * VDDA OUTPUTS, 100 UA EACH
 xm_out_vco ib_vco gate vdda vdda sg13_lv_pmos w=100u l=2u ng=10  $ ten units
@@ -52,19 +56,27 @@ xm_vdd_diode core_vdd core_vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
 * PUMP REFERENCE, 17.5 UA
 xm_out_pump ib_pump core_vdd vdd vdd sg13_lv_pmos w=16.8u l=2u ng=2  $ 1.68 units for Icp = 35 uA, trimmed for the transfer loss
 
+* WINDOW COMPARATOR REFERENCE, 10 UA
+xm_out_window ib_window core_vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1  $ one unit
+
 * WINDOW LADDER, 20 UA
-xm_ladder vhi core_vdd vdd vdd sg13_lv_pmos w=20u l=2u ng=2  $ two units, 0.36 V of headroom at 1.14 V
-xr_ladder_low vlo vss vss rppd w=1u l=78u b=0  $ same rppd as the core, so the ratio holds
-xr_ladder_mid vmid_ref vlo vss rppd w=1u l=33.45u b=0
-xr_ladder_high vhi vmid_ref vss rppd w=1u l=33.45u b=0
+* Fed from vdda by a straight copy of the core, like the 100 uA outputs. Through the
+* transfer and vdd mirrors the taps moved 3% between 1.14 and 1.26 V of vdd.
+* Each segment carries 70 ohm of contacts, which sets the lengths.
+xm_ladder vhi gate vdda vdda sg13_lv_pmos w=20u l=2u ng=2  $ two units, 0.6 V of headroom at 1.425 V
+xr_ladder_low vlo vss vss rppd w=1u l=77.66u b=0  $ same rppd as the core, so the ratio holds
+xr_ladder_lo_inner vlo_inner vlo vss rppd w=1u l=19.211u b=0
+xr_ladder_mid_low vmid_ref vlo_inner vss rppd w=1u l=18.849u b=0  $ vmid_ref 1.9 mV low, the buffer's mean offset
+xr_ladder_mid_high vhi_inner vmid_ref vss rppd w=1u l=19.573u b=0
+xr_ladder_high vhi vhi_inner vss rppd w=1u l=19.211u b=0
 
 * VMID BUFFER
 * A single stage with a 60 uA tail, stable into the 73 pF that preset hangs on it.
 xm_mid_tail mid_tail transfer vss vss sg13_lv_nmos w=24u l=4u ng=2  $ 60 uA sets the slew into 77 pF
 xm_mid_in_ref mid_load vmid_ref mid_tail vss sg13_lv_nmos w=20u l=1u ng=2  $ wide for low output resistance
 xm_mid_in_out vmid vmid mid_tail vss sg13_lv_nmos w=20u l=1u ng=2
-xm_mid_load mid_load mid_load vdd vdd sg13_lv_pmos w=20u l=1u ng=2
-xm_mid_mirror vmid mid_load vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+xm_mid_load mid_load mid_load vdd vdd sg13_lv_pmos w=14u l=1u ng=2  $ mid_load near vmid at 1.2 V, for least offset
+xm_mid_mirror vmid mid_load vdd vdd sg13_lv_pmos w=14u l=1u ng=2
 xc_mid vmid vss cap_cmim w=26u l=26u  $ holds vmid while preset is low
 
 * WIRES

@@ -1,9 +1,12 @@
 .subckt lacos ref_in b4 b3 b2 b1 b0 rst en preset outp outn vdd vdda vss
 
 * BIAS
-xbias ib_pump ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vhi vdd vdda vss bias
+xbias ib_pump ib_window ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vlo_inner vhi_inner vhi vdd vdda vss bias
 cw_vlo vlo vss 50f    $ wire and window comparator inputs, not built yet
+cw_vlo_inner vlo_inner vss 50f
+cw_vhi_inner vhi_inner vss 50f
 cw_vhi vhi vss 50f
+xm_window_input ib_window ib_window vss vss sg13_lv_nmos w=10u l=4u ng=1    $ window input diode, 10 uA, until the window block is placed
 
 * REFERENCE PATH
 xrefrx ref_in ref vdd vss refrx

@@ -3,14 +3,17 @@ preset pulls the filter to vmid through the pump
 vsupply vdd 0 {vdd}
 vsupply_analog vdda 0 {vdda}
 
-xbias ib_pump ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vhi vdd vdda 0 bias
+xbias ib_pump ib_window ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vlo_inner vhi_inner vhi vdd vdda 0 bias
 xq_vco ib_vco ib_vco 0 0 npn13G2 Nx=1
 xq_div1 ib_div1 ib_div1 0 0 npn13G2 Nx=1
 xq_div2 ib_div2 ib_div2 0 0 npn13G2 Nx=1
 xq_div3 ib_div3 ib_div3 0 0 npn13G2 Nx=1
 xq_buf ib_buf ib_buf 0 0 npn13G2 Nx=1
 cload_vlo vlo 0 50f
+cload_vlo_inner vlo_inner 0 50f
+cload_vhi_inner vhi_inner 0 50f
 cload_vhi vhi 0 50f
+xm_window_diode ib_window ib_window 0 0 sg13_lv_nmos w=10u l=4u ng=1
 
 * Pump disabled with preset asserted, control node starting from ground
 vzero zero 0 0

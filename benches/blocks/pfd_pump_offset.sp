@@ -18,7 +18,7 @@ xpfd ref fb rst up upb dn dnb vdd 0 pfd
 vrst rst 0 0
 ven en 0 {vdd}
 vpre preset 0 0
-xbias ib_pump ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vhi vdd vdda 0 bias
+xbias ib_pump ib_window ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vlo_inner vhi_inner vhi vdd vdda 0 bias
 xq1 ib_vco ib_vco 0 0 npn13G2 Nx=1
 xq2 ib_div1 ib_div1 0 0 npn13G2 Nx=1
 xq3 ib_div2 ib_div2 0 0 npn13G2 Nx=1

@@ -14,7 +14,7 @@ ref_in ─ refrx ─ ref ─┬──────────────► pfd
                                                  │                   └─► vco ─┬─► outbuf ─► out_p/out_n
                                                  │                            └─► cml÷2 ×3 ─► cml2cmos ─► tspc÷2 ×2 ─► fb
                                                  └─ band[4:0], preset, pump_en, mon_code[5:0], lock
-bias ─► pump, vco, cml, outbuf; vmid to the pump's preset switch; vlo, vhi to the window
+bias ─► pump, vco, cml, outbuf; vmid to the pump's preset switch; vlo, vlo_inner, vhi_inner, vhi and ib_window to the window
 ```
 
 The monitor, the lock window, the divide-by-4 stages and the logic are not built yet. They are listed in
