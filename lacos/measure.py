@@ -175,3 +175,23 @@ def charge_per_cycle(time, current, edges, cycles):
         raise MeasureError("the integration window leaves the trace")
     grid = np.linspace(start, end, 20001)
     return float(np.trapezoid(np.interp(grid, time, current), grid) / cycles)
+
+
+def errors_pct(measured, nominal):
+    """Signed error of each measured value against its nominal, in percent of the nominal, by name."""
+    if not nominal:
+        raise MeasureError("no nominal values given")
+    errors = {}
+    for name, target in nominal.items():
+        if name not in measured:
+            raise MeasureError(f"{name} was not measured")
+        value = float(measured[name])
+        if not (np.isfinite(value) and np.isfinite(target)) or target == 0:
+            raise MeasureError(f"{name}: {value} against {target} is not a usable pair")
+        errors[name] = 100.0 * (value - target) / target
+    return errors
+
+
+def worst_magnitude(values):
+    """The largest magnitude of a list of signed figures."""
+    return worst(np.abs(np.asarray(values, dtype=float)))

@@ -240,3 +240,33 @@ def test_charge_per_cycle_refuses_a_short_trace():
         measure.charge_per_cycle(time, np.zeros_like(time), [1e-9, 3e-9, 5e-9, 7e-9], 3)
     with pytest.raises(measure.MeasureError):
         measure.charge_per_cycle(time, np.zeros_like(time), [1e-9, 3e-9], 3)
+
+
+# REFERENCE ERRORS
+def test_errors_pct_of_known_values():
+    errors = measure.errors_pct({"vlo": 0.41, "vhi": 0.784, "spare": 1.0}, {"vlo": 0.40, "vhi": 0.80})
+    assert errors == {"vlo": pytest.approx(2.5), "vhi": pytest.approx(-2.0)}
+
+
+def test_errors_pct_are_not_against_the_measured_value():
+    assert measure.errors_pct({"vmid": 0.3}, {"vmid": 0.6})["vmid"] == pytest.approx(-50.0)
+
+
+@pytest.mark.parametrize("measured, nominal", [
+    ({"vlo": 0.4}, {"vlo": 0.4, "vhi": 0.8}),
+    ({"vlo": float("nan")}, {"vlo": 0.4}),
+    ({"vlo": 0.4}, {"vlo": 0.0}),
+    ({"vlo": "0.4 V"}, {"vlo": 0.4}),
+    ({}, {}),
+])
+def test_errors_pct_refuse_a_missing_or_garbled_value(measured, nominal):
+    with pytest.raises((measure.MeasureError, ValueError)):
+        measure.errors_pct(measured, nominal)
+
+
+def test_worst_magnitude_in_either_order():
+    assert measure.worst_magnitude([-2.5, 1.0]) == pytest.approx(2.5)
+    assert measure.worst_magnitude([1.0, -2.5]) == pytest.approx(2.5)
+    assert measure.worst_magnitude([0.5, 1.5]) == pytest.approx(1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_magnitude([])
