@@ -57,7 +57,7 @@ xm_vdd_diode core_vdd core_vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1
 xm_out_pump ib_pump core_vdd vdd vdd sg13_lv_pmos w=16.8u l=2u ng=2  $ 1.68 units for Icp = 35 uA, trimmed for the transfer loss
 
 * WINDOW COMPARATOR REFERENCE, 10 UA
-xm_out_window ib_window core_vdd vdd vdd sg13_lv_pmos w=10u l=2u ng=1  $ one unit
+xm_out_window ib_window core_vdd vdd vdd sg13_lv_pmos w=9.5u l=2u ng=1  $ 0.95 unit, as the transfer path runs 5% high
 
 * WINDOW LADDER, 20 UA
 * Fed from vdda by a straight copy of the core, like the 100 uA outputs. Through the
