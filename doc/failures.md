@@ -191,3 +191,40 @@ At fast, with the feedback 300 ps early, the PFD settled into the reading a peri
 1.7 ns a cycle) and the fit read +71 fC a cycle, so the model ran away and missed the settling run by 576%.
 A PFD between two fixed edges holds whichever reading its first edge gives it. The fit now holds the PFD reset
 until 0.3 ns before the earlier edge of each pair, and the same corner reads -13.6 fC at -300 ps.
+
+## Bias window ladder
+
+### Taps drifted with vdd, temperature and the start-up leak
+The four-tap ladder was first fed from the vdd mirror, as the two-tap one had been. Over the sign-off corners with
+both supplies at their ends and at -40, 27 and 125 C (hand runs of the bias block with its consumers), the taps
+spread from -4.8% to -0.2% around their nominals before centring, so no centring could hold 2%. Three causes were
+found, in order of size.
+
+- The ladder current passed the transfer copy, the NMOS transfer mirror and the vdd PMOS mirror. The ladder copy
+  had 0.35 V across it at 1.14 V and the transfer sink's drain moved one for one with vdd, so the taps moved about
+  3% between 1.14 and 1.26 V of vdd. This was most of the slow-and-cold error seen before.
+- The start-up device (1/2 um, gate on the sense node at about 0.1 V) leaked up to 0.2 uA into the mirror gate at
+  ff and 125 C. The amplifier balances that leak with an input offset, which the core turns into extra PTAT
+  current, and every tap rose by about 2% at fast and hot.
+- The core's PTAT share left I R rising by about 0.5% from -40 to 125 C once the leak was gone.
+
+The ladder copy now hangs on vdda beside the 100 uA outputs, a straight copy of the core gate with 0.6 V of
+headroom at 1.425 V, and the vdd supply no longer reaches the taps. The start path is two 1/20 um devices in
+series, which leak under 30 nA at ff and 125 C. The PTAT resistor went from 60.8 to 61.8 um with the Vbe
+dividers shortened to hold the core current at typical. Each ladder segment has about 70 ohm of contacts, so the
+segment lengths were set from the measured ohms per micrometre rather than from the nominal sheet resistance.
+
+A copy of the core gate into the amplifier tail (to take the tail off vdda) was tried and dropped. With only a
+2 uA resistor share left, the core stayed in its 40% state on a supply ramp at ss, 1.14/1.425 V and -40 C.
+
+The taps now stay within -1.9% and +1.9% over every MOS, resistor and HBT corner (tt, ss, ff, sf, fs against typ,
+bcs and wcs), both supply ends and -40, 27 and 125 C, and within -0.7% and +0.7% on the three sign-off corners.
+Most of what remains is the HBT corner, about 0.9% either way, which a bandgap without trim cannot remove.
+
+### vmid buffer offset (open at crossings)
+The buffer's mirror diode sits at vdd less one Vsg while its output sits at 0.6 V, so its systematic offset moves
+with vdd, the MOS corner and temperature by about 0.6% either way. Longer input and load devices reduced that
+only slightly and slowed the recovery from a current kick fourfold, so they were not kept. The loads were
+narrowed to 14 um, which puts the diode near 0.6 V at 1.2 V, and the vmid tap sits 1.9 mV low to centre the rest.
+vmid holds -1.1% to +0.9% on the sign-off corners, but goes to -2.5% and +2.6% at 125 C where the MOS and HBT
+corners cross (ss with HBT bcs, ff with HBT wcs), in 10 of the 540 hand-run conditions.
