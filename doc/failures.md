@@ -227,6 +227,7 @@ with vdd, the MOS corner and temperature by about 0.6% either way. Longer input 
 only slightly and made the undershoot after a 20 uA, 20 ns current kick four times larger with only the 1 pF
 capacitor on vmid, so they were not kept. The loads were
 narrowed to 14 um, which puts the diode near 0.6 V at 1.2 V, and the vmid tap sits 1.9 mV low to centre the rest.
-vmid holds -1.1% to +0.9% on the sign-off corners, but goes to -2.5% and +2.6% at 125 C where the MOS and HBT
-corners cross (ss with HBT bcs, ff with HBT wcs), in 10 of the 540 hand-run conditions. All figures here are
+vmid holds -1.1% to +0.9% on the sign-off corners, but goes to -2.5% and +2.6% where the MOS and HBT corners
+cross (ss with HBT bcs at 1.14 V of vdd, ff with HBT wcs at 1.26 V and 125 C), in 10 of the 540 hand-run
+conditions. All figures here are
 from operating points of the schematic.
