@@ -226,3 +226,22 @@ def kick(time, value, edges, near, far):
             raise MeasureError(f"no point within {near:.3g} s of the edge at {edge:.4g} s")
         worst_kick = max(worst_kick, float(np.max(np.abs(value[inside] - np.polyval(line, offset[inside])))))
     return worst_kick
+
+def errors_pct(measured, nominal):
+    """Signed error of each measured value against its nominal, in percent of the nominal, by name."""
+    if not nominal:
+        raise MeasureError("no nominal values given")
+    errors = {}
+    for name, target in nominal.items():
+        if name not in measured:
+            raise MeasureError(f"{name} was not measured")
+        value = float(measured[name])
+        if not (np.isfinite(value) and np.isfinite(target)) or target == 0:
+            raise MeasureError(f"{name}: {value} against {target} is not a usable pair")
+        errors[name] = 100.0 * (value - target) / target
+    return errors
+
+
+def worst_magnitude(values):
+    """The largest magnitude of a list of signed figures."""
+    return worst(np.abs(np.asarray(values, dtype=float)))
