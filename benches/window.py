@@ -6,10 +6,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lacos import measure  # noqa: E402
+from lacos.decks import bias_block  # noqa: E402
 from lacos.spice import Corner, SimulationError, table  # noqa: E402
 
 TAPS = {"vlo": 0.40, "vlo_inner": 0.50, "vhi_inner": 0.70, "vhi": 0.80}
-LADDER_CURRENT = 20e-6
 COMPARATORS = [  # output, tap, sense, figure suffix
     ("above", "vhi", "above", "high"),
     ("below", "vlo", "below", "low"),
@@ -27,16 +27,9 @@ SOURCE_OHMS = 100e3
 
 
 def references():
-    """The window's ladder taps and bias current.
-
-    The bias block does not have the window taps yet, so each tap is a source at its nominal voltage behind
-    the ladder's resistance below it (the ladder is fed by a current source from above), and ib_window is a
-    10 uA source from vdd. The ladder's own error is judged by the bias bench."""
-    lines = []
-    for tap, volts in TAPS.items():
-        lines += [f"v{tap} {tap}_source 0 {volts}", f"r{tap} {tap}_source {tap} {volts / LADDER_CURRENT:.0f}",
-                  f"cw{tap} {tap} 0 20f"]
-    return lines + ["iwindow vdd ib_window 10u"]
+    """The bias block's ladder taps and ib_window, with the pump's reference diode on ib_pump."""
+    return [*bias_block(window=False), "xmpump ib_pump ib_pump 0 0 sg13_lv_nmos w=20u l=8u ng=2",
+            *(f"cw{tap} {tap} 0 20f" for tap in TAPS)]
 
 
 def body():
@@ -44,16 +37,16 @@ def body():
             f"{2 * HOLD + 2 * RAMP} {LOW} {STOP} {LOW}")
     outputs = [name for name, *_ in COMPARATORS]
     return "\n".join([
-        "vvdd vdd 0 {vdd}",
+        "vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdda}", "vvddw vddw 0 {vdd}",
         *references(),
         f"vramp ramp 0 pwl({ramp})", f"rramp ramp vctrl {SOURCE_OHMS:.0f}",
         "xfilter vctrl 0 filter",
-        "xwindow vctrl vlo vlo_inner vhi_inner vhi ib_window above below above_inner below_inner vdd 0 window",
+        "xwindow vctrl vlo vlo_inner vhi_inner vhi ib_window above below above_inner below_inner vddw 0 window",
         *(f"cpin_{name} {name} 0 5f" for name in outputs),
         *(f"cw_{name} {name} 0 5f" for name in outputs),
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"tran 1u {STOP:.6g} 0 1u",
-        "wrdata window.dat v(vctrl) " + " ".join(f"v({name})" for name in outputs + list(TAPS)) + " i(vvdd)",
+        "wrdata window.dat v(vctrl) " + " ".join(f"v({name})" for name in outputs + list(TAPS)) + " i(vvddw)",
         ".endc"])
 
 
@@ -75,8 +68,9 @@ def main():
         edges += list(trips["times"])
     kick = measure.kick(time, vctrl, edges, 2e-6, 20e-6)
 
-    # Static power with vctrl held below and above the window
-    current = -data["i(vvdd)"]
+    # Static power from the window's own supply, with vctrl held below and above the window; ib_window's
+    # 10 uA comes from the bias block on top
+    current = -data["i(vvddw)"]
     held = [(time > 0.5 * HOLD) & (time < HOLD), (time > TURN - 0.4 * HOLD) & (time < TURN + 0.4 * HOLD)]
     power = corner.vdd * max(float(np.mean(current[hold])) for hold in held)
 
