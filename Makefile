@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/lacos.toml
 CORNER ?= tt
 
-.PHONY: venv test signoff loop vco pump outbuf results
+.PHONY: venv test signoff loop vco pump outbuf results jitter
 
 venv: .venv/bin/python
 .venv/bin/python: requirements.txt
@@ -24,6 +24,11 @@ loop: venv
 vco: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) vco --corner $(CORNER)
 	$(PYTHON) doc/plots.py tuning build/signoff/lacos.sim.vco/spec/vco/$(CORNER)/tuning.csv doc/tuning_$(CORNER).png
+
+# Model bench at slow, where it adds the jitter estimate, then the phase-noise plot
+jitter: venv
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) model --corner slow
+	$(PYTHON) doc/plots.py phase_noise build/signoff/lacos.sim.model/spec/model/slow/phase_noise.csv doc/phase_noise_slow.png
 
 pump: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) pump --corner $(CORNER)

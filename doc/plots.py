@@ -1,10 +1,14 @@
 import sys
+from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from lacos.noise import read_spectra  # noqa: E402
 
 
 def tuning(source, target):
@@ -41,5 +45,25 @@ def lock(source, target):
     figure.savefig(target)
 
 
+def phase_noise(source, target):
+    spectra = read_spectra(source)
+    frequency = spectra.pop("frequency_hz")
+    total = spectra.pop("total")
+    figure, axes = plt.subplots(figsize=(6, 4.2), dpi=100)
+    styles = ["-", "--", ":", "-."]
+    for index, (label, psd) in enumerate(sorted(spectra.items(), key=lambda item: -item[1].max())):
+        axes.semilogx(frequency, 10 * np.log10(np.maximum(psd, 1e-30) / 2), styles[index // 10 % 4], linewidth=1.0,
+                      label=label)
+    axes.semilogx(frequency, 10 * np.log10(total / 2), color="black", linewidth=1.8, label="total")
+    axes.set_ylim(10 * np.log10(total.max() / 2) - 60, 10 * np.log10(total.max() / 2) + 5)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) at the output (dBc/Hz)")
+    axes.set_title("Phase noise by source, slow, 16.0 GHz (model estimate)", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=6, ncol=3, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 if __name__ == "__main__":
-    {"tuning": tuning, "lock": lock}[sys.argv[1]](sys.argv[2], sys.argv[3])
+    {"tuning": tuning, "lock": lock, "phase_noise": phase_noise}[sys.argv[1]](sys.argv[2], sys.argv[3])
