@@ -49,7 +49,7 @@ def phase_noise(source, target):
     spectra = read_spectra(source)
     frequency = spectra.pop("frequency_hz")
     total = spectra.pop("total")
-    figure, axes = plt.subplots(figsize=(6, 4.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(5.6, 4.0), dpi=90)
     styles = ["-", "--", ":", "-."]
     for index, (label, psd) in enumerate(sorted(spectra.items(), key=lambda item: -item[1].max())):
         axes.semilogx(frequency, 10 * np.log10(np.maximum(psd, 1e-30) / 2), styles[index // 10 % 4], linewidth=1.0,

@@ -286,7 +286,9 @@ def estimate(corner, loop, vlock, code, reset_delay, carrier):
         spectra[label] = noise.shaped(timing * to_phase, gain, "reference")
 
     total = np.sum(list(spectra.values()), axis=0)
-    jitter = {label: noise.rms_jitter(GRID, psd, carrier) for label, psd in spectra.items()}
+    oscillator = np.sum([spectra[label] for label, _ in OSCILLATOR_GROUPS], axis=0)
+    jitter = {"vco": noise.rms_jitter(GRID, oscillator, carrier)}
+    jitter |= {label: noise.rms_jitter(GRID, psd, carrier) for label, psd in spectra.items()}
     jitter["total"] = noise.rms_jitter(GRID, total, carrier)
     details = {"isf": isf, "coefficients": coefficients, "kvco": kvco, "icp": icp, "duty": duty, "gains": gains,
                "stages": stages}
@@ -298,9 +300,11 @@ def report(corner, loop, vlock, code, reset_delay, carrier):
     spectra, total, jitter, details = estimate(corner, loop, vlock, code, reset_delay, carrier)
     noise.write_spectra(corner.folder / "phase_noise.csv", GRID, spectra)
     isf = details["isf"]
+    rms = np.sqrt(np.mean(isf["sensitivity"] ** 2))
+    residual = np.std(isf["sensitivity"] - noise.fourier_value(details["coefficients"], isf["phases"])) / rms
     print(f"# jitter: estimate from .noise device noise and simulated sensitivities, not a periodic noise analysis; "
-          f"{carrier / 1e9:.1f} GHz, code {code}, {vlock:.3f} V, ISF rms {np.sqrt(np.mean(isf['sensitivity'] ** 2)):.3g} "
-          f"s/C from {KICKS} kicks, pump duty {details['duty']:.3f}")
+          f"{carrier / 1e9:.1f} GHz, code {code}, {vlock:.3f} V, ISF rms {rms:.3g} s/C from {KICKS} kicks "
+          f"(fit residual {100 * residual:.1f}%), pump duty {details['duty']:.3f}")
     gains = details["gains"]
     print(f"# tuning: plates {', '.join(f'{gains[plate] / 1e6:.0f}' for plate in PLATES)} MHz/V (low, mid, high), "
           f"tail {gains['tail'] / 1e9:.3f} MHz/mA")

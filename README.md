@@ -44,13 +44,18 @@ no figure is from an extracted layout.
 | power | at most 60 mW | 32.7 | | | loop bench, transistor run (schematic) |
 
 Not yet built, and so open in signoff/pending: spur, static_error, monitor_error, window_high, window_low,
-jitter, logic_bench, flow_setup, flow_hold and flow_violations. The stretch rows spur_stretch and
-lock_time_stretch are not measured yet.
+logic_bench, flow_setup, flow_hold and flow_violations.
+
+The jitter row is printed by the model bench at the slow corner alone. It is an estimate from .noise device
+noise and simulated sensitivities, and doc/jitter.md describes it. `signoff sim signoff/lacos.toml model
+--corner slow` gave 0.59 ps from 10 kHz to 100 MHz at 16.0 GHz (model fitted to the schematic), in 494 CPU
+seconds for the whole bench. The stretch rows spur_stretch and lock_time_stretch are not measured yet.
 
 The figures are from the last whole `signoff run` of this tree, run by .ci/run from a clean clone on eight
 cores. Its spec check took 38 minutes. Its CPU time per corner was about 18 to 21 minutes for the vco bench,
 3 to 4 minutes for the model bench, 29 to 31 minutes for the loop bench (of which the settling run is about 17)
-and a few seconds a sample for the pump bench.
+and a few seconds a sample for the pump bench. The jitter estimate came later and adds about 4.5 CPU minutes
+to the model bench at slow, which is not yet in a whole run.
 
 ## Use
 
@@ -67,8 +72,9 @@ Run the closed loop at the typical corner and write the lock-transient plot (doc
     make loop
 
 Other targets: `make vco` (tuning curves, doc/tuning_tt.png), `make pump`, `make outbuf` (output buffer at
-typical, fast and the slow-and-cold crossing), `make signoff` (every bench at every corner) and `make results`
-(doc/results.md from the last whole run). `CORNER=slow` or `CORNER=fast` selects another corner.
+typical, fast and the slow-and-cold crossing), `make jitter` (model bench at slow and
+doc/phase_noise_slow.png), `make signoff` (every bench at every corner) and `make results` (doc/results.md from
+the last whole run). `CORNER=slow` or `CORNER=fast` selects another corner.
 
 The Python packages (numpy, scipy, matplotlib, pytest) are installed by `make venv` into .venv from
 requirements.txt, and the sign-off benches run with that environment first on the PATH.

@@ -191,3 +191,39 @@ At fast, with the feedback 300 ps early, the PFD settled into the reading a peri
 1.7 ns a cycle) and the fit read +71 fC a cycle, so the model ran away and missed the settling run by 576%.
 A PFD between two fixed edges holds whichever reading its first edge gives it. The fit now holds the PFD reset
 until 0.3 ns before the earlier edge of each pair, and the same corner reads -13.6 fC at -300 ps.
+
+## Jitter estimate
+
+### Pushing read from the bias input came out near zero
+
+The first estimate took the tail's frequency gain from two 3.5 ns transients with the oscillator's 100 uA input
+moved by 5 uA either way. It read -62 kHz for 10 uA, while the frequency of each run was still drifting by
+about 3 MHz after 1.5 ns, and a third run at 100 uA did not fall between the two. The input also moves the
+varactor plates, whose gain has the opposite sign. The bench now pushes 10 uA into each plate and draws 250 uA
+from the tail, one at a time, and solves the frequency changes against the plate shifts at the operating point.
+Differences between runs agree within about 1% between the first and second halves of the window.
+
+### Holding the tail node made the base bias look like tail noise
+
+The slow noise of the tail current was first read as the current into a source that held the tail node. The
+tail device sits near triode, and a held node turns any base voltage noise into tail current, so the base bias
+read 0.37 ps. The tail current is now read as the pair's common-mode current at the tank, held at vdda, and the
+tail push is repeated there to refer it back. The base bias then reads 0.13 ps.
+
+### Edge run had no operating point
+
+The first edge run had the PFD active from the start. The reference receiver's self-biased output sits at
+mid-supply at DC, and the PFD and pump together had no operating point that gmin or source stepping could find.
+The PFD is now held reset for the first nanosecond, as in the loop runs.
+
+### Edge stages took 405 CPU seconds
+
+The 26 held stages first shared one deck, so each of 156 single-frequency noise analyses solved every copy.
+One small deck a stage, two at a time, takes about 15 CPU seconds.
+
+### Jitter over the plan's budget
+
+The estimate at slow is 0.59 ps against the row's 1.2 ps, so the row holds, but the plan budgets 0.3 ps. Slow
+noise on the varactor plates from the unit bias copy that feeds the plate string is the largest source, with the
+oscillator's bias input behind it. Filtering the plate string or feeding it from a quieter source is not done
+here.
