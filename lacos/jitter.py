@@ -1,6 +1,5 @@
 import math
 from concurrent.futures import ThreadPoolExecutor
-
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +12,7 @@ from .spice import table
 ROOT = Path(__file__).resolve().parents[1]
 KICKS = 20
 KICK_SPACING = 5  # cycles
-KICK_CHARGE = 2e-15  # into outp and out of outn, about 1% of the tank's charge swing
+KICK_CHARGE = 2e-15  # into outp and out of outn, about 1.5% of the tank's charge swing
 KICK_WIDTH = 2e-12
 STEPS = 200  # a cycle
 SETTLE = 1.2e-9
@@ -42,8 +41,8 @@ OSCILLATOR_GROUPS = [
     ("vco_bias", r"(xvco\.(xmcopy|xmp1)|xbias\.|xqib_|xmpump_load)"),
     ("vco_loads", r"(xdiv|xbuf|rconv|rd2)"),
 ]
-PUMP_GROUPS = [("pump", r"xpump\."), ("bias", r"(xbias\.|xqib_)"), ("other", r".")]
-FILTER_GROUPS = [("filter", r"xfilter\."), ("other", r".")]
+PUMP_GROUPS = [("pump", r"xpump\."), ("pump_bias", r"(xbias\.|xqib_)")]
+FILTER_GROUPS = [("filter", r"xfilter\."), ("leak", r"rleak$")]
 
 
 # DECK LINES
@@ -111,15 +110,13 @@ def noise_control(analyses):
 
 # OSCILLATOR
 def run_isf(corner, code, vctrl, carrier):
-    """Impulse sensitivity (s/C) at the kicks' phases, the bias points of one cycle, and the pushing of the
-    tail current (Hz/A)."""
+    """Impulse sensitivity (s/C) at the kicks' phases, and the node voltages at the bias points of one cycle."""
     with ThreadPoolExecutor(max_workers=2) as pool:
         decks = [isf_body(corner, code, vctrl, carrier, kicked) for kicked in (False, True)]
         jobs = [pool.submit(corner.run, name, "oscillator kicks", body, 30) for name, body in decks]
         for job in jobs:
             job.result()
     free, kicked = table(corner.folder / "isf_free.dat"), table(corner.folder / "isf_kicked.dat")
-    period = 1.0 / carrier
     differential = free["v(outp)"] - free["v(outn)"]
     rising = measure.crossings(free["time"], differential, 0.0, "rise")
     period = measure.period(rising[rising > SETTLE / 2], 20)
@@ -134,7 +131,7 @@ def run_isf(corner, code, vctrl, carrier):
     phases = noise.kick_phases(middles, rising, period)
     sensitivity = shifts / KICK_CHARGE
 
-    # bias points over one cycle before the first kick
+    # BIAS POINTS, one cycle before the first kick
     start = rising[rising < times[0] - period][-1]
     instants = start + np.arange(BIAS_POINTS) / BIAS_POINTS * period
     names = ("v(outp)", "v(outn)", "v(xvco.basep)", "v(xvco.basen)")
@@ -162,9 +159,9 @@ def run_oscillator_noise(corner, code, vctrl, carrier, bias_points):
 
 
 def tuning_sensitivities(corner, code, vctrl):
-    """Frequency against each varactor plate (Hz/V, both gates of a slice) and the tail current (Hz/A), from
-    transients with a current pushed into one plate or drawn from the tail, solved against the plate shifts that
-    each push gives at the operating point."""
+    """Frequency against each varactor plate (Hz/V, both gates of a slice) and against current drawn from the
+    tail node (Hz/A), from transients with a current pushed into one plate or drawn from the tail, solved against
+    the plate shifts that each push gives at the operating point."""
     lines = oscillator_lines(corner, code, vctrl, False)
     lines += [f"{name} {nodes} dc 0" for name, nodes, _ in INJECTIONS]
     lines += [".options method=trap", ".ic v(outp)={vdda+0.1} v(outn)={vdda-0.1}", ".control", "set wr_singlescale",
@@ -197,9 +194,8 @@ def run_oscillator_slow_noise(corner, code, vctrl, gains):
     """Slow frequency noise (Hz^2/Hz) at the DC operating point by group: every gate voltage and the tail
     current, each times its tuning sensitivity, summed by VCVS and CCVS into one output in MHz."""
     lines = oscillator_lines(corner, code, vctrl, True)
-    # The tank is held at vdda, where its coil holds it below the oscillator's own frequency, so the pair's
-    # common-mode current shows on the holds; the tail push of the sensitivity run is repeated at the operating
-    # point to refer that current back to the push.
+    # Below the carrier the coil ties the tank to vdda, so holds at vdda change nothing and carry the pair's
+    # common-mode current. The tail push is repeated here to refer that current to the push of the sensitivity run.
     push = INJECTIONS[-1][2]
     lines += ["vhp outp 0 dc {vdda}", "vhn outn 0 dc {vdda}", "iinjtail xvco.tail 0 dc 0", "vin vin 0 dc 0 ac 1",
               "rin vin 0 1k"]
@@ -248,77 +244,10 @@ def run_inband_noise(corner, vlock):
     return pump, filt
 
 
-# ESTIMATE
-def slow_psd(values):
-    """A PSD given at the slow-noise frequencies, on the integration grid."""
-    return noise.interpolate(np.array(SLOW), np.asarray(values, dtype=float), GRID)
-
-
-def estimate(corner, loop, vlock, code, reset_delay, carrier):
-    """Output phase PSD by source (rad^2/Hz on GRID) and the rms jitter of each."""
-    gain = model.open_loop(loop, GRID, vctrl=vlock)
-    kvco = loop.gain(vlock)
-    icp = 0.5 * (loop.up(vlock) + loop.down(vlock))
-    isf = run_isf(corner, code, vlock, carrier)
-    near = run_oscillator_noise(corner, code, vlock, carrier, isf["bias"])
-    gains, _ = tuning_sensitivities(corner, code, vlock)
-    slow = run_oscillator_slow_noise(corner, code, vlock, gains)
-    pump, filt = run_inband_noise(corner, vlock)
-    edges, stages = run_edges(corner, code, vlock, loop.reference)
-
-    coefficients = noise.fourier_fit(isf["phases"], isf["sensitivity"], HARMONICS)
-    at_points = noise.fourier_value(coefficients, isf["points"])
-    spectra = {}
-    for label, _ in OSCILLATOR_GROUPS:
-        white = noise.white_timing_psd(at_points, [point[label] for point in near], GRID) * (2 * np.pi * carrier) ** 2
-        tuning = slow_psd([point[label] for point in slow])
-        spectra[label] = noise.shaped(white + noise.tuning_phase_psd(tuning, GRID), gain, "oscillator")
-
-    duty = reset_delay * loop.reference
-    to_phase = (2 * np.pi * carrier) ** 2
-    for label in ("pump", "bias"):
-        current = slow_psd([point[label] for point in pump])
-        spectra[label] = noise.shaped(noise.pump_timing_psd(current, duty, icp, loop.reference) * to_phase, gain,
-                                      "reference")
-    spectra["filter"] = noise.shaped(noise.tuning_phase_psd(kvco ** 2 * slow_psd([point["filter"] for point in filt]),
-                                                            GRID), gain, "oscillator")
-    for label, timing in edges.items():
-        spectra[label] = noise.shaped(timing * to_phase, gain, "reference")
-
-    total = np.sum(list(spectra.values()), axis=0)
-    oscillator = np.sum([spectra[label] for label, _ in OSCILLATOR_GROUPS], axis=0)
-    jitter = {"vco": noise.rms_jitter(GRID, oscillator, carrier)}
-    jitter |= {label: noise.rms_jitter(GRID, psd, carrier) for label, psd in spectra.items()}
-    jitter["total"] = noise.rms_jitter(GRID, total, carrier)
-    details = {"isf": isf, "coefficients": coefficients, "kvco": kvco, "icp": icp, "duty": duty, "gains": gains,
-               "stages": stages}
-    return spectra, total, jitter, details
-
-
-def report(corner, loop, vlock, code, reset_delay, carrier):
-    """Print the jitter estimate at this lock point and write its spectra."""
-    spectra, total, jitter, details = estimate(corner, loop, vlock, code, reset_delay, carrier)
-    noise.write_spectra(corner.folder / "phase_noise.csv", GRID, spectra)
-    isf = details["isf"]
-    rms = np.sqrt(np.mean(isf["sensitivity"] ** 2))
-    residual = np.std(isf["sensitivity"] - noise.fourier_value(details["coefficients"], isf["phases"])) / rms
-    print(f"# jitter: estimate from .noise device noise and simulated sensitivities, not a periodic noise analysis; "
-          f"{carrier / 1e9:.1f} GHz, code {code}, {vlock:.3f} V, ISF rms {rms:.3g} s/C from {KICKS} kicks "
-          f"(fit residual {100 * residual:.1f}%), pump duty {details['duty']:.3f}")
-    gains = details["gains"]
-    print(f"# tuning: plates {', '.join(f'{gains[plate] / 1e6:.0f}' for plate in PLATES)} MHz/V (low, mid, high), "
-          f"tail {gains['tail'] / 1e9:.3f} MHz/mA")
-    for label, value in jitter.items():
-        if label != "total":
-            print(f"jitter_{label}_ps = {value * 1e12:.4f}")
-    print(f"jitter_ps = {jitter['total'] * 1e12:.4f}")
-    return jitter
-
-
 # EDGE PATHS
 EDGE_STOP = 5.5e-9
 EDGE_STEP = 1.25e-12
-# (group, instance, cell, output nodes in the instance, port nets) in the order that an edge passes them
+# Cell and port nets of each block on the edge paths
 BLOCKS = {
     "xrefrx": ("refrx", {"in": "ref_in", "ref": "ref"}),
     "xpfd": ("pfd", {"ref": "ref", "fb": "fb", "rst": "rst", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb"}),
@@ -332,6 +261,7 @@ BLOCKS = {
 PARAMETERS = {"xdiv1": "ntail=25 nx=2 lload=1.35u cside=10u wsw=0.8u lshift=15u",
               "xdiv2": "ntail=6 nx=1 lload=6.5u cside=20u wsw=6u lshift=6u",
               "xdiv3": "ntail=2 nx=1 lload=19.8u cside=12u wsw=6u lshift=6u"}
+# (group, instance, output nodes) in the order that an edge passes them
 REFERENCE_PATH = [("refrx", "xrefrx", ("first",)), ("refrx", "xrefrx", ("second",)), ("refrx", "xrefrx", ("ref",)),
                   ("pfd", "xpfd", ("ref_y",)), ("pfd", "xpfd", ("up_q",)), ("pfd", "xpfd", ("up_i",)),
                   ("pfd", "xpfd", ("up",))]
@@ -510,3 +440,70 @@ def run_edges(corner, code, vctrl, reference):
         stage |= {"current": current, "white": white, "sigma": math.sqrt(white * stage["transition"] / 2) / current}
         timing[stage["group"]] = timing.get(stage["group"], 0.0) + psd
     return timing, stages
+
+
+# ESTIMATE
+def slow_psd(values):
+    """A PSD given at the slow-noise frequencies, on the integration grid."""
+    return noise.interpolate(np.array(SLOW), np.asarray(values, dtype=float), GRID)
+
+
+def estimate(corner, loop, vlock, code, reset_delay, carrier):
+    """Output phase PSD by source (rad^2/Hz on GRID) and the rms jitter of each."""
+    gain = model.open_loop(loop, GRID, vctrl=vlock)
+    kvco = loop.gain(vlock)
+    icp = 0.5 * (loop.up(vlock) + loop.down(vlock))
+    isf = run_isf(corner, code, vlock, carrier)
+    near = run_oscillator_noise(corner, code, vlock, carrier, isf["bias"])
+    gains, _ = tuning_sensitivities(corner, code, vlock)
+    slow = run_oscillator_slow_noise(corner, code, vlock, gains)
+    pump, filt = run_inband_noise(corner, vlock)
+    edges, stages = run_edges(corner, code, vlock, loop.reference)
+
+    coefficients = noise.fourier_fit(isf["phases"], isf["sensitivity"], HARMONICS)
+    at_points = noise.fourier_value(coefficients, isf["points"])
+    spectra = {}
+    for label, _ in OSCILLATOR_GROUPS:
+        white = noise.white_timing_psd(at_points, [point[label] for point in near], GRID) * (2 * np.pi * carrier) ** 2
+        tuning = slow_psd([point[label] for point in slow])
+        spectra[label] = noise.shaped(white + noise.tuning_phase_psd(tuning, GRID), gain, "oscillator")
+
+    duty = reset_delay * loop.reference
+    to_phase = (2 * np.pi * carrier) ** 2
+    for label in ("pump", "pump_bias"):
+        current = slow_psd([point[label] for point in pump])
+        spectra[label] = noise.shaped(noise.pump_timing_psd(current, duty, icp, loop.reference) * to_phase, gain,
+                                      "reference")
+    spectra["filter"] = noise.shaped(noise.tuning_phase_psd(kvco ** 2 * slow_psd([point["filter"] for point in filt]),
+                                                            GRID), gain, "oscillator")
+    for label, timing in edges.items():
+        spectra[label] = noise.shaped(timing * to_phase, gain, "reference")
+
+    total = np.sum(list(spectra.values()), axis=0)
+    oscillator = np.sum([spectra[label] for label, _ in OSCILLATOR_GROUPS], axis=0)
+    jitter = {"vco": noise.rms_jitter(GRID, oscillator, carrier)}
+    jitter |= {label: noise.rms_jitter(GRID, psd, carrier) for label, psd in spectra.items()}
+    jitter["total"] = noise.rms_jitter(GRID, total, carrier)
+    details = {"isf": isf, "coefficients": coefficients, "kvco": kvco, "icp": icp, "duty": duty, "gains": gains,
+               "stages": stages}
+    return spectra, total, jitter, details
+
+
+def report(corner, loop, vlock, code, reset_delay, carrier):
+    """Print the jitter estimate at this lock point and write its spectra."""
+    spectra, total, jitter, details = estimate(corner, loop, vlock, code, reset_delay, carrier)
+    noise.write_spectra(corner.folder / "phase_noise.csv", GRID, spectra)
+    isf = details["isf"]
+    rms = np.sqrt(np.mean(isf["sensitivity"] ** 2))
+    residual = np.std(isf["sensitivity"] - noise.fourier_value(details["coefficients"], isf["phases"])) / rms
+    print(f"# jitter: estimate from .noise device noise and simulated sensitivities, not a periodic noise analysis; "
+          f"{carrier / 1e9:.1f} GHz, code {code}, {vlock:.3f} V, ISF rms {rms:.3g} s/C from {KICKS} kicks "
+          f"(fit residual {100 * residual:.1f}%), pump duty {details['duty']:.3f}")
+    gains = details["gains"]
+    print(f"# tuning: plates {', '.join(f'{gains[plate] / 1e6:.0f}' for plate in PLATES)} MHz/V (low, mid, high), "
+          f"tail {gains['tail'] / 1e9:.3f} MHz/mA")
+    for label, value in jitter.items():
+        if label != "total":
+            print(f"jitter_{label}_ps = {value * 1e12:.4f}")
+    print(f"jitter_ps = {jitter['total'] * 1e12:.4f}")
+    return jitter
