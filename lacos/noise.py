@@ -38,7 +38,7 @@ def kick_shifts(kicks, kicked, unkicked, period, spacing, window=2.0):
         return float(np.mean(shifts[inside]))
 
     ends = np.append(kicks[1:], kicks[-1] + spacing)
-    if np.any(np.diff(ends) < (window + 0.5) * period) or spacing < (window + 0.5) * period:
+    if np.any(ends - kicks < (window + 0.5) * period):
         raise MeasureError("kicks are closer together than the reading window")
     return np.array([reading(end) - reading(kick) for kick, end in zip(kicks, ends)])
 

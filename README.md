@@ -48,13 +48,13 @@ logic_bench, flow_setup, flow_hold and flow_violations.
 
 The jitter row is printed by the model bench at the slow corner alone. It is an estimate from .noise device
 noise and simulated sensitivities, and doc/jitter.md describes it. `signoff sim signoff/lacos.toml model
---corner slow` gave 0.59 ps from 10 kHz to 100 MHz at 16.0 GHz (model fitted to the schematic), in 494 CPU
-seconds for the whole bench. The stretch rows spur_stretch and lock_time_stretch are not measured yet.
+--corner slow` gave 0.59 ps from 10 kHz to 100 MHz at 16.0 GHz (model fitted to the schematic), in 494 to 535
+CPU seconds for the whole bench. The stretch rows spur_stretch and lock_time_stretch are not measured yet.
 
 The figures are from the last whole `signoff run` of this tree, run by .ci/run from a clean clone on eight
 cores. Its spec check took 38 minutes. Its CPU time per corner was about 18 to 21 minutes for the vco bench,
 3 to 4 minutes for the model bench, 29 to 31 minutes for the loop bench (of which the settling run is about 17)
-and a few seconds a sample for the pump bench. The jitter estimate came later and adds about 4.5 CPU minutes
+and a few seconds a sample for the pump bench. The jitter estimate came later and adds about 5 CPU minutes
 to the model bench at slow, which is not yet in a whole run.
 
 ## Use

@@ -53,9 +53,10 @@ current.
 
 ## Result at slow
 
-Run: `signoff sim signoff/lacos.toml model --corner slow`, model fitted to the schematic blocks, 16.0 GHz (code
-3, 0.625 V, Kvco 592 MHz/V, Icp 31.9 uA, closed-loop bandwidth 1.51 MHz). The bench took 494 CPU seconds, of
-which the jitter estimate is about 266.
+The figures below are from `signoff sim signoff/lacos.toml model --corner slow`, with the model fitted to the
+schematic blocks, at 16.0 GHz (code 3, 0.625 V, Kvco 592 MHz/V, Icp 31.9 uA, closed-loop bandwidth 1.51 MHz).
+A second run gave the same values. The bench took 494 and 535 CPU seconds on a busy machine, of which the jitter
+estimate is 4.4 to 5 minutes.
 
 | Source | Figure | Jitter (ps rms) |
 |---|---|---|
@@ -68,11 +69,12 @@ which the jitter estimate is about 266.
 | Filter resistor | jitter_filter_ps | 0.105 |
 | Varactor devices and gate resistors | jitter_vco_varactor_ps | 0.095 |
 | Coil loss | jitter_vco_coil_ps | 0.090 |
-| Pump bias reference | jitter_bias_ps | 0.087 |
+| Pump bias reference | jitter_pump_bias_ps | 0.087 |
 | Tail | jitter_vco_tail_ps | 0.077 |
 | PFD | jitter_pfd_ps | 0.068 |
 | Reference receiver | jitter_refrx_ps | 0.043 |
 | Oscillator loads, capacitor bank | jitter_vco_loads_ps, jitter_vco_bank_ps | 0.032, 0.022 |
+| Oscillator, all of the above marked vco | jitter_vco_ps | 0.532 |
 | Total, 10 kHz to 100 MHz | jitter_ps | 0.591 |
 
 The row allows 1.2 ps, so it holds. The plan's budget of 0.3 ps does not hold. The total phase noise is
@@ -89,7 +91,7 @@ resistance and collector shot noise), and a third of it is slow noise through th
 ## Limits of the estimate
 
 - The kicked run still drifts by up to a fifth of a kick's shift five periods after a kick (slow bias nodes),
-  and that drift is read into the next kick. The fitted sensitivity's residual is under 3% of its rms.
+  and that drift is read into the next kick. The fitted sensitivity's residual is 2.6% of its rms.
 - Noise near the carrier is taken as white over the harmonics of f0, with its value at f0.
 - Slow oscillator noise is taken at the DC operating point, not averaged over the cycle.
 - Gating the pump's noise by the reset pulse keeps its duty of both white and slow noise, where slow noise
