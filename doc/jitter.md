@@ -91,7 +91,8 @@ resistance and collector shot noise), and a third of it is slow noise through th
 ## Limits of the estimate
 
 - The kicked run still drifts by up to a fifth of a kick's shift five periods after a kick (slow bias nodes),
-  and that drift is read into the next kick. The fitted sensitivity's residual is 2.6% of its rms.
+  and that drift is read into the next kick. The fitted sensitivity's residual is 2.6% of its rms, and a run by
+  hand with the kicks eight periods apart gave an rms sensitivity 0.7% higher.
 - Noise near the carrier is taken as white over the harmonics of f0, with its value at f0.
 - Slow oscillator noise is taken at the DC operating point, not averaged over the cycle.
 - Gating the pump's noise by the reset pulse keeps its duty of both white and slow noise, where slow noise
