@@ -264,3 +264,39 @@ vmid holds -1.1% to +0.9% on the sign-off corners, but goes to -2.5% and +2.6% w
 cross (ss with HBT bcs at 1.14 V of vdd, ff with HBT wcs at 1.26 V and 125 C), in 10 of the 540 hand-run
 conditions. All figures here are
 from operating points of the schematic.
+
+## Jitter estimate
+
+### Pushing read from the bias input came out near zero
+
+The first estimate took the tail's frequency gain from two 3.5 ns transients with the oscillator's 100 uA input
+moved by 5 uA either way. It read -62 kHz for 10 uA, while the frequency of each run was still drifting by
+about 3 MHz after 1.5 ns, and a third run at 100 uA did not fall between the two. The input also moves the
+varactor plates, whose gain has the opposite sign. The bench now pushes 10 uA into each plate and draws 250 uA
+from the tail, one at a time, and solves the frequency changes against the plate shifts at the operating point.
+Differences between runs agree within about 1% between the first and second halves of the window.
+
+### Holding the tail node made the base bias look like tail noise
+
+The slow noise of the tail current was first read as the current into a source that held the tail node. The
+tail device sits near triode, and a held node turns any base voltage noise into tail current, so the base bias
+read 0.37 ps. The tail current is now read as the pair's common-mode current at the tank, held at vdda, and the
+tail push is repeated there to refer it back. The base bias then reads 0.13 ps.
+
+### Edge run had no operating point
+
+The first edge run had the PFD active from the start. The reference receiver's self-biased output sits at
+mid-supply at DC, and the PFD and pump together had no operating point that gmin or source stepping could find.
+The PFD is now held reset for the first nanosecond, as in the loop runs.
+
+### Edge stages took 405 CPU seconds
+
+The 26 held stages first shared one deck, so each of 156 single-frequency noise analyses solved every copy.
+One small deck a stage, two at a time, takes about 15 CPU seconds.
+
+### Jitter over the plan's budget
+
+The estimate at slow is 0.59 ps against the row's 1.2 ps, so the row holds, but the plan budgets 0.3 ps. Slow
+noise on the varactor plates from the unit bias copy that feeds the plate string is the largest source, with the
+oscillator's bias input behind it. Filtering the plate string or feeding it from a quieter source is not done
+here.
