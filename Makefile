@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/lacos.toml
 CORNER ?= tt
 
-.PHONY: venv test signoff loop vco pump outbuf results
+.PHONY: venv test signoff loop vco pump outbuf results lint logic tables
 
 venv: .venv/bin/python
 .venv/bin/python: requirements.txt
@@ -37,3 +37,18 @@ outbuf:
 # Results table of the last whole sign-off run
 results: venv
 	$(PYTHON) doc/results.py build/signoff/lacos/spec/values.csv "signoff run signoff/lacos.toml" > doc/results.md
+
+# Logic: lint, generic synthesis, and the cocotb bench
+RTL := rtl/lacos_pkg.sv $(filter-out rtl/lacos_pkg.sv,$(wildcard rtl/*.sv))
+
+lint:
+	verilator --lint-only -Wall $(RTL) --top-module lacos_logic
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p "read_slang $(RTL) --top lacos_logic; synth -top lacos_logic; check -assert"
+
+logic: venv
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) logic
+
+# Oscillator tables for the logic bench, from the vco bench at four corners (about 18 CPU minutes each)
+tables: venv
+	$(PYTHON) tests/cases/make_tables.py

@@ -1,0 +1,19 @@
+// Reset that asserts at once and releases on the second clock edge.
+module lacos_reset_sync (
+  input  logic clk,
+  input  logic rst_n,
+  output logic rst_out_n
+);
+
+  logic stage;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      stage <= 1'b0;
+      rst_out_n <= 1'b0;
+    end else begin
+      stage <= 1'b1;
+      rst_out_n <= stage;
+    end
+
+endmodule
