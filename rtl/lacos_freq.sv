@@ -14,9 +14,10 @@ module lacos_freq
 );
 
   // FEEDBACK COUNTERS
-  // One copy counts rising and one falling edges of fb4, so one of them is always two feedback periods from
-  // its next change whatever the Johnson state.
-  logic [COUNTER_BITS-1:0] rise_binary, fall_binary;
+  // The rising-edge counter runs on fb4, and a copy of it is taken on the falling edge. Whatever the Johnson
+  // state, one of the two is then two feedback periods from its next change. The copy is taken rather than
+  // counted so that both hold the same count from reset, however many edges the reset release let pass.
+  logic [COUNTER_BITS-1:0] rise_binary;
   logic [COUNTER_BITS-1:0] rise_gray, fall_gray;
   logic [COUNTER_BITS-1:0] rise_gray_out, fall_gray_out;
 
@@ -30,13 +31,8 @@ module lacos_freq
     end
 
   always_ff @(negedge fb4 or negedge rst_fb_n)
-    if (!rst_fb_n) begin
-      fall_binary <= '0;
-      fall_gray <= '0;
-    end else begin
-      fall_binary <= fall_binary + 1'b1;
-      fall_gray <= to_gray(fall_binary + 1'b1);
-    end
+    if (!rst_fb_n) fall_gray <= '0;
+    else fall_gray <= rise_gray;
 
   // The testbench defines LACOS_COUNTER_DELAY to give the counters a clock-to-output delay, since in
   // zero-delay simulation they change together with the Johnson bits and the capture hazard never shows.
