@@ -23,8 +23,9 @@ package lacos_pkg;
   localparam int LOCK_TIMEOUT_WINDOWS = 16;
 
   // REFERENCE WATCHDOG (fb4 cycles)
-  // Two synchroniser stages and the output flop come on top, so no_ref rises within 16 fb4 cycles
-  localparam int WATCHDOG_CYCLES = 12;
+  // The reference toggle flips every second clk_ref4 cycle, and two synchroniser stages and the output flop
+  // come on top, so no_ref rises within 16 fb4 cycles of the last clk_ref4 edge
+  localparam int WATCHDOG_CYCLES = 10;
 
   // MONITOR SWEEP (clk_ref4 cycles)
   localparam int MONITOR_SETTLE_CYCLES = 4;

@@ -4,7 +4,7 @@ module lacos_watchdog
 (
   input  logic fb4,
   input  logic rst_n,
-  input  logic ref_toggle,      // flips on every clk_ref4 cycle
+  input  logic ref_toggle,      // flips on every second clk_ref4 cycle
   output logic no_ref
 );
 

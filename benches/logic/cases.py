@@ -211,6 +211,7 @@ async def cold_start(dut, oscillator, target, **plant_options):
     limit = LIMIT_CYCLES * 4 / plant.reference
     ended = lambda: int(dut.lock.value) == 1 or int(logic.cal_fail.value) == 1
     await wait_for(harness, ended, limit)
+    harness.read()
     outcome = "lock" if int(dut.lock.value) == 1 else "cal_fail" if int(logic.cal_fail.value) == 1 else "none"
     figures = {"outcome": outcome}
     if outcome == "lock":
@@ -255,6 +256,10 @@ async def locked_case(dut, group, name, oscillator, target, allow_fail=False, ex
     """A cold start that must lock with the lock point inside the inner window (or, where allowed, end in
     cal_fail), with the search's code checked against the table."""
     harness, figures = await cold_start(dut, oscillator, target)
+    return await finish_locked(dut, harness, figures, target, group, name, allow_fail, expect_move)
+
+
+async def finish_locked(dut, harness, figures, target, group, name, allow_fail=False, expect_move=False):
     plant = harness.plant
     failures = []
     search_checks(plant, target, figures["searched"], failures)
@@ -341,24 +346,18 @@ async def cold_start_slow_cold(dut):
 
 @cocotb.test()
 async def inner_move(dut):
-    """A target whose nearest code at vmid locks outside the inner window, so the code must move."""
-    found = None
-    for corner in ("slow", "tt", "fast", "slow_cold"):
-        oscillator = table(corner)
-        for step in range(501):
-            target = 15.5e9 + step * 1e6
-            code, voltage = predicted_lock(oscillator, target)
-            if voltage is not None and not (LOCK_LOW + 0.01 <= voltage <= LOCK_HIGH - 0.01):
-                found = (corner, oscillator, target, voltage)
-                break
-        if found:
-            break
-    if found is None:
-        record("inner_move", "inner_move", ["no target in 15.5 to 16.0 GHz needs a move in any table"])
+    """With vmid 60 mV low (an offset in its buffer), a target whose code nearest at that vmid locks below the
+    inner window, so the inner check must move the code."""
+    oscillator, vmid = table("tt"), 0.54
+    targets = [15.5e9 + step * 1e6 for step in range(501)]
+    found = [target for target in targets if (predicted_lock(oscillator, target, vmid)[1] or 0) < LOCK_LOW - 0.01]
+    if not found:
+        record("inner_move", "inner_move", ["no target in 15.5 to 16.0 GHz locks below the inner window"])
         return
-    corner, oscillator, target, voltage = found
-    await locked_case(dut, "inner_move", f"inner_move_{corner}_{target / 1e9:.3f}", oscillator, target,
-                      expect_move=True)
+    target = found[len(found) // 2]
+    harness, figures = await cold_start(dut, oscillator, target, vmid=vmid)
+    await finish_locked(dut, harness, figures, target, "inner_move", f"inner_move_tt_{target / 1e9:.3f}",
+                        expect_move=True)
 
 
 @cocotb.test()
