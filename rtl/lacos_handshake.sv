@@ -1,6 +1,7 @@
 // Bus crossing with a request toggle that qualifies the held data.
 module lacos_handshake #(
-  parameter int WIDTH = 8
+  parameter int WIDTH = 8,
+  parameter logic [WIDTH-1:0] RESET_VALUE = '0
 ) (
   input  logic             source_clk,
   input  logic             source_rst_n,
@@ -17,7 +18,7 @@ module lacos_handshake #(
   // A new value is held only after the last one has been acknowledged.
   always_ff @(posedge source_clk or negedge source_rst_n)
     if (!source_rst_n) begin
-      held <= '0;
+      held <= RESET_VALUE;
       request <= 1'b0;
     end else if (request == acknowledge_sync && source_data != held) begin
       held <= source_data;
@@ -31,7 +32,7 @@ module lacos_handshake #(
 
   always_ff @(posedge target_clk or negedge target_rst_n)
     if (!target_rst_n) begin
-      target_data <= '0;
+      target_data <= RESET_VALUE;
       request_seen <= 1'b0;
     end else if (request_sync != request_seen) begin
       target_data <= held;

@@ -122,7 +122,7 @@ module lacos_logic
   logic [4:0] band_p;
   logic [5:0] reading_p;
 
-  lacos_handshake #(.WIDTH(15)) u_status (
+  lacos_handshake #(.WIDTH(15), .RESET_VALUE({3'b000, 5'(BAND_START), 7'd0})) u_status (
     .source_clk(clk_ref4), .source_rst_n(rst_ref_n),
     .source_data({lock_held, cal_done, cal_fail, band, reading_valid, reading}),
     .target_clk(pclk), .target_rst_n(rst_p_n),

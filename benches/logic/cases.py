@@ -450,7 +450,7 @@ async def reference_stop(dut):
     if int(dut.pump_en.value) != 0 or int(dut.preset.value) != 1 or int(dut.lock.value) != 0:
         failures.append("pump enabled, preset released or lock set with no reference")
     fields = status_fields(await apb_read(dut, STATUS))
-    if fields is None or fields["no_ref"] != 1 or fields["lock"] != 0:
+    if fields is None or fields["no_ref"] != 1 or fields["lock"] != 0 or fields["band"] != PACKAGE["BAND_START"]:
         failures.append(f"STATUS reads {fields} at power-up with no reference")
     failures += harness.unknown
     record("reference_stop", "reference_stop_power_up", failures)

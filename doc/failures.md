@@ -191,3 +191,31 @@ At fast, with the feedback 300 ps early, the PFD settled into the reading a peri
 1.7 ns a cycle) and the fit read +71 fC a cycle, so the model ran away and missed the settling run by 576%.
 A PFD between two fixed edges holds whichever reading its first edge gives it. The fit now holds the PFD reset
 until 0.3 ns before the earlier edge of each pair, and the same corner reads -13.6 fC at -300 ps.
+
+## Logic
+
+### Capture four counts wrong after reset
+
+The first frequency comparator counted rising and falling edges of fb4 in two counters of their own. The fb4
+domain's reset is released on a rising edge, so the rising-edge counter missed one more edge than the
+falling-edge counter, and every capture that took the falling-edge copy read four counts more than one that
+took the rising-edge copy (count_capture case, 285 of 611 captures four counts off). The falling-edge copy is
+now taken from the rising-edge counter on each falling edge, so both hold the same count from reset. With a
+single counter for every Johnson state, as a check of the case itself, 24 of 611 captures read four counts
+wrong.
+
+### Watchdog reported a missing reference in lock
+
+In a cold start that moved the code, the watchdog raised no_ref half a microsecond after lock, with the
+reference running, and lock and pump_en dropped for a moment. Its toggle flipped on every clk_ref4 edge, and in
+lock fb4 rises together with clk_ref4, so the synchroniser sampled the toggle right at each change. With the
+feedback edge a few femtoseconds early and late in turn, it read the same level for more than 10 cycles. The
+toggle now flips on every second clk_ref4 edge, so each flip is seen within one fb4 cycle, and the watchdog
+limit is 10 quiet fb4 cycles.
+
+### Plant skipped a feedback edge
+
+The first plant model lost a feedback edge when the edge fell so close to the end of a reference period that
+the solver placed it just past the period. The PFD then held the pump up for a whole period, vctrl jumped by
+17 mV and the loop slipped (monitor case, about 35 us into lock). The plant now counts the edges it has sent and
+sends an overdue edge at once.

@@ -1,0 +1,185 @@
+# Logic
+
+The logic is synthesisable SystemVerilog in rtl/, one module a file, with every timing constant in the package
+rtl/lacos_pkg.sv. It runs on clk_ref4, the reference divided by 4 (121.1 to 125 MHz), and counts the feedback
+divide-by-4's Johnson pair (fb4 and fbq). The register port has its own clock, pclk. Cycle counts below are
+clk_ref4 cycles, and times are given at 125 MHz.
+
+| Module | Clock | Contents |
+|---|---|---|
+| lacos_logic | all | top level, reset synchronisers, input synchronisers, output gating by the watchdog |
+| lacos_sequencer | clk_ref4 | band search, preset and pump sequence, inner check and moves, lock and loss of lock |
+| lacos_freq | fb4, clk_ref4 | feedback counters, coherent capture, count windows |
+| lacos_watchdog | fb4 | reference watchdog |
+| lacos_monitor_sweep | clk_ref4 | binary search of the monitor code |
+| lacos_regs | pclk | CTRL, STATUS and MONITOR |
+| lacos_handshake, lacos_sync, lacos_reset_sync | | clock-domain crossings and resets |
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| rst_n | in | asynchronous power-on reset, active low |
+| clk_ref4 | in | reference divided by 4 |
+| fb4, fbq | in | feedback divide-by-4, Johnson q0 and q1 (00, 01, 11, 10 as fbq, fb4) |
+| pclk, psel, penable, pwrite, paddr[3:0], pwdata[31:0] | in | register port |
+| prdata[31:0], pready | out | register port (pready is always high) |
+| above, below | in | outer window comparators (0.80 and 0.40 V) |
+| above_inner, below_inner | in | inner window comparators (0.70 and 0.50 V) |
+| early | in | monitor sampler: the delayed reference edge came first |
+| band[4:0] | out | oscillator bank code, 10000 from reset |
+| preset | out | ties vctrl to vmid through the pump's switch, high from reset |
+| pump_en | out | charge pump enable, low from reset |
+| mon_code[5:0] | out | monitor delay code of the reference line, 100000 from reset |
+| lock | out | lock flag |
+
+Every output comes from a flop with an asynchronous reset, or from two such flops through one gate, so every
+output is known from reset on, with or without clocks.
+
+## Start-up sequence
+
+After reset, and after every write of CTRL.start, the sequencer asserts preset, holds the pump disabled and sets
+the band to 10000. It then runs the steps below.
+
+| Step | Cycles | Time | What happens |
+|---|---|---|---|
+| Band settle | 8 before each window | 64 ns | the oscillator settles on the code under trial |
+| Coarse decisions (bits 4 to 2) | 128 each | 1.02 us | count against 512, 31 MHz of fvco a count |
+| Fine decisions (bits 1 and 0) | 256 each | 2.05 us | count against 1024, 16 MHz a count |
+| Neighbour check | 512 for each of three codes | 4.1 us each | count against 2048, 7.8 MHz a count |
+| Preset hold | 512 from the assertion of preset | 4.1 us | runs alongside the search |
+| Release | 2 | 16 ns | band frozen, then preset released, then the pump enabled |
+| Loop settling | 500 | 4.0 us | the loop settles with the pump enabled |
+| Inner check | 64 | 0.51 us | majority of the inner pair |
+| Lock detection | 128 a window | 1.02 us | two good windows declare lock |
+
+The bank lowers the frequency as the code rises, so a decision keeps the bit under trial when the count is
+above the reference count. The successive approximation leaves a centre code, and the neighbour check then
+counts the centre and the codes on either side of it (fewer at the ends of the bank) and keeps the code whose
+count is nearest the reference count. A tie keeps the centre. The early windows are short because a wrong
+decision there can only happen when the target is within one count of the trial code's frequency, and the
+search then ends on a code next to it, which the neighbour check still reaches. The neighbour windows resolve
+7.8 MHz a count, which is what the design review's case S1 asks of the final comparison.
+
+Without a move, a cold start takes 3352 cycles (26.8 us) from reset to lock in the logic bench (RTL around
+the model), of which the neighbour check is 1560 cycles. A move adds 1084 cycles (preset hold, settling and
+inner check). The specification's cold-start stretch row of 10 us is therefore out of reach with these windows.
+
+## Inner check and moves
+
+After the settling wait the sequencer counts the inner comparators over 64 cycles. If above_inner is high for
+more than half of them the lock point is above 0.70 V, and the code moves one step towards higher frequency
+(band minus 1). If below_inner is high for more than half, the code moves towards lower frequency (band plus 1).
+A move disables the pump, then asserts preset and moves the band in the next cycle, and the hold, release and
+settling start again. After two moves, or when a move would leave the bank, the sequencer ends in cal_fail with
+preset asserted and the pump disabled. A target outside the bank ends here too, because the loop drives vctrl to
+a rail and the inner check asks for a code beyond the end of the bank.
+
+When the inner check passes, cal_done is set and lock detection starts.
+
+## Lock and loss of lock
+
+Lock detection counts windows of 128 cycles against 512. A window is good when its count is within 1 of 512
+and neither outer comparator read outside during it. Two consecutive good windows declare lock. If lock is not
+declared within 16 windows of the first inner check that passed, the sequencer ends in cal_fail.
+
+In lock the sequencer keeps counting windows. Lock is lost after one window more than 4 counts from 512, after
+any cycle in which an outer comparator reads outside, or when the watchdog reports a missing reference. The
+band never changes after lock, and lock detection resumes on the same band. Only a write of CTRL.start starts a
+new search. lost_lock is sticky in STATUS until a 1 is written to it.
+
+## Frequency comparator
+
+fb4 clocks a Gray counter, and a copy of it is taken on the falling edge of fb4. Both copies and the two
+Johnson bits pass two synchroniser stages into clk_ref4, so all of them are sampled at the same clk_ref4 edge.
+The feedback edge count is then four times a counter plus the Johnson state. Near a rising edge of fb4 (states
+00 and 01) the falling-edge copy is used, and near a falling edge (states 11 and 10) the rising-edge copy, so
+the counter used is always two feedback periods away from its next change (design review, case S3). One count
+is one feedback edge, fvco/32, and a window of N cycles has a reference count of 4N.
+
+The copy is taken from the rising-edge counter rather than counted on its own. Two counters released from reset
+on different edges would differ by one fb4 cycle, and the capture would then be four counts wrong whenever it
+switched between them.
+
+## Reference watchdog
+
+The watchdog runs on fb4, which keeps running when the reference stops. A toggle in the clk_ref4 domain flips
+on every second clk_ref4 edge, and the watchdog counts fb4 cycles in which its synchronised copy has not changed.
+After 10 such cycles it raises no_ref, which with the two synchroniser stages and the output flop comes within
+16 fb4 cycles of the last clk_ref4 edge. no_ref gates lock and pump_en directly at the outputs, reaches STATUS
+through its own synchroniser into pclk, and sets lost_lock there, so all three work with clk_ref4 stopped. At a
+power-up with no reference the clk_ref4 domain stays in reset, so preset stays high and the pump disabled, and
+no_ref is set once fb4 runs.
+
+The toggle flips on every second edge rather than every edge because in lock fb4 and clk_ref4 rise together. A
+toggle that changed on every clk_ref4 edge would change right at every sampling edge of the watchdog, and the
+synchroniser could then read it as steady for many cycles.
+
+## Monitor sweep
+
+A write of CTRL.monitor_start clears MONITOR.valid and runs a binary search of mon_code. Each of the six
+decisions sets the bit under trial, waits 4 cycles and takes the majority (9 or more) of 16 samples of early. The
+bit is kept when early wins, since the delayed reference then still leads the delayed feedback. The reading is
+the final code less 32, as a signed number of steps, and valid is set. The reference line takes mon_code and the
+feedback line is held at mid code, so a positive reading is a feedback that lags.
+
+## Registers
+
+| Address | Register | Bits | Field | Access |
+|---|---|---|---|---|
+| 0x0 | CTRL | 0 | start: restart the band search | write 1 |
+| 0x0 | CTRL | 1 | monitor_start: run the monitor sweep | write 1 |
+| 0x4 | STATUS | 0 | lock (low while no_ref is set) | read |
+| 0x4 | STATUS | 1 | cal_done | read |
+| 0x4 | STATUS | 2 | cal_fail | read |
+| 0x4 | STATUS | 3 | lost_lock, sticky | read, write 1 to clear |
+| 0x4 | STATUS | 4 | no_ref | read |
+| 0x4 | STATUS | 12:8 | band | read |
+| 0x8 | MONITOR | 5:0 | reading, two's complement steps | read |
+| 0x8 | MONITOR | 8 | valid | read |
+
+Reads return zero elsewhere. Read data is registered in the setup phase and pready is always high.
+
+## Clock-domain crossings
+
+| From | To | Signals | Scheme |
+|---|---|---|---|
+| fb4 | clk_ref4 | Gray counters, Johnson bits | two stages on every bit |
+| fb4 | clk_ref4, pclk | no_ref | two stages each |
+| clk_ref4 | fb4 | watchdog toggle | two stages |
+| clk_ref4 | pclk | lock, cal_done, cal_fail, band, reading, valid | held bus qualified by a request toggle (two stages), acknowledged back (two stages) |
+| clk_ref4 | pclk | loss of lock | toggle, two stages |
+| pclk | clk_ref4 | start, monitor_start | toggles, two stages, edge detected |
+| async | clk_ref4 | above, below, above_inner, below_inner, early | two stages |
+
+Each clock domain has its own reset, asserted at once by rst_n and released on its second clock edge.
+
+## Verification
+
+`make lint` runs Verilator's lint with -Wall and a Yosys synthesis through read_slang, both clean. The logic has
+not been through the OpenROAD flow yet.
+
+The cocotb bench (benches/logic.py, bench logic in the sign-off configuration) runs the logic in Icarus inside a
+testbench that plays the edges of a plant model (lacos/plant.py). The plant advances the house loop model's
+filter edge by edge with a tri-state PFD, a 35 uA pump that preset ties to vmid and that pump_en gates, R 10 kohm,
+C1 73 pF and C2 4.2 pF. It takes the oscillator from tables of f(code, vctrl) that the vco bench makes
+(tests/cases/oscillator_CORNER_TEMP.csv, from `make tables`), and models the window comparators with 10 mV of
+hysteresis and the monitor's sampler with 0.8 ps steps and Gaussian noise. The counters get a clock-to-output
+delay of 300 ps in this simulation only (define LACOS_COUNTER_DELAY), since in zero-delay simulation the
+counters change together with the Johnson bits and the capture hazard never shows.
+
+| Case | Checks |
+|---|---|
+| reset | every output known in reset, after release and over the register port; reset values |
+| cold_start_CORNER | eleven targets from 15.5 to 16.0 GHz with the tt, slow, fast and slow -40 C tables: lock, lock point within 0.50 to 0.70 V for 2 us, band and lock held, and the searched code as near the target at vmid as the best code within two counts |
+| inner_move | vmid 60 mV low, so the inner check must move the code; then as a cold start |
+| band_step_slow | sixteen targets across one band step at slow (midpoint and one count either side among them): lock inside 0.50 to 0.70 V or cal_fail within 12000 cycles |
+| outside_bank | targets 3% above and below the bank end in cal_fail, read from STATUS, with the pump disabled |
+| reference_stop | reference stopped low and high for 2 us in lock: lock low within 0.5 us, pump disabled, no_ref and lost_lock read from STATUS, relock on the same band, lost_lock cleared; power-up with no reference: every output known, pump disabled, no_ref read |
+| count_capture | fb4 0.87% faster than clk_ref4, so each capture edge lands 0.87% of an fb4 period further on: every captured edge count within one count of the true count |
+| temperature_walk | lock with the slow table at -40 C, then a 20 us ramp to the slow table at 125 C with the band frozen: lock held and lost_lock clear |
+| monitor_sweep | five static errors from -12.3 to +11.6 ps: reading within one step of the sampler's mean error |
+
+The bench prints a line for each case and `failures`, the number of failed checks, which the specification's
+logic_bench row holds at zero. A test that raises, or writes fewer results than it should, counts as failed,
+and the bench exits non-zero when the simulation cannot run.
