@@ -69,11 +69,40 @@ def read_results(xml, results):
     if not Path(xml).exists():
         raise BenchError(f"no results file {xml}")
     tests = {}
-    for case in ElementTree.parse(xml).getroot().iter("testcase"):
-        failed = case.find("failure") is not None or case.find("error") is not None
-        tests[case.get("name")] = failed
-    lines = json.loads(results.read_text()) if results.exists() else []
+    try:
+        for case in ElementTree.parse(xml).getroot().iter("testcase"):
+            failed = case.find("failure") is not None or case.find("error") is not None
+            tests[case.get("name")] = failed
+        lines = json.loads(Path(results).read_text()) if Path(results).exists() else []
+    except (ElementTree.ParseError, json.JSONDecodeError) as error:
+        raise BenchError(f"unreadable results: {error}") from error
+    if not isinstance(lines, list) or not all(isinstance(line, dict) and {"case", "failures", "notes"} <= set(line)
+                                              for line in lines):
+        raise BenchError(f"{results} holds a result without case, failures and notes")
     return tests, lines
+
+
+def tally(tests, lines, expected):
+    """Failed checks and the report lines from the cocotb results (test name: raised), the cases' result
+    lines and the result lines that each test must write. A test that raised, did not run or wrote fewer
+    lines than it should counts as failed."""
+    failures, report = 0, []
+    for line in lines:
+        figures = " ".join(f"{key}={value}" for key, value in line.items()
+                           if key not in ("case", "group", "failures", "notes"))
+        report.append(f"case {line['case']}: {'pass' if line['failures'] == 0 else 'FAIL'} {figures}".rstrip())
+        report += [f"    {note}" for note in line["notes"]]
+        failures += line["failures"]
+    for name in sorted(set(expected) | set(tests)):
+        count = expected.get(name, 1)
+        written = sum(1 for line in lines if line.get("group") == name)
+        if name not in tests:
+            report.append(f"case {name}: FAIL did not run")
+            failures += count
+        elif tests[name] or written < count:
+            report.append(f"case {name}: FAIL the test raised or wrote {written} of {count} results")
+            failures += max(1, count - written)
+    return failures, report
 
 
 def main():
@@ -87,25 +116,8 @@ def main():
     tests, lines = read_results(xml, results)
     expected = {name: count for name, count in EXPECTED.items() if not args.cases or name in args.cases}
 
-    failures = 0
-    for line in lines:
-        figures = " ".join(f"{key}={value}" for key, value in line.items()
-                           if key not in ("case", "group", "failures", "notes"))
-        print(f"case {line['case']}: {'pass' if line['failures'] == 0 else 'FAIL'} {figures}")
-        for note in line["notes"]:
-            print(f"    {note}")
-        failures += line["failures"]
-
-    # A test that raised or wrote fewer lines than it should counts as failed
-    for name in sorted(set(expected) | set(tests)):
-        count = expected.get(name, 1)
-        written = sum(1 for line in lines if line.get("group") == name)
-        if name not in tests:
-            print(f"case {name}: FAIL did not run")
-            failures += 1
-        elif tests[name] or written < count:
-            print(f"case {name}: FAIL the test raised or wrote {written} of {count} results")
-            failures += max(1, count - written)
+    failures, report = tally(tests, lines, expected)
+    print("\n".join(report))
 
     cold = [line["cycles"] for line in lines if line["case"].startswith("cold_start") and "cycles" in line]
     if cold:
@@ -114,8 +126,9 @@ def main():
     print(f"cases = {len(lines)}")
     print(f"failures = {failures}")
     print(f"cpu_s = {cpu_seconds():.1f}")
-    if len(tests) < len(expected):
-        raise BenchError(f"{len(tests)} of {len(expected)} tests ran")
+    if len(tests) < len(expected) or len(lines) < sum(expected.values()):
+        raise BenchError(f"{len(tests)} of {len(expected)} tests ran and wrote {len(lines)} of "
+                         f"{sum(expected.values())} results")
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import bisect
 import csv
 import math
 import re
@@ -281,3 +282,44 @@ class Plant:
     def nearest_code(self, target):
         """Band codes ordered by the distance of f(code, vmid) from target."""
         return sorted(range(self.oscillator.codes), key=lambda code: abs(self.oscillator(code, self.vmid) - target))
+
+
+# CAPTURE CHECK
+def capture_errors(played, samples, lag=2, bits=14):
+    """Captured feedback edge counts against the true counts.
+
+    played holds (time, signal, level) for every edge sent to the logic, in time order; samples holds
+    (time, position) with the logic's captured count read at that time. A count read at a time was taken at
+    the lag-th rising clk_ref4 edge before the last one, and is compared with the feedback edges sent before
+    that edge, modulo 2**bits and less the commonest difference. Returns (errors, phases): the error of each
+    capture in counts, and where each capture edge fell within its fb4 period (0 to 1 from a rising edge)."""
+    rises = [at for at, name, level in played if name == "clk_ref4" and level == 1]
+    feedback = [at for at, name, level in played if name in ("fb4", "fbq")]
+    counter_clocks = [at for at, name, level in played if name == "fb4" and level == 1]
+    if len(rises) < lag + 2 or len(counter_clocks) < 2:
+        raise ValueError("too few clk_ref4 or fb4 edges to check captures")
+    coincident = set(rises) & set(feedback)
+    modulus = 1 << bits
+    raw, phases = [], []
+    for time, value in samples:
+        index = bisect.bisect_left(rises, time) - 1
+        if index < lag or rises[index - lag] in coincident:
+            continue
+        edge = rises[index - lag]
+        raw.append((value - bisect.bisect_left(feedback, edge)) % modulus)
+        counter = bisect.bisect_left(counter_clocks, edge) - 1
+        if 0 <= counter < len(counter_clocks) - 1:
+            phases.append((edge - counter_clocks[counter]) / (counter_clocks[counter + 1] - counter_clocks[counter]))
+    if not raw:
+        raise ValueError("no sample falls after enough clk_ref4 edges")
+    base = max(set(raw), key=raw.count)
+    errors = [(error - base + modulus // 2) % modulus - modulus // 2 for error in raw]
+    return errors, phases
+
+
+def largest_gap(phases):
+    """Largest gap between sorted phases in 0 to 1, wrapping round."""
+    if not phases:
+        raise ValueError("no phases")
+    ordered = sorted(phases)
+    return max(b - a for a, b in zip(ordered, ordered[1:] + [ordered[0] + 1]))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lacos.plant import JOHNSON, Blend, Oscillator, Plant, TableError, Window
+from lacos.plant import JOHNSON, Blend, Oscillator, Plant, TableError, Window, capture_errors, largest_gap
 
 VOLTS = [0.35, 0.42, 0.78, 0.85]
 
@@ -143,3 +143,49 @@ def test_sampler_turns_at_the_skew(skew, code):
         plant.step()
         found.append(plant.early)
     assert found.index(0) + 20 == code + 1
+
+
+def capture_run(shift=0, wrong_at=None):
+    """clk_ref4 rising every 8 ns and a feedback edge every 2.02 ns; the logic's count read 1 ns after each
+    clk_ref4 edge counts the feedback edges before the clk_ref4 edge two earlier, plus shift."""
+    played = [(8000 * k, "clk_ref4", 1) for k in range(200)] + [(8000 * k + 4000, "clk_ref4", 0) for k in range(200)]
+    feedback = [700 + 2020 * n for n in range(780)]
+    for n, at in enumerate(feedback):
+        before, after = JOHNSON[n % 4], JOHNSON[(n + 1) % 4]
+        played.append((at, "fbq", after[0]) if after[0] != before[0] else (at, "fb4", after[1]))
+    played.sort()
+    samples = []
+    for k in range(3, 200):
+        value = sum(1 for at in feedback if at < 8000 * (k - 2)) + shift
+        if wrong_at is not None and k == wrong_at:
+            value += 4
+        samples.append((8000 * k + 1000, value % (1 << 14)))
+    return played, samples
+
+
+def test_captures_that_match_read_no_error_whatever_the_offset():
+    for shift in (0, 5, -3):
+        errors, phases = capture_errors(*capture_run(shift))
+        assert len(errors) > 150 and max(abs(error) for error in errors) == 0
+        assert all(0 <= phase < 1 for phase in phases)
+
+
+def test_one_capture_four_counts_off_is_found():
+    errors, _ = capture_errors(*capture_run(wrong_at=100))
+    assert sorted(errors)[-1] == 4 and sum(1 for error in errors if error) == 1
+
+
+def test_capture_check_needs_edges():
+    with pytest.raises(ValueError):
+        capture_errors([], [(1000, 3)])
+    played, _ = capture_run()
+    with pytest.raises(ValueError):
+        capture_errors(played, [])
+
+
+def test_largest_gap_wraps_round_in_both_orders():
+    assert largest_gap([0.1, 0.5, 0.9]) == pytest.approx(0.4)
+    assert largest_gap([0.9, 0.1, 0.5]) == pytest.approx(0.4)
+    assert largest_gap([0.05, 0.5]) == pytest.approx(0.55)
+    with pytest.raises(ValueError):
+        largest_gap([])

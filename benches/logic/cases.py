@@ -1,4 +1,3 @@
-import bisect
 import json
 import os
 import sys
@@ -11,7 +10,7 @@ from cocotb.utils import get_sim_time
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from lacos.plant import Blend, Oscillator, Plant  # noqa: E402
+from lacos.plant import Blend, Oscillator, Plant, capture_errors, largest_gap  # noqa: E402
 
 CASES = Path(os.environ.get("LACOS_TABLES", ROOT / "tests" / "cases"))
 RESULTS = Path(os.environ.get("LACOS_RESULTS", "logic_results.json"))
@@ -474,39 +473,22 @@ async def count_capture(dut):
     played = harness.played
     harness.played = None
 
-    rises = [at for at, name, level in played if name == "clk_ref4" and level == 1]
-    feedback = [at for at, name, level in played if name in ("fb4", "fbq")]
-    start = played[0][0]
-    failures, errors, phases = [], [], []
-    counter_clocks = [at for at, name, level in played if name == "fb4" and level == 1]
-    for clock, value in samples:
-        # the value read at a batch start was taken from the Johnson bits and counters two edges before
-        index = bisect.bisect_left(rises, clock) - 1
-        if index < 2 or rises[index - 2] <= start + 200_000:
-            continue
-        edge = rises[index - 2]
-        if any(at == edge for at in feedback):
-            continue
-        truth = bisect.bisect_left(feedback, edge)
-        errors.append((value - truth) % (1 << 14))
-        counter = bisect.bisect_left(counter_clocks, edge) - 1
-        if counter >= 0 and counter + 1 < len(counter_clocks):
-            phases.append((edge - counter_clocks[counter]) / (counter_clocks[counter + 1] - counter_clocks[counter]))
+    failures = []
+    try:
+        errors, phases = capture_errors(played, samples)
+        gap = largest_gap(phases)
+    except ValueError as error:
+        record("count_capture", "count_capture", [str(error)])
+        return
+    worst = max(abs(error) for error in errors)
     if len(errors) < 100:
         failures.append(f"only {len(errors)} captures checked")
-        record("count_capture", "count_capture", failures)
-        return
-    base = max(set(errors), key=errors.count)
-    wrong = [((error - base + (1 << 13)) % (1 << 14)) - (1 << 13) for error in errors]
-    worst = max(abs(error) for error in wrong)
-    phases.sort()
-    gap = max(b - a for a, b in zip(phases, phases[1:] + [phases[0] + 1]))
     if worst > 1:
         failures.append(f"a capture read {worst} counts wrong")
     if gap > 0.01:
         failures.append(f"capture phases leave a gap of {gap:.2%} of the fb4 period")
     record("count_capture", "count_capture", failures, captures=len(errors), worst_counts=worst,
-           off_by_one=sum(1 for error in wrong if error), largest_step_pct=round(100 * gap, 2))
+           wrong_captures=sum(1 for error in errors if error), largest_step_pct=round(100 * gap, 2))
 
 
 @cocotb.test()

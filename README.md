@@ -17,8 +17,9 @@ ref_in ─ refrx ─ ref ─┬──────────────► pfd
 bias ─► pump, vco, cml, outbuf; vmid to the pump's preset switch; vlo, vhi to the window
 ```
 
-The monitor, the lock window, the divide-by-4 stages and the logic are not built yet. They are listed in
-signoff/pending.
+The monitor, the lock window and the divide-by-4 stages are not built yet. They are listed in
+signoff/pending. The logic (rtl/, described in doc/logic.md) is written and runs in its cocotb bench around the
+model, but has not been through the OpenROAD flow.
 
 ## Results
 
@@ -70,7 +71,12 @@ Other targets: `make vco` (tuning curves, doc/tuning_tt.png), `make pump`, `make
 typical, fast and the slow-and-cold crossing), `make signoff` (every bench at every corner) and `make results`
 (doc/results.md from the last whole run). `CORNER=slow` or `CORNER=fast` selects another corner.
 
-The Python packages (numpy, scipy, matplotlib, pytest) are installed by `make venv` into .venv from
+For the logic, `make lint` runs Verilator's lint and a Yosys synthesis, `make logic` runs the cocotb bench, and
+`make tables` remakes the oscillator tables that the bench reads (tests/cases/oscillator_*.csv) from the vco
+bench at four corners, about 20 CPU minutes each. The logic needs Icarus Verilog, Verilator and Yosys with
+read_slang on the PATH.
+
+The Python packages (numpy, scipy, matplotlib, pytest, cocotb) are installed by `make venv` into .venv from
 requirements.txt, and the sign-off benches run with that environment first on the PATH.
 
 ## Layout of the repository
@@ -78,8 +84,9 @@ requirements.txt, and the sign-off benches run with that environment first on th
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block, and circuits/lacos.sp, the analog top level |
-| benches/ | sign-off benches (vco.py, pump.py, loop.py), the output buffer deck and the block decks under blocks/ |
-| lacos/ | measurements, the ngspice runner and the loop model |
+| rtl/ | the logic, one SystemVerilog module a file, with its timing constants in lacos_pkg.sv |
+| benches/ | sign-off benches (vco.py, pump.py, loop.py, logic.py), the output buffer deck, the block decks under blocks/ and the logic's cocotb cases and testbench under logic/ |
+| lacos/ | measurements, the ngspice runner, the loop model and the plant that the logic bench drives |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, failure notes and plots |
-| tests/ | unit tests of the measurements and the model |
+| tests/ | unit tests of the measurements, the model and the plant; oscillator tables and their generator in cases/; planted faults in faults/ |
