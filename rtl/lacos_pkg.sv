@@ -36,7 +36,8 @@ package lacos_pkg;
   localparam int BAND_START = 16;
   localparam int MONITOR_MID = 32;
   localparam int COUNTER_BITS = 12;
-  localparam int POSITION_BITS = COUNTER_BITS + 2;
+  // Counter and the two Johnson bits
+  localparam int POSITION_BITS = 14;
   localparam int TIMER_BITS = 10;
 
   function automatic logic [COUNTER_BITS-1:0] to_gray(input logic [COUNTER_BITS-1:0] binary);
