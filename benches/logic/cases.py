@@ -367,7 +367,7 @@ async def band_step_slow(dut):
     upper, lower = oscillator(code, 0.60), oscillator(code + 1, 0.60)
     middle = 0.5 * (upper + lower)
     count = 15.75e9 / (PACKAGE["NEIGHBOUR_WINDOW_CYCLES"] * 4)
-    targets = [middle - count, middle, middle + count] + [lower + (upper - lower) * k / 12 for k in range(13)]
+    targets = [lower + (upper - lower) * k / 12 for k in range(13)] + [middle - count, middle + count, middle + count / 2]
     for target in sorted(targets):
         await locked_case(dut, "band_step_slow", f"band_step_slow_{target / 1e9:.4f}", oscillator, target,
                           allow_fail=True)

@@ -173,7 +173,7 @@ counters change together with the Johnson bits and the capture hazard never show
 | reset | every output known in reset, after release and over the register port; reset values |
 | cold_start_CORNER | eleven targets from 15.5 to 16.0 GHz with the tt, slow, fast and slow -40 C tables: lock, lock point within 0.50 to 0.70 V for 2 us, band and lock held, and the searched code as near the target at vmid as the best code within two counts |
 | inner_move | vmid 60 mV low, so the inner check must move the code; then as a cold start |
-| band_step_slow | sixteen targets across one band step at slow (midpoint and one count either side among them): lock inside 0.50 to 0.70 V or cal_fail within 12000 cycles |
+| band_step_slow | sixteen targets across the band step nearest 15.75 GHz at slow (thirteen evenly spaced from end to end, one count either side of the midpoint and half a count above it): lock inside 0.50 to 0.70 V or cal_fail within 12000 cycles |
 | outside_bank | targets 3% above and below the bank end in cal_fail, read from STATUS, with the pump disabled |
 | reference_stop | reference stopped low and high for 2 us in lock: lock low within 0.5 us, pump disabled, no_ref and lost_lock read from STATUS, relock on the same band, lost_lock cleared; power-up with no reference: every output known, pump disabled, no_ref read |
 | count_capture | fb4 0.87% faster than clk_ref4, so each capture edge lands 0.87% of an fb4 period further on: every captured edge count within one count of the true count |
