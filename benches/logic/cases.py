@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from lacos.plant import Blend, Oscillator, Plant, capture_errors, largest_gap  # noqa: E402
 
-CASES = Path(os.environ.get("LACOS_TABLES", ROOT / "tests" / "cases"))
+CASES = ROOT / "tests" / "cases"
 RESULTS = Path(os.environ.get("LACOS_RESULTS", "logic_results.json"))
 TABLES = {"tt": "oscillator_tt_27.csv", "slow": "oscillator_slow_125.csv", "fast": "oscillator_fast_-40.csv",
           "slow_cold": "oscillator_slow_-40.csv"}

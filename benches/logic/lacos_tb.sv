@@ -1,5 +1,5 @@
-`timescale 1ps / 1fs
 // Testbench top that plays the plant's edges into the logic in batches and runs pclk.
+`timescale 1ps / 1fs
 module lacos_tb;
 
   localparam int SLOTS = 64;

@@ -1,4 +1,3 @@
-"""Oscillator tables f(code, vctrl) for the logic bench, from the vco bench at each corner."""
 import argparse
 import csv
 import os
