@@ -11,7 +11,7 @@ package lacos_pkg;
   // 512 cycles hold preset for at least 4.1 us at the fastest clk_ref4 (125 MHz)
   localparam int PRESET_HOLD_CYCLES = 512;
   localparam int RELEASE_GAP_CYCLES = 2;
-  localparam int LOOP_SETTLE_CYCLES = 500;
+  localparam int LOOP_SETTLE_CYCLES = 375;
   localparam int INNER_CHECK_CYCLES = 64;
   localparam int MOVE_LIMIT = 2;
 

@@ -41,7 +41,7 @@ module lacos_sequencer
   logic [TIMER_BITS-1:0] timer;          // waits within a state
   logic [TIMER_BITS-1:0] hold;           // preset hold, counts down while preset is asserted
   logic [2:0] search_bit;                // bit under trial, 5 during the neighbour check
-  logic [1:0] neighbour;                 // 0 centre, 1 lower, 2 upper
+  logic neighbour;                       // the centre code is measured first, then one neighbour
   logic [4:0] centre, best_band;
   logic [POSITION_BITS:0] best_distance;
   logic [1:0] moves;
@@ -64,7 +64,7 @@ module lacos_sequencer
   assign decided = fast ? band : band & ~(5'd1 << search_bit);
 
   // Ties keep the code measured first, which is the centre.
-  assign keep = neighbour == 2'd0 || distance < best_distance;
+  assign keep = !neighbour || distance < best_distance;
   assign chosen = keep ? band : best_band;
 
   assign settled = distance <= (POSITION_BITS+1)'(LOCK_TOLERANCE) && !outside && !above && !below;
@@ -85,7 +85,7 @@ module lacos_sequencer
       timer <= '0;
       hold <= TIMER_BITS'(PRESET_HOLD_CYCLES);
       search_bit <= 3'd4;
-      neighbour <= 2'd0;
+      neighbour <= 1'b0;
       centre <= '0;
       best_band <= '0;
       best_distance <= '0;
@@ -130,7 +130,7 @@ module lacos_sequencer
               state <= MEASURE;
             end
 
-          // Successive approximation, then the centre code and its two neighbours
+          // Successive approximation, then the centre code and one neighbour
           MEASURE:
             if (window_done) begin
               timer <= TIMER_BITS'(BAND_SETTLE_CYCLES);
@@ -140,7 +140,7 @@ module lacos_sequencer
                   centre <= decided;
                   band <= decided;
                   search_bit <= 3'd5;
-                  neighbour <= 2'd0;
+                  neighbour <= 1'b0;
                 end else begin
                   band <= decided | (5'd1 << (search_bit - 1'b1));
                   search_bit <= search_bit - 1'b1;
@@ -148,12 +148,13 @@ module lacos_sequencer
               end else begin
                 best_band <= chosen;
                 if (keep) best_distance <= distance;
-                if (neighbour == 2'd0 && centre != 5'd0) begin
-                  band <= centre - 1'b1;
-                  neighbour <= 2'd1;
-                end else if (neighbour != 2'd2 && centre != 5'd31) begin
+                // Only the neighbour on the side of the centre's error can be nearer the target
+                if (!neighbour && fast && centre != 5'd31) begin
                   band <= centre + 1'b1;
-                  neighbour <= 2'd2;
+                  neighbour <= 1'b1;
+                end else if (!neighbour && window_error < 0 && centre != 5'd0) begin
+                  band <= centre - 1'b1;
+                  neighbour <= 1'b1;
                 end else begin
                   band <= chosen;
                   state <= HOLD;
