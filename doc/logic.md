@@ -46,23 +46,25 @@ the band to 10000. It then runs the steps below.
 | Band settle | 8 before each window | 64 ns | the oscillator settles on the code under trial |
 | Coarse decisions (bits 4 to 2) | 128 each | 1.02 us | count against 512, 31 MHz of fvco a count |
 | Fine decisions (bits 1 and 0) | 256 each | 2.05 us | count against 1024, 16 MHz a count |
-| Neighbour check | 512 for each of three codes | 4.1 us each | count against 2048, 7.8 MHz a count |
+| Neighbour check | 512 for each of two codes | 4.1 us each | count against 2048, 7.8 MHz a count |
 | Preset hold | 512 from the assertion of preset | 4.1 us | runs alongside the search |
 | Release | 2 | 16 ns | band frozen, then preset released, then the pump enabled |
-| Loop settling | 500 | 4.0 us | the loop settles with the pump enabled |
+| Loop settling | 375 | 3.0 us | the loop settles with the pump enabled |
 | Inner check | 64 | 0.51 us | majority of the inner pair |
 | Lock detection | 128 a window | 1.02 us | two good windows declare lock |
 
 The bank lowers the frequency as the code rises, so a decision keeps the bit under trial when the count is
-above the reference count. The successive approximation leaves a centre code, and the neighbour check then
-counts the centre and the codes on either side of it (fewer at the ends of the bank) and keeps the code whose
-count is nearest the reference count. A tie keeps the centre. The early windows are short because a wrong
+above the reference count. The successive approximation leaves a centre code, and the neighbour check counts
+it again in a long window. Only the neighbour on the side of its error can be nearer the target (the next code
+up when the centre is fast, the next code down when it is slow), so that one neighbour is counted too, and the
+code whose count is nearer the reference count is kept. A tie keeps the centre, and so does an exact count or
+an end of the bank. The early windows are short because a wrong
 decision there can only happen when the target is within one count of the trial code's frequency, and the
 search then ends on a code next to it, which the neighbour check still reaches. The neighbour windows resolve
 7.8 MHz a count, which is what the design review's case S1 asks of the final comparison.
 
-Without a move, a cold start takes 3352 cycles (26.8 us) from reset to lock in the logic bench (RTL around
-the model), of which the neighbour check is 1560 cycles. A move adds 1084 cycles (preset hold, settling and
+Without a move, a cold start takes 2704 cycles (21.6 us) from reset to lock in the logic bench (RTL around
+the model), of which the neighbour check is 1040 cycles. A move adds 958 cycles (preset hold, settling and
 inner check). The specification's cold-start stretch row of 10 us is therefore out of reach with these windows.
 
 ## Inner check and moves
