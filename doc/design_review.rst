@@ -29,21 +29,20 @@ row that covers each case, or the part that will once it is built.
      - High
      - Kvco of at least 300 MHz/V inside the window at every corner. Count at fvco/32 using the Johnson
        state bits. Retry one code towards the window after eight windows outside, cal_fail after two moves.
-     - Project rows kvco_low_edge and kvco_high_edge (vco bench). The 16-target cocotb case comes with the
-       logic (pending).
+     - Project rows kvco_low_edge and kvco_high_edge (vco bench). Logic bench, case band_step_slow (16
+       targets across one band step with the slow table).
    * - R3
      - Counting whole fb/4 cycles resolved 62 MHz only in 2 us a decision, so cold start took 36 us at
        typical and 128 us at slow.
      - Medium
      - fvco/32 counting gives 32 MHz in a 1 us window. The search then takes about 8 to 10 us.
-     - Row lock_time_stretch (model) and the cocotb cycle count, with the model and the logic (pending).
+     - Row lock_time_stretch (model, pending) and the logic bench's cold-start cycle counts.
    * - R4
      - With the reference stopped in lock, clk_ref4 stops, lock stays high and vctrl falls to 0.15 V. At
        power-up with no reference nothing is ever reported.
      - High
      - A watchdog on the feedback divide-by-4 drops lock and sets lost_lock and no_ref after 16 cycles.
-     - cocotb cases with the reference stopped low and high and a power-up with no reference, with the logic
-       (pending).
+     - Logic bench, case reference_stop (stopped low and high in lock, and a power-up with no reference).
    * - R5
      - A vhi from a 10% reference let lock be declared up to 0.895 V, outside the 0.85 V window.
      - High
@@ -95,10 +94,9 @@ row that covers each case, or the part that will once it is built.
      - At slow, half a step plus one count leaves 66 MHz of error. At 300 MHz/V that is 0.22 V, more than
        the 0.18 V from vmid to either search-window edge, and the temperature walk adds 50 mV.
      - High
-     - Not fixed yet. The final comparison of the band search must resolve about 8 MHz a count (a longer
-       last window), or the Kvco floor must be raised with Icp x R rescaled. The choice is made with the
-       logic.
-     - Pending (logic and band search not built). The 16-target cocotb case of R2 covers it.
+     - The neighbour check counts 512 clk_ref4 cycles a code, 7.8 MHz a count, and the inner check moves
+       the code when the lock point still falls outside 0.50 to 0.70 V.
+     - Logic bench, cases cold_start (tables of four corners), inner_move and band_step_slow.
    * - S2
      - The pump is specified as a drawn block with DRC, LVS and extracted capacitance back in the loop. Only
        schematics exist, and 5 fF on a source drain that moves 0.1 V a cycle is already 10 ps of static
@@ -113,7 +111,8 @@ row that covers each case, or the part that will once it is built.
      - High
      - Two counter copies clocked on opposite edges of the feedback divide-by-4, selected by the captured
        Johnson bits, with equal synchroniser latency on every bit.
-     - Pending (logic not built). It needs a cocotb case with skewed arrivals.
+     - Logic bench, case count_capture (capture edge swept in 0.87% steps of the fb4 period, with a 300 ps
+       clock-to-output delay on the counters).
    * - S4
      - The range rows pass at 0.35 and 0.85 V, but the window only lets lock stand between about 0.44 and
        0.76 V, so a required frequency could end in cal_fail.
