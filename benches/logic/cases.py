@@ -543,6 +543,7 @@ async def monitor_sweep(dut):
             continue
         reading = (word & 63) - 64 * ((word >> 5) & 1)
         error = sum(plant.errors) / len(plant.errors)
-        if abs(reading * plant.monitor_step - error) > plant.monitor_step:
+        # 1 fs of slack, so that an error on a step boundary is not failed by rounding
+        if abs(reading * plant.monitor_step - error) > plant.monitor_step + 1e-15:
             failures.append(f"reading {reading} steps against {error * 1e12:.2f} ps")
         record("monitor_sweep", name, failures, reading=reading, error_ps=round(error * 1e12, 2))

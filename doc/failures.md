@@ -219,3 +219,9 @@ The first plant model lost a feedback edge when the edge fell so close to the en
 the solver placed it just past the period. The PFD then held the pump up for a whole period, vctrl jumped by
 17 mV and the loop slipped (monitor case, about 35 us into lock). The plant now counts the edges it has sent and
 sends an overdue edge at once.
+
+### Monitor reading failed on a step boundary
+
+With a static error of exactly 0 ps the sweep read -1 step, which is the floor of the error in steps and so
+one step away, and the check failed it by floating-point rounding (0.8 ps plus a few parts in 10^16 against
+0.8 ps). The check now allows 1 fs of slack.
