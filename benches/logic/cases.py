@@ -62,7 +62,7 @@ class Harness:
         self.origin = self.clock - round(plant.now * 1e15)
         self.carry = []
         self.flip = 0
-        self.unknown = []  # outputs read as X or Z
+        self.unknown = []  # outputs read as X or Z, and batches that overflowed
         self.trace = []  # (time s, band, preset, pump_en, lock, vctrl) at each change
         self.last = None
         self.probe = None  # called at the start of every batch
@@ -107,6 +107,8 @@ class Harness:
             for event in self.carry:
                 at = max(self.fs(event[0]), start)
                 if at >= end or count == SLOTS:
+                    if at < end and len(self.unknown) < 5:
+                        self.unknown.append(f"more than {SLOTS} events in a batch at {plant.now * 1e6:.3f} us")
                     rest.append(event)
                     continue
                 slot = (at - previous) | SIGNALS[event[1]] << 32 | event[2] << 36
