@@ -188,7 +188,7 @@ and the bench exits non-zero when the simulation cannot run.
 
 We ran the bench alone with `signoff sim signoff/lacos.toml logic` on the RTL of this note and the four tables
 (vco bench, schematic, at tt 27 C, slow 125 C, fast -40 C and slow -40 C). It wrote 74 case results with no
-failed check in 129 CPU seconds. Every cold start locked in 2704 cycles without a move, the inner-move case in
+failed check in 122 CPU seconds. Every cold start locked in 2704 cycles without a move, the inner-move case in
 3662 cycles, the lock point stayed between 0.524 and 0.669 V, the count_capture case read every one of 612
 captures right with steps of 0.67% of the fb4 period at most, lock dropped 97.5 ns after the reference stopped,
 and the temperature ramp moved the lock point from 0.590 to 0.644 V (+53 mV) with lock held. With the planted
