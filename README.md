@@ -45,9 +45,9 @@ no figure is from an extracted layout.
 | power | at most 60 mW | 32.7 | | | loop bench, transistor run (schematic) |
 
 Not yet built, and so open in signoff/pending: spur, static_error, monitor_error, window_high, window_low,
-jitter, flow_setup, flow_hold and flow_violations. The logic bench (row logic_bench) has not been part of a
-whole run yet. Run alone with `signoff sim` it wrote 74 case results with no failed check in 122 CPU seconds. The stretch rows spur_stretch and
-lock_time_stretch are not measured yet.
+jitter, flow_setup, flow_hold and flow_violations. The stretch rows spur_stretch and lock_time_stretch are not
+measured yet. The logic bench (row logic_bench) has not been part of a whole run yet. Run alone with
+`signoff sim` at tt it wrote 74 case results with no failed check in 122 CPU seconds.
 
 The figures are from the last whole `signoff run` of this tree, run by .ci/run from a clean clone on eight
 cores. Its spec check took 38 minutes. Its CPU time per corner was about 18 to 21 minutes for the vco bench,
