@@ -17,8 +17,9 @@ def table_name(corner, temp):
 
 
 def run_bench(corner, temp, shifted):
-    out = ROOT / "build" / "tables" / f"{corner}_{temp}"
-    command = ["signoff", "sim", "signoff/lacos.toml", "vco", "--corner", corner, "--out", str(out)]
+    relative = f"build/tables/{corner}_{temp}"
+    out = ROOT / relative
+    command = ["signoff", "sim", "signoff/lacos.toml", "vco", "--corner", corner, "--out", relative]
     if shifted:
         command += ["--at", f"temp={temp}"]
     env = dict(os.environ, PATH=f"{ROOT / '.venv' / 'bin'}:{os.environ['PATH']}")
