@@ -17,9 +17,10 @@ ref_in ─ refrx ─ ref ─┬──────────────► pfd
 bias ─► pump, vco, cml, outbuf; vmid to the pump's preset switch; vlo, vlo_inner, vhi_inner, vhi and ib_window to the window
 ```
 
-The monitor and the logic are not built yet. They are listed in signoff/pending. The divide-by-4 stages
-(circuits/tspcdiv4.sp) and the lock-window comparators (circuits/window.sp) are built and run in their own
-benches, but are not placed in circuits/lacos.sp yet.
+The monitor is not built yet, and the divide-by-4 stages (circuits/tspcdiv4.sp) and the lock-window
+comparators (circuits/window.sp) run in their own benches but are not placed in circuits/lacos.sp yet. They are
+listed in signoff/pending. The logic (rtl/, described in doc/logic.md) runs in its cocotb bench around the model,
+but has not been through the OpenROAD flow.
 
 ## Results
 
@@ -44,7 +45,7 @@ no figure is from an extracted layout.
 | model_agreement | at most 20 % | 13.0 | 15.4 | 11.0 | loop bench, settling run against the model |
 | power | at most 60 mW | 32.7 | | | loop bench, transistor run (schematic) |
 
-Not yet built, and so open in signoff/pending: spur, static_error, monitor_error, logic_bench, flow_setup,
+Not yet built, and so open in signoff/pending: spur, static_error, monitor_error, flow_setup,
 flow_hold and flow_violations. The window rows (window_high, window_low and the project's window_* rows) have a
 bench but no figures in the table until the next whole run.
 
@@ -52,6 +53,9 @@ The jitter row is printed by the model bench at the slow corner alone. It is an 
 noise and simulated sensitivities, and doc/jitter.md describes it. `signoff sim signoff/lacos.toml model
 --corner slow` gave 0.59 ps from 10 kHz to 100 MHz at 16.0 GHz (model fitted to the schematic), in 494 to 535
 CPU seconds for the whole bench. The stretch rows spur_stretch and lock_time_stretch are not measured yet.
+
+The logic bench (row logic_bench) has not been part of a whole run yet. Run alone with
+`signoff sim` at tt it wrote 74 case results with no failed check in 122 CPU seconds.
 
 The figures are from the last whole `signoff run` of this tree, run by .ci/run from a clean clone on eight
 cores. Its spec check took 38 minutes. Its CPU time per corner was about 18 to 21 minutes for the vco bench,
@@ -78,7 +82,12 @@ and fast at 1.14 V and 125 C), `make window` (lock-window comparators, doc/windo
 buffer at typical, fast and the slow-and-cold crossing), `make signoff` (every bench at every corner) and `make
 results` (doc/results.md from the last whole run). `CORNER=slow` or `CORNER=fast` selects another corner.
 
-The Python packages (numpy, scipy, matplotlib, pytest) are installed by `make venv` into .venv from
+For the logic, `make lint` runs Verilator's lint and a Yosys synthesis, `make logic` runs the cocotb bench, and
+`make tables` remakes the oscillator tables that the bench reads (tests/cases/oscillator_*.csv) from the vco
+bench at four corners, about 20 CPU minutes each. The logic needs Icarus Verilog, Verilator and Yosys with
+read_slang on the PATH.
+
+The Python packages (numpy, scipy, matplotlib, pytest, cocotb) are installed by `make venv` into .venv from
 requirements.txt, and the sign-off benches run with that environment first on the PATH.
 
 ## Layout of the repository
@@ -86,8 +95,9 @@ requirements.txt, and the sign-off benches run with that environment first on th
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block, and circuits/lacos.sp, the analog top level |
-| benches/ | sign-off benches (vco.py, pump.py, window.py, loop.py), the output buffer deck and the block decks under blocks/ |
-| lacos/ | measurements, the ngspice runner and the loop model |
+| rtl/ | the logic, one SystemVerilog module a file, with its timing constants in lacos_pkg.sv |
+| benches/ | sign-off benches (vco.py, pump.py, window.py, johnson.py, bias.py, loop.py, logic.py), the output buffer deck, the block decks under blocks/ and the logic's cocotb cases and testbench under logic/ |
+| lacos/ | measurements, the ngspice runner, the loop model and the plant that the logic bench drives |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, failure notes and plots |
-| tests/ | unit tests of the measurements and the model |
+| tests/ | unit tests of the measurements, the model and the plant; oscillator tables and their generator in cases/; planted faults in faults/ |
