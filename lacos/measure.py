@@ -175,3 +175,32 @@ def charge_per_cycle(time, current, edges, cycles):
         raise MeasureError("the integration window leaves the trace")
     grid = np.linspace(start, end, 20001)
     return float(np.trapezoid(np.interp(grid, time, current), grid) / cycles)
+
+
+def duty_pct(time, value, level, after=0.0):
+    """High time over period in percent, for each period from one rising crossing to the next after the given
+    time."""
+    rise = crossings(time, value, level, "rise")
+    fall = crossings(time, value, level, "fall")
+    rise = rise[rise > after]
+    duties = []
+    for start, end in zip(rise[:-1], rise[1:]):
+        inside = fall[(fall > start) & (fall < end)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} falling crossings between the rising ones at {start:.4g} "
+                               f"and {end:.4g}")
+        duties.append(100.0 * (inside[0] - start) / (end - start))
+    if not duties:
+        raise MeasureError("no whole period in the trace")
+    return np.array(duties)
+
+
+def division_ratios(edges, period):
+    """Input periods in each interval between consecutive output edges, rounded to whole cycles. A slow drift of
+    the divider's delay moves no count, as it would when edges are matched one by one."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("counting needs two or more rising edge times")
+    if not np.isfinite(period) or period <= 0:
+        raise MeasureError("the input period must be a positive number")
+    return np.rint(np.diff(edges) / period).astype(int)

@@ -240,3 +240,50 @@ def test_charge_per_cycle_refuses_a_short_trace():
         measure.charge_per_cycle(time, np.zeros_like(time), [1e-9, 3e-9, 5e-9, 7e-9], 3)
     with pytest.raises(measure.MeasureError):
         measure.charge_per_cycle(time, np.zeros_like(time), [1e-9, 3e-9], 3)
+
+
+# DUTY AND DIVISION
+def pulse_train(frequency, duty, duration, step=1e-12, high=1.2):
+    time = np.arange(0.0, duration, step)
+    return time, np.where(((time * frequency) % 1.0) < duty, high, 0.0)
+
+
+def test_duty_of_a_known_pulse_train():
+    time, value = pulse_train(2e9, 0.3, 5e-9)
+    assert measure.duty_pct(time, value, 0.6) == pytest.approx(30.0, abs=0.5)
+
+
+def test_duty_is_the_high_share_not_the_low_share():
+    time, value = pulse_train(2e9, 0.3, 5e-9)
+    assert measure.duty_pct(time, 1.2 - value, 0.6) == pytest.approx(70.0, abs=0.5)
+
+
+def test_duty_counts_only_after_the_start():
+    time, value = pulse_train(2e9, 0.3, 6e-9)
+    value = np.where(time < 2e-9, np.where(((time * 2e9) % 1.0) < 0.8, 1.2, 0.0), value)
+    duty = measure.duty_pct(time, value, 0.6, after=2.1e-9)
+    assert duty.min() == pytest.approx(30.0, abs=0.5)
+    assert duty.max() == pytest.approx(30.0, abs=0.5)
+
+
+@pytest.mark.parametrize("value", [np.zeros(5000), np.full(5000, 1.2)])
+def test_duty_refuses_a_stuck_output(value):
+    with pytest.raises(measure.MeasureError):
+        measure.duty_pct(np.arange(5000) * 1e-12, value, 0.6)
+
+
+def test_division_ratios_of_a_divide_by_32():
+    edges = 1e-9 + np.arange(5) * 32 / 16e9
+    assert list(measure.division_ratios(edges, 1 / 16e9)) == [32, 32, 32, 32]
+
+
+def test_division_ratios_see_a_lost_cycle_and_survive_a_drift():
+    edges = np.array([0.0, 32.0, 63.0, 95.3, 127.6]) / 16e9
+    assert list(measure.division_ratios(edges, 1 / 16e9)) == [32, 31, 32, 32]
+
+
+@pytest.mark.parametrize("edges, period", [([1e-9], 1e-10), ([2e-9, 1e-9], 1e-10), ([1e-9, 2e-9], 0.0),
+                                           ([1e-9, 2e-9], float("nan"))])
+def test_division_ratios_refuse_bad_input(edges, period):
+    with pytest.raises(measure.MeasureError):
+        measure.division_ratios(edges, period)
