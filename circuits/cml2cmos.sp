@@ -2,60 +2,58 @@
 
 .subckt cml2cmos inp inn out vdd vdda vss
 
-* INPUT COUPLING
-xccp inp ap cap_cmim w=8u l=8u                       ; 96 fF, keeps 0.8 of the swing
-xccn inn an cap_cmim w=8u l=8u
-cbpp ap vss 5f                                       ; bottom plate and wire
-cbpn an vss 5f
+* BIAS
+* about 20 uA at typical, and 30 uA at fast, where vdda is high and Vgs low
+xrb vdda nb vss rppd w=0.5u l=80u b=0                 ; 42 k
+xmb nb nb vss vss sg13_lv_nmos w=1u l=0.5u ng=1        ; unit of both tails
 
-* INPUT BIAS
-* A shorted replica of the input inverter gives its trip point, and the inputs
-* are biased there through large resistors. Feedback across the input inverters
-* would load them, and at slow and cold their gain then falls below one.
-xmnr vm vm vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-xmpr vm vm vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
-xrbp vm ap vss rppd w=0.5u l=80u b=0                 ; 42 k
-xrbn vm an vss rppd w=0.5u l=80u b=0
+* HBT PAIR
+* The HBT pair switches fully on the third divider's 0.35 Vppd, where a MOS pair
+* stays linear at slow and cold. Its loads hang from vdda like the divider's,
+* so its swing is also the base-collector forward voltage: 0.24 V at slow and
+* cold, 0.37 V at fast.
+xqa1 an inp taila vss npn13G2 Nx=1
+xqa2 ap inn taila vss npn13G2 Nx=1
+xmta taila nb vss vss sg13_lv_nmos w=4u l=0.5u ng=4    ; 4 units, 85 uA at typical
+xrla1 vdda an vss rppd w=1u l=14u b=0                 ; 3.6 k
+xrla2 vdda ap vss rppd w=1u l=14u b=0
 
-* INPUT INVERTERS
-xmn1p bp ap vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-xmp1p bp ap vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
-xmn1n bn an vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-xmp1n bn an vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+* MOS PAIR
+* Takes the HBT pair's swing to about 0.45 Vpp a side, down to the tail node.
+xm1 dn ap tail vss sg13_lv_nmos w=6u l=0.13u ng=2
+xm2 dp an tail vss sg13_lv_nmos w=6u l=0.13u ng=2
+xmt tail nb vss vss sg13_lv_nmos w=6u l=0.5u ng=6      ; 6 units, 130 uA at typical
+xrl1 vdda dn vss rppd w=1u l=24u b=0                  ; 6.2 k
+xrl2 vdda dp vss rppd w=1u l=24u b=0
+
+* COUPLING AND SELF-BIASED INVERTER
+* The feedback resistor holds gp at the inverter's own trip point at every
+* corner, so the swing from the pair is cut at its middle and the duty stays
+* near 50%. Only the dp side is converted. dn carries a matching capacitor.
+xcp gp dp cap_cmim w=5u l=5u                          ; 37 fF, 0.85 of the swing reaches gp
+cbp dp vss 2f                                         ; bottom plate and wire
+cdn dn vss 6f                                         ; stands in for the dp load
+xrf bp gp vss rppd w=0.5u l=80u b=0                   ; 42 k, settles within 1 ns
+xmn1 bp gp vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1    ; linear at slow and cold, sized for gain
+xmp1 bp gp vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 
 * GAIN INVERTERS
-xmn2p cp bp vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-xmp2p cp bp vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
-xmn2n cn bn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-xmp2n cn bn vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
+xmn2 cp bp vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xmp2 cp bp vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
+xmn3 ep cp vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xmp3 ep cp vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
 
-xmn3p dp cp vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-xmp3p dp cp vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
-xmn3n dn cn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-xmp3n dn cn vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
-
-* CROSS-COUPLED PAIR
-* weak, a third of the gain inverters; pulls the two rails into antiphase
-xmn4p dn dp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xmp4p dn dp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmn4n dp dn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xmp4n dp dn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-
-* OUTPUT DRIVERS
-* The unused side carries the same driver and load so both rails stay matched.
-xmn5 out dn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1  ; drives the tspcdiv clock gates
-xmp5 out dn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
-xmn5d outd dp vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xmp5d outd dp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
-cdummy outd vss 8f                                   ; stands in for the tspcdiv clock load
+* OUTPUT DRIVER
+xmn4 out ep vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   ; drives the tspcdiv clock gates
+xmp4 out ep vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 
 * WIRE
-cwm vm vss 1f                                        ; wire
-cwb bp vss 1f                                        ; wire
-cwbn bn vss 1f                                       ; wire
-cwc cp vss 1f                                        ; wire
-cwcn cn vss 1f                                       ; wire
-cwdp dp vss 1f                                       ; wire
-cwdn dn vss 1f                                       ; wire
-cwo out vss 3f                                       ; wire
+cwan an vss 2f                                        ; wire
+cwap ap vss 2f                                        ; wire
+cwdp dp vss 2f                                        ; wire
+cwdn dn vss 2f                                        ; wire
+cwb bp vss 1f                                         ; wire
+cwc cp vss 1f                                         ; wire
+cwe ep vss 1f                                         ; wire
+cwo out vss 3f                                        ; wire
 .ends cml2cmos
