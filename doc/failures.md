@@ -191,3 +191,52 @@ At fast, with the feedback 300 ps early, the PFD settled into the reading a peri
 1.7 ns a cycle) and the fit read +71 fC a cycle, so the model ran away and missed the settling run by 576%.
 A PFD between two fixed edges holds whichever reading its first edge gives it. The fit now holds the PFD reset
 until 0.3 ns before the earlier edge of each pair, and the same corner reads -13.6 fC at -300 ps.
+
+## CML-to-CMOS converter at every crossing
+
+### Inverter chain linear at slow and cold
+
+In the divider-chain bench at ss, 1.14 V and -40 C the replica-biased converter drew no edges at all. The
+block deck showed why. The first inverter's output swung 0.42 Vpp, but the two gain inverters after it each
+had a gain just below one at 2 GHz (0.36 and 0.34 Vpp), because an inverter held at its trip point of about
+0.57 V has both devices near threshold there. The weak cross-coupled pair then held the output rails apart and
+the output stayed low. A larger signal at the first gate is the only cure, since scaling the inverters keeps
+their fan-out and their gain.
+
+### One MOS pair in front of the inverters
+
+An NMOS pair on vdda with resistor loads, fed directly from the third divider, gave only 0.43 to 0.52 Vpp a
+side. With 0.36 Vppd at its gates the pair stays linear, and its loads were slow to charge. The first
+self-biased inverter still had a gain of about one at slow and cold. In the block deck the output read 61%
+duty in its first window, and the TSPC stage after it ran at 0.97 GHz instead of 1 GHz. Larger loads gave less
+swing, not more, as they settled more slowly.
+
+### Two MOS pairs drew too much
+
+Two NMOS pairs in cascade switched at every crossing with 51 to 53% duty, but drew 0.9 mW at typical and
+1.2 mW at fast. The tails are mirrored from a resistor on vdda, so they carry 1.6 times more current at fast
+than at slow and cold. With their currents cut by about a third the slow-and-cold output read 70% duty in its
+first window.
+
+### Divider count read 31 at typical
+
+The first divider bench matched each feedback edge to its nearest 16 GHz edge and counted 31 and then 32 at
+tt. The chain's delay sat within 1 ps of half an input period and drifted while the couplings settled, so the
+nearest edge changed once. The bench now divides each feedback period by the input period and rounds it,
+which a drift of a few picoseconds cannot move.
+
+### Operating point of the divider chain at slow and cold
+
+The chain deck's operating point failed at ss and -40 C, because the tspcdiv latches float while their clock
+is low. The bench uses the same 1 Tohm shunt on every node as the tspcdiv block deck.
+
+### What cured the converter
+
+An HBT pair now takes the third divider's output. It switches fully on 0.36 Vppd, where a MOS pair stays
+linear, so an NMOS pair after it also switches fully and gives about 0.45 Vpp a side. That swing is
+AC-coupled into an inverter held at its own trip point by a 42 k feedback resistor, followed by two gain
+inverters and the driver. Only one side is converted, and the other pair output carries a matching capacitor.
+The HBT loads hang from vdda as the divider's do, so the HBT pair's swing is also its base-collector forward
+voltage. It is 0.24 V at slow and cold and 0.37 V at fast and -40 C (block deck), where the tail current is
+highest. A smaller load cut that to 0.32 V, but the slow-and-cold duty then rose to 55 to 57%, and it was not
+kept.
