@@ -6,12 +6,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lacos import measure  # noqa: E402
+from lacos.decks import bias_block  # noqa: E402
 from lacos.spice import Corner, SimulationError, table  # noqa: E402
 
 RATIO = 32
 FREQUENCY = 16e9
 STEP = 1.25e-12  # 50 points a 16 GHz cycle
-SETTLED = 2.5e-9  # coupling biases of the dividers and the converter
+SETTLED = 3.5e-9  # coupling biases of the dividers and the converter, and the bias block
 FEEDBACK_CYCLES = 4
 STOP = SETTLED + (FEEDBACK_CYCLES + 1.1) * RATIO / FREQUENCY
 
@@ -30,7 +31,8 @@ def body(corner):
         "rsp sp vcop 50", "rsn sn vcon 50",
         "cbufp vcop 0 25f", "cbufn vcon 0 25f",  # output buffer's coupling capacitors
 
-        "ib1 vdda ib_div1 dc 100u", "ib2 vdda ib_div2 dc 100u", "ib3 vdda ib_div3 dc 100u",
+        *bias_block(fed=("ib_div1", "ib_div2", "ib_div3")),
+        "xmpump ib_pump ib_pump 0 0 sg13_lv_nmos w=20u l=8u ng=2",  # the pump's reference diode
         "xdiv1 vcop vcon d1p d1n ib_div1 vdda 0 cmldiv ntail=25 nx=2 lload=1.35u cside=10u wsw=0.8u lshift=15u",
         "xdiv2 d1p d1n d2p d2n ib_div2 vdda 0 cmldiv ntail=6 nx=1 lload=6.5u cside=20u wsw=6u lshift=6u",
         "xdiv3 d2p d2n d3p d3n ib_div3 vdda 0 cmldiv ntail=2 nx=1 lload=19.8u cside=12u wsw=6u lshift=6u",

@@ -3,26 +3,27 @@
 .subckt cml2cmos inp inn out vdd vdda vss
 
 * BIAS
-* about 20 uA at typical, and 30 uA at fast, where vdda is high and Vgs low
+* 23 uA at typical and 28 uA at fast, where vdda is high and Vgs low
 xrb vdda nb vss rppd w=0.5u l=80u b=0                 ; 42 k
 xmb nb nb vss vss sg13_lv_nmos w=1u l=0.5u ng=1        ; unit of both tails
 
 * HBT PAIR
-* The HBT pair switches fully on the third divider's 0.35 Vppd, where a MOS pair
+* The HBT pair switches fully on the third divider's 0.35 Vppd or so, where a MOS pair
 * stays linear at slow and cold. Its loads hang from vdda like the divider's,
-* so its swing is also the base-collector forward voltage: 0.24 V at slow and
-* cold, 0.37 V at fast.
+* so its swing is also the base-collector forward voltage, 0.25 V at slow and
+* cold and 0.37 V at fast.
 xqa1 an inp taila vss npn13G2 Nx=1
 xqa2 ap inn taila vss npn13G2 Nx=1
-xmta taila nb vss vss sg13_lv_nmos w=4u l=0.5u ng=4    ; 4 units, 85 uA at typical
+xmta taila nb vss vss sg13_lv_nmos w=4u l=0.5u ng=4    ; 4 units, 95 uA at typical
 xrla1 vdda an vss rppd w=1u l=14u b=0                 ; 3.6 k
 xrla2 vdda ap vss rppd w=1u l=14u b=0
 
 * MOS PAIR
-* Takes the HBT pair's swing to about 0.45 Vpp a side, down to the tail node.
+* Takes the HBT pair's swing to 0.48 to 0.55 Vpp a side, limited by its load
+* time constant at 2 GHz.
 xm1 dn ap tail vss sg13_lv_nmos w=6u l=0.13u ng=2
 xm2 dp an tail vss sg13_lv_nmos w=6u l=0.13u ng=2
-xmt tail nb vss vss sg13_lv_nmos w=6u l=0.5u ng=6      ; 6 units, 130 uA at typical
+xmt tail nb vss vss sg13_lv_nmos w=6u l=0.5u ng=6      ; 6 units, 145 uA at typical
 xrl1 vdda dn vss rppd w=1u l=24u b=0                  ; 6.2 k
 xrl2 vdda dp vss rppd w=1u l=24u b=0
 
@@ -30,10 +31,10 @@ xrl2 vdda dp vss rppd w=1u l=24u b=0
 * The feedback resistor holds gp at the inverter's own trip point at every
 * corner, so the swing from the pair is cut at its middle and the duty stays
 * near 50%. Only the dp side is converted. dn carries a matching capacitor.
-xcp gp dp cap_cmim w=5u l=5u                          ; 37 fF, 0.85 of the swing reaches gp
+xcp gp dp cap_cmim w=5u l=5u                          ; 37 fF, 0.7 to 0.8 of the swing reaches gp
 cbp dp vss 2f                                         ; bottom plate and wire
 cdn dn vss 6f                                         ; stands in for the dp load
-xrf bp gp vss rppd w=0.5u l=80u b=0                   ; 42 k, settles within 1 ns
+xrf bp gp vss rppd w=0.5u l=80u b=0                   ; 42 k
 xmn1 bp gp vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1    ; linear at slow and cold, sized for gain
 xmp1 bp gp vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 

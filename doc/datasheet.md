@@ -18,7 +18,7 @@ from an extracted layout.
 | preset | input | ties vctrl to vmid while high |
 | outp, outn | output | 16 GHz CML output into 100 ohm differential with 150 fF per side |
 | vdd | supply | 1.2 V core: reference receiver, PFD, pump, converter, TSPC dividers, bias |
-| vdda | supply | 1.5 V analog: oscillator, CML dividers, output buffer, bias |
+| vdda | supply | 1.5 V analog: oscillator, CML dividers, converter input pairs, output buffer, bias |
 | vss | supply | ground |
 
 The analog top level is circuits/lacos.sp. The lock flag, the registers, the monitor and the logic that drives

@@ -240,3 +240,11 @@ The HBT loads hang from vdda as the divider's do, so the HBT pair's swing is als
 voltage. It is 0.24 V at slow and cold and 0.37 V at fast and -40 C (block deck), where the tail current is
 highest. A smaller load cut that to 0.32 V, but the slow-and-cold duty then rose to 55 to 57%, and it was not
 kept.
+
+### Second divider stage runs free at slow, hot and best-case passives
+
+A hand run of the divider bench at ss, 1.14/1.425 V and 125 C with the bcs resistor, capacitor and HBT
+sections gave no feedback edges, with 100 uA sources and again with the real bias block. In the run with
+100 uA sources the first stage divided but swung only 0.23 Vppd, and the second stage ran at 8.6 GHz instead
+of 8 GHz, so the third stage gave 4.3 GHz to the converter. The converter was not the cause. The same run at -40 C divides by 32. This crossing is not one
+of the sign-off corners, and it is open in the pending list.
