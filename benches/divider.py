@@ -16,12 +16,15 @@ SETTLED = 3.5e-9  # coupling biases of the dividers and the converter, and the b
 FEEDBACK_CYCLES = 4
 STOP = SETTLED + (FEEDBACK_CYCLES + 1.1) * RATIO / FREQUENCY
 
-# The oscillator swings about 0.8 Vppd at slow and 1.6 Vppd at fast with every load on it.
+# The oscillator swings about 0.8 Vppd at slow and 1.6 Vppd at fast with every load on it. Typical takes the
+# 1.0 Vppd of the block decks.
 SWING_VPPD = {"ss": 0.8, "tt": 1.0, "ff": 1.6}
 
 
 def body(corner):
-    amplitude = SWING_VPPD.get(corner.process, 1.0) / 4
+    if corner.process not in SWING_VPPD:
+        raise SimulationError(f"no source swing for process {corner.process}")
+    amplitude = SWING_VPPD[corner.process] / 4
     return "\n".join([
         "vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdda}",
 
