@@ -33,7 +33,7 @@ xrl2 vdda dp vss rppd w=1u l=24u b=0
 * near 50%. Only the dp side is converted. dn carries a matching capacitor.
 xcp gp dp cap_cmim w=5u l=5u                          ; 37 fF, 0.7 to 0.8 of the swing reaches gp
 cbp dp vss 2f                                         ; bottom plate and wire
-cdn dn vss 6f                                         ; stands in for the dp load
+xcdn dn vss cap_cmim w=2u l=2u                        ; 6 fF, stands in for the dp load
 xrf bp gp vss rppd w=0.5u l=80u b=0                   ; 42 k
 xmn1 bp gp vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1    ; linear at slow and cold, sized for gain
 xmp1 bp gp vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
