@@ -199,8 +199,8 @@ until 0.3 ns before the earlier edge of each pair, and the same corner reads -13
 In the divider-chain bench at ss, 1.14 V and -40 C the replica-biased converter drew no edges at all. The
 block deck showed why. The first inverter's output swung 0.42 Vpp, but the two gain inverters after it each
 had a gain just below one at 2 GHz (0.36 and 0.34 Vpp), because an inverter held at its trip point of about
-0.57 V has both devices near threshold there. The weak cross-coupled pair then held the output rails apart and
-the output stayed low. A larger signal at the first gate is the only cure, since scaling the inverters keeps
+0.57 V has both devices near threshold there. The output driver never crossed its trip point and the output
+stayed low. A larger signal at the first gate is the only cure, since scaling the inverters keeps
 their fan-out and their gain.
 
 ### One MOS pair in front of the inverters
@@ -233,18 +233,23 @@ is low. The bench uses the same 1 Tohm shunt on every node as the tspcdiv block 
 ### What cured the converter
 
 An HBT pair now takes the third divider's output. It switches fully on 0.36 Vppd, where a MOS pair stays
-linear, so an NMOS pair after it also switches fully and gives about 0.45 Vpp a side. That swing is
+linear, so an NMOS pair after it also switches fully and gives 0.48 to 0.55 Vpp a side. That swing is
 AC-coupled into an inverter held at its own trip point by a 42 k feedback resistor, followed by two gain
 inverters and the driver. Only one side is converted, and the other pair output carries a matching capacitor.
 The HBT loads hang from vdda as the divider's do, so the HBT pair's swing is also its base-collector forward
-voltage. It is 0.24 V at slow and cold and 0.37 V at fast and -40 C (block deck), where the tail current is
+voltage. It is 0.25 V at slow and cold and 0.37 V at fast and -40 C (cml2cmos block deck), where the tail current is
 highest. A smaller load cut that to 0.32 V, but the slow-and-cold duty then rose to 55 to 57%, and it was not
 kept.
+
+In the divider bench (schematic, fed by the bias block) the chain divides by 32 and the converter's duty is
+49.1 to 53.6% at the three corners at -40 and 125 C. Slow and cold is the highest. The converter draws 0.39 mW
+there, 0.54 mW at typical and 0.72 mW at fast and 125 C.
 
 ### Second divider stage runs free at slow, hot and best-case passives
 
 A hand run of the divider bench at ss, 1.14/1.425 V and 125 C with the bcs resistor, capacitor and HBT
 sections gave no feedback edges, with 100 uA sources and again with the real bias block. In the run with
 100 uA sources the first stage divided but swung only 0.23 Vppd, and the second stage ran at 8.6 GHz instead
-of 8 GHz, so the third stage gave 4.3 GHz to the converter. The converter was not the cause. The same run at -40 C divides by 32. This crossing is not one
-of the sign-off corners, and it is open in the pending list.
+of 8 GHz, so the third stage gave 4.3 GHz to the converter. The converter was not the cause, because the
+cml2cmos block deck at the same crossing, with the third stage clocked at 4 GHz, gives 50.5% duty at 2 GHz.
+The same divider run at -40 C divides by 32. This crossing is not one of the sign-off corners, and it is open in the pending list.
