@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/lacos.toml
 CORNER ?= tt
 
-.PHONY: venv test signoff loop vco pump outbuf results
+.PHONY: venv test signoff loop vco pump outbuf divider results
 
 venv: .venv/bin/python
 .venv/bin/python: requirements.txt
@@ -33,6 +33,11 @@ outbuf:
 	signoff sim $(CONFIG) outbuf --corner tt --out build/signoff/outbuf_tt
 	signoff sim $(CONFIG) outbuf --corner fast --out build/signoff/outbuf_fast
 	signoff sim $(CONFIG) outbuf --corner slow --at temp=-40 --out build/signoff/outbuf_slow_cold
+
+# Divider chain and converter at typical and at the slow-and-cold crossing
+divider: venv
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) divider --corner tt --out build/signoff/divider_tt
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) divider --corner slow --at temp=-40 --out build/signoff/divider_slow_cold
 
 # Results table of the last whole sign-off run
 results: venv

@@ -67,7 +67,8 @@ Run the closed loop at the typical corner and write the lock-transient plot (doc
     make loop
 
 Other targets: `make vco` (tuning curves, doc/tuning_tt.png), `make pump`, `make outbuf` (output buffer at
-typical, fast and the slow-and-cold crossing), `make signoff` (every bench at every corner) and `make results`
+typical, fast and the slow-and-cold crossing), `make divider` (divider chain and converter at typical and at
+the slow-and-cold crossing), `make signoff` (every bench at every corner) and `make results`
 (doc/results.md from the last whole run). `CORNER=slow` or `CORNER=fast` selects another corner.
 
 The Python packages (numpy, scipy, matplotlib, pytest) are installed by `make venv` into .venv from
