@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/lacos.toml
 CORNER ?= tt
 
-.PHONY: venv test signoff loop vco pump window outbuf johnson jitter lint logic tables results crossings
+.PHONY: venv test signoff loop vco pump window outbuf johnson divider jitter lint logic tables results crossings
 
 venv: .venv/bin/python
 .venv/bin/python: requirements.txt
@@ -47,6 +47,11 @@ johnson: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) johnson --corner $(CORNER) --out build/signoff/johnson_$(CORNER)
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) johnson --corner fast --at vdd=1.14 --at temp=125 \
 		--out build/signoff/johnson_fast_low_hot
+
+# Divider chain and converter at typical and at the slow-and-cold crossing
+divider: venv
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) divider --corner tt --out build/signoff/divider_tt
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) divider --corner slow --at temp=-40 --out build/signoff/divider_slow_cold
 
 # Results table of the last whole sign-off run
 results: venv

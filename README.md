@@ -78,7 +78,7 @@ Run the closed loop at the typical corner and write the lock-transient plot (doc
     make loop
 
 Other targets: `make vco` (tuning curves, doc/tuning_tt.png), `make pump`, `make johnson` (both divide-by-4 paths,
-and fast at 1.14 V and 125 C), `make window` (lock-window comparators, doc/window.md), `make jitter` (model bench at slow and doc/phase_noise_slow.png), `make outbuf` (output
+and fast at 1.14 V and 125 C), `make window` (lock-window comparators, doc/window.md), `make jitter` (model bench at slow and doc/phase_noise_slow.png), `make divider` (divider chain and converter at typical and at the slow-and-cold crossing), `make outbuf` (output
 buffer at typical, fast and the slow-and-cold crossing), `make signoff` (every bench at every corner) and `make
 results` (doc/results.md from the last whole run). `CORNER=slow` or `CORNER=fast` selects another corner.
 

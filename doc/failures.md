@@ -334,3 +334,65 @@ sends an overdue edge at once.
 With a static error of exactly 0 ps the sweep read -1 step, which is the floor of the error in steps and so
 one step away, and the check failed it by floating-point rounding (0.8 ps plus a few parts in 10^16 against
 0.8 ps). The check now allows 1 fs of slack.
+
+## CML-to-CMOS converter at every crossing
+
+### Inverter chain linear at slow and cold
+
+In the divider-chain bench at ss, 1.14 V and -40 C the replica-biased converter drew no edges at all. The
+block deck showed why. The first inverter's output swung 0.42 Vpp, but the two gain inverters after it each
+had a gain just below one at 2 GHz (0.36 and 0.34 Vpp), because an inverter held at its trip point of about
+0.57 V has both devices near threshold there. The output driver never crossed its trip point and the output
+stayed low. A larger signal at the first gate is the only cure, since scaling the inverters keeps
+their fan-out and their gain.
+
+### One MOS pair in front of the inverters
+
+An NMOS pair on vdda with resistor loads, fed directly from the third divider, gave only 0.43 to 0.52 Vpp a
+side. With 0.36 Vppd at its gates the pair stays linear, and its loads were slow to charge. The first
+self-biased inverter still had a gain of about one at slow and cold. In the block deck the output read 61%
+duty in its first window, and the TSPC stage after it ran at 0.97 GHz instead of 1 GHz. Larger loads gave less
+swing, not more, as they settled more slowly.
+
+### Two MOS pairs drew too much
+
+Two NMOS pairs in cascade switched at every crossing with 51 to 53% duty, but drew 0.9 mW at typical and
+1.2 mW at fast. The tails are mirrored from a resistor on vdda, so they carry 1.6 times more current at fast
+than at slow and cold. With their currents cut by about a third the slow-and-cold output read 70% duty in its
+first window.
+
+### Divider count read 31 at typical
+
+The first divider bench matched each feedback edge to its nearest 16 GHz edge and counted 31 and then 32 at
+tt. The chain's delay sat within 1 ps of half an input period and drifted while the couplings settled, so the
+nearest edge changed once. The bench now divides each feedback period by the input period and rounds it,
+which a drift of a few picoseconds cannot move.
+
+### Operating point of the divider chain at slow and cold
+
+The chain deck's operating point failed at ss and -40 C, because the tspcdiv latches float while their clock
+is low. The bench uses the same 1 Tohm shunt on every node as the tspcdiv block deck.
+
+### What cured the converter
+
+An HBT pair now takes the third divider's output. It switches fully on 0.36 Vppd, where a MOS pair stays
+linear, so an NMOS pair after it also switches fully and gives 0.48 to 0.55 Vpp a side. That swing is
+AC-coupled into an inverter held at its own trip point by a 42 k feedback resistor, followed by two gain
+inverters and the driver. Only one side is converted, and the other pair output carries a matching capacitor.
+The HBT loads hang from vdda as the divider's do, so the HBT pair's swing is also its base-collector forward
+voltage. It is 0.25 V at slow and cold and 0.37 V at fast and -40 C (cml2cmos block deck), where the tail current is
+highest. A smaller load cut that to 0.32 V, but the slow-and-cold duty then rose to 55 to 57%, and it was not
+kept.
+
+In the divider bench (schematic, fed by the bias block) the chain divides by 32 and the converter's duty is
+49.1 to 53.6% at the three corners at -40 and 125 C. Slow and cold is the highest. The converter draws 0.39 mW
+there, 0.54 mW at typical and 0.72 mW at fast and 125 C.
+
+### Second divider stage runs free at slow, hot and best-case passives
+
+A hand run of the divider bench at ss, 1.14/1.425 V and 125 C with the bcs resistor, capacitor and HBT
+sections gave no feedback edges, with 100 uA sources and again with the real bias block. In the run with
+100 uA sources the first stage divided but swung only 0.23 Vppd, and the second stage ran at 8.6 GHz instead
+of 8 GHz, so the third stage gave 4.3 GHz to the converter. The converter was not the cause, because the
+cml2cmos block deck at the same crossing, with the third stage clocked at 4 GHz, gives 50.5% duty at 2 GHz.
+The same divider run at -40 C divides by 32. This crossing is not one of the sign-off corners, and it is open in the pending list.
