@@ -1,4 +1,5 @@
 import numpy as np
+from scipy import interpolate
 
 
 class MeasureError(ValueError):
@@ -175,3 +176,41 @@ def charge_per_cycle(time, current, edges, cycles):
         raise MeasureError("the integration window leaves the trace")
     grid = np.linspace(start, end, 20001)
     return float(np.trapezoid(np.interp(grid, time, current), grid) / cycles)
+
+
+def _curve(volts, frequencies):
+    volts = np.asarray(volts, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if volts.ndim != 1 or volts.shape != frequencies.shape or volts.size < 3:
+        raise MeasureError("a tuning curve needs three or more points, one frequency a voltage")
+    if not np.all(np.isfinite(volts)) or not np.all(np.isfinite(frequencies)):
+        raise MeasureError("the tuning curve holds a value that is not a number")
+    order = np.argsort(volts)
+    volts, frequencies = volts[order], frequencies[order]
+    step = np.diff(frequencies)
+    if np.any(np.diff(volts) <= 0) or not (np.all(step > 0) or np.all(step < 0)):
+        raise MeasureError("the tuning curve must be strictly monotonic on distinct voltages")
+    return volts, frequencies
+
+
+def tuned_frequency(volts, frequencies, vctrl):
+    """Frequency of a tuning curve at vctrl, by monotonic cubic interpolation."""
+    volts, frequencies = _curve(volts, frequencies)
+    if not volts[0] <= vctrl <= volts[-1]:
+        raise MeasureError(f"{vctrl:.3f} V is off the tuning curve ({volts[0]:.3f} to {volts[-1]:.3f} V)")
+    return float(interpolate.PchipInterpolator(volts, frequencies)(vctrl))
+
+
+def control_voltage(volts, frequencies, target):
+    """Control voltage at which a tuning curve reaches target, by monotonic cubic interpolation."""
+    volts, frequencies = _curve(volts, frequencies)
+    order = np.argsort(frequencies)
+    if not frequencies[order[0]] <= target <= frequencies[order[-1]]:
+        raise MeasureError(f"{target / 1e9:.4f} GHz is off the tuning curve")
+    return float(interpolate.PchipInterpolator(frequencies[order], volts[order])(target))
+
+
+def lock_walk(volts, start, end, locks):
+    """Signed walk of each lock voltage in locks, when the band is frozen with the loop at that voltage on
+    tuning curve start and the loop relocks to the same frequency on curve end (both sampled at volts)."""
+    return [control_voltage(volts, end, tuned_frequency(volts, start, lock)) - lock for lock in locks]

@@ -1,4 +1,5 @@
 from . import measure
+from .decks import CONSUMERS, bias_block
 from .spice import table
 
 STEP = 1.25e-12  # 50 points a 16 GHz cycle
@@ -51,3 +52,18 @@ def oscillator_body(corner, name, points):
 def read_frequency(corner, name, code, vctrl):
     data = table(corner.folder / _file(name, code, vctrl))
     return measure.frequency(data["time"], data["v(outp)"] - data["v(outn)"], 0.0, start=SETTLE, least=20)
+
+
+def biased_body(corner, name, points, temp):
+    """oscillator_body at its own temperature, with the oscillator and its loads fed by the real bias block in
+    place of the ideal 100 uA sources."""
+    body = oscillator_body(corner, name, points).split("\n")
+    fed = {line.split()[2] for line in body if line[:1].lower() == "i" and line.split()[1] == "vdda"}
+    if not fed or not fed <= set(CONSUMERS):
+        raise ValueError(f"the oscillator deck feeds {sorted(fed)}, not outputs of the bias block")
+    body = [line for line in body if not (line[:1].lower() == "i" and line.split()[2] in fed)]
+    bias = [line for line in bias_block() if line.split()[0] not in {f"xq{node}" for node in fed}]
+    check = ["op", f"let vbe_{name} = v(xbias.core_x)", f"print vbe_{name}"]
+    control = body.index(".control")
+    return "\n".join(["vvdd vdd 0 {vdd}", f".temp {temp:g}", *bias, *body[:control + 1], *check,
+                      *body[control + 1:]])

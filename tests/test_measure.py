@@ -240,3 +240,58 @@ def test_charge_per_cycle_refuses_a_short_trace():
         measure.charge_per_cycle(time, np.zeros_like(time), [1e-9, 3e-9, 5e-9, 7e-9], 3)
     with pytest.raises(measure.MeasureError):
         measure.charge_per_cycle(time, np.zeros_like(time), [1e-9, 3e-9], 3)
+
+
+# TEMPERATURE WALK
+VOLTS = np.arange(0.40, 0.801, 0.05)
+
+
+def line(volts, at_half, gain):
+    return at_half + gain * (np.asarray(volts) - 0.5)
+
+
+def test_tuned_frequency_of_a_known_line():
+    curve = line(VOLTS, 15.0e9, 600e6)
+    assert measure.tuned_frequency(VOLTS, curve, 0.62) == pytest.approx(15.072e9)
+
+
+@pytest.mark.parametrize("gain", [600e6, -600e6])
+def test_control_voltage_inverts_either_sense(gain):
+    curve = line(VOLTS, 15.0e9, gain)
+    assert measure.control_voltage(VOLTS, curve, 15.0e9 + gain * 0.17) == pytest.approx(0.67, abs=1e-9)
+
+
+def test_walk_sign_follows_the_relock():
+    cold = line(VOLTS, 15.75e9, 600e6)
+    hot = line(VOLTS, 15.72e9, 600e6)
+    heated = measure.lock_walk(VOLTS, cold, hot, (0.5, 0.6, 0.7))
+    cooled = measure.lock_walk(VOLTS, hot, cold, (0.5, 0.6, 0.7))
+    assert heated == pytest.approx([0.05, 0.05, 0.05], abs=1e-9)
+    assert cooled == pytest.approx([-0.05, -0.05, -0.05], abs=1e-9)
+
+
+def test_walk_of_fanning_curves_grows_towards_the_top():
+    cold = line(VOLTS, 15.75e9, 750e6)
+    hot = line(VOLTS, 15.75e9, 600e6)
+    heated = measure.lock_walk(VOLTS, cold, hot, (0.5, 0.6, 0.7))
+    assert heated == pytest.approx([0.0, 0.025, 0.05], abs=1e-9)
+
+
+@pytest.mark.parametrize("volts, curve", [
+    (VOLTS, np.where(VOLTS > 0.6, 15.0e9, line(VOLTS, 15.0e9, 600e6))),
+    (VOLTS, np.append(line(VOLTS[:-1], 15.0e9, 600e6), np.nan)),
+    (VOLTS[:-1], line(VOLTS, 15.0e9, 600e6)),
+    (VOLTS[:2], line(VOLTS[:2], 15.0e9, 600e6)),
+])
+def test_walk_refuses_a_garbled_curve(volts, curve):
+    with pytest.raises(measure.MeasureError):
+        measure.lock_walk(volts, curve, curve, (0.6,))
+
+
+def test_walk_refuses_a_relock_off_the_curve():
+    cold = line(VOLTS, 15.75e9, 600e6)
+    hot = line(VOLTS, 15.55e9, 600e6)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_walk(VOLTS, cold, hot, (0.7,))
+    with pytest.raises(measure.MeasureError):
+        measure.lock_walk(VOLTS, cold, cold, (0.85,))

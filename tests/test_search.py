@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lacos.search import successive_approximation
+from lacos.search import nearest_code, predicted_code, successive_approximation
 
 
 def table(step, first=16.8e9, falling=True):
@@ -42,3 +42,39 @@ def test_search_uses_five_decisions_and_the_neighbours():
 
     successive_approximation(counting, 500)
     assert len(set(asked)) <= 2 + 5 + 2
+
+
+def bank(codes, falling=True):
+    """A bank whose capacitance rises by equal steps, so 1/f^2 is linear in the code."""
+    codes = np.asarray(codes, dtype=float)
+    steps = codes if falling else 31 - codes
+    return (17.0e9 ** -2 + steps * 1.3e-22) ** -0.5
+
+
+@pytest.mark.parametrize("falling", [True, False])
+def test_predicted_code_is_the_nearest_on_an_ideal_bank(falling):
+    frequencies = bank(np.arange(32), falling)
+    best = int(np.argmin(np.abs(frequencies - 15.75e9)))
+    probes = {8: frequencies[8], 24: frequencies[24]}
+    assert predicted_code(probes, 15.75e9) == best
+    assert predicted_code(dict(reversed(list(probes.items()))), 15.75e9) == best
+
+
+def test_predicted_code_stays_inside_the_bank():
+    frequencies = bank(np.arange(32))
+    assert predicted_code({8: frequencies[8], 24: frequencies[24]}, 30e9) == 0
+    assert predicted_code({8: frequencies[8], 24: frequencies[24]}, 5e9) == 31
+
+
+@pytest.mark.parametrize("probes", [{8: 16e9}, {8: 16e9, 24: 16e9}, {8: 16e9, 24: -1.0}])
+def test_predicted_code_refuses_bad_probes(probes):
+    with pytest.raises(ValueError):
+        predicted_code(probes, 15.75e9)
+
+
+def test_nearest_code_in_either_order():
+    assert nearest_code({13: 15.80e9, 14: 15.74e9, 15: 15.68e9}, 15.75e9) == 14
+    assert nearest_code({15: 15.68e9, 14: 15.74e9, 13: 15.80e9}, 15.75e9) == 14
+    assert nearest_code({13: 15.77e9, 14: 15.73e9}, 15.75e9) == 13
+    with pytest.raises(ValueError):
+        nearest_code({}, 15.75e9)
