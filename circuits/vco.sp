@@ -23,9 +23,17 @@ xmtail tail ibias vss vss sg13_lv_nmos w=480u l=0.5u ng=120   $ ratio 30, gives 
 
 * PMOS COPIES
 xmcopy pgate ibias vss vss sg13_lv_nmos w=16u l=0.5u ng=4     $ 100 uA copy
-xmp1 pgate pgate vdda vdda sg13_lv_pmos w=40u l=0.5u ng=8     $ wide, so the plate copy keeps 0.19 V headroom at slow
-xmp2 vplatehigh pgate vdda vdda sg13_lv_pmos w=40u l=0.5u ng=8
+xmp1 pgate pgate vdda vdda sg13_lv_pmos w=40u l=0.5u ng=8
 xmp3 vbb pgate vdda vdda sg13_lv_pmos w=40u l=0.5u ng=8
+
+* PLATE CURRENT
+* The top plate sits within 70 mV of vdda at slow and -40 C, so its source runs at about
+* half current from a mirror wide enough to stay near weak inversion. The narrow copy
+* still starves there, but far less than the 100 uA copy that it replaces, whose current
+* rose 19% from -40 to 125 C at slow against 10% at typical.
+xmcopyplate pgateplate ibias vss vss sg13_lv_nmos w=6.5u l=0.5u ng=2   $ about 50 uA
+xmpplate pgateplate pgateplate vdda vdda sg13_lv_pmos w=1000u l=1u ng=50   $ near weak inversion at 50 uA
+xmp2 vplatehigh pgateplate vdda vdda sg13_lv_pmos w=1000u l=1u ng=50
 
 * BASE BIAS
 * One Vbe plus a fixed resistor drop keeps the tail voltage nearly constant over temperature.
@@ -38,11 +46,15 @@ xcbb vbb vss cap_cmim w=20u l=20u          $ 0.6 pF bypass
 * cancels the drift of the junction capacitances in the tank. Three plates 0.27 V apart
 * spread the tuning curve wider than the window, because the curve slides by about
 * 0.1 V between the slow and fast corners.
-xroffsethigh vplatehigh vplatemid vss rppd w=1u l=8u b=0     $ 2.5 kohm
-xroffsetlow vplatemid vplatelow vss rppd w=1u l=9.5u b=0     $ 2.9 kohm
-xmdiode1 vplatelow vplatelow vdiode vss sg13_lv_nmos w=250u l=0.5u ng=50   $ wide, so weak inversion
-xmdiode2 vdiode vdiode vsrc vss sg13_lv_nmos w=250u l=0.5u ng=50
-xrs vsrc vss vss rppd w=1u l=4.3u b=0                   $ 1.55 kohm, low plate near 0.72 V
+* The rhigh part of the top step falls 32% from -40 to 125 C, so the top plate drops
+* with the others as the chain current rises with temperature. That holds the top of the
+* tuning curve in place, where the walk from a 0.70 V lock point was largest.
+xroffsethigh vplatehigh vhighsplit vss rppd w=0.5u l=6.4u b=0     $ 3.4 kohm
+xrtchigh vhighsplit vplatemid vss rhigh w=1u l=0.87u b=0          $ 1.4 kohm, negative temperature coefficient
+xroffsetlow vplatemid vplatelow vss rppd w=0.5u l=10.9u b=0       $ 5.6 kohm
+xmdiode1 vplatelow vplatelow vdiode vss sg13_lv_nmos w=125u l=0.5u ng=25   $ half width for half current, so weak inversion
+xmdiode2 vdiode vdiode vsrc vss sg13_lv_nmos w=125u l=0.5u ng=25
+xrs vsrc vss vss rppd w=0.5u l=5.6u b=0                  $ 3 kohm, low plate near 0.72 V
 xcplatehigh vplatehigh vss cap_cmim w=14u l=14u         $ 0.3 pF bypass
 xcplatemid vplatemid vss cap_cmim w=14u l=14u
 xcplatelow vplatelow vss cap_cmim w=14u l=14u
