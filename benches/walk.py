@@ -14,7 +14,7 @@ TARGET_HZ = 15.75e9
 PICK_VOLTS = 0.60
 PROBE_CODES = (8, 24)
 LOCKS = (0.50, 0.60, 0.70)  # inner window and its centre
-CURVE = (0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80)
+CURVE = (0.40, 0.50, 0.60, 0.70, 0.75, 0.80)  # within 0.4 mV of a 50 mV grid; the relock from 0.70 V lands high
 ROUNDS = 3
 VBE_DRIFT = (-2.5e-3, -0.8e-3)  # V/K, unit emitter of the bias core
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
@@ -33,32 +33,38 @@ def run(corner, name, temp, points):
     return {point: read_frequency(corner, name, *point) for point in points}, vbe
 
 
-def curves(corner, code, extra, pool):
-    """Tuning curves of one code at both temperatures, and the cold frequencies of extra codes at PICK_VOLTS."""
-    cold = [(code, v) for v in CURVE] + [(other, PICK_VOLTS) for other in extra]
-    hot = [(code, v) for v in CURVE]
-    jobs = [pool.submit(run, corner, f"cold{code}", COLD, cold), pool.submit(run, corner, f"hot{code}", HOT, hot)]
+def curves(corner, code, pool):
+    """Tuning curves of one code at both temperatures."""
+    points = [(code, v) for v in CURVE]
+    jobs = [pool.submit(run, corner, f"{label}{code}", temp, points) for label, temp in (("cold", COLD), ("hot", HOT))]
     return [job.result() for job in jobs]
+
+
+def pick(corner):
+    """The code whose cold frequency at PICK_VOLTS is nearest the target, by a prediction from two codes and a
+    check of its neighbours."""
+    probe, _ = run(corner, "probe", COLD, [(code, PICK_VOLTS) for code in PROBE_CODES])
+    picked = {code: probe[code, PICK_VOLTS] for code in PROBE_CODES}
+    code = search.predicted_code(picked, TARGET_HZ)
+    for index in range(ROUNDS):
+        need = [other for other in (code - 1, code, code + 1) if 0 <= other <= 31 and other not in picked]
+        if need:
+            found, _ = run(corner, f"pick{index}", COLD, [(other, PICK_VOLTS) for other in need])
+            picked |= {other: found[other, PICK_VOLTS] for other in need}
+        nearest = search.nearest_code(picked, TARGET_HZ)
+        if nearest == code:
+            return code
+        code = nearest
+    raise measure.MeasureError(f"no code settled as nearest {TARGET_HZ / 1e9:.2f} GHz in {ROUNDS} rounds")
 
 
 def main():
     corner = Corner.from_environment()
 
     # CODE NEAREST 15.75 GHZ AT 0.60 V, COLD
-    probe, _ = run(corner, "probe", COLD, [(code, PICK_VOLTS) for code in PROBE_CODES])
-    picked = {code: probe[code, PICK_VOLTS] for code in PROBE_CODES}
-    code = search.predicted_code(picked, TARGET_HZ)
+    code = pick(corner)
     with ThreadPoolExecutor(2) as pool:
-        for _ in range(ROUNDS):
-            extra = [other for other in (code - 1, code + 1) if 0 <= other <= 31 and other not in picked]
-            (cold, vbe_cold), (hot, vbe_hot) = curves(corner, code, extra, pool)
-            picked |= {other: cold[other, PICK_VOLTS] for other in [code, *extra]}
-            nearest = search.nearest_code(picked, TARGET_HZ)
-            if nearest == code:
-                break
-            code = nearest
-        else:
-            raise measure.MeasureError(f"no code settled as nearest {TARGET_HZ / 1e9:.2f} GHz in {ROUNDS} rounds")
+        (cold, vbe_cold), (hot, vbe_hot) = curves(corner, code, pool)
 
     # TEMPERATURE CHECK
     drift = (vbe_hot - vbe_cold) / (HOT - COLD)
@@ -75,10 +81,10 @@ def main():
     print(f"code = {code}")
     print(f"f_cold_ghz = {cold[code, PICK_VOLTS] / 1e9:.4f}")
     print(f"vbe_drift_mv_k = {drift * 1e3:.3f}")
-    for label, curve in (("cold", cold_curve), ("hot", hot_curve)):
-        gain = [measure.slope(CURVE[index:index + 3], curve[index:index + 3]) for index in (2, 4)]
-        print(f"kvco_{label}_low_mhz_v = {gain[0] / 1e6:.1f}")
-        print(f"kvco_{label}_high_mhz_v = {gain[1] / 1e6:.1f}")
+    for label, found in (("cold", cold), ("hot", hot)):
+        for half, (low, high) in (("low", LOCKS[:2]), ("high", LOCKS[1:])):
+            gain = measure.slope([low, high], [found[code, low], found[code, high]])
+            print(f"kvco_{label}_{half}_mhz_v = {gain / 1e6:.1f}")
     for label, walks in (("heated", heated), ("cooled", cooled)):
         for lock, walk in zip(LOCKS, walks):
             print(f"walk_{label}_{round(lock * 1000)}_mv = {walk * 1e3:+.1f}")

@@ -56,8 +56,8 @@ row that covers each case, or the part that will once it is built.
      - High
      - The varactor plate is biased from a voltage that tracks the MOS threshold, and the walk at a frozen
        code is budgeted at 50 mV from -40 to 125 C.
-     - Oscillator walk at a frozen code across temperature (see S5; pending as a row), and a model case that
-       locks with the cold fit and runs on with the hot one (pending).
+     - Row temperature_walk (walk bench, see S5), and a model case that locks with the cold fit and runs on
+       with the hot one (pending).
    * - R7
      - The sign-off CPU budget summed to 222 minutes against 150, and about 295 with the faults, which is
        148 minutes on two cores.
@@ -126,4 +126,5 @@ row that covers each case, or the part that will once it is built.
      - High
      - An oscillator row that freezes the code at one temperature extreme and finds the control voltage for
        the same frequency at the other, both ways, at each process corner.
-     - Pending (temperature-walk bench not built yet).
+     - Row temperature_walk (walk bench): the oscillator on the real bias block and loads, the code nearest
+       15.75 GHz at 0.60 V and -40 C, lock points 0.50, 0.60 and 0.70 V, both directions, at most 50 mV.
