@@ -191,3 +191,46 @@ At fast, with the feedback 300 ps early, the PFD settled into the reading a peri
 1.7 ns a cycle) and the fit read +71 fC a cycle, so the model ran away and missed the settling run by 576%.
 A PFD between two fixed edges holds whichever reading its first edge gives it. The fit now holds the PFD reset
 until 0.3 ns before the earlier edge of each pair, and the same corner reads -13.6 fC at -300 ps.
+
+## Oscillator temperature walk
+
+### Lock voltage walked 90 mV at slow on the real bias block
+
+The first walk bench run (oscillator on the bias block with both loads, schematic) gave 27.9 mV at tt,
+90.0 mV at slow and 17.4 mV at fast. Every corner was worst when heated from a 0.70 V lock point. At slow the
+walks heated from 0.50, 0.60 and 0.70 V were +18, +39 and +90 mV, and cooled they were -16, -31 and -56 mV.
+The hot curve flattened at the top of the window (417 MHz/V from 0.75 to 0.80 V, against 642 MHz/V cold).
+
+Operating points of the same deck showed that the bias block's output hardly moves with temperature (101.7 to
+100.8 uA at tt), but the plate chain's own copy of it rose by 10% from -40 to 125 C at tt, by 19% at slow and
+by 4% at fast. Both mirrors of that copy have 0.5 um channels, so the copy follows their drain voltages, and at
+slow and -40 C the top plate sat at 1.31 V, only 0.12 V below vdda, where the 40 um PMOS copy leaves
+saturation. A chain current that rises with temperature widens the plate steps when hot. At slow the top plate
+fell by 0.14 V over the range against 0.22 V for the low plate, so the top slice stayed too far inverted when
+hot.
+
+We made three attempts.
+
+- rhigh in both plate steps, sized to keep the 125 C values. The steps stayed flat at tt, but slow still
+  walked +78 mV from 0.70 V and now +26 mV from 0.50 V (hand run of the bench's decks on code 6, curve points
+  0.1 V apart). The taller cold steps raised the top plate at slow and -40 C, the copy starved further, and
+  every plate sat lower when cold.
+- The same split sized to keep the -40 C values, with the high slice 40% larger to hold the gain at the top
+  edge. Slow fell to 17 mV, but tt moved to -55 mV from 0.60 V (same hand run, code 14). Both corners moved
+  by 35 to 78 mV together, so the gap between slow and tt, which is the starvation, was untouched. It was not
+  kept, also because the lower top plate at 125 C takes gain from the slow high edge.
+- A plate chain with its own mirror at about 50 uA (NMOS copy 6.5/0.5 um, PMOS pair 1000/1 um near weak
+  inversion), its resistors and diodes scaled for half the current so that the slow plates at 125 C stay
+  within 10 mV of their old values, and 30% of the top step in rhigh. The copy's rise from -40 to 125 C fell
+  to about 8% at tt and 15% at slow. This is kept.
+
+With the third, the walk bench gives 25.4 mV at tt (code 13), 34.7 mV at slow (code 6) and 21.9 mV at fast
+(code 24). Slow is worst heated from 0.70 V (+34.7 mV) and tt and fast cooled from 0.50 V (+25.4 and
++21.9 mV). The top plate still sits about 70 mV below vdda at slow and -40 C, and the remaining starvation
+there is why slow reads about 35 mV more positive than tt and fast. A further step would need a lower top
+plate with a larger high slice, checked against the slow high-edge gain.
+
+The vco bench still passes every row after the change (schematic, signoff sim at each corner). Against the
+last whole run, kvco_high_edge is 342.0 MHz/V at slow (was 316.2), 439.5 at tt and 527.6 at fast,
+kvco_low_edge is 352.6, 398.5 and 437.7 MHz/V, range_low_inner is 13.89, 14.53 and 15.25 GHz and
+range_high_inner is 16.32, 16.97 and 17.67 GHz at slow, tt and fast.
