@@ -8,7 +8,7 @@ from scipy import optimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lacos import measure, model, search  # noqa: E402
+from lacos import coldstart, measure, model, search  # noqa: E402
 from lacos.decks import bias_block  # noqa: E402
 from lacos.oscillator import bits, oscillator_body, read_frequency  # noqa: E402
 from lacos.spice import Corner, SimulationError, table  # noqa: E402
@@ -346,6 +346,8 @@ def report_model(corner):
               f"Icp {up(vlock) * 1e6:.1f} uA, fc {fc / 1e6:.3f} MHz")
         print(f"bandwidth_mhz = {model.bandwidth(loop) / 1e6:.3f}")
         print(f"phase_margin_deg = {margin:.2f}")
+    coldstart.report(corner, up, down, vmid, reset_delay, resistance, c1, c2,
+                     lambda v: fit_detector(corner, v, reference_edges(corner)), cache)
     print(f"cpu_s = {corner.cpu_seconds():.1f}")
 
 
