@@ -346,8 +346,7 @@ def report_model(corner):
               f"Icp {up(vlock) * 1e6:.1f} uA, fc {fc / 1e6:.3f} MHz")
         print(f"bandwidth_mhz = {model.bandwidth(loop) / 1e6:.3f}")
         print(f"phase_margin_deg = {margin:.2f}")
-    coldstart.report(corner, up, down, vmid, reset_delay, resistance, c1, c2,
-                     lambda v: fit_detector(corner, v, reference_edges(corner)), cache)
+    coldstart.report(corner, up, down, vmid, reset_delay, resistance, c1, c2, cache)
     print(f"cpu_s = {corner.cpu_seconds():.1f}")
 
 

@@ -438,9 +438,13 @@ def summarize(starts):
             "fails": len(starts) - len(locked)}
 
 
-def report(corner, up, down, vmid, reset_delay, resistance, c1, c2, detector_fit, known=None):
-    """Cold starts at eleven targets across the range, on the loop fitted at this corner. detector_fit(vctrl)
-    returns the PFD and pump's net charge a cycle against skew; known holds frequencies at vmid by code."""
+def report(corner, up, down, vmid, reset_delay, resistance, c1, c2, known=None, detector_fit=None):
+    """Cold starts at eleven targets across the range, on the loop fitted at this corner. known holds
+    frequencies at vmid by code. detector_fit(vctrl), where given, returns the PFD and pump's net charge a cycle
+    against skew; without it each pulse pair adds the reset overlap's charge.
+
+    The model bench gives no detector fit, because its five transients take about 3 CPU minutes a corner and,
+    with the fits of tt, slow and fast, it moved no lock point by 0.1 mV and no lock time by 0.01 us."""
     from .model import detector_table
     from .oscillator import oscillator_body, read_frequency
 
@@ -457,9 +461,10 @@ def report(corner, up, down, vmid, reset_delay, resistance, c1, c2, detector_fit
             measured.update({point: read_frequency(corner, name, *point) for point in points})
 
     # DETECTOR
-    skews, charges = detector_fit(vmid)
-    icp = 0.5 * (up(vmid) + down(vmid))
-    detector = detector_table(skews, charges / icp)
+    detector = None
+    if detector_fit:
+        skews, charges = detector_fit(vmid)
+        detector = detector_table(skews, charges / (0.5 * (up(vmid) + down(vmid))))
 
     # SURFACE
     # The bank at vmid, from each bit alone where the known codes leave a bit open, then the curves of the codes
@@ -468,7 +473,8 @@ def report(corner, up, down, vmid, reset_delay, resistance, c1, c2, detector_fit
     if len(rows) < 6 or np.linalg.matrix_rank(rows) < 6:
         measure([(code, vmid) for code in (0, 1, 2, 4, 8, 16)])
     bank = Surface({key: value for key, value in measured.items() if key[1] == vmid}, vmid, cubic=False)
-    ends = sorted({min(range(32), key=lambda code: abs(bank(code, vmid) - target)) for target in (TARGETS[0], TARGETS[-1])})
+    ends = sorted({min(range(32), key=lambda code: abs(bank(code, vmid) - target))
+                   for target in (TARGETS[0], TARGETS[-1])})
     measure([(code, v) for code in ends for v in CURVE_VOLTS])
     surface = Surface(measured, vmid)
     residual = max(abs(surface(code, v) - frequency) for (code, v), frequency in measured.items())
@@ -498,10 +504,16 @@ def report(corner, up, down, vmid, reset_delay, resistance, c1, c2, detector_fit
     for start in starts:
         ending = "cal_fail" if start.cal_fail else f"lock at {start.lock_v:.3f} V after {start.lock_time * 1e6:.2f} us"
         print(f"# cold start at {start.target / 1e9:.2f} GHz: code {start.code}, {start.moves} moves, {ending}")
-    print(f"# detector zero at vmid {np.interp(0.0, charges, skews) * 1e12:.2f} ps, Icp {icp * 1e6:.1f} uA")
+    if detector:
+        print(f"# detector zero at vmid {np.interp(0.0, charges, skews) * 1e12:.2f} ps")
+    else:
+        print(f"# PFD and pump as the fitted currents and a {reset_delay * 1e12:.0f} ps reset overlap")
     print(f"cold_osc_points = {sum(runs)}")
     print(f"cold_fit_residual_mhz = {residual / 1e6:.2f}")
-    print(f"cold_fit_error_mhz = {max(misses, default=0.0) / 1e6:.2f}")
+    if misses:
+        print(f"cold_fit_error_mhz = {max(misses) / 1e6:.2f}")
+    else:
+        print("# every start ended on a code of the fitted curves, so no point checked the fit")
     print(f"lock_time_us = {found['lock_time_us']:.2f}")
     print(f"lock_v_low = {found['lock_v_low']:.4f}")
     print(f"lock_v_high = {found['lock_v_high']:.4f}")

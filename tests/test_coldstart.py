@@ -164,3 +164,8 @@ def test_summary_fails_both_rows_on_cal_fail():
 def test_summary_without_a_lock_fails(starts):
     with pytest.raises(ValueError):
         summarize(starts)
+
+
+def test_start_that_runs_out_of_cycles_fails():
+    with pytest.raises(RuntimeError):
+        start(15.77e9, limit=500)
