@@ -191,3 +191,24 @@ At fast, with the feedback 300 ps early, the PFD settled into the reading a peri
 1.7 ns a cycle) and the fit read +71 fC a cycle, so the model ran away and missed the settling run by 576%.
 A PFD between two fixed edges holds whichever reading its first edge gives it. The fit now holds the PFD reset
 until 0.3 ns before the earlier edge of each pair, and the same corner reads -13.6 fC at -300 ps.
+
+## Model cold start
+
+### Lock time of 27.6 us against the 10 us stretch row
+
+The model's cold start (model bench, `signoff sim signoff/lacos.toml model` at tt, slow and fast, model fitted
+to the schematic blocks) locks every one of its eleven targets without a move, but only after 26.7 to 27.6 us.
+The time is set by the logic's windows, not by the loop. At 15.5 GHz the three neighbour windows of 512 clk_ref4
+cycles take 12.5 us, the two fine decisions 4.2 us and the three coarse ones 3.1 us, and the settling wait and
+the two lock windows add 6.7 us after the pump is enabled. The plan's 10 us assumed shorter final windows, but a
+512-cycle window is what gives the final comparison its 8 MHz a count. Not fixed: the stretch row gates nothing,
+and the window lengths belong to the logic.
+
+### Detector fit over the bench's CPU budget
+
+The first version fitted the PFD and pump's charge against skew at vmid for the cold start, as the loop bench
+does. The cold start then took 367 to 420 CPU seconds a corner, about 190 of them in the detector's five
+transients, against 4 CPU minutes. Replaying the same runs' fits without the detector, with the reset overlap's
+charge at each pulse pair instead, gave the same lock points to 0.1 mV and the same lock times to 0.01 us at all
+three corners, because the lock point is set by the oscillator and the detector moves only the static phase. The
+model bench now leaves the detector out, and the cold start takes 184 to 228 CPU seconds a corner.
