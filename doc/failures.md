@@ -199,8 +199,8 @@ until 0.3 ns before the earlier edge of each pair, and the same corner reads -13
 The model's cold start (model bench, `signoff sim signoff/lacos.toml model` at tt, slow and fast, model fitted
 to the schematic blocks) locks every one of its eleven targets without a move, but only after 26.7 to 27.6 us.
 The time is set by the logic's windows, not by the loop. At 15.5 GHz the three neighbour windows of 512 clk_ref4
-cycles take 12.5 us, the two fine decisions 4.2 us and the three coarse ones 3.1 us, and the settling wait and
-the two lock windows add 6.7 us after the pump is enabled. The plan's 10 us assumed shorter final windows, but a
+cycles take 12.7 us, the two fine decisions 4.2 us, the three coarse ones 3.2 us and the waits between windows
+0.8 us, and the settling wait, the inner check and the two lock windows add 6.8 us after the pump is enabled. The plan's 10 us assumed shorter final windows, but a
 512-cycle window is what gives the final comparison its 8 MHz a count. Not fixed: the stretch row gates nothing,
 and the window lengths belong to the logic.
 
