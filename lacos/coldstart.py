@@ -168,12 +168,13 @@ class Sequencer:
         settled = distance <= k["LOCK_TOLERANCE"] and not self.outside and not above and not below
         half = k["INNER_CHECK_CYCLES"] // 2
 
+        # Conditions read the registers as they stood before this edge, as the logic's nonblocking assignments do
         self.window_start = 0
-        if self.preset and self.hold:
-            self.hold -= 1
-        if self.timer:
-            self.timer -= 1
-        state = self.state
+        timer, hold, state = self.timer, self.hold, self.state
+        if self.preset and hold:
+            self.hold = hold - 1
+        if timer:
+            self.timer = timer - 1
 
         if state == "PRESET":
             self.band = k["BAND_START"] & 31
@@ -186,7 +187,7 @@ class Sequencer:
             self.state = "TRIAL"
 
         elif state == "TRIAL":
-            if self.timer == 0:
+            if timer == 0:
                 self.window_start = 1
                 if self.search_bit == 5:
                     cycles = k["NEIGHBOUR_WINDOW_CYCLES"]
@@ -222,26 +223,26 @@ class Sequencer:
                         self.state = "HOLD"
 
         elif state == "HOLD":
-            if self.hold == 0:
+            if hold == 0:
                 self.preset = 0
                 self.timer = self._timer(k["RELEASE_GAP_CYCLES"])
                 self.state = "RELEASE"
 
         elif state == "RELEASE":
-            if self.timer == 0:
+            if timer == 0:
                 self.pump_en = 1
                 self.timer = self._timer(k["LOOP_SETTLE_CYCLES"])
                 self.state = "SETTLE"
 
         elif state == "SETTLE":
-            if self.timer == 0:
+            if timer == 0:
                 self.votes_above = self.votes_below = 0
                 self.timer = self._timer(k["INNER_CHECK_CYCLES"])
                 self.state = "INNER"
 
         # Majority of the inner pair over the check
         elif state == "INNER":
-            if self.timer:
+            if timer:
                 self.votes_above += above_inner
                 self.votes_below += below_inner
             elif self.votes_above > half or self.votes_below > half:
@@ -273,12 +274,13 @@ class Sequencer:
                 self.outside = 0
                 self.window_start = 1
                 self.window_cycles = self._timer(k["LOCK_WINDOW_CYCLES"])
-                if self.windows != 31:
-                    self.windows += 1
+                windows = self.windows
+                if windows != 31:
+                    self.windows = windows + 1
                 if settled and self.good == k["LOCK_WINDOWS"] - 1:
                     self.lock = self.locked_before = 1
                     self.state = "LOCKED"
-                elif not self.locked_before and self.windows == k["LOCK_TIMEOUT_WINDOWS"] - 1:
+                elif not self.locked_before and windows == k["LOCK_TIMEOUT_WINDOWS"] - 1:
                     self.pump_en = 0
                     self.state = "FAIL"
                 else:

@@ -52,6 +52,19 @@ def test_mid_band_target_locks_at_the_hand_computed_point():
     assert 15e-6 < found.lock_time < 40e-6
 
 
+def test_lock_comes_at_the_cycle_counted_from_the_package():
+    # Each search window is a band settle, the start edge, the window and two edges to the sequencer; then the
+    # hold edge, the release gap, the settling wait, the inner check and two lock windows, after the reset's
+    # two edges
+    k = read_package()
+    searched = 3 * k["COARSE_WINDOW_CYCLES"] + 2 * k["FINE_WINDOW_CYCLES"] + 3 * k["NEIGHBOUR_WINDOW_CYCLES"]
+    cycles = (coldstart.RESET_CYCLES + 1 + searched + 8 * (k["BAND_SETTLE_CYCLES"] + 3) + 1
+              + k["RELEASE_GAP_CYCLES"] + 1 + k["LOOP_SETTLE_CYCLES"] + 1 + k["INNER_CHECK_CYCLES"] + 1
+              + k["LOCK_WINDOWS"] * (k["LOCK_WINDOW_CYCLES"] + 2))
+    found = start(15.77e9)
+    assert found.lock_time * 15.77e9 / 32 / 4 == pytest.approx(cycles, abs=0.01)
+
+
 def test_range_ends_lock_at_the_hand_computed_points():
     # 15.5 GHz: code 19 is 20 MHz slow at vmid, code 18 60 MHz fast; 16.01 GHz: code 12 is 30 MHz fast
     low, high = start(15.5e9), start(16.01e9)
