@@ -197,7 +197,7 @@ until 0.3 ns before the earlier edge of each pair, and the same corner reads -13
 ### Lock time of 27.6 us against the 10 us stretch row
 
 The model's cold start (model bench, `signoff sim signoff/lacos.toml model` at tt, slow and fast, model fitted
-to the schematic blocks) locks every one of its eleven targets without a move, but only after 26.7 to 27.6 us.
+to the schematic blocks) locks every one of its eleven targets without a move, but only after 26.8 to 27.7 us.
 The time is set by the logic's windows, not by the loop. At 15.5 GHz the three neighbour windows of 512 clk_ref4
 cycles take 12.7 us, the two fine decisions 4.2 us, the three coarse ones 3.2 us and the waits between windows
 0.8 us, and the settling wait, the inner check and the two lock windows add 6.8 us after the pump is enabled. The plan's 10 us assumed shorter final windows, but a
@@ -211,4 +211,14 @@ does. The cold start then took 367 to 420 CPU seconds a corner, about 190 of the
 transients, against 4 CPU minutes. Replaying the same runs' fits without the detector, with the reset overlap's
 charge at each pulse pair instead, gave the same lock points to 0.1 mV and the same lock times to 0.01 us at all
 three corners, because the lock point is set by the oscillator and the detector moves only the static phase. The
-model bench now leaves the detector out, and the cold start takes 184 to 228 CPU seconds a corner.
+model bench now leaves the detector out, and the cold start takes 164 to 186 CPU seconds a corner.
+
+### Sequencer copy ten cycles short of the logic
+
+The first Python copy of the sequencer locked a test target (a linear oscillator table, 15.77 GHz) in 3342
+clk_ref4 cycles, while the logic itself in Icarus, driven by the logic bench's harness around the same plant,
+took 3352. Both chose the same codes and moves and locked at the same voltages. The copy tested its timers
+after decrementing them at the same edge, so every wait ended one cycle early. It now reads every register as
+it stood before the edge, as the logic's nonblocking assignments do, and gives 3353 cycles, which a test
+counts from the package's constants. A case with one move now takes 4436 cycles in both. Two of the eleven tt targets then ended on the neighbouring code, since a
+target within a count of the midpoint between two codes can go either way.
