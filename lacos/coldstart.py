@@ -1,7 +1,7 @@
 import ast
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -64,7 +64,6 @@ class FittedPlant(Plant):
         self.reset_delay = reset_delay
         self.detector = detector
         self.pulse_start = None
-        self.pairs = 0
 
         # C1 starts where power-up left it, and preset pulls it to vmid through R
         self.filter.q = c2 * vmid + c1 * c1_start
@@ -93,7 +92,6 @@ class FittedPlant(Plant):
 
     def _close_pair(self, error):
         """Charge of the pair that the edge-by-edge pulse left out, put on C2 at once."""
-        self.pairs += 1
         if not self.pump_en or self.preset:
             return
         v = self.vctrl
@@ -123,7 +121,6 @@ class Sequencer:
     cal_done: int = 0
     cal_fail: int = 0
     moves: int = 0
-    trace: list = field(default_factory=list)
 
     def __post_init__(self):
         k = self.constants
@@ -289,8 +286,6 @@ class Sequencer:
         elif state == "FAIL":
             self.cal_fail, self.pump_en, self.preset, self.lock = 1, 0, 1, 0
 
-        if self.state != state:
-            self.trace.append(self.state)
 
     def _count(self, position):
         """lacos_freq at the same edge: the window's count against four edges a clk_ref4 cycle. The error it
