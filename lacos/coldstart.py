@@ -286,7 +286,6 @@ class Sequencer:
         elif state == "FAIL":
             self.cal_fail, self.pump_en, self.preset, self.lock = 1, 0, 1, 0
 
-
     def _count(self, position):
         """lacos_freq at the same edge: the window's count against four edges a clk_ref4 cycle. The error it
         registers reaches the sequencer one edge later, as in the logic."""
