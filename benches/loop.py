@@ -8,7 +8,7 @@ from scipy import optimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lacos import jitter, measure, model, search  # noqa: E402
+from lacos import coldstart, jitter, measure, model, search  # noqa: E402
 from lacos.decks import bias_block  # noqa: E402
 from lacos.oscillator import bits, oscillator_body, read_frequency  # noqa: E402
 from lacos.spice import Corner, SimulationError, table  # noqa: E402
@@ -348,6 +348,7 @@ def report_model(corner):
         print(f"phase_margin_deg = {margin:.2f}")
         if corner.name == "slow" and output == RANGE_HZ[-1]:
             jitter.report(corner, loop, vlock, code, reset_delay, output)
+    coldstart.report(corner, up, down, vmid, reset_delay, resistance, c1, c2, cache)
     print(f"cpu_s = {corner.cpu_seconds():.1f}")
 
 
