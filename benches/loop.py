@@ -249,7 +249,8 @@ def transistor_body(corner, code, vlock, ref_delay, reset_until, stop, enabled):
         f'.include "{ROOT / "circuits/lacos.sp"}"',
         supplies(), reference_source(ref_delay), band_sources(code, corner.vdd),
         logic(0.0, 0.0 if enabled else stop, reset_until),
-        "xpll ref_in b4 b3 b2 b1 b0 rst en preset outp outn vdd vdda 0 lacos",
+        "xpll ref_in b4 b3 b2 b1 b0 rst en preset outp outn clk_ref4 fb4 fbq above below above_inner below_inner vdd vdda 0 "
+        "lacos",
         "rconv outp outn 100", "cconvp outp 0 150f", "cconvn outn 0 150f",
         f".ic v(xpll.vctrl)={vlock:.5f} v(xpll.xfilter.nz)={vlock:.5f} "
         "v(xpll.vcop)={vdda+0.1} v(xpll.vcon)={vdda-0.1}",

@@ -1,16 +1,23 @@
-.subckt lacos ref_in b4 b3 b2 b1 b0 rst en preset outp outn vdd vdda vss
+.subckt lacos ref_in b4 b3 b2 b1 b0 rst en preset outp outn clk_ref4 fb4 fbq above below above_inner below_inner
++ vdd vdda vss
 
 * BIAS
 xbias ib_pump ib_window ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vlo_inner vhi_inner vhi vdd vdda vss bias
-cw_vlo vlo vss 50f    $ wire and window comparator inputs, not built yet
-cw_vlo_inner vlo_inner vss 50f
-cw_vhi_inner vhi_inner vss 50f
-cw_vhi vhi vss 50f
-xm_window_input ib_window ib_window vss vss sg13_lv_nmos w=10u l=4u ng=1    $ window input diode, 10 uA, until the window block is placed
+cw_vlo vlo vss 20f    $ wire
+cw_vlo_inner vlo_inner vss 20f
+cw_vhi_inner vhi_inner vss 20f
+cw_vhi vhi vss 20f
+
+* LOCK WINDOW
+xwindow vctrl vlo vlo_inner vhi_inner vhi ib_window above below above_inner below_inner vdd vss window
+cw_above above vss 15f    $ logic input and wire
+cw_below below vss 15f
+cw_above_inner above_inner vss 15f
+cw_below_inner below_inner vss 15f
 
 * REFERENCE PATH
 xrefrx ref_in ref vdd vss refrx
-cw_ref ref vss 10f    $ wire, monitor and reference divide-by-4 inputs
+cw_ref ref vss 10f    $ wire and the monitor's input, not built yet
 xpfd ref fb rst up upb dn dnb vdd vss pfd
 xpump up upb dn dnb en preset vmid ib_pump vctrl vdd vss pump
 xfilter vctrl vss filter
@@ -27,5 +34,13 @@ xdiv3 d2p d2n d3p d3n ib_div3 vdda vss cmldiv ntail=2 nx=1 lload=19.8u cside=12u
 xconv d3p d3n c2g vdd vdda vss cml2cmos
 xtspc1 c2g c1g c1gb vdd vss tspcdiv
 xtspc2 c1g fb fbb vdd vss tspcdiv
-cw_fb fb vss 10f    $ wire, monitor and feedback divide-by-4 inputs
+cw_fb fb vss 10f    $ wire and the monitor's input, not built yet
+
+* DIVIDE-BY-4 INTO THE LOGIC
+xref4 ref clk_ref4 ref_q1 vdd vss tspcdiv4
+xfb4 fb fb4 fbq vdd vss tspcdiv4
+cw_clk_ref4 clk_ref4 vss 15f    $ logic clock input and wire
+cw_ref_q1 ref_q1 vss 15f    $ unused, loaded as clk_ref4 to keep the ring's two halves equal
+cw_fb4 fb4 vss 15f    $ logic inputs and wire
+cw_fbq fbq vss 15f
 .ends lacos
