@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 specification and the plan. Each finding below was worked as a concrete case, the plan was fixed, and no
-limit was eased. A second reading of the revised plan added cases S1 to S5. The last column names the run or
-row that covers each case, or the part that will once it is built.
+limit was eased. A second reading of the revised plan added cases S1 to S5, and a review of the first loop's
+netlists, failure notes and a quick temperature run added T1 to T8. The last column names the run or row that
+covers each case, or the part that will once it is built.
 
 .. list-table::
    :header-rows: 1
@@ -47,16 +48,16 @@ row that covers each case, or the part that will once it is built.
      - A vhi from a 10% reference let lock be declared up to 0.895 V, outside the 0.85 V window.
      - High
      - vlo 0.42 V and vhi 0.78 V from a reference held within 2%, comparator offset under 15 mV (3 sigma).
-     - Rows window_high and window_low (window bench, pending until the comparators are built). The bias
-       block's vlo and vhi are measured in its block bench.
+     - Rows window_high and window_low (window bench, 8 mismatch samples a corner, with the bias block's own
+       ladder). The taps are now 0.40 and 0.80 V (T1), held by the bias bench's rows (T6).
    * - R6
      - A part locked at -40 C locks at 0.73 V. At 125 C the varactor threshold falls by 0.13 V and the lock
        point moves to 0.86 V, outside the window, and the band may not change.
      - High
      - The varactor plate is biased from a voltage that tracks the MOS threshold, and the walk at a frozen
        code is budgeted at 50 mV from -40 to 125 C.
-     - Row temperature_walk (walk bench, see S5), and a model case that locks with the cold fit and runs on
-       with the hot one (pending).
+     - Row temperature_walk (walk bench, see S5), and the logic bench's case temperature_ramp, which locks on
+       the slow process table at -40 C and ramps to the 125 C table with the band frozen.
    * - R7
      - The sign-off CPU budget summed to 222 minutes against 150, and about 295 with the faults, which is
        148 minutes on two cores.
@@ -127,3 +128,60 @@ row that covers each case, or the part that will once it is built.
        the same frequency at the other, both ways, at each process corner.
      - Row temperature_walk (walk bench): the oscillator on the real bias block and loads, the code nearest
        15.75 GHz at 0.60 V and -40 C, lock points 0.50, 0.60 and 0.70 V, both directions, at most 50 mV.
+   * - T1
+     - At slow, calibrated at -40 C midway between two codes, the lock point of 0.715 V walks 50 mV to
+       0.765 V, past an upper trip point of 0.758 to 0.769 V, and lock is lost with the band frozen.
+     - High
+     - An inner comparator pair at 0.50 and 0.70 V, read after the loop has settled. Outside it the
+       sequencer presets again and moves one code, and ends in cal_fail after two moves. The outer pair moves
+       to 0.40 and 0.80 V.
+     - circuits/window.sp with rows window_inner_high and window_inner_low (window bench); the logic bench's
+       cases cold_start, inner_move and band_step_slow; rows cold_lock_low and cold_lock_high (model bench,
+       eleven targets at every corner); row temperature_walk.
+   * - T2
+     - A switched-load monitor step tracks gate delay, so at fast a 10 ps static error reads up to 14.4 ps
+       and the monitor misses its 8 ps row. A binary line's major carry adds a jump where small readings fall.
+     - High
+     - Hold the static error to 5 ps after extraction and make the line's upper bits unary.
+     - Pending: the monitor and the offset bench are not built (monitor, lacos:spec:monitor_error,
+       lacos:spec:static_error).
+   * - T3
+     - The offset bench's bracketing transients impose +-10 ps of skew, so a perfect monitor read there fails
+       the row while a wrong one can pass.
+     - High
+     - Run the monitor in a transient of its own with the skew set to the interpolated zero of net charge.
+     - Pending with the offset bench and the monitor (lacos:spec:monitor_error).
+   * - T4
+     - The built benches took 165 CPU minutes and 36 minutes of wall time, and the new benches would bring
+       the run to about an hour.
+     - Medium
+     - One reference cycle a monitor decision, a CPU figure for every new bench before it is written, and
+       cheaper vco and loop benches.
+     - The README's table of CPU time a bench and the whole run's wall time from the last clean-clone run.
+   * - T5
+     - The CML-to-CMOS converter did not switch at ss, 1.14 V and -40 C, so the loop could not lock cold at
+       the slow corner.
+     - High
+     - A new converter: an HBT pair and an NMOS pair on vdda, AC-coupled into a self-biased inverter.
+     - Rows converter_duty and divider_ratio (divider bench) at -40 and 125 C at every corner, and the
+       crossings table (doc/crossings.md).
+   * - T6
+     - The window ladder drifted to -3.4% at the slow-and-cold crossing against its 2% budget.
+     - High
+     - The ladder is fed from vdda by a direct copy of the core's mirror, with a longer start-up path and a
+       re-centred PTAT share.
+     - Rows bias_vlo, bias_vlo_inner, bias_vhi_inner, bias_vhi, bias_vmid and bias_ladder_worst (bias bench)
+       at -40 and 125 C at every corner, and the window bench.
+   * - T7
+     - The PFD and pump's zero of net charge reached +9.5 ps at slow and 0.85 V on the schematic, leaving
+       little of the 10 ps row for the layout.
+     - High
+     - Bring the zero within +-3 ps at 0.35, 0.6 and 0.85 V at every corner before the pump is drawn.
+     - Pending with the drawn pump and the offset bench (pump_layout, lacos:spec:static_error).
+   * - T8
+     - At slow the walk at a frozen code was +41 mV from 0.60 V but +77 mV from 0.70 V, because the
+       oscillator's gain falls by a fifth with temperature.
+     - High
+     - The plate chain gets its own mirror near weak inversion at about 50 uA, and part of the top plate
+       step is rhigh, whose resistance falls with temperature.
+     - Row temperature_walk (walk bench) at every corner, lock points 0.50, 0.60 and 0.70 V, both directions.
