@@ -211,10 +211,10 @@ class Sequencer:
                     self.best_band = chosen
                     if keep:
                         self.best_distance = distance
-                    if self.neighbour == 0 and self.centre != 0:
+                    if not self.neighbour and fast and self.centre != 31:
+                        self.band, self.neighbour = self.centre + 1, 1
+                    elif not self.neighbour and error < 0 and self.centre != 0:
                         self.band, self.neighbour = self.centre - 1, 1
-                    elif self.neighbour != 2 and self.centre != 31:
-                        self.band, self.neighbour = self.centre + 1, 2
                     else:
                         self.band = chosen
                         self.state = "HOLD"

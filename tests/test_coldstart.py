@@ -31,13 +31,13 @@ def test_missing_package_fails(tmp_path):
         read_package(tmp_path / "none.sv")
 
 
-@pytest.mark.parametrize("change", [("LOOP_SETTLE_CYCLES = 500", "LOOP_SETTLE_CYCLES = five_hundred"),
-                                    ("localparam int MOVE_LIMIT = 2;", "")])
-def test_garbled_package_fails(tmp_path, change):
+@pytest.mark.parametrize("name, value", [("LOOP_SETTLE_CYCLES", "a_few_hundred"), ("MOVE_LIMIT", None)])
+def test_garbled_package_fails(tmp_path, name, value):
+    line = f"localparam int {name} = {read_package()[name]};"
     copy = tmp_path / "lacos_pkg.sv"
     text = PACKAGE.read_text()
-    assert change[0] in text
-    copy.write_text(text.replace(*change))
+    assert line in text
+    copy.write_text(text.replace(line, "" if value is None else f"localparam int {name} = {value};"))
     with pytest.raises(PackageError):
         read_package(copy)
 
@@ -55,14 +55,46 @@ def test_mid_band_target_locks_at_the_hand_computed_point():
 def test_lock_comes_at_the_cycle_counted_from_the_package():
     # Each search window is a band settle, the start edge, the window and two edges to the sequencer; then the
     # hold edge, the release gap, the settling wait, the inner check and two lock windows, after the reset's
-    # two edges
+    # two edges. The centre (15) is fast, so one neighbour (16) is measured.
     k = read_package()
-    searched = 3 * k["COARSE_WINDOW_CYCLES"] + 2 * k["FINE_WINDOW_CYCLES"] + 3 * k["NEIGHBOUR_WINDOW_CYCLES"]
-    cycles = (coldstart.RESET_CYCLES + 1 + searched + 8 * (k["BAND_SETTLE_CYCLES"] + 3) + 1
+    searched = 3 * k["COARSE_WINDOW_CYCLES"] + 2 * k["FINE_WINDOW_CYCLES"] + 2 * k["NEIGHBOUR_WINDOW_CYCLES"]
+    cycles = (coldstart.RESET_CYCLES + 1 + searched + 7 * (k["BAND_SETTLE_CYCLES"] + 3) + 1
               + k["RELEASE_GAP_CYCLES"] + 1 + k["LOOP_SETTLE_CYCLES"] + 1 + k["INNER_CHECK_CYCLES"] + 1
               + k["LOCK_WINDOWS"] * (k["LOCK_WINDOW_CYCLES"] + 2))
     found = start(15.77e9)
     assert found.lock_time * 15.77e9 / 32 / 4 == pytest.approx(cycles, abs=0.01)
+
+
+def searched_codes(centre_error, offset=0.01):
+    """Codes the sequencer measures, and the code it keeps, against a bank that counts 4 + offset a cycle at
+    code 15 and a quarter count less for each code above, with centre_error counts more over the centre's
+    neighbour window."""
+    logic = coldstart.Sequencer(read_package())
+    position, codes = 0.0, []
+    for _ in range(8000):
+        if logic.window_start:
+            codes.append(logic.band)
+        centre = logic.search_bit == 5 and logic.band == logic.centre
+        position += 4 + offset - 0.25 * (logic.band - 15) + (centre_error / 512 if centre else 0.0)
+        logic.clock(int(position), 0, 0, 0, 0)
+        if logic.state == "HOLD":
+            return codes, logic.band
+    raise AssertionError("the search did not end")
+
+
+@pytest.mark.parametrize("centre_error, neighbour, kept", [(0, 16, 15), (150, 16, 16), (-10, 14, 15),
+                                                           (-200, 14, 14)])
+def test_one_neighbour_on_the_side_of_the_centre_error(centre_error, neighbour, kept):
+    # The centre reads 5 counts fast with no added error, and its neighbours 123 slow (16) and 133 fast (14)
+    codes, band = searched_codes(centre_error)
+    assert codes[-3:] == [15, 15, neighbour] and len(codes) == 7
+    assert band == kept
+
+
+@pytest.mark.parametrize("centre_error, offset, centre", [(-5, 0.01, 15), (0, 5.0, 31)])
+def test_no_neighbour_for_an_exact_centre_or_at_the_fast_end(centre_error, offset, centre):
+    codes, band = searched_codes(centre_error, offset)
+    assert (codes[-1], len(codes), band) == (centre, 6, centre)
 
 
 def test_range_ends_lock_at_the_hand_computed_points():
@@ -90,8 +122,10 @@ def test_target_outside_the_bank_ends_in_cal_fail(target, code):
 
 def test_changed_constant_changes_the_timing(tmp_path):
     constants = read_package()
+    line = f"LOOP_SETTLE_CYCLES = {constants['LOOP_SETTLE_CYCLES']};"
     longer = tmp_path / "lacos_pkg.sv"
-    longer.write_text(PACKAGE.read_text().replace("LOOP_SETTLE_CYCLES = 500", "LOOP_SETTLE_CYCLES = 700"))
+    assert line in PACKAGE.read_text()
+    longer.write_text(PACKAGE.read_text().replace(line, f"LOOP_SETTLE_CYCLES = {constants['LOOP_SETTLE_CYCLES'] + 200};"))
     changed = read_package(longer)
     assert changed["LOOP_SETTLE_CYCLES"] == constants["LOOP_SETTLE_CYCLES"] + 200
     first, second = start(15.77e9, constants=constants), start(15.77e9, constants=changed)
