@@ -442,15 +442,27 @@ range_high_inner is 16.32, 16.97 and 17.67 GHz at slow, tt and fast.
 
 ## Model cold start
 
-### Lock time of 27.6 us against the 10 us stretch row
+### Lock time of 22.3 us against the 10 us stretch row
 
-The model's cold start (model bench, `signoff sim signoff/lacos.toml model` at tt, slow and fast, model fitted
-to the schematic blocks) locks every one of its eleven targets without a move, but only after 26.8 to 27.7 us.
-The time is set by the logic's windows, not by the loop. At 15.5 GHz the three neighbour windows of 512 clk_ref4
-cycles take 12.7 us, the two fine decisions 4.2 us, the three coarse ones 3.2 us and the waits between windows
-0.8 us, and the settling wait, the inner check and the two lock windows add 6.8 us after the pump is enabled. The plan's 10 us assumed shorter final windows, but a
-512-cycle window is what gives the final comparison its 8 MHz a count. Not fixed: the stretch row gates nothing,
-and the window lengths belong to the logic.
+The model's cold start (model bench, model fitted to the schematic blocks) locks every one of its eleven
+targets without a move, but only after 21.6 to 22.3 us. With `signoff sim signoff/lacos.toml model` the worst is
+22.34 us at tt and at fast, and a hand run at slow (below) gives the same. The time is set by the logic's
+windows, not by the loop, so it is 2705 clk_ref4 cycles at every target and corner. At 15.5 GHz the two
+neighbour windows of 512 cycles take 8.5 us, the two fine decisions 4.2 us, the three coarse ones 3.2 us and
+the waits between windows 0.6 us, and the settling wait, the inner check and the two lock windows add 5.8 us
+after the pump is enabled. The plan's 10 us assumed shorter final windows, but a 512-cycle window is what gives
+the final comparison its 8 MHz a count. Before the logic dropped to one neighbour and a 375-cycle settling wait
+the same bench gave 26.8 to 27.7 us. Not fixed: the stretch row gates nothing, and the window lengths belong to
+the logic.
+
+| Corner | Run | lock_time_us | lock_v_low (V) | lock_v_high (V) | Cold start CPU (s) | Bench CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | signoff sim, build/signoff/model_tt | 22.34 | 0.5592 | 0.6547 | 196 | 398 |
+| slow | hand run without the jitter estimate | 22.34 | 0.5295 | 0.6603 | 136 | 365 |
+| fast | signoff sim, build/signoff/model_fast | 22.34 | 0.5536 | 0.6447 | 230 | 455 |
+
+Every figure is from the model fitted to the schematic blocks, with the oscillator's new plate bias. No start
+moved a code or ended in cal_fail.
 
 ### Detector fit over the bench's CPU budget
 
@@ -470,3 +482,25 @@ after decrementing them at the same edge, so every wait ended one cycle early. I
 it stood before the edge, as the logic's nonblocking assignments do, and gives 3353 cycles, which a test
 counts from the package's constants. A case with one move now takes 4436 cycles in both. Two of the eleven tt targets then ended on the neighbouring code, since a
 target within a count of the midpoint between two codes can go either way.
+
+### Sequencer copy behind the logic's one-neighbour check
+
+After the logic changed, the model's copy of the sequencer still counted both neighbours of the centre code, so
+its cold start took one 512-cycle window and one band settle more than the logic's. Two of its tests also
+failed, because they looked for the old settling wait of 500 cycles in the package text. The copy now counts
+the centre and then only the neighbour on the side of the centre's error, as lacos_sequencer does, and the tests
+take the values they change or garble from the package as it stands. The other changes of the logic (watchdog
+toggle and length, the status handshake's reset value, POSITION_BITS written out) leave the cold start as it
+was. The watchdog can only trip during a search if the feedback runs about five times faster than
+clk_ref4, and the status only reaches the register port.
+
+We compared the copy with the logic in Icarus, driving lacos_logic through the logic bench's harness around the
+copy's own plant (constant 35 uA pump, 10 kOhm, 73 pF and 4.2 pF). On the linear table of the copy's tests
+(15.5, 15.77 and 16.01 GHz, and 15.77 GHz with vmid at 0.45 V, which needs a move) and on the tt table at the
+eleven targets of the model bench, both ended on the same code with the same moves and locked at the same
+voltage to 0.1 mV. The logic locked 2704 cycles after the release of reset without a move and 3662 with one,
+and the copy one cycle later in every case, because it counts from the plant's start.
+
+The model bench at slow could not be run through signoff, because the jitter estimate's noise deck stops first
+on the bias block's new ports ("Too few parameters for subcircuit type bias"). The slow figures here come from a
+hand run of the same bench with the jitter estimate left out, on signoff's slow header and netlist of that run.

@@ -66,6 +66,11 @@ search then ends on a code next to it, which the neighbour check still reaches. 
 Without a move, a cold start takes 2704 cycles (21.6 us) from reset to lock in the logic bench (RTL around
 the model), of which the neighbour check is 1040 cycles. A move adds 958 cycles (preset hold, settling and
 inner check). The specification's cold-start stretch row of 10 us is therefore out of reach with these windows.
+The model bench runs a copy of this sequence in Python around the loop fitted to the schematic blocks. Its
+worst lock time over 15.5 to 16.0 GHz is 22.34 us (2705 cycles at 15.5 GHz, counted from the plant's start) at
+tt and fast (`signoff sim` of the model bench) and at slow (the same bench by hand, without its jitter estimate).
+Driven around the same plant on a linear table and on the tt table, the logic in Icarus ended on the same codes,
+moves and lock voltages as the copy, and locked one cycle earlier because it counts from the release of reset.
 
 ## Inner check and moves
 
