@@ -61,10 +61,12 @@ def oscillator_lines(corner, code, vctrl, bias_input):
 
 
 def bias_lines(vco):
-    """The bias block with its oscillator output on net vco and every other vdda output into an HBT diode."""
+    """The bias block with its oscillator output on net vco, every other vdda output into an HBT diode on a net
+    of its own, and the window's input diode and taps as bias_block() loads them."""
     unused = ("ib_d1", "ib_d2", "ib_d3", "ib_b") + (("ib_v",) if vco != "ib_vco" else ())
-    return [f"xbias ib_pump {vco} ib_d1 ib_d2 ib_d3 ib_b vmid vlo vhi vdd vdda 0 bias",
-            *(f"xqib_{name} {name} {name} 0 0 npn13G2 Nx=1" for name in unused), "clo vlo 0 50f", "chi vhi 0 50f"]
+    return [f"xbias ib_pump ib_window {vco} ib_d1 ib_d2 ib_d3 ib_b vmid vlo vlo_inner vhi_inner vhi vdd vdda 0 bias",
+            *(f"xqib_{name} {name} {name} 0 0 npn13G2 Nx=1" for name in unused),
+            *[line for line in bias_block() if line.startswith(("xmwindow", "cvlo", "cvhi"))]]
 
 
 def kick_times(carrier):
