@@ -1,7 +1,8 @@
 import os
 import re
+import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -45,6 +46,16 @@ class Corner:
         """CPU time of this script and every simulation it has run."""
         used = os.times()
         return used.user + used.system + used.children_user + used.children_system
+
+    def subfolder(self, name):
+        """The same corner running its decks in a folder of its own inside this one, so that runs can go side by
+        side. The kit's .spiceinit goes with it where the run folder holds one."""
+        folder = self.folder / name
+        folder.mkdir(exist_ok=True)
+        init = self.folder / ".spiceinit"
+        if init.exists():
+            shutil.copy(init, folder / init.name)
+        return replace(self, folder=folder)
 
     def deck(self, title, body):
         """A whole deck: title, the corner's models and parameters, the cells, then the body."""

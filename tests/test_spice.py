@@ -34,3 +34,20 @@ def test_corner_needs_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(spice.SimulationError):
         spice.Corner.from_environment()
+
+
+def corner_in(folder):
+    return spice.Corner("tt", "tt", 1.2, 1.5, 27.0, "", folder, folder / "header.spice", folder / "cells.spice")
+
+
+def test_subfolder_takes_the_spiceinit_along(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    inner = corner_in(tmp_path).subfolder("settle")
+    assert inner.folder == tmp_path / "settle"
+    assert (inner.folder / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert (inner.name, inner.vdd, inner.header) == ("tt", 1.2, tmp_path / "header.spice")
+
+
+def test_subfolder_without_a_spiceinit(tmp_path):
+    inner = corner_in(tmp_path).subfolder("twin")
+    assert inner.folder.is_dir() and not (inner.folder / ".spiceinit").exists()

@@ -1,0 +1,219 @@
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import optimize
+
+from . import measure, model, search
+from .decks import bias_block
+from .oscillator import FIT_LEAST_EDGES, FIT_SETTLE, oscillator_body, read_frequency
+from .spice import table
+from .stimuli import PERIOD, RATIO, SOURCE_DELAY, reference_source, supplies, trapezoid
+
+TUNING_POINTS = (0.35, 0.5, 0.7, 0.85)  # with the band-search point at vmid, five points for a cubic
+WINDOW_CYCLES = 500  # reference cycles in one band-search count
+DETECTOR_SKEWS = (-300e-12, -40e-12, 0.0, 40e-12, 300e-12)
+RECEIVER_SETTLED = 5e-9
+RECEIVER_STEP = 10e-12
+
+
+@dataclass
+class Blocks:
+    """Pump, PFD reset and filter, each fitted from its own block simulation at one corner."""
+
+    up: callable  # source current (A) against vctrl
+    down: callable  # sink current (A, positive) against vctrl
+    vmid: float  # preset voltage from the bias block
+    reset_delay: float
+    resistance: float
+    c1: float
+    c2: float
+
+    def loop(self, frequency, reference):
+        return model.Loop(self.up, self.down, frequency, self.resistance, self.c1, self.c2, self.reset_delay,
+                          reference, RATIO)
+
+
+@dataclass
+class Tuning:
+    """The band that the search picks for one reference, and a cubic through its tuning curve."""
+
+    code: int
+    polynomial: np.poly1d  # Hz against vctrl - 0.6
+    points: dict  # (code, vctrl): Hz, every oscillator point behind the fit
+    searched: dict  # code: Hz at vmid, every code the search visited
+
+    def frequency(self, vctrl):
+        return float(self.polynomial(vctrl - 0.6))
+
+
+# BLOCKS
+def fit_pump(corner):
+    """Up and down currents against vctrl, and the preset voltage."""
+    body = "\n".join([
+        supplies(),
+        *bias_block(),
+        "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", "ven en 0 {vdd}", "vpreset preset 0 0",
+        "xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 pump",
+        "vctrl vctrl 0 0.6",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        "op", "print v(vmid)",
+        f"alter vup dc = {corner.vdd}", "alter vupb dc = 0",
+        "dc vctrl 0.2 1.0 0.01", "wrdata fit_up.dat i(vctrl)", "destroy all",
+        "alter vup dc = 0", f"alter vupb dc = {corner.vdd}", f"alter vdn dc = {corner.vdd}", "alter vdnb dc = 0",
+        "dc vctrl 0.2 1.0 0.01", "wrdata fit_down.dat i(vctrl)", ".endc"])
+    log = corner.run("fit_pump", "pump fit", body)
+    try:
+        vmid = float(log.split("v(vmid) =")[1].split()[0])
+    except (IndexError, ValueError) as error:
+        raise measure.MeasureError("the pump fit printed no v(vmid)") from error
+    up, down = table(corner.folder / "fit_up.dat"), table(corner.folder / "fit_down.dat")
+    grid = up["v-sweep"]
+    source, sink = up["i(vctrl)"].copy(), -down["i(vctrl)"]
+    return (lambda v: float(np.interp(v, grid, source))), (lambda v: float(np.interp(v, grid, sink))), vmid
+
+
+def fit_reset_delay(corner):
+    """Width of the up and down pulses with reference and feedback edges together."""
+    body = "\n".join([
+        supplies(),
+        "vclk clksrc 0 pulse(0 {vdd} 0.5n 40p 40p 0.98n 2n)", "rra clksrc ref 50", "rfb clksrc fb 50",
+        "vrst rst 0 0",
+        "xpfd ref fb rst up upb dn dnb vdd 0 pfd",
+        *bias_block(),
+        "xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 pump",
+        "ven en 0 {vdd}", "vpreset preset 0 0", "vctrl vctrl 0 0.6",
+        ".options method=trap",
+        ".tran 1p 8.4n 0 2p",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata fit_pfd.dat v(up) v(dn)", ".endc"])
+    corner.run("fit_pfd", "pfd reset pulse", body)
+    data = table(corner.folder / "fit_pfd.dat")
+    widths = [measure.pulse_widths(data["time"], data[name], corner.vdd / 2, after=2e-9) for name in ("v(up)", "v(dn)")]
+    return float(np.mean(np.concatenate(widths)))
+
+
+def filter_response(time, resistance, c1, c2, current=50e-6):
+    """vctrl of R in series with C1, in parallel with C2, for a current step at time 0."""
+    total = c1 + c2
+    tau = resistance * c1 * c2 / total
+    return current * (time / total + resistance * (c1 / total) ** 2 * (1 - np.exp(-time / tau)))
+
+
+def fit_filter(corner):
+    """R, C1 and C2 from the response of the filter to a current step."""
+    body = "\n".join(["xfilter vctrl 0 filter", "istep 0 vctrl pulse(0 50u 10n 10p 10p 1 2)", "rleak vctrl 0 1g",
+                      ".options method=trap", ".tran 0.1n 400n 0 0.2n",
+                      ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata fit_filter.dat v(vctrl)",
+                      ".endc"])
+    corner.run("fit_filter", "filter step", body)
+    data = table(corner.folder / "fit_filter.dat")
+    return filter_values(data["time"] - 10e-9, data["v(vctrl)"])
+
+
+def filter_values(time, volts):
+    """R, C1 and C2 fitted to a 50 uA step response that starts at time 0."""
+    keep = time > 0
+    if np.count_nonzero(keep) < 10:
+        raise measure.MeasureError("the filter step response holds fewer than ten points")
+    found, _ = optimize.curve_fit(lambda t, r, c1, c2: filter_response(t, r * 1e4, c1 * 1e-10, c2 * 1e-11),
+                                  time[keep], volts[keep], p0=(1.0, 0.73, 0.42))
+    return found[0] * 1e4, found[1] * 1e-10, found[2] * 1e-11
+
+
+def fit_blocks(corner):
+    up, down, vmid = fit_pump(corner)
+    return Blocks(up, down, vmid, fit_reset_delay(corner), *fit_filter(corner))
+
+
+# OSCILLATOR
+def oscillator_points(corner, name, points):
+    corner.run(name, "oscillator fit", oscillator_body(corner, name, points), minutes=10)
+    return {point: read_frequency(corner, name, *point, FIT_SETTLE, FIT_LEAST_EDGES) for point in points}
+
+
+def window_count(frequency, reference):
+    """Feedback edges that one band-search window counts at this oscillator frequency."""
+    return int(np.floor(frequency * WINDOW_CYCLES / (RATIO * reference)))
+
+
+def band_search(corner, vmid, reference, searched):
+    """The code that successive approximation and the neighbour check pick at vmid. searched (code: Hz) is
+    filled with every code visited, so a second search at another reference reuses them."""
+    def count(code):
+        if code not in searched:
+            searched[code] = oscillator_points(corner, f"search{code}", [(code, vmid)])[code, vmid]
+        return window_count(searched[code], reference)
+
+    return search.successive_approximation(count, WINDOW_CYCLES)
+
+
+def cubic(points):
+    """Cubic through (vctrl, Hz) pairs, in vctrl - 0.6."""
+    volts = np.array([vctrl for vctrl, _ in points])
+    if volts.size < 4 or np.unique(volts).size != volts.size:
+        raise measure.MeasureError("a cubic tuning fit needs four or more distinct control voltages")
+    return np.poly1d(np.polyfit(volts - 0.6, [hz for _, hz in points], 3))
+
+
+def tune(corner, vmid, reference, searched=None):
+    """Band search at vmid, then the picked code's tuning curve from its search point and TUNING_POINTS."""
+    searched = {} if searched is None else searched
+    code = band_search(corner, vmid, reference, searched)
+    points = oscillator_points(corner, f"tune{code}", [(code, vctrl) for vctrl in TUNING_POINTS])
+    points[code, vmid] = searched[code]
+    polynomial = cubic([(vctrl, hz) for (_, vctrl), hz in points.items()])
+    return Tuning(code, polynomial, points, dict(searched))
+
+
+# DETECTOR
+def reference_edges(corner):
+    """First settled rising edge of refrx's output for the reference source, which fixes where the runs place
+    the feedback."""
+    body = "\n".join([supplies(), reference_source(SOURCE_DELAY), "xrefrx ref_in ref vdd 0 refrx", "cw_ref ref 0 10f",
+                      "xpfd ref fb rst up upb dn dnb vdd 0 pfd", "vfb fb 0 0", "vrst rst 0 {vdd}",
+                      ".options method=trap", f".tran {RECEIVER_STEP:.3e} {RECEIVER_SETTLED + 3 * PERIOD:.4e} 0 "
+                      f"{RECEIVER_STEP:.3e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+                      "wrdata fit_ref.dat v(ref)", ".endc"])
+    corner.run("fit_ref", "reference receiver timing", body)
+    data = table(corner.folder / "fit_ref.dat")
+    edges = measure.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
+    edges = edges[edges > RECEIVER_SETTLED]
+    if edges.size < 2:
+        raise measure.MeasureError("refrx gave no settled edges")
+    return float(edges[0])
+
+
+def fit_detector(corner, vlock, first_ref):
+    """Net pump charge a cycle against the skew of feedback behind reference, with vctrl held at the lock
+    voltage. Returns the skews in rising order and the charges, each over the mean pump current (an effective
+    skew) where the model takes it."""
+    stop = SOURCE_DELAY + 7 * PERIOD
+    body = [supplies(), trapezoid("vref", "refsrc", SOURCE_DELAY), "rref refsrc ref_in 50",
+            trapezoid("vfb", "fbsrc", "{source_delay + skew}"), "rfb fbsrc fb_in 50",
+            f".param source_delay={SOURCE_DELAY:.6e} skew=0 release=0",
+            "xref ref_in ref vdd 0 refrx", "xfb fb_in fb vdd 0 refrx", "cw_ref ref 0 10f", "cw_fb fb 0 10f",
+            "xpfd ref fb rst up upb dn dnb vdd 0 pfd", "vrst rst 0 pwl(0 {vdd} {release} {vdd} {release + 50e-12} 0)",
+            "ven en 0 {vdd}", "vpreset preset 0 0",
+            *bias_block(),
+            "xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 pump", f"vctrl vctrl 0 {vlock:.5f}",
+            ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
+    # A PFD that starts between two fixed edges can settle into either of two readings a period apart, so it is
+    # released just before the earlier edge of the pair that it must see first.
+    for index, skew in enumerate(DETECTOR_SKEWS):
+        release = first_ref + min(skew, 0.0) - 0.3e-9
+        body += [f"alterparam skew = {skew:.4e}", f"alterparam release = {release:.4e}", "reset",
+                 f"tran 1p {stop:.4e} 0 2p",
+                 f"wrdata detector{index}.dat v(ref) v(fb) i(vctrl)", "destroy all"]
+    body.append(".endc")
+    corner.run("fit_detector", "pfd and pump charge against skew", "\n".join(body))
+    skews, charges = [], []
+    for index in range(len(DETECTOR_SKEWS)):
+        data = table(corner.folder / f"detector{index}.dat")
+        reference = measure.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
+        feedback = measure.crossings(data["time"], data["v(fb)"], corner.vdd / 2)
+        counted = reference[reference > first_ref + 0.5 * PERIOD]
+        _, errors = measure.phase_errors(counted, feedback)
+        # The source pushes charge into vctrl when the pump sources, so its current reads positive.
+        charges.append(measure.charge_per_cycle(data["time"], data["i(vctrl)"], counted, 3))
+        skews.append(float(np.mean(errors[:3])))
+    order = np.argsort(skews)
+    return np.array(skews)[order], np.array(charges)[order]

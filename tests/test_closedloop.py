@@ -1,0 +1,77 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lacos import closedloop, measure
+from lacos.fits import Tuning
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+class FakeCorner:
+    vdd = 1.2
+
+
+def square(time, frequency, delay=0.0):
+    return 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * frequency * (time - delay)) + 1e-12)
+
+
+def test_top_level_is_instanced_in_exactly_one_place():
+    pattern = re.compile(r"^\s*\"?x\w+ ref_in .* lacos\b", re.M)
+    found = [path for folder in ("benches", "lacos") for path in (ROOT / folder).rglob("*.py")
+             if pattern.search(path.read_text())]
+    assert found == [ROOT / "lacos" / "closedloop.py"]
+
+
+def test_transistor_deck_holds_the_top_level_once():
+    body = closedloop.transistor_body(FakeCorner(), 5, 0.55, 1e-9, 2e-9, 30e-9, True)
+    assert body.count(" lacos\n") == 1
+    assert "vb2 b2 0 1.2" in body and "vb0 b0 0 1.2" in body and "vb4 b4 0 0.0" in body
+    assert "ven en 0 {vdd}" in body
+    twin = closedloop.transistor_body(FakeCorner(), 5, 0.55, 1e-9, 30e-9, 30e-9, False)
+    assert "ven en 0 pwl(0 0 3.0000e-08 0" in twin
+
+
+def test_settle_deck_carries_the_fitted_cubic():
+    tuning = Tuning(3, np.poly1d([1e8, -2e8, 6e8, 15.7e9]), {}, {})
+    body = closedloop.settle_body(tuning, 6e-9)
+    instance = next(line for line in body.splitlines() if line.startswith("xosc "))
+    values = dict(item.split("=") for item in instance.split()[6:])
+    assert float(values["f0"]) == pytest.approx(15.7e9)
+    assert float(values["f1"]) == pytest.approx(6e8)
+    assert float(values["f2"]) == pytest.approx(-2e8)
+    assert float(values["f3"]) == pytest.approx(1e8)
+
+
+def test_count_error_of_a_divide_by_32():
+    time = np.arange(0, 20e-9, 0.5e-12)
+    data = {"time": time, "v(xpll.fb)": square(time, 0.5e9, 0.1e-12),
+            "v(xpll.vcop)": 0.3 * np.sin(2 * np.pi * 16e9 * time), "v(xpll.vcon)": np.zeros_like(time)}
+    error, counts = closedloop.count_error(data, 1.2)
+    assert error == 0
+    assert set(counts) == {32}
+
+
+def test_count_error_sees_a_divide_by_31():
+    time = np.arange(0, 20e-9, 0.5e-12)
+    data = {"time": time, "v(xpll.fb)": square(time, 16e9 / 31, 0.1e-12),
+            "v(xpll.vcop)": 0.3 * np.sin(2 * np.pi * 16e9 * time), "v(xpll.vcon)": np.zeros_like(time)}
+    error, _ = closedloop.count_error(data, 1.2)
+    assert error == 1
+
+
+def test_count_error_needs_feedback_edges():
+    time = np.arange(0, 20e-9, 0.5e-12)
+    data = {"time": time, "v(xpll.fb)": np.zeros_like(time),
+            "v(xpll.vcop)": 0.3 * np.sin(2 * np.pi * 16e9 * time), "v(xpll.vcon)": np.zeros_like(time)}
+    with pytest.raises(measure.MeasureError):
+        closedloop.count_error(data, 1.2)
+
+
+def test_edge_errors_read_late_feedback_as_positive():
+    time = np.arange(0, 20e-9, 1e-12)
+    data = {"time": time, "v(ref)": square(time, 0.5e9), "v(fb)": square(time, 0.5e9, 30e-12)}
+    _, errors = closedloop.edge_errors(data, 1.2)
+    assert np.allclose(errors, 30e-12, atol=1.5e-12)

@@ -1,0 +1,78 @@
+import numpy as np
+import pytest
+
+from lacos import fits, measure
+
+
+def bank(code, vctrl):
+    """A falling bank of 50 MHz steps with 600 MHz/V and a little curvature."""
+    return 16.8e9 - 50e6 * code + 600e6 * (vctrl - 0.6) - 200e6 * (vctrl - 0.6) ** 2
+
+
+@pytest.fixture
+def fake_oscillator(monkeypatch):
+    runs = []
+
+    def points(corner, name, wanted):
+        runs.append(list(wanted))
+        return {point: bank(*point) for point in wanted}
+    monkeypatch.setattr(fits, "oscillator_points", points)
+    return runs
+
+
+def test_cubic_recovers_a_known_curve():
+    points = [(v, bank(3, v)) for v in (0.35, 0.5, 0.6, 0.7, 0.85)]
+    polynomial = fits.cubic(points)
+    assert polynomial(0.0) == pytest.approx(bank(3, 0.6), rel=1e-9)
+    assert polynomial.deriv()(0.0) == pytest.approx(600e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("volts", [(0.35, 0.5, 0.85), (0.35, 0.5, 0.5, 0.85)])
+def test_cubic_refuses_too_few_voltages(volts):
+    with pytest.raises(measure.MeasureError):
+        fits.cubic([(v, bank(0, v)) for v in volts])
+
+
+def test_window_count_of_a_known_frequency():
+    assert fits.window_count(32 * 492.1875e6, 492.1875e6) == 500
+    assert fits.window_count(32 * 492.1875e6 * 1.004, 492.1875e6) == 502
+    assert fits.window_count(32 * 492.1875e6 * 0.999, 492.1875e6) == 499
+
+
+def test_band_search_picks_the_nearest_code(fake_oscillator):
+    searched = {}
+    reference = bank(10, 0.6) / 32
+    assert fits.band_search(None, 0.6, reference, searched) == 10
+    assert 10 in searched and 0 in searched and 31 in searched
+
+
+def test_a_second_search_reuses_the_codes_already_run(fake_oscillator):
+    searched = {}
+    fits.band_search(None, 0.6, bank(4, 0.6) / 32, searched)
+    first = len(fake_oscillator)
+    code = fits.band_search(None, 0.6, bank(27, 0.6) / 32, searched)
+    assert code == 27
+    again = [point for run in fake_oscillator[first:] for point in run]
+    assert (0, 0.6) not in again and (31, 0.6) not in again and (16, 0.6) not in again
+
+
+def test_tune_fits_the_picked_code_with_its_search_point(fake_oscillator):
+    tuning = fits.tune(None, 0.61, bank(12, 0.61) / 32)
+    assert tuning.code == 12
+    assert set(tuning.points) == {(12, 0.61)} | {(12, v) for v in fits.TUNING_POINTS}
+    assert (12, 0.61) not in fake_oscillator[-1], "the search point must not be run twice"
+    assert tuning.frequency(0.45) == pytest.approx(bank(12, 0.45), rel=1e-9)
+
+
+def test_filter_values_of_a_known_network():
+    time = np.linspace(-1e-9, 390e-9, 2000)
+    volts = np.where(time > 0, fits.filter_response(np.maximum(time, 0), 12e3, 90e-12, 5e-12), 0.0)
+    resistance, c1, c2 = fits.filter_values(time, volts)
+    assert resistance == pytest.approx(12e3, rel=1e-3)
+    assert c1 == pytest.approx(90e-12, rel=1e-3)
+    assert c2 == pytest.approx(5e-12, rel=1e-3)
+
+
+def test_filter_values_refuse_a_response_with_no_step():
+    with pytest.raises(measure.MeasureError):
+        fits.filter_values(np.linspace(-10e-9, -1e-9, 50), np.zeros(50))
