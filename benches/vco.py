@@ -7,41 +7,45 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lacos import measure  # noqa: E402
-from lacos.oscillator import oscillator_body, read_frequency  # noqa: E402
+from lacos.oscillator import STOP, oscillator_body, read_frequency, running_start  # noqa: E402
 from lacos.spice import Corner, SimulationError  # noqa: E402
 
 CODES = range(32)
-EDGES = (0.35, 0.42, 0.78, 0.85)  # lock window and band-search window edges
-INNER = (0.50, 0.70)  # search window less tolerance and temperature walk
 LOCK_LOW, LOCK_HIGH = 0.35, 0.85
-WORKERS = 2
+SEARCH_LOW, SEARCH_HIGH = 0.42, 0.78  # band-search window
+INNER = (0.50, 0.70)  # search window less tolerance and temperature walk
+VOLTS = (LOCK_LOW, SEARCH_LOW, 0.60, SEARCH_HIGH, LOCK_HIGH)  # tuning.csv columns
+WORKERS = 3
 
 
-def sweep(corner, name, points):
-    corner.run(name, "oscillator tuning", oscillator_body(corner, name, points), minutes=30)
+def sweep(corner, name, points, start):
+    corner.run(name, "oscillator tuning", oscillator_body(corner, name, points, start, STOP), minutes=15)
     return {(code, vctrl): read_frequency(corner, name, code, vctrl) for code, vctrl in points}
 
 
 def main():
     corner = Corner.from_environment()
-    points = [(code, vctrl) for code in CODES for vctrl in EDGES]
+    points = [(code, vctrl) for code in CODES for vctrl in VOLTS]
     groups = [points[index::WORKERS] for index in range(WORKERS)]
+    found = {}
     with ThreadPoolExecutor(WORKERS) as pool:
-        found = {}
-        for part in pool.map(lambda item: sweep(corner, f"tune{item[0]}", item[1]), enumerate(groups)):
+        start = running_start(corner, pool)
+        for part in pool.map(lambda item: sweep(corner, f"tune{item[0]}", item[1], start), enumerate(groups)):
             found |= part
     low = np.array([found[code, LOCK_LOW] for code in CODES])
     high = np.array([found[code, LOCK_HIGH] for code in CODES])
     lowest, highest = int(np.argmin(np.minimum(low, high))), int(np.argmax(np.maximum(low, high)))
-    inner = sweep(corner, "inner", [(lowest, INNER[0]), (lowest, INNER[1]), (highest, INNER[0]), (highest, INNER[1])])
+    inner = sweep(corner, "inner", [(code, vctrl) for code in (lowest, highest) for vctrl in INNER], start)
 
-    kvco_low = [measure.slope([0.35, 0.42], [found[code, 0.35], found[code, 0.42]]) for code in CODES]
-    kvco_high = [measure.slope([0.78, 0.85], [found[code, 0.78], found[code, 0.85]]) for code in CODES]
+    kvco_low = [measure.slope([LOCK_LOW, SEARCH_LOW], [found[code, LOCK_LOW], found[code, SEARCH_LOW]])
+                for code in CODES]
+    kvco_high = [measure.slope([SEARCH_HIGH, LOCK_HIGH], [found[code, SEARCH_HIGH], found[code, LOCK_HIGH]])
+                 for code in CODES]
     table = corner.folder / "tuning.csv"
     with table.open("w") as out:
-        out.write("code," + ",".join(f"f_{v:.2f}_ghz" for v in EDGES) + "\n")
+        out.write("code," + ",".join(f"f_{vctrl:.2f}_ghz" for vctrl in VOLTS) + "\n")
         for code in CODES:
-            out.write(f"{code}," + ",".join(f"{found[code, v] / 1e9:.5f}" for v in EDGES) + "\n")
+            out.write(f"{code}," + ",".join(f"{found[code, vctrl] / 1e9:.5f}" for vctrl in VOLTS) + "\n")
 
     # FIGURES (schematic, oscillator bench)
     print(f"fmin_ghz = {np.min(np.minimum(low, high)) / 1e9:.4f}")
