@@ -102,8 +102,8 @@ def cycle_mean(time, value, edges, first, cycles=8):
 def running_values(data):
     """Starting values for the slow nodes from one calibration run. Each node starts where it was plus what it
     moved between the first cycles after the kick and the last ones, so that it is near its running value
-    once the swing has built up. Each temperature rise is carried on to its final value along its thermal
-    time constant."""
+    once the swing has built up. Each temperature rise is carried on to its final value, taking the last two
+    spans as points on one exponential of the thermal time constant."""
     time = data["time"]
     edges = measure.crossings(time, data["v(outp)"] - data["v(outn)"], 0.0)
     if edges.size < 40:
@@ -119,7 +119,8 @@ def running_values(data):
         value = data[f"v({node})"]
         before, then = cycle_mean(time, value, edges, last - 1.5e-9, 16)
         late, now = cycle_mean(time, value, edges, last, 16)
-        found[node] = late + THERMAL_TAU * (late - before) / (now - then)
+        ratio = np.exp(-(now - then) / THERMAL_TAU)
+        found[node] = float((late - ratio * before) / (1 - ratio))
     return found
 
 
