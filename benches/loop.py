@@ -57,19 +57,19 @@ def main():
         first_ref = receiver.result()
     loop = blocks.loop(tuning.frequency, REFERENCE_HZ)
     vlock = loop.lock_voltage(0.2, 1.0)
-    skews, charges = fits.fit_detector(corner, vlock, first_ref)
-    icp = 0.5 * (blocks.up(vlock) + blocks.down(vlock))
-    loop.detector = model.detector_table(skews, charges / icp)
 
-    # SETTLING AND TRANSISTOR RUNS, side by side in folders of their own
+    # SETTLING AND TRANSISTOR RUNS AND THE DETECTOR FIT, side by side in folders of their own
     ideal = tuple(filter(None, args.ideal.split(",")))
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(3) as pool:
         settling = pool.submit(closedloop.settle, corner.subfolder("settle"), tuning, first_ref, ideal)
         transistor = None
         if not args.skip_transistor:
             transistor = pool.submit(closedloop.transistor_runs, corner.subfolder("transistor"), tuning.code, vlock)
+        skews, charges = fits.fit_detector(corner, vlock, first_ref)
         times, errors, voltages = settling.result()
         runs = transistor.result() if transistor else None
+    icp = 0.5 * (blocks.up(vlock) + blocks.down(vlock))
+    loop.detector = model.detector_table(skews, charges / icp)
     last = times > times[-1] - 8.5 * PERIOD
 
     # MODEL OF THE SAME START

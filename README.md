@@ -78,8 +78,8 @@ requirements.txt, and the sign-off benches run with that environment first on th
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block, and circuits/lacos.sp, the analog top level |
-| benches/ | sign-off benches (vco.py, pump.py, loop.py), the output buffer deck and the block decks under blocks/ |
-| lacos/ | measurements, the ngspice runner and the loop model |
+| benches/ | sign-off benches (vco.py, pump.py, model.py, loop.py), the output buffer deck and the block decks under blocks/ |
+| lacos/ | measurements, the ngspice runner, the stimuli, block fits and closed-loop runs that the model and loop benches share, and the loop model |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, failure notes and plots |
-| tests/ | unit tests of the measurements and the model |
+| tests/ | unit tests of the measurements, the stimuli, the fits and the model |
