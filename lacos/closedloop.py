@@ -13,6 +13,7 @@ SETTLE_STEP = 10e-12
 SETTLE_STOP = 2.0e-6
 OSCILLATOR_STEP = 1.25e-12  # the oscillator fit's step, so the transistor run sees the fitted frequency
 SETTLED = 3.0e-9  # oscillator and dividers running in the transistor run
+ENABLE = 1.0e-9  # pump enable in the transistor run
 TRANSISTOR_CYCLES = 12.5
 
 
@@ -73,7 +74,7 @@ def transistor_body(corner, code, vlock, ref_delay, reset_until, stop, enabled):
     return "\n".join([
         f'.include "{ROOT / "circuits/lacos.sp"}"',
         supplies(), reference_source(ref_delay), band_sources(code, corner.vdd),
-        sequencer(0.0, 0.0 if enabled else stop, reset_until),
+        sequencer(0.0, ENABLE if enabled else stop, reset_until),
         top_level(vlock),
         ".options method=trap",
         f".tran {OSCILLATOR_STEP:.3e} {stop:.4e} 0 {OSCILLATOR_STEP:.3e}",
@@ -86,7 +87,11 @@ def transistor_body(corner, code, vlock, ref_delay, reset_until, stop, enabled):
 def transistor_runs(corner, code, vlock):
     """Twin run with the pump disabled, then the run with it enabled, with the reference moved so that the
     feedback lags it by LAG at the first counted edge. Returns (reference edge times, phase errors, data) of
-    each, by name."""
+    each, by name.
+
+    Both runs must start from the same operating point, or the dividers can start in opposite states and the
+    feedback moves by half a period. So the main run enables the pump at ENABLE, while the PFD is still reset,
+    and every source is the same in both runs at time zero."""
     stop = SETTLED + TRANSISTOR_CYCLES * PERIOD
     corner.run("twin", "transistor run, pump disabled",
                transistor_body(corner, code, vlock, SOURCE_DELAY, stop, stop, False), minutes=30)

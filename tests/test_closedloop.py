@@ -29,9 +29,18 @@ def test_transistor_deck_holds_the_top_level_once():
     body = closedloop.transistor_body(FakeCorner(), 5, 0.55, 1e-9, 2e-9, 30e-9, True)
     assert body.count(" lacos\n") == 1
     assert "vb2 b2 0 1.2" in body and "vb0 b0 0 1.2" in body and "vb4 b4 0 0.0" in body
-    assert "ven en 0 {vdd}" in body
     twin = closedloop.transistor_body(FakeCorner(), 5, 0.55, 1e-9, 30e-9, 30e-9, False)
+    assert "ven en 0 pwl(0 0 1.0000e-09 0 1.0500e-09 {vdd})" in body
     assert "ven en 0 pwl(0 0 3.0000e-08 0" in twin
+
+
+def test_main_and_twin_share_their_sources_at_time_zero():
+    main = closedloop.transistor_body(FakeCorner(), 5, 0.55, 1.3e-9, 4e-9, 30e-9, True)
+    twin = closedloop.transistor_body(FakeCorner(), 5, 0.55, 0.5e-9, 30e-9, 30e-9, False)
+    for name in ("ven", "vrst", "vpreset", "vref"):
+        first = [next(line for line in deck.splitlines() if line.startswith(name + " ")) for deck in (main, twin)]
+        levels = [line.split("pwl(")[1].split()[1] if "pwl(" in line else line.split()[3] for line in first]
+        assert levels[0] == levels[1], name
 
 
 def test_settle_deck_carries_the_fitted_cubic():
