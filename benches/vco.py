@@ -16,17 +16,18 @@ SEARCH_LOW, SEARCH_HIGH = 0.42, 0.78  # band-search window
 INNER = (0.50, 0.70)  # search window less tolerance and temperature walk
 VOLTS = (LOCK_LOW, SEARCH_LOW, 0.60, SEARCH_HIGH, LOCK_HIGH)  # tuning.csv columns
 WORKERS = 3
+DECKS = 6  # about 27 points a deck
 
 
 def sweep(corner, name, points, start):
-    corner.run(name, "oscillator tuning", oscillator_body(corner, name, points, start, STOP), minutes=15)
+    corner.run(name, "oscillator tuning", oscillator_body(corner, name, points, start, STOP), minutes=30)
     return {(code, vctrl): read_frequency(corner, name, code, vctrl) for code, vctrl in points}
 
 
 def main():
     corner = Corner.from_environment()
     points = [(code, vctrl) for code in CODES for vctrl in VOLTS]
-    groups = [points[index::WORKERS] for index in range(WORKERS)]
+    groups = [points[index::DECKS] for index in range(DECKS)]
     found = {}
     with ThreadPoolExecutor(WORKERS) as pool:
         start = running_start(corner, pool)

@@ -191,3 +191,42 @@ At fast, with the feedback 300 ps early, the PFD settled into the reading a peri
 1.7 ns a cycle) and the fit read +71 fC a cycle, so the model ran away and missed the settling run by 576%.
 A PFD between two fixed edges holds whichever reading its first edge gives it. The fit now holds the PFD reset
 until 0.3 ns before the earlier edge of each pair, and the same corner reads -13.6 fC at -300 ps.
+
+## Bench run time
+
+### Oscillator points still settling after the measurement window
+
+The vco bench ran each point from the operating point with the tank pushed 0.2 V apart and measured from 1.5
+to 3.5 ns. Shorter windows moved the gain at the window edges more than the frequencies. At slow on code 31,
+Kvco between 0.78 and 0.85 V read 287 MHz/V over 0.8 to 1.6 ns and 303 MHz/V over 1 to 2 ns, against 316
+MHz/V with the old window and 318 MHz/V after 17 ns. Several nodes take nanoseconds to reach their running
+values: the 100 uA bias inputs into the large mirror gates, the varactor gates behind 20 kohm (the swing
+pulls them about 13 mV low as it builds), the plate and base bias, the divider clock bias, the bank's bottom
+plates and the HBT self-heating nodes (about 5 ns). The .ic across the tank also sets about 40 mA in the
+coil, so the swing starts at twice its running value.
+
+Two cheaper sweeps failed. Stepping the band code inside one transient left the bank plates unsettled and read
+code 16 0.35% low after the major carry. Stepping vctrl inside one transient moved the varactor gates through
+their own capacitance and read 0.03 to 0.1% low. Setting the slow nodes from one calibration at code 16 and
+measuring from 0.3 to 1 ns agreed with the old method within 0.04% at five points a corner, but still read
+297 MHz/V at slow on code 31.
+
+The bench now calibrates the slow nodes at codes 0 and 31 (two runs each), starts every point from values
+interpolated in the code (bank plates by the state of their bit) with a 100 fC kick across the tank, and
+measures from 1 to 2 ns. At slow on code 31 this reads 315 MHz/V, and the frequencies agree with the old
+method within the figures below.
+
+### Transistor run and twin started with opposite divider states
+
+After the fits moved into lacos/, the tt transistor run read a correction of -1045 ps and started 612 ps from
+lock. Its feedback edges sat 1.02 ns (half a period) before the twin's from the first edge on. The main run
+enabled the pump from time zero and the twin did not, so the two decks had different operating points, and
+the dividers' latches settled into opposite states. Any change of the lock voltage can flip them, and here
+0.5304 V did. The main run now enables the pump at 1 ns, while the PFD is still reset, so both runs share
+every source at time zero and start from the same operating point.
+
+### Settling run length
+
+The settling run took 17 of the loop bench's 29 to 31 CPU minutes at 2.5 us. At tt its error over the last
+eight reference cycles was 43 ps at 1.25 us, 19 ps at 1.5 us, 12 ps at 1.75 us and 3.5 ps at 2 us, so the run
+now stops at 2 us. A shorter run would still pass 20 ps at tt but would not show the loop settled.
