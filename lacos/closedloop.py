@@ -10,7 +10,7 @@ from .spice import table
 ROOT = Path(__file__).resolve().parents[1]
 LAG = 0.40e-9  # feedback behind the reference at the pfd when the runs start
 SETTLE_STEP = 10e-12
-SETTLE_STOP = 2.0e-6
+SETTLE_STOP = 2.5e-6
 OSCILLATOR_STEP = 1.25e-12  # the oscillator fit's step, so the transistor run sees the fitted frequency
 SETTLED = 3.0e-9  # oscillator and dividers running in the transistor run
 ENABLE = 1.0e-9  # pump enable in the transistor run

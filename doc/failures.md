@@ -227,6 +227,8 @@ every source at time zero and start from the same operating point.
 
 ### Settling run length
 
-The settling run took 17 of the loop bench's 29 to 31 CPU minutes at 2.5 us. At tt its error over the last
-eight reference cycles was 43 ps at 1.25 us, 19 ps at 1.5 us, 12 ps at 1.75 us and 3.5 ps at 2 us, so the run
-now stops at 2 us. A shorter run would still pass 20 ps at tt but would not show the loop settled.
+The settling run takes most of the loop bench's CPU time, so a 2 us run was tried in place of 2.5 us. At tt
+its error over the last eight reference cycles was 43 ps at 1.25 us, 19 ps at 1.5 us, 12 ps at 1.75 us and
+3.5 ps at 2 us. At slow the loop was still settling at 2 us: the error read -50 ps at 1.5 us, -34 ps at
+1.75 us and -14 ps at 2 us, against 4.5 ps after 2.5 us. Both pass the 20 ps row, but at slow the figure would
+be a settling tail rather than the settled error, so the run keeps its 2.5 us.
