@@ -230,5 +230,5 @@ every source at time zero and start from the same operating point.
 The settling run takes most of the loop bench's CPU time, so a 2 us run was tried in place of 2.5 us. At tt
 its error over the last eight reference cycles was 43 ps at 1.25 us, 19 ps at 1.5 us, 12 ps at 1.75 us and
 3.5 ps at 2 us. At slow the loop was still settling at 2 us: the error read -50 ps at 1.5 us, -34 ps at
-1.75 us and -14 ps at 2 us, against 4.5 ps after 2.5 us. Both pass the 20 ps row, but at slow the figure would
+1.75 us and -14 ps at 2 us, against 4.45 ps after 2.5 us in the last whole sign-off run. Both pass the 20 ps row, but at slow the figure would
 be a settling tail rather than the settled error, so the run keeps its 2.5 us.
