@@ -46,6 +46,6 @@ corner and the run that made it, is doc/results.md. It is generated from the las
 
 ## Plots
 
-- doc/tuning_tt.png: oscillator tuning, all 32 codes at 0.35, 0.42, 0.78 and 0.85 V, tt, vco bench (schematic).
+- doc/tuning_tt.png: oscillator tuning, all 32 codes at 0.35, 0.42, 0.60, 0.78 and 0.85 V, tt, vco bench (schematic).
 - doc/lock_transient_tt.png: phase error and vctrl of the settling run at tt, with the model's prediction of
   the same start (loop bench).

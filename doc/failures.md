@@ -213,8 +213,17 @@ measuring from 0.3 to 1 ns agreed with the old method within 0.04% at five point
 
 The bench now calibrates the slow nodes at codes 0 and 31 (two runs each), starts every point from values
 interpolated in the code (bank plates by the state of their bit) with a 100 fC kick across the tank, and
-measures from 1 to 2 ns. At slow on code 31 this reads 315 MHz/V, and the frequencies agree with the old
-method within the figures below.
+measures from 1 to 2 ns. At slow on code 31 this reads 315 MHz/V. At five points a corner the vco bench now
+agrees with the old method within 0.05% (GHz, schematic, one vco bench run a corner against old-method runs of
+the same points):
+
+| Code, vctrl | tt old | tt new | slow old | slow new | fast old | fast new |
+|---|---|---|---|---|---|---|
+| 0, 0.35 V | 16.7214 | 16.7137 | 16.1161 | 16.1090 | 17.3927 | 17.3857 |
+| 8, 0.78 V | 16.3088 | 16.3063 | 15.6559 | 15.6529 | 17.0291 | 17.0310 |
+| 16, 0.60 V | 15.5734 | 15.5703 | 14.9425 | 14.9392 | 16.2897 | 16.2883 |
+| 24, 0.42 V | 14.9310 | 14.9287 | 14.3101 | 14.3079 | 15.6419 | 15.6404 |
+| 31, 0.85 V | 14.6971 | 14.6976 | 14.0401 | 14.0400 | 15.4432 | 15.4461 |
 
 ### Transistor run and twin started with opposite divider states
 
