@@ -52,6 +52,26 @@ cores. Its spec check took 38 minutes. Its CPU time per corner was about 18 to 2
 3 to 4 minutes for the model bench, 29 to 31 minutes for the loop bench (of which the settling run is about 17)
 and a few seconds a sample for the pump bench.
 
+The vco, model and loop benches have been made cheaper since that run. The vco bench starts every point from
+calibrated running values and simulates 2 ns a point in place of 3.5 ns, the model and loop benches share one
+set of fits (lacos/fits.py) that runs only the points it uses, and the loop bench runs its settling run, its
+transistor run with the twin and its detector fit side by side. Their rows were checked one bench and one
+corner at a time with `signoff sim` on a machine shared with other jobs (load 2 to 15 on eight cores), so
+the CPU times below read high against a quiet machine.
+
+| Bench | Corner | CPU (min) | Wall (min) | Run |
+|---|---|---|---|---|
+| vco | tt | 11.7 | 11.7 | bench code with one worker in place of three |
+| vco | slow | 15.2 | 16.7 | bench code with one worker in place of three |
+| vco | fast | 16.6 | 18.1 | bench code with one worker in place of three |
+| model | tt | 2.9 | 6.1 | signoff sim |
+| model | slow | 3.0 | 7.6 | signoff sim |
+| model | fast | 2.9 | 5.5 | signoff sim |
+| loop | tt | 33.3 | 40.9 | signoff sim, 2 us settling run, before the twin fix (doc/failures.md) |
+| loop | tt | 8.9 | 10.0 | transistor run and twin alone, after the twin fix |
+| loop | slow | 22.5 | 14.3 | signoff sim, 2 us settling run |
+| loop | fast | 33.0 | 20.0 | signoff sim, 2.5 us settling run |
+
 ## Use
 
 The sign-off command `signoff` must be on the PATH, with ngspice 45 and the IHP SG13G2 PDK under `PDK_ROOT`.
