@@ -70,6 +70,7 @@ the CPU times below read high against a quiet machine.
 | loop | tt | 33.3 | 40.9 | signoff sim, 2 us settling run, before the twin fix (doc/failures.md) |
 | loop | tt | 8.9 | 10.0 | transistor run and twin alone, after the twin fix |
 | loop | slow | 22.5 | 14.3 | signoff sim, 2 us settling run |
+| loop | slow | 23.5 | 20.6 | fits, detector fit and the 2.5 us settling run alone |
 | loop | fast | 33.0 | 20.0 | signoff sim, 2.5 us settling run |
 
 ## Use
