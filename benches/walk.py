@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lacos import measure, search  # noqa: E402
-from lacos.oscillator import biased_body, read_frequency  # noqa: E402
+from lacos.oscillator import FIT_LEAST_EDGES, FIT_SETTLE, biased_body, read_frequency  # noqa: E402
 from lacos.spice import Corner, SimulationError, values  # noqa: E402
 
 COLD, HOT = -40.0, 125.0
@@ -30,7 +30,7 @@ def run(corner, name, temp, points):
     vbe = values(log).get(f"vbe_{name}")
     if vbe is None:
         raise SimulationError(f"{name}: no Vbe printed")
-    return {point: read_frequency(corner, name, *point) for point in points}, vbe
+    return {point: read_frequency(corner, name, *point, settle=FIT_SETTLE, least=FIT_LEAST_EDGES) for point in points}, vbe
 
 
 def curves(corner, code, pool):

@@ -441,8 +441,8 @@ def report(corner, up, down, vmid, reset_delay, resistance, c1, c2, known=None, 
 
     The model bench gives no detector fit, because its five transients take about 3 CPU minutes a corner and,
     with the fits of tt, slow and fast, it moved no lock point by 0.1 mV and no lock time by 0.01 us."""
+    from .fits import oscillator_points
     from .model import detector_table
-    from .oscillator import oscillator_body, read_frequency
 
     used = corner.cpu_seconds()
     measured = {(code, vmid): frequency for code, frequency in (known or {}).items()}
@@ -452,9 +452,8 @@ def report(corner, up, down, vmid, reset_delay, resistance, c1, c2, known=None, 
         points = [point for point in points if point not in measured]
         if points:
             name = f"cold{len(runs)}"
-            corner.run(name, "oscillator points for the cold start", oscillator_body(corner, name, points))
             runs.append(len(points))
-            measured.update({point: read_frequency(corner, name, *point) for point in points})
+            measured.update(oscillator_points(corner, name, points))
 
     # DETECTOR
     detector = None

@@ -63,6 +63,27 @@ cores. Its spec check took 38 minutes. Its CPU time per corner was about 18 to 2
 and a few seconds a sample for the pump bench. The jitter estimate came later and adds about 5 CPU minutes
 to the model bench at slow, which is not yet in a whole run.
 
+The vco, model and loop benches have been made cheaper since that run. The vco bench starts every point from
+calibrated running values and simulates 2 ns a point in place of 3.5 ns, the model and loop benches share one
+set of fits (lacos/fits.py) that runs only the points it uses, and the loop bench runs its settling run, its
+transistor run with the twin and its detector fit side by side. Their rows were checked one bench and one
+corner at a time with `signoff sim` on a machine shared with other jobs (load 2 to 15 on eight cores), so
+the CPU times below read high against a quiet machine.
+
+| Bench | Corner | CPU (min) | Wall (min) | Run |
+|---|---|---|---|---|
+| vco | tt | 11.7 | 11.7 | bench code with one worker in place of three |
+| vco | slow | 15.2 | 16.7 | bench code with one worker in place of three |
+| vco | fast | 16.6 | 18.1 | bench code with one worker in place of three |
+| model | tt | 2.9 | 6.1 | signoff sim |
+| model | slow | 3.0 | 7.6 | signoff sim |
+| model | fast | 2.9 | 5.5 | signoff sim |
+| loop | tt | 33.3 | 40.9 | signoff sim, 2 us settling run, before the twin fix (doc/failures.md) |
+| loop | tt | 8.9 | 10.0 | transistor run and twin alone, after the twin fix |
+| loop | slow | 22.5 | 14.3 | signoff sim, 2 us settling run |
+| loop | slow | 23.5 | 20.6 | fits, detector fit and the 2.5 us settling run alone |
+| loop | fast | 33.0 | 20.0 | signoff sim, 2.5 us settling run |
+
 ## Use
 
 The sign-off command `signoff` must be on the PATH, with ngspice 45 and the IHP SG13G2 PDK under `PDK_ROOT`.
@@ -96,8 +117,8 @@ requirements.txt, and the sign-off benches run with that environment first on th
 |---|---|
 | circuits/ | one subcircuit a block, and circuits/lacos.sp, the analog top level |
 | rtl/ | the logic, one SystemVerilog module a file, with its timing constants in lacos_pkg.sv |
-| benches/ | sign-off benches (vco.py, pump.py, window.py, johnson.py, bias.py, loop.py, logic.py), the output buffer deck, the block decks under blocks/ and the logic's cocotb cases and testbench under logic/ |
-| lacos/ | measurements, the ngspice runner, the loop model and the plant that the logic bench drives |
+| benches/ | sign-off benches (vco.py, pump.py, window.py, johnson.py, bias.py, divider.py, walk.py, model.py, loop.py, logic.py), the output buffer deck, the block decks under blocks/ and the logic's cocotb cases and testbench under logic/ |
+| lacos/ | measurements, the ngspice runner, the stimuli, block fits and closed-loop runs that the model and loop benches share, the loop model, its cold start and jitter estimate, and the plant that the logic bench drives |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, failure notes and plots |
 | tests/ | unit tests of the measurements, the model and the plant; oscillator tables and their generator in cases/; planted faults in faults/ |

@@ -504,3 +504,53 @@ and the copy one cycle later in every case, because it counts from the plant's s
 The model bench at slow could not be run through signoff, because the jitter estimate's noise deck stops first
 on the bias block's new ports ("Too few parameters for subcircuit type bias"). The slow figures here come from a
 hand run of the same bench with the jitter estimate left out, on signoff's slow header and netlist of that run.
+
+## Bench run time
+
+### Oscillator points still settling after the measurement window
+
+The vco bench ran each point from the operating point with the tank pushed 0.2 V apart and measured from 1.5
+to 3.5 ns. Shorter windows moved the gain at the window edges more than the frequencies. At slow on code 31,
+Kvco between 0.78 and 0.85 V read 287 MHz/V over 0.8 to 1.6 ns and 303 MHz/V over 1 to 2 ns, against 316
+MHz/V with the old window and 318 MHz/V after 17 ns. Several nodes take nanoseconds to reach their running
+values: the 100 uA bias inputs into the large mirror gates, the varactor gates behind 20 kohm (the swing
+pulls them about 13 mV low as it builds), the plate and base bias, the divider clock bias, the bank's bottom
+plates and the HBT self-heating nodes (about 5 ns). The .ic across the tank also sets about 40 mA in the
+coil, so the swing starts at twice its running value.
+
+Two cheaper sweeps failed. Stepping the band code inside one transient left the bank plates unsettled and read
+code 16 0.35% low after the major carry. Stepping vctrl inside one transient moved the varactor gates through
+their own capacitance and read 0.03 to 0.1% low. Setting the slow nodes from one calibration at code 16 and
+measuring from 0.3 to 1 ns agreed with the old method within 0.04% at five points a corner, but still read
+297 MHz/V at slow on code 31.
+
+The bench now calibrates the slow nodes at codes 0 and 31 (two runs each), starts every point from values
+interpolated in the code (bank plates by the state of their bit) with a 100 fC kick across the tank, and
+measures from 1 to 2 ns. At slow on code 31 this reads 315 MHz/V. At five points a corner the vco bench now
+agrees with the old method within 0.05% (GHz, schematic, one vco bench run a corner against old-method runs of
+the same points):
+
+| Code, vctrl | tt old | tt new | slow old | slow new | fast old | fast new |
+|---|---|---|---|---|---|---|
+| 0, 0.35 V | 16.7214 | 16.7137 | 16.1161 | 16.1090 | 17.3927 | 17.3857 |
+| 8, 0.78 V | 16.3088 | 16.3063 | 15.6559 | 15.6529 | 17.0291 | 17.0310 |
+| 16, 0.60 V | 15.5734 | 15.5703 | 14.9425 | 14.9392 | 16.2897 | 16.2883 |
+| 24, 0.42 V | 14.9310 | 14.9287 | 14.3101 | 14.3079 | 15.6419 | 15.6404 |
+| 31, 0.85 V | 14.6971 | 14.6976 | 14.0401 | 14.0400 | 15.4432 | 15.4461 |
+
+### Transistor run and twin started with opposite divider states
+
+After the fits moved into lacos/, the tt transistor run read a correction of -1045 ps and started 612 ps from
+lock. Its feedback edges sat 1.02 ns (half a period) before the twin's from the first edge on. The main run
+enabled the pump from time zero and the twin did not, so the two decks had different operating points, and
+the dividers' latches settled into opposite states. Any change of the lock voltage can flip them, and here
+0.5304 V did. The main run now enables the pump at 1 ns, while the PFD is still reset, so both runs share
+every source at time zero and start from the same operating point.
+
+### Settling run length
+
+The settling run takes most of the loop bench's CPU time, so a 2 us run was tried in place of 2.5 us. At tt
+its error over the last eight reference cycles was 43 ps at 1.25 us, 19 ps at 1.5 us, 12 ps at 1.75 us and
+3.5 ps at 2 us. At slow the loop was still settling at 2 us: the error read -50 ps at 1.5 us, -34 ps at
+1.75 us and -14 ps at 2 us, against 4.45 ps after 2.5 us in the last whole sign-off run. Both pass the 20 ps row, but at slow the figure would
+be a settling tail rather than the settled error, so the run keeps its 2.5 us.
