@@ -18,12 +18,17 @@ TRANSISTOR_CYCLES = 12.5
 
 
 def top_level(vlock):
-    """The analog top level into the converter's load, started with vctrl at vlock and the tank kicked."""
+    """The analog top level into the converter's load, started with vctrl at vlock and the tank kicked.
+
+    The divide-by-4 rings get a starting state too. Their clocks rest near mid-supply at the operating point,
+    where a ring of half-on stages has no solution that the solver finds."""
+    rings = " ".join(f"v(xpll.{ring}.s0)=0 v(xpll.{ring}.s1)={{vdd}}" for ring in ("xref4", "xfb4"))
     return "\n".join([
-        "xpll ref_in b4 b3 b2 b1 b0 rst en preset outp outn vdd vdda 0 lacos",
+        "xpll ref_in b4 b3 b2 b1 b0 rst en preset outp outn clk_ref4 fb4 fbq above below above_inner below_inner "
+        "vdd vdda 0 lacos",
         "rconv outp outn 100", "cconvp outp 0 150f", "cconvn outn 0 150f",
         f".ic v(xpll.vctrl)={vlock:.5f} v(xpll.xfilter.nz)={vlock:.5f} "
-        "v(xpll.vcop)={vdda+0.1} v(xpll.vcon)={vdda-0.1}"])
+        "v(xpll.vcop)={vdda+0.1} v(xpll.vcon)={vdda-0.1} " + rings])
 
 
 def edge_errors(data, vdd, ref="v(ref)", fb="v(fb)"):

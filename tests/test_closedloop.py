@@ -19,7 +19,7 @@ def square(time, frequency, delay=0.0):
 
 
 def test_top_level_is_instanced_in_exactly_one_place():
-    pattern = re.compile(r"^\s*\"?x\w+ ref_in .* lacos\b", re.M)
+    pattern = re.compile(r"^\s*\"?x\w+ ref_in b4 ", re.M)
     found = [path for folder in ("benches", "lacos") for path in (ROOT / folder).rglob("*.py")
              if pattern.search(path.read_text())]
     assert found == [ROOT / "lacos" / "closedloop.py"]
