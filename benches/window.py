@@ -44,6 +44,9 @@ def body():
         "xwindow vctrl vlo vlo_inner vhi_inner vhi ib_window above below above_inner below_inner vddw 0 window",
         *(f"cpin_{name} {name} 0 5f" for name in outputs),
         *(f"cw_{name} {name} 0 5f" for name in outputs),
+        # At the default 1 pA the solver lost a comparator edge (time step too small, in the bias core) in one
+        # or two of 8 samples at fast. The core's smallest branch carries 0.25 uA.
+        ".options abstol=1e-10",
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"tran 1u {STOP:.6g} 0 1u",
         "wrdata window.dat v(vctrl) " + " ".join(f"v({name})" for name in outputs + list(TAPS)) + " i(vvddw)",

@@ -69,9 +69,11 @@ cycle.
 The window bench (benches/window.py) ramps a source from 0.3 to 0.9 V and back at 0.3 V/ms. The source drives vctrl
 through 100 kohm, and vctrl carries the loop filter cell. The comparators' delay then moves a trip point by less
 than 0.5 mV. A DC sweep of the block at tt, run by hand, agreed within 0.4 mV. Each output is loaded with 5 fF of
-pin and 5 fF of wire. The bias block does not have the window taps yet, so each tap is a source at its nominal
-voltage behind the ladder's resistance below it (20 to 40 kohm), and ib_window is a 10 uA source. The ladder's own
-error is judged by the bias bench.
+pin and 5 fF of wire. The taps and ib_window come from the bias block itself, with 8 mismatch samples a corner, so
+the trip points carry the ladder's spread as well as the comparators' offsets. The bench sets abstol to 100 pA,
+because at the default 1 pA the solver lost a comparator edge in some samples once the bias core had its
+transistor arrays.
+The ladder's own error is judged by the bias bench.
 
 | Figure | Meaning |
 |---|---|
