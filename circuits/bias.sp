@@ -13,7 +13,7 @@
 * Place the two sets interleaved (common centroid).
 xm_core_x core_x gate vdda vdda sg13_lv_pmos w=80u l=8u ng=8  $ eight units
 xm_core_y core_y gate vdda vdda sg13_lv_pmos w=10u l=8u ng=1  $ 10 uA unit of every output, long for matching
-xr_ptat core_y core_q vss rppd w=1u l=119.54u b=0  $ sets the PTAT share for a flat I R, 0.3% high to centre the mismatch samples
+xr_ptat core_y core_q vss rppd w=1u l=119.54u b=0  $ sets the PTAT share for a flat I R; taps 0.3% high to centre the mismatch samples
 xq_x1 core_x core_x vss vss npn13G2 Nx=1  $ 16 instances
 xq_x2 core_x core_x vss vss npn13G2 Nx=1
 xq_x3 core_x core_x vss vss npn13G2 Nx=1
