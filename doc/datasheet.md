@@ -17,12 +17,57 @@ from an extracted layout.
 | en | input | enables the charge pump while high |
 | preset | input | ties vctrl to vmid while high |
 | outp, outn | output | 16 GHz CML output into 100 ohm differential with 150 fF per side |
+| clk_ref4 | output | reference divided by 4 for the logic, 121 to 125 MHz |
+| fb4, fbq | output | feedback divide-by-4, Johnson q0 and q1, for the logic's counters |
+| above, below | output | outer window comparators, vctrl above 0.80 V or below 0.40 V |
+| above_inner, below_inner | output | inner window comparators, vctrl above 0.70 V or below 0.50 V |
 | vdd | supply | 1.2 V core: reference receiver, PFD, pump, converter, TSPC dividers, bias |
 | vdda | supply | 1.5 V analog: oscillator, CML dividers, converter input pairs, output buffer, bias |
 | vss | supply | ground |
 
-The analog top level is circuits/lacos.sp. The lock flag, the registers, the monitor and the logic that drives
-b4 to b0, rst, en and preset are not built yet.
+The analog top level is circuits/lacos.sp. The logic (rtl/, doc/logic.md) drives b4 to b0 (band), en (pump_en)
+and preset, reads the window and divide-by-4 outputs, and holds the lock flag and the registers. The monitor
+and its mon_code and early pins are not built yet.
+
+## Registers
+
+The register port is APB-like on its own clock pclk (paddr[3:0], pwdata and prdata of 32 bits, pready always
+high). Status reaches pclk through two-stage synchronisers qualified by valid bits.
+
+| Address | Register | Bits | Field | Access |
+|---|---|---|---|---|
+| 0x0 | CTRL | 0 | start: restart the band search | write 1 |
+| 0x0 | CTRL | 1 | monitor_start: run the monitor sweep | write 1 |
+| 0x4 | STATUS | 0 | lock (low while no_ref is set) | read |
+| 0x4 | STATUS | 1 | cal_done | read |
+| 0x4 | STATUS | 2 | cal_fail | read |
+| 0x4 | STATUS | 3 | lost_lock, sticky | read, write 1 to clear |
+| 0x4 | STATUS | 4 | no_ref | read |
+| 0x4 | STATUS | 12:8 | band | read |
+| 0x8 | MONITOR | 5:0 | reading, two's complement steps | read |
+| 0x8 | MONITOR | 8 | valid | read |
+
+## Start-up
+
+After reset the logic presets vctrl to vmid, sets the bank to 10000 and runs five successive-approximation
+decisions on counts of the feedback at fvco/32, then counts the centre code and the neighbour on the side of
+its error and keeps the nearer. It freezes the band, releases preset and enables the pump, waits 3 us for the
+loop to settle and reads the inner window pair. A lock point outside 0.50 to 0.70 V moves the band one code and
+starts again, and a third attempt ends in cal_fail. Lock is declared after two count windows within one count
+with the outer pair inside, and lost after one window four counts out or an outer comparator outside. The band
+never changes after lock until CTRL.start. doc/logic.md gives every window and wait in clk_ref4 cycles.
+
+The cold start takes 22.3 us from reset to lock at every corner (model bench's cold start, model fitted to the
+schematic blocks, `signoff sim` at tt and fast and a hand run at slow), against the 10 us stretch row. Most of
+it is the neighbour check's two 4.1 us windows, which resolve 7.8 MHz a count.
+
+## Lock window
+
+The window block holds four continuous-time comparators with hysteresis on the bias block's ladder: an outer
+pair at 0.40 and 0.80 V, which qualifies lock, and an inner pair at 0.50 and 0.70 V, which accepts the band.
+Only the comparators' gates load vctrl (0.23 to 0.30 pF), and nothing clocked touches it. The trip points with
+8 mismatch samples a corner are in doc/results.md (rows window_high, window_low and the project's window rows)
+and in doc/window.md.
 
 ## Loop
 
@@ -44,7 +89,7 @@ The pump current was set to 35 uA, below the plan's 50 uA, because the oscillato
 The reference and the feedback each pass a tspcdiv4, a two-stage Johnson counter of TSPC flip-flops, before the
 logic. Its outputs step through 00, 01, 11 and 10 as (q1, q0), one state a rising input edge, so q0 and q1 are
 both a quarter of the input rate and q1 lags q0 by one input period. Every state lies on the count, so the
-stage has no reset. It is built and measured in the johnson bench, but is not placed in circuits/lacos.sp yet.
+stage has no reset. Both stages are placed in circuits/lacos.sp.
 
 | Port | Direction | Description |
 |---|---|---|
