@@ -58,7 +58,7 @@ With 10 k clock bias resistors the last stage drifted by 30 ps a period for the 
 
 ### Converter stuck at slow and cold
 
-A self-biased inverter with its feedback resistor across it had a gain near one at ss, 1.14 V and -40 C, so the CMOS output never switched. The input is now biased from a shorted replica inverter through 42 k, which removes the feedback load. At slow and cold the first stage still gives only about 2.2 and the converter output still does not switch. This is open.
+A self-biased inverter with its feedback resistor across it had a gain near one at ss, 1.14 V and -40 C, so the CMOS output never switched. The input is now biased from a shorted replica inverter through 42 k, which removes the feedback load. At slow and cold the first stage still gave only about 2.2 and the converter output still did not switch. The converter was later rebuilt around an HBT pair and an NMOS pair (see "CML-to-CMOS converter at every crossing").
 
 ### Output buffer headroom
 
@@ -98,8 +98,8 @@ At vctrl = 0.35 V (tt) the net charge was +0.89 fC per cycle, about 18 ps of equ
 ### Bias start-up at slow and cold
 On a supply ramp at ss, 1.14/1.425 V and -40 C, the reference core settled with both transistors off. The dividers carried the whole current (about 40% of nominal) and the amplifier, whose input taps were then near 0.24 V, was off. The sense copy sank no more than the start-up resistor supplied, so the start-up device stayed nearly off. We moved the amplifier taps to three quarters of Vbe, doubled the sense copy and halved the sense resistor, so the sense node stays high until the core is near full current. The ramp now ends at 91 to 113 uA per output at tt, slow, fast and the slow-and-cold crossing.
 
-### Window references over corners (open)
-Without trim, vlo and vhi move with the HBT corner through Vbe. After centring, vhi is 0.764, 0.775 and 0.795 V at slow, tt and fast, and vlo is 0.410, 0.416 and 0.427 V. That is -2.3% at slow against the 2% band. At the slow-and-cold crossing vhi is 0.753 V (-3.4%) and vlo 0.405 V (-3.7%).
+### Window references over corners
+Without trim, vlo and vhi move with the HBT corner through Vbe. After centring, vhi is 0.764, 0.775 and 0.795 V at slow, tt and fast, and vlo is 0.410, 0.416 and 0.427 V. That is -2.3% at slow against the 2% band. At the slow-and-cold crossing vhi is 0.753 V (-3.4%) and vlo 0.405 V (-3.7%). The ladder was later moved to four taps fed from vdda (see "Bias window ladder").
 
 ## Reference receiver, PFD and TSPC divider: design failures
 
@@ -253,6 +253,64 @@ A copy of the core gate into the amplifier tail (to take the tail off vdda) was 
 The taps now stay within -1.9% and +1.9% over every MOS, resistor and HBT corner (tt, ss, ff, sf, fs against typ,
 bcs and wcs), both supply ends and -40, 27 and 125 C, and within -0.7% and +0.7% on the three sign-off corners.
 Most of what remains is the HBT corner, about 0.9% either way, which a bandgap without trim cannot remove.
+
+### Taps spread under mismatch
+With 8 mismatch samples at tt and 27 C the four taps moved together by 1.75% (sigma), from -0.7% to +4.1% of
+their nominals, and the window bench's trip points followed them (trip_high_v up to 0.839 V). Hand runs of the
+bias bench's operating point at tt and 27 C, with mismatch on one group of devices at a time (16 samples each),
+gave the shares below. The npn13G2 model draws 10% of area mismatch for every instance whatever its Nx, so one
+unit and one eight-emitter device put 3.7 mV of error on a 54 mV PTAT voltage.
+
+| Group | Before (tt, 27 C) | After (fast, 125 C) |
+|---|---|---|
+| Core transistors (x and y) | 2.2% | 0.57% |
+| Amplifier input pair | 1.15% | 0.13% |
+| Core PMOS pair | 0.67% | 0.12% |
+| Amplifier PMOS mirror | 0.49% | 0.07% |
+| Core resistors | 0.45% | 0.08% |
+| Ladder PMOS | 0.32% | 0.08% |
+| Ladder resistors | 0.12% | 0.13% |
+
+Fast and 125 C is where the new taps spread most. There the core transistors' share is 0.57%, against 0.37% at
+tt and 27 C (24 samples), because their Vt share of error grows with temperature while Vbe falls.
+
+The x branch is now eight units wide with an eighth of the divider resistance, so its transistors carry eight
+times the current of the y transistors, and with 10-emitter y devices the PTAT voltage is Vt ln(80) = 113 mV.
+Each side has 16 instances. The amplifier pair went from 10/2 um to 60/6 um and its mirror from 4/2 um to 8/8 um.
+Every PMOS mirrored from the core gate is 8 um long instead of 2 um, and the y dividers are 2 um wide. The PTAT
+resistor and dividers were then set for a flat tap over -40 to 125 C at tt and about 0.3% above centre, since
+the mismatch samples sit on average 0.2 to 0.4% below the nominal run. The transfer copy is 0.5% wider to hold
+the vdd side's currents. At tt the start-up deck ends at 17.82 uA of ib_pump and 100.3 uA of ib_vco (17.78 and
+99.9 uA before), and the block starts at tt, slow, fast and slow at -40 C.
+
+An array of 16 unit and 128 eight-emitter devices (0.31% at 27 C) was tried first and dropped. Its internal
+nodes made a transient time step of the block 13 times slower, which the loop bench's settling run could not
+carry, and it stopped two of eight window samples at tt with a time step too small. With the 32 instances kept,
+the window bench at fast still lost a comparator edge (time step too small, in the core or the transfer mirror)
+in one or two of eight samples. A 1 Tohm shunt on every node, Gear integration, 0.25 us steps and self-heating
+off in the core each moved the failure to another sample, and self-heating off also left the operating point
+unsolved in one sample at slow and 125 C. A current tolerance of 100 pA (abstol) in place of the default 1 pA ran
+every failing sample through, and the window bench now sets it.
+
+The figures below are from `signoff sim` runs of the schematic, bias bench with 8 mismatch samples at -40 and
+125 C of each corner, and window bench with 8 samples at each corner. The window figures before the change are from its earlier run at
+tt only.
+
+| Figure | Before | After |
+|---|---|---|
+| Tap error, tt | -1.3% to +5.3% | -1.4% to +0.9% |
+| Tap error, slow | -1.3% to +5.3% | -1.1% to +1.2% |
+| Tap error, fast | -1.3% to +5.4% | -1.9% to +0.6% |
+| vmid error, all three corners | -1.7% to +5.7% | -1.7% to +1.1% |
+| Tap sigma at -40 C and 125 C | 1.5% and 2.2% | 0.42 to 0.46% and 0.63 to 0.67% |
+| trip_high_v, worst | 0.839 V (tt) | 0.816 V (slow) |
+| trip_inner_high_v, worst | 0.737 V (tt) | 0.715 V (slow) |
+| trip_low_v, worst | | 0.384 V (fast) |
+| trip_inner_low_v, worst | | 0.485 V (tt) |
+
+Without mismatch the taps now stay within -0.23% and +0.62%, and vmid within -0.66% and +0.66%, at -40, 27 and
+125 C of the three corners. At the crossings of MOS and HBT corners the HBT corner still moves the taps by about
+1%, and with the 8 samples they reach -2.8% at ff with HBT bcs, 1.14 V and 125 C (listed as pending).
 
 ### vmid buffer offset (open at crossings)
 The buffer's mirror diode sits at vdd less one Vsg while its output sits at 0.6 V, so its systematic offset moves
@@ -554,61 +612,3 @@ its error over the last eight reference cycles was 43 ps at 1.25 us, 19 ps at 1.
 3.5 ps at 2 us. At slow the loop was still settling at 2 us: the error read -50 ps at 1.5 us, -34 ps at
 1.75 us and -14 ps at 2 us, against 4.45 ps after 2.5 us in the last whole sign-off run. Both pass the 20 ps row, but at slow the figure would
 be a settling tail rather than the settled error, so the run keeps its 2.5 us.
-
-### Taps spread under mismatch
-With 8 mismatch samples at tt and 27 C the four taps moved together by 1.75% (sigma), from -0.7% to +4.1% of
-their nominals, and the window bench's trip points followed them (trip_high_v up to 0.839 V). Hand runs of the
-bias bench's operating point at tt and 27 C, with mismatch on one group of devices at a time (16 samples each),
-gave the shares below. The npn13G2 model draws 10% of area mismatch for every instance whatever its Nx, so one
-unit and one eight-emitter device put 3.7 mV of error on a 54 mV PTAT voltage.
-
-| Group | Before (tt, 27 C) | After (fast, 125 C) |
-|---|---|---|
-| Core transistors (x and y) | 2.2% | 0.57% |
-| Amplifier input pair | 1.15% | 0.13% |
-| Core PMOS pair | 0.67% | 0.12% |
-| Amplifier PMOS mirror | 0.49% | 0.07% |
-| Core resistors | 0.45% | 0.08% |
-| Ladder PMOS | 0.32% | 0.08% |
-| Ladder resistors | 0.12% | 0.13% |
-
-Fast and 125 C is where the new taps spread most. There the core transistors' share is 0.57%, against 0.37% at
-tt and 27 C (24 samples), because their Vt share of error grows with temperature while Vbe falls.
-
-The x branch is now eight units wide with an eighth of the divider resistance, so its transistors carry eight
-times the current of the y transistors, and with 10-emitter y devices the PTAT voltage is Vt ln(80) = 113 mV.
-Each side has 16 instances. The amplifier pair went from 10/2 um to 60/6 um and its mirror from 4/2 um to 8/8 um.
-Every PMOS mirrored from the core gate is 8 um long instead of 2 um, and the y dividers are 2 um wide. The PTAT
-resistor and dividers were then set for a flat tap over -40 to 125 C at tt and about 0.3% above centre, since
-the mismatch samples sit on average 0.2 to 0.4% below the nominal run. The transfer copy is 0.5% wider to hold
-the vdd side's currents. At tt the start-up deck ends at 17.82 uA of ib_pump and 100.3 uA of ib_vco (17.78 and
-99.9 uA before), and the block starts at tt, slow, fast and slow at -40 C.
-
-An array of 16 unit and 128 eight-emitter devices (0.31% at 27 C) was tried first and dropped. Its internal
-nodes made a transient time step of the block 13 times slower, which the loop bench's settling run could not
-carry, and it stopped two of eight window samples at tt with a time step too small. With the 32 instances kept,
-the window bench at fast still lost a comparator edge (time step too small, in the core or the transfer mirror)
-in one or two of eight samples. A 1 Tohm shunt on every node, Gear integration, 0.25 us steps and self-heating
-off in the core each moved the failure to another sample, and self-heating off also left the operating point
-unsolved in one sample at slow and 125 C. A current tolerance of 100 pA (abstol) in place of the default 1 pA ran
-every failing sample through, and the window bench now sets it.
-
-The figures below are from `signoff sim` runs of the schematic, bias bench with 8 mismatch samples at -40 and
-125 C of each corner, and window bench with 8 samples at each corner. The window figures before the change are from its earlier run at
-tt only.
-
-| Figure | Before | After |
-|---|---|---|
-| Tap error, tt | -1.3% to +5.3% | -1.4% to +0.9% |
-| Tap error, slow | -1.3% to +5.3% | -1.1% to +1.2% |
-| Tap error, fast | -1.3% to +5.4% | -1.9% to +0.6% |
-| vmid error, all three corners | -1.7% to +5.7% | -1.7% to +1.1% |
-| Tap sigma at -40 C and 125 C | 1.5% and 2.2% | 0.42 to 0.46% and 0.63 to 0.67% |
-| trip_high_v, worst | 0.839 V (tt) | 0.816 V (slow) |
-| trip_inner_high_v, worst | 0.737 V (tt) | 0.715 V (slow) |
-| trip_low_v, worst | | 0.384 V (fast) |
-| trip_inner_low_v, worst | | 0.485 V (tt) |
-
-Without mismatch the taps now stay within -0.23% and +0.62%, and vmid within -0.66% and +0.66%, at -40, 27 and
-125 C of the three corners. At the crossings of MOS and HBT corners the HBT corner still moves the taps by about
-1%, and with the 8 samples they reach -2.8% at ff with HBT bcs, 1.14 V and 125 C (listed as pending).
