@@ -65,7 +65,7 @@ def settle_body(tuning, first_ref, ideal=(), stop=SETTLE_STOP):
 
 def settle(corner, tuning, first_ref, ideal=(), stop=SETTLE_STOP):
     """Phase error and vctrl at each reference edge from the first one that the PFD sees."""
-    corner.run("settle", "settling run", settle_body(tuning, first_ref, ideal, stop), minutes=40)
+    corner.run("settle", "settling run", settle_body(tuning, first_ref, ideal, stop), minutes=70)
     data = table(corner.folder / "settle.dat")
     times, errors = edge_errors(data, corner.vdd)
     after = times > first_ref - 0.2e-9

@@ -269,7 +269,8 @@ REFERENCE_PATH = [("refrx", "xrefrx", ("first",)), ("refrx", "xrefrx", ("second"
                   ("pfd", "xpfd", ("up",))]
 FEEDBACK_PATH = [("dividers", "xdiv1", ("outp", "outn")), ("dividers", "xdiv2", ("outp", "outn")),
                  ("dividers", "xdiv3", ("outp", "outn")),
-                 ("dividers", "xconv", ("bn",)), ("dividers", "xconv", ("cn",)), ("dividers", "xconv", ("dn",)),
+                 ("dividers", "xconv", ("an", "ap")), ("dividers", "xconv", ("gp",)),
+                 ("dividers", "xconv", ("bp",)), ("dividers", "xconv", ("cp",)), ("dividers", "xconv", ("ep",)),
                  ("dividers", "xconv", ("out",)),
                  ("dividers", "xtspc1", ("b",)), ("dividers", "xtspc1", ("q",)), ("dividers", "xtspc1", ("outb",)),
                  ("dividers", "xtspc1", ("out",)),
