@@ -34,7 +34,11 @@ def read_table(path):
     found = {}
     for line in path.read_text().splitlines():
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != len(COLUMNS) or cells[0] in ("Row", "") or set(cells[0]) <= {"-"}:
+        if len(cells) < len(COLUMNS):
+            continue
+        # A row's description may hold a bar of its own (2|Iup-Idn|), so the fixed columns count from the right
+        cells = ["|".join(cells[:len(cells) - len(COLUMNS) + 1]), *cells[len(cells) - len(COLUMNS) + 1:]]
+        if cells[0] in ("Row", "") or set(cells[0]) <= {"-"}:
             continue
         found[cells[0]] = dict(zip(COLUMNS, cells))
     if not found:
@@ -43,6 +47,8 @@ def read_table(path):
 
 
 def status(cell):
+    if not cell["Worst"]:
+        return cell["Status"] or "no figure"
     word = cell["Status"].split()[0] if cell["Status"] else "?"
     return f"{cell['Worst']} {cell['Unit']} ({word})".replace("  ", " ")
 
@@ -70,6 +76,7 @@ def main():
     names = benches()
     tables = {crossing: read_table(run(crossing, names, cores)) for crossing in crossings()}
     text, missing = document(names, tables, f"signoff sim {CONFIG} {' '.join(names)} --corner CROSSING")
+    missing += sum(1 for table in tables.values() for cell in table.values() if not cell["Worst"])
     (ROOT / "doc/crossings.md").write_text(text)
     if missing:
         print(f"crossings: {missing} figures missing; see build/crossings/*.log", file=sys.stderr)
