@@ -54,39 +54,39 @@ current.
 ## Result at slow
 
 The figures below are from `signoff sim signoff/lacos.toml model --corner slow`, with the model fitted to the
-schematic blocks, at 16.0 GHz (code 3, 0.625 V, Kvco 592 MHz/V, Icp 31.9 uA, closed-loop bandwidth 1.51 MHz).
-A second run gave the same values. The bench took 494 and 535 CPU seconds on a busy machine, of which the jitter
-estimate is 4.4 to 5 minutes.
+schematic blocks, at 16.0 GHz, run after the oscillator's plate chain got its own mirror near weak inversion
+(walk bench, doc/failures.md "Oscillator temperature walk"). The whole bench took 596 CPU seconds on a busy
+machine. The earlier run, before that change, is kept in the last column.
 
-| Source | Figure | Jitter (ps rms) |
-|---|---|---|
-| Varactor plate bias | jitter_vco_plate_ps | 0.320 |
-| Oscillator bias input (bias block and unit copies) | jitter_vco_bias_ps | 0.278 |
-| Cross-coupled pair | jitter_vco_pair_ps | 0.246 |
-| Dividers and converter | jitter_dividers_ps | 0.148 |
-| Pump | jitter_pump_ps | 0.141 |
-| Base bias | jitter_vco_base_ps | 0.134 |
-| Filter resistor | jitter_filter_ps | 0.105 |
-| Varactor devices and gate resistors | jitter_vco_varactor_ps | 0.095 |
-| Coil loss | jitter_vco_coil_ps | 0.090 |
-| Pump bias reference | jitter_pump_bias_ps | 0.087 |
-| Tail | jitter_vco_tail_ps | 0.077 |
-| PFD | jitter_pfd_ps | 0.068 |
-| Reference receiver | jitter_refrx_ps | 0.043 |
-| Oscillator loads, capacitor bank | jitter_vco_loads_ps, jitter_vco_bank_ps | 0.032, 0.022 |
-| Oscillator, all of the above marked vco | jitter_vco_ps | 0.532 |
-| Total, 10 kHz to 100 MHz | jitter_ps | 0.591 |
+| Source | Figure | Jitter (ps rms) | Before the plate change |
+|---|---|---|---|
+| Varactor plate bias | jitter_vco_plate_ps | 0.864 | 0.320 |
+| Cross-coupled pair | jitter_vco_pair_ps | 0.246 | 0.246 |
+| Oscillator bias input (bias block and unit copies) | jitter_vco_bias_ps | 0.204 | 0.278 |
+| Dividers and converter | jitter_dividers_ps | 0.202 | 0.148 |
+| Tail | jitter_vco_tail_ps | 0.156 | 0.077 |
+| Pump | jitter_pump_ps | 0.142 | 0.141 |
+| Base bias | jitter_vco_base_ps | 0.137 | 0.134 |
+| Filter resistor | jitter_filter_ps | 0.105 | 0.105 |
+| Varactor devices and gate resistors | jitter_vco_varactor_ps | 0.094 | 0.095 |
+| Coil loss | jitter_vco_coil_ps | 0.090 | 0.090 |
+| PFD | jitter_pfd_ps | 0.070 | 0.068 |
+| Pump bias reference | jitter_pump_bias_ps | 0.062 | 0.087 |
+| Reference receiver | jitter_refrx_ps | 0.043 | 0.043 |
+| Oscillator loads, capacitor bank | jitter_vco_loads_ps, jitter_vco_bank_ps | 0.032, 0.022 | 0.032, 0.022 |
+| Oscillator, all of the above marked vco | jitter_vco_ps | 0.954 | 0.532 |
+| Total, 10 kHz to 100 MHz | jitter_ps | 0.996 | 0.591 |
 
-The row allows 1.2 ps, so it holds. The plan's budget of 0.3 ps does not hold. The total phase noise is
--87 dBc/Hz at 10 kHz, -92 dBc/Hz at 1 MHz and -114 dBc/Hz at 10 MHz (doc/phase_noise_slow.png, made by
-`make jitter`).
+The row allows 1.2 ps, so it holds, with less margin than before. The plan's budget of 0.3 ps does not hold.
+The phase-noise plot (doc/phase_noise_slow.png, made by `make jitter`) is from the earlier run and has not
+been redrawn.
 
-Most of it is slow noise on the varactor plates. The plate string is fed by a unit copy of the bias current,
-and the mid and high plates tune at -236 and -265 MHz/V, so the copy's current noise and the noise of the bias
-block behind it reach the frequency almost as vctrl noise would, with only the 0.3 pF plate capacitors to
-filter it. A lower-noise plate feed or an RC filter between the string and the gate resistors would take the
-largest two sources down. The pair's share is mostly its own noise near the carrier (base and emitter
-resistance and collector shot noise), and a third of it is slow noise through the tail pushing (+52 MHz/mA).
+Most of it is slow noise on the varactor plates. The plate string is now fed at about 50 uA by a wide PMOS
+mirror near weak inversion, whose gain from current noise to plate voltage is higher than the unit copy it
+replaced, and the mid and high plates tune the oscillator at a few hundred MHz/V, with only the 0.3 pF plate
+capacitors to filter that noise. An RC filter between the string and the varactor gate resistors, or larger
+plate capacitors, would take the largest source down; neither was tried here. The pair's share is mostly its
+own noise near the carrier (base and emitter resistance and collector shot noise).
 
 ## Limits of the estimate
 

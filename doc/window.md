@@ -24,7 +24,7 @@ at 0.70 V on a 1.14 V supply. The 10 uA of ib_window enters an NMOS diode, and e
 | vdd, vss | supply | 1.2 V core supply and ground |
 
 The outputs are full-swing CMOS on vdd, each sized for a logic input pin and its wire. The instance in the analog
-top level will be:
+top level (circuits/lacos.sp) is:
 
     xwindow vctrl vlo vlo_inner vhi_inner vhi ib_window above below above_inner below_inner vdd vss window
 
