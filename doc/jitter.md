@@ -82,11 +82,11 @@ The phase-noise plot (doc/phase_noise_slow.png, made by `make jitter`) is from t
 been redrawn.
 
 Most of it is slow noise on the varactor plates. The plate string is now fed at about 50 uA by a wide PMOS
-mirror near weak inversion, whose gain from current noise to plate voltage is higher than the unit copy it
-replaced, and the mid and high plates tune the oscillator at a few hundred MHz/V, with only the 0.3 pF plate
-capacitors to filter that noise. An RC filter between the string and the varactor gate resistors, or larger
-plate capacitors, would take the largest source down; neither was tried here. The pair's share is mostly its
-own noise near the carrier (base and emitter resistance and collector shot noise).
+mirror near weak inversion, and the plate share rose from 0.32 to 0.86 ps with that change. Which device of the
+new chain sets it was not broken down further. The plates reach the tank through the varactor gate resistors
+with only the 0.3 pF plate capacitors to filter their noise, so an RC filter between the string and the gate
+resistors, or larger plate capacitors, is the first thing to try; neither was tried here. The pair's share is
+mostly its own noise near the carrier (base and emitter resistance and collector shot noise).
 
 ## Limits of the estimate
 
