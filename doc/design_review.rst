@@ -22,7 +22,7 @@ covers each case, or the part that will once it is built.
      - High
      - Icp 50 uA, R 10 kohm, C1 73 pF, C2 4.2 pF and Kvco 400 MHz/V give 1.42 MHz closed loop (0.93 to
        2.05 MHz over the gain spread) and at least 62 degrees.
-     - Rows bandwidth and phase_margin (model bench, not built yet: pending). Unit test of the model on a known
+     - Rows bandwidth and phase_margin (model bench). Unit test of the model on a known
        loop (fc 1.00 MHz, x = 4.3 gives 1.505 MHz and 63.8 degrees), with the model.
    * - R2
      - At the slow corner a target midway between codes needed 0.81 to 0.91 V to lock with Kvco near
@@ -37,7 +37,8 @@ covers each case, or the part that will once it is built.
        typical and 128 us at slow.
      - Medium
      - fvco/32 counting gives 32 MHz in a 1 us window. The search then takes about 8 to 10 us.
-     - Row lock_time_stretch (model, pending) and the logic bench's cold-start cycle counts.
+     - Row lock_time_stretch (model bench's cold start, 22.3 us at every corner, a stretch row that misses)
+       and the logic bench's cold-start cycle counts (2704 clk_ref4 cycles).
    * - R4
      - With the reference stopped in lock, clk_ref4 stops, lock stays high and vctrl falls to 0.15 V. At
        power-up with no reference nothing is ever reported.
@@ -78,7 +79,7 @@ covers each case, or the part that will once it is built.
      - Both runs start at least 300 ps from lock, the fit and the transistor run share one maximum step, and
        the correction is taken against a twin run with the pump disabled.
      - Rows lock_start, lock_correction and lock_count (loop bench, transistor run and twin). A planted swap
-       of up and down that must read negative comes with the fault entries (pending).
+       of up and down that must read negative is not among the planted faults yet (fault_circuit, pending).
    * - R10
      - At slow the band step is 68 MHz and 160 MHz/V over 0.5 V covers 80 MHz, an overlap of 17%.
      - Medium
