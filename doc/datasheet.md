@@ -76,10 +76,13 @@ and in doc/window.md.
 | Divide ratio | 32 | 32 | 32 | three CML and two TSPC divide-by-2 stages |
 | Pump current at lock (up and down) | 36.4 uA | 31.6 uA | 42.7 uA | loop bench fit, schematic |
 | Loop filter | R 10 kohm, C1 73 pF, C2 4.2 pF | R and C at their wcs corners | R and C at their bcs corners | rppd and cap_cmim |
-| PFD reset pulse | 139 ps | 193 ps | 98.5 ps | loop bench fit, schematic |
-| Oscillator gain at lock, 15.75 GHz | 609 MHz/V | 587 MHz/V | 617 MHz/V | loop bench fit, schematic |
-| Lock voltage, 15.75 GHz | 0.534 V | 0.497 V | 0.611 V | loop bench fit, schematic |
-| PFD and pump zero of net charge | +4.6 ps | +5.5 ps | +0.5 ps | loop bench fit (feedback late), schematic |
+| PFD reset pulse | 139 ps | 193 ps | 98.6 ps | loop bench fit, schematic |
+| Oscillator gain at lock, 15.75 GHz | 616 MHz/V | 587 MHz/V | 643 MHz/V | loop bench fit, schematic |
+| Lock voltage, 15.75 GHz | 0.532 V | 0.512 V | 0.592 V | loop bench fit, schematic |
+| PFD and pump zero of net charge | +4.7 ps | +4.9 ps | +1.6 ps | loop bench fit (feedback late), schematic |
+
+Every figure in this table is from the loop bench of the last clean-clone CI run (`signoff run
+signoff/lacos.toml`); the README and doc/results.md give every row of that run.
 
 The pump current was set to 35 uA, below the plan's 50 uA, because the oscillator's gain near lock is about
 600 MHz/V rather than 400 MHz/V. The closed-loop bandwidth then stays between 1.4 and 1.8 MHz.
