@@ -3,13 +3,17 @@ TAPS = ("vlo", "vlo_inner", "vhi_inner", "vhi")
 PORTS = "ib_pump ib_window " + " ".join(CONSUMERS) + " vmid " + " ".join(TAPS) + " vdd vdda 0"
 
 
-def bias_block(window=True, fed=()):
+def bias_block(window=True, fed=(), nets=None):
     """The bias block with each 100 uA output into an HBT diode, as its consumers take it, but for the outputs
-    named in fed, which the deck's own consumers take. With window, the window block's input diode and
-    comparator gates stand on ib_window and the taps; without it the caller instances the window block itself.
-    ib_pump is left to the caller."""
-    lines = [f"xbias {PORTS} bias",
-             *(f"xq{name} {name} {name} 0 0 npn13G2 Nx=1" for name in CONSUMERS if name not in fed)]
+    named in fed, which the deck's own consumers take. nets moves outputs onto nets of the deck's choosing (port
+    name to net name), each still with its diode. With window, the window block's input diode and comparator
+    gates stand on ib_window and the taps; without it the caller instances the window block itself. ib_pump is
+    left to the caller."""
+    nets = nets or {}
+    ports = " ".join(nets.get(port, port) for port in PORTS.split())
+    lines = [f"xbias {ports} bias",
+             *(f"xq{nets.get(name, name)} {nets.get(name, name)} {nets.get(name, name)} 0 0 npn13G2 Nx=1"
+               for name in CONSUMERS if name not in fed)]
     if window:
         lines += ["xmwindow ib_window ib_window 0 0 sg13_lv_nmos w=10u l=4u ng=1",
                   *(f"c{name} {name} 0 50f" for name in TAPS)]

@@ -61,12 +61,10 @@ def oscillator_lines(corner, code, vctrl, bias_input):
 
 
 def bias_lines(vco):
-    """The bias block with its oscillator output on net vco, every other vdda output into an HBT diode on a net
-    of its own, and the window's input diode and taps as bias_block() loads them."""
-    unused = ("ib_d1", "ib_d2", "ib_d3", "ib_b") + (("ib_v",) if vco != "ib_vco" else ())
-    return [f"xbias ib_pump ib_window {vco} ib_d1 ib_d2 ib_d3 ib_b vmid vlo vlo_inner vhi_inner vhi vdd vdda 0 bias",
-            *(f"xqib_{name} {name} {name} 0 0 npn13G2 Nx=1" for name in unused),
-            *[line for line in bias_block() if line.startswith(("xmwindow", "cvlo", "cvhi"))]]
+    """The bias block with its oscillator output on net vco and every other vdda output into an HBT diode on a net
+    of its own, so that the deck's ideal sources feed the blocks under test."""
+    nets = {"ib_vco": vco, "ib_div1": "ib_d1", "ib_div2": "ib_d2", "ib_div3": "ib_d3", "ib_buf": "ib_b"}
+    return bias_block(fed=("ib_vco",) if vco == "ib_vco" else (), nets=nets)
 
 
 def kick_times(carrier):

@@ -247,6 +247,7 @@ def worst_magnitude(values):
     """The largest magnitude of a list of signed figures."""
     return worst(np.abs(np.asarray(values, dtype=float)))
 
+
 def duty_pct(time, value, level, after=0.0):
     """High time over period in percent, for each period from one rising crossing to the next after the given
     time."""
