@@ -208,6 +208,14 @@ slow and cold). It leaks about 0.1 nA, which moves a 2 fF dynamic node by under 
 circuit is unchanged. The top-level decks will meet the same point once the divider is placed on ref, so their
 shunt may need the same value.
 
+### Top level had no operating point with both rings placed
+
+With both divide-by-4 stages in circuits/lacos.sp, the transistor run's operating point failed at tt with a
+timestep too small, with or without a 10 Gohm shunt, while the same top level without them converged (one
+`signoff sim` deck each way). The reference ring's clock rests near mid-supply, and the solver finds no point
+for a ring of half-on stages. The transistor run now starts both rings from a state (.ic on s0 low and s1 high),
+and its operating point then converged at tt, slow and fast; .nodeset on the same nodes did not help.
+
 ## Lock-window comparators
 
 ### Hysteresis cancelled by the input devices
@@ -612,3 +620,15 @@ its error over the last eight reference cycles was 43 ps at 1.25 us, 19 ps at 1.
 3.5 ps at 2 us. At slow the loop was still settling at 2 us: the error read -50 ps at 1.5 us, -34 ps at
 1.75 us and -14 ps at 2 us, against 4.45 ps after 2.5 us in the last whole sign-off run. Both pass the 20 ps row, but at slow the figure would
 be a settling tail rather than the settled error, so the run keeps its 2.5 us.
+
+## Sign-off configuration
+
+### Mismatch rows judged at typical alone
+The bias rows and the window's own rows were given `samples = 8` without a corner list, and a row with samples
+is run at the typical corner unless it names its corners. The clean-clone run therefore judged them at tt alone,
+although the window bench ran at slow and fast for the locked rows. Both groups now name tt, slow and fast; the
+bias bench at slow and fast and the window bench's logs at slow and fast met every row.
+
+### Settling run stopped by its own time-out
+With three loop benches and other runs sharing eight cores, each settling run passed its 40-minute wall-clock
+limit after about 25 CPU minutes and the bench failed. The limit is now 70 minutes, inside the bench's 75.
