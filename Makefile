@@ -2,7 +2,8 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/lacos.toml
 CORNER ?= tt
 
-.PHONY: venv test signoff loop vco pump window outbuf johnson divider jitter lint logic tables results crossings
+.PHONY: venv test signoff loop vco pump window outbuf johnson divider jitter lint logic tables results crossings \
+	layout layout-plot
 
 venv: .venv/bin/python
 .venv/bin/python: requirements.txt
@@ -76,3 +77,12 @@ logic: venv
 # Oscillator tables for the logic bench, from the vco bench at four corners (about 18 CPU minutes each)
 tables: venv
 	$(PYTHON) tests/cases/make_tables.py
+
+# Drawn charge pump, and the schematic that LVS compares it with (the estimated wire loads left out)
+layout:
+	mkdir -p build/gds build/lvs
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pump.py
+	grep -v '\$$ wire' circuits/pump.sp > build/lvs/pump.sp
+
+layout-plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
