@@ -123,6 +123,10 @@ def boxes(cell, layer):
 # (net, x, y, metal); every tap is carried up to Metal3 and on to its channel.
 def mos(kind, nodes, params, x, y):
     drain, gate, source, _ = nodes
+    finger = microns(params["w"]) / int(params["ng"]) * 100
+    if abs(finger - round(finger)) > 1e-6:
+        # The PCell draws such a finger without contacts, and KLayout raises nothing.
+        raise SystemExit(f"pump layout: finger of {params['w']}/{params['ng']} is off the 10 nm grid")
     cell = layout.create_cell(kind, "SG13_dev", {"w": params["w"], "l": params["l"], "ng": params["ng"]})
     strips = [box for box in boxes(cell, "m1") if box[1] == 0.0]
     fingers = boxes(cell, "poly")
@@ -210,6 +214,8 @@ for kind, names in ROWS:
         else:
             model, nodes, params = devices[name.split("/")[0]]
             if name.endswith("/2"):
+                if int(params["ng"]) % 2:
+                    raise SystemExit(f"pump layout: {name} needs an even number of fingers")
                 params = dict(params, w=f"{microns(params['w']) / 2:g}u", ng=str(int(params["ng"]) // 2))
         drawn.append(name)
         builder = {"rppd": resistor, "cap_cmim": capacitor}.get(model)
