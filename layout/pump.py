@@ -15,18 +15,18 @@ PORTS = "up upb dn dnb en preset vmid ibias vctrl vdd vss".split()
 ROWS = [
     ("cap", "xc_rep_comp xr_rep_comp xc_dump_comp xr_dump_comp xc_dump"),
     ("n", "xamp_rep.xm_tail xamp_rep.xm_in_p xamp_rep.xm_in_n xamp_rep.xm_cascode xamp_rep.xm_fold "
-          "xamp_rep.xm_cascode_out xamp_rep.xm_fold_out xm_bias"),
+          "xamp_rep.xm_cascode_out xamp_rep.xm_fold_out xm_bias xm_dump_sink"),
     ("n", "xamp_dump.xm_tail xamp_dump.xm_in_p xamp_dump.xm_in_n xamp_dump.xm_cascode xamp_dump.xm_fold "
-          "xamp_dump.xm_cascode_out xamp_dump.xm_fold_out xm_up_dump_enable_n xm_up_enable_n xm_dn_out "
-          "xm_dn_dump xm_dn_dump_enable xm_dn_enable xm_rep_up_enable_n xm_rep_dn_enable xm_rep_dn_out "
-          "xm_preset_n xm_enb_n xm_presetb_n"),
-    ("n", "dummy xm_dn_source/2 xm_rep_dn_source/2 xm_rep_dn_source/2 xm_dn_source/2 dummy xm_dump_sink"),
-    ("p", "dummy xm_up_source/2 xm_rep_up_source/2 xm_rep_up_source/2 xm_up_source/2 dummy"),
+          "xamp_dump.xm_cascode_out xamp_dump.xm_fold_out xm_up_dump_enable_n xm_up_enable_n "
+          "xm_dn_dump_enable xm_dn_enable xm_rep_up_enable_n xm_rep_dn_enable xm_preset_n xm_enb_n xm_presetb_n"),
+    ("n", "dummy xm_dn_source/2 xm_rep_dn_source/2 xm_rep_dn_source/2 xm_dn_source/2 dummy "
+          "xm_dn_out xm_dn_dump xm_rep_dn_out"),
+    ("p", "dummy xm_up_source/2 xm_rep_up_source/2 xm_rep_up_source/2 xm_up_source/2 dummy "
+          "xm_up_out xm_up_dump xm_rep_up_out"),
     ("p", "xamp_rep.xm_load_p xamp_rep.xm_load_n xamp_rep.xm_mirror_p xamp_rep.xm_mirror_n xm_dump_source "
           "xm_preset_p xm_enb_p xm_presetb_p"),
-    ("p", "xamp_dump.xm_load_p xamp_dump.xm_load_n xamp_dump.xm_mirror_p xamp_dump.xm_mirror_n xm_up_out "
-          "xm_up_dump xm_up_dump_enable xm_up_enable xm_dn_dump_enable_p xm_dn_enable_p xm_rep_up_out "
-          "xm_rep_up_enable xm_rep_dn_enable_p"),
+    ("p", "xamp_dump.xm_load_p xamp_dump.xm_load_n xamp_dump.xm_mirror_p xamp_dump.xm_mirror_n "
+          "xm_up_dump_enable xm_up_enable xm_dn_dump_enable_p xm_dn_enable_p xm_rep_up_enable xm_rep_dn_enable_p"),
 ]
 
 X0 = 0.0            # left edge of every row
@@ -199,7 +199,7 @@ def well_tap(kind, net, x0, x1, y):
 
 # ROWS AND CHANNELS
 devices = flatten(read_subcircuits(SCHEMATIC))
-drawn, channels, y = [], [], 0.0
+drawn, channels, y, right_edge = [], [], 0.0, X0
 for kind, names in ROWS:
     rail = {"n": "vss", "p": "vdd"}.get(kind)
     if kind != "cap":
@@ -230,6 +230,7 @@ for kind, names in ROWS:
     if kind == "p":
         rect("nwell", X0 - 2.7, y - 2.8, x + 0.5, row_top)
     channels.append((row_top + 0.6, taps))
+    right_edge = max(right_edge, x + 0.5)
     y = row_top + 0.6 + TRACK * len({tap[0] for tap in taps}) + 0.6
 
 missing = {name for name in devices} - {name.split("/")[0] for name in drawn}
@@ -238,13 +239,18 @@ if missing:
 
 # WIRES
 # Every net has one Metal4 track in each channel it reaches and, where it
-# reaches several, one Metal3 spine to the left of the rows.
-reach = {}
+# reaches several, one Metal3 spine beside the rows, on the side nearer its taps.
+reach, places = {}, {}
 for number, (_, taps) in enumerate(channels):
-    for net, *_ in taps:
+    for net, tx, *_ in taps:
         reach.setdefault(net, set()).add(number)
-spines = {net: X0 - 3.0 - TRACK * order
-          for order, net in enumerate(sorted(net for net in reach if len(reach[net]) > 1))}
+        places.setdefault(net, []).append(tx)
+spines, middle = {}, (X0 + right_edge) / 2
+shared = sorted(net for net in reach if len(reach[net]) > 1)
+left = [net for net in shared if sum(places[net]) / len(places[net]) < middle]
+right = [net for net in shared if net not in left]
+spines.update({net: X0 - 3.0 - TRACK * order for order, net in enumerate(left)})
+spines.update({net: right_edge + 2.5 + TRACK * order for order, net in enumerate(right)})
 
 tracks = {}
 for number, (base, taps) in enumerate(channels):
