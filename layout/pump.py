@@ -1,9 +1,13 @@
-import re
+import sys
 from pathlib import Path
 
 import pya
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lacos.netlist import NetlistError, flatten, read_subcircuits  # noqa: E402
+
 SCHEMATIC = ROOT / "circuits" / "pump.sp"
 GDS = ROOT / "build" / "gds" / "pump.gds"
 
@@ -41,40 +45,6 @@ LAYERS = {
     "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0), "tv1": (125, 0),
     "m4text": (50, 25),
 }
-
-
-# SCHEMATIC
-def read_subcircuits(path):
-    circuits, name = {}, None
-    for line in path.read_text().splitlines():
-        line = line.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            name = words[1]
-            circuits[name] = {"ports": words[2:], "devices": []}
-        elif words[0].lower() == ".ends":
-            name = None
-        elif name and words[0].lower().startswith("x"):
-            nodes = [word for word in words[1:] if "=" not in word]
-            params = dict(word.split("=") for word in words[1:] if "=" in word)
-            circuits[name]["devices"].append((words[0].lower(), nodes[:-1], nodes[-1], params))
-    return circuits
-
-
-def flatten(circuits):
-    devices = {}
-    for name, nodes, model, params in circuits["pump"]["devices"]:
-        if model in circuits:
-            inner = circuits[model]
-            mapping = dict(zip(inner["ports"], nodes))
-            for inner_name, inner_nodes, inner_model, inner_params in inner["devices"]:
-                local = [mapping.get(node, f"{name}_{node}") for node in inner_nodes]
-                devices[f"{name}.{inner_name}"] = (inner_model, local, inner_params)
-        else:
-            devices[name] = (model, nodes, params)
-    return devices
 
 
 def microns(value):
@@ -198,7 +168,10 @@ def well_tap(kind, net, x0, x1, y):
 
 
 # ROWS AND CHANNELS
-devices = flatten(read_subcircuits(SCHEMATIC))
+try:
+    devices = flatten(read_subcircuits(SCHEMATIC.read_text()), "pump")
+except NetlistError as error:
+    raise SystemExit(f"pump layout: {SCHEMATIC.relative_to(ROOT)}: {error}")
 drawn, channels, y, right_edge = [], [], 0.0, X0
 for kind, names in ROWS:
     rail = {"n": "vss", "p": "vdd"}.get(kind)

@@ -1,0 +1,58 @@
+from pathlib import Path
+
+import pytest
+
+from lacos.netlist import NetlistError, flatten, read_subcircuits
+
+ROOT = Path(__file__).resolve().parents[1]
+
+AMPLIFIER = """
+.subckt top a b vdd vss
+xm1 a b vss vss sg13_lv_nmos w=2u l=1u ng=2  $ comment w=9u
+* xm9 a a a a sg13_lv_nmos w=1u l=1u ng=1
+xamp a b vdd vss inner
+cw_a a vss 5f  $ wire
+.ends top
+
+.subckt inner in out vdd vss
+xm_tail tail in vss vss sg13_lv_nmos w=4u l=8u ng=1
+xm_load out out vdd vdd sg13_lv_pmos W=8u L=4u ng=4
+.ends inner
+"""
+
+
+def test_flatten_expands_inner_subcircuits():
+    devices = flatten(read_subcircuits(AMPLIFIER), "top")
+    assert sorted(devices) == ["xamp.xm_load", "xamp.xm_tail", "xm1"]
+    assert devices["xm1"] == ("sg13_lv_nmos", ["a", "b", "vss", "vss"], {"w": "2u", "l": "1u", "ng": "2"})
+    assert devices["xamp.xm_tail"][1] == ["xamp_tail", "a", "vss", "vss"]
+    assert devices["xamp.xm_load"][1] == ["b", "b", "vdd", "vdd"]
+    assert devices["xamp.xm_load"][2]["w"] == "8u"
+
+
+def test_pump_keeps_its_device_list():
+    devices = flatten(read_subcircuits((ROOT / "circuits" / "pump.sp").read_text()), "pump")
+    models = [model for model, _, _ in devices.values()]
+    assert len(devices) == 58
+    assert (models.count("rppd"), models.count("cap_cmim")) == (2, 3)
+    assert devices["xamp_rep.xm_mirror_p"][1][0] == "vbp"
+    assert devices["xc_rep_comp"][1] == ["rep_comp", "rep"]
+
+
+@pytest.mark.parametrize("text", [
+    AMPLIFIER.replace(".ends inner", ""),
+    AMPLIFIER.replace(".subckt inner in out vdd vss", ".ends"),
+    AMPLIFIER.replace("xamp a b vdd vss inner", "xamp a b vdd inner"),
+    AMPLIFIER.replace("xm1 a b vss vss", "xm1"),
+    AMPLIFIER + "\n.subckt top2 a\nxm2 a a a a sg13_lv_nmos w=1u l=1u ng=1\nxm2 a a a a sg13_lv_nmos w=1u l=1u ng=1\n.ends\n",
+])
+def test_garbled_netlists_are_refused(text):
+    with pytest.raises(NetlistError):
+        circuits = read_subcircuits(text)
+        for name in circuits:
+            flatten(circuits, name)
+
+
+def test_missing_subcircuit_is_refused():
+    with pytest.raises(NetlistError):
+        flatten(read_subcircuits(AMPLIFIER), "pump")
