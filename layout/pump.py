@@ -76,7 +76,6 @@ def via(level, x, y):
 def place(name, params, x, y):
     cell = layout.create_cell(name, "SG13_dev", params)
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-    return cell
 
 
 def boxes(cell, layer):
@@ -106,7 +105,7 @@ def mos(kind, nodes, params, x, y):
     x -= left
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
 
-    # gate bar above the channel, contacted over every finger
+    # gate bar above the device, contacted over every finger
     gx = round((fingers[0][0] + fingers[-1][2]) / 2, 2)
     centres = [round((box[0] + box[2]) / 2, 2) for box in fingers]
     poly = (min(fingers[0][0], centres[0] - 0.15, gx - 0.25), max(fingers[-1][2], centres[-1] + 0.15, gx + 0.25))
@@ -116,7 +115,7 @@ def mos(kind, nodes, params, x, y):
     rect("m1", x + min(centres[0] - 0.15, gx - 0.2), y + width + 0.27,
          x + max(centres[-1] + 0.15, gx + 0.2), y + width + 0.57)
 
-    # sources joined on Metal1 below the channel
+    # sources joined on Metal1 below the device
     for box in sources:
         rect("m1", x + box[0], y - 0.6, x + box[2], y + 0.01)
     rect("m1", x + sources[0][0] - 0.8, y - 0.9, x + sources[-1][2], y - 0.6)
@@ -220,10 +219,10 @@ for number, (_, taps) in enumerate(channels):
         places.setdefault(net, []).append(tx)
 spines, middle = {}, (X0 + right_edge) / 2
 shared = sorted(net for net in reach if len(reach[net]) > 1)
-left = [net for net in shared if sum(places[net]) / len(places[net]) < middle]
-right = [net for net in shared if net not in left]
-spines.update({net: X0 - 3.0 - TRACK * order for order, net in enumerate(left)})
-spines.update({net: right_edge + 2.5 + TRACK * order for order, net in enumerate(right)})
+on_left = [net for net in shared if sum(places[net]) / len(places[net]) < middle]
+on_right = [net for net in shared if net not in on_left]
+spines.update({net: X0 - 3.0 - TRACK * order for order, net in enumerate(on_left)})
+spines.update({net: right_edge + 2.5 + TRACK * order for order, net in enumerate(on_right)})
 
 tracks = {}
 for number, (base, taps) in enumerate(channels):

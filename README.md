@@ -19,7 +19,9 @@ bias ─► pump, vco, cml, outbuf; vmid to the pump's preset switch; vlo, vlo_i
 
 The monitor is not built yet. It and the rest of what is open are listed in signoff/pending, which CI prints.
 The logic (rtl/, described in doc/logic.md) runs in its cocotb bench around the model but has not been through
-the OpenROAD flow, and the charge pump is not drawn, so no figure is from an extracted layout.
+the OpenROAD flow. The charge pump is drawn (doc/pump_layout.md) and passes DRC and LVS in its own configuration,
+signoff/pump.toml, but the benches of signoff/lacos.toml still simulate its schematic, so no figure in the table
+below is from an extracted layout.
 
 ## Results
 
@@ -134,6 +136,13 @@ Run the closed loop at the typical corner and write the lock-transient plot (doc
 
     make loop
 
+Draw the charge pump and judge it on its own (DRC, LVS, extraction, the mismatch row on the extracted pump and the
+planted layout fault). The layout needs KLayout with the kit's PCells, and `signoff run` reads the GDS that
+`make layout` writes:
+
+    make layout
+    signoff run signoff/pump.toml
+
 Other targets:
 
 | Target | What it runs |
@@ -145,6 +154,8 @@ Other targets:
 | `make signoff` | every bench at every corner |
 | `make results` | doc/results.md and doc/runtime.md from the last whole run |
 | `make crossings` | each block's shortest bench at the four crossings, doc/crossings.md |
+| `make layout` | the pump's GDS (build/gds/pump.gds) and the schematic that LVS compares it with |
+| `make layout-plot` | the same, then doc/pump_layout.png |
 
 `CORNER=slow` or `CORNER=fast` selects another corner.
 
@@ -161,6 +172,7 @@ requirements.txt, and the sign-off benches run with that environment first on th
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block, and circuits/lacos.sp, the analog top level |
+| layout/ | the pump's layout script (pump.py) and the script that draws its picture (plot.py) |
 | rtl/ | the logic, one SystemVerilog module a file, with its timing constants in lacos_pkg.sv |
 | benches/ | sign-off benches (vco.py, pump.py, window.py, johnson.py, bias.py, divider.py, walk.py, model.py, loop.py, logic.py), the output buffer deck, the block decks under blocks/ and the logic's cocotb cases and testbench under logic/ |
 | lacos/ | measurements, the ngspice runner, the stimuli, block fits and closed-loop runs that the model and loop benches share, the loop model, its cold start and jitter estimate, and the plant that the logic bench drives |

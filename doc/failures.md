@@ -632,3 +632,26 @@ bias bench at slow and fast and the window bench's logs at slow and fast met eve
 ### Settling run stopped by its own time-out
 With three loop benches and other runs sharing eight cores, each settling run passed its 40-minute wall-clock
 limit after about 25 CPU minutes and the bench failed. The limit is now 70 minutes, inside the bench's 75.
+
+## Pump layout
+
+### Poly contacts outside the gate bar
+The first DRC run found 38 contacts outside GatPoly (Cnt.g), all on two-finger minimum-length switches. The gate
+bar spanned the fingers only, and a contact centred on the outer finger, rounded to 10 nm, stood 10 nm past the
+bar's end. The bar now reaches 0.15 um beyond the outer contact centres.
+
+### Estimated wire loads refused by LVS
+LVS refused circuits/pump.sp because its four estimated wire loads (cw_*) are ideal capacitors. `make layout`
+now also writes build/lvs/pump.sp without them, and the pump's cell in signoff/pump.toml names that copy as its
+schematic until the loads leave circuits/pump.sp.
+
+### Long tracks on the switch nodes
+With every spine on the left and the steering switches two rows away from their sources, the source nodes carried
+73 to 91 fF of wiring and the whole pump 2239 fF. The switches moved into their sources' rows and each spine now
+runs on the side nearer its net's terminals, which cut the source nodes to 19 to 43 fF and the whole pump to
+1837 fF.
+
+### Mismatch row judged on the schematic
+The first whole run of signoff/pump.toml met the mismatch row in every sample at every corner on the extracted
+pump, but failed the row because the pump bench also holds the bias block, which has no layout. The row stays open
+until the bias block is drawn or the bench stops holding it.

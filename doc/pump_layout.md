@@ -1,0 +1,76 @@
+# Charge pump layout
+
+The charge pump (subcircuits pump and pump_ota in circuits/pump.sp) is drawn by layout/pump.py, a KLayout script
+that places the kit's SG13_dev PCells and draws every wire as a path with its vias. `make layout` writes
+build/gds/pump.gds, and `make layout-plot` draws doc/pump_layout.png from it with layout/plot.py. The script reads
+each device's w, l and ng, and the rppd and cap_cmim sizes, from circuits/pump.sp when it runs, so a resized device
+only lengthens its row. It stops if a device of the schematic is not placed, if a finger width is off the 10 nm grid
+(the PCell would draw it without contacts) or if a port has no wire.
+
+![Pump layout](pump_layout.png)
+
+## Floorplan
+
+The devices sit in seven rows, each packed left to right with 0.6 um between device outlines.
+
+| Row | Well | Devices |
+|---|---|---|
+| 0 | substrate | the three MIM capacitors and the two rppd zero resistors |
+| 1 | substrate | replica amplifier NMOS, bias mirror, dump sink |
+| 2 | substrate | dump amplifier NMOS, NMOS halves of the transmission gates, preset switch, control inverters |
+| 3 | substrate | down source and its replica (common centroid), down steering switches, replica down switch |
+| 4 | NWell | up source and its replica (common centroid), up steering switches, replica up switch |
+| 5 | NWell | replica amplifier PMOS, dump source, PMOS of the preset switch and the inverters |
+| 6 | NWell | dump amplifier PMOS, PMOS halves of the transmission gates |
+
+Each transistor is one PCell with its fingers side by side. A poly bar above the fingers carries the gate to
+Metal1, the sources are joined on Metal1 below the device and the drains on Metal2 across its middle. A 1 um high
+tap strip runs under every transistor row, ptap1 tied to vss in the substrate rows and ntap1 tied to vdd in the
+NWell rows. vss is the only substrate ground.
+
+Above each row is a channel of Metal4 tracks at a 0.6 um pitch, one for every net the row reaches. Every device
+terminal rises on Metal3 to its track. A net that reaches more than one channel gets a Metal3 spine beside the rows,
+on the side nearer its terminals, and the spine joins its tracks. Metal5 and TopMetal1 are used only at the
+capacitors. The bottom plate leaves through a Metal5 tab, and the top plate through a TopMetal1 tab that comes down
+to a Metal5 island of its own. The ports are labelled on their Metal4 tracks.
+
+The steering switches sit in the rows of their sources, so the source nodes have short wires (up_source 43 fF,
+dn_source 29 fF). The transmission gates are split between rows 2 and 6, which puts 60 to 80 fF on up_out, dn_out,
+up_dump and dn_dump. The rows can take longer devices, since only the row length and the
+tracks follow a change of size.
+
+## Common centroid
+
+The up source (xm_up_source) and its replica (xm_rep_up_source) are split into two 3-finger halves each and
+placed A B B A in row 4, with A the main source and B the replica. The down source and its replica are split into
+2-finger halves and placed the same way in row 3. A dummy finger with the same width and length stands at each end
+of both groups, with its gate, source and drain tied to the rail (vdd for the PMOS, vss for the NMOS). The four
+halves of a group share one gate bar and one source bus.
+
+LVS merges the halves back into the schematic's single devices and drops the shorted dummies, so the device list
+of circuits/pump.sp is unchanged. Magic extracts every finger as a device of its own, and the mismatch samples are
+drawn finger by finger.
+
+## Results
+
+From `signoff run signoff/pump.toml` on the extracted layout (capacitance only), with the bias block as a
+schematic:
+
+| Figure | Value |
+|---|---|
+| Area | 31,187 um² (166.7 x 187.1 um) |
+| Wiring capacitance, all nets | 1837 fF |
+| vctrl, dump, rep, vbp wiring | 143, 146, 139, 233 fF |
+| DRC, LVS | clean, 58 devices and 11 ports matched |
+
+| Corner | Mismatch over 0.35 to 0.85 V, 20 samples | Mean up current (sample 1) |
+|---|---|---|
+| tt | 0.025 to 0.742 % | 36.2 uA |
+| slow | 0.054 to 0.587 % | 31.5 uA |
+| fast | 0.031 to 0.850 % | 42.0 uA |
+
+The run judges the row as met on the schematic alone, because the bench also holds the bias block, which has no
+layout. The schematic's estimated wire loads (cw_vctrl 10 fF, cw_dump 5 fF, cw_rep 5 fF, cw_vbp 10 fF) are well
+below the extracted wiring. LVS compares the layout with build/lvs/pump.sp, a copy of circuits/pump.sp without those
+four capacitors that `make layout` writes, because LVS refuses ideal elements. The copy is no longer needed once the
+estimated loads leave the schematic.
