@@ -1,3 +1,4 @@
+import argparse
 import sys
 from pathlib import Path
 
@@ -10,12 +11,20 @@ from lacos.decks import bias_block  # noqa: E402
 from lacos.spice import Corner, SimulationError, table  # noqa: E402
 
 LOW, HIGH, STEP = 0.35, 0.85, 0.01
+REFERENCE = 17.5e-6  # half of the nominal 35 uA pump current
 
 
-def body(corner):
+def references(alone):
+    """The bias block, or for the drawn pump alone an ideal reference current and vmid."""
+    if alone:
+        return [f"iib_pump vdd ib_pump {REFERENCE:.4e}", "vvmid vmid 0 0.6"]
+    return bias_block()
+
+
+def body(corner, alone=False):
     return "\n".join([
         "vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdda}",
-        *bias_block(),
+        *references(alone),
         "vup upsrc 0 0", "rup upsrc up 50", "vupb upbsrc 0 {vdd}", "rupb upbsrc upb 50",
         "vdn dnsrc 0 0", "rdn dnsrc dn 50", "vdnb dnbsrc 0 {vdd}", "rdnb dnbsrc dnb 50",
         "ven en 0 {vdd}", "vpreset preset 0 0",
@@ -31,8 +40,11 @@ def body(corner):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--alone", action="store_true", help="the pump without the bias block")
+    args = parser.parse_args()
     corner = Corner.from_environment()
-    corner.run("pump", "pump currents over the window", body(corner))
+    corner.run("pump", "pump currents over the window", body(corner, args.alone))
     up = table(corner.folder / "pump_up.dat")
     down = table(corner.folder / "pump_down.dat")
     vctrl = up["v-sweep"]
