@@ -78,11 +78,10 @@ logic: venv
 tables: venv
 	$(PYTHON) tests/cases/make_tables.py
 
-# Drawn charge pump, and the schematic that LVS compares it with (the estimated wire loads left out)
+# Drawn charge pump
 layout:
-	mkdir -p build/gds build/lvs
+	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pump.py
-	grep -v '\$$ wire' circuits/pump.sp > build/lvs/pump.sp
 
 layout-plot: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py

@@ -2,7 +2,7 @@
 * Junction areas are left at 0 so the model computes them from w and ng.
 
 * BIAS MIRROR
-xm_bias ibias ibias vss vss sg13_lv_nmos w=20u l=8u ng=2           $ 25 uA reference, half of a down source
+xm_bias ibias ibias vss vss sg13_lv_nmos w=20u l=8u ng=2           $ 17.5 uA reference, half of a down source
 
 * UP SOURCE AND STEERING
 * Every enable switch is a transmission gate. A lone PMOS with its source near
@@ -59,12 +59,6 @@ xm_enb_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm_enb_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm_presetb_p presetb preset vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm_presetb_n presetb preset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* WIRES
-cw_vctrl vctrl vss 10f  $ wire
-cw_dump dump vss 5f     $ wire
-cw_rep rep vss 5f       $ wire
-cw_vbp vbp vss 10f      $ wire
 .ends pump
 
 .subckt pump_ota inp inn out vbn vdd vss

@@ -641,9 +641,9 @@ bar spanned the fingers only, and a contact centred on the outer finger, rounded
 bar's end. The bar now reaches 0.15 um beyond the outer contact centres.
 
 ### Estimated wire loads refused by LVS
-LVS refused circuits/pump.sp because its four estimated wire loads (cw_*) are ideal capacitors. `make layout`
-now also writes build/lvs/pump.sp without them, and the pump's cell in signoff/pump.toml names that copy as its
-schematic until the loads leave circuits/pump.sp.
+LVS refused circuits/pump.sp because its four estimated wire loads (cw_*) are ideal capacitors. For a while
+`make layout` wrote a copy of the schematic without them for LVS. Once every bench took the extracted pump, the
+loads left circuits/pump.sp and LVS reads the schematic itself.
 
 ### Long tracks on the switch nodes
 With every spine on the left and the steering switches two rows away from their sources, the source nodes carried

@@ -69,8 +69,8 @@ schematic:
 | slow | 0.054 to 0.587 % | 31.5 uA |
 | fast | 0.031 to 0.850 % | 42.0 uA |
 
-The run judges the row as met on the schematic alone, because the bench also holds the bias block, which has no
-layout. The schematic's estimated wire loads (cw_vctrl 10 fF, cw_dump 5 fF, cw_rep 5 fF, cw_vbp 10 fF) are well
-below the extracted wiring. LVS compares the layout with build/lvs/pump.sp, a copy of circuits/pump.sp without those
-four capacitors that `make layout` writes, because LVS refuses ideal elements. The copy is no longer needed once the
-estimated loads leave the schematic.
+The bench runs the pump alone from an ideal 17.5 uA reference current (`benches/pump.py --alone`), so that the row
+is judged on the drawn block only. The figures above are from an earlier run that also held the bias block's
+schematic, which the sign-off counted as met on the schematic only. The schematic's estimated wire loads (cw_vctrl
+10 fF, cw_dump 5 fF, cw_rep 5 fF, cw_vbp 10 fF) were well below the extracted wiring and have been removed, since
+every bench that holds the pump now simulates its extraction.
