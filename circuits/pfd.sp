@@ -35,19 +35,22 @@ xmn_both_b reset fb_y vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xc_delay reset vss cap_cmim w=1.2u l=1.2u  $ 2.2 fF trims the reset pulse
 
 * UP OUTPUTS
+* The up drivers are unequal on purpose. At vctrl 0.35 V the PMOS switches conduct only with
+* their gates near 0 V, and at 0.85 V the up source node has no headroom to hold charge, so
+* up rises slower than upb and upb rises late. Both were trimmed on the offset testbench.
 xmp_up_i up_i up_q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ fan-out of three to the output inverter
 xmn_up_i up_i up_q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmp_up up up_i vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2  $ about 25 fF of PMOS switch gate, edges near 40 ps
-xmn_up up up_i vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+xmp_up up up_i vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ rises slower than upb, which evens the up charge over vctrl
+xmn_up up up_i vss vss sg13_lv_nmos w=3u l=0.13u ng=2  $ about 25 fF of PMOS switch gate, edges near 40 ps
 xmn_up_pass up_t vdd up_q vss sg13_lv_nmos w=0.7u l=0.13u ng=1  $ always-on pass gate, sized so upb crosses with up
 xmp_up_pass up_t vss up_q vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
-xmp_upb upb up_t vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2  $ fall faster than rise, to meet up
+xmp_upb upb up_t vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ its rise ends the up pulse, set for zero net charge at zero skew
 xmn_upb upb up_t vss vss sg13_lv_nmos w=3.6u l=0.13u ng=2
 
 * DOWN OUTPUTS
-xmp_dn_i dn_i dn_q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmp_dn_i dn_i dn_q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ same as up, so both flip-flops see equal loads
 xmn_dn_i dn_i dn_q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmp_dn dn dn_i vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2  $ same as up, so both flip-flops see equal loads
+xmp_dn dn dn_i vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2  $ edges near 40 ps on the NMOS switch gates
 xmn_dn dn dn_i vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 xmn_dn_pass dn_t vdd dn_q vss sg13_lv_nmos w=0.7u l=0.13u ng=1
 xmp_dn_pass dn_t vss dn_q vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
