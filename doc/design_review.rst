@@ -177,8 +177,15 @@ covers each case, or the part that will once it is built.
      - The PFD and pump's zero of net charge reached +9.5 ps at slow and 0.85 V on the schematic, leaving
        little of the 10 ps row for the layout.
      - High
-     - Bring the zero within +-3 ps at 0.35, 0.6 and 0.85 V at every corner before the pump is drawn.
-     - Pending with the drawn pump and the offset bench (pump_layout, lacos:spec:static_error).
+     - Bring the zero within +-3 ps at 0.35, 0.6 and 0.85 V at every corner before the pump is drawn. The
+       PFD's up driver PMOS went from 6 to 4 um and its upb driver PMOS from 5 to 4 um, so up rises more
+       slowly than upb and upb rises later. On the schematic the zero is now +2.2, -1.6 and 0.0 ps at tt,
+       +0.3, -2.4 and -0.3 ps at slow and +2.6, -1.0 and +1.7 ps at fast (0.35, 0.6 and 0.85 V), from +6.4
+       ps at tt and 0.35 V before.
+     - The PFD and pump offset testbench, run by hand at tt, slow and fast on the schematic without
+       mismatch. Pump bench with 20 mismatch samples at tt and slow, johnson and divider benches at tt. The
+       loop and model benches were not rerun. Pending with the drawn pump and the offset bench (pump_layout,
+       lacos:spec:static_error).
    * - T8
      - At slow the walk at a frozen code was +41 mV from 0.60 V but +77 mV from 0.70 V, because the
        oscillator's gain falls by a fifth with temperature.

@@ -632,3 +632,90 @@ bias bench at slow and fast and the window bench's logs at slow and fast met eve
 ### Settling run stopped by its own time-out
 With three loop benches and other runs sharing eight cores, each settling run passed its 40-minute wall-clock
 limit after about 25 CPU minutes and the bench failed. The limit is now 70 minutes, inside the bench's 75.
+
+## Zero of net charge
+
+### Zero of 6 ps at the low end of the window
+
+The offset testbench (two reference receivers, the PFD, the pump and the bias block, vctrl held by a source)
+was run by hand at tt, slow and fast with each corner's model sections, temperature and supplies, on the
+schematic and without mismatch. Before this change the zero of the net charge sat at these skews (feedback
+minus reference), with the slope of the charge against skew in brackets.
+
+| corner | 0.35 V | 0.60 V | 0.85 V |
+|---|---|---|---|
+| tt | +6.4 ps (62 uA) | +0.9 ps (62 uA) | +0.1 ps (59 uA) |
+| slow | +5.8 ps (52 uA) | +1.0 ps (53 uA) | +5.0 ps (47 uA) |
+| fast | +6.1 ps (80 uA) | +1.0 ps (80 uA) | -1.5 ps (77 uA) |
+
+To find the cause, a copy of the testbench was run at zero skew with a zero-volt source in series with each
+output switch in a copy of the pump. At tt and 0.35 V the up branch delivered 4.44 fC a cycle and the down
+branch 4.83 fC, while at 0.85 V both delivered 5.16 fC. Over the same range the DC current rises only from
+35.3 to 37.0 uA, so the up pulse loses about 11 ps of its width at the low end of the window.
+
+Two effects set the up charge.
+
+- The up switches have their bulk at vdd. At vctrl 0.35 V the up source node sits at 0.58 V, so a switch
+  conducts only once its gate is within about 0.15 V of ground. Both up switches are then off for much of
+  each edge, and the edge shapes of up and upb decide where the pulse starts and ends.
+- At vctrl 0.85 V the up source node is only 20 mV above vctrl at slow. If both up switches are off at the
+  start of a pulse, the source leaves saturation, so its charge is lost instead of being held on the node
+  and delivered once the output switch turns on.
+
+### Attempts
+
+Each attempt was first run on the zero-skew copy. The table gives the net charge a cycle there, in fC, at
+0.35, 0.60 and 0.85 V. A charge q moves the zero by about -q over the slope, which is 42 to 80 uA, so
+0.1 fC is about 1.3 to 2.4 ps. The limit of 3 ps is 0.13 to 0.24 fC.
+
+| attempt | tt | slow | fast |
+|---|---|---|---|
+| starting point | -0.39, -0.05, 0.00 | -0.30, -0.05, -0.23 | -0.48, -0.08, +0.12 |
+| 1, crossings moved to the rail that turns each pair on | -0.47, -0.26, -0.57 | -0.32, -0.25, -0.10 | -0.58, -0.30, -1.05 |
+| 2, down switches 12 um, as heavy as the up switches | -0.74, 0.00, +0.06 | -0.39, +0.07, -0.16 | -0.94, -0.08, +0.20 |
+| 3, up driver PMOS 4 um | -0.30, -0.06, -0.13 | -0.20, -0.06, -0.19 | -0.37, -0.08, -0.24 |
+| 4, as 3 with a smaller up pass gate | -0.12, -0.10, -0.45 | 0.00, -0.10, -0.19 | -0.31, -0.21, -1.24 |
+| 5, as 3 with the upb driver PMOS at 3.5 um | -0.04, +0.16, +0.06 | +0.08, +0.20, +0.12 | -0.10, +0.14, -0.08 |
+| 6, as 3 with the upb driver PMOS at 4 um | -0.12, +0.09, 0.00 | -0.01, +0.12, +0.01 | -0.19, +0.07, -0.13 |
+
+1. The up and upb drivers were given weaker PMOS and stronger NMOS devices, and the dn and dnb drivers the
+   reverse, so that each steering pair crosses near the level that turns it on. The spread over vctrl fell at
+   tt, but the up pulse at half supply shrank to 114 ps against 151 ps for the down pulse, and the charge at
+   fast and 0.85 V reached -1.05 fC. Rejected.
+2. The down switches in the pump (dn_out, dn_dump and rep_dn_out) were widened from 4 to 12 um, so that dn and
+   dnb carry the same gate load as up and upb. The down edges then came 7 ps later and matched the up edges,
+   but the wider NMOS switches delivered 0.37 fC more at 0.35 V, which doubled the error there. Rejected.
+3. The PMOS of the up driver went from 6 to 4 um. Up rises more slowly than upb, which lengthens the up pulse
+   where the switches need their gates near ground (0.35 V) against mid-supply (0.85 V). The spread over
+   vctrl fell from 0.39 to 0.24 fC at tt and to 0.14 fC at slow, with the up pulse still short at every point.
+4. The up pass gate was cut to 0.45 and 0.9 um, which moved both upb edges 9 ps later. At 0.85 V the later
+   upb fall left both up switches off at the start of the pulse, and the charge there fell by 1.0 fC at fast.
+   This is the headroom loss above, and the attempt was rejected.
+5. With attempt 3, the PMOS of the upb driver went from 5 to 3.5 um, which delays only the rise of upb and
+   so the end of the up pulse. The charge crossed zero, and slow at 0.6 V reached +0.20 fC, about -4 ps with the
+   testbench's slope there.
+6. The upb driver PMOS at 4 um lies between attempts 3 and 5 and was kept.
+
+### Result
+
+The PFD's up driver PMOS is 4 um (was 6 um) and its upb driver PMOS 4 um (was 5 um). The pump is unchanged.
+The offset testbench, run by hand on the schematic as above, now gives these zeros.
+
+| corner | 0.35 V | 0.60 V | 0.85 V | CPU time |
+|---|---|---|---|---|
+| tt | +2.2 ps (55 uA) | -1.6 ps (57 uA) | 0.0 ps (54 uA) | 381 s |
+| slow | +0.3 ps (47 uA) | -2.4 ps (48 uA) | -0.3 ps (42 uA) | 407 s |
+| fast | +2.6 ps (70 uA) | -1.0 ps (72 uA) | +1.7 ps (73 uA) | 367 s |
+
+The reset path is unchanged, so the pulse is still shortest at fast. There, at 0.35 V and zero skew, the up
+branch delivered 3.80 fC, which is 93 ps of its 40.8 uA DC current for a pulse 96 ps wide at half supply, so
+the pump still turns fully on. The pump bench with 20 mismatch samples reads 0.084 to 0.734% at tt and 0.053
+to 0.593% at slow, and the johnson and divider benches meet their rows at tt.
+
+### Still open
+
+- The margin is small: 0.4 ps at fast and 0.35 V, and 0.6 ps at slow and 0.6 V. The zero is higher at the
+  ends of the window than at 0.6 V at every corner, and no change tried here moved the middle alone.
+- The slope is still 1.3 to 1.7 times the pump current, because the PFD's pulse width difference grows with
+  skew. The loop bench's detector fit interpolates between its points at 0 and +-40 ps of skew, so its zero will differ from
+  the figures above. The loop and model benches were not run after this change.
