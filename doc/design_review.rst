@@ -183,8 +183,8 @@ covers each case, or the part that will once it is built.
        +0.3, -2.4 and -0.3 ps at slow and +2.6, -1.0 and +1.7 ps at fast (0.35, 0.6 and 0.85 V), from +6.4
        ps at tt and 0.35 V before.
      - The PFD and pump offset testbench, run by hand at tt, slow and fast on the schematic without
-       mismatch. Pump bench with 20 mismatch samples at tt and slow, johnson and divider benches at tt. The
-       loop and model benches were not rerun. Pending with the drawn pump and the offset bench (pump_layout,
+       mismatch. Pump bench with 20 mismatch samples at tt and slow, johnson bench at every corner and
+       divider bench at tt and slow. The loop and model benches were not rerun. Pending with the drawn pump and the offset bench (pump_layout,
        lacos:spec:static_error).
    * - T8
      - At slow the walk at a frozen code was +41 mV from 0.60 V but +77 mV from 0.70 V, because the
