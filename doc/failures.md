@@ -710,7 +710,7 @@ The offset testbench, run by hand on the schematic as above, now gives these zer
 The reset path is unchanged, so the pulse is still shortest at fast. There, at 0.35 V and zero skew, the up
 branch delivered 3.80 fC, which is 93 ps of its 40.8 uA DC current for a pulse 96 ps wide at half supply, so
 the pump still turns fully on. The pump bench with 20 mismatch samples reads 0.084 to 0.734% at tt and 0.053
-to 0.593% at slow, The johnson bench meets its rows at tt, slow and fast and the divider bench at tt and slow.
+to 0.593% at slow. The johnson bench meets its rows at tt, slow and fast and the divider bench at tt and slow.
 
 ### Still open
 
