@@ -312,3 +312,38 @@ def lock_walk(volts, start, end, locks):
     """Signed walk of each lock voltage in locks, when the band is frozen with the loop at that voltage on
     tuning curve start and the loop relocks to the same frequency on curve end (both sampled at volts)."""
     return [control_voltage(volts, end, tuned_frequency(volts, start, lock)) - lock for lock in locks]
+
+
+def worst_signed(values):
+    """The figure of largest magnitude, with its sign; the first of equal magnitudes."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite figures to pick from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def charge_zero(skews, charges, reach=1.0):
+    """Skew at which the net pump charge a cycle is zero, from a straight line through two or more (skew,
+    charge) points, and whether it lies outside their span.
+
+    Charge must rise with skew (feedback later gives more up charge), so a falling line means a swapped edge or
+    sign and fails. A zero outside the span is extrapolated along the line, which holds while both pulses are
+    on, up to reach times the span beyond its nearer end; further out it fails."""
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if skews.ndim != 1 or skews.shape != charges.shape or skews.size < 2:
+        raise MeasureError("the zero needs two or more skews, each with one charge")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a skew or charge is not a number")
+    span = np.ptp(skews)
+    if span == 0:
+        raise MeasureError("the skews must differ")
+    gain, offset = np.polyfit(skews, charges, 1)
+    if gain <= 0:
+        raise MeasureError(f"net charge falls with skew ({gain * 1e6:.3g} uA), so an edge or sign is swapped")
+    found = -offset / gain
+    beyond = max(skews.min() - found, found - skews.max())
+    if beyond > reach * span:
+        raise MeasureError(f"the zero at {found * 1e12:.2f} ps lies more than {reach:g} spans outside "
+                           f"{skews.min() * 1e12:.2f} to {skews.max() * 1e12:.2f} ps")
+    return float(found), bool(beyond > 0)

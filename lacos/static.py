@@ -1,0 +1,92 @@
+import numpy as np
+
+from . import measure
+from .decks import bias_block
+from .spice import table
+from .stimuli import trapezoid
+
+REFERENCE_HZ = 500e6
+PERIOD = 1.0 / REFERENCE_HZ
+SOURCE_DELAY = PERIOD / 4
+RELEASE = SOURCE_DELAY - 0.3e-9  # PFD reset released before the first edges
+SKEWS = (-10e-12, 10e-12)  # feedback minus reference, bracketing the zero
+SETTLE_CYCLES = 2  # the net charge a cycle settles to 0.01 fC within two cycles
+COUNTED_CYCLES = 2
+STEP = 1e-12
+MAX_STEP = 5e-12  # agrees with a 2 ps step to 0.001 fC a cycle, where 10 ps was 0.01 fC out
+
+
+def detector(corner, vctrl=None):
+    """Two receivers from one 500 MHz source and its delayed copy (skew parameter), the PFD, the pump and the
+    filter. With vctrl a source holds the control node there; without, the caller loads and starts it."""
+    lines = [
+        "vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdda}",
+        f".param source_delay={SOURCE_DELAY:.6e} skew=0",
+        trapezoid("vref", "refsrc", SOURCE_DELAY, PERIOD), "rref refsrc ref_in 50",
+        trapezoid("vfb", "fbsrc", "{source_delay + skew}", PERIOD), "rfb fbsrc fb_in 50",
+        "xref ref_in ref vdd 0 refrx", "xfb fb_in fb vdd 0 refrx",
+        "cw_ref ref 0 10f", "cw_fb fb 0 10f",  # wire and the monitor's input
+        # The divide-by-4 clock gates (5.2 um at 0.13 um) stand as capacitance, since the rings cost a quarter
+        # of the run and need a starting state.
+        "cin_ref4 ref 0 8f", "cin_fb4 fb 0 8f",
+        "xpfd ref fb rst up upb dn dnb vdd 0 pfd",
+        f"vrst rst 0 pwl(0 {corner.vdd} {RELEASE:.4e} {corner.vdd} {RELEASE + 50e-12:.4e} 0)",
+        "ven en 0 {vdd}", "vpreset preset 0 0",
+        "xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 pump",
+        "xfilter vctrl 0 filter",
+        "cw_vctrl vctrl 0 20f",  # wire to the oscillator and window comparators
+    ]
+    if vctrl is not None:
+        lines += [f".param hold={vctrl:.5f}", "vctrl vctrl 0 {hold}"]
+    return lines
+
+
+def transient(name, skew, stop=SOURCE_DELAY + (SETTLE_CYCLES + COUNTED_CYCLES) * PERIOD + 0.4e-9,
+              saved="v(ref) v(fb) i(vctrl)"):
+    """Control lines of one transient at a skew, from the operating point, written to name.dat. The default stop
+    leaves the edge that closes the last counted cycle."""
+    return [f"alterparam skew = {skew:.4e}", "reset", f"tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
+            f"wrdata {name}.dat {saved}", "destroy all"]
+
+
+def bracket_body(corner, volts, skews=SKEWS, bias=None):
+    """One deck with the control node held at each voltage in turn and a transient at each skew."""
+    lines = [*(bias if bias is not None else bias_block()), *detector(corner, volts[0]),
+             ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
+    for vctrl in volts:
+        lines.append(f"alterparam hold = {vctrl:.5f}")
+        for index, skew in enumerate(skews):
+            lines += transient(run_name(vctrl, index), skew)
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def run_name(vctrl, index):
+    return f"bracket_v{round(vctrl * 1000)}_{index}"
+
+
+def net_charge(corner, name):
+    """Measured skew (feedback minus reference at the PFD inputs) and net charge a cycle into vctrl over the
+    counted cycles, after the settling ones."""
+    data = table(corner.folder / f"{name}.dat")
+    time = data["time"]
+    reference = measure.crossings(time, data["v(ref)"], corner.vdd / 2)
+    feedback = measure.crossings(time, data["v(fb)"], corner.vdd / 2)
+    counted = reference[reference > SOURCE_DELAY + (SETTLE_CYCLES - 0.5) * PERIOD]
+    if counted.size < COUNTED_CYCLES + 1:
+        raise measure.MeasureError(f"{name}: {counted.size} reference edges after settling, "
+                                   f"fewer than the {COUNTED_CYCLES + 1} needed")
+    _, errors = measure.phase_errors(counted[:COUNTED_CYCLES + 1], feedback)
+    if errors.size != COUNTED_CYCLES + 1:
+        raise measure.MeasureError(f"{name}: a reference edge has no feedback edge near it")
+    # The source's current flows into vctrl when the pump sources, so up charge reads positive.
+    charge = measure.charge_per_cycle(time, data["i(vctrl)"], counted, COUNTED_CYCLES)
+    return float(np.mean(errors)), charge
+
+
+def zero(corner, vctrl, count=len(SKEWS)):
+    """Zero of net charge at one control voltage from its bracketing transients, with the points behind it."""
+    points = [net_charge(corner, run_name(vctrl, index)) for index in range(count)]
+    skews, charges = zip(*points)
+    found, outside = measure.charge_zero(skews, charges)
+    return found, outside, points
