@@ -60,8 +60,8 @@ def ripple_body(corner, vlock, skew):
 
 
 def ripple(corner, vlock, skew):
-    """Component of vctrl at fref over the last cycles, its drift a cycle and the worst change of a window
-    output."""
+    """Component of vctrl at fref over the last cycles and its drift a cycle. A window output that moves over
+    those cycles fails the run."""
     corner.run("ripple", "pfd, pump, filter and window in steady lock", ripple_body(corner, vlock, skew))
     data = table(corner.folder / "ripple.dat")
     time, vctrl = data["time"], data["v(vctrl)"]

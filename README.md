@@ -162,7 +162,7 @@ requirements.txt, and the sign-off benches run with that environment first on th
 |---|---|
 | circuits/ | one subcircuit a block, and circuits/lacos.sp, the analog top level |
 | rtl/ | the logic, one SystemVerilog module a file, with its timing constants in lacos_pkg.sv |
-| benches/ | sign-off benches (vco.py, pump.py, window.py, johnson.py, bias.py, divider.py, walk.py, model.py, loop.py, logic.py), the output buffer deck, the block decks under blocks/ and the logic's cocotb cases and testbench under logic/ |
+| benches/ | sign-off benches (vco.py, pump.py, window.py, johnson.py, bias.py, divider.py, walk.py, offset.py, spur.py, model.py, loop.py, logic.py), the output buffer deck, the block decks under blocks/ and the logic's cocotb cases and testbench under logic/ |
 | lacos/ | measurements, the ngspice runner, the stimuli, block fits and closed-loop runs that the model and loop benches share, the loop model, its cold start and jitter estimate, and the plant that the logic bench drives |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, failure notes and plots |

@@ -632,3 +632,39 @@ bias bench at slow and fast and the window bench's logs at slow and fast met eve
 ### Settling run stopped by its own time-out
 With three loop benches and other runs sharing eight cores, each settling run passed its 40-minute wall-clock
 limit after about 25 CPU minutes and the bench failed. The limit is now 70 minutes, inside the bench's 75.
+
+## Offset and spur benches
+
+### No operating point with the divide-by-4 rings on ref and fb
+The first offset deck loaded both receiver outputs with their tspcdiv4 stages. Source stepping failed and the
+transient operating point ran for 12 CPU minutes without a step, because a ring clocked from a receiver output
+at mid-supply has no point the solver finds (as in the top level). The rings are now replaced by 8 fF each, the
+gate capacitance of their 5.2 um of clock devices, which also saves a quarter of each step.
+
+### Every control voltage gave the same zero
+The first deck moved the vctrl source with `alter` before each `reset`, and all three voltages read +6.41 ps.
+The `reset` that applies a new skew rebuilds the circuit from the deck and drops the alter. The voltage is now a
+parameter changed by alterparam, like the skew.
+
+### Transients over budget
+Two settling and four counted cycles at a 2 ps step took 57 CPU seconds a transient, about 6 minutes for the six
+of a sample against the 1 minute planned. With no step limit the same run took 105 s. The net charge a cycle is
+within 0.002 fC of its final value after one cycle, so the bench now settles for two and counts two, and a 5 ps
+step limit agrees with 2 ps to 0.001 fC a cycle (10 ps was 0.01 fC out). A sample now takes 80 to 85 CPU seconds.
+
+### Drift fitted with the harmonics leaked into the fundamental
+The first ripple measurement fitted an offset, a straight line and six harmonics of fref together. A ramp over
+whole cycles is not orthogonal to the harmonics above the sixth, and on a 100 ps pulse train the fundamental read
+4% high in the unit test. The drift is now taken from the mean of each cycle and removed before a single-bin
+Fourier sum over whole cycles.
+
+### Static error over 10 ps with mismatch
+With 8 mismatch samples the zero of net charge reached +12.03 ps at tt, +16.84 ps at slow and +10.20 ps at fast
+(sample 4 each time), against the 10 ps static_error row, and 4 or 5 of 8 samples at each corner exceed the 5 ps
+project row. The nominal zeros are within 6.5 ps at every corner, and the sigma with mismatch is 3.4 to 6.6 ps at
+each voltage, with the three voltages moving together. A hand run of sample 4 at 0.60 V with the skew at its zero (+8.7 ps) saved the
+PFD outputs. The up pulse was 5.8 ps longer than the down pulse, against 0.3 ps without mismatch, while upb
+was 0.4 ps shorter than dnb, against 4.9 ps longer. A DC current mismatch would need 4% to explain 5.8 ps on a
+139 ps pulse, and the pump bench reads under 0.8%. Most of the spread therefore comes from the timing of the true
+and complement switch drives, which the pump's steering pairs turn into charge, and the PFD's delay from ref to
+up exceeds that from fb to dn by 8 ps nominally and 13 ps in sample 4. Not fixed yet; the rows stay pending.

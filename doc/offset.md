@@ -1,0 +1,118 @@
+# Static phase error and reference spur
+
+Two command benches judge the PFD, the pump and the filter in lock. The offset bench (benches/offset.py) finds
+the reference-to-feedback skew at which the pump delivers no net charge, which is where the loop settles, and
+the spur bench (benches/spur.py) runs the same blocks in steady lock at that skew and turns the control ripple
+at the reference frequency into a spur with the oscillator's simulated gain. The measurements are in
+lacos/static.py, lacos/spur.py and lacos/measure.py, with their tests in tests/test_static.py and
+tests/test_spur.py.
+
+## Offset bench
+
+One 500 MHz trapezoid source (0.8 Vpp, 80 ps edges, 50 ohm) feeds the reference receiver, and a copy delayed by
+the skew feeds a second receiver in place of the feedback divider. Both receivers drive the PFD, each with 10 fF
+of wire and 8 fF for the divide-by-4 clock gates, which stand as capacitance because the rings need a starting
+state and cost a quarter of the run. The PFD drives the pump, fed by the bias block, and the pump drives the filter
+with 20 fF of wire. A source holds vctrl at 0.35, 0.60 and 0.85 V in turn, so its current is the pump's net
+output. The PFD is held reset until 0.3 ns before the first edge.
+
+At each voltage two transients are run, with the feedback 10 ps early and 10 ps late. Each runs four reference
+cycles from the operating point, and the net charge into vctrl is integrated over the last two, from half a period
+before a reference edge. The skew of each transient is measured at the PFD inputs (rising crossings at vdd/2),
+so a mismatch between the two receivers moves the bracket but not the result. The zero of net charge is taken
+from the straight line through the two points. All six transients are one ngspice run, the voltage and the skew
+being parameters changed by alterparam.
+
+We use these conventions:
+
+- Skew is the feedback edge less the reference edge, so a late feedback is positive.
+- Net charge is positive when the pump sources into vctrl.
+- The zero is the skew at which the net charge is zero. A positive zero means the loop locks with the feedback
+  late.
+
+The charge must rise with skew, or the measurement fails as a swapped edge or sign. A zero outside the bracket is
+extrapolated along the line, and the bench prints a comment saying so. It fails if the zero lies more than one
+bracket width beyond it. A hand sweep of eight skews from -30 to +20 ps at tt and 0.60 V (schematic) checked the
+line. Inside the bracket the points lie within 0.003 fC a cycle of the line through -10 and +10 ps, and the
+two-point zero is 0.03 ps from a fit of five points. At +20 ps that line is 0.04 fC (0.7 ps) off and at -30 ps
+0.07 fC (1.1 ps), so an extrapolated zero carries an error of the order of half a picosecond.
+
+The bench prints:
+
+| Figure | Meaning |
+|---|---|
+| static_error_ps | largest magnitude of the three zeros |
+| static_error_signed_ps | the same zero with its sign |
+| zero_0p35_ps, zero_0p60_ps, zero_0p85_ps | the zero at each control voltage |
+| cpu_s | CPU time of the script and its ngspice run |
+
+The phase monitor is still to be built. Its step will take the three zeros that `zeros()` returns and run one
+more transient at each voltage with the skew set to the zero (`static.transient`), where the monitor's search
+reads the error. The monitor then reads the static error itself rather than the bracket's imposed skew.
+
+## Spur bench
+
+The spur bench first finds the lock point for 16 GHz. The oscillator with its coil, first two dividers and
+output buffer (as the vco bench drives it) is run at codes 0 and 31 at 0.6 V, the code for 16 GHz is predicted
+from them, and that code is run at 0.5, 0.6 and 0.7 V. If 16 GHz lies outside those points the code moves by one,
+at most three times. A quadratic through the three points gives the lock voltage and the oscillator's gain there.
+
+Two bracketing transients at the lock voltage then give that corner's zero of net charge, as in the offset bench.
+The benches share no results, so the spur bench finds its own.
+
+The steady-lock run has the same receivers, PFD, pump and filter, with the window comparators and the bias
+block's taps on vctrl as in the analog top level, 20 fF of wire and 50 fF for the oscillator's varactor channels.
+No source is on vctrl. It starts at the lock voltage (.ic on vctrl alone, so the filter's inner node starts
+there too) with the skew at the zero, and runs ten reference cycles. The component of vctrl at 500 MHz is taken
+over the last four cycles after removing the drift, which is found from the mean of each cycle. The drift is the
+charge on C2 relaxing into C1 with a time constant near 40 ns, and it reads 6 to 8 uV a cycle. The window
+outputs must not move over the same cycles.
+
+For a sinusoidal FM ripple of amplitude A at fref, narrow-band FM gives each sideband half the modulation index,
+so
+
+    spur_dbc = 20 log10(Kvco A / (2 fref))
+
+The bench prints spur_dbc, ripple_uv (A), kvco_mhz_v, lock_v, zero_ps and cpu_s.
+
+## Results
+
+Every figure below is from the schematic. Each run is `signoff sim signoff/lacos.toml BENCH --corner CORNER`
+with the options given.
+
+| Corner | Run | zero at 0.35 V (ps) | zero at 0.60 V (ps) | zero at 0.85 V (ps) | static_error_ps | CPU |
+|---|---|---|---|---|---|---|
+| tt | --samples 0 | +6.41 | +0.86 | -0.08 | 6.41 | 86 s |
+| slow | --samples 0 | +5.79 | +0.96 | +4.64 | 5.79 | 84 s |
+| fast | --samples 0 | +6.05 | +1.05 | -1.63 | 6.05 | 79 s |
+
+With mismatch (--samples 8 -j 2) the zeros spread far more than they move between corners:
+
+| Corner | static_error_ps | static_error_signed_ps | sigma of a zero | over 10 ps | over 5 ps | CPU a sample |
+|---|---|---|---|---|---|---|
+| tt | 2.28 to 12.03 | -3.91 to +12.03 | 4.4 to 5.0 ps | 2 of 8 | 4 of 8 | 80 to 84 s |
+| slow | 3.17 to 16.84 | -4.29 to +16.84 | 5.3 to 6.6 ps | 2 of 8 | 5 of 8 | 81 to 94 s |
+| fast | 3.13 to 10.20 | -4.67 to +10.20 | 3.4 to 3.8 ps | 1 of 8 | 4 of 8 | 79 to 84 s |
+
+In each sample the three voltages move together, and the worst sample is sample 4 at every corner. The
+locked static_error row (10 ps) and the project's static_error_monitor row (5 ps) are missed on the schematic,
+and both stay pending until the PFD and pump are changed. In 8 of the 24 samples at least one zero lay outside
+the bracket and was extrapolated, by up to 7.4 ps beyond its end. The receivers' mismatch moves the bracket as
+measured at the PFD by up to 7 ps (-17.25 and +2.75 ps in slow sample 8), which accounts for part of that.
+
+| Corner | Code | lock_v (V) | kvco_mhz_v | zero_ps | ripple_uv | spur_dbc | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 10 | 0.5552 | 645.8 | +3.21 | 114.33 | -82.63 | 98 s |
+| slow | 3 | 0.6394 | 593.3 | +0.57 | 134.61 | -81.95 | 102 s |
+| fast | 20 | 0.5687 | 660.5 | +2.53 | 95.89 | -83.97 | 101 s |
+
+The spur is about 40 dB inside its -42 dBc row and its -45 dBc stretch row. At tt the steady-lock run with a
+1 ps step in place of 5 ps gave 114.24 uV against 114.32 uV, and a relative tolerance of 1e-4 gave the same
+114.31 uV, so the step does not set the figure.
+
+## Schematic and extracted blocks
+
+Every block in these runs is its schematic with estimated wire loads. Once the pump is drawn, signoff puts its
+extracted netlist in place of the schematic in both benches, since both list the pump among their cells. Both
+benches take every block from signoff's netlist and probe no node inside the pump, so they run unchanged on the
+extracted pump. The PFD, receivers, filter, bias block and window remain schematics until they are drawn.
