@@ -10,8 +10,8 @@ PERIOD = 1.0 / REFERENCE_HZ
 SOURCE_DELAY = PERIOD / 4
 RELEASE = SOURCE_DELAY - 0.3e-9  # PFD reset released before the first edges
 SKEWS = (-10e-12, 10e-12)  # feedback minus reference, bracketing the zero
-SETTLE_CYCLES = 2  # the net charge a cycle settles to 0.01 fC within two cycles
-COUNTED_CYCLES = 2
+SETTLE_CYCLES = 2  # the net charge a cycle is within 0.002 fC of its final value after one
+COUNTED_CYCLES = 1
 STEP = 1e-12
 MAX_STEP = 5e-12  # agrees with a 2 ps step to 0.001 fC a cycle, where 10 ps was 0.01 fC out
 

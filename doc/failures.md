@@ -647,10 +647,10 @@ The `reset` that applies a new skew rebuilds the circuit from the deck and drops
 parameter changed by alterparam, like the skew.
 
 ### Transients over budget
-Two settling and four counted cycles at a 2 ps step took 57 CPU seconds a transient, about 6 minutes for the six
+Three settling and four counted cycles at a 2 ps step took 57 CPU seconds a transient, about 6 minutes for the six
 of a sample against the 1 minute planned. With no step limit the same run took 105 s. The net charge a cycle is
-within 0.002 fC of its final value after one cycle, so the bench now settles for two and counts two, and a 5 ps
-step limit agrees with 2 ps to 0.001 fC a cycle (10 ps was 0.01 fC out). A sample now takes 80 to 85 CPU seconds.
+within 0.002 fC (0.03 ps) of its final value after one cycle, so the bench now settles for two and counts one, and
+a 5 ps step limit agrees with 2 ps to 0.001 fC a cycle (10 ps was 0.01 fC out). A sample now takes 53 to 72 CPU seconds.
 
 ### Drift fitted with the harmonics leaked into the fundamental
 The first ripple measurement fitted an offset, a straight line and six harmonics of fref together. A ramp over
@@ -659,7 +659,7 @@ whole cycles is not orthogonal to the harmonics above the sixth, and on a 100 ps
 Fourier sum over whole cycles.
 
 ### Static error over 10 ps with mismatch
-With 8 mismatch samples the zero of net charge reached +12.03 ps at tt, +16.84 ps at slow and +10.20 ps at fast
+With 8 mismatch samples the zero of net charge reached +12.03 ps at tt, +16.79 ps at slow and +10.20 ps at fast
 (sample 4 each time), against the 10 ps static_error row, and 4 or 5 of 8 samples at each corner exceed the 5 ps
 project row. The nominal zeros are within 6.5 ps at every corner, and the sigma with mismatch is 3.4 to 6.6 ps at
 each voltage, with the three voltages moving together. A hand run of sample 4 at 0.60 V with the skew at its zero (+8.7 ps) saved the

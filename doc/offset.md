@@ -16,8 +16,8 @@ state and cost a quarter of the run. The PFD drives the pump, fed by the bias bl
 with 20 fF of wire. A source holds vctrl at 0.35, 0.60 and 0.85 V in turn, so its current is the pump's net
 output. The PFD is held reset until 0.3 ns before the first edge.
 
-At each voltage two transients are run, with the feedback 10 ps early and 10 ps late. Each runs four reference
-cycles from the operating point, and the net charge into vctrl is integrated over the last two, from half a period
+At each voltage two transients are run, with the feedback 10 ps early and 10 ps late. Each runs three reference
+cycles from the operating point, and the net charge into vctrl is integrated over the third, from half a period
 before a reference edge. The skew of each transient is measured at the PFD inputs (rising crossings at vdd/2),
 so a mismatch between the two receivers moves the bracket but not the result. The zero of net charge is taken
 from the straight line through the two points. All six transients are one ngspice run, the voltage and the skew
@@ -82,29 +82,29 @@ with the options given.
 
 | Corner | Run | zero at 0.35 V (ps) | zero at 0.60 V (ps) | zero at 0.85 V (ps) | static_error_ps | CPU |
 |---|---|---|---|---|---|---|
-| tt | --samples 0 | +6.41 | +0.86 | -0.08 | 6.41 | 86 s |
-| slow | --samples 0 | +5.79 | +0.96 | +4.64 | 5.79 | 84 s |
-| fast | --samples 0 | +6.05 | +1.05 | -1.63 | 6.05 | 79 s |
+| tt | --samples 0 | +6.41 | +0.86 | -0.12 | 6.41 | 63 s |
+| slow | --samples 0 | +5.78 | +0.94 | +4.56 | 5.78 | 66 s |
+| fast | --samples 0 | +6.05 | +1.05 | -1.64 | 6.05 | 57 s |
 
 With mismatch (--samples 8 -j 2) the zeros spread far more than they move between corners:
 
 | Corner | static_error_ps | static_error_signed_ps | sigma of a zero | over 10 ps | over 5 ps | CPU a sample |
 |---|---|---|---|---|---|---|
-| tt | 2.28 to 12.03 | -3.91 to +12.03 | 4.4 to 5.0 ps | 2 of 8 | 4 of 8 | 80 to 84 s |
-| slow | 3.17 to 16.84 | -4.29 to +16.84 | 5.3 to 6.6 ps | 2 of 8 | 5 of 8 | 81 to 94 s |
-| fast | 3.13 to 10.20 | -4.67 to +10.20 | 3.4 to 3.8 ps | 1 of 8 | 4 of 8 | 79 to 84 s |
+| tt | 2.28 to 12.03 | -3.94 to +12.03 | 4.4 to 5.0 ps | 2 of 8 | 4 of 8 | 64 to 70 s |
+| slow | 3.06 to 16.79 | -4.31 to +16.79 | 5.3 to 6.6 ps | 2 of 8 | 5 of 8 | 62 to 72 s |
+| fast | 3.13 to 10.20 | -4.68 to +10.20 | 3.4 to 3.8 ps | 1 of 8 | 4 of 8 | 53 to 65 s |
 
 In each sample the three voltages move together, and the worst sample is sample 4 at every corner. The
 locked static_error row (10 ps) and the project's static_error_monitor row (5 ps) are missed on the schematic,
 and both stay pending until the PFD and pump are changed. In 8 of the 24 samples at least one zero lay outside
 the bracket and was extrapolated, by up to 7.4 ps beyond its end. The receivers' mismatch moves the bracket as
-measured at the PFD by up to 7 ps (-17.25 and +2.75 ps in slow sample 8), which accounts for part of that.
+measured at the PFD by up to 7 ps (-17.27 and +2.73 ps in slow sample 8), which accounts for part of that.
 
 | Corner | Code | lock_v (V) | kvco_mhz_v | zero_ps | ripple_uv | spur_dbc | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 10 | 0.5552 | 645.8 | +3.21 | 114.33 | -82.63 | 98 s |
-| slow | 3 | 0.6394 | 593.3 | +0.57 | 134.61 | -81.95 | 102 s |
-| fast | 20 | 0.5687 | 660.5 | +2.53 | 95.89 | -83.97 | 101 s |
+| tt | 10 | 0.5552 | 645.8 | +3.21 | 114.32 | -82.64 | 96 s |
+| slow | 3 | 0.6394 | 593.3 | +0.55 | 134.60 | -81.95 | 101 s |
+| fast | 20 | 0.5687 | 660.5 | +2.53 | 95.89 | -83.97 | 100 s |
 
 The spur is about 40 dB inside its -42 dBc row and its -45 dBc stretch row. At tt the steady-lock run with a
 1 ps step in place of 5 ps gave 114.24 uV against 114.32 uV, and a relative tolerance of 1e-4 gave the same
