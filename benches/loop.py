@@ -40,6 +40,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--skip-transistor", action="store_true", help="settling run only, while designing")
     parser.add_argument("--ideal", default="", help="blocks of the settling run replaced by ideal ones: pfd,pump")
+    parser.add_argument("--full-bias", action="store_true", help="the whole bias block in the settling run and detector fit")
     parser.add_argument("--transistor-only", metavar="CODE,VLOCK", help="the transistor run alone, while designing")
     args = parser.parse_args()
     corner = Corner.from_environment()
@@ -60,12 +61,13 @@ def main():
 
     # SETTLING AND TRANSISTOR RUNS AND THE DETECTOR FIT, side by side in folders of their own
     ideal = tuple(filter(None, args.ideal.split(",")))
+    bias = None if args.full_bias else (blocks.core_vdd, blocks.vmid)
     with ThreadPoolExecutor(3) as pool:
-        settling = pool.submit(closedloop.settle, corner.subfolder("settle"), tuning, first_ref, ideal)
+        settling = pool.submit(closedloop.settle, corner.subfolder("settle"), tuning, first_ref, ideal, bias=bias)
         transistor = None
         if not args.skip_transistor:
             transistor = pool.submit(closedloop.transistor_runs, corner.subfolder("transistor"), tuning.code, vlock)
-        skews, charges = fits.fit_detector(corner, vlock, first_ref)
+        skews, charges = fits.fit_detector(corner, vlock, first_ref, bias)
         times, errors, voltages = settling.result()
         runs = transistor.result() if transistor else None
     icp = 0.5 * (blocks.up(vlock) + blocks.down(vlock))

@@ -18,7 +18,7 @@ SOURCES = {
     "divider": "divider bench, schematic, at -40 and 125 C",
     "walk": "walk bench, schematic on the bias block, -40 and 125 C",
     "logic": "logic bench, RTL in Icarus around the model",
-    "loop.settle": "loop bench, settling run (schematic, behavioural oscillator and divider)",
+    "loop.settle": "loop bench, settling run (schematic, behavioural oscillator and divider, bias block as DC)",
     "loop.tran": "loop bench, transistor run (schematic)",
     "loop.start": "loop bench, settling and transistor runs (schematic)",
     "loop.step": "loop bench, settling run against the model",

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .decks import bias_block
+from .decks import bias_block, bias_equivalent
 from .stimuli import PERIOD, RATIO, REFERENCE_HZ, SOURCE_DELAY, band_sources, reference_source, sequencer, supplies
 from .spice import table
 
@@ -38,9 +38,12 @@ def edge_errors(data, vdd, ref="v(ref)", fb="v(fb)"):
 
 
 # SETTLING RUN
-def settle_body(tuning, first_ref, ideal=(), stop=SETTLE_STOP):
+def settle_body(tuning, first_ref, ideal=(), stop=SETTLE_STOP, bias=None):
     """Every block on transistors but the oscillator and dividers, which are one behavioural phase integrator
-    of the fitted cubic."""
+    of the fitted cubic, and the bias block where bias gives its operating point (core_vdd, vmid).
+
+    The bias block only sets DC levels in this run, and it is a third of each time step's cost, so with bias
+    given it enters as its pump reference device with the gate held at core_vdd, and vmid from a source."""
     f3, f2, f1, f0 = np.pad(tuning.polynomial.coeffs, (4 - len(tuning.polynomial.coeffs), 0))
     phase0 = -(first_ref + LAG) * REFERENCE_HZ
     enable = first_ref - 0.3e-9
@@ -49,7 +52,7 @@ def settle_body(tuning, first_ref, ideal=(), stop=SETTLE_STOP):
     return "\n".join([
         f'.include "{ROOT / "benches/loop/oscdiv.sp"}"', f'.include "{ROOT / "benches/loop/ideal.sp"}"' * bool(ideal),
         supplies(), reference_source(SOURCE_DELAY), sequencer(enable, enable, enable),
-        *bias_block(),
+        *(bias_equivalent(*bias) if bias else bias_block()),
         "xrefrx ref_in ref vdd 0 refrx", "cw_ref ref 0 10f",
         f"xpfd ref fb rst up upb dn dnb vdd 0 {pfd}",
         f"xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 {pump}",
@@ -63,9 +66,9 @@ def settle_body(tuning, first_ref, ideal=(), stop=SETTLE_STOP):
         "wrdata settle.dat v(ref) v(fb) v(vctrl)", ".endc"])
 
 
-def settle(corner, tuning, first_ref, ideal=(), stop=SETTLE_STOP):
+def settle(corner, tuning, first_ref, ideal=(), stop=SETTLE_STOP, bias=None):
     """Phase error and vctrl at each reference edge from the first one that the PFD sees."""
-    corner.run("settle", "settling run", settle_body(tuning, first_ref, ideal, stop), minutes=70)
+    corner.run("settle", "settling run", settle_body(tuning, first_ref, ideal, stop, bias), minutes=70)
     data = table(corner.folder / "settle.dat")
     times, errors = edge_errors(data, corner.vdd)
     after = times > first_ref - 0.2e-9

@@ -1,3 +1,6 @@
+from pathlib import Path
+
+BIAS = Path(__file__).resolve().parents[1] / "circuits" / "bias.sp"
 CONSUMERS = ("ib_vco", "ib_div1", "ib_div2", "ib_div3", "ib_buf")
 TAPS = ("vlo", "vlo_inner", "vhi_inner", "vhi")
 PORTS = "ib_pump ib_window " + " ".join(CONSUMERS) + " vmid " + " ".join(TAPS) + " vdd vdda 0"
@@ -18,3 +21,16 @@ def bias_block(window=True, fed=(), nets=None):
         lines += ["xmwindow ib_window ib_window 0 0 sg13_lv_nmos w=10u l=4u ng=1",
                   *(f"c{name} {name} 0 50f" for name in TAPS)]
     return lines
+
+
+def bias_equivalent(core_vdd, vmid):
+    """The two bias outputs that a deck with the pump and no window uses, at their operating point: the bias
+    block's own pump reference device with its gate held at core_vdd, and vmid from a source. Nothing else of the
+    block is simulated."""
+    found = [line.split("$")[0].split() for line in BIAS.read_text().splitlines() if line.startswith("xm_out_pump ")]
+    if len(found) != 1:
+        raise ValueError(f"{BIAS} holds {len(found)} xm_out_pump devices, not one")
+    device = found[0]
+    if device[1:5] != ["ib_pump", "core_vdd", "vdd", "vdd"]:
+        raise ValueError(f"{BIAS}: xm_out_pump is not wired ib_pump core_vdd vdd vdd")
+    return [f"vcore_vdd core_vdd 0 {core_vdd:.9f}", " ".join(device), f"vvmid vmid 0 {vmid:.9f}"]

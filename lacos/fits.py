@@ -4,9 +4,9 @@ import numpy as np
 from scipy import optimize
 
 from . import measure, model, search
-from .decks import bias_block
+from .decks import bias_block, bias_equivalent
 from .oscillator import FIT_LEAST_EDGES, FIT_SETTLE, oscillator_body, read_frequency
-from .spice import table
+from .spice import table, values
 from .stimuli import PERIOD, RATIO, SOURCE_DELAY, reference_source, supplies, trapezoid
 
 TUNING_POINTS = (0.35, 0.5, 0.7, 0.85)  # with the band-search point at vmid, five points for a cubic
@@ -23,6 +23,7 @@ class Blocks:
     up: callable  # source current (A) against vctrl
     down: callable  # sink current (A, positive) against vctrl
     vmid: float  # preset voltage from the bias block
+    core_vdd: float  # gate of the bias block's pump reference device
     reset_delay: float
     resistance: float
     c1: float
@@ -48,7 +49,7 @@ class Tuning:
 
 # BLOCKS
 def fit_pump(corner):
-    """Up and down currents against vctrl, and the preset voltage."""
+    """Up and down currents against vctrl, the preset voltage and the gate of the bias block's pump reference."""
     body = "\n".join([
         supplies(),
         *bias_block(),
@@ -56,7 +57,7 @@ def fit_pump(corner):
         "xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 pump",
         "vctrl vctrl 0 0.6",
         ".control", "set wr_singlescale", "set wr_vecnames",
-        "op", "print v(vmid)",
+        "op", "print v(vmid)", "let bias_core_vdd = v(xbias.core_vdd)", "print bias_core_vdd",
         f"alter vup dc = {corner.vdd}", "alter vupb dc = 0",
         "dc vctrl 0.2 1.0 0.01", "wrdata fit_up.dat i(vctrl)", "destroy all",
         "alter vup dc = 0", f"alter vupb dc = {corner.vdd}", f"alter vdn dc = {corner.vdd}", "alter vdnb dc = 0",
@@ -66,20 +67,30 @@ def fit_pump(corner):
         vmid = float(log.split("v(vmid) =")[1].split()[0])
     except (IndexError, ValueError) as error:
         raise measure.MeasureError("the pump fit printed no v(vmid)") from error
+    core_vdd = operating_value(log, "bias_core_vdd")
     up, down = table(corner.folder / "fit_up.dat"), table(corner.folder / "fit_down.dat")
     grid = up["v-sweep"]
     source, sink = up["i(vctrl)"].copy(), -down["i(vctrl)"]
-    return (lambda v: float(np.interp(v, grid, source))), (lambda v: float(np.interp(v, grid, sink))), vmid
+    return (lambda v: float(np.interp(v, grid, source))), (lambda v: float(np.interp(v, grid, sink))), vmid, core_vdd
 
 
-def fit_reset_delay(corner):
-    """Width of the up and down pulses with reference and feedback edges together."""
+def operating_value(log, name):
+    """A value that a deck printed as 'name = number'; a missing or unreadable one raises MeasureError."""
+    found = values(log)
+    if name not in found or not np.isfinite(found[name]):
+        raise measure.MeasureError(f"the log holds no value of {name}")
+    return found[name]
+
+
+def fit_reset_delay(corner, bias=None):
+    """Width of the up and down pulses with reference and feedback edges together. bias (core_vdd, vmid) puts the
+    bias block's operating point in place of the block."""
     body = "\n".join([
         supplies(),
         "vclk clksrc 0 pulse(0 {vdd} 0.5n 40p 40p 0.98n 2n)", "rra clksrc ref 50", "rfb clksrc fb 50",
         "vrst rst 0 0",
         "xpfd ref fb rst up upb dn dnb vdd 0 pfd",
-        *bias_block(),
+        *(bias_equivalent(*bias) if bias else bias_block()),
         "xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 pump",
         "ven en 0 {vdd}", "vpreset preset 0 0", "vctrl vctrl 0 0.6",
         ".options method=trap",
@@ -120,8 +131,8 @@ def filter_values(time, volts):
 
 
 def fit_blocks(corner):
-    up, down, vmid = fit_pump(corner)
-    return Blocks(up, down, vmid, fit_reset_delay(corner), *fit_filter(corner))
+    up, down, vmid, core_vdd = fit_pump(corner)
+    return Blocks(up, down, vmid, core_vdd, fit_reset_delay(corner, (core_vdd, vmid)), *fit_filter(corner))
 
 
 # OSCILLATOR
@@ -182,10 +193,11 @@ def reference_edges(corner):
     return float(edges[0])
 
 
-def fit_detector(corner, vlock, first_ref):
+def fit_detector(corner, vlock, first_ref, bias=None):
     """Net pump charge a cycle against the skew of feedback behind reference, with vctrl held at the lock
     voltage. Returns the skews in rising order and the charges, each over the mean pump current (an effective
-    skew) where the model takes it."""
+    skew) where the model takes it. bias (core_vdd, vmid) puts the bias block's operating point in place of the
+    block."""
     stop = SOURCE_DELAY + 7 * PERIOD
     body = [supplies(), trapezoid("vref", "refsrc", SOURCE_DELAY), "rref refsrc ref_in 50",
             trapezoid("vfb", "fbsrc", "{source_delay + skew}"), "rfb fbsrc fb_in 50",
@@ -193,7 +205,7 @@ def fit_detector(corner, vlock, first_ref):
             "xref ref_in ref vdd 0 refrx", "xfb fb_in fb vdd 0 refrx", "cw_ref ref 0 10f", "cw_fb fb 0 10f",
             "xpfd ref fb rst up upb dn dnb vdd 0 pfd", "vrst rst 0 pwl(0 {vdd} {release} {vdd} {release + 50e-12} 0)",
             "ven en 0 {vdd}", "vpreset preset 0 0",
-            *bias_block(),
+            *(bias_equivalent(*bias) if bias else bias_block()),
             "xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 pump", f"vctrl vctrl 0 {vlock:.5f}",
             ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
     # A PFD that starts between two fixed edges can settle into either of two readings a period apart, so it is

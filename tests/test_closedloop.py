@@ -84,3 +84,21 @@ def test_edge_errors_read_late_feedback_as_positive():
     data = {"time": time, "v(ref)": square(time, 0.5e9), "v(fb)": square(time, 0.5e9, 30e-12)}
     _, errors = closedloop.edge_errors(data, 1.2)
     assert np.allclose(errors, 30e-12, atol=1.5e-12)
+
+
+def test_settle_deck_takes_the_bias_operating_point_in_place_of_the_block():
+    tuning = Tuning(3, np.poly1d([1e8, -2e8, 6e8, 15.7e9]), {}, {})
+    lines = closedloop.settle_body(tuning, 6e-9, bias=(0.6318, 0.6006)).splitlines()
+    reference = next(line.split("$")[0].split() for line in (ROOT / "circuits/bias.sp").read_text().splitlines()
+                     if line.startswith("xm_out_pump "))
+    assert not any(line.startswith(("xbias ", "xqib_", "xmwindow ")) for line in lines)
+    assert "vcore_vdd core_vdd 0 0.631800000" in lines
+    assert "vvmid vmid 0 0.600600000" in lines
+    assert [line.split() for line in lines if line.startswith("xm_out_pump ")] == [reference]
+
+
+def test_settle_deck_without_an_operating_point_holds_the_whole_bias_block():
+    tuning = Tuning(3, np.poly1d([1e8, -2e8, 6e8, 15.7e9]), {}, {})
+    lines = closedloop.settle_body(tuning, 6e-9).splitlines()
+    assert sum(line.startswith("xbias ") for line in lines) == 1
+    assert not any(line.startswith(("vcore_vdd ", "vvmid ")) for line in lines)

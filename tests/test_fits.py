@@ -76,3 +76,14 @@ def test_filter_values_of_a_known_network():
 def test_filter_values_refuse_a_response_with_no_step():
     with pytest.raises(measure.MeasureError):
         fits.filter_values(np.linspace(-10e-9, -1e-9, 50), np.zeros(50))
+
+
+def test_operating_value_reads_a_printed_vector():
+    log = "v(vmid) = 6.005681e-01\nbias_core_vdd = 6.318175e-01\n"
+    assert fits.operating_value(log, "bias_core_vdd") == pytest.approx(0.6318175)
+
+
+@pytest.mark.parametrize("log", ["v(vmid) = 6.005681e-01\n", "bias_core_vdd = nan\n", "bias_core_vdd = \n", ""])
+def test_operating_value_refuses_a_missing_or_garbled_value(log):
+    with pytest.raises(measure.MeasureError):
+        fits.operating_value(log, "bias_core_vdd")
