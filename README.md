@@ -104,6 +104,11 @@ signoff/pending). After this run the bias and window benches' own mismatch rows 
 0.485 to 0.497 V, offsets within 3.3 mV, hysteresis at least 10.6 mV), which adds about 3 CPU minutes to a whole
 run.
 
+Since that run the settling run, the reset-delay fit and the detector fit take the bias block at its operating
+point. The loop bench then took 36.2 CPU minutes and 18.9 minutes of wall time at tt in a `signoff sim` run on a
+loaded machine, about 28% less CPU time than the old decks there, with the same figures (Design failures, Loop
+bench run time). It is still over 20.
+
 The CPU time that each command bench printed, summed over its runs at each corner, is below (doc/runtime.md,
 generated from the same run). The outbuf deck and the faults print none.
 

@@ -632,3 +632,82 @@ bias bench at slow and fast and the window bench's logs at slow and fast met eve
 ### Settling run stopped by its own time-out
 With three loop benches and other runs sharing eight cores, each settling run passed its 40-minute wall-clock
 limit after about 25 CPU minutes and the bench failed. The limit is now 70 minutes, inside the bench's 75.
+
+## Loop bench run time
+
+### Where the time went
+The loop bench took 38.6, 39.9 and 38.5 CPU minutes at tt, slow and fast in the last clean-clone CI run, against
+20. We reran its tt decks from that run by hand on the same machine, one ngspice thread each, while other
+simulations shared the cores, so every figure below reads somewhat higher than the CI run's.
+
+| Run (tt) | CPU before | CPU after | Time points |
+|---|---|---|---|
+| Settling run, 2.5 us at a 10 ps ceiling | 27.7 min | 16.1 min | 269,484 |
+| Twin transistor run | 8.0 min | unchanged | 22,964 |
+| Main transistor run | about 7.7 min (wall time in the bench) | unchanged | |
+| Detector fit, five transients | 4.0 min | 2.1 min | |
+| Reset-delay fit | 0.6 min | 0.3 min | |
+| Pump, filter and receiver fits, band search and tuning | about 2 min | unchanged | |
+
+Device evaluation is 86% of the settling run's time (ngspice's rusage over its first 50 ns gave 32.6 s of
+38.1 s in matrix load and 2.7 s in factoring). The deck needs 2.8 to 3.1 Newton iterations a time point, and the bias block
+alone, run on its own with the same step, cost 0.65 ms of the 1.94 ms that one iteration of the whole deck
+takes. KLU in place of Sparse 1.3 cut the factoring time from 2.65 to 2.21 s over those 50 ns, about 1% of the
+run, so it was not taken.
+
+### Maximum step
+Nearly every time point of the settling run sits on its 10 ps ceiling (250,000 of 269,484), so a larger ceiling
+looked like the largest saving. ngspice has one ceiling for the whole transient, and a breakpoint cuts the next
+step to a tenth of the gap to the following one, so there is no cheap way to keep 10 ps at the reference edges
+and take longer steps between them. We ran the first 200 ns of the tt deck at several ceilings and compared the
+phase error at each of the 96 reference edges and vctrl there.
+
+| Ceiling | CPU | Time points | Largest edge difference from 5 ps | Largest vctrl difference |
+|---|---|---|---|---|
+| 5 ps | 219 s | 41,456 | | |
+| 10 ps (the bench) | 135 s | 21,571 | 0.17 ps | 0.026 mV |
+| 20 ps | 68 s | 11,548 | 1.84 ps | 0.37 mV |
+| 50 ps | 67 s | 6,603 | 7.3 ps | 1.6 mV |
+| 50 ps, trtol=1 | 103 s | 11,795 | 0.61 ps | 0.13 mV |
+
+At 50 ps a time point cost 10.2 ms against 6.3 ms at 10 ps, so halving the points again saved nothing. The
+error of a larger ceiling is not only the interpolation of the edges, because vctrl drifts with it, which points
+at the pump's charge in the pulses. Every larger ceiling misses 0.1 ps
+at an edge by a factor of 6 or more, so the settling run keeps 10 ps.
+
+### Bias block at its operating point
+In the settling run, the reset-delay fit and the detector fit, the bias block only sets DC levels. The pump takes
+its reference current from it, and vmid only matters while preset holds vctrl before the run starts. These
+three decks now take the block as its own pump reference device (xm_out_pump, copied from circuits/bias.sp) with
+the gate held at core_vdd, and vmid from a source. Both voltages come from the operating point that the pump fit
+already solves with the whole block, printed to ten digits. The transistor runs keep the whole block. `python3
+benches/loop.py --full-bias` runs the settling run and the detector fit with the whole block again.
+
+The DC must be exact, so the gate voltage is taken from the whole block with every load. Leaving out only the
+five HBT diodes on the oscillator, divider and buffer outputs, which the settling run does not use, moved vctrl
+by 1.2 mV and the phase error by 6 ps within the first 200 ns at tt.
+
+| Figure (schematic) | tt, whole block | tt, operating point | slow, whole block | slow, operating point |
+|---|---|---|---|---|
+| Settling start error | 385.25 ps | 385.25 ps | 382.14 ps | 382.14 ps |
+| Settling error, last eight cycles | 3.972 ps | 3.970 ps | 4.585 ps | 4.595 ps |
+| vctrl at the end | 0.52989 V | 0.52989 V | 0.51031 V | 0.51031 V |
+| Largest edge difference | | 0.108 ps | | 0.028 ps |
+| Edges more than 0.1 ps apart | | 12 of 1228 | | 0 of 1228 |
+| PFD reset pulse | 139.4265 ps | 139.4248 ps | | |
+| Detector charges at five skews | | equal to 0.0001 fC | | |
+
+The tt figures compare a hand run of the CI deck with both blocks, and the slow ones compare the CI run's own
+settling data with a hand run of its deck on the operating point. For reference, the 10 ps run itself differs
+from a 5 ps run by up to 0.17 ps at an edge. The whole loop bench with the change (`signoff sim` at tt) printed
+every figure as the CI run did: detector zero 4.74 ps, settling error 3.97 ps, vctrl 0.5299 V, model agreement
+13.7%, start error 385.3 ps, correction 7.89 ps, count error 0 and 33.11 mW. It took 36.2 CPU minutes and
+18.9 minutes of wall time. The old decks would have taken about 50 CPU minutes on the same loaded machine (36.2
+plus the savings above), and the CI run took 30 minutes of wall time. The settling run (16.9 minutes) and the twin and main runs (15.3 minutes in
+a row) now end together.
+
+### What is left
+The loop bench is still over 20 CPU minutes, and the transistor runs are now almost half of it. They must keep
+every block on transistors at the oscillator fit's 1.25 ps step, and the twin needs its ten cycles. The settling
+run's remaining cost is the PFD, the pump and the receiver, which all switch. Its length stays at 2.5 us (the
+note on the settling run length above). The vco bench was not changed.
