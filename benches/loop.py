@@ -40,7 +40,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--skip-transistor", action="store_true", help="settling run only, while designing")
     parser.add_argument("--ideal", default="", help="blocks of the settling run replaced by ideal ones: pfd,pump")
-    parser.add_argument("--full-bias", action="store_true", help="the whole bias block in the settling run and detector fit")
+    parser.add_argument("--full-bias", action="store_true",
+                        help="the whole bias block in the settling run and the detector fit")
     parser.add_argument("--transistor-only", metavar="CODE,VLOCK", help="the transistor run alone, while designing")
     args = parser.parse_args()
     corner = Corner.from_environment()
