@@ -26,8 +26,7 @@ def bias_block(window=True, fed=(), nets=None):
 def bias_equivalent(core_vdd, vmid):
     """The two bias outputs that a deck with the pump and no window uses, at their operating point: the bias
     block's own pump reference device with its gate held at core_vdd, and vmid from a source. Nothing else of the
-    block is simulated. The device is read from the schematic, so a drawn bias block still enters here as drawn
-    in circuits/bias.sp."""
+    block is simulated. The device is read from circuits/bias.sp, the schematic, even once the block is drawn."""
     found = [line.split("$")[0].split() for line in BIAS.read_text().splitlines() if line.startswith("xm_out_pump ")]
     if len(found) != 1:
         raise ValueError(f"{BIAS} holds {len(found)} xm_out_pump devices, not one")
