@@ -638,22 +638,23 @@ limit after about 25 CPU minutes and the bench failed. The limit is now 70 minut
 ### Where the time went
 The loop bench took 38.6, 39.9 and 38.5 CPU minutes at tt, slow and fast in the last clean-clone CI run, against
 20. We reran its tt decks from that run by hand on the same machine, one ngspice thread each, while other
-simulations shared the cores, so every figure below reads somewhat higher than the CI run's.
+simulations shared the cores, so every figure below reads somewhat higher than the CI run's. The last row is
+the whole bench's printed CPU time less the runs above it.
 
 | Run (tt) | CPU before | CPU after | Time points |
 |---|---|---|---|
 | Settling run, 2.5 us at a 10 ps ceiling | 27.7 min | 16.1 min | 269,484 |
 | Twin transistor run | 8.0 min | unchanged | 22,964 |
-| Main transistor run | about 7.7 min (wall time in the bench) | unchanged | |
+| Main transistor run | 7.2 min | unchanged | 22,971 |
 | Detector fit, five transients | 4.0 min | 2.1 min | |
 | Reset-delay fit | 0.6 min | 0.3 min | |
-| Pump, filter and receiver fits, band search and tuning | about 2 min | unchanged | |
+| Pump, filter and receiver fits, band search, tuning and Python | about 2.6 min | unchanged | |
 
 Device evaluation is 86% of the settling run's time (ngspice's rusage over its first 50 ns gave 32.6 s of
-38.1 s in matrix load and 2.7 s in factoring). The deck needs 2.8 to 3.1 Newton iterations a time point, and the bias block
-alone, run on its own with the same step, cost 0.65 ms of the 1.94 ms that one iteration of the whole deck
-takes. KLU in place of Sparse 1.3 cut the factoring time from 2.65 to 2.21 s over those 50 ns, about 1% of the
-run, so it was not taken.
+38.1 s in matrix load and 2.7 s in factoring). The deck needs 2.8 to 3.1 Newton iterations a time point, and
+the bias block, run on its own with the same step, cost 0.65 ms of the 1.94 ms that one iteration of the whole
+deck takes. KLU in place of Sparse 1.3 cut the factoring time from 2.65 to 2.21 s over those 50 ns, about 1%
+of the run, so it was not taken.
 
 ### Maximum step
 Nearly every time point of the settling run sits on its 10 ps ceiling (250,000 of 269,484), so a larger ceiling
