@@ -690,22 +690,34 @@ by 1.2 mV and the phase error by 6 ps within the first 200 ns at tt.
 
 | Figure (schematic) | tt, whole block | tt, operating point | slow, whole block | slow, operating point |
 |---|---|---|---|---|
-| Settling start error | 385.25 ps | 385.25 ps | 382.14 ps | 382.14 ps |
-| Settling error, last eight cycles | 3.972 ps | 3.970 ps | 4.585 ps | 4.595 ps |
+| Settling start error | 385.25 ps | 385.25 ps | 382.14 ps | 382.15 ps |
+| Settling error, last eight cycles | 3.972 ps | 3.969 ps | 4.585 ps | 4.593 ps |
 | vctrl at the end | 0.52989 V | 0.52989 V | 0.51031 V | 0.51031 V |
-| Largest edge difference | | 0.108 ps | | 0.028 ps |
-| Edges more than 0.1 ps apart | | 12 of 1228 | | 0 of 1228 |
+| Largest edge difference | | 0.111 ps | | 0.047 ps |
+| Edges more than 0.1 ps apart | | 22 of 1228 | | 0 of 1228 |
 | PFD reset pulse | 139.4265 ps | 139.4248 ps | | |
 | Detector charges at five skews | | equal to 0.0001 fC | | |
 
-The tt figures compare a hand run of the CI deck with both blocks, and the slow ones compare the CI run's own
-settling data with a hand run of its deck on the operating point. For reference, the 10 ps run itself differs
-from a 5 ps run by up to 0.17 ps at an edge. The whole loop bench with the change (`signoff sim` at tt) printed
-every figure as the CI run did: detector zero 4.74 ps, settling error 3.97 ps, vctrl 0.5299 V, model agreement
-13.7%, start error 385.3 ps, correction 7.89 ps, count error 0 and 33.11 mW. It took 36.2 CPU minutes and
-18.9 minutes of wall time. The old decks would have taken about 50 CPU minutes on the same loaded machine (36.2
-plus the savings above), and the CI run took 30 minutes of wall time. The settling run (16.9 minutes) and the twin and main runs (15.3 minutes in
-a row) now end together.
+The whole-block columns are the settling runs of the last CI run, and the operating-point columns are the
+settling runs of the changed loop bench under `signoff sim` at tt and slow. The reset pulse and the detector
+charges compare hand runs of the CI decks at tt with and without the block. For reference, the 10 ps run itself
+differs from a 5 ps run by up to 0.17 ps at an edge.
+
+Both bench runs printed every figure exactly as the CI run did. At tt these were detector zero 4.74 ps, settling
+error 3.97 ps, vctrl 0.5299 V, model agreement 13.7%, start error 385.3 ps, correction 7.89 ps, count error 0
+and 33.11 mW, and at slow 4.92 ps, 4.59 ps, 0.5103 V, 15.4%, 382.1 ps, 7.43 ps, 0 and 26.35 mW. The model bench
+at tt, which shares the reset-delay fit, also printed its figures unchanged.
+
+| Loop bench | CPU | Wall time |
+|---|---|---|
+| tt, last CI run | 38.6 min | 30 min |
+| tt, old decks on the loaded machine (estimate from the runs above) | about 50 min | |
+| tt, changed bench on the loaded machine | 36.2 min | 18.9 min |
+| slow, last CI run | 39.9 min | 31 min |
+| slow, changed bench on the loaded machine | 34.8 min | 17.9 min |
+
+The settling run and the twin and main runs (one after the other) now take about the same time, so both end
+near the bench's end.
 
 ### What is left
 The loop bench is still over 20 CPU minutes, and the transistor runs are now almost half of it. They must keep
