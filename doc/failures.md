@@ -658,10 +658,9 @@ of the run, so it was not taken.
 
 ### Maximum step
 Nearly every time point of the settling run sits on its 10 ps ceiling (250,000 of 269,484), so a larger ceiling
-looked like the largest saving. ngspice has one ceiling for the whole transient, and a breakpoint cuts the next
-step to a tenth of the gap to the following one, so there is no cheap way to keep 10 ps at the reference edges
-and take longer steps between them. We ran the first 200 ns of the tt deck at several ceilings and compared the
-phase error at each of the 96 reference edges and vctrl there.
+looked like the largest saving. ngspice takes one ceiling for the whole transient, and we found no way to keep
+10 ps at the reference edges with longer steps between them, so we compared single ceilings. We ran the first
+200 ns of the tt deck at each and compared the phase error at each of the 96 reference edges and vctrl there.
 
 | Ceiling | CPU | Time points | Largest edge difference from 5 ps | Largest vctrl difference |
 |---|---|---|---|---|
@@ -673,15 +672,15 @@ phase error at each of the 96 reference edges and vctrl there.
 
 At 50 ps a time point cost 10.2 ms against 6.3 ms at 10 ps, so halving the points again saved nothing. The
 error of a larger ceiling is not only the interpolation of the edges, because vctrl drifts with it, which points
-at the pump's charge in the pulses. Every larger ceiling misses 0.1 ps
-at an edge by a factor of 6 or more, so the settling run keeps 10 ps.
+at the pump's charge in the pulses. Every larger ceiling misses 0.1 ps at an edge by a factor of 6 or more, so
+the settling run keeps 10 ps.
 
 ### Bias block at its operating point
 In the settling run, the reset-delay fit and the detector fit, the bias block only sets DC levels. The pump takes
 its reference current from it, and vmid only matters while preset holds vctrl before the run starts. These
 three decks now take the block as its own pump reference device (xm_out_pump, copied from circuits/bias.sp) with
 the gate held at core_vdd, and vmid from a source. Both voltages come from the operating point that the pump fit
-already solves with the whole block, printed to ten digits. The transistor runs keep the whole block. `python3
+already solves with the whole block, printed with ten decimals. The transistor runs keep the whole block. `python3
 benches/loop.py --full-bias` runs the settling run and the detector fit with the whole block again.
 
 The DC must be exact, so the gate voltage is taken from the whole block with every load. Leaving out only the
@@ -701,7 +700,7 @@ by 1.2 mV and the phase error by 6 ps within the first 200 ns at tt.
 The whole-block columns are the settling runs of the last CI run, and the operating-point columns are the
 settling runs of the changed loop bench under `signoff sim` at tt and slow. The reset pulse and the detector
 charges compare hand runs of the CI decks at tt with and without the block. For reference, the 10 ps run itself
-differs from a 5 ps run by up to 0.17 ps at an edge.
+differs from a 5 ps run by up to 0.17 ps at an edge over the first 200 ns.
 
 Both bench runs printed every figure exactly as the CI run did. At tt these were detector zero 4.74 ps, settling
 error 3.97 ps, vctrl 0.5299 V, model agreement 13.7%, start error 385.3 ps, correction 7.89 ps, count error 0
@@ -716,8 +715,8 @@ at tt, which shares the reset-delay fit, also printed its figures unchanged.
 | slow, last CI run | 39.9 min | 31 min |
 | slow, changed bench on the loaded machine | 34.8 min | 17.9 min |
 
-The settling run and the twin and main runs (one after the other) now take about the same time, so both end
-near the bench's end.
+The settling run and the twin and main runs, which go one after the other, now take about the same wall time,
+so neither alone sets the bench's end.
 
 ### What is left
 The loop bench is still over 20 CPU minutes, and the transistor runs are now almost half of it. They must keep
