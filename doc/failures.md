@@ -705,7 +705,8 @@ differs from a 5 ps run by up to 0.17 ps at an edge over the first 200 ns.
 Both bench runs printed every figure exactly as the CI run did. At tt these were detector zero 4.74 ps, settling
 error 3.97 ps, vctrl 0.5299 V, model agreement 13.7%, start error 385.3 ps, correction 7.89 ps, count error 0
 and 33.11 mW, and at slow 4.92 ps, 4.59 ps, 0.5103 V, 15.4%, 382.1 ps, 7.43 ps, 0 and 26.35 mW. The model bench
-at tt, which shares the reset-delay fit, also printed its figures unchanged.
+at tt, which shares the reset-delay fit, also printed its figures unchanged. At fast the changed loop bench
+printed every figure as the CI run did too, and its settling run's edges stayed within 0.06 ps of the CI run's.
 
 | Loop bench | CPU | Wall time |
 |---|---|---|
@@ -714,6 +715,8 @@ at tt, which shares the reset-delay fit, also printed its figures unchanged.
 | tt, changed bench on the loaded machine | 36.2 min | 18.9 min |
 | slow, last CI run | 39.9 min | 31 min |
 | slow, changed bench on the loaded machine | 34.8 min | 17.9 min |
+| fast, last CI run | 38.5 min | 25 min |
+| fast, changed bench on the loaded machine | 33.6 min | 18.8 min |
 
 The settling run and the twin and main runs, which go one after the other, now take about the same wall time,
 so neither alone sets the bench's end.
