@@ -7,12 +7,14 @@ CORNERS = ("tt", "slow", "fast")
 CPU = re.compile(r"^cpu_s = ([0-9.]+)$", re.M)
 
 
-def collect(spec):
+def collect(specs):
     """CPU seconds that each command bench printed, summed over its runs at each corner (samples and
-    temperatures), with the number of runs."""
+    temperatures), with the number of runs. A bench of a configuration other than lacos is named with it."""
     found = defaultdict(lambda: defaultdict(lambda: [0.0, 0]))
-    for log in sorted(Path(spec).glob("*/*/command.log")):
-        bench, run = log.parts[-3], log.parts[-2]
+    logs = [log for spec in specs for log in sorted(Path(spec).glob("*/*/command.log"))]
+    for log in logs:
+        configuration, bench, run = log.parts[-5], log.parts[-3], log.parts[-2]
+        bench = bench if configuration == "lacos" else f"{bench} ({configuration})"
         corner = run.split("_")[0]
         corner = corner if corner in CORNERS else "none"
         figures = CPU.findall(log.read_text())
@@ -38,4 +40,4 @@ def table(found, run_name):
 
 
 if __name__ == "__main__":
-    sys.stdout.write(table(collect(sys.argv[1]), sys.argv[2]))
+    sys.stdout.write(table(collect(sys.argv[2:]), sys.argv[1]))
