@@ -41,7 +41,7 @@ OSCILLATOR_GROUPS = [
     ("vco_bias", r"(xvco\.(xmcopy|xmp1)|xbias\.|xqib_|xmwindow|xmpump_load)"),
     ("vco_loads", r"(xdiv|xbuf|rconv|rd2)"),
 ]
-PUMP_GROUPS = [("pump", r"xpump\."), ("pump_bias", r"(xbias\.|xqib_|xmwindow)")]
+PUMP_GROUPS = [("pump", r"xpump(\.|$)"), ("pump_bias", r"(xbias\.|xqib_|xmwindow)")]
 FILTER_GROUPS = [("filter", r"xfilter\."), ("leak", r"rleak$")]
 
 
