@@ -80,10 +80,12 @@ logic: venv
 tables: venv
 	$(PYTHON) tests/cases/make_tables.py
 
-# Drawn charge pump
+# Drawn charge pump, and its extraction with each device's fingers joined for the IP's benches
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pump.py
+	signoff extract signoff/pump.toml pump
+	python3 layout/merge_fingers.py build/extracted/pump.spice build/extracted/pump_merged.spice
 
 layout-plot: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py

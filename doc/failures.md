@@ -872,3 +872,21 @@ The loop bench is still over 20 CPU minutes, and the transistor runs are now alm
 every block on transistors at the oscillator fit's 1.25 ps step, and the twin needs its ten cycles. The settling
 run's remaining cost is the PFD, the pump and the receiver, which all switch. Its length stays at 2.5 us (the
 note on the settling run length above). The vco bench was not changed.
+
+## Extracted pump in the IP's benches
+
+### Fingers as separate devices
+Magic extracts every finger of the drawn pump as a device of its own, so the pump's 53 transistors became 161
+instances. With the extraction in place the settling run at slow had taken 28 CPU minutes and was still running,
+against about 16 on the schematic, and the offset bench took 89 CPU seconds a corner nominal against 64. The
+benches of signoff/lacos.toml now take the same extraction with the fingers of each device joined into one
+instance with ng fingers and summed width, areas and perimeters (layout/merge_fingers.py, run by `make
+layout`; every capacitor is kept). The offset bench at tt without mismatch (`signoff sim`) read +7.75, -5.48 and
+-10.14 ps at 0.35, 0.6 and 0.85 V on the separate fingers and +6.41, -4.79 and -8.85 ps on the joined ones, in
+65 CPU seconds. The 1.3 ps is the model's treatment of one multi-finger device against single-finger devices of
+the same total area, which the schematic also uses. The pump's own configuration, signoff/pump.toml, keeps
+Magic's netlist as it is.
+
+### Noise groups after extraction
+The jitter estimate failed at slow with "device xpump belongs to no noise group", because the extracted
+resistors sit directly under the pump instance. Every noise source under xpump is now the pump's.
