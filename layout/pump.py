@@ -21,16 +21,16 @@ ROWS = [
     ("n", "xamp_rep.xm_tail xamp_rep.xm_in_p xamp_rep.xm_in_n xamp_rep.xm_cascode xamp_rep.xm_fold "
           "xamp_rep.xm_cascode_out xamp_rep.xm_fold_out xm_bias xm_dump_sink"),
     ("n", "xamp_dump.xm_tail xamp_dump.xm_in_p xamp_dump.xm_in_n xamp_dump.xm_cascode xamp_dump.xm_fold "
-          "xamp_dump.xm_cascode_out xamp_dump.xm_fold_out xm_up_dump_enable_n xm_up_enable_n "
-          "xm_dn_dump_enable xm_dn_enable xm_rep_up_enable_n xm_rep_dn_enable xm_preset_n xm_enb_n xm_presetb_n"),
-    ("n", "dummy xm_dn_source/2 xm_rep_dn_source/2 xm_rep_dn_source/2 xm_dn_source/2 dummy "
-          "xm_dn_out xm_dn_dump xm_rep_dn_out"),
-    ("p", "dummy xm_up_source/2 xm_rep_up_source/2 xm_rep_up_source/2 xm_up_source/2 dummy "
-          "xm_up_out xm_up_dump xm_rep_up_out"),
+          "xamp_dump.xm_cascode_out xamp_dump.xm_fold_out xm_preset_n xm_enb_n xm_presetb_n"),
+    ("n", "dummy xm_rep_dn_source/2 xm_dn_source/2 xm_dn_source/2 xm_rep_dn_source/2 dummy "
+          "xm_rep_dn_enable xm_rep_dn_out xm_dn_dump_enable xm_dn_dump xm_dn_out xm_dn_enable "
+          "xm_up_enable_n xm_up_dump_enable_n xm_rep_up_enable_n"),
+    ("p", "dummy xm_rep_up_source/2 xm_up_source/2 xm_up_source/2 xm_rep_up_source/2 dummy "
+          "xm_rep_up_enable xm_rep_up_out xm_up_dump_enable xm_up_dump xm_up_out xm_up_enable "
+          "xm_dn_enable_p xm_dn_dump_enable_p xm_rep_dn_enable_p"),
     ("p", "xamp_rep.xm_load_p xamp_rep.xm_load_n xamp_rep.xm_mirror_p xamp_rep.xm_mirror_n xm_dump_source "
           "xm_preset_p xm_enb_p xm_presetb_p"),
-    ("p", "xamp_dump.xm_load_p xamp_dump.xm_load_n xamp_dump.xm_mirror_p xamp_dump.xm_mirror_n "
-          "xm_up_dump_enable xm_up_enable xm_dn_dump_enable_p xm_dn_enable_p xm_rep_up_enable xm_rep_dn_enable_p"),
+    ("p", "xamp_dump.xm_load_p xamp_dump.xm_load_n xamp_dump.xm_mirror_p xamp_dump.xm_mirror_n"),
 ]
 
 X0 = 0.0            # left edge of every row
