@@ -14,6 +14,7 @@ SETTLE_CYCLES = 2  # the net charge a cycle is within 0.002 fC of its final valu
 COUNTED_CYCLES = 1
 STEP = 1e-12
 MAX_STEP = 5e-12  # agrees with a 2 ps step to 0.001 fC a cycle, where 10 ps was 0.01 fC out
+BRACKET_MAX_STEP = 10e-12  # zeros within 0.2 ps of a 5 ps limit, sample by sample, at half the CPU time
 
 
 def detector(corner, vctrl=None):
@@ -41,11 +42,11 @@ def detector(corner, vctrl=None):
     return lines
 
 
-def transient(name, skew, stop=SOURCE_DELAY + (SETTLE_CYCLES + COUNTED_CYCLES) * PERIOD + 0.4e-9,
-              saved="v(ref) v(fb) i(vctrl)"):
+def transient(name, skew, stop=SOURCE_DELAY + (SETTLE_CYCLES + COUNTED_CYCLES - 1) * PERIOD + 0.7e-9,
+              saved="v(ref) v(fb) i(vctrl)", max_step=MAX_STEP):
     """Control lines of one transient at a skew, from the operating point, written to name.dat. The default stop
-    leaves the edge that closes the last counted cycle."""
-    return [f"alterparam skew = {skew:.4e}", "reset", f"tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
+    lies 0.2 ns or more past the end of the last counted cycle (the receivers' delay is 0.35 ns at tt)."""
+    return [f"alterparam skew = {skew:.4e}", "reset", f"tran {STEP:.3e} {stop:.4e} 0 {max_step:.3e}",
             f"wrdata {name}.dat {saved}", "destroy all"]
 
 
@@ -56,7 +57,7 @@ def bracket_body(corner, volts, skews=SKEWS, bias=None):
     for vctrl in volts:
         lines.append(f"alterparam hold = {vctrl:.5f}")
         for index, skew in enumerate(skews):
-            lines += transient(run_name(vctrl, index), skew)
+            lines += transient(run_name(vctrl, index), skew, max_step=BRACKET_MAX_STEP)
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -72,15 +73,20 @@ def net_charge(corner, name):
     time = data["time"]
     reference = measure.crossings(time, data["v(ref)"], corner.vdd / 2)
     feedback = measure.crossings(time, data["v(fb)"], corner.vdd / 2)
-    counted = reference[reference > SOURCE_DELAY + (SETTLE_CYCLES - 0.5) * PERIOD]
-    if counted.size < COUNTED_CYCLES + 1:
+    counted = reference[reference > SOURCE_DELAY + (SETTLE_CYCLES - 0.5) * PERIOD][:COUNTED_CYCLES]
+    if counted.size < COUNTED_CYCLES or feedback.size == 0:
         raise measure.MeasureError(f"{name}: {counted.size} reference edges after settling, "
-                                   f"fewer than the {COUNTED_CYCLES + 1} needed")
-    _, errors = measure.phase_errors(counted[:COUNTED_CYCLES + 1], feedback)
-    if errors.size != COUNTED_CYCLES + 1:
+                                   f"fewer than the {COUNTED_CYCLES} needed, or no feedback edge")
+
+    # The run stops inside the cycle after the last counted one, so that cycle's edge is taken a source period
+    # after the first counted edge.
+    errors = np.array([feedback[np.argmin(np.abs(feedback - edge))] - edge for edge in counted])
+    if np.any(np.abs(errors) > PERIOD / 4):
         raise measure.MeasureError(f"{name}: a reference edge has no feedback edge near it")
+    edges = np.append(counted, counted[0] + COUNTED_CYCLES * PERIOD)
+
     # The source's current flows into vctrl when the pump sources, so up charge reads positive.
-    charge = measure.charge_per_cycle(time, data["i(vctrl)"], counted, COUNTED_CYCLES)
+    charge = measure.charge_per_cycle(time, data["i(vctrl)"], edges, COUNTED_CYCLES)
     return float(np.mean(errors)), charge
 
 

@@ -135,3 +135,9 @@ def test_net_charge_of_a_stronger_up_source_at_zero_skew(tmp_path):
     write_run(tmp_path, "run", 0.0, 60e-6, 50e-6)
     _, charge = static.net_charge(corner(tmp_path), "run")
     assert charge == pytest.approx(10e-6 * 140e-12, rel=0.05)
+
+
+def test_net_charge_refuses_a_feedback_edge_far_from_the_reference(tmp_path):
+    write_run(tmp_path, "run", 0.8e-9, 50e-6, 50e-6)
+    with pytest.raises(measure.MeasureError):
+        static.net_charge(corner(tmp_path), "run")
