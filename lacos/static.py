@@ -14,7 +14,6 @@ SETTLE_CYCLES = 2  # the net charge a cycle is within 0.002 fC of its final valu
 COUNTED_CYCLES = 1
 STEP = 1e-12
 MAX_STEP = 5e-12  # agrees with a 2 ps step to 0.001 fC a cycle, where 10 ps was 0.01 fC out
-BRACKET_MAX_STEP = 10e-12  # zeros within 0.2 ps of a 5 ps limit, sample by sample, at half the CPU time
 
 
 def detector(corner, vctrl=None):
@@ -43,10 +42,10 @@ def detector(corner, vctrl=None):
 
 
 def transient(name, skew, stop=SOURCE_DELAY + (SETTLE_CYCLES + COUNTED_CYCLES - 1) * PERIOD + 0.7e-9,
-              saved="v(ref) v(fb) i(vctrl)", max_step=MAX_STEP):
+              saved="v(ref) v(fb) i(vctrl)"):
     """Control lines of one transient at a skew, from the operating point, written to name.dat. The default stop
     lies 0.2 ns or more past the end of the last counted cycle (the receivers' delay is 0.35 ns at tt)."""
-    return [f"alterparam skew = {skew:.4e}", "reset", f"tran {STEP:.3e} {stop:.4e} 0 {max_step:.3e}",
+    return [f"alterparam skew = {skew:.4e}", "reset", f"tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
             f"wrdata {name}.dat {saved}", "destroy all"]
 
 
@@ -57,7 +56,7 @@ def bracket_body(corner, volts, skews=SKEWS, bias=None):
     for vctrl in volts:
         lines.append(f"alterparam hold = {vctrl:.5f}")
         for index, skew in enumerate(skews):
-            lines += transient(run_name(vctrl, index), skew, max_step=BRACKET_MAX_STEP)
+            lines += transient(run_name(vctrl, index), skew)
     lines.append(".endc")
     return "\n".join(lines)
 

@@ -778,3 +778,106 @@ was 0.4 ps shorter than dnb, against 4.9 ps longer. A DC current mismatch would 
 139 ps pulse, and the pump bench reads under 0.8%. Most of the spread therefore comes from the timing of the true
 and complement switch drives, which the pump's steering pairs turn into charge, and the PFD's delay from ref to
 up exceeds that from fb to dn by 8 ps nominally and 13 ps in sample 4. Not fixed yet; the rows stay pending.
+
+## Static error on the extracted pump
+
+### Zero moved with the control voltage after extraction
+With the pump's extraction in place of its schematic, the offset bench without mismatch at tt gave zeros of
++7.75, -5.48 and -10.14 ps at 0.35, 0.60 and 0.85 V, against +2.15, -1.65 and -0.25 ps on the schematic
+(`signoff sim signoff/lacos.toml offset --corner tt --samples 0`, with and without `--schematic`).
+
+To find the cause we ran a copy of the bench deck at zero skew, with a zero-volt source between each
+transmission gate and vctrl or dump, on copies of the extracted netlist with some of the wiring capacitors
+changed. The table gives the net charge into vctrl in fC a cycle at tt. At the bench's slope 0.1 fC is about
+1.8 ps, and a positive charge gives a negative zero.
+
+| pump netlist | 0.35 V | 0.60 V | 0.85 V |
+|---|---|---|---|
+| extraction without its wiring capacitors | -0.08 | +0.12 | +0.05 |
+| extraction | -0.41 | +0.30 | +0.55 |
+| extraction with every coupling capacitor split to ground | -0.43 | +0.32 | +0.53 |
+| only the wiring of up_source and dn_source | -0.33 | +0.14 | +0.26 |
+| only the wiring of up_out, dn_out, up_dump and dn_dump | -0.15 | +0.25 | +0.30 |
+| only the wiring of dump | -0.09 | +0.14 | +0.08 |
+
+Coupling plays no part. The load on the source nodes and on the four switch nodes each gives about half of the
+change, and the dump node none. Against the run without wiring, the up branch lost 0.36 fC at 0.35 V and the down
+branch 0.31 fC at 0.85 V, which are the ends of the window where each pair conducts only with its gates near a
+rail.
+
+The saved gate waveforms show why. At 0.35 V the up pair's dump switch turned off when up rose through 0.15 V,
+34 ps before upb fell to 0.15 V and turned the output switch on, and at the end of the pulse both were off for
+20 ps. The down pair at 0.85 V, whose switches conduct only with the gate above about 1.05 V, had gaps of 28 and
+42 ps. In each gap the source current charges the source and switch nodes (up_source moved 27 mV at 0.35 V and
+dn_source 43 mV at 0.85 V), and that charge is shared between the output and dump paths once a switch turns on
+again, in proportion to the wiring on each side. At 0.60 V both pairs cross with the switches on and the nodes
+hardly move.
+
+### Mismatch spread from the PFD's flip-flops
+The same zero-skew deck at 0.60 V was run with the kit's mismatch models (mos_tt_mismatch, seeds 1 to 4, not the
+sign-off's samples) and with mismatch switched off (mm_ok=0) in every device but those of one block or group. The
+receivers and the bias block were held without mismatch. The nominal net charge was +0.30 fC.
+
+| varied | seed 1 | seed 2 | seed 3 | seed 4 |
+|---|---|---|---|---|
+| PFD and pump | -0.39 | -0.45 | | |
+| PFD | -0.38 | -0.36 | -0.20 | +0.31 |
+| pump | +0.12 | +0.07 | | |
+
+Within the PFD (seeds 1 and 4) the flip-flops moved the charge by -0.31 and +0.20 fC and their output inverters
+(up_q, dn_q) by +0.17 and -0.08 fC. The alignment inverters, the up and down drivers and the reset NOR each moved
+it by 0.09 fC or less. Inside the flip-flops the evaluate pair, the reset discharge NMOS and the output PMOS
+contributed about equally (0.06 to 0.16 fC each) and the precharge stack nothing. These are 1 to 4 um devices at
+0.13 um with 3 to 10 mV of threshold sigma, and their spread of about 0.35 fC (6 ps) is most of the static error
+with mismatch. The pump's own mismatch adds about 0.1 fC.
+
+### Attempts
+1. Transmission gates beside their steering switches. The layout script placed the NMOS halves of every
+   transmission gate in row 3 and the PMOS halves in row 4, next to the switches, instead of rows 2 and 6, and the
+   main sources moved to the middle of their common-centroid groups (B A A B). The switch nodes fell from 60 to
+   80 fF of wiring to 37 to 51 fF and the source nodes from 43 and 29 fF to 37 and 26 fF, and the area grew from
+   31,187 to 35,769 um². The zero-skew charge became -0.36, +0.31 and +0.44 fC, so about a fifth of the change
+   went away. Kept.
+2. PFD flip-flops and reset NOR four times wider, the reset capacitor 8.6 fF and the flip-flops' output inverters
+   twice as wide. On the schematic without mismatch the zeros moved to +6.1, -0.1 and -0.7 ps at tt, +5.4, -1.8
+   and -2.0 ps at slow and +5.6, +0.7 and 0.0 ps at fast. With the output inverters at their old size they were
+   +5.8, +0.2 and -3.9 ps at tt and +5.5, -1.3 and -5.2 ps at slow, and with the kit's mismatch (seed 1) on the
+   extracted pump the up pulse shrank to 0.42 fC. Rejected, since it broke the +-3 ps held on the schematic and
+   the reset timing.
+3. Make-before-break drivers. Each switch gate was driven by a NOR (up pair) or NAND (down pair) of a flip-flop
+   output and its copy delayed by two inverters, so the switch that turns on moves first and both conduct across
+   every edge. A first version latched each pair from the other gate's level. Its loop through the 25 fF gate
+   nodes took 80 to 150 ps against a flip-flop pulse of 130 ps, and upb and dn glitched. Rejected.
+4. The open-loop form of attempt 3. With the second set of delays below, the up pair overlapped by 114 and 44 ps
+   and the down pair by 27 and 112 ps at mid-supply. The table gives the zero-skew charge in fC at 0.35, 0.60 and 0.85 V at tt.
+
+   | drivers | extracted pump | schematic pump |
+   |---|---|---|
+   | delays of 1 and 4 um inverters (overlaps near 100 ps) | -0.37, -0.35, -0.79 | -0.72, -0.63, -1.20 |
+   | delays of 2 and 6 um inverters | +0.41, +0.21, -0.12 | +0.35, +0.23, -0.25 |
+   | as above, output gates slower and dump gates faster | +0.73, +0.63, +0.28 | +0.67, +0.69, +0.17 |
+
+   With the second set the extracted and schematic charges differ by only +0.06, -0.02 and +0.12 fC, against -0.28,
+   +0.18 and +0.50 fC between the extraction and its run without wiring before, so the wiring no longer moves the
+   zero. The schematic itself then slopes by 0.6 fC over the window (about -6 to +5 ps), and changing the edge
+   rates did not move that slope. The PFD's mismatch spread was unchanged (-0.39, -0.29 and +0.38 fC for seeds 1,
+   2 and 4). Not kept, because the schematic zeros left +-3 ps.
+
+### Result
+The pump keeps attempt 1 and the PFD is unchanged. With 8 mismatch samples on the extracted pump
+(`signoff sim signoff/lacos.toml offset --corner CORNER --samples 8 -j 3`) the zeros are:
+
+| corner | 0.35 V | 0.60 V | 0.85 V | static_error_ps | over 10 ps | over 5 ps | CPU a sample |
+|---|---|---|---|---|---|---|---|
+| tt | +1.8 to +15.2 | -12.4 to +3.3 | -17.6 to +4.3 | 6.3 to 17.6 | 6 of 8 | 8 of 8 | 86 to 104 s |
+| slow | -1.5 to +16.7 | -21.5 to +1.7 | -25.6 to +4.1 | 11.4 to 25.6 | 8 of 8 | 8 of 8 | 83 to 102 s |
+| fast | +2.7 to +12.3 | -5.9 to +4.1 | -11.5 to +3.5 | 5.7 to 12.3 | 6 of 8 | 8 of 8 | 72 to 81 s |
+
+Before the change tt gave 8.1 to 20.7 ps. Both rows are still missed, static_error by up to 15.6 ps (slow) and
+static_error_monitor by up to 20.6 ps. DRC and LVS of the pump are clean, and the planted open via still fails LVS.
+
+### Still open
+- The PFD's flip-flops and their output inverters need wider and longer devices for matching, with the reset
+  loop and the driver balance set again at every corner.
+- The make-before-break drivers of attempt 4 remove the wiring's effect, but their own slope over the window must
+  be trimmed to within +-3 ps at tt, slow and fast before they can replace the present drivers.

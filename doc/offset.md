@@ -16,9 +16,10 @@ state and cost a quarter of the run. The PFD drives the pump, fed by the bias bl
 with 20 fF of wire. A source holds vctrl at 0.35, 0.60 and 0.85 V in turn, so its current is the pump's net
 output. The PFD is held reset until 0.3 ns before the first edge.
 
-At each voltage two transients are run, with the feedback 10 ps early and 10 ps late. Each runs three reference
-cycles from the operating point, and the net charge into vctrl is integrated over the third, from half a period
-before a reference edge. The skew of each transient is measured at the PFD inputs (rising crossings at vdd/2),
+At each voltage two transients are run, with the feedback 10 ps early and 10 ps late. Each runs from the operating
+point through two reference cycles of settling and the counted one, and stops 0.35 ns after the counted cycle
+ends. The net charge into vctrl is integrated over that cycle, from half a period before its reference edge to
+half a period after it, with a step limit of 10 ps. The skew of each transient is measured at the PFD inputs (rising crossings at vdd/2),
 so a mismatch between the two receivers moves the bracket but not the result. The zero of net charge is taken
 from the straight line through the two points. All six transients are one ngspice run, the voltage and the skew
 being parameters changed by alterparam.
@@ -109,6 +110,19 @@ measured at the PFD by up to 7 ps (-17.27 and +2.73 ps in slow sample 8), which 
 The spur is about 40 dB inside its -42 dBc row and its -45 dBc stretch row. At tt the steady-lock run with a
 1 ps step in place of 5 ps gave 114.24 uV against 114.32 uV, and a relative tolerance of 1e-4 gave the same
 114.31 uV, so the step does not set the figure.
+
+On the extracted pump the zeros spread further. The figures below are from
+`signoff sim signoff/lacos.toml offset --corner CORNER --samples 8 -j 3` with the pump drawn as in
+doc/pump_layout.md and the PFD as above (schematic). Failure notes give the causes and the attempts.
+
+| Corner | zero at 0.35 V (ps) | zero at 0.60 V (ps) | zero at 0.85 V (ps) | static_error_ps |
+|---|---|---|---|---|
+| tt | +1.8 to +15.2 | -12.4 to +3.3 | -17.6 to +4.3 | 6.3 to 17.6 |
+| slow | -1.5 to +16.7 | -21.5 to +1.7 | -25.6 to +4.1 | 11.4 to 25.6 |
+| fast | +2.7 to +12.3 | -5.9 to +4.1 | -11.5 to +3.5 | 5.7 to 12.3 |
+
+Those runs took 72 to 104 CPU seconds a sample with a 5 ps step limit and a stop one cycle later. The present
+bench repeated the tt run sample by sample within 0.2 ps in 44 to 50 CPU seconds a sample.
 
 ## Schematic and extracted blocks
 

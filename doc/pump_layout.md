@@ -17,11 +17,11 @@ The devices sit in seven rows, each packed left to right with 0.6 um between dev
 |---|---|---|
 | 0 | substrate | the three MIM capacitors and the two rppd zero resistors |
 | 1 | substrate | replica amplifier NMOS, bias mirror, dump sink |
-| 2 | substrate | dump amplifier NMOS, NMOS halves of the transmission gates, preset switch, control inverters |
-| 3 | substrate | down source and its replica (common centroid), down steering switches, replica down switch |
-| 4 | NWell | up source and its replica (common centroid), up steering switches, replica up switch |
+| 2 | substrate | dump amplifier NMOS, preset switch, control inverters |
+| 3 | substrate | down source and its replica (common centroid), down steering switches and the NMOS halves of every transmission gate |
+| 4 | NWell | up source and its replica (common centroid), up steering switches and the PMOS halves of every transmission gate |
 | 5 | NWell | replica amplifier PMOS, dump source, PMOS of the preset switch and the inverters |
-| 6 | NWell | dump amplifier PMOS, PMOS halves of the transmission gates |
+| 6 | NWell | dump amplifier PMOS |
 
 Each transistor is one PCell with its fingers side by side. A poly bar above the fingers carries the gate to
 Metal1, the sources are joined on Metal1 below the device and the drains on Metal2 across its middle. A 1 um high
@@ -34,18 +34,21 @@ on the side nearer its terminals, and the spine joins its tracks. Metal5 and Top
 capacitors. The bottom plate leaves through a Metal5 tab, and the top plate through a TopMetal1 tab that comes down
 to a Metal5 island of its own. The ports are labelled on their Metal4 tracks.
 
-The steering switches sit in the rows of their sources, so the source nodes have short wires (up_source 43 fF,
-dn_source 29 fF). The transmission gates are split between rows 2 and 6, which puts 60 to 80 fF on up_out, dn_out,
-up_dump and dn_dump. The rows can take longer devices, since only the row length and the
-tracks follow a change of size.
+The steering switches sit in the rows of their sources, each beside its transmission gate, and both halves of
+every gate are in the two middle rows, so the switch nodes reach only the adjacent channels of rows 3 and 4. The
+wiring on the critical nodes (coupling included) is 37 fF on up_source, 26 fF on dn_source and 37 to 51 fF on
+up_out, dn_out, up_dump and dn_dump. With the gates' halves in rows 2 and 6, as first drawn, the switch nodes
+carried 60 to 80 fF. The rows can take longer devices, since only the row length and the tracks follow a change
+of size.
 
 ## Common centroid
 
 The up source (xm_up_source) and its replica (xm_rep_up_source) are split into two 3-finger halves each and
-placed A B B A in row 4, with A the main source and B the replica. The down source and its replica are split into
-2-finger halves and placed the same way in row 3. A dummy finger with the same width and length stands at each end
-of both groups, with its gate, source and drain tied to the rail (vdd for the PMOS, vss for the NMOS). The four
-halves of a group share one gate bar and one source bus.
+placed B A A B in row 4, with A the main source and B the replica, so the main source's drains sit next to each
+other and its track to the switches is short. The down source and its replica are split into 2-finger halves and
+placed the same way in row 3. A dummy finger with the same width and length stands at each end of both groups,
+with its gate, source and drain tied to the rail (vdd for the PMOS, vss for the NMOS). The four halves of a group
+share one gate bar and one source bus.
 
 LVS merges the halves back into the schematic's single devices and drops the shorted dummies, so the device list
 of circuits/pump.sp is unchanged. Magic extracts every finger as a device of its own, and the mismatch samples are
@@ -58,9 +61,9 @@ schematic:
 
 | Figure | Value |
 |---|---|
-| Area | 31,187 um² (166.7 x 187.1 um) |
-| Wiring capacitance, all nets | 1837 fF |
-| vctrl, dump, rep, vbp wiring | 143, 146, 139, 233 fF |
+| Area | 35,769 um² (194.3 x 184.1 um) |
+| Wiring capacitance, all nets | 1796 fF |
+| vctrl, dump, rep, vbp wiring | 157, 154, 128, 232 fF |
 | DRC, LVS | clean, 58 devices and 11 ports matched |
 
 | Corner | Mismatch over 0.35 to 0.85 V, 20 samples | Mean up current (sample 1) |
