@@ -881,3 +881,13 @@ static_error_monitor by up to 20.6 ps. DRC and LVS of the pump are clean, and th
   loop and the driver balance set again at every corner.
 - The make-before-break drivers of attempt 4 remove the wiring's effect, but their own slope over the window must
   be trimmed to within +-3 ps at tt, slow and fast before they can replace the present drivers.
+
+### Offset bench over its CPU budget on the extracted pump
+On the extracted pump the offset bench took 72 to 104 CPU seconds a sample against the minute budgeted (94 s at
+tt without mismatch, against 57 s on the schematic), and 1306 of the 1498 steps of a transient sat at the 5 ps
+limit.
+Each transient now stops 0.35 ns after the counted cycle ends instead of running through the next one, and the
+cycle's closing edge is taken a source period after its reference edge. Repeated sample by sample at tt (8
+samples), the zeros moved by 0.04 ps at most and the CPU time fell from 86 to 104 s to 57 to 76 s a sample. A
+10 ps step limit on top of that halved the time again (44 to 60 s a sample) and held the zeros within 0.20 ps at
+tt and 0.13 ps at slow, but moved one by 0.39 ps at fast, so the limit stays at 5 ps.

@@ -19,7 +19,7 @@ output. The PFD is held reset until 0.3 ns before the first edge.
 At each voltage two transients are run, with the feedback 10 ps early and 10 ps late. Each runs from the operating
 point through two reference cycles of settling and the counted one, and stops 0.35 ns after the counted cycle
 ends. The net charge into vctrl is integrated over that cycle, from half a period before its reference edge to
-half a period after it, with a step limit of 10 ps. The skew of each transient is measured at the PFD inputs (rising crossings at vdd/2),
+half a period after it, with a step limit of 5 ps. The skew of each transient is measured at the PFD inputs (rising crossings at vdd/2),
 so a mismatch between the two receivers moves the bracket but not the result. The zero of net charge is taken
 from the straight line through the two points. All six transients are one ngspice run, the voltage and the skew
 being parameters changed by alterparam.
@@ -121,8 +121,8 @@ doc/pump_layout.md and the PFD as above (schematic). Failure notes give the caus
 | slow | -1.5 to +16.7 | -21.5 to +1.7 | -25.6 to +4.1 | 11.4 to 25.6 |
 | fast | +2.7 to +12.3 | -5.9 to +4.1 | -11.5 to +3.5 | 5.7 to 12.3 |
 
-Those runs took 72 to 104 CPU seconds a sample with a 5 ps step limit and a stop one cycle later. The present
-bench repeated the tt run sample by sample within 0.2 ps in 44 to 50 CPU seconds a sample.
+Those runs took 72 to 104 CPU seconds a sample with each transient running one cycle longer. The present bench
+repeated the tt run sample by sample within 0.04 ps in 57 to 76 CPU seconds a sample.
 
 ## Schematic and extracted blocks
 

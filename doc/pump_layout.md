@@ -56,8 +56,8 @@ drawn finger by finger.
 
 ## Results
 
-From `signoff run signoff/pump.toml` on the extracted layout (capacitance only), with the bias block as a
-schematic:
+From `signoff run signoff/pump.toml --only drc,lvs` and `signoff extract signoff/pump.toml pump` on the present
+floorplan (capacitance only):
 
 | Figure | Value |
 |---|---|
@@ -73,7 +73,9 @@ schematic:
 | fast | 0.031 to 0.850 % | 42.0 uA |
 
 The bench runs the pump alone from an ideal 17.5 uA reference current (`benches/pump.py --alone`), so that the row
-is judged on the drawn block only. The figures above are from an earlier run that also held the bias block's
-schematic, which the sign-off counted as met on the schematic only. The schematic's estimated wire loads (cw_vctrl
+is judged on the drawn block only. The mismatch figures above are from the first floorplan, in a run that also held
+the bias block's schematic, which the sign-off counted as met on the schematic only. On the present floorplan
+`signoff sim signoff/pump.toml pump --corner tt --samples 20 -j 3` gave 0.035 to 0.461 %, with up currents of 35.6
+to 36.1 uA. Slow and fast were not rerun. The schematic's estimated wire loads (cw_vctrl
 10 fF, cw_dump 5 fF, cw_rep 5 fF, cw_vbp 10 fF) were well below the extracted wiring and have been removed, since
 every bench that holds the pump now simulates its extraction.
