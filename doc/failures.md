@@ -793,6 +793,7 @@ changed. The table gives the net charge into vctrl in fC a cycle at tt. At the b
 
 | pump netlist | 0.35 V | 0.60 V | 0.85 V |
 |---|---|---|---|
+| schematic | -0.12 | +0.10 | +0.02 |
 | extraction without its wiring capacitors | -0.08 | +0.12 | +0.05 |
 | extraction | -0.41 | +0.30 | +0.55 |
 | extraction with every coupling capacitor split to ground | -0.43 | +0.32 | +0.53 |
@@ -857,8 +858,8 @@ with mismatch. The pump's own mismatch adds about 0.1 fC.
    | delays of 2 and 6 um inverters | +0.41, +0.21, -0.12 | +0.35, +0.23, -0.25 |
    | as above, output gates slower and dump gates faster | +0.73, +0.63, +0.28 | +0.67, +0.69, +0.17 |
 
-   With the second set the extracted and schematic charges differ by only +0.06, -0.02 and +0.12 fC, against -0.28,
-   +0.18 and +0.50 fC between the extraction and its run without wiring before, so the wiring no longer moves the
+   With the second set the extracted and schematic charges differ by only +0.06, -0.02 and +0.12 fC, against -0.24,
+   +0.21 and +0.42 fC with the present drivers and the layout of attempt 1, so the wiring no longer moves the
    zero. The schematic itself then slopes by 0.6 fC over the window (about -6 to +5 ps), and changing the edge
    rates did not move that slope. The PFD's mismatch spread was unchanged (-0.39, -0.29 and +0.38 fC for seeds 1,
    2 and 4). Not kept, because the schematic zeros left +-3 ps.
@@ -887,7 +888,10 @@ On the extracted pump the offset bench took 72 to 104 CPU seconds a sample again
 tt without mismatch, against 57 s on the schematic), and 1306 of the 1498 steps of a transient sat at the 5 ps
 limit.
 Each transient now stops 0.35 ns after the counted cycle ends instead of running through the next one, and the
-cycle's closing edge is taken a source period after its reference edge. Repeated sample by sample at tt (8
-samples), the zeros moved by 0.04 ps at most and the CPU time fell from 86 to 104 s to 57 to 76 s a sample. A
+cycle's closing edge is taken a source period after its reference edge. Repeated sample by sample with 8
+samples, the zeros moved by 0.04 ps at most at tt and at fast, and a transient has 1129 points instead of 1498.
+The CPU time fell from 86 to 104 s to 57 to 76 s a sample at tt but not at fast (72 to 81 s before, 78 to 86 s
+after), so on this shared machine the gain is within the spread of the CPU figures, and the bench is still over
+its budget. A
 10 ps step limit on top of that halved the time again (44 to 60 s a sample) and held the zeros within 0.20 ps at
 tt and 0.13 ps at slow, but moved one by 0.39 ps at fast, so the limit stays at 5 ps.

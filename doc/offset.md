@@ -122,7 +122,8 @@ doc/pump_layout.md and the PFD as above (schematic). Failure notes give the caus
 | fast | +2.7 to +12.3 | -5.9 to +4.1 | -11.5 to +3.5 | 5.7 to 12.3 |
 
 Those runs took 72 to 104 CPU seconds a sample with each transient running one cycle longer. The present bench
-repeated the tt run sample by sample within 0.04 ps in 57 to 76 CPU seconds a sample.
+repeated the tt and fast runs sample by sample within 0.04 ps, with a quarter fewer time points, in 57 to 76 CPU
+seconds a sample at tt and 78 to 86 at fast.
 
 ## Schematic and extracted blocks
 
