@@ -810,9 +810,9 @@ The saved gate waveforms show why. At 0.35 V the up pair's dump switch turned of
 34 ps before upb fell to 0.15 V and turned the output switch on, and at the end of the pulse both were off for
 20 ps. The down pair at 0.85 V, whose switches conduct only with the gate above about 1.05 V, had gaps of 28 and
 42 ps. In each gap the source current charges the source and switch nodes (up_source moved 27 mV at 0.35 V and
-dn_source 43 mV at 0.85 V), and that charge is shared between the output and dump paths once a switch turns on
-again, in proportion to the wiring on each side. At 0.60 V both pairs cross with the switches on and the nodes
-hardly move.
+dn_source 43 mV at 0.85 V). We read the change as that charge returning through both paths once the switches
+conduct again, so that the wiring on each side sets how much of it reaches vctrl. This reading was not tested
+further than the table above. At 0.60 V both pairs cross with the switches on and the nodes hardly move.
 
 ### Mismatch spread from the PFD's flip-flops
 The same zero-skew deck at 0.60 V was run with the kit's mismatch models (mos_tt_mismatch, seeds 1 to 4, not the
