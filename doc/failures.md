@@ -875,7 +875,10 @@ The pump keeps attempt 1 and the PFD is unchanged. With 8 mismatch samples on th
 | fast | +2.7 to +12.3 | -5.9 to +4.1 | -11.5 to +3.5 | 5.7 to 12.3 | 6 of 8 | 8 of 8 | 72 to 81 s |
 
 Before the change tt gave 8.1 to 20.7 ps. Both rows are still missed, static_error by up to 15.6 ps (slow) and
-static_error_monitor by up to 20.6 ps. DRC and LVS of the pump are clean, and the planted open via still fails LVS.
+static_error_monitor by up to 20.6 ps. DRC and LVS of the pump are clean, the planted open via still fails LVS,
+and the pump's mismatch row reads 0.035 to 0.461 % at tt with 20 samples. On the schematic without mismatch the
+present bench gives +2.15, -1.65 and -0.25 ps at tt, +0.22, -2.55 and -0.87 ps at slow and +2.60, -1.05 and
++1.52 ps at fast, 44 to 48 CPU seconds each.
 
 ### Still open
 - The PFD's flip-flops and their output inverters need wider and longer devices for matching, with the reset
