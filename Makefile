@@ -3,7 +3,7 @@ CONFIG := signoff/lacos.toml
 CORNER ?= tt
 
 .PHONY: venv test signoff loop vco pump window outbuf johnson divider jitter lint logic tables results crossings \
-	layout layout-plot
+	layout extracted layout-plot
 
 venv: .venv/bin/python
 .venv/bin/python: requirements.txt
@@ -80,10 +80,13 @@ logic: venv
 tables: venv
 	$(PYTHON) tests/cases/make_tables.py
 
-# Drawn charge pump, and its extraction with each device's fingers joined for the IP's benches
+# Drawn charge pump
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pump.py
+
+# The pump's extraction with each device's fingers joined, for the benches of signoff/lacos.toml
+extracted: layout
 	signoff extract signoff/pump.toml pump
 	python3 layout/merge_fingers.py build/extracted/pump.spice build/extracted/pump_merged.spice
 

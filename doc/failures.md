@@ -881,7 +881,7 @@ instances. With the extraction in place the settling run at slow had taken 28 CP
 against about 16 on the schematic, and the offset bench took 89 CPU seconds a corner nominal against 64. The
 benches of signoff/lacos.toml now take the same extraction with the fingers of each device joined into one
 instance with ng fingers and summed width, areas and perimeters (layout/merge_fingers.py, run by `make
-layout`; every capacitor is kept). The offset bench at tt without mismatch (`signoff sim`) read +7.75, -5.48 and
+extracted`; every capacitor is kept). The offset bench at tt without mismatch (`signoff sim`) read +7.75, -5.48 and
 -10.14 ps at 0.35, 0.6 and 0.85 V on the separate fingers and +6.41, -4.79 and -8.85 ps on the joined ones, in
 65 CPU seconds. The 1.3 ps difference was not traced. The joined form is the one the schematic uses, where the
 kit's model takes the fingers of one device together. The pump's own configuration, signoff/pump.toml, keeps
