@@ -2,8 +2,7 @@ import sys
 from pathlib import Path
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-SUMMED = ("w", "ad", "as", "pd", "ps")
-SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+JUNCTIONS = ("ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -36,10 +35,13 @@ def parse(line):
 
 
 def merge(lines):
-    """Joins the extracted fingers of each MOS into one device with ng fingers and summed widths, areas and
-    perimeters. Fingers join when they share gate, bulk, model and length, and the same pair of diffusion nets
-    in either order; the kit's model then takes the areas as given and the mismatch of the summed width."""
-    merged, order, out = {}, [], []
+    """Joins the extracted fingers of each MOS into one device with ng fingers and the summed width. Fingers
+    join when they share gate, bulk, model and length, and the same pair of diffusion nets in either order.
+
+    The joined device leaves its junction areas and perimeters to the kit's model, which computes them from w
+    and ng for the PCell's own diffusion, as in the schematic. With the extracted areas summed onto one
+    multi-finger device, the whole IP's operating point did not converge at tt."""
+    merged, out = {}, []
     for line in lines:
         fields = line.split()
         if not line.startswith("X") or len(fields) < 6 or fields[5] not in MOS:
@@ -51,23 +53,18 @@ def merge(lines):
         key = (gate, bulk, model, params["l"], frozenset((drain, source)))
         if key not in merged:
             merged[key] = {"name": name, "nets": (drain, gate, source, bulk), "model": model,
-                           "params": dict(params), "fingers": int(params.get("ng", "1")),
-                           "sums": {field: number(params.get(field, "0")) for field in SUMMED}}
-            order.append(key)
+                           "params": {field: value for field, value in params.items() if field not in JUNCTIONS},
+                           "fingers": int(params.get("ng", "1")), "width": number(params["w"])}
             out.append(key)
             continue
-        device = merged[key]
-        flipped = drain != device["nets"][0] and drain != source
-        for field in SUMMED:
-            target = SWAPPED.get(field, field) if flipped else field
-            device["sums"][target] += number(params.get(field, "0"))
-        device["fingers"] += int(params.get("ng", "1"))
+        merged[key]["width"] += number(params["w"])
+        merged[key]["fingers"] += int(params.get("ng", "1"))
     return [line if isinstance(line, str) else device_line(merged[line]) for line in out]
 
 
 def device_line(device):
     params = dict(device["params"])
-    params.update({field: f"{value:.6g}" for field, value in device["sums"].items()})
+    params["w"] = f"{device['width']:.6g}"
     params["ng"] = str(device["fingers"])
     return " ".join([device["name"], *device["nets"], device["model"], *(f"{key}={value}" for key, value in params.items())])
 

@@ -14,7 +14,7 @@ def devices(lines):
     return [parse(line) for line in merge(lines) if line.startswith("X")]
 
 
-def test_two_fingers_join_with_summed_width_and_areas():
+def test_two_fingers_join_with_summed_width_and_no_junctions():
     found = devices([".subckt a d g s vss", FINGER.format(0, "d", "s", "1p", "2p"),
                      FINGER.format(1, "d", "s", "1p", "2p"), ".ends a"])
     assert len(found) == 1
@@ -22,16 +22,15 @@ def test_two_fingers_join_with_summed_width_and_areas():
     assert name == "X0" and nets == ("d", "g", "s", "vss") and model == "sg13_lv_nmos"
     assert params["ng"] == "2"
     assert number(params["w"]) == pytest.approx(20e-6)
-    assert number(params["ad"]) == pytest.approx(2e-12)
-    assert number(params["as"]) == pytest.approx(4e-12)
+    assert number(params["l"]) == pytest.approx(8e-6)
+    assert not {"ad", "as", "pd", "ps"} & set(params)
 
 
-def test_flipped_finger_adds_its_source_area_to_the_drain():
-    found = devices([FINGER.format(0, "d", "s", "1p", "2p"), FINGER.format(1, "s", "d", "5p", "7p")])
-    params = found[0][3]
-    assert number(params["ad"]) == pytest.approx(8e-12)
-    assert number(params["as"]) == pytest.approx(6e-12)
-    assert number(params["pd"]) == pytest.approx(5e-6)
+def test_flipped_finger_joins_its_device():
+    found = devices([FINGER.format(0, "d", "s", "1p", "2p"), FINGER.format(1, "s", "d", "5p", "7p"),
+                     FINGER.format(2, "d", "s", "1p", "2p")])
+    assert len(found) == 1
+    assert found[0][3]["ng"] == "3" and number(found[0][3]["w"]) == pytest.approx(30e-6)
 
 
 def test_fingers_on_other_nets_or_lengths_stay_apart():

@@ -880,12 +880,16 @@ Magic extracts every finger of the drawn pump as a device of its own, so the pum
 instances. With the extraction in place the settling run at slow had taken 28 CPU minutes and was still running,
 against about 16 on the schematic, and the offset bench took 89 CPU seconds a corner nominal against 64. The
 benches of signoff/lacos.toml now take the same extraction with the fingers of each device joined into one
-instance with ng fingers and summed width, areas and perimeters (layout/merge_fingers.py, run by `make
-extracted`; every capacitor is kept). The offset bench at tt without mismatch (`signoff sim`) read +7.75, -5.48 and
--10.14 ps at 0.35, 0.6 and 0.85 V on the separate fingers and +6.41, -4.79 and -8.85 ps on the joined ones, in
-65 CPU seconds. The 1.3 ps difference was not traced. The joined form is the one the schematic uses, where the
-kit's model takes the fingers of one device together. The pump's own configuration, signoff/pump.toml, keeps
-Magic's netlist as it is.
+instance with ng fingers and the summed width (layout/merge_fingers.py, run by `make extracted`; every capacitor
+is kept).
+
+The first joined netlist also summed Magic's junction areas and perimeters onto each device. With it the whole IP's
+transistor run at tt stopped at its operating point (gmin and source stepping failed), while the same deck with
+Magic's separate fingers, or with the schematic pump, converged. The joined devices now leave their junctions to
+the kit's model, which computes them from w and ng for the PCell's own diffusion, as the schematic does, and the
+deck converges. The offset bench at tt without mismatch (`signoff sim`) read +7.75, -5.48 and -10.14 ps at 0.35, 0.6
+and 0.85 V on the separate fingers and +6.41, -4.79 and -8.85 ps with the summed junctions. The difference was
+not traced further.
 
 ### Noise groups after extraction
 The jitter estimate failed at slow with "device xpump belongs to no noise group", because the extracted
