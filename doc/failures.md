@@ -1014,3 +1014,11 @@ after), so on this shared machine the gain is within the spread of the CPU figur
 its budget. A
 10 ps step limit on top of that halved the time again (44 to 60 s a sample) and held the zeros within 0.20 ps at
 tt and 0.13 ps at slow, but moved one by 0.39 ps at fast, so the limit stays at 5 ps.
+
+### Model agreement with the extracted pump
+With the extracted pump in the settling run, the model agreement rose from 15.4 to 29.7% at slow and from 12.0 to
+24.3% at fast (first whole run with the drawn pump), against 20. The transistor response undershoots to about -570
+ps as the model does, then returns faster and stalls twice, for about 0.2 us near -150 ps and again near -40 ps,
+while vctrl stays within 1 mV of the lock voltage. The model, whose detector table holds the charge at 0, +-40 and
++-300 ps of skew at the lock voltage, decays smoothly. The cause is not traced yet. The row is pending with its
+figures.
