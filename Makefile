@@ -14,11 +14,12 @@ venv: .venv/bin/python
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv extracted
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/pump.toml
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $(CONFIG)
 
 # Closed loop at one corner, then the lock-transient plot
-loop: venv
+loop: venv extracted
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) doc/plots.py lock build/signoff/lacos.sim.loop/spec/loop/$(CORNER)/settle_errors.txt doc/lock_transient_$(CORNER).png
 
@@ -27,11 +28,11 @@ vco: venv
 	$(PYTHON) doc/plots.py tuning build/signoff/lacos.sim.vco/spec/vco/$(CORNER)/tuning.csv doc/tuning_$(CORNER).png
 
 # Model bench at slow, where it adds the jitter estimate, then the phase-noise plot
-jitter: venv
+jitter: venv extracted
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) model --corner slow
 	$(PYTHON) doc/plots.py phase_noise build/signoff/lacos.sim.model/spec/model/slow/phase_noise.csv doc/phase_noise_slow.png
 
-pump: venv
+pump: venv extracted
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) pump --corner $(CORNER)
 
 window: venv
