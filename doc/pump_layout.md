@@ -51,8 +51,10 @@ with its gate, source and drain tied to the rail (vdd for the PMOS, vss for the 
 share one gate bar and one source bus.
 
 LVS merges the halves back into the schematic's single devices and drops the shorted dummies, so the device list
-of circuits/pump.sp is unchanged. Magic extracts every finger as a device of its own, and the mismatch samples are
-drawn finger by finger.
+of circuits/pump.sp is unchanged. Magic extracts every finger as a device of its own. The pump's own configuration
+simulates that netlist, so its mismatch samples are drawn finger by finger. The benches of signoff/lacos.toml take
+the same extraction with each device's fingers joined (`make extracted`, layout/merge_fingers.py), which costs
+about half as much to simulate. Each joined device's mismatch follows its summed width.
 
 ## Results
 
