@@ -444,7 +444,6 @@ def report(corner, up, down, vmid, reset_delay, resistance, c1, c2, known=None, 
     from .fits import oscillator_points
     from .model import detector_table
 
-    used = corner.cpu_seconds()
     measured = {(code, vmid): frequency for code, frequency in (known or {}).items()}
     runs = []
 
@@ -514,5 +513,4 @@ def report(corner, up, down, vmid, reset_delay, resistance, c1, c2, known=None, 
     print(f"lock_v_high = {found['lock_v_high']:.4f}")
     print(f"cold_moves = {found['moves']}")
     print(f"cold_fails = {found['fails']}")
-    print(f"cold_cpu_s = {corner.cpu_seconds() - used:.1f}")
     return starts

@@ -13,7 +13,7 @@ SKEWS = (-10e-12, 10e-12)  # feedback minus reference, bracketing the zero
 SETTLE_CYCLES = 2  # the net charge a cycle is within 0.002 fC of its final value after one
 COUNTED_CYCLES = 1
 STEP = 1e-12
-MAX_STEP = 5e-12  # agrees with a 2 ps step to 0.001 fC a cycle, where 10 ps was 0.01 fC out
+MAX_STEP = 10e-12  # within 0.01 fC a cycle (0.4 ps) of a 2 ps step, at half the cost of 5 ps
 
 
 def detector(corner, vctrl=None):

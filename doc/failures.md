@@ -1022,3 +1022,14 @@ ps as the model does, then returns faster and stalls twice, for about 0.2 us nea
 while vctrl stays within 1 mV of the lock voltage. The model, whose detector table holds the charge at 0, +-40 and
 +-300 ps of skew at the lock voltage, decays smoothly. The cause is not traced yet. The row is pending with its
 figures.
+
+### Whole run over its 45 minutes
+The first whole runs with the drawn pump took about 49 minutes of wall time. The sign-off starts the benches in
+the order of their rows, so the loop bench, the longest, started about 15 minutes in, after the vco, pump, spur,
+offset and window benches had used the cores, and the faults after it took about 10 more. Two changes cut it:
+
+- The offset bench's step limit went from 5 to 10 ps. At fast with 8 mismatch samples the zeros moved by at most
+  0.36 ps sample by sample, and the CPU time fell from 57 to 32 seconds a sample.
+- The model bench runs its jitter estimate and its cold starts side by side, since they share no runs. This
+  shortens the slow corner's model bench, which is also the longest rerun of the faults. The cold starts no longer
+  print their own CPU time, which could not be told apart from the jitter runs beside them.
