@@ -32,28 +32,29 @@ from the model is from the model fitted to those blocks.
 
 | Row | Limit | Unit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
+| pump_mismatch_drawn | at most 2 | % | 0.035 to 0.461 | 0.007 to 0.392 | 0.032 to 0.538 | pump bench, extracted pump alone, 20 mismatch samples |
 | range_low | at most 15.5 | GHz | 14.46 | 13.84 | 15.18 | vco bench, schematic |
 | range_high | at least 16.0 | GHz | 17.06 | 16.39 | 17.78 | vco bench, schematic |
 | band_overlap | at least 30 | % | 258.6 | 196.3 | 321.6 | vco bench, schematic |
-| pump_mismatch | at most 2 | % | 0.084 to 0.734 | 0.053 to 0.593 | 0.09 to 0.85 | pump bench, schematic, 20 mismatch samples |
-| spur | at most -42 | dBc | not run | not run | not run | not run |
-| spur_stretch (stretch) | at most -45 | dBc | not run | not run | not run | not run |
-| static_error | at most 10 | ps | not run | not run | not run | not run |
-| monitor_error | at most 8 | ps | not run | not run | not run | not run |
+| pump_mismatch | at most 2 | % | 0.044 to 0.607 | 0.019 to 0.533 | 0.049 to 0.681 | pump bench, extracted pump with the schematic bias block, 20 mismatch samples |
+| spur | at most -42 | dBc | -87.59 | -88.37 | -88.61 | spur bench, extracted pump with schematic PFD, window, filter and oscillator |
+| spur_stretch (stretch) | at most -45 | dBc | -87.59 | -88.37 | -88.61 | spur bench, extracted pump with schematic PFD, window, filter and oscillator |
+| static_error | at most 10 | ps | 4.658 to 11.96 | 7.027 to 17.96 | 4.175 to 9.785 | offset bench, extracted pump with schematic PFD, receivers, filter and bias block, 8 mismatch samples |
+| monitor_error | at most 8 | ps | not run | not run | not run | offset bench, extracted pump with schematic PFD, receivers, filter and bias block, 8 mismatch samples |
 | window_high | at most 0.85 | V | 0.8007 to 0.8145 | 0.799 to 0.816 | 0.8004 to 0.8116 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
 | window_low | at least 0.35 | V | 0.3844 to 0.3936 | 0.3855 to 0.396 | 0.3844 to 0.3922 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
-| bandwidth | at least 0.8 and at most 2.4 | MHz | 1.564 to 1.702 | 1.407 to 1.514 | 1.665 to 1.808 | model bench, model fitted to schematic blocks |
-| phase_margin | at least 55 | deg | 63.35 to 63.58 | 62.94 to 63.27 | 63.68 to 63.69 | model bench, model fitted to schematic blocks |
-| jitter | at most 1.2 | ps | not held | 0.9959 | not held | model bench, estimate from .noise device noise and simulated sensitivities of the schematic |
-| lock_time_stretch (stretch) | at most 10 | us | 22.34 | 22.34 | 22.34 | model bench, cold start of the model fitted to schematic blocks |
-| lock_tt | at most 20 | ps | 3.97 | not held | not held | loop bench, settling run (schematic, behavioural oscillator and divider) |
-| lock_corners | at most 20 | ps | 3.97 | 4.59 | 1.24 | loop bench, settling run (schematic, behavioural oscillator and divider) |
-| lock_start | at least 300 | ps | 385.3 | 382.1 | 399.6 | loop bench, settling and transistor runs (schematic) |
-| lock_window | at least 0.35 and at most 0.85 | V | 0.5299 | 0.5103 | 0.5905 | loop bench, settling run (schematic, behavioural oscillator and divider) |
-| lock_count | at most 0 |  | 0 | 0 | 0 | loop bench, transistor run (schematic) |
-| lock_correction | at least 1 | ps | 7.89 | 7.43 | 9.58 | loop bench, transistor run (schematic) |
-| model_agreement | at most 20 | % | 13.7 | 15.4 | 12 | loop bench, settling run against the model |
-| power | at most 60 | mW | 33.11 | not held | not held | loop bench, transistor run (schematic) |
+| bandwidth | at least 0.8 and at most 2.4 | MHz | 1.564 to 1.702 | 1.407 to 1.514 | 1.665 to 1.808 | model bench, model fitted to blocks (extracted pump, other blocks schematic) |
+| phase_margin | at least 55 | deg | 63.35 to 63.58 | 62.94 to 63.27 | 63.68 to 63.69 | model bench, model fitted to blocks (extracted pump, other blocks schematic) |
+| jitter | at most 1.2 | ps | not held | 0.9973 | not held | model bench, estimate from .noise device noise and simulated sensitivities (extracted pump) |
+| lock_time_stretch (stretch) | at most 10 | us | 22.34 | 22.34 | 22.34 | model bench, cold start of the model fitted to blocks (extracted pump) |
+| lock_tt | at most 20 | ps | 7.94 | not held | not held | loop bench, settling run (extracted pump, behavioural oscillator and divider, bias block as DC) |
+| lock_corners | at most 20 | ps | 7.94 | 13.46 | 7.86 | loop bench, settling run (extracted pump, behavioural oscillator and divider, bias block as DC) |
+| lock_start | at least 300 | ps | 384.9 | 381.9 | 399.1 | loop bench, settling and transistor runs (extracted pump) |
+| lock_window | at least 0.35 and at most 0.85 | V | 0.5317 | 0.5121 | 0.5932 | loop bench, settling run (extracted pump, behavioural oscillator and divider, bias block as DC) |
+| lock_count | at most 0 |  | 0 | 0 | 0 | loop bench, transistor run (extracted pump, other blocks schematic) |
+| lock_correction | at least 1 | ps | 15.07 | 15.49 | 16.71 | loop bench, transistor run (extracted pump, other blocks schematic) |
+| model_agreement | at most 20 | % | 23.5 | 29.3 | 24 | loop bench, settling run against the model |
+| power | at most 60 | mW | 33.1 | not held | not held | loop bench, transistor run (extracted pump, other blocks schematic) |
 | logic_bench | at most 0 |  | 0 | not held | not held | logic bench, RTL in Icarus around the model |
 | flow_setup | at least 0 | ns | not run | not held | not held | not run |
 | flow_hold | at least 0 | ns | not run | not held | not held | not run |
@@ -65,30 +66,38 @@ from the model is from the model fitted to those blocks.
 | outbuf_swing | at least 0.6 | V | 0.909 to 1.114 | 0.6429 to 0.9097 | 1.124 to 1.306 | outbuf deck, schematic, at -40 and 125 C |
 | outbuf_tail | at least 0.2 | V | 0.3849 to 0.4124 | 0.2329 to 0.2604 | 0.5024 to 0.5728 | outbuf deck, schematic, at -40 and 125 C |
 | outbuf_junction | at least -1.5 and at most 0.3 | V | 0.02462 to 0.1768 | -0.1508 to 0.07867 | 0.1592 to 0.2637 | outbuf deck, schematic, at -40 and 125 C |
-| cold_lock_low | at least 0.5 | V | 0.5559 | 0.5269 | 0.5498 | model bench, cold start of the model fitted to schematic blocks |
-| cold_lock_high | at most 0.7 | V | 0.6513 | 0.6575 | 0.6411 | model bench, cold start of the model fitted to schematic blocks |
-| bias_vlo | at least -2 and at most 2 | % | -1.419 to 0.923 | not run | not run | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
-| bias_vlo_inner | at least -2 and at most 2 | % | -1.396 to 0.812 | not run | not run | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
-| bias_vhi_inner | at least -2 and at most 2 | % | -1.366 to 0.636 | not run | not run | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
-| bias_vhi | at least -2 and at most 2 | % | -1.384 to 0.696 | not run | not run | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
-| bias_vmid | at least -2 and at most 2 | % | -1.148 to 0.69 | not run | not run | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
-| bias_ladder_worst | at most 2 | % | 0.175 to 1.419 | not run | not run | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
-| window_inner_high | at least 0.67 and at most 0.73 | V | 0.7001 to 0.7129 | not run | not run | window bench, schematic with the bias block's ladder, 8 mismatch samples |
-| window_inner_low | at least 0.47 and at most 0.53 | V | 0.4849 to 0.4944 | not run | not run | window bench, schematic with the bias block's ladder, 8 mismatch samples |
-| window_offset_high | at least -15 and at most 15 | mV | -3.924 to 4.514 | not run | not run | window bench, schematic with the bias block's ladder, 8 mismatch samples |
-| window_offset_low | at least -15 and at most 15 | mV | -4.408 to 4.103 | not run | not run | window bench, schematic with the bias block's ladder, 8 mismatch samples |
-| window_offset_inner_high | at least -15 and at most 15 | mV | -1.443 to 2.648 | not run | not run | window bench, schematic with the bias block's ladder, 8 mismatch samples |
-| window_offset_inner_low | at least -15 and at most 15 | mV | -2.977 to 2.89 | not run | not run | window bench, schematic with the bias block's ladder, 8 mismatch samples |
-| window_hysteresis | at least 5 | mV | 11.62 to 12.84 | not run | not run | window bench, schematic with the bias block's ladder, 8 mismatch samples |
+| cold_lock_low | at least 0.5 | V | 0.5559 | 0.5269 | 0.5498 | model bench, cold start of the model fitted to blocks (extracted pump) |
+| cold_lock_high | at most 0.7 | V | 0.6513 | 0.6575 | 0.6411 | model bench, cold start of the model fitted to blocks (extracted pump) |
+| bias_vlo | at least -2 and at most 2 | % | -1.419 to 0.923 | -1.083 to 1.243 | -1.897 to 0.552 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
+| bias_vlo_inner | at least -2 and at most 2 | % | -1.396 to 0.812 | -1.077 to 1.115 | -1.853 to 0.506 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
+| bias_vhi_inner | at least -2 and at most 2 | % | -1.366 to 0.636 | -1.066 to 0.919 | -1.801 to 0.425 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
+| bias_vhi | at least -2 and at most 2 | % | -1.384 to 0.696 | -1.09 to 0.973 | -1.811 to 0.486 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
+| bias_vmid | at least -2 and at most 2 | % | -1.148 to 0.69 | -1.713 to 0.109 | -0.745 to 1.099 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
+| bias_ladder_worst | at most 2 | % | 0.175 to 1.419 | 0.432 to 1.713 | 0.122 to 1.897 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
+| window_inner_high | at least 0.67 and at most 0.73 | V | 0.7001 to 0.7129 | 0.6991 to 0.7152 | 0.6997 to 0.7106 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
+| window_inner_low | at least 0.47 and at most 0.53 | V | 0.4849 to 0.4944 | 0.4854 to 0.4967 | 0.4852 to 0.4929 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
+| window_offset_high | at least -15 and at most 15 | mV | -3.924 to 4.514 | -4.011 to 4.725 | -3.691 to 4.289 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
+| window_offset_low | at least -15 and at most 15 | mV | -4.408 to 4.103 | -4.47 to 4.069 | -4.665 to 4.368 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
+| window_offset_inner_high | at least -15 and at most 15 | mV | -1.443 to 2.648 | -1.553 to 2.787 | -1.418 to 2.502 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
+| window_offset_inner_low | at least -15 and at most 15 | mV | -2.977 to 2.89 | -3.052 to 2.862 | -2.934 to 2.779 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
+| window_hysteresis | at least 5 | mV | 11.62 to 12.84 | 11.91 to 12.84 | 10.57 to 11.94 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
 | johnson_sequence | at most 0 |  | 0 to 0 | 0 to 0 | 0 to 0 | johnson bench, schematic, at -40 and 125 C |
 | johnson_duty | at least 45 and at most 55 | % | 49.37 to 49.41 | 49.11 to 49.18 | 49.52 to 49.56 | johnson bench, schematic, at -40 and 125 C |
 | converter_duty | at least 45 and at most 55 | % | 49.71 to 49.74 | 50.34 to 53.57 | 49.14 to 49.15 | divider bench, schematic, at -40 and 125 C |
 | divider_ratio | at least 32 and at most 32 |  | 32 to 32 | 32 to 32 | 32 to 32 | divider bench, schematic, at -40 and 125 C |
 | temperature_walk | at most 50 | mV | 33 | 30.5 | 42.3 | walk bench, schematic on the bias block, -40 and 125 C |
+| static_error_monitor | at most 5 | ps | 4.658 to 11.96 | 7.027 to 17.96 | 4.175 to 9.785 | offset bench, extracted pump with schematic PFD, receivers, filter and bias block, 8 mismatch samples |
+
+Three rows are missed on the extracted pump and stay in signoff/pending. static_error reaches 12.0, 18.0 and
+9.8 ps at tt, slow and fast against 10, and the project's static_error_monitor row misses its 5 ps in 20 of 24
+samples. The PFD's flip-flops and their output inverters set most of the spread with mismatch, and the steering
+pairs' gaps near the window ends move the charge of the pump's source and switch nodes (doc/offset.md and Design
+failures). model_agreement reads 23.5, 29.3 and 24.0% against 20, since the settling run on the extracted pump
+stalls twice where the model does not, for a reason not yet traced.
 
 The stretch row lock_time_stretch misses its 10 us: the model's cold start takes 22.3 us, set by the logic's
-two 4.1 us neighbour windows. spur_stretch is not measured, like spur. The jitter row is an estimate from .noise
-device noise and simulated sensitivities (doc/jitter.md), not a periodic noise analysis.
+two 4.1 us neighbour windows. The spur meets both its rows by more than 40 dB. The jitter row is an estimate from
+.noise device noise and simulated sensitivities (doc/jitter.md), not a periodic noise analysis.
 
 The crossings of process, supply, temperature and passives (slow and cold, fast and hot at low supply, ss with
 bcs passives, ff with wcs passives) are run outside CI by `make crossings`, and doc/crossings.md holds each
@@ -96,36 +105,38 @@ block's rows there. The misses at the crossings are listed in signoff/pending.
 
 ## Run time
 
-The last whole run was `bash .ci/run` on a clean clone with an empty HOME on this eight-core machine.
-`signoff run` took 44.7 minutes of wall time (36.0 for the spec check and 8.7 for the two faults) and the whole
-.ci/run 45.6 minutes with the package install and the tests, 250 CPU minutes in all. The run is just inside
-its 45 minutes, with no margin. The critical path is the loop bench, whose settling run takes about 25 CPU minutes
-a corner, and its 39 CPU minutes a corner are over the 20 that no bench should pass (run_time in
-signoff/pending). After this run the bias and window benches' own mismatch rows were also judged at slow and fast
-(`signoff sim`, every row met: bias taps within -1.90 to +1.71 %, inner trip points 0.699 to 0.715 V and
-0.485 to 0.497 V, offsets within 3.3 mV, hysteresis at least 10.6 mV), which adds about 3 CPU minutes to a whole
-run.
+The last whole run was `bash .ci/run` on a clean clone with an empty HOME on this eight-core machine. It took
+50.5 minutes and 314 CPU minutes with the package install and the tests. signoff/pump.toml ran on two cores
+beside signoff/lacos.toml and ended first (SIGNOFF PASS). The run of signoff/lacos.toml took 49.3 minutes (39.9
+for the spec check and 9.4 for the two faults) and ended SIGNOFF OPEN. That is over the 45 minutes that a whole
+run may take (run_time in signoff/pending).
 
-Since that run the settling run, the reset-delay fit and the detector fit take the bias block at its operating
-point. The loop bench then took 36.2 CPU minutes and 18.9 minutes of wall time at tt in a `signoff sim` run on a
-loaded machine, about 28% less CPU time than the old decks there, with the same figures (Design failures, Loop
-bench run time). It is still over 20.
+The sign-off starts the benches in the order of their rows, so the loop bench, whose 38 to 40 CPU minutes a corner
+are over the 20 that no bench should pass, started 15 minutes into the run, after the vco, pump, spur, offset and
+window benches. After this run the offset bench's step limit went from 5 to 10 ps (32 against 57 CPU seconds a
+sample at fast, zeros within 0.36 ps sample by sample) and the model bench runs its jitter estimate beside its cold
+starts (6.7 minutes of wall time at slow on a loaded machine, every figure as before). Both were checked with
+`signoff sim` only, and the whole run has not been repeated with them.
 
 The CPU time that each command bench printed, summed over its runs at each corner, is below (doc/runtime.md,
-generated from the same run). The outbuf deck and the faults print none.
+generated from the same run). The outbuf deck and the faults print none. A bench named with (pump) is from
+signoff/pump.toml.
 
 | Bench | tt | slow | fast | without a corner |
 |---|---|---|---|---|
-| bias | 0.4 min in 16 runs |  |  |  |
-| divider | 2.7 min in 2 runs | 2.6 min in 2 runs | 2.5 min in 2 runs |  |
-| johnson | 0.8 min in 2 runs | 0.8 min in 2 runs | 0.9 min in 2 runs |  |
-| logic | 1.7 min in 1 runs |  |  |  |
-| loop | 38.6 min in 1 runs | 39.9 min in 1 runs | 38.5 min in 1 runs |  |
-| model | 5.1 min in 1 runs | 9.7 min in 1 runs | 5.8 min in 1 runs |  |
-| pump | 1.1 min in 20 runs | 1.2 min in 20 runs | 2.0 min in 20 runs |  |
-| vco | 16.2 min in 1 runs | 18.0 min in 1 runs | 19.3 min in 1 runs |  |
-| walk | 3.3 min in 1 runs | 3.1 min in 1 runs | 3.0 min in 1 runs |  |
-| window | 2.7 min in 8 runs | 2.8 min in 8 runs | 2.8 min in 8 runs |  |
+| bias | 0.5 min in 16 runs | 0.5 min in 16 runs | 0.5 min in 16 runs |  |
+| divider | 3.2 min in 2 runs | 3.0 min in 2 runs | 3.2 min in 2 runs |  |
+| johnson | 1.0 min in 2 runs | 1.0 min in 2 runs | 1.0 min in 2 runs |  |
+| logic | 2.3 min in 1 runs |  |  |  |
+| loop | 38.1 min in 1 runs | 39.3 min in 1 runs | 40.5 min in 1 runs |  |
+| model | 5.7 min in 1 runs | 11.4 min in 1 runs | 6.6 min in 1 runs |  |
+| offset | 7.9 min in 8 runs | 8.6 min in 8 runs | 7.6 min in 8 runs |  |
+| pump | 1.2 min in 20 runs | 1.3 min in 20 runs | 2.3 min in 20 runs |  |
+| pump (pump) | 1.8 min in 20 runs | 1.6 min in 20 runs | 1.9 min in 20 runs |  |
+| spur | 1.8 min in 1 runs | 1.9 min in 1 runs | 1.9 min in 1 runs |  |
+| vco | 18.3 min in 1 runs | 20.2 min in 1 runs | 22.2 min in 1 runs |  |
+| walk | 4.5 min in 1 runs | 4.3 min in 1 runs | 4.2 min in 1 runs |  |
+| window | 2.8 min in 8 runs | 2.8 min in 8 runs | 2.8 min in 8 runs |  |
 
 ## Use
 
