@@ -104,9 +104,15 @@ covers each case, or the part that will once it is built.
        schematics exist, and 5 fF on a source drain that moves 0.1 V a cycle is already 10 ps of static
        error.
      - High
-     - A pump layout with a configuration of kind analog, and the mismatch, spur, static-error and monitor
-       rows on the extracted netlist.
-     - Pending (pump layout not drawn).
+     - The pump is drawn by layout/pump.py from the kit's PCells, with the up and down sources and their
+       replicas in common-centroid groups with dummies, and passes DRC and LVS in signoff/pump.toml. Every
+       bench of signoff/lacos.toml that holds the pump simulates its extraction (capacitance only, fingers
+       joined). The extracted wiring moved the zero of net charge by up to 10 ps across the window; placing the
+       transmission gates beside their steering switches cut the switch nodes from 60-80 fF to 37-51 fF.
+     - Clean-clone CI run: pump.toml DRC, LVS and pump_mismatch_drawn (0.54% worst), both planted pump faults
+       caught; spur -87.6 to -88.6 dBc; static_error 12.0, 18.0 and 9.8 ps at tt, slow and fast, missed and
+       pending (lacos:spec:static_error, lacos:spec:static_error_monitor); model_agreement 23.5 to 29.3%,
+       missed and pending. The monitor row stays pending (monitor, lacos:spec:monitor_error).
    * - S3
      - The Johnson state bits and the Gray counter are not captured together. A window edge that falls
        between the Johnson wrap and the counter's increment reads four counts low, two bands.
@@ -144,14 +150,16 @@ covers each case, or the part that will once it is built.
        and the monitor misses its 8 ps row. A binary line's major carry adds a jump where small readings fall.
      - High
      - Hold the static error to 5 ps after extraction and make the line's upper bits unary.
-     - Pending: the monitor and the offset bench are not built (monitor, lacos:spec:monitor_error,
-       lacos:spec:static_error).
+     - The offset bench holds the 5 ps as the project row static_error_monitor. In the clean-clone CI run it is
+       missed in 20 of 24 samples (4.2 to 18.0 ps), so it stays pending with static_error. The monitor is not
+       built (monitor, lacos:spec:monitor_error).
    * - T3
      - The offset bench's bracketing transients impose +-10 ps of skew, so a perfect monitor read there fails
        the row while a wrong one can pass.
      - High
      - Run the monitor in a transient of its own with the skew set to the interpolated zero of net charge.
-     - Pending with the offset bench and the monitor (lacos:spec:monitor_error).
+     - The offset bench finds the zero at each control voltage and has the place for the monitor's own
+       transient at that skew (doc/offset.md). Pending with the monitor (lacos:spec:monitor_error).
    * - T4
      - The built benches took 165 CPU minutes and 36 minutes of wall time, and the new benches would bring
        the run to about an hour.
@@ -184,8 +192,9 @@ covers each case, or the part that will once it is built.
        ps at tt and 0.35 V before.
      - The PFD and pump offset testbench, run by hand at tt, slow and fast on the schematic without
        mismatch. Pump bench with 20 mismatch samples at tt and slow, johnson bench at every corner and
-       divider bench at tt and slow. The loop and model benches were not rerun. Pending with the drawn pump and the offset bench (pump_layout,
-       lacos:spec:static_error).
+       divider bench at tt and slow. On the extracted pump the offset bench in the clean-clone CI run, with 8
+       mismatch samples a corner, gives zeros up to 12.0, 18.0 and 9.8 ps at tt, slow and fast, so the row it
+       protects is pending (lacos:spec:static_error).
    * - T8
      - At slow the walk at a frozen code was +41 mV from 0.60 V but +77 mV from 0.70 V, because the
        oscillator's gain falls by a fifth with temperature.
