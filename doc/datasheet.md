@@ -4,8 +4,9 @@ LACOS multiplies a 484.375 to 500 MHz reference by 32 and delivers 15.5 to 16.0 
 buffer into the converter's clock input. It runs from a 1.5 V analog supply for the HBT blocks and a 1.2 V core
 supply, each within 5%, from -40 to 125 C junction temperature. Every figure below names its source: the
 schematic (hand-written subcircuits with junction areas and estimated wire loads), the model (fitted to the
-schematic blocks at the same corner), or an extracted layout. No block has been drawn yet, so no figure is
-from an extracted layout.
+blocks at the same corner), or an extracted layout. The charge pump is the drawn block (doc/pump_layout.md), and
+every figure of a bench that holds it is from its extraction (capacitance only) with the other blocks as
+schematics.
 
 ## Pins
 
@@ -74,15 +75,19 @@ and in doc/window.md.
 | Parameter | tt | slow | fast | Source |
 |---|---|---|---|---|
 | Divide ratio | 32 | 32 | 32 | three CML and two TSPC divide-by-2 stages |
-| Pump current at lock (up and down) | 36.4 uA | 31.6 uA | 42.7 uA | loop bench fit, schematic |
+| Pump current over the window, mean (up and down) | 36.2 uA | 31.5 uA | 42.1 uA | pump bench, extracted pump, first mismatch sample |
 | Loop filter | R 10 kohm, C1 73 pF, C2 4.2 pF | R and C at their wcs corners | R and C at their bcs corners | rppd and cap_cmim |
-| PFD reset pulse | 139 ps | 193 ps | 98.6 ps | loop bench fit, schematic |
+| PFD reset pulse | 138 ps | 191 ps | 97.7 ps | loop bench fit, schematic PFD, extracted pump |
 | Oscillator gain at lock, 15.75 GHz | 616 MHz/V | 587 MHz/V | 643 MHz/V | loop bench fit, schematic |
 | Lock voltage, 15.75 GHz | 0.532 V | 0.512 V | 0.592 V | loop bench fit, schematic |
-| PFD and pump zero of net charge | +4.7 ps | +4.9 ps | +1.6 ps | loop bench fit (feedback late), schematic |
+| PFD and pump zero of net charge at lock, no mismatch | +1.5 ps | -0.6 ps | -2.0 ps | loop bench fit (feedback late), extracted pump |
+| Static phase error over 0.35 to 0.85 V, 8 mismatch samples | 4.7 to 12.0 ps | 7.0 to 18.0 ps | 4.2 to 9.8 ps | offset bench, extracted pump |
+| Reference spur | -87.6 dBc | -88.4 dBc | -88.6 dBc | spur bench, extracted pump |
 
-Every figure in this table is from the loop bench of the last clean-clone CI run (`signoff run
-signoff/lacos.toml`); the README and doc/results.md give every row of that run.
+Every figure in this table is from the last clean-clone CI run (`signoff run` on signoff/pump.toml and
+signoff/lacos.toml); the README and doc/results.md give every row of that run. The static phase error misses the
+specification's 10 ps at tt and slow (pending). The offset bench's step limit was widened from 5 to 10 ps after
+that run, which moved the zeros by at most 0.36 ps at fast.
 
 The pump current was set to 35 uA, below the plan's 50 uA, because the oscillator's gain near lock is about
 600 MHz/V rather than 400 MHz/V. The closed-loop bandwidth then stays between 1.4 and 1.8 MHz.
@@ -120,5 +125,6 @@ corner and the run that made it, is doc/results.md. It is generated from the las
 - doc/tuning_tt.png: oscillator tuning, all 32 codes at 0.35, 0.42, 0.60, 0.78 and 0.85 V, tt, vco bench (schematic).
 - doc/lock_transient_tt.png: phase error and vctrl of the settling run at tt, with the model's prediction of
   the same start (loop bench).
+- doc/pump_layout.png: the drawn charge pump, drawn by layout/plot.py from the GDS that layout/pump.py writes.
 - doc/phase_noise_slow.png: output phase noise by source at slow and 16.0 GHz, model bench's jitter estimate
   from .noise device noise and simulated sensitivities (doc/jitter.md).
