@@ -111,23 +111,25 @@ The spur is about 40 dB inside its -42 dBc row and its -45 dBc stretch row. At t
 1 ps step in place of 5 ps gave 114.24 uV against 114.32 uV, and a relative tolerance of 1e-4 gave the same
 114.31 uV, so the step does not set the figure.
 
-On the extracted pump the zeros spread further. The figures below are from
-`signoff sim signoff/lacos.toml offset --corner CORNER --samples 8 -j 3` with the pump drawn as in
-doc/pump_layout.md and the PFD as above (schematic). Failure notes give the causes and the attempts.
+On the extracted pump the zeros spread further. The figures below are from the clean-clone CI run (`signoff
+run`, 8 mismatch samples a corner, the pump's extraction with its fingers joined, the PFD as above), at a 5 ps
+step limit. Failure notes give the causes and the attempts.
 
 | Corner | zero at 0.35 V (ps) | zero at 0.60 V (ps) | zero at 0.85 V (ps) | static_error_ps |
 |---|---|---|---|---|
-| tt | +1.8 to +15.2 | -12.4 to +3.3 | -17.6 to +4.3 | 6.3 to 17.6 |
-| slow | -1.5 to +16.7 | -21.5 to +1.7 | -25.6 to +4.1 | 11.4 to 25.6 |
-| fast | +2.7 to +12.3 | -5.9 to +4.1 | -11.5 to +3.5 | 5.7 to 12.3 |
+| tt | +2.3 to +11.9 | -7.0 to -0.3 | -12.0 to -2.7 | 4.7 to 12.0 |
+| slow | -0.4 to +12.5 | -11.2 to -1.6 | -18.0 to -3.2 | 7.0 to 18.0 |
+| fast | +2.4 to +9.8 | -4.2 to +1.3 | -8.1 to -1.4 | 4.2 to 9.8 |
 
-Those runs took 72 to 104 CPU seconds a sample with each transient running one cycle longer. The present bench
-repeated the tt and fast runs sample by sample within 0.04 ps, with a quarter fewer time points, in 57 to 76 CPU
-seconds a sample at tt and 78 to 86 at fast.
+The extraction tilts the zero with the control voltage, positive at 0.35 V and negative at 0.85 V, and mismatch
+spreads each zero by about 4 ps (sigma). The locked static_error row is missed at tt and slow, and the project's
+5 ps row in 20 of 24 samples. After that run the step limit went from 5 to 10 ps, which at fast moved the zeros by
+at most 0.36 ps sample by sample and halved the CPU time (32 against 57 seconds a sample).
 
 ## Schematic and extracted blocks
 
-Every block in these runs is its schematic with estimated wire loads. Once the pump is drawn, signoff puts its
-extracted netlist in place of the schematic in both benches, since both list the pump among their cells. Both
-benches take every block from signoff's netlist and probe no node inside the pump, so they run unchanged on the
-extracted pump. The PFD, receivers, filter, bias block and window remain schematics until they are drawn.
+The first tables above are from the schematic pump with its estimated wire loads. The pump is now drawn, and
+signoff puts its extraction in place of the schematic in both benches, since both list the pump among their cells.
+Both benches take every block from signoff's netlist and probe no node inside the pump. The PFD, receivers,
+filter, bias block and window remain schematics. The spur in the clean-clone CI run, on the extracted pump, was
+-87.6, -88.4 and -88.6 dBc at tt, slow and fast.
