@@ -68,16 +68,15 @@ floorplan (capacitance only):
 | vctrl, dump, rep, vbp wiring | 157, 154, 128, 232 fF |
 | DRC, LVS | clean, 58 devices and 11 ports matched |
 
-| Corner | Mismatch over 0.35 to 0.85 V, 20 samples | Mean up current (sample 1) |
-|---|---|---|
-| tt | 0.025 to 0.742 % | 36.2 uA |
-| slow | 0.054 to 0.587 % | 31.5 uA |
-| fast | 0.031 to 0.850 % | 42.0 uA |
+| Corner | Mismatch over 0.35 to 0.85 V, 20 samples |
+|---|---|
+| tt | 0.035 to 0.461 % |
+| slow | 0.007 to 0.392 % |
+| fast | 0.032 to 0.538 % |
 
-The bench runs the pump alone from an ideal 17.5 uA reference current (`benches/pump.py --alone`), so that the row
-is judged on the drawn block only. The mismatch figures above are from the first floorplan, in a run that also held
-the bias block's schematic, which the sign-off counted as met on the schematic only. On the present floorplan
-`signoff sim signoff/pump.toml pump --corner tt --samples 20 -j 3` gave 0.035 to 0.461 %, with up currents of 35.6
-to 36.1 uA. Slow and fast were not rerun. The schematic's estimated wire loads (cw_vctrl
-10 fF, cw_dump 5 fF, cw_rep 5 fF, cw_vbp 10 fF) were well below the extracted wiring and have been removed, since
-every bench that holds the pump now simulates its extraction.
+These are the row pump_mismatch_drawn in the clean-clone CI run of signoff/pump.toml (SIGNOFF PASS), which also
+caught both planted faults: the via left out of vbp (LVS) and the replica amplifier's inputs swapped (the
+mismatch row). The bench runs the pump alone from an ideal 17.5 uA reference current (`benches/pump.py --alone`),
+so that the row is judged on the drawn block only. The schematic's estimated wire loads (cw_vctrl 10 fF, cw_dump
+5 fF, cw_rep 5 fF, cw_vbp 10 fF) were well below the extracted wiring and have been removed, since every bench
+that holds the pump now simulates its extraction.
