@@ -123,8 +123,8 @@ corner and the run that made it, is doc/results.md. It is generated from the las
 ## Plots
 
 - doc/tuning_tt.png: oscillator tuning, all 32 codes at 0.35, 0.42, 0.60, 0.78 and 0.85 V, tt, vco bench (schematic).
-- doc/lock_transient_tt.png: phase error and vctrl of the settling run at tt, with the model's prediction of
-  the same start (loop bench).
+- doc/lock_transient_tt.png: phase error and vctrl of the settling run at tt on the extracted pump, with the
+  model's prediction of the same start (loop bench of the last clean-clone CI run, drawn by doc/plots.py).
 - doc/pump_layout.png: the drawn charge pump, drawn by layout/plot.py from the GDS that layout/pump.py writes.
 - doc/phase_noise_slow.png: output phase noise by source at slow and 16.0 GHz, model bench's jitter estimate
   from .noise device noise and simulated sensitivities (doc/jitter.md).

@@ -1026,7 +1026,8 @@ figures.
 ### Whole run over its 45 minutes
 The first whole runs with the drawn pump took about 49 minutes of wall time. The sign-off starts the benches in
 the order of their rows, so the loop bench, the longest, started about 15 minutes in, after the vco, pump, spur,
-offset and window benches had used the cores, and the faults after it took about 10 more. Two changes cut it:
+offset and window benches had used the cores, and the faults after it took about 10 more. Two changes were made after it,
+each checked with `signoff sim` only; the whole run has not been repeated with them:
 
 - The offset bench's step limit went from 5 to 10 ps. At fast with 8 mismatch samples the zeros moved by at most
   0.36 ps sample by sample, and the CPU time fell from 57 to 32 seconds a sample.
