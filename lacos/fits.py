@@ -57,17 +57,14 @@ def fit_pump(corner):
         "xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 pump",
         "vctrl vctrl 0 0.6",
         ".control", "set wr_singlescale", "set wr_vecnames",
-        "op", "print v(vmid)", "let bias_core_vdd = v(xbias.core_vdd)", "print bias_core_vdd",
+        "op", "let bias_vmid = v(vmid)", "let bias_core_vdd = v(xbias.core_vdd)",
+        "print bias_vmid", "print bias_core_vdd",
         f"alter vup dc = {corner.vdd}", "alter vupb dc = 0",
         "dc vctrl 0.2 1.0 0.01", "wrdata fit_up.dat i(vctrl)", "destroy all",
         "alter vup dc = 0", f"alter vupb dc = {corner.vdd}", f"alter vdn dc = {corner.vdd}", "alter vdnb dc = 0",
         "dc vctrl 0.2 1.0 0.01", "wrdata fit_down.dat i(vctrl)", ".endc"])
     log = corner.run("fit_pump", "pump fit", body)
-    try:
-        vmid = float(log.split("v(vmid) =")[1].split()[0])
-    except (IndexError, ValueError) as error:
-        raise measure.MeasureError("the pump fit printed no v(vmid)") from error
-    core_vdd = operating_value(log, "bias_core_vdd")
+    vmid, core_vdd = operating_value(log, "bias_vmid"), operating_value(log, "bias_core_vdd")
     up, down = table(corner.folder / "fit_up.dat"), table(corner.folder / "fit_down.dat")
     grid = up["v-sweep"]
     source, sink = up["i(vctrl)"].copy(), -down["i(vctrl)"]

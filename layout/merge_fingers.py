@@ -66,7 +66,8 @@ def device_line(device):
     params = dict(device["params"])
     params["w"] = f"{device['width']:.6g}"
     params["ng"] = str(device["fingers"])
-    return " ".join([device["name"], *device["nets"], device["model"], *(f"{key}={value}" for key, value in params.items())])
+    fields = [f"{key}={value}" for key, value in params.items()]
+    return " ".join([device["name"], *device["nets"], device["model"], *fields])
 
 
 def main(source, target):
