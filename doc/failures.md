@@ -1034,3 +1034,11 @@ each checked with `signoff sim` only; the whole run has not been repeated with t
 - The model bench runs its jitter estimate and its cold starts side by side, since they share no runs. This
   shortens the slow corner's model bench, which is also the longest rerun of the faults. The cold starts no longer
   print their own CPU time, which could not be told apart from the jitter runs beside them.
+
+### Left as found in the final read
+- The offset bench's deck (lacos/static.py, detector) and the loop bench's detector fit (lacos/fits.py,
+  fit_detector) build nearly the same receivers, PFD and pump around a skew parameter. They differ in the filter,
+  the divide-by-4 loads, the release of the PFD and the step, so joining them would move the loop's figures, and
+  they were left apart until both can be rerun together.
+- layout/merge_fingers.py reads device lines with a parser of its own beside lacos/netlist.py, because it must
+  write the file back line for line.
