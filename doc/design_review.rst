@@ -1,11 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the
-specification and the plan. Each finding below was worked as a concrete case, the plan was fixed, and no
-limit was eased. A second reading of the revised plan added cases S1 to S5, and a review of the first loop's
-netlists, failure notes and a quick temperature run added T1 to T8. The last column names the run or row that
-covers each case, or the part that will once it is built.
+The cases below are the findings of the LACOS design review: R1 to R11 on the plan before design work, S1 to
+S5 on the revised plan, and T1 to T8 on the first loop's netlists, failure notes and a quick temperature run.
+Each was worked as a concrete case, the plan was changed for it, and no limit was eased. The last column names
+the run or row that covers each case, or the part that will once it is built.
 
 .. list-table::
    :header-rows: 1
@@ -78,8 +77,9 @@ covers each case, or the part that will once it is built.
      - Medium
      - Both runs start at least 300 ps from lock, the fit and the transistor run share one maximum step, and
        the correction is taken against a twin run with the pump disabled.
-     - Rows lock_start, lock_correction and lock_count (loop bench, transistor run and twin). A planted swap
-       of up and down that must read negative is not among the planted faults yet (fault_circuit, pending).
+     - Rows lock_start, lock_correction and lock_count (loop bench, transistor run and twin). The planted swap of
+       up and down that must read negative is not built, since as a fault it would rerun the 25-minute loop
+       bench at every corner (updown_swap_case, pending).
    * - R10
      - At slow the band step is 68 MHz and 160 MHz/V over 0.5 V covers 80 MHz, an overlap of 17%.
      - Medium
