@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/lacos.toml
 CORNER ?= tt
 
-.PHONY: venv test signoff loop vco pump window outbuf johnson divider jitter lint logic tables results crossings \
+.PHONY: venv test signoff loop vco pump window outbuf johnson divider jitter lint logic flow tables results crossings \
 	layout extracted layout-plot
 
 venv: .venv/bin/python
@@ -76,6 +76,10 @@ lint:
 
 logic: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) logic
+
+# The logic through the kit's OpenROAD flow, timed at slow and fast (build/flow)
+flow:
+	bash flow/run.sh
 
 # Oscillator tables for the logic bench, from the vco bench at four corners (about 18 CPU minutes each)
 tables: venv
