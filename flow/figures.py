@@ -43,6 +43,13 @@ def worst_slacks(text, source="timing report"):
     return found["max"], found["min"]
 
 
+def worst_of_corners(slacks):
+    """The worse setup and the worse hold slack over corners, from {corner: (setup, hold)}."""
+    if not slacks:
+        raise FigureError("no corner was timed")
+    return min(setup for setup, _ in slacks.values()), min(hold for _, hold in slacks.values())
+
+
 def route_violations(log, report, source="detailed route"):
     """Violations left by the detailed router: the log's last count, which must agree with its report."""
     counts = VIOLATIONS.findall(log)
@@ -73,21 +80,20 @@ def main():
     parser.add_argument("--metrics", required=True)
     args = parser.parse_args()
 
-    setups, holds = [], []
+    slacks = {}
     for path in args.timing:
-        setup, hold = worst_slacks(read_text(path), path)
         corner = Path(path).stem.removeprefix("timing_")
-        print(f"setup_slack_{corner}_ns = {setup:.4f}")
-        print(f"hold_slack_{corner}_ns = {hold:.4f}")
-        setups.append(setup)
-        holds.append(hold)
+        slacks[corner] = worst_slacks(read_text(path), path)
+        print(f"setup_slack_{corner}_ns = {slacks[corner][0]:.4f}")
+        print(f"hold_slack_{corner}_ns = {slacks[corner][1]:.4f}")
+    setup, hold = worst_of_corners(slacks)
     violations = route_violations(read_text(args.route_log), read_text(args.route_report), args.route_log)
     cells, area = design_size(read_text(args.metrics), args.metrics)
 
     print(f"cells = {cells}")
     print(f"cell_area_um2 = {area:.0f}")
-    print(f"setup_slack_ns = {min(setups):.4f}")
-    print(f"hold_slack_ns = {min(holds):.4f}")
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
 
 

@@ -38,8 +38,7 @@ set_input_delay -clock fb4 0.0 [get_ports fbq]
 # rst_n asserts at once and is released through each domain's own reset synchroniser.
 set_false_path -from [get_ports {above below above_inner below_inner early rst_n}]
 
-# The band, preset, pump and monitor controls settle the analog blocks far slower than a cycle, but are still
-# held to settle within one.
+# Controls of the analog blocks, held to one clk_ref4 cycle
 set_output_delay -clock clk_ref4 0.0 [get_ports {band[*] preset pump_en mon_code[*] lock}]
 
 # ELECTRICAL

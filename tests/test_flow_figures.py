@@ -51,6 +51,14 @@ def test_missing_twice_garbled_or_untimed_slack_fails():
         figures.worst_slacks("")
 
 
+def test_worse_corner_either_way():
+    assert figures.worst_of_corners({"slow": (1.2, 0.3), "fast": (1.7, 0.08)}) == (1.2, 0.08)
+    assert figures.worst_of_corners({"slow": (1.7, 0.08), "fast": (1.2, 0.3)}) == (1.2, 0.08)
+    assert figures.worst_of_corners({"slow": (-0.4, 0.1), "fast": (0.5, -0.02)}) == (-0.4, -0.02)
+    with pytest.raises(figures.FigureError):
+        figures.worst_of_corners({})
+
+
 def test_route_violations_take_the_last_count():
     assert figures.route_violations(ROUTE_LOG, ROUTE_REPORT) == 2
     assert figures.route_violations("[INFO DRT-0199]   Number of violations = 0.\n", "") == 0

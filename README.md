@@ -18,9 +18,9 @@ bias ─► pump, vco, cml, outbuf; vmid to the pump's preset switch; vlo, vlo_i
 ```
 
 The monitor is not built yet. It and the rest of what is open are listed in signoff/pending, which CI prints.
-The logic (rtl/, described in doc/logic.md) runs in its cocotb bench around the model but has not been through
-the OpenROAD flow. The charge pump is drawn (doc/pump_layout.md). It passes the kit's DRC and LVS in its own
-configuration, signoff/pump.toml, and every bench of signoff/lacos.toml that holds the pump simulates its
+The logic (rtl/, described in doc/logic.md) runs in its cocotb bench around the model, and goes through the
+kit's stock OpenROAD flow by one script (flow/run.sh, bench flow). The charge pump is drawn
+(doc/pump_layout.md). It passes the kit's DRC and LVS in its own configuration, signoff/pump.toml, and every bench of signoff/lacos.toml that holds the pump simulates its
 extraction (capacitance only, each device's fingers joined). Every other block is still a schematic.
 
 ## Results
@@ -170,6 +170,7 @@ Other targets:
 | `make outbuf` | output buffer at typical, fast and the slow-and-cold crossing |
 | `make signoff` | the layout and its extraction, then both configurations, every bench at every corner |
 | `make results` | doc/results.md and doc/runtime.md from the last whole run |
+| `make flow` | the logic through the kit's OpenROAD flow, then its timing at slow and fast (build/flow) |
 | `make crossings` | each block's shortest bench at the four crossings, doc/crossings.md |
 | `make layout` | the pump's GDS (build/gds/pump.gds) |
 | `make extracted` | the GDS, then its extraction with each device's fingers joined (build/extracted/pump_merged.spice), which the benches of signoff/lacos.toml simulate |
@@ -180,7 +181,7 @@ Other targets:
 For the logic, `make lint` runs Verilator's lint and a Yosys synthesis, `make logic` runs the cocotb bench, and
 `make tables` remakes the oscillator tables that the bench reads (tests/cases/oscillator_*.csv) from the vco
 bench at four corners, about 20 CPU minutes each. The logic needs Icarus Verilog, Verilator and Yosys with
-read_slang on the PATH.
+read_slang on the PATH, and `make flow` needs OpenROAD and the OpenROAD flow scripts in FLOW_HOME.
 
 The Python packages (numpy, scipy, matplotlib, pytest, cocotb) are installed by `make venv` into .venv from
 requirements.txt, and the sign-off benches run with that environment first on the PATH.

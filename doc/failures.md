@@ -1042,3 +1042,20 @@ each checked with `signoff sim` only; the whole run has not been repeated with t
   they were left apart until both can be rerun together.
 - layout/merge_fingers.py reads device lines with a parser of its own beside lacos/netlist.py, because it must
   write the file back line for line.
+
+## Logic flow
+
+### Clock pins blocked at the side edges
+In the first run the pins sat on the left and right edges, with Metal3 pins. The detailed router left 4 Metal3
+spacing violations between VDD and the clock nets fb4, clk_ref4 and pclk, at 1.06 um from the left edge and at
+the right edge, and did not clear them in later iterations. Each of those pins lay in line with a Metal1 rail,
+and the VDD shape in each violation is where that rail's via stack climbs to the ring at the side edge. The
+pins were moved to the top and bottom edges, where the rails do not meet the ring, and the next run routed
+with no violation.
+
+### Routing time
+The first complete run took 13.3 CPU minutes, of which 9.3 went to detailed routing and 1.8 to global routing
+(1.5 minutes of it pin access). Each of the router's first iterations took about 2 CPU minutes on Metal2 shorts
+and spacing errors scattered over the cells' pins, although global routing used only 22% of Metal2. With one
+free site on either side of every cell the bench took 9.0 CPU minutes (detailed routing 5.8, global routing 0.9),
+which is still more than the few minutes aimed at for a bench that runs beside the ngspice benches.

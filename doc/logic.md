@@ -163,8 +163,8 @@ Each clock domain has its own reset, asserted at once by rst_n and released on i
 
 ## Verification
 
-`make lint` runs Verilator's lint with -Wall and a Yosys synthesis through read_slang, both clean. The logic has
-not been through the OpenROAD flow yet.
+`make lint` runs Verilator's lint with -Wall and a Yosys synthesis through read_slang, both clean. The flow
+below places, routes and times the logic.
 
 The cocotb bench (benches/logic.py, bench logic in the sign-off configuration) runs the logic in Icarus inside a
 testbench that plays the edges of a plant model (lacos/plant.py). The plant advances the house loop model's
@@ -198,3 +198,75 @@ failed check in 122 CPU seconds. Every cold start locked in 2704 cycles without 
 captures right with steps of 0.67% of the fb4 period at most, lock dropped 97.5 ns after the reference stopped,
 and the temperature ramp moved the lock point from 0.590 to 0.644 V (+53 mV) with lock held. With the planted
 fault (tests/faults/neighbour_keeps_worse.patch) applied to a copy, the same bench failed 49 checks.
+
+## Flow
+
+The logic goes through the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, platform ihp-sg13g2) by `make flow`,
+which runs flow/run.sh, and the same script is the sign-off bench flow. It synthesises rtl/ with read_slang,
+places and routes the design on two cores, and then times the routed design (6_final.odb with the flow's own
+OpenRCX extraction, 6_final.spef) in OpenROAD at the slow and the fast corner, with one corner loaded at a time.
+Every result goes under build/flow, which each run empties first.
+
+### Clocks and constraints
+
+| Clock | Period | Source |
+|---|---|---|
+| clk_ref4 | 8 ns (125 MHz) | reference divided by 4 |
+| fb4 | 8 ns (125 MHz) | feedback divide-by-4, which clocks the Gray counter and the watchdog |
+| pclk | 10 ns (100 MHz) | register port |
+
+The register port is timed at 100 MHz, a common rate for the control port of such IP. The logic does not
+depend on it, since everything that reaches pclk crosses by a synchroniser or the status handshake.
+
+Every clock has 0.2 ns of setup and 0.05 ns of hold uncertainty. The three domains cross only through the
+synchronisers and handshakes of the table above (Clock-domain crossings), so they are declared asynchronous.
+No hold check applies between them, and each crossing is held instead to 2 ns (set_max_delay
+-ignore_clock_latency), one feedback period. This keeps the Gray counters and the Johnson bits of one capture
+well within the two feedback periods that the capture leaves them. fbq is timed as an input of fb4 with no delay,
+so that its wire counts against the same bound. The analog inputs (above, below, above_inner, below_inner,
+early) and rst_n are false paths. The register port's inputs have 3.0 ns (max) and 0.5 ns (min) of input delay
+and its outputs 3.0 ns of output delay, all against pclk. The outputs to the analog blocks must settle within
+one clk_ref4 cycle. Every input is driven by sg13g2_buf_4, and every output drives 10 fF.
+
+### Floorplan and flow settings
+
+- Core utilisation of 40% and placement density of 0.6, with one free site on either side of every cell. The
+  die is 330.6 um square, and the power ring on TopMetal1 and TopMetal2 runs in the margin of about 18 um
+  around the core.
+- The analog side's pins (clocks, comparators, band, preset, pump_en, mon_code, lock) are on the bottom edge,
+  and the register port and rst_n are on the top edge.
+- Routing tracks on Metal1 to Metal5 are on the cells' grid of 0.48 um in x and 0.42 um in y, and global
+  routing reduces every layer's capacity by 30%.
+- The clock tree has at most 8 sinks in a cluster and a buffer every 100 um, because the Liberty fanout limit
+  of 8 binds the tree too.
+- CORNERS = slow fast (1.08 V at 125 C, 1.32 V at -40 C), so that the flow repairs both, with a hold margin of
+  0.1 ns.
+- The fill is sg13g2_fill_1 and sg13g2_fill_2 only, with no decap cells.
+
+### Timing of the routed design
+
+The script reads 6_final.odb, one corner's Liberty, the SDC and the flow's SPEF, propagates the clocks and
+applies set_timing_derate -early 0.95 -late 1.05 to cells and nets. The SPEF is one nominal extraction, so the
+derate is the only allowance for wire variation. flow/figures.py reads the worst setup and hold slack of each
+corner and the detailed router's last violation count, which must agree with its DRC report. The flow's rows
+take the worse corner. The bench exits non-zero when the flow or a timing run fails, or when a figure can't be
+read.
+
+The figures below are from `signoff sim signoff/lacos.toml flow --corner tt` on the routed layout with its
+extracted parasitics. Each row of the specification is met.
+
+| Figure | slow | fast | Row |
+|---|---|---|---|
+| Worst setup slack (ns) | 1.222 | 1.685 | flow_setup, at least 0 |
+| Worst hold slack (ns) | 0.266 | 0.082 | flow_hold, at least 0 |
+| Violations after detailed routing | 0 | | flow_violations, at most 0 |
+
+The worst setup path is the 2 ns bound on the status handshake's held bus into pclk. By group, the worst setup
+slacks at slow are 2.38 ns for recovery, 2.85 ns in clk_ref4, 3.27 ns in fb4 and 4.70 ns in pclk. The worst
+hold path is between the two stages of a synchroniser in clk_ref4 at fast. The design has 2206 standard cells
+(40,278 um2, fill excluded), of which 384 are flip-flops and 122 clock buffers, at 47% of the core. A hand check
+of the same layout with report_parasitic_annotation found every loaded net annotated. The 80 drivers without
+parasitics are the clock tree's dummy loads and the 29 unused bits of pwdata.
+
+The bench took 539 CPU seconds (6.0 minutes of wall time on two cores), of which detailed routing took 5.8
+CPU minutes and global routing with its pin access 0.9. Its bound in the sign-off configuration is 20 minutes.
