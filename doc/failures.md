@@ -1058,4 +1058,5 @@ The first complete run took 13.3 CPU minutes, of which 9.3 went to detailed rout
 (1.5 minutes of it pin access). Each of the router's first iterations took about 2 CPU minutes on Metal2 shorts
 and spacing errors scattered over the cells' pins, although global routing used only 22% of Metal2. With one
 free site on either side of every cell the bench took 9.0 CPU minutes (detailed routing 5.8, global routing 0.9),
-which is still more than the few minutes aimed at for a bench that runs beside the ngspice benches.
+which is still more than the few minutes aimed at for a bench that runs beside the ngspice benches. Two free
+sites took the flow alone from 8.8 to 7.7 CPU minutes, with two more router iterations, so one was kept.

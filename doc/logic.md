@@ -268,5 +268,5 @@ hold path is between the two stages of a synchroniser in clk_ref4 at fast. The d
 of the same layout with report_parasitic_annotation found every loaded net annotated. The 80 drivers without
 parasitics are the clock tree's dummy loads and the 29 unused bits of pwdata.
 
-The bench took 539 CPU seconds (6.0 minutes of wall time on two cores), of which detailed routing took 5.8
-CPU minutes and global routing with its pin access 0.9. Its bound in the sign-off configuration is 20 minutes.
+Two runs of the bench took 539 and 521 CPU seconds (6.0 minutes of wall time each on two cores), of which
+detailed routing took 5.8 CPU minutes and global routing with its pin access 0.9. Its bound in the sign-off configuration is 20 minutes.
