@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+from contextlib import nullcontext
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -29,6 +30,7 @@ class Corner:
     folder: Path
     header: Path
     netlist: Path
+    slots: object = None  # semaphore shared by runs that go side by side, one slot a simulation
 
     @classmethod
     def from_environment(cls):
@@ -66,8 +68,9 @@ class Corner:
         path = self.folder / f"{name}.sp"
         path.write_text(self.deck(title, body))
         try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True,
-                                  timeout=60 * minutes)
+            with self.slots or nullcontext():
+                done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True,
+                                      timeout=60 * minutes)
         except subprocess.TimeoutExpired as error:
             raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from error
         log = done.stdout + done.stderr

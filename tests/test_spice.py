@@ -1,3 +1,9 @@
+import dataclasses
+import subprocess
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from lacos import spice
@@ -51,3 +57,44 @@ def test_subfolder_takes_the_spiceinit_along(tmp_path):
 def test_subfolder_without_a_spiceinit(tmp_path):
     inner = corner_in(tmp_path).subfolder("twin")
     assert inner.folder.is_dir() and not (inner.folder / ".spiceinit").exists()
+
+
+def fake_ngspice(monkeypatch):
+    """ngspice replaced by a short sleep that records how many runs are in flight at once."""
+    state = {"now": 0, "most": 0}
+    lock = threading.Lock()
+
+    def run(command, **_):
+        with lock:
+            state["now"] += 1
+            state["most"] = max(state["most"], state["now"])
+        time.sleep(0.2)
+        with lock:
+            state["now"] -= 1
+        return subprocess.CompletedProcess(command, 0, "ok\n", "")
+
+    monkeypatch.setattr(spice.subprocess, "run", run)
+    return state
+
+
+@pytest.mark.parametrize("slots, most", [(threading.BoundedSemaphore(2), 2), (None, 6)])
+def test_slots_bound_the_runs_in_flight(tmp_path, monkeypatch, slots, most):
+    state = fake_ngspice(monkeypatch)
+    corner = dataclasses.replace(corner_in(tmp_path), slots=slots)
+    with ThreadPoolExecutor(6) as pool:
+        logs = list(pool.map(lambda index: corner.run(f"run{index}", "title", "r1 a 0 1"), range(6)))
+    assert logs == ["ok\n"] * 6
+    assert state["most"] == most
+
+
+def test_a_failed_run_gives_its_slot_back(tmp_path, monkeypatch):
+    def run(command, **_):
+        return subprocess.CompletedProcess(command, 1, "", "error: no such model\n")
+
+    monkeypatch.setattr(spice.subprocess, "run", run)
+    slots = threading.BoundedSemaphore(1)
+    corner = dataclasses.replace(corner_in(tmp_path), slots=slots)
+    for index in range(2):
+        with pytest.raises(spice.SimulationError):
+            corner.run(f"run{index}", "title", "r1 a 0 1")
+    assert slots.acquire(blocking=False)
