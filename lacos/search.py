@@ -1,9 +1,12 @@
-def successive_approximation(count, target, bits=5):
+def successive_approximation(count, target, bits=5, ahead=None):
     """Band code chosen by successive approximation on count(code) against target, then the neighbour check.
 
     count(code) is the feedback count in one window. Higher codes may tune either way; the sense is taken from
-    the two end codes, as the sequencer does before its first decision."""
+    the two end codes, as the sequencer does before its first decision. ahead(codes), where given, is told the
+    two end codes before either is counted, so that their runs can go side by side."""
     top = (1 << bits) - 1
+    if ahead:
+        ahead((top, 0))
     falling = count(top) < count(0)
     code = 0
     for bit in reversed(range(bits)):

@@ -78,3 +78,17 @@ def test_nearest_code_in_either_order():
     assert nearest_code({13: 15.77e9, 14: 15.73e9}, 15.75e9) == 13
     with pytest.raises(ValueError):
         nearest_code({}, 15.75e9)
+
+
+def test_search_tells_the_end_codes_ahead_and_picks_the_same_code():
+    asked = []
+    count = table(68e6)
+
+    def counting(code):
+        asked.append(code)
+        return count(code)
+
+    told = []
+    chosen = successive_approximation(counting, 500, ahead=lambda codes: told.append((list(codes), len(asked))))
+    assert told == [([31, 0], 0)]
+    assert chosen == successive_approximation(count, 500)
