@@ -449,17 +449,31 @@ def slow_psd(values):
     return noise.interpolate(np.array(SLOW), np.asarray(values, dtype=float), GRID)
 
 
+def simulations(corner, code, vlock, carrier, reference):
+    """Every run of the estimate, in four chains that share no runs and go side by side: the kicks and the noise
+    at their bias points, the tuning sensitivities and the slow noise that they weight, the pump and filter noise,
+    and the edge paths."""
+    def oscillator():
+        isf = run_isf(corner, code, vlock, carrier)
+        return isf, run_oscillator_noise(corner, code, vlock, carrier, isf["bias"])
+
+    def tuning():
+        gains, _ = tuning_sensitivities(corner, code, vlock)
+        return gains, run_oscillator_slow_noise(corner, code, vlock, gains)
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        chains = [pool.submit(oscillator), pool.submit(run_edges, corner, code, vlock, reference),
+                  pool.submit(tuning), pool.submit(run_inband_noise, corner, vlock)]
+        (isf, near), edges, (gains, slow), inband = [chain.result() for chain in chains]
+    return isf, near, gains, slow, inband, edges
+
+
 def estimate(corner, loop, vlock, code, reset_delay, carrier):
     """Output phase PSD by source (rad^2/Hz on GRID) and the rms jitter of each."""
     gain = model.open_loop(loop, GRID, vctrl=vlock)
     kvco = loop.gain(vlock)
     icp = 0.5 * (loop.up(vlock) + loop.down(vlock))
-    isf = run_isf(corner, code, vlock, carrier)
-    near = run_oscillator_noise(corner, code, vlock, carrier, isf["bias"])
-    gains, _ = tuning_sensitivities(corner, code, vlock)
-    slow = run_oscillator_slow_noise(corner, code, vlock, gains)
-    pump, filt = run_inband_noise(corner, vlock)
-    edges, stages = run_edges(corner, code, vlock, loop.reference)
+    isf, near, gains, slow, (pump, filt), (edges, stages) = simulations(corner, code, vlock, carrier, loop.reference)
 
     coefficients = noise.fourier_fit(isf["phases"], isf["sensitivity"], HARMONICS)
     at_points = noise.fourier_value(coefficients, isf["points"])

@@ -1,8 +1,11 @@
+import threading
+
 import numpy as np
 import pytest
 
 from lacos import jitter
 from lacos.measure import MeasureError
+from lacos.spice import SimulationError
 
 
 def test_cell_ports_and_gate_nodes_are_read_from_the_netlist():
@@ -50,3 +53,43 @@ def test_an_edge_run_without_a_trace_fails():
     del data["v(xpfd.up_q)"]
     with pytest.raises(MeasureError):
         jitter.edge_instants(data, 1.2)
+
+
+@pytest.fixture
+def chains(monkeypatch):
+    """Fake runs of the estimate. The first run of each chain waits for the other three, so chains run one
+    after the other break the barrier."""
+    barrier = threading.Barrier(4, timeout=5)
+    calls = []
+
+    def first(name, result):
+        def run(*args):
+            calls.append(name)
+            barrier.wait()
+            return result
+        return run
+
+    monkeypatch.setattr(jitter, "run_isf", first("isf", {"bias": "bias points"}))
+    monkeypatch.setattr(jitter, "tuning_sensitivities", first("sense", ("gains", 16e9)))
+    monkeypatch.setattr(jitter, "run_inband_noise", first("inband", ("pump", "filter")))
+    monkeypatch.setattr(jitter, "run_edges", first("edges", ("edges", "stages")))
+    monkeypatch.setattr(jitter, "run_oscillator_noise", lambda corner, code, vctrl, carrier, bias: ("near", bias))
+    monkeypatch.setattr(jitter, "run_oscillator_slow_noise", lambda corner, code, vctrl, gains: ("slow", gains))
+    return barrier
+
+
+def test_estimate_runs_its_four_chains_side_by_side(chains):
+    isf, near, gains, slow, inband, edges = jitter.simulations(None, 3, 0.64, 16e9, 500e6)
+    assert not chains.broken
+    assert (isf, near, gains, slow) == ({"bias": "bias points"}, ("near", "bias points"), "gains", ("slow", "gains"))
+    assert (inband, edges) == (("pump", "filter"), ("edges", "stages"))
+
+
+def test_estimate_fails_with_any_chain(chains, monkeypatch):
+    def broken(*args):
+        chains.wait()
+        raise SimulationError("sense: ngspice failed")
+
+    monkeypatch.setattr(jitter, "tuning_sensitivities", broken)
+    with pytest.raises(SimulationError):
+        jitter.simulations(None, 3, 0.64, 16e9, 500e6)
