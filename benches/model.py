@@ -1,64 +1,75 @@
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lacos import coldstart, fits, jitter, measure, model  # noqa: E402
+from lacos import coldstart, fits, jitter, measure, model, schedule  # noqa: E402
 from lacos.spice import Corner, SimulationError  # noqa: E402
 from lacos.stimuli import RATIO  # noqa: E402
 
 RANGE_HZ = (15.5e9, 16.0e9)
 
 
-class LineWriter:
-    """Whole lines to the bench's output from the reports that run side by side."""
-
-    def __init__(self, stream):
-        self.stream, self.lock, self.pending = stream, threading.Lock(), threading.local()
-
-    def write(self, text):
-        buffered = getattr(self.pending, "text", "") + text
-        *lines, self.pending.text = buffered.split("\n")
-        if lines:
-            with self.lock:
-                self.stream.write("".join(line + "\n" for line in lines))
-                self.stream.flush()
-        return len(text)
-
-    def flush(self):
-        self.stream.flush()
-
-
 def main():
     corner = Corner.from_environment()
-    blocks = fits.fit_blocks(corner)
-    searched = {}
-    noise = None
-    for output in RANGE_HZ:
-        reference = output / RATIO
-        tuning = fits.tune(corner, blocks.vmid, reference, searched)
-        loop = blocks.loop(tuning.frequency, reference)
-        vlock = loop.lock_voltage(0.0, 1.2)
-        fc, margin = model.crossover(loop)
+    output = schedule.ThreadOutput(sys.stdout)
+    sys.stdout = output
+    references = [hz / RATIO for hz in RANGE_HZ]
 
-        # FIGURES (model, fitted at this corner)
-        print(f"# {output / 1e9:.1f} GHz: code {tuning.code}, lock at {vlock:.3f} V, "
-              f"Kvco {loop.gain(vlock) / 1e6:.0f} MHz/V, Icp {blocks.up(vlock) * 1e6:.1f} uA, fc {fc / 1e6:.3f} MHz")
-        print(f"bandwidth_mhz = {model.bandwidth(loop) / 1e6:.3f}")
-        print(f"phase_margin_deg = {margin:.2f}")
-        if corner.name == "slow" and output == RANGE_HZ[-1]:
-            noise = (loop, vlock, tuning.code, blocks.reset_delay, output)
+    # SLOTS
+    # Three simulations at a time. The cold starts keep one slot to themselves, because after the tunings they
+    # are the longest chain, and their second run would otherwise wait behind the jitter estimate's long
+    # transients. The PFD and filter fits use that slot before the cold starts need it, and the jitter estimate
+    # takes it over once they end.
+    common = replace(corner, slots=threading.Semaphore(2))
+    own = replace(corner, slots=threading.BoundedSemaphore(1))
 
-    # The jitter estimate and the cold starts share no runs, so they go side by side.
-    sys.stdout = LineWriter(sys.stdout)
-    with ThreadPoolExecutor(2) as pool:
-        estimate = pool.submit(jitter.report, corner, *noise) if noise else None
-        coldstart.report(corner, blocks.up, blocks.down, blocks.vmid, blocks.reset_delay, blocks.resistance,
-                         blocks.c1, blocks.c2, searched)
-        if estimate:
-            estimate.result()
+    # RUNS
+    # Every task has a thread of its own, so that one waiting on another never holds up the pool.
+    up, down, vmid, core_vdd = fits.fit_pump(corner)
+    with schedule.SharedSearch(common, vmid) as shared, ThreadPoolExecutor(8) as pool:
+        reset_delay = pool.submit(fits.fit_reset_delay, own, (core_vdd, vmid))
+        resistance_c1_c2 = pool.submit(fits.fit_filter, own)
+        codes = [pool.submit(shared.code, reference) for reference in references]
+
+        def tune(index):
+            for code in codes[:index + 1]:
+                code.result()
+            return fits.tune(common, vmid, references[index], shared.searched(references[:index + 1]))
+
+        def cold_starts():
+            for code in codes:
+                code.result()
+            printed = output.held(coldstart.report, own, blocks.up, blocks.down, blocks.vmid, blocks.reset_delay,
+                                  blocks.resistance, blocks.c1, blocks.c2, shared.searched(references))
+            common.slots.release()
+            return printed
+
+        tunings = [pool.submit(tune, index) for index in range(len(references))]
+        blocks = fits.Blocks(up, down, vmid, core_vdd, reset_delay.result(), *resistance_c1_c2.result())
+        cold = pool.submit(cold_starts)
+        estimate = None
+        for output_hz, reference, tuning in zip(RANGE_HZ, references, tunings):
+            tuning = tuning.result()
+            loop = blocks.loop(tuning.frequency, reference)
+            vlock = loop.lock_voltage(0.0, 1.2)
+            fc, margin = model.crossover(loop)
+
+            # FIGURES (model, fitted at this corner)
+            print(f"# {output_hz / 1e9:.1f} GHz: code {tuning.code}, lock at {vlock:.3f} V, "
+                  f"Kvco {loop.gain(vlock) / 1e6:.0f} MHz/V, Icp {blocks.up(vlock) * 1e6:.1f} uA, "
+                  f"fc {fc / 1e6:.3f} MHz")
+            print(f"bandwidth_mhz = {model.bandwidth(loop) / 1e6:.3f}")
+            print(f"phase_margin_deg = {margin:.2f}")
+            if corner.name == "slow" and output_hz == RANGE_HZ[-1]:
+                estimate = pool.submit(output.held, jitter.report, common, loop, vlock, tuning.code,
+                                       blocks.reset_delay, output_hz)
+
+        for report in filter(None, (estimate, cold)):
+            print(report.result()[1], end="")
     print(f"cpu_s = {corner.cpu_seconds():.1f}")
 
 
