@@ -1,14 +1,16 @@
 import argparse
 import json
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lacos import closedloop, fits, measure, model  # noqa: E402
+from lacos import closedloop, fits, measure, model, schedule  # noqa: E402
 from lacos.spice import Corner, SimulationError  # noqa: E402
 from lacos.stimuli import PERIOD, REFERENCE_HZ  # noqa: E402
 
@@ -52,11 +54,17 @@ def main():
         return
 
     # FITS
-    blocks = fits.fit_blocks(corner)
-    with ThreadPoolExecutor(2) as pool:
-        receiver = pool.submit(fits.reference_edges, corner)
-        tuning = fits.tune(corner, blocks.vmid, REFERENCE_HZ)
-        first_ref = receiver.result()
+    # Three simulations at a time, as many as the settling and transistor runs and the detector fit below
+    corner = replace(corner, slots=threading.BoundedSemaphore(3))
+    up, down, vmid, core_vdd = fits.fit_pump(corner)
+    with schedule.SharedSearch(corner, vmid) as shared, ThreadPoolExecutor(2) as pool:
+        code = pool.submit(shared.code, REFERENCE_HZ)
+        reset_delay = pool.submit(fits.fit_reset_delay, corner, (core_vdd, vmid))
+        resistance_c1_c2 = fits.fit_filter(corner)
+        first_ref = fits.reference_edges(corner)
+        code.result()
+        tuning = fits.tune(corner, vmid, REFERENCE_HZ, shared.searched([REFERENCE_HZ]))
+        blocks = fits.Blocks(up, down, vmid, core_vdd, reset_delay.result(), *resistance_c1_c2)
     loop = blocks.loop(tuning.frequency, REFERENCE_HZ)
     vlock = loop.lock_voltage(0.2, 1.0)
 
