@@ -114,9 +114,12 @@ run may take (run_time in signoff/pending).
 The sign-off starts the benches in the order of their rows, so the loop bench, whose 38 to 40 CPU minutes a corner
 are over the 20 that no bench should pass, started 15 minutes into the run, after the vco, pump, spur, offset and
 window benches. After this run the offset bench's step limit went from 5 to 10 ps (32 against 57 CPU seconds a
-sample at fast, zeros within 0.36 ps sample by sample) and the model bench runs its jitter estimate beside its cold
-starts (6.7 minutes of wall time at slow on a loaded machine, every figure as before). Both were checked with
-`signoff sim` only, and the whole run has not been repeated with them.
+sample at fast, zeros within 0.36 ps sample by sample). The model bench now starts each simulation once the runs
+that it reads have ended, three at a time. With `signoff sim` of the model bench at slow on this machine, it took
+294 s of wall time against 334 s before, back to back at a load of 8 to 9, and 223 s against 416 s at loads of
+2 to 7, with every figure as before. The loop bench runs its band search beside its fits, and its settling run
+(17.0 minutes at tt with `signoff sim`) still sets its length. These changes were checked with `signoff sim`
+only, and the whole run has not been repeated with them.
 
 The CPU time that each command bench printed, summed over its runs at each corner, is below (doc/runtime.md,
 generated from the same run). The outbuf deck and the faults print none. A bench named with (pump) is from

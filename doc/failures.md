@@ -621,6 +621,42 @@ its error over the last eight reference cycles was 43 ps at 1.25 us, 19 ps at 1.
 1.75 us and -14 ps at 2 us, against 4.45 ps after 2.5 us in the last whole sign-off run. Both pass the 20 ps row, but at slow the figure would
 be a settling tail rather than the settled error, so the run keeps its 2.5 us.
 
+### Model bench ran its simulations one after the other
+
+The model bench at slow took 416 s of wall time and 637 CPU seconds (`signoff sim signoff/lacos.toml model
+--corner slow`, extracted pump, other blocks schematic, on the shared eight-core machine at a load of 2 to 7).
+Its fits, fifteen band-search points and two tunings ran one after the other at 7 to 30 s each, and so did the
+jitter estimate's runs beside the cold starts. The faults rerun this bench, so its slow corner set the length of
+that phase while five cores sat idle.
+
+Each run now starts once the runs that it reads have ended, three at a time:
+
+- the PFD and filter fits beside the band searches, which need only vmid
+- the searches for 15.5 and 16.0 GHz at once, sharing each code's run, with codes 0 and 31 together
+- each tuning after its own search, and the cold starts after both
+- the jitter estimate's four chains side by side (kicks and the noise at their bias points, sensitivities and the
+  slow noise, pump and filter noise, edge paths and their stages)
+
+With all three slots shared, the second cold-start run waited behind the jitter's long transients and the bench
+took 286 s at a load of about 6. With one slot kept for the cold starts it took 222 s at the same load. They now
+hand that slot to the jitter estimate when they end, and the bench took 223 s and 530 CPU seconds at a load of 4
+to 7. Back to back at a load of 8 to 9, it took 334 s before the change and 294 s after (524 and 551 CPU
+seconds), since runs side by side gain little when every core is busy. An idle machine was not available.
+In each run every printed figure, all 54 decks (but for the run folder in their include lines) and all 51 data
+files were the same byte for byte. The cold starts' surface is still fitted to the search points in the order
+that one search after the other visits them, because the order of a least-squares fit's rows can move its last
+bits.
+
+### Loop bench's transistor runs stay one after the other
+
+The main transistor run takes its reference delay and the release of its PFD from the twin's first feedback
+edge, so the two can't go side by side. At tt they took 7.4 and 7.6 minutes beside a settling run of 17.0
+minutes, which sets the bench's length (`signoff sim signoff/lacos.toml loop --corner tt`, 18.5 minutes and
+2118 CPU seconds). The band search now runs beside the PFD, filter and receiver fits, and the bench took 72 s
+from the end of the pump fit to the end of its tuning, against 101 s for the same runs in the last whole run.
+Every figure, the loop.json summary and the settling, twin and main data were the same as that run's at tt, byte
+for byte.
+
 ## Sign-off configuration
 
 ### Mismatch rows judged at typical alone
