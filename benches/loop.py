@@ -69,14 +69,18 @@ def main():
         if not args.skip_transistor:
             transistor = pool.submit(closedloop.transistor_runs, corner.subfolder("transistor"), tuning.code, vlock)
         skews, charges = fits.fit_detector(corner, vlock, first_ref, bias)
-        times, errors, voltages = settling.result()
+        sensitivity, rest, charged, followed = fits.fit_dump(corner, vlock, first_ref, bias)
+        times, errors, voltages, zeros = settling.result()
         runs = transistor.result() if transistor else None
     icp = 0.5 * (blocks.up(vlock) + blocks.down(vlock))
     loop.detector = model.detector_table(skews, charges / icp)
+    loop.dump = model.Dump(sensitivity, rest, charged, followed, PERIOD)
     last = times > times[-1] - 8.5 * PERIOD
 
     # MODEL OF THE SAME START
-    _, predicted, _ = model.simulate(loop, errors.size, float(voltages[0]), float(errors[0]))
+    # The pump's enable leaves vctrl some millivolts above the zero node at the first edge, so the model starts
+    # from both.
+    _, predicted, _ = model.simulate(loop, errors.size, float(voltages[0]), float(errors[0]), float(zeros[0]))
     step_error = 100 * np.max(np.abs(predicted - errors)) / abs(errors[0])
 
     np.savetxt(corner.folder / "settle_errors.txt", np.column_stack([times, errors, voltages, predicted]),
@@ -84,7 +88,9 @@ def main():
     summary = {"code": tuning.code, "searched_hz": tuning.searched, "vmid": blocks.vmid, "vlock": vlock,
                "reset_delay": blocks.reset_delay, "resistance": blocks.resistance, "c1": blocks.c1, "c2": blocks.c2,
                "fit_hz": {str(point): hz for point, hz in tuning.points.items()}, "icp_up": blocks.up(vlock),
-               "icp_down": blocks.down(vlock), "detector_skews": list(skews), "detector_charges": list(charges)}
+               "icp_down": blocks.down(vlock), "detector_skews": list(skews), "detector_charges": list(charges),
+               "dump_sensitivity": sensitivity, "dump_rest": rest, "dump_charged": list(charged[::10]),
+               "dump_followed": list(followed[::10])}
 
     # FIGURES (settling run: transistors but for a behavioural oscillator and divider; model: fitted at this corner)
     print(f"band_code = {tuning.code}")
@@ -92,6 +98,7 @@ def main():
     print(f"kvco_lock_mhz_v = {loop.gain(vlock) / 1e6:.1f}")
     print(f"reset_delay_ps = {blocks.reset_delay * 1e12:.1f}")
     print(f"detector_zero_ps = {np.interp(0.0, charges, skews) * 1e12:.2f}")
+    print(f"dump_sensitivity_ff_v = {sensitivity * 1e15:.1f}")
     print(f"settle_start_error_ps = {abs(errors[0]) * 1e12:.1f}")
     print(f"settle_error_ps = {np.max(np.abs(errors[last])) * 1e12:.2f}")
     print(f"settle_vctrl_v = {voltages[-1]:.4f}")

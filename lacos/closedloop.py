@@ -62,19 +62,21 @@ def settle_body(tuning, first_ref, ideal=(), stop=SETTLE_STOP, bias=None):
         "cw_fb fb 0 10f",
         ".options method=trap",
         f".tran {SETTLE_STEP:.3e} {stop:.4e} 0 {SETTLE_STEP:.3e}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "save v(ref) v(fb) v(vctrl)", "run",
-        "wrdata settle.dat v(ref) v(fb) v(vctrl)", ".endc"])
+        ".control", "set wr_singlescale", "set wr_vecnames", "save v(ref) v(fb) v(vctrl) v(xfilter.nz)", "run",
+        "wrdata settle.dat v(ref) v(fb) v(vctrl) v(xfilter.nz)", ".endc"])
 
 
 def settle(corner, tuning, first_ref, ideal=(), stop=SETTLE_STOP, bias=None):
-    """Phase error and vctrl at each reference edge from the first one that the PFD sees."""
+    """Phase error, vctrl and the filter's zero node at each reference edge from the first one that the PFD
+    sees."""
     corner.run("settle", "settling run", settle_body(tuning, first_ref, ideal, stop, bias), minutes=70)
     data = table(corner.folder / "settle.dat")
     times, errors = edge_errors(data, corner.vdd)
     after = times > first_ref - 0.2e-9
     times, errors = times[after], errors[after]
     voltages = np.interp(times, data["time"], data["v(vctrl)"])
-    return times, errors, voltages
+    zeros = np.interp(times, data["time"], data["v(xfilter.nz)"])
+    return times, errors, voltages, zeros
 
 
 # TRANSISTOR RUN

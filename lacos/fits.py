@@ -4,6 +4,7 @@ import numpy as np
 from scipy import optimize
 
 from . import measure, model, search
+from .netlist import bring_out
 from .decks import bias_block, bias_equivalent
 from .oscillator import FIT_LEAST_EDGES, FIT_SETTLE, oscillator_body, read_frequency
 from .spice import table, values
@@ -11,7 +12,12 @@ from .stimuli import PERIOD, RATIO, SOURCE_DELAY, reference_source, supplies, tr
 
 TUNING_POINTS = (0.35, 0.5, 0.7, 0.85)  # with the band-search point at vmid, five points for a cubic
 WINDOW_CYCLES = 500  # reference cycles in one band-search count
-DETECTOR_SKEWS = (-300e-12, -40e-12, 0.0, 40e-12, 300e-12)
+DETECTOR_SKEWS = (-300e-12, -150e-12, -40e-12, -15e-12, 0.0, 15e-12, 40e-12, 150e-12, 300e-12)
+DUMP_OFFSET = 10e-3  # V, dump node above vctrl in the sensitivity run
+DUMP_STEP = 5e-6  # A into the dump node, about the net pump current at 300 ps of error
+DUMP_FOLLOW = 20e-3  # V, step of vctrl that the dump node follows
+DUMP_START = 20e-9
+DUMP_SPAN = 2.5e-6  # the settling run's length
 RECEIVER_SETTLED = 5e-9
 RECEIVER_STEP = 10e-12
 
@@ -190,39 +196,100 @@ def reference_edges(corner):
     return float(edges[0])
 
 
-def fit_detector(corner, vlock, first_ref, bias=None):
-    """Net pump charge a cycle against the skew of feedback behind reference, with vctrl held at the lock
-    voltage. Returns the skews in rising order and the charges, each over the mean pump current (an effective
-    skew) where the model takes it. bias (core_vdd, vmid) puts the bias block's operating point in place of the
-    block."""
-    stop = SOURCE_DELAY + 7 * PERIOD
-    body = [supplies(), trapezoid("vref", "refsrc", SOURCE_DELAY), "rref refsrc ref_in 50",
+def pump_with_dump(corner):
+    """The corner's pump, copied with its dump node as a last port, for the fits that hold or drive that node."""
+    return bring_out(corner.netlist.read_text(), "pump", "dump").splitlines()
+
+
+def pulsed_pump(corner, vlock, bias):
+    """Receivers, PFD and pump with vctrl held at vlock and the pump's output current through vsense. The feedback
+    follows the reference by the parameter skew, the PFD is released at release, and the dump node is held at
+    offset above vctrl.
+
+    The loop's buffer holds the dump node at vctrl only on average, and the node's slow swing is modelled apart
+    (lacos.model.Dump), so every run here holds it there."""
+    return [supplies(), trapezoid("vref", "refsrc", SOURCE_DELAY), "rref refsrc ref_in 50",
             trapezoid("vfb", "fbsrc", "{source_delay + skew}"), "rfb fbsrc fb_in 50",
-            f".param source_delay={SOURCE_DELAY:.6e} skew=0 release=0",
+            f".param source_delay={SOURCE_DELAY:.6e} skew=0 release=0 offset=0",
             "xref ref_in ref vdd 0 refrx", "xfb fb_in fb vdd 0 refrx", "cw_ref ref 0 10f", "cw_fb fb 0 10f",
             "xpfd ref fb rst up upb dn dnb vdd 0 pfd", "vrst rst 0 pwl(0 {vdd} {release} {vdd} {release + 50e-12} 0)",
             "ven en 0 {vdd}", "vpreset preset 0 0",
             *(bias_equivalent(*bias) if bias else bias_block()),
-            "xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 pump", f"vctrl vctrl 0 {vlock:.5f}",
+            *pump_with_dump(corner),
+            "xpump up upb dn dnb en preset vmid ib_pump pumped vdd 0 dump pump_dump", "vsense pumped vctrl 0",
+            "vdump dump vctrl {offset}", f"vctrl vctrl 0 {vlock:.5f}",
             ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
-    # A PFD that starts between two fixed edges can settle into either of two readings a period apart, so it is
-    # released just before the earlier edge of the pair that it must see first.
-    for index, skew in enumerate(DETECTOR_SKEWS):
+
+
+def pulsed_runs(name, runs, first_ref, stop):
+    """Control lines that run the pulsed pump once for each (skew, offset), writing name<index>.dat.
+
+    A PFD that starts between two fixed edges can settle into either of two readings a period apart, so it is
+    released just before the earlier edge of the pair that it must see first."""
+    lines = []
+    for index, (skew, offset) in enumerate(runs):
         release = first_ref + min(skew, 0.0) - 0.3e-9
-        body += [f"alterparam skew = {skew:.4e}", f"alterparam release = {release:.4e}", "reset",
-                 f"tran 1p {stop:.4e} 0 2p",
-                 f"wrdata detector{index}.dat v(ref) v(fb) i(vctrl)", "destroy all"]
-    body.append(".endc")
-    corner.run("fit_detector", "pfd and pump charge against skew", "\n".join(body))
+        lines += [f"alterparam skew = {skew:.4e}", f"alterparam release = {release:.4e}",
+                  f"alterparam offset = {offset:.4e}", "reset", f"tran 1p {stop:.4e} 0 2p",
+                  f"wrdata {name}{index}.dat v(ref) v(fb) i(vsense)", "destroy all"]
+    return lines + [".endc"]
+
+
+def pulsed_charges(corner, name, count, first_ref):
+    """Skew and net pump charge a cycle of each pulsed run, over the three cycles after the first."""
     skews, charges = [], []
-    for index in range(len(DETECTOR_SKEWS)):
-        data = table(corner.folder / f"detector{index}.dat")
+    for index in range(count):
+        data = table(corner.folder / f"{name}{index}.dat")
         reference = measure.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
         feedback = measure.crossings(data["time"], data["v(fb)"], corner.vdd / 2)
         counted = reference[reference > first_ref + 0.5 * PERIOD]
         _, errors = measure.phase_errors(counted, feedback)
         # The source pushes charge into vctrl when the pump sources, so its current reads positive.
-        charges.append(measure.charge_per_cycle(data["time"], data["i(vctrl)"], counted, 3))
+        charges.append(measure.charge_per_cycle(data["time"], data["i(vsense)"], counted, 3))
         skews.append(float(np.mean(errors[:3])))
+    return np.array(skews), np.array(charges)
+
+
+def fit_detector(corner, vlock, first_ref, bias=None):
+    """Net pump charge a cycle against the skew of feedback behind reference, with vctrl held at the lock voltage
+    and the dump node at vctrl. Returns the skews in rising order and the charges, each over the mean pump current
+    (an effective skew) where the model takes it. bias (core_vdd, vmid) puts the bias block's operating point in
+    place of the block."""
+    runs = [(skew, 0.0) for skew in DETECTOR_SKEWS]
+    body = pulsed_pump(corner, vlock, bias) + pulsed_runs("detector", runs, first_ref, SOURCE_DELAY + 7 * PERIOD)
+    corner.run("fit_detector", "pfd and pump charge against skew", "\n".join(body))
+    skews, charges = pulsed_charges(corner, "detector", len(runs), first_ref)
     order = np.argsort(skews)
-    return np.array(skews)[order], np.array(charges)[order]
+    return skews[order], charges[order]
+
+
+def fit_dump(corner, vlock, first_ref, bias=None):
+    """The dump node's part in the pump's charge (lacos.model.Dump): the charge a cycle added per volt of dump node
+    above vctrl, at zero skew; the node less vctrl with the pump idle; and the node's move per ampere of a current
+    step into it and per volt of a step of vctrl, one value a reference period from the step on."""
+    runs = [(0.0, 0.0), (0.0, DUMP_OFFSET)]
+    body = pulsed_pump(corner, vlock, bias) + pulsed_runs("dump", runs, first_ref, SOURCE_DELAY + 7 * PERIOD)
+    corner.run("fit_dump_charge", "pump charge against dump node offset", "\n".join(body))
+    _, charges = pulsed_charges(corner, "dump", len(runs), first_ref)
+    sensitivity = (charges[1] - charges[0]) / DUMP_OFFSET
+
+    # The idle pump, with a current step into the dump node, then with a step of vctrl
+    stop = DUMP_START + DUMP_SPAN
+    body = [supplies(), *(bias_equivalent(*bias) if bias else bias_block()), *pump_with_dump(corner),
+            "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", "ven en 0 {vdd}", "vpreset preset 0 0",
+            "xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 dump pump_dump",
+            f".param current=0 volts=0 start={DUMP_START:.4e} vlock={vlock:.5f}",
+            "vctrl vctrl 0 pwl(0 {vlock} {start} {vlock} {start + 0.1n} {vlock + volts})",
+            "istep 0 dump pwl(0 0 {start} 0 {start + 0.1n} {current})",
+            ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
+    for name, current, volts in (("fit_dump_charged", DUMP_STEP, 0.0), ("fit_dump_followed", 0.0, DUMP_FOLLOW)):
+        body += [f"alterparam current = {current:.4e}", f"alterparam volts = {volts:.4e}", "reset",
+                 f"tran 0.1n {stop:.4e} 0 0.5n", f"wrdata {name}.dat v(dump)", "destroy all"]
+    corner.run("fit_dump", "dump node steps", "\n".join(body + [".endc"]))
+    start, count = DUMP_START + 0.05e-9, int(DUMP_SPAN / PERIOD)
+    data = table(corner.folder / "fit_dump_charged.dat")
+    rest = float(np.interp(start, data["time"], data["v(dump)"])) - vlock
+    charged = measure.step_response(data["time"], data["v(dump)"], start, DUMP_STEP, PERIOD, count)
+    data = table(corner.folder / "fit_dump_followed.dat")
+    followed = measure.step_response(data["time"], data["v(dump)"], start, DUMP_FOLLOW, PERIOD, count)
+    return sensitivity, rest, charged, followed

@@ -178,6 +178,17 @@ def charge_per_cycle(time, current, edges, cycles):
     return float(np.trapezoid(np.interp(grid, time, current), grid) / cycles)
 
 
+def step_response(time, value, start, step, period, count):
+    """Change of value since start, per unit of a step applied at start, at start and at each of count periods
+    after it."""
+    time, value = _trace(time, value)
+    if step == 0:
+        raise MeasureError("a step response needs a step that is not zero")
+    if start < time[0] or start + count * period > time[-1]:
+        raise MeasureError("the trace does not cover the step response's span")
+    return (np.interp(start + period * np.arange(count + 1), time, value) - np.interp(start, time, value)) / step
+
+
 def trip_points(time, control, output, level, turn, sense):
     """Control voltages at which a comparator output asserts and releases, over a ramp of control that rises
     until turn and then falls.

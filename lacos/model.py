@@ -19,6 +19,7 @@ class Loop:
     reference: float  # Hz
     ratio: int = 32
     detector: callable = None  # net pump charge a cycle over Icp (s) against phase error (s), from a PFD and pump run
+    dump: "Dump" = None  # the pump's dump node, whose offset from vctrl adds to each cycle's charge
 
     def gain(self, vctrl, dv=5e-3):
         """Oscillator gain in Hz/V."""
@@ -44,6 +45,39 @@ def detector_table(skews, widths):
             return float(widths[-1] + error - skews[-1])
         return float(np.interp(error, skews, widths))
     return width
+
+
+class Dump:
+    """The pump's dump node, which takes each source's current while its pulse is off, and the buffer that holds it
+    at vctrl.
+
+    The net charge that the pump puts on vctrl in a cycle is taken from the dump node, and the buffer follows
+    vctrl and restores the node slowly and with overshoot. Every switching of the steering pairs moves the source
+    nodes between the dump node and vctrl, so a dump node standing x volts above vctrl adds sensitivity * x to a
+    cycle's charge. The node stands rest above vctrl with the pump idle. charged holds its move per ampere of a
+    current step into it, and followed its move per volt of a step of vctrl, one value a reference period from
+    the step onwards, each starting at 0."""
+
+    def __init__(self, sensitivity, rest, charged, followed, period):
+        charged, followed = np.asarray(charged, dtype=float), np.asarray(followed, dtype=float)
+        for response in (charged, followed):
+            if response.ndim != 1 or response.size < 2 or not np.all(np.isfinite(response)):
+                raise ValueError("each of the dump node's step responses needs two or more finite values")
+        self.sensitivity, self.rest, self.period = sensitivity, rest, period
+        self.charged, self.followed = charged, followed
+        self.taken = np.diff(charged) / period  # move per coulomb spread over a cycle, n + 1 cycles on
+
+    def offset(self, charges, voltages):
+        """Dump node less vctrl at a reference edge, from the net charge of each cycle before it and vctrl at the
+        first edge and every edge since, this one included. Each cycle's charge leaves the node spread over that
+        cycle, and each change of vctrl is taken as a step at the edge that ends its cycle."""
+        charges = charges[:-self.taken.size - 1:-1]
+        taken = np.dot(charges, self.taken[:len(charges)])
+        # Steps older than the response have settled at its last value.
+        steps = np.diff(voltages)[::-1]
+        recent = steps[:self.followed.size]
+        followed = np.dot(recent, self.followed[:recent.size]) + np.sum(steps[self.followed.size:]) * self.followed[-1]
+        return self.rest + voltages[0] + followed - taken - voltages[-1]
 
 
 # LINEAR LOOP
@@ -92,14 +126,16 @@ def loop_for(fc, x, c_ratio=None, icp=50e-6, resistance=10e3, ratio=32, referenc
 class Filter:
     """Exact response of R in series with C1, in parallel with C2, to a constant current.
 
-    State: total charge q = C2 v + C1 vz and the drop d = v - vz across R."""
+    State: total charge q = C2 v + C1 vz and the drop d = v - vz across R. vz starts at zero, or at vctrl where
+    zero is not given."""
 
-    def __init__(self, loop, vctrl):
+    def __init__(self, loop, vctrl, zero=None):
         self.c1, self.c2, self.r = loop.c1, loop.c2, loop.resistance
         self.total = self.c1 + self.c2
         self.tau = self.r * self.c1 * self.c2 / self.total
-        self.q = self.total * vctrl
-        self.d = 0.0
+        zero = vctrl if zero is None else zero
+        self.q = self.c2 * vctrl + self.c1 * zero
+        self.d = vctrl - zero
 
     @property
     def vctrl(self):
@@ -116,14 +152,17 @@ class Filter:
         return area
 
 
-def simulate(loop, cycles, vctrl, error):
-    """Reference and feedback edges, cycle by cycle, from a start with the feedback error seconds late
-    and the control voltage at vctrl. Returns (reference edge times, phase errors, vctrl at each edge)."""
+def simulate(loop, cycles, vctrl, error, zero=None):
+    """Reference and feedback edges, cycle by cycle, from a start with the feedback error seconds late, the
+    control voltage at vctrl and the filter's zero node at zero (at vctrl where not given). Returns (reference
+    edge times, phase errors, vctrl at each edge)."""
     period = 1.0 / loop.reference
-    filt = Filter(loop, vctrl)
+    filt = Filter(loop, vctrl, zero)
     # Feedback phase in cycles, and the time it was last known.
     phase, now = -error * loop.frequency(vctrl) / loop.ratio, 0.0
     times, errors, voltages = [], [], []
+    charges = []  # net pump charge of each cycle, for the dump node
+    edge_voltages = []  # vctrl at each edge pair's first edge, for the dump node
 
     def run(current, span):
         nonlocal phase, now
@@ -160,6 +199,7 @@ def simulate(loop, cycles, vctrl, error):
         first = max(first, now)
         second = max(second, first)
         error = feedback_edge - reference_edge
+        edge_voltages.append(filt.vctrl)
         if loop.detector is None:
             one_side = loop.up(filt.vctrl) if error > 0 else -loop.down(filt.vctrl)
             run(one_side, second - first)
@@ -169,6 +209,11 @@ def simulate(loop, cycles, vctrl, error):
             width = loop.detector(error)
             current = loop.up(filt.vctrl) if width > 0 else -loop.down(filt.vctrl)
             run(current, abs(width))
+            if loop.dump is not None:
+                # The dump node's share is spread over the reset overlap.
+                extra = loop.dump.sensitivity * loop.dump.offset(charges, edge_voltages)
+                run(extra / loop.reset_delay, loop.reset_delay)
+                charges.append(current * abs(width) + extra)
             if now < second + loop.reset_delay:
                 run(0.0, second + loop.reset_delay - now)
         times.append(reference_edge)

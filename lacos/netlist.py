@@ -51,3 +51,31 @@ def flatten(circuits, top):
                 raise NetlistError(f"{name} appears twice in {top}")
             devices[name] = (model, nodes, params)
     return devices
+
+
+def bring_out(text, subcircuit, node):
+    """A copy of one subcircuit from a netlist, named subcircuit_node, with an inner node added as its last port,
+    so that a testbench can reach that node. Nested subcircuits stay with the original."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if line.split()[:2] and [word.lower() for word in line.split()[:2]] == [".subckt", subcircuit.lower()]]
+    if len(starts) != 1:
+        raise NetlistError(f"{len(starts)} definitions of {subcircuit}, not one")
+    start = starts[0]
+    ends = [index for index in range(start + 1, len(lines)) if lines[index].split()[:1]
+            and lines[index].split()[0].lower() in (".ends", ".subckt")]
+    if not ends or lines[ends[0]].split()[0].lower() != ".ends":
+        raise NetlistError(f"subcircuit {subcircuit} has no .ends")
+    end = ends[0]
+    header = lines[start].split("$")[0].split()
+    body = lines[start + 1:end]
+    if body and body[0].lstrip().startswith("+"):
+        raise NetlistError(f"the ports of {subcircuit} run onto a second line")
+    if node.lower() in (word.lower() for word in header[2:]):
+        raise NetlistError(f"{node} is already a port of {subcircuit}")
+    used = {word.lower() for line in body if line.strip() and line.lstrip()[0] not in "*.+"
+            for word in line.split("$")[0].split()[1:] if "=" not in word}
+    if node.lower() not in used:
+        raise NetlistError(f"{subcircuit} has no node {node}")
+    name = f"{subcircuit}_{node}"
+    return "\n".join([" ".join([".subckt", name, *header[2:], node]), *body, f".ends {name}"]) + "\n"

@@ -453,3 +453,30 @@ def test_walk_refuses_a_relock_off_the_curve():
         measure.lock_walk(VOLTS, cold, hot, (0.7,))
     with pytest.raises(measure.MeasureError):
         measure.lock_walk(VOLTS, cold, cold, (0.85,))
+
+
+def test_step_response_of_a_first_order_node():
+    time = np.linspace(0, 1e-6, 20001)
+    volts = 0.5 + np.where(time > 100e-9, 2e3 * 5e-6 * (1 - np.exp(-(time - 100e-9) / 50e-9)), 0.0)
+    response = measure.step_response(time, volts, 100e-9, 5e-6, 2e-9, 100)
+    assert response.shape == (101,)
+    assert response[0] == pytest.approx(0.0, abs=1e-9)
+    assert response[25] == pytest.approx(2e3 * (1 - np.exp(-1.0)), rel=1e-3)
+    assert response[100] == pytest.approx(2e3 * (1 - np.exp(-4.0)), rel=1e-3)
+    falling = measure.step_response(time, 1.0 - volts, 100e-9, -5e-6, 2e-9, 100)
+    assert np.allclose(falling, response)
+
+
+@pytest.mark.parametrize("start, step, count", [(100e-9, 5e-6, 500), (-1e-9, 5e-6, 10), (100e-9, 0.0, 10)])
+def test_step_response_refuses_a_short_trace_or_no_step(start, step, count):
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.step_response(time, np.zeros_like(time), start, step, 2e-9, count)
+
+
+def test_step_response_refuses_a_garbled_trace():
+    time = np.linspace(0, 1e-6, 1001)
+    volts = np.zeros_like(time)
+    volts[500] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.step_response(time, volts, 100e-9, 5e-6, 2e-9, 100)

@@ -119,3 +119,81 @@ def test_detector_table_refuses_unordered_skews():
         model.detector_table([0.0, -1e-12], [0.0, 0.0])
     with pytest.raises(ValueError):
         model.detector_table([0.0], [0.0])
+
+
+def test_filter_starts_from_a_given_zero_node():
+    loop = model.loop_for(1e6, 4.3)
+    filt = model.Filter(loop, 0.61, 0.60)
+    assert filt.vctrl == pytest.approx(0.61)
+    filt.advance(0.0, 1e-3)
+    assert filt.vctrl == pytest.approx((loop.c2 * 0.61 + loop.c1 * 0.60) / (loop.c1 + loop.c2), rel=1e-9)
+
+
+def test_a_zero_node_at_vctrl_is_the_plain_start():
+    loop = model.loop_for(1e6, 4.3)
+    vctrl = loop.lock_voltage()
+    _, plain, _ = model.simulate(loop, 300, vctrl, 200e-12)
+    _, given, _ = model.simulate(loop, 300, vctrl, 200e-12, zero=vctrl)
+    _, low, _ = model.simulate(loop, 300, vctrl, 200e-12, zero=vctrl - 10e-3)
+    assert np.array_equal(plain, given)
+    assert low[100] > plain[100] + 10e-12
+
+
+PERIOD = 2e-9
+CHARGED = 2e3 * (1 - np.exp(-np.arange(400) / 50.0))  # V/A, a first-order node settling at 2 kohm
+FOLLOWED = 1 - np.exp(-np.arange(400) / 80.0)  # V/V, a follower settling in 160 ns
+HELD = np.ones(400)
+HELD[0] = 0.0  # a follower that keeps up within a cycle
+
+
+def test_dump_offset_under_a_steady_charge_follows_the_step_response():
+    dump = model.Dump(50e-15, 0.7e-3, CHARGED, HELD, PERIOD)
+    charge = -5e-15
+    assert dump.offset([], [0.6]) == pytest.approx(0.7e-3)
+    for cycles in (1, 10, 120, 399, 600):
+        expected = 0.7e-3 - charge / PERIOD * CHARGED[min(cycles, CHARGED.size - 1)]
+        assert dump.offset([charge] * cycles, [0.6] * (cycles + 1)) == pytest.approx(expected, rel=1e-9)
+
+
+def test_dump_offset_weighs_the_recent_charge_most():
+    dump = model.Dump(50e-15, 0.0, CHARGED, HELD, PERIOD)
+    recent = dump.offset([0.0] * 99 + [1e-15], [0.6] * 101)
+    early = dump.offset([1e-15] + [0.0] * 99, [0.6] * 101)
+    assert recent < early < 0
+
+
+def test_dump_node_lags_a_step_of_vctrl():
+    dump = model.Dump(50e-15, 0.0, CHARGED, FOLLOWED, PERIOD)
+    for cycles in (1, 80, 399, 600):
+        voltages = [0.60] + [0.61] * cycles
+        expected = 0.01 * (FOLLOWED[min(cycles - 1, FOLLOWED.size - 1)] - 1)
+        assert dump.offset([0.0] * cycles, voltages) == pytest.approx(expected, abs=1e-12)
+    falling = dump.offset([0.0] * 80, [0.61] + [0.60] * 80)
+    assert falling == pytest.approx(-dump.offset([0.0] * 80, [0.60] + [0.61] * 80), abs=1e-12)
+    assert falling > 0
+
+
+def test_dump_with_no_sensitivity_leaves_the_step_unchanged():
+    loop = model.loop_for(1e6, 4.3)
+    loop.detector = lambda error: error
+    _, plain, _ = model.simulate(loop, 400, loop.lock_voltage(), 200e-12)
+    loop.dump = model.Dump(0.0, 1e-3, CHARGED, FOLLOWED, PERIOD)
+    _, dumped, _ = model.simulate(loop, 400, loop.lock_voltage(), 200e-12)
+    assert np.max(np.abs(plain - dumped)) < 1e-15
+
+
+def test_dump_that_takes_back_charge_slows_the_settling():
+    loop = model.loop_for(1e6, 4.3)
+    loop.detector = lambda error: error
+    _, plain, _ = model.simulate(loop, 300, loop.lock_voltage(), 200e-12)
+    loop.dump = model.Dump(50e-15, 0.0, CHARGED, HELD, PERIOD)
+    _, slower, _ = model.simulate(loop, 300, loop.lock_voltage(), 200e-12)
+    loop.dump = model.Dump(-50e-15, 0.0, CHARGED, HELD, PERIOD)
+    _, faster, _ = model.simulate(loop, 300, loop.lock_voltage(), 200e-12)
+    assert slower[100] > plain[100] + 2e-12 > faster[100] + 4e-12
+
+
+@pytest.mark.parametrize("charged, followed", [([0.0], HELD), (CHARGED, [0.0, np.nan, 1.0]), ([[0.0, 1.0]], HELD)])
+def test_dump_refuses_a_garbled_step_response(charged, followed):
+    with pytest.raises(ValueError):
+        model.Dump(50e-15, 0.0, charged, followed, PERIOD)

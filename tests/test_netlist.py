@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from lacos.netlist import NetlistError, flatten, read_subcircuits
+from lacos.netlist import NetlistError, bring_out, flatten, read_subcircuits
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -56,3 +56,27 @@ def test_garbled_netlists_are_refused(text):
 def test_missing_subcircuit_is_refused():
     with pytest.raises(NetlistError):
         flatten(read_subcircuits(AMPLIFIER), "pump")
+
+
+def test_an_inner_node_is_brought_out_as_the_last_port():
+    text = bring_out(AMPLIFIER, "inner", "tail")
+    circuits = read_subcircuits(text)
+    assert list(circuits) == ["inner_tail"]
+    assert circuits["inner_tail"]["ports"] == ["in", "out", "vdd", "vss", "tail"]
+    assert [device[0] for device in circuits["inner_tail"]["devices"]] == ["xm_tail", "xm_load"]
+
+
+def test_the_pump_dump_node_is_brought_out():
+    text = bring_out((ROOT / "circuits" / "pump.sp").read_text(), "pump", "dump")
+    assert read_subcircuits(text)["pump_dump"]["ports"][-2:] == ["vss", "dump"]
+
+
+@pytest.mark.parametrize("subcircuit, node", [("inner", "nowhere"), ("inner", "out"), ("missing", "tail")])
+def test_a_node_that_cant_be_brought_out_is_refused(subcircuit, node):
+    with pytest.raises(NetlistError):
+        bring_out(AMPLIFIER, subcircuit, node)
+
+
+def test_a_subcircuit_without_its_end_is_refused():
+    with pytest.raises(NetlistError):
+        bring_out(AMPLIFIER.replace(".ends inner", ""), "inner", "tail")
