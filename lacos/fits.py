@@ -4,8 +4,8 @@ import numpy as np
 from scipy import optimize
 
 from . import measure, model, search
-from .netlist import bring_out
 from .decks import bias_block, bias_equivalent
+from .netlist import bring_out
 from .oscillator import FIT_LEAST_EDGES, FIT_SETTLE, oscillator_body, read_frequency
 from .spice import table, values
 from .stimuli import PERIOD, RATIO, SOURCE_DELAY, reference_source, supplies, trapezoid

@@ -1020,8 +1020,60 @@ With the extracted pump in the settling run, the model agreement rose from 15.4 
 24.3% at fast (first whole run with the drawn pump), against 20. The transistor response undershoots to about -570
 ps as the model does, then returns faster and stalls twice, for about 0.2 us near -150 ps and again near -40 ps,
 while vctrl stays within 1 mV of the lock voltage. The model, whose detector table holds the charge at 0, +-40 and
-+-300 ps of skew at the lock voltage, decays smoothly. The cause is not traced yet. The row is pending with its
-figures.
++-300 ps of skew at the lock voltage, decays smoothly.
+
+The cause is the pump's dump node. While a source's pulse is off, its current flows into the dump node, which the
+dump buffer (the second pump_ota with xm_dump_source) holds at vctrl. Each switching of a steering pair moves the
+source node between the dump node and vctrl, so any offset of the dump node from vctrl adds charge to the cycle.
+We measured it at slow on the extracted pump from the CI run's netlist, in hand runs of the detector deck with the
+dump node brought out as a port:
+
+- With the dump node held at vctrl by a source, the charge a cycle is steady from the second pulse on, within
+  0.001 fC. Held 10 mV above vctrl, the node adds 0.52 fC a cycle at zero skew (52 fC/V). Left free over 60 cycles
+  at -150 ps of skew, it rises to 9 mV within 30 ns and decays over hundreds of nanoseconds, and the charge
+  follows it at 56 fC/V within 0.5 aC rms. The schematic pump gives 41 fC/V in the same run, so the drawn wiring
+  on the source nodes adds about a third.
+- The buffer is slow. With the pump idle, the node's move after a current step into it peaks at 30 ns, crosses
+  zero at 200 ns and rings for about 1 us. After a step of vctrl it hardly moves for 40 ns, reaches the step at
+  200 ns, overshoots by 40% at 300 ns and settles after about 1.5 us. The schematic pump's current-step response is
+  the same within 10%.
+- In the settling run, rerun by hand with the dump node, the zero node and the pump's output current saved, the
+  dump node lags vctrl by up to 72 mV while vctrl falls at 0.35 V/us, and by -35 mV on the way up. That is up to
+  3.7 fC a cycle against the pump's 17 fC, and the charge at every edge is within 0.9 fC of the held table plus
+  52 fC/V times the node's offset.
+
+The detector fit left the node free over its three counted cycles, so its table held a few millivolts of offset.
+With the node held at vctrl the table reads 6 to 7% more charge at -300, -40, +40 and +300 ps. The pump's enable
+also puts about 45 fC on vctrl 0.3 ns before the first counted edge, so vctrl stands 11 mV above the filter's
+zero node there. The model started with its filter at rest at that vctrl, so its integrated charge was 11 mV too
+high, and it pulled in about 40 ps faster over the first 100 ns.
+
+#### Attempts
+We replayed the model against the CI run's settling run at slow, with fits from the hand runs above, adding one
+change at a time.
+
+| Model | Agreement at slow |
+|---|---|
+| The CI bench's (five skews, dump node free in the fit) | 29.3% |
+| Table at seven skews with the dump node held at vctrl | 23.3% |
+| Plus the dump node moved by the net charge (current-step response, 52 fC/V) | 22.0% |
+| Plus the dump node following vctrl (vctrl-step response) | 17.4% |
+| Plus the start from the settling run's zero node | 10.1% |
+
+The node's charge alone, with either response, changes little, because in the settling run the node's offset is
+mostly its lag behind vctrl. What remains is the buffer's large-signal recovery: after the 72 mV excursion the
+node comes back more slowly than its small-signal responses predict (45 mV against 33 mV at 0.41 us).
+
+#### Fix
+The model now carries the dump node (lacos.model.Dump): its rest offset, the charge per volt of offset, and its
+two step responses, one value a reference period. The loop bench fits them at each corner (lacos.fits.fit_dump:
+two pulsed runs at zero skew and two short runs of the idle pump), takes the detector table with the node held
+at vctrl at nine skews (0, +-15, +-40, +-150 and +-300 ps), and starts the model from vctrl and the zero node at
+the first edge of the settling run. The detector and dump fits took about 7 minutes of wall time at slow on a
+loaded machine, against the settling run's 18 minutes beside them.
+
+The circuit fix would be a dump buffer well above the loop's bandwidth, so the node stays at vctrl as the
+control voltage moves. That changes the drawn pump and every row that holds it, and it was not done here.
 
 ### Whole run over its 45 minutes
 The first whole runs with the drawn pump took about 49 minutes of wall time. The sign-off starts the benches in
@@ -1038,7 +1090,8 @@ each checked with `signoff sim` only; the whole run has not been repeated with t
 ### Left as found in the final read
 - The offset bench's deck (lacos/static.py, detector) and the loop bench's detector fit (lacos/fits.py,
   fit_detector) build nearly the same receivers, PFD and pump around a skew parameter. They differ in the filter,
-  the divide-by-4 loads, the release of the PFD and the step, so joining them would move the loop's figures, and
-  they were left apart until both can be rerun together.
+  the divide-by-4 loads, the release of the PFD, the step and, since the loop's fit holds the pump's dump node at
+  vctrl, the dump node, so joining them would move the loop's figures, and they were left apart until both can be
+  rerun together.
 - layout/merge_fingers.py reads device lines with a parser of its own beside lacos/netlist.py, because it must
   write the file back line for line.
