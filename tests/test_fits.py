@@ -1,7 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from lacos import fits, measure
+from lacos.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def bank(code, vctrl):
@@ -87,3 +92,46 @@ def test_operating_value_reads_a_printed_vector():
 def test_operating_value_refuses_a_missing_or_garbled_value(log):
     with pytest.raises(measure.MeasureError):
         fits.operating_value(log, "bias_core_vdd")
+
+
+class PulsedCorner:
+    vdd = 1.2
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.netlist = ROOT / "circuits" / "pump.sp"
+
+
+def write_pulsed(path, skew, charge, period=2e-9, cycles=6):
+    """A wrdata file of reference and feedback edges skew apart and a 200 ps current pulse of charge each cycle."""
+    time = np.arange(0, cycles * period, 1e-12)
+    phase = time % period
+    ref = np.where(phase < period / 2, 1.2, 0.0)
+    fb = np.where((time - skew) % period < period / 2, 1.2, 0.0)
+    current = np.where((phase > 0.1e-9) & (phase < 0.3e-9), charge / 0.2e-9, 0.0)
+    rows = "\n".join(f"{a:.6e} {b:.4f} {c:.4f} {d:.6e}" for a, b, c, d in zip(time, ref, fb, current))
+    path.write_text(" time v(ref) v(fb) i(vsense)\n" + rows + "\n")
+
+
+def test_pulsed_charges_read_skew_and_charge_of_each_run(tmp_path):
+    write_pulsed(tmp_path / "dump0.dat", 40e-12, 2e-15)
+    write_pulsed(tmp_path / "dump1.dat", -150e-12, -6e-15)
+    skews, charges = fits.pulsed_charges(PulsedCorner(tmp_path), "dump", 2, 1e-9)
+    assert skews == pytest.approx([40e-12, -150e-12], abs=1e-12)
+    assert charges == pytest.approx([2e-15, -6e-15], rel=1e-2)
+
+
+def test_pulsed_charges_refuse_a_missing_run(tmp_path):
+    write_pulsed(tmp_path / "dump0.dat", 40e-12, 2e-15)
+    with pytest.raises(SimulationError):
+        fits.pulsed_charges(PulsedCorner(tmp_path), "dump", 2, 1e-9)
+
+
+def test_pulsed_deck_holds_the_dump_node_and_senses_the_pump_alone(tmp_path):
+    lines = fits.pulsed_pump(PulsedCorner(tmp_path), 0.55, (0.57, 0.60))
+    assert ".subckt pump_dump up upb dn dnb en preset vmid ibias vctrl vdd vss dump" in lines
+    assert "xpump up upb dn dnb en preset vmid ib_pump pumped vdd 0 dump pump_dump" in lines
+    assert "vsense pumped vctrl 0" in lines and "vdump dump vctrl {offset}" in lines
+    runs = fits.pulsed_runs("dump", [(0.0, 0.0), (0.0, 10e-3)], 6e-9, 20e-9)
+    assert runs.count("alterparam offset = 1.0000e-02") == 1
+    assert "wrdata dump1.dat v(ref) v(fb) i(vsense)" in runs
