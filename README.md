@@ -88,12 +88,14 @@ from the model is from the model fitted to those blocks.
 | temperature_walk | at most 50 | mV | 33 | 30.5 | 42.3 | walk bench, schematic on the bias block, -40 and 125 C |
 | static_error_monitor | at most 5 | ps | 4.658 to 11.96 | 7.027 to 17.96 | 4.175 to 9.785 | offset bench, extracted pump with schematic PFD, receivers, filter and bias block, 8 mismatch samples |
 
-Three rows are missed on the extracted pump and stay in signoff/pending. static_error reaches 12.0, 18.0 and
+Two rows are missed on the extracted pump and stay in signoff/pending. static_error reaches 12.0, 18.0 and
 9.8 ps at tt, slow and fast against 10, and the project's static_error_monitor row misses its 5 ps in 20 of 24
 samples. The PFD's flip-flops and their output inverters set most of the spread with mismatch, and the steering
 pairs' gaps near the window ends move the charge of the pump's source and switch nodes (doc/offset.md and Design
-failures). model_agreement reads 23.5, 29.3 and 24.0% against 20, since the settling run on the extracted pump
-stalls twice where the model does not, for a reason not yet traced.
+failures). model_agreement read 23.5, 29.3 and 24.0% against 20 in that run. The pump's dump buffer follows vctrl
+slowly, and the dump node's offset from vctrl moves the pump's charge, which the model left out. With the dump
+node in the model it reads 8.7, 10.0 and 6.7% (loop bench by `signoff sim` at each corner, not yet in a whole
+run).
 
 The stretch row lock_time_stretch misses its 10 us: the model's cold start takes 22.3 us, set by the logic's
 two 4.1 us neighbour windows. The spur meets both its rows by more than 40 dB. The jitter row is an estimate from

@@ -1069,8 +1069,18 @@ The model now carries the dump node (lacos.model.Dump): its rest offset, the cha
 two step responses, one value a reference period. The loop bench fits them at each corner (lacos.fits.fit_dump:
 two pulsed runs at zero skew and two short runs of the idle pump), takes the detector table with the node held
 at vctrl at nine skews (0, +-15, +-40, +-150 and +-300 ps), and starts the model from vctrl and the zero node at
-the first edge of the settling run. The detector and dump fits took about 7 minutes of wall time at slow on a
-loaded machine, against the settling run's 18 minutes beside them.
+the first edge of the settling run. The detector and dump fits took 4.6 to 7.2 minutes of wall time a corner on
+a loaded machine, beside a settling run of about 18 minutes.
+
+#### Result
+The loop bench, run with `signoff sim` at one corner at a time on the extracted pump, reads the model agreement
+below. Every other figure of the bench is the same as in the CI run, and the whole run has not been repeated.
+
+| Corner | CI run | Now | Dump node sensitivity | Bench CPU |
+|---|---|---|---|---|
+| tt | 23.5% | 8.7% | 53.1 fC/V | 2031.7 s (CI 2286.1 s) |
+| slow | 29.3% | 10.0% | 51.9 fC/V | 2262.5 s (CI 2358.0 s) |
+| fast | 24.0% | 6.7% | 65.2 fC/V | 2193.9 s (CI 2432.4 s) |
 
 The circuit fix would be a dump buffer well above the loop's bandwidth, so the node stays at vctrl as the
 control voltage moves. That changes the drawn pump and every row that holds it, and it was not done here.
