@@ -63,8 +63,7 @@ class Dump:
         for response in (charged, followed):
             if response.ndim != 1 or response.size < 2 or not np.all(np.isfinite(response)):
                 raise ValueError("each of the dump node's step responses needs two or more finite values")
-        self.sensitivity, self.rest, self.period = sensitivity, rest, period
-        self.charged, self.followed = charged, followed
+        self.sensitivity, self.rest, self.followed = sensitivity, rest, followed
         self.taken = np.diff(charged) / period  # move per coulomb spread over a cycle, n + 1 cycles on
 
     def offset(self, charges, voltages):
@@ -75,8 +74,8 @@ class Dump:
         taken = np.dot(charges, self.taken[:len(charges)])
         # Steps older than the response have settled at its last value.
         steps = np.diff(voltages)[::-1]
-        recent = steps[:self.followed.size]
-        followed = np.dot(recent, self.followed[:recent.size]) + np.sum(steps[self.followed.size:]) * self.followed[-1]
+        recent, older = steps[:self.followed.size], steps[self.followed.size:]
+        followed = np.dot(recent, self.followed[:recent.size]) + np.sum(older) * self.followed[-1]
         return self.rest + voltages[0] + followed - taken - voltages[-1]
 
 
@@ -126,8 +125,8 @@ def loop_for(fc, x, c_ratio=None, icp=50e-6, resistance=10e3, ratio=32, referenc
 class Filter:
     """Exact response of R in series with C1, in parallel with C2, to a constant current.
 
-    State: total charge q = C2 v + C1 vz and the drop d = v - vz across R. vz starts at zero, or at vctrl where
-    zero is not given."""
+    State: total charge q = C2 v + C1 vz and the drop d = v - vz across R. The zero node vz starts at zero where
+    it is given, else at vctrl."""
 
     def __init__(self, loop, vctrl, zero=None):
         self.c1, self.c2, self.r = loop.c1, loop.c2, loop.resistance
@@ -156,6 +155,8 @@ def simulate(loop, cycles, vctrl, error, zero=None):
     """Reference and feedback edges, cycle by cycle, from a start with the feedback error seconds late, the
     control voltage at vctrl and the filter's zero node at zero (at vctrl where not given). Returns (reference
     edge times, phase errors, vctrl at each edge)."""
+    if loop.dump is not None and loop.detector is None:
+        raise ValueError("the dump node needs a detector table, whose charge it adds to")
     period = 1.0 / loop.reference
     filt = Filter(loop, vctrl, zero)
     # Feedback phase in cycles, and the time it was last known.

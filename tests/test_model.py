@@ -197,3 +197,10 @@ def test_dump_that_takes_back_charge_slows_the_settling():
 def test_dump_refuses_a_garbled_step_response(charged, followed):
     with pytest.raises(ValueError):
         model.Dump(50e-15, 0.0, charged, followed, PERIOD)
+
+
+def test_dump_without_a_detector_table_is_refused():
+    loop = model.loop_for(1e6, 4.3)
+    loop.dump = model.Dump(50e-15, 0.0, CHARGED, HELD, PERIOD)
+    with pytest.raises(ValueError):
+        model.simulate(loop, 10, loop.lock_voltage(), 100e-12)
