@@ -1036,11 +1036,12 @@ dump node brought out as a port:
 - The buffer is slow. With the pump idle, the node's move after a current step into it peaks at 30 ns, crosses
   zero at 200 ns and rings for about 1 us. After a step of vctrl it hardly moves for 40 ns, reaches the step at
   200 ns, overshoots by 40% at 300 ns and settles after about 1.5 us. The schematic pump's current-step response is
-  the same within 10%.
+  within 0.7 mV of the extracted pump's, whose peak is 8.5 mV.
 - In the settling run, rerun by hand with the dump node, the zero node and the pump's output current saved, the
-  dump node lags vctrl by up to 72 mV while vctrl falls at 0.35 V/us, and by -35 mV on the way up. That is up to
-  3.7 fC a cycle against the pump's 17 fC, and the charge at every edge is within 0.9 fC of the held table plus
-  52 fC/V times the node's offset.
+  dump node lags vctrl by up to 72 mV while vctrl falls at 0.35 V/us, and by -39 mV on the way up. At 52 fC/V
+  that is 3.7 fC at the worst edge, where the held table gives 15.3 fC. After the first 100 ns the charge at
+  every edge is within 0.9 fC of the held table plus 52 fC/V times the node's offset (1.7 fC before, while vctrl
+  is 0.1 V above the lock voltage, where the table was not taken).
 
 The detector fit left the node free over its three counted cycles, so its table held a few millivolts of offset.
 With the node held at vctrl the table reads 6 to 7% more charge at -300, -40, +40 and +300 ps. The pump's enable
