@@ -1056,8 +1056,71 @@ With the extracted pump in the settling run, the model agreement rose from 15.4 
 24.3% at fast (first whole run with the drawn pump), against 20. The transistor response undershoots to about -570
 ps as the model does, then returns faster and stalls twice, for about 0.2 us near -150 ps and again near -40 ps,
 while vctrl stays within 1 mV of the lock voltage. The model, whose detector table holds the charge at 0, +-40 and
-+-300 ps of skew at the lock voltage, decays smoothly. The cause is not traced yet. The row is pending with its
-figures.
++-300 ps of skew at the lock voltage, decays smoothly.
+
+The cause is the pump's dump node. While a source's pulse is off, its current flows into the dump node, which the
+dump buffer (the second pump_ota with xm_dump_source) holds at vctrl. Each switching of a steering pair moves the
+source node between the dump node and vctrl, so any offset of the dump node from vctrl adds charge to the cycle.
+We measured it at slow on the extracted pump from the CI run's netlist, in hand runs of the detector deck with the
+dump node brought out as a port:
+
+- With the dump node held at vctrl by a source, the charge a cycle is steady from the second pulse on, within
+  0.001 fC. Held 10 mV above vctrl, the node adds 0.52 fC a cycle at zero skew (52 fC/V). Left free over 60 cycles
+  at -150 ps of skew, it rises to 9 mV within 30 ns and decays over hundreds of nanoseconds, and the charge
+  follows it at 56 fC/V within 0.5 aC rms. The schematic pump gives 41 fC/V in the same run, so the drawn wiring
+  on the source nodes adds about a third.
+- The buffer is slow. With the pump idle, the node's move after a current step into it peaks at 30 ns, crosses
+  zero at 200 ns and rings for about 1 us. After a step of vctrl it hardly moves for 40 ns, reaches the step at
+  200 ns, overshoots by 40% at 300 ns and settles after about 1.5 us. The schematic pump's current-step response is
+  within 0.7 mV of the extracted pump's, whose peak is 8.5 mV.
+- In the settling run, rerun by hand with the dump node, the zero node and the pump's output current saved, the
+  dump node lags vctrl by up to 72 mV while vctrl falls at 0.35 V/us, and by -39 mV on the way up. At 52 fC/V
+  that is 3.7 fC at the worst edge, where the held table gives 15.3 fC. After the first 100 ns the charge at
+  every edge is within 0.9 fC of the held table plus 52 fC/V times the node's offset (1.7 fC before, while vctrl
+  is 0.1 V above the lock voltage, where the table was not taken).
+
+The detector fit left the node free over its three counted cycles, so its table held a few millivolts of offset.
+With the node held at vctrl the table reads 6 to 7% more charge at -300, -40, +40 and +300 ps. The pump's enable
+also puts about 45 fC on vctrl 0.3 ns before the first counted edge, so vctrl stands 11 mV above the filter's
+zero node there. The model started with its filter at rest at that vctrl, so its integrated charge was 11 mV too
+high, and it pulled in about 40 ps faster over the first 100 ns.
+
+#### Attempts
+We replayed the model against the CI run's settling run at slow, with fits from the hand runs above, adding one
+change at a time.
+
+| Model | Agreement at slow |
+|---|---|
+| The CI bench's (five skews, dump node free in the fit) | 29.3% |
+| Table at seven skews with the dump node held at vctrl | 23.3% |
+| Plus the dump node moved by the net charge (current-step response, 52 fC/V) | 22.0% |
+| Plus the dump node following vctrl (vctrl-step response) | 17.4% |
+| Plus the start from the settling run's zero node | 10.1% |
+
+The node's charge alone, with either response, changes little, because in the settling run the node's offset is
+mostly its lag behind vctrl. What remains is the buffer's large-signal recovery: after the 72 mV excursion the
+node comes back more slowly than its small-signal responses predict (45 mV against 33 mV at 0.41 us).
+
+#### Fix
+The model now carries the dump node (lacos.model.Dump): its rest offset, the charge per volt of offset, and its
+two step responses, one value a reference period. The loop bench fits them at each corner (lacos.fits.fit_dump:
+two pulsed runs at zero skew and two short runs of the idle pump), takes the detector table with the node held
+at vctrl at nine skews (0, +-15, +-40, +-150 and +-300 ps), and starts the model from vctrl and the zero node at
+the first edge of the settling run. The detector and dump fits took 4.6 to 7.2 minutes of wall time a corner on
+a loaded machine, beside a settling run of about 18 minutes.
+
+#### Result
+The loop bench, run with `signoff sim` at one corner at a time on the extracted pump, reads the model agreement
+below. Every other figure of the bench is the same as in the CI run, and the whole run has not been repeated.
+
+| Corner | CI run | Now | Dump node sensitivity | Bench CPU |
+|---|---|---|---|---|
+| tt | 23.5% | 8.7% | 53.1 fC/V | 2031.7 s (CI 2286.1 s) |
+| slow | 29.3% | 10.0% | 51.9 fC/V | 2262.5 s (CI 2358.0 s) |
+| fast | 24.0% | 6.7% | 65.2 fC/V | 2193.9 s (CI 2432.4 s) |
+
+The circuit fix would be a dump buffer well above the loop's bandwidth, so the node stays at vctrl as the
+control voltage moves. That changes the drawn pump and every row that holds it, and it was not done here.
 
 ### Whole run over its 45 minutes
 The first whole runs with the drawn pump took about 49 minutes of wall time. The sign-off starts the benches in
@@ -1074,8 +1137,9 @@ each checked with `signoff sim` only; the whole run has not been repeated with t
 ### Left as found in the final read
 - The offset bench's deck (lacos/static.py, detector) and the loop bench's detector fit (lacos/fits.py,
   fit_detector) build nearly the same receivers, PFD and pump around a skew parameter. They differ in the filter,
-  the divide-by-4 loads, the release of the PFD and the step, so joining them would move the loop's figures, and
-  they were left apart until both can be rerun together.
+  the divide-by-4 loads, the release of the PFD, the step and, since the loop's fit holds the pump's dump node at
+  vctrl, the dump node, so joining them would move the loop's figures, and they were left apart until both can be
+  rerun together.
 - layout/merge_fingers.py reads device lines with a parser of its own beside lacos/netlist.py, because it must
   write the file back line for line.
 
