@@ -3,7 +3,7 @@ CONFIG := signoff/lacos.toml
 CORNER ?= tt
 
 .PHONY: venv test signoff loop vco pump window outbuf johnson divider jitter lint logic tables results crossings \
-	layout extracted layout-plot
+	layout extracted layout-plot fullrun
 
 venv: .venv/bin/python
 .venv/bin/python: requirements.txt
@@ -26,6 +26,13 @@ loop: venv extracted
 vco: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) vco --corner $(CORNER)
 	$(PYTHON) doc/plots.py tuning build/signoff/lacos.sim.vco/spec/vco/$(CORNER)/tuning.csv doc/tuning_$(CORNER).png
+
+# Full transistor settling run at typical, outside CI: about 0.3 CPU minutes a nanosecond on one thread
+FULLRUN_STOP ?= 2.5e-6
+FULLRUN_OUT ?= build/signoff/fullrun
+fullrun: venv extracted
+	PATH=$(CURDIR)/.venv/bin:$$PATH FULLRUN_STOP=$(FULLRUN_STOP) signoff sim signoff/fullrun.toml fullrun --corner tt \
+		--out $(FULLRUN_OUT)
 
 # Model bench at slow, where it adds the jitter estimate, then the phase-noise plot
 jitter: venv extracted

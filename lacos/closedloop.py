@@ -69,27 +69,78 @@ def settle_body(tuning, first_ref, ideal=(), stop=SETTLE_STOP, bias=None):
 def settle(corner, tuning, first_ref, ideal=(), stop=SETTLE_STOP, bias=None):
     """Phase error and vctrl at each reference edge from the first one that the PFD sees."""
     corner.run("settle", "settling run", settle_body(tuning, first_ref, ideal, stop, bias), minutes=70)
-    data = table(corner.folder / "settle.dat")
-    times, errors = edge_errors(data, corner.vdd)
-    after = times > first_ref - 0.2e-9
+    return edges_from(table(corner.folder / "settle.dat"), corner.vdd, first_ref - 0.2e-9)
+
+
+def edges_from(data, vdd, start, prefix=""):
+    """Reference edge times after start, the phase error at each and vctrl there. prefix names the top-level
+    instance that holds ref, fb and vctrl ('xpll.')."""
+    times, errors = edge_errors(data, vdd, f"v({prefix}ref)", f"v({prefix}fb)")
+    after = times > start
     times, errors = times[after], errors[after]
-    voltages = np.interp(times, data["time"], data["v(vctrl)"])
-    return times, errors, voltages
+    if times.size == 0:
+        raise measure.MeasureError(f"no reference edge with its feedback edge after {start * 1e9:.2f} ns")
+    return times, errors, np.interp(times, data["time"], data[f"v({prefix}vctrl)"])
+
+
+def edge_numbers(times, origin):
+    """Reference cycles from origin to each edge, so that two runs' edges pair up even where one run has skipped
+    an edge whose feedback fell more than half a period away."""
+    return np.rint((np.asarray(times) - origin) / PERIOD).astype(int)
+
+
+def edge_differences(numbers, errors, other_numbers, other_errors):
+    """Edge numbers that both runs hold, and the first run's error less the other's at each."""
+    common, here, there = np.intersect1d(numbers, other_numbers, return_indices=True)
+    if common.size == 0:
+        raise measure.MeasureError("the two runs hold no edge in common")
+    return common, np.asarray(errors)[here] - np.asarray(other_errors)[there]
+
+
+def last_cycles_error(times, errors, cycles=8):
+    """Largest error magnitude over the last cycles reference cycles, as the lock rows read it."""
+    times, errors = np.asarray(times), np.asarray(errors)
+    if times.size < cycles:
+        raise measure.MeasureError(f"{times.size} edges, fewer than the {cycles} to judge")
+    return float(np.max(np.abs(errors[times > times[-1] - (cycles + 0.5) * PERIOD])))
 
 
 # TRANSISTOR RUN
-def transistor_body(corner, code, vlock, ref_delay, reset_until, stop, enabled):
-    return "\n".join([
+TRANSISTOR_SAVED = "v(xpll.ref) v(xpll.fb) v(xpll.vctrl) v(xpll.vcop) v(xpll.vcon) i(vvdd) i(vvdda)"
+
+
+def transistor_body(corner, code, vstart, ref_delay, reset_until, stop, enabled, preset_until=0.0, name=None,
+                    streamed=False):
+    """The top level from vctrl at vstart. With preset_until the pump is preset until then and enabled with it,
+    as the settling run starts. streamed leaves out the control section and saves the vectors for a run that
+    writes its rawfile as it goes (ngspice -r)."""
+    enable_from = (preset_until or ENABLE) if enabled else stop
+    name = name or ("main" if enabled else "twin")
+    lines = [
         f'.include "{ROOT / "circuits/lacos.sp"}"',
         supplies(), reference_source(ref_delay), band_sources(code, corner.vdd),
-        sequencer(0.0, ENABLE if enabled else stop, reset_until),
-        top_level(vlock),
+        sequencer(preset_until, enable_from, reset_until),
+        top_level(vstart),
         ".options method=trap",
-        f".tran {OSCILLATOR_STEP:.3e} {stop:.4e} 0 {OSCILLATOR_STEP:.3e}",
-        ".control", "set wr_singlescale", "set wr_vecnames",
-        "save v(xpll.ref) v(xpll.fb) v(xpll.vctrl) v(xpll.vcop) v(xpll.vcon) i(vvdd) i(vvdda)", "run",
-        f"wrdata {'main' if enabled else 'twin'}.dat v(xpll.ref) v(xpll.fb) v(xpll.vctrl) v(xpll.vcop) v(xpll.vcon) "
-        "i(vvdd) i(vvdda)", ".endc"])
+        f".tran {OSCILLATOR_STEP:.3e} {stop:.4e} 0 {OSCILLATOR_STEP:.3e}"]
+    if streamed:
+        return "\n".join(lines + [f".save {TRANSISTOR_SAVED}"])
+    return "\n".join(lines + [
+        ".control", "set wr_singlescale", "set wr_vecnames", f"save {TRANSISTOR_SAVED}", "run",
+        f"wrdata {name}.dat {TRANSISTOR_SAVED}", ".endc"])
+
+
+def reference_shift(twin, vdd):
+    """First counted feedback edge of a twin run, and the reference delay added so that the feedback lags the
+    reference by LAG there."""
+    feedback = measure.crossings(twin["time"], twin["v(xpll.fb)"], vdd / 2)
+    reference = measure.crossings(twin["time"], twin["v(xpll.ref)"], vdd / 2)
+    late = feedback[feedback > SETTLED + LAG + 0.1e-9]
+    early = reference[reference > 1e-9]
+    if late.size == 0 or early.size == 0:
+        raise measure.MeasureError("the twin run holds no counted feedback edge or no reference edge")
+    first = float(late[0])
+    return first, (first - LAG - early[0]) % PERIOD
 
 
 def transistor_runs(corner, code, vlock):
@@ -104,10 +155,7 @@ def transistor_runs(corner, code, vlock):
     corner.run("twin", "transistor run, pump disabled",
                transistor_body(corner, code, vlock, SOURCE_DELAY, stop, stop, False), minutes=30)
     twin = table(corner.folder / "twin.dat")
-    feedback = measure.crossings(twin["time"], twin["v(xpll.fb)"], corner.vdd / 2)
-    reference = measure.crossings(twin["time"], twin["v(xpll.ref)"], corner.vdd / 2)
-    first = feedback[feedback > SETTLED + LAG + 0.1e-9][0]
-    shift = (first - LAG - reference[reference > 1e-9][0]) % PERIOD
+    first, shift = reference_shift(twin, corner.vdd)
     # Releasing the pfd just before the first counted reference edge lets it see that edge first.
     corner.run("main", "transistor run",
                transistor_body(corner, code, vlock, SOURCE_DELAY + shift, first - LAG - 0.3e-9, stop, True),

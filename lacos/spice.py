@@ -61,13 +61,14 @@ class Corner:
         """A whole deck: title, the corner's models and parameters, the cells, then the body."""
         return f"{title}\n.include \"{self.header}\"\n.include \"{self.netlist}\"\n{body}\n.end\n"
 
-    def run(self, name, title, body, minutes=20):
-        """Run one deck in the bench's folder and return its log. Any error raises SimulationError."""
+    def run(self, name, title, body, minutes=20, raw=False):
+        """Run one deck in the bench's folder and return its log. Any error raises SimulationError. With raw, the
+        run writes NAME.raw as it goes."""
         path = self.folder / f"{name}.sp"
         path.write_text(self.deck(title, body))
+        command = ["ngspice", "-b", *(["-r", f"{name}.raw"] if raw else []), path.name]
         try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True,
-                                  timeout=60 * minutes)
+            done = subprocess.run(command, cwd=self.folder, capture_output=True, text=True, timeout=60 * minutes)
         except subprocess.TimeoutExpired as error:
             raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from error
         log = done.stdout + done.stderr
@@ -100,3 +101,38 @@ def table(path):
     if data.shape[0] < 2 or data.shape[1] != len(names):
         raise SimulationError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {len(names)} names")
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def rawfile(path):
+    """Vectors of a binary ngspice rawfile of real values, by lower-case name, and whether every point that the
+    header promises is there. A run that is still going or was cut short has written a placeholder count, so the
+    points are read up to the last whole one."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    content = path.read_bytes()
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path} holds no binary section")
+    header = content[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    for index, line in enumerate(header):
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            names = [row.split()[1].lower() for row in header[index + 1:] if row.strip()]
+            break
+        fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"{path}: unreadable header ({error})") from error
+    if fields.get("Flags") != "real" or count != len(names) or count < 2:
+        raise SimulationError(f"{path}: {len(names)} names for {count} real variables, flags {fields.get('Flags')}")
+    binary = content[marker + len(b"Binary:\n"):]
+    values = np.frombuffer(binary[:len(binary) // 8 * 8], dtype="<f8")
+    whole = values.size // count
+    if whole < 2:
+        raise SimulationError(f"{path} holds fewer than two points")
+    data = values[:whole * count].reshape(whole, count)
+    return {name: data[:, index].copy() for index, name in enumerate(names)}, whole == points

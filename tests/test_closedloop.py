@@ -102,3 +102,89 @@ def test_settle_deck_without_an_operating_point_holds_the_whole_bias_block():
     lines = closedloop.settle_body(tuning, 6e-9).splitlines()
     assert sum(line.startswith("xbias ") for line in lines) == 1
     assert not any(line.startswith(("vcore_vdd ", "vvmid ")) for line in lines)
+
+
+def test_preset_start_holds_the_pump_preset_until_release():
+    body = closedloop.transistor_body(FakeCorner(), 5, 0.60, 1e-9, 4.2e-9, 30e-9, True, preset_until=4.2e-9,
+                                      name="full")
+    assert "vpreset preset 0 pwl(0 {vdd} 4.2000e-09 {vdd} 4.2500e-09 0)" in body
+    assert "ven en 0 pwl(0 0 4.2000e-09 0 4.2500e-09 {vdd})" in body
+    assert "v(xpll.vctrl)=0.60000" in body
+    assert "wrdata full.dat" in body
+    twin = closedloop.transistor_body(FakeCorner(), 5, 0.60, 1e-9, 6e-9, 6e-9, False, preset_until=6e-9)
+    assert "vpreset preset 0 pwl(0 {vdd} 6.0000e-09" in twin and "ven en 0 pwl(0 0 6.0000e-09 0" in twin
+
+
+def test_streamed_deck_saves_its_vectors_without_a_control_section():
+    body = closedloop.transistor_body(FakeCorner(), 5, 0.60, 1e-9, 4e-9, 30e-9, True, streamed=True)
+    assert ".control" not in body and "wrdata" not in body
+    assert body.splitlines()[-1] == ".save " + closedloop.TRANSISTOR_SAVED
+
+
+def test_reference_shift_puts_the_reference_lag_ahead_of_the_first_counted_feedback():
+    time = np.arange(0, 12e-9, 1e-12)
+    period = closedloop.PERIOD
+    twin = {"time": time, "v(xpll.ref)": square(time, 1 / period, 0.2e-9),
+            "v(xpll.fb)": square(time, 1 / period, 1.0e-9)}
+    first, shift = closedloop.reference_shift(twin, 1.2)
+    assert first == pytest.approx(1.0e-9 + 2 * period, abs=2e-12)
+    assert (0.2e-9 + shift + closedloop.LAG - first) % period == pytest.approx(0, abs=2e-12)
+
+
+def test_reference_shift_needs_a_counted_feedback_edge():
+    time = np.arange(0, 3e-9, 1e-12)
+    twin = {"time": time, "v(xpll.ref)": square(time, 5e8), "v(xpll.fb)": square(time, 5e8, 0.3e-9)}
+    with pytest.raises(measure.MeasureError):
+        closedloop.reference_shift(twin, 1.2)
+
+
+def test_edge_numbers_pair_the_edges_across_a_skipped_one():
+    period = closedloop.PERIOD
+    times = 5e-9 + period * np.array([0, 1, 3, 4]) + np.array([3e-12, -2e-12, 1e-12, 0])
+    assert closedloop.edge_numbers(times, 5e-9).tolist() == [0, 1, 3, 4]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_edge_differences_subtract_matching_edges(swap):
+    first = (np.array([0, 1, 3, 4]), np.array([400e-12, 300e-12, 100e-12, 50e-12]))
+    second = (np.array([0, 1, 2, 3]), np.array([390e-12, 320e-12, 200e-12, 60e-12]))
+    if swap:
+        first, second = second, first
+    common, differences = closedloop.edge_differences(*first, *second)
+    assert common.tolist() == [0, 1, 3]
+    expected = np.array([10e-12, -20e-12, 40e-12]) * (-1 if swap else 1)
+    assert differences == pytest.approx(expected)
+
+
+def test_edge_differences_need_a_common_edge():
+    with pytest.raises(measure.MeasureError):
+        closedloop.edge_differences(np.array([0, 1]), np.zeros(2), np.array([2, 3]), np.zeros(2))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_last_cycles_error_reads_the_last_eight_cycles_only(order):
+    times = np.arange(20) * closedloop.PERIOD
+    errors = np.full(20, 5e-12)
+    errors[10] = -30e-12 * order  # ten edges from the end, outside the last eight cycles
+    errors[11] = 9e-12 * order
+    errors[15] = 12e-12 * order
+    errors[17] = -8e-12 * order
+    assert closedloop.last_cycles_error(times, errors) == pytest.approx(12e-12)
+
+
+def test_last_cycles_error_needs_eight_edges():
+    with pytest.raises(measure.MeasureError):
+        closedloop.last_cycles_error(np.arange(5) * closedloop.PERIOD, np.zeros(5))
+
+
+def test_edges_from_reads_the_named_instance():
+    time = np.arange(0, 12e-9, 1e-12)
+    period = closedloop.PERIOD
+    data = {"time": time, "v(xpll.ref)": square(time, 1 / period, 0.2e-9),
+            "v(xpll.fb)": square(time, 1 / period, 0.5e-9), "v(xpll.vctrl)": 0.5 + 1e7 * time}
+    times, errors, volts = closedloop.edges_from(data, 1.2, 3e-9, "xpll.")
+    assert times[0] > 3e-9
+    assert errors == pytest.approx(0.3e-9, abs=2e-12)
+    assert volts[0] == pytest.approx(0.5 + 1e7 * times[0], rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        closedloop.edges_from(data, 1.2, 20e-9, "xpll.")

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from lacos import spice
@@ -51,3 +52,50 @@ def test_subfolder_takes_the_spiceinit_along(tmp_path):
 def test_subfolder_without_a_spiceinit(tmp_path):
     inner = corner_in(tmp_path).subfolder("twin")
     assert inner.folder.is_dir() and not (inner.folder / ".spiceinit").exists()
+
+
+def raw_bytes(names, rows, points):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {points:<8}", "Variables:",
+              *(f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)),
+              "Binary:", ""]
+    return "\n".join(header).encode() + np.array(rows, dtype="<f8").tobytes()
+
+
+def test_rawfile_reads_a_finished_run(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_bytes(raw_bytes(["time", "v(xpll.ref)", "v(xpll.fb)"], [[0, 0.1, 1.2], [1e-12, 0.7, 1.1],
+                                                                       [2e-12, 1.2, 0.3]], 3))
+    data, whole = spice.rawfile(path)
+    assert whole
+    assert list(data) == ["time", "v(xpll.ref)", "v(xpll.fb)"]
+    assert data["v(xpll.ref)"][1] == pytest.approx(0.7)
+    assert data["v(xpll.fb)"][2] == pytest.approx(0.3)
+    assert data["time"][2] == pytest.approx(2e-12)
+
+
+def test_rawfile_keeps_the_whole_points_of_a_run_cut_short(tmp_path):
+    path = tmp_path / "run.raw"
+    content = raw_bytes(["time", "v(a)"], [[0, 0.5], [1e-12, 0.25], [2e-12, 0.125]], 0)
+    path.write_bytes(content[:-4])
+    data, whole = spice.rawfile(path)
+    assert not whole
+    assert data["v(a)"].tolist() == [0.5, 0.25]
+
+
+@pytest.mark.parametrize("content", [
+    b"Title: test\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n",
+    raw_bytes(["time", "v(a)"], [[0, 1]], 1),
+    raw_bytes(["time", "v(a)"], [[0, 1], [1, 2]], 2).replace(b"No. Variables: 2", b"No. Variables: 3"),
+    raw_bytes(["time", "v(a)"], [[0, 1], [1, 2]], 2).replace(b"Flags: real", b"Flags: complex"),
+    raw_bytes(["time", "v(a)"], [[0, 1], [1, 2]], 2).replace(b"No. Points: 2", b"No. Points: x")])
+def test_rawfile_refuses_garbled_files(tmp_path, content):
+    path = tmp_path / "run.raw"
+    path.write_bytes(content)
+    with pytest.raises(spice.SimulationError):
+        spice.rawfile(path)
+
+
+def test_rawfile_refuses_a_missing_file(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.rawfile(tmp_path / "absent.raw")
