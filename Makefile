@@ -31,8 +31,9 @@ vco: venv
 FULLRUN_STOP ?= 2.5e-6
 FULLRUN_OUT ?= build/signoff/fullrun
 fullrun: venv extracted
-	PATH=$(CURDIR)/.venv/bin:$$PATH FULLRUN_STOP=$(FULLRUN_STOP) signoff sim signoff/fullrun.toml fullrun --corner tt \
+	PATH=$(CURDIR)/.venv/bin:$$PATH FULLRUN_STOP=$(FULLRUN_STOP) signoff sim benches/fullrun.toml fullrun --corner tt \
 		--out $(FULLRUN_OUT)
+	$(PYTHON) doc/plots.py fullrun $(FULLRUN_OUT)/spec/fullrun/tt/fullrun_errors.txt doc/fullrun_tt.png
 
 # Model bench at slow, where it adds the jitter estimate, then the phase-noise plot
 jitter: venv extracted

@@ -9,6 +9,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from lacos.noise import read_spectra  # noqa: E402
+from lacos.stimuli import PERIOD  # noqa: E402
 
 
 def tuning(source, target):
@@ -65,5 +66,22 @@ def phase_noise(source, target):
     figure.savefig(target)
 
 
+def fullrun(source, target):
+    data = np.loadtxt(source, ndmin=2)
+    since = data[:, 0] * PERIOD * 1e6
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(5, 4.2), dpi=110)
+    upper.plot(since, data[:, 2] * 1e12, label="all transistors", linewidth=1.0)
+    upper.plot(since, data[:, 4] * 1e12, "--", label="settling run", linewidth=1.0)
+    upper.set_ylabel("phase error (ps)")
+    upper.legend(fontsize=7)
+    upper.set_title("Full transistor run and settling run, tt (schematic blocks, extracted pump)", fontsize=8)
+    lower.plot(since, data[:, 3], linewidth=1.0, label="all transistors")
+    lower.plot(since, data[:, 5], "--", linewidth=1.0, label="settling run")
+    lower.set_ylabel("vctrl (V)")
+    lower.set_xlabel("time from the first counted reference edge (us)")
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 if __name__ == "__main__":
-    {"tuning": tuning, "lock": lock, "phase_noise": phase_noise}[sys.argv[1]](sys.argv[2], sys.argv[3])
+    {"tuning": tuning, "lock": lock, "phase_noise": phase_noise, "fullrun": fullrun}[sys.argv[1]](sys.argv[2], sys.argv[3])
