@@ -82,6 +82,11 @@ def report(folder, vdd, setup):
     oscillator = measure.crossings(data["time"], data["v(xpll.vcop)"] - data["v(xpll.vcon)"], 0.0)
     counts = measure.cycles_between(feedback[feedback > closedloop.SETTLED], oscillator)
 
+    points = [(float(key.strip("()").split(",")[1]), hz) for key, hz in setup["fit_hz"].items()]
+    tuning = fits.cubic(points)
+    _, offsets = closedloop.fit_offsets(feedback[feedback > origin], data["time"], data["v(xpll.vctrl)"],
+                                        lambda volts: float(tuning(volts - 0.6)))
+
     paired = {number: index for index, number in enumerate(settle_numbers)}
     rows = [(number, time, error, volts, settle_errors[paired[number]] if number in paired else np.nan,
              settle_voltages[paired[number]] if number in paired else np.nan)
@@ -102,6 +107,7 @@ def report(folder, vdd, setup):
     print(f"full_settled = {int(last <= LOCKED)}")
     print(f"full_vctrl_end_v = {voltages[-1]:.4f}")
     print(f"full_count_error = {int(np.max(np.abs(counts - closedloop.RATIO)))}")
+    print(f"full_fit_offset_mhz = {np.median(offsets) / 1e6:.2f}")
     print(f"settle_start_error_ps = {settle_errors[0] * 1e12:.1f}")
     print(f"settle_same_span_end_error_ps = {settle_errors_here[-1] * 1e12:.1f}")
     print(f"settle_same_span_last8_error_ps = "

@@ -105,6 +105,22 @@ def last_cycles_error(times, errors, cycles=8):
     return float(np.max(np.abs(errors[times > times[-1] - (cycles + 0.5) * PERIOD])))
 
 
+def fit_offsets(feedback, time, vctrl, frequency):
+    """Oscillator frequency over each feedback cycle (32 cycles of it) less the fitted tuning curve at that
+    cycle's mean vctrl. Returns the cycles' middle times and the offsets (Hz)."""
+    feedback = np.asarray(feedback, dtype=float)
+    if feedback.size < 2 or np.any(np.diff(feedback) <= 0):
+        raise measure.MeasureError("the fit offset needs two or more rising feedback edges")
+    time, vctrl = np.asarray(time, dtype=float), np.asarray(vctrl, dtype=float)
+    if feedback[0] < time[0] or feedback[-1] > time[-1]:
+        raise measure.MeasureError("the feedback edges lie outside the trace")
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (vctrl[1:] + vctrl[:-1]) * np.diff(time))])
+    area = np.interp(feedback, time, charge)
+    means = np.diff(area) / np.diff(feedback)
+    measured = RATIO / np.diff(feedback)
+    return 0.5 * (feedback[1:] + feedback[:-1]), measured - np.array([frequency(volts) for volts in means])
+
+
 # TRANSISTOR RUN
 TRANSISTOR_SAVED = "v(xpll.ref) v(xpll.fb) v(xpll.vctrl) v(xpll.vcop) v(xpll.vcon) i(vvdd) i(vvdda)"
 

@@ -188,3 +188,24 @@ def test_edges_from_reads_the_named_instance():
     assert volts[0] == pytest.approx(0.5 + 1e7 * times[0], rel=1e-6)
     with pytest.raises(measure.MeasureError):
         closedloop.edges_from(data, 1.2, 20e-9, "xpll.")
+
+
+@pytest.mark.parametrize("offset", [12e6, -30e6])
+def test_fit_offsets_read_the_oscillator_against_the_cubic(offset):
+    period = 32 / 15.75e9
+    feedback = 1e-9 + period * np.arange(6)
+    time = np.linspace(0, 14e-9, 1401)
+    vctrl = np.where(time < 7e-9, 0.60, 0.65)
+    times, offsets = closedloop.fit_offsets(feedback, time, vctrl, lambda volts: 15.75e9 - offset + 4e8 * (volts - 0.6))
+    assert times[0] == pytest.approx(1e-9 + period / 2)
+    assert offsets[0] == pytest.approx(offset, rel=1e-6)
+    # the fourth cycle, 7.1 to 9.1 ns, sees 0.65 V all through
+    assert offsets[3] == pytest.approx(offset - 4e8 * 0.05, rel=1e-6)
+
+
+def test_fit_offsets_need_edges_inside_the_trace():
+    time = np.linspace(0, 5e-9, 501)
+    with pytest.raises(measure.MeasureError):
+        closedloop.fit_offsets([1e-9, 6e-9], time, np.full(501, 0.6), lambda volts: 15.75e9)
+    with pytest.raises(measure.MeasureError):
+        closedloop.fit_offsets([1e-9], time, np.full(501, 0.6), lambda volts: 15.75e9)

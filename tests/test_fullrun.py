@@ -17,11 +17,12 @@ STEP = 0.5e-12
 FIRST = 6e-9  # first counted reference edge
 
 
-def square(time, rising):
-    """1.2 V between each rising edge and half a period after it."""
-    index = np.searchsorted(rising, time, side="right") - 1
-    high = (index >= 0) & (time - rising[np.maximum(index, 0)] < PERIOD / 2)
-    return np.where(high, 1.2, 0.0)
+def square(time, rising, edge=20e-12):
+    """1.2 V from each rising edge to half a period after it, with linear edges that cross 0.6 V there."""
+    index = np.searchsorted(rising, time + edge / 2, side="right") - 1
+    since = time - rising[np.maximum(index, 0)]
+    level = np.clip(0.5 + since / edge, 0, 1) - np.clip(0.5 + (since - PERIOD / 2) / edge, 0, 1)
+    return np.where(index >= 0, 1.2 * level, 0.0)
 
 
 def waves(errors, cycles, stop):
@@ -59,7 +60,8 @@ def make_folder(tmp_path, full_errors, settle_errors, complete=True):
     text = "time v(ref) v(fb) v(vctrl)\n" + "\n".join(
         f"{a:.6e} {b:.3f} {c:.3f} {d:.6f}" for a, b, c, d in zip(time, reference, feedback, vctrl))
     (tmp_path / "settle" / "settle.dat").write_text(text + "\n")
-    return {"code": 13, "vlock": 0.53, "vmid": 0.60, "release": FIRST - 0.7e-9, "first_ref": FIRST}
+    fit = {f"(13, {volts})": 15.74e9 + 5e8 * (volts - 0.6) for volts in (0.35, 0.5, 0.6, 0.7, 0.85)}
+    return {"code": 13, "vlock": 0.53, "vmid": 0.60, "release": FIRST - 0.7e-9, "first_ref": FIRST, "fit_hz": fit}
 
 
 def figures(output):
@@ -128,3 +130,12 @@ def test_report_needs_eight_cycles(tmp_path):
     full = decaying(400e-12, 0.9, 5)
     with pytest.raises(measure.MeasureError):
         bench.report(tmp_path, 1.2, make_folder(tmp_path, full, full))
+
+
+def test_report_reads_the_oscillator_against_its_fit(tmp_path, capsys):
+    full = np.full(16, 100e-12)
+    bench.report(tmp_path, 1.2, make_folder(tmp_path, full, full))
+    found = figures(capsys.readouterr().out)
+    # feedback at the reference rate (15.75 GHz) with vctrl falling 0.2 mV a cycle, so the median of
+    # the 15 cycles is the eighth, 7.5 cycles below 0.6 V
+    assert found["full_fit_offset_mhz"] == pytest.approx(10 + 0.1016 * 7.5, abs=0.05)
