@@ -27,7 +27,8 @@ vco: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) vco --corner $(CORNER)
 	$(PYTHON) doc/plots.py tuning build/signoff/lacos.sim.vco/spec/vco/$(CORNER)/tuning.csv doc/tuning_$(CORNER).png
 
-# Full transistor settling run at typical, outside CI: about 0.3 CPU minutes a nanosecond on one thread
+# Full transistor settling run at typical, outside CI: about 14 CPU seconds a nanosecond on one thread, so nearly
+# 10 CPU hours for the default stop
 FULLRUN_STOP ?= 2.5e-6
 FULLRUN_OUT ?= build/signoff/fullrun
 fullrun: venv extracted

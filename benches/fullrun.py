@@ -16,7 +16,7 @@ from lacos.stimuli import PERIOD, REFERENCE_HZ, SOURCE_DELAY  # noqa: E402
 
 STOP = closedloop.SETTLE_STOP
 TWIN_STOP = closedloop.SETTLED + closedloop.LAG + 0.2e-9 + PERIOD  # past the first counted feedback edge
-MINUTES_PER_NS = 1.0  # time-out of the full run; it measured about 0.3 CPU minutes a nanosecond
+MINUTES_PER_NS = 1.0  # time-out of the full run, which took about 0.23 CPU minutes a nanosecond
 LOCKED = 20e-12  # the specification's bound on the settling run's last eight cycles
 
 

@@ -99,6 +99,14 @@ The stretch row lock_time_stretch misses its 10 us: the model's cold start takes
 two 4.1 us neighbour windows. The spur meets both its rows by more than 40 dB. The jitter row is an estimate from
 .noise device noise and simulated sensitivities (doc/jitter.md), not a periodic noise analysis.
 
+The closed loop with every analog block on transistors, from the preset code and vmid with 400 ps of phase
+error, is run outside CI by `make fullrun` at typical (doc/fullrun.md), since it costs about 14 CPU seconds a
+nanosecond on one thread. Its one recorded run (extracted pump, other blocks schematic, before the monitor was
+placed) reached 580 ns of the 2.5 us that the settling run takes, in 8103 CPU seconds. It counted 32 at every
+cycle and followed the settling run's error within 53 ps edge by edge, through zero and an undershoot to -408 ps,
+and it had not settled when it stopped (277 ps over its last eight cycles). Its oscillator runs 5.8 MHz below the
+fitted tuning curve, for a reason not yet traced.
+
 The crossings of process, supply, temperature and passives (slow and cold, fast and hot at low supply, ss with
 bcs passives, ff with wcs passives) are run outside CI by `make crossings`, and doc/crossings.md holds each
 block's rows there. The misses at the crossings are listed in signoff/pending.
@@ -174,6 +182,7 @@ Other targets:
 | `make layout` | the pump's GDS (build/gds/pump.gds) |
 | `make extracted` | the GDS, then its extraction with each device's fingers joined (build/extracted/pump_merged.spice), which the benches of signoff/lacos.toml simulate |
 | `make layout-plot` | the GDS, then doc/pump_layout.png |
+| `make fullrun` | the full transistor run at typical to `FULLRUN_STOP` seconds (2.5e-6 unless given), compared with the settling run, and doc/fullrun_tt.png; hours on one thread |
 
 `CORNER=slow` or `CORNER=fast` selects another corner.
 
@@ -192,7 +201,7 @@ requirements.txt, and the sign-off benches run with that environment first on th
 | circuits/ | one subcircuit a block, and circuits/lacos.sp, the analog top level |
 | layout/ | the pump's layout script (pump.py), the script that draws its picture (plot.py) and the one that joins the extracted fingers (merge_fingers.py) |
 | rtl/ | the logic, one SystemVerilog module a file, with its timing constants in lacos_pkg.sv |
-| benches/ | sign-off benches (vco.py, pump.py, window.py, johnson.py, bias.py, divider.py, walk.py, offset.py, spur.py, model.py, loop.py, logic.py), the output buffer deck, the block decks under blocks/ and the logic's cocotb cases and testbench under logic/ |
+| benches/ | sign-off benches (vco.py, pump.py, window.py, johnson.py, bias.py, divider.py, walk.py, offset.py, spur.py, model.py, loop.py, logic.py), the full transistor run (fullrun.py, with fullrun.toml, which only `make fullrun` runs), the output buffer deck, the block decks under blocks/ and the logic's cocotb cases and testbench under logic/ |
 | lacos/ | measurements, the ngspice runner, the stimuli, block fits and closed-loop runs that the model and loop benches share, the loop model, its cold start and jitter estimate, and the plant that the logic bench drives |
 | signoff/ | the two sign-off configurations (lacos.toml for the IP, pump.toml for the drawn pump), their locked limits and the pending list |
 | doc/ | datasheet, design review, failure notes and plots |

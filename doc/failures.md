@@ -1042,3 +1042,19 @@ each checked with `signoff sim` only; the whole run has not been repeated with t
   they were left apart until both can be rerun together.
 - layout/merge_fingers.py reads device lines with a parser of its own beside lacos/netlist.py, because it must
   write the file back line for line.
+
+## Full transistor run
+
+### The full run does not fit a working session
+The full run costs about 14 CPU seconds a nanosecond on one thread (8103 s for 580 ns at tt), so the 2.5 us that
+the settling run takes would need about 9.7 CPU hours. The one recorded run was stopped at 580 ns so that it
+would end within the session. It covers the first swing through zero and the undershoot to -408 ps, and had not
+settled (277 ps over its last eight cycles). No cheaper deck was tried, since the step is the oscillator fit's
+own. `make fullrun` keeps 2.5 us as its default for a run outside a session.
+
+### Oscillator below its fitted cubic in the full run
+In the full run the tank runs a median 5.8 MHz below the cubic that the band fit gives at the same vctrl. Its
+error falls 7.0 ps a cycle at the start against 7.9 in the settling run, it crosses zero 8 cycles later, and it
+ends its span 10 mV higher in vctrl, which at 616 MHz/V is about the offset. The fit runs the oscillator alone on an ideal
+100 uA bias into a fixed load, while the top level takes ib_vco from the bias block and drives the real dividers
+and buffer. The cause was not traced, and no fix was made.
