@@ -1045,12 +1045,12 @@ each checked with `signoff sim` only; the whole run has not been repeated with t
 
 ## Full transistor run
 
-### The full run does not fit a working session
+### The full run stopped short of settling
 The full run costs about 14 CPU seconds a nanosecond on one thread (8103 s for 580 ns at tt), so the 2.5 us that
 the settling run takes would need about 9.7 CPU hours. The one recorded run was stopped at 580 ns so that it
-would end within the session. It covers the first swing through zero and the undershoot to -408 ps, and had not
+would end in the time set aside for it. It covers the first swing through zero and the undershoot to -408 ps, and had not
 settled (277 ps over its last eight cycles). No cheaper deck was tried, since the step is the oscillator fit's
-own. `make fullrun` keeps 2.5 us as its default for a run outside a session.
+own. `make fullrun` keeps 2.5 us as its default for a longer run.
 
 ### Oscillator below its fitted cubic in the full run
 In the full run the tank runs a median 5.8 MHz below the cubic that the band fit gives at the same vctrl. Its

@@ -55,14 +55,16 @@ printed by the bench and comes from the folder build/signoff/fullrun/spec/fullru
 
 ## Recorded run
 
-One run was made, at tt, from commit d8202a9 with `FULLRUN_STOP=580e-9` (make fullrun, folder
-build/signoff/fullrun). It ran on one thread from 07:48 to 10:04 UTC on a shared eight-core machine and ended on
+One run was made, at tt, from commit d8202a9 by `make fullrun FULLRUN_STOP=580e-9` into
+build/signoff/fullrun, with the venv and extraction targets marked up to date (`make -o`) because the extraction
+had just been built from the same layout. Its configuration was then at signoff/fullrun.toml and has since moved,
+unchanged in its bench, to benches/fullrun.toml. It ran on one thread from 07:48 to 10:04 UTC on a shared eight-core machine and ended on
 its own. It was made before the phase monitor was placed in circuits/lacos.sp, so the top level then held no
 monitor. The deck comes from the shared builder, so a later run takes the monitor and its ports with it. Every
 figure below is from that run (schematic blocks with the extracted pump), as the bench printed it, but for
 full_fit_offset_mhz, which the report of commit 970013a read from the same rawfile afterwards.
 
-The stop was chosen from the cost below so that the run would end within the session. At 580 ns it covers the
+The stop was chosen from the cost below so that the run would end in the time set aside for it. At 580 ns it covers the
 first swing of the error through zero and its undershoot, and about a quarter of the 2.5 us that the settling
 run takes. The run did not settle in that span, and it says nothing about the stalls near -150 and -40 ps that
 the settling run on the extracted pump shows after about 0.8 us.
