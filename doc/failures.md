@@ -1053,8 +1053,11 @@ settled (277 ps over its last eight cycles). No cheaper deck was tried, since th
 own. `make fullrun` keeps 2.5 us as its default for a longer run.
 
 ### Oscillator below its fitted cubic in the full run
-In the full run the tank runs a median 5.8 MHz below the cubic that the band fit gives at the same vctrl. Its
-error falls 7.0 ps a cycle at the start against 7.9 in the settling run, it crosses zero 8 cycles later, and it
-ends its span 10 mV higher in vctrl, which at 616 MHz/V is about the offset. The fit runs the oscillator alone on an ideal
+In the full run the tank runs a median 5.8 MHz below the cubic that the band fit gives at the same vctrl. Its error
+falls 7.0 ps a cycle at the start against 7.9 in the settling run, it crosses zero 8 cycles later, and it ends its
+span 10 mV higher in vctrl, which at 616 MHz/V is about the offset. The fit runs the oscillator alone on an ideal
 100 uA bias into a fixed load, while the top level takes ib_vco from the bias block and drives the real dividers
-and buffer. The cause was not traced, and no fix was made.
+and buffer. The offset is already there before the loop acts. In the recorded run's twin, with vctrl held at vmid
+by the preset and the PFD reset, the tank ran at 15.7866 GHz from 3 ns on (read by hand from twin.dat) against the
+fit's 15.7928 GHz at 0.6006 V, 6.4 MHz below once the 0.3 mV higher vctrl is allowed for. So the ripple on vctrl is
+not its cause. The cause was not traced further, and no fix was made.

@@ -4,20 +4,19 @@ The full run closes the loop at the typical corner with every analog block on tr
 voltages and a phase error, as the specification's closed-loop check describes. Its deck is the top level of
 circuits/lacos.sp, built by the same builder as the loop bench's ten-cycle transistor run (lacos/closedloop.py),
 with the converter's load on the output. The pump is its extraction (capacitance only, each device's fingers
-joined, `make extracted`). The bias block, lock window, reference receiver, PFD, filter, oscillator, output
-buffer, CML dividers, converter, TSPC dividers and both divide-by-4 rings are schematics. The band code is held
-by sources and the logic is not in the run.
+joined, `make extracted`). The bias block, lock window, reference receiver, PFD, filter, oscillator, output buffer,
+CML dividers, converter, TSPC dividers and both divide-by-4 rings are schematics. The band code is held by sources
+and the logic is not in the run.
 
-It takes far longer than CI allows, so CI serves the check with the settling run and the ten-cycle transistor
-run of the loop bench, and the full run is a make target outside CI:
+It takes far longer than CI allows, so CI serves the check with the settling run and the ten-cycle transistor run
+of the loop bench, and the full run is a make target outside CI:
 
     make fullrun FULLRUN_STOP=2.5e-6
 
 ## How the run starts
 
-The run makes the loop bench's own choices at tt. It repeats the loop bench's fits (pump, PFD reset, filter and
-the reference receiver's timing), the band search at the preset voltage and the cubic fit of the chosen band,
-then:
+The run makes the loop bench's own choices at tt. It repeats the loop bench's fits (pump, PFD reset, filter and the
+reference receiver's timing), the band search at the preset voltage and the cubic fit of the chosen band, then:
 
 - The pump's preset switch holds vctrl at vmid from the operating point on, as in the settling run, and the
   PFD is held reset. The oscillator and dividers start from the loop bench's initial conditions.
@@ -27,9 +26,9 @@ then:
   released, all with 50 ps edges.
 
 The step is held at 1.25 ps with trapezoidal integration (the oscillator fit's step) on one thread. Beside it, the
-settling run (behavioural oscillator and dividers of the same fit, bias block as its operating point) runs over
-the same number of reference cycles from its own preset start. The two are compared edge by edge, counting
-reference cycles from each run's first counted edge.
+settling run (behavioural oscillator and dividers of the same fit, bias block as its operating point) runs over the
+same number of reference cycles from its own preset start. The two are compared edge by edge, counting reference
+cycles from each run's first counted edge.
 
 The run writes its rawfile as it goes (ngspice -r), so a run cut short still leaves its edges. Every figure is
 printed by the bench and comes from the folder build/signoff/fullrun/spec/fullrun/tt:
@@ -55,19 +54,19 @@ printed by the bench and comes from the folder build/signoff/fullrun/spec/fullru
 
 ## Recorded run
 
-One run was made, at tt, from commit d8202a9 by `make fullrun FULLRUN_STOP=580e-9` into
-build/signoff/fullrun, with the venv and extraction targets marked up to date (`make -o`) because the extraction
-had just been built from the same layout. Its configuration was then at signoff/fullrun.toml and has since moved,
-unchanged in its bench, to benches/fullrun.toml. It ran on one thread from 07:48 to 10:04 UTC on a shared eight-core machine and ended on
-its own. It was made before the phase monitor was placed in circuits/lacos.sp, so the top level then held no
-monitor. The deck comes from the shared builder, so a later run takes the monitor and its ports with it. Every
-figure below is from that run (schematic blocks with the extracted pump), as the bench printed it, but for
-full_fit_offset_mhz, which the report of commit 970013a read from the same rawfile afterwards.
+One run was made, at tt, from commit d8202a9 by `make fullrun FULLRUN_STOP=580e-9` into build/signoff/fullrun, with
+the venv and extraction targets marked up to date (`make -o`) because the extraction had just been built from the
+same layout. Its configuration was then at signoff/fullrun.toml and has since moved, unchanged in its bench, to
+benches/fullrun.toml. It ran on one thread from 07:48 to 10:04 UTC on a shared eight-core machine and ended on its
+own. It was made before the phase monitor was placed in circuits/lacos.sp, so the top level then held no monitor.
+The deck comes from the shared builder, so a later run takes the monitor and its ports with it. Every figure below
+is from that run (schematic blocks with the extracted pump), as the bench printed it, but for full_fit_offset_mhz,
+which the report of commit 970013a read from the same rawfile afterwards.
 
-The stop was chosen from the cost below so that the run would end in the time set aside for it. At 580 ns it covers the
-first swing of the error through zero and its undershoot, and about a quarter of the 2.5 us that the settling
-run takes. The run did not settle in that span, and it says nothing about the stalls near -150 and -40 ps that
-the settling run on the extracted pump shows after about 0.8 us.
+The stop was chosen from the cost below so that the run would end in the time set aside for it. At 580 ns it covers
+the first swing of the error through zero and its undershoot, and about a quarter of the 2.5 us that the settling
+run takes. The run did not settle in that span, and it says nothing about the stalls near -150 and -40 ps that the
+settling run on the extracted pump shows after about 0.8 us.
 
 | Figure | Full run | Settling run, same edges |
 |---|---|---|
@@ -107,13 +106,14 @@ The error at every 24th reference edge, with vctrl (fullrun_errors.txt of the ru
 The transistor loop follows the settling run's shape cycle for cycle, with the same direction and a similar depth
 of undershoot, and counts 32 throughout. It starts 16 ps later because the settling run places its behavioural
 oscillator's phase at time zero, and the oscillator, running at vmid above the reference rate, gains those
-picoseconds before the first counted edge. The difference then grows to 53 ps by edge 64 and shrinks to 7 ps by
-the end of the span. Over the first 33 cycles the error falls 7.0 ps a cycle in the full run against 7.9 in the
-settling run, although vctrl sits up to 3 mV higher. The tank runs a median 5.8 MHz (0.04%) below the fitted
-cubic at the same vctrl. The oscillator fit runs the oscillator alone from an ideal 100 uA bias into a fixed load,
-while the top level takes its bias from the bias block and drives the real dividers and buffer. Which of these
-sets the offset was not traced. At the 616 MHz/V of the run's fitted cubic at the lock point, the offset matches the 10 mV more vctrl that
-the full run holds at the end of its span, and the full run's undershoot is 28 ps shallower.
+picoseconds before the first counted edge. The difference then grows to 53 ps by edge 64 and shrinks to 7 ps by the
+end of the span. Over the first 33 cycles the error falls 7.0 ps a cycle in the full run against 7.9 in the
+settling run, although vctrl sits up to 3 mV higher. The tank runs a median 5.8 MHz (0.04%) below the fitted cubic
+at the same vctrl. The oscillator fit runs the oscillator alone from an ideal 100 uA bias into a fixed load, while
+the top level takes its bias from the bias block and drives the real dividers and buffer. The offset is already
+there in the twin run, before the loop acts (doc/failures.md), and its cause was not traced. At the 616 MHz/V of
+the run's fitted cubic at the lock point, the offset matches the 10 mV more vctrl that the full run holds at the
+end of its span, and the full run's undershoot is 28 ps shallower.
 
 ## Cost
 
@@ -123,6 +123,6 @@ the full run holds at the end of its span, and the full run's undershoot is 28 p
 | whole bench: fits, twin, settling run and full run | | 8495 s |
 | first cost measurement, the same runs before d8202a9 was committed (build/signoff/fullrun_cost) | 25 ns | 401.6 s for the full run (16.1 s a nanosecond, with its operating point) |
 
-That is about 233 CPU minutes a microsecond of the full run, so the default 2.5 us takes about 9.7 CPU hours
-on one thread. The 5.6 ns twin run took about 100 s, the fits about 2 minutes and the settling run over the same
-span 3.5 minutes beside the full run.
+That is about 233 CPU minutes a microsecond of the full run, so the default 2.5 us takes about 9.7 CPU hours on one
+thread. The 5.6 ns twin run took about 100 s, the fits about 2 minutes and the settling run over the same span 3.5
+minutes beside the full run.
