@@ -124,5 +124,5 @@ end of its span, and the full run's undershoot is 28 ps shallower.
 | first cost measurement, the same runs before d8202a9 was committed (build/signoff/fullrun_cost) | 25 ns | 401.6 s for the full run (16.1 s a nanosecond, with its operating point) |
 
 That is about 233 CPU minutes a microsecond of the full run, so the default 2.5 us takes about 9.7 CPU hours on one
-thread. The 5.6 ns twin run took about 100 s, the fits about 2 minutes and the settling run over the same span 3.5
-minutes beside the full run.
+thread. In wall time the fits took about 1.6 minutes, the 5.6 ns twin run 1.5 minutes and the settling run over the
+same span 3.5 minutes beside the full run.
