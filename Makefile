@@ -3,7 +3,7 @@ CONFIG := signoff/lacos.toml
 CORNER ?= tt
 
 .PHONY: venv test signoff loop vco pump window outbuf johnson divider jitter lint logic flow tables results crossings \
-	layout extracted layout-plot
+	layout extracted layout-plot fullrun
 
 venv: .venv/bin/python
 .venv/bin/python: requirements.txt
@@ -26,6 +26,15 @@ loop: venv extracted
 vco: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) vco --corner $(CORNER)
 	$(PYTHON) doc/plots.py tuning build/signoff/lacos.sim.vco/spec/vco/$(CORNER)/tuning.csv doc/tuning_$(CORNER).png
+
+# Full transistor settling run at typical, outside CI: about 14 CPU seconds a nanosecond on one thread, so nearly
+# 10 CPU hours for the default stop
+FULLRUN_STOP ?= 2.5e-6
+FULLRUN_OUT ?= build/signoff/fullrun
+fullrun: venv extracted
+	PATH=$(CURDIR)/.venv/bin:$$PATH FULLRUN_STOP=$(FULLRUN_STOP) signoff sim benches/fullrun.toml fullrun --corner tt \
+		--out $(FULLRUN_OUT)
+	$(PYTHON) doc/plots.py fullrun $(FULLRUN_OUT)/spec/fullrun/tt/fullrun_errors.txt doc/fullrun_tt.png
 
 # Model bench at slow, where it adds the jitter estimate, then the phase-noise plot
 jitter: venv extracted

@@ -1160,3 +1160,22 @@ and spacing errors scattered over the cells' pins, although global routing used 
 free site on either side of every cell the bench took 9.0 CPU minutes (detailed routing 5.8, global routing 0.9),
 which is still more than the few minutes aimed at for a bench that runs beside the ngspice benches. Two free
 sites took the flow alone from 8.8 to 7.7 CPU minutes, with two more router iterations, so one was kept.
+
+## Full transistor run
+
+### The full run stopped short of settling
+The full run costs about 14 CPU seconds a nanosecond on one thread (8103 s for 580 ns at tt), so the 2.5 us that
+the settling run takes would need about 9.7 CPU hours. The one recorded run was stopped at 580 ns so that it
+would end in the time set aside for it. It covers the first swing through zero and the undershoot to -408 ps, and had not
+settled (277 ps over its last eight cycles). No cheaper deck was tried, since the step is the oscillator fit's
+own. `make fullrun` keeps 2.5 us as its default for a longer run.
+
+### Oscillator below its fitted cubic in the full run
+In the full run the tank runs a median 5.8 MHz below the cubic that the band fit gives at the same vctrl. Its error
+falls 7.0 ps a cycle at the start against 7.9 in the settling run, it crosses zero 8 cycles later, and it ends its
+span 10 mV higher in vctrl, which at 616 MHz/V is about the offset. The fit runs the oscillator alone on an ideal
+100 uA bias into a fixed load, while the top level takes ib_vco from the bias block and drives the real dividers
+and buffer. The offset is already there before the loop acts. In the recorded run's twin, with vctrl held at vmid
+by the preset and the PFD reset, the tank ran at 15.7866 GHz from 3 ns on (read by hand from twin.dat) against the
+fit's 15.7928 GHz at 0.6006 V, 6.4 MHz below once the 0.3 mV higher vctrl is allowed for. So the ripple on vctrl is
+not its cause. The cause was not traced further, and no fix was made.
