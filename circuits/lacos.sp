@@ -1,5 +1,5 @@
 .subckt lacos ref_in b4 b3 b2 b1 b0 rst en preset outp outn clk_ref4 fb4 fbq above below above_inner below_inner
-+ vdd vdda vss
++ mon_code5 mon_code4 mon_code3 mon_code2 mon_code1 mon_code0 early vdd vdda vss
 
 * BIAS
 xbias ib_pump ib_window ib_vco ib_div1 ib_div2 ib_div3 ib_buf vmid vlo vlo_inner vhi_inner vhi vdd vdda vss bias
@@ -17,7 +17,7 @@ cw_below_inner below_inner vss 15f
 
 * REFERENCE PATH
 xrefrx ref_in ref vdd vss refrx
-cw_ref ref vss 10f    $ wire and the monitor's input, not built yet
+cw_ref ref vss 7f    $ wire to the PFD, monitor and divide-by-4
 xpfd ref fb rst up upb dn dnb vdd vss pfd
 xpump up upb dn dnb en preset vmid ib_pump vctrl vdd vss pump
 xfilter vctrl vss filter
@@ -34,7 +34,11 @@ xdiv3 d2p d2n d3p d3n ib_div3 vdda vss cmldiv ntail=2 nx=1 lload=19.8u cside=12u
 xconv d3p d3n c2g vdd vdda vss cml2cmos
 xtspc1 c2g c1g c1gb vdd vss tspcdiv
 xtspc2 c1g fb fbb vdd vss tspcdiv
-cw_fb fb vss 10f    $ wire and the monitor's input, not built yet
+cw_fb fb vss 7f    $ wire
+
+* PHASE MONITOR
+xmon ref fb mon_code5 mon_code4 mon_code3 mon_code2 mon_code1 mon_code0 early vdd vss monitor
+cw_early early vss 5f    $ synchroniser input and wire
 
 * DIVIDE-BY-4 INTO THE LOGIC
 xref4 ref clk_ref4 ref_q1 vdd vss tspcdiv4

@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
+from .monitor import MID
 from .decks import bias_block, bias_equivalent
 from .stimuli import PERIOD, RATIO, REFERENCE_HZ, SOURCE_DELAY, band_sources, reference_source, sequencer, supplies
 from .spice import table
@@ -25,10 +26,16 @@ def top_level(vlock):
     rings = " ".join(f"v(xpll.{ring}.s0)=0 v(xpll.{ring}.s1)={{vdd}}" for ring in ("xref4", "xfb4"))
     return "\n".join([
         "xpll ref_in b4 b3 b2 b1 b0 rst en preset outp outn clk_ref4 fb4 fbq above below above_inner below_inner "
-        "vdd vdda 0 lacos",
+        "mon_code5 mon_code4 mon_code3 mon_code2 mon_code1 mon_code0 early vdd vdda 0 lacos",
+        *monitor_held(),
         "rconv outp outn 100", "cconvp outp 0 150f", "cconvn outn 0 150f",
         f".ic v(xpll.vctrl)={vlock:.5f} v(xpll.xfilter.nz)={vlock:.5f} "
         "v(xpll.vcop)={vdda+0.1} v(xpll.vcon)={vdda-0.1} " + rings])
+
+
+def monitor_held():
+    """The monitor's code pins at mid code, where the logic holds them outside a sweep."""
+    return [f"vmon_code{bit} mon_code{bit} 0 {'{vdd}' if (MID >> bit) & 1 else 0}" for bit in range(6)]
 
 
 def edge_errors(data, vdd, ref="v(ref)", fb="v(fb)"):

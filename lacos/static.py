@@ -1,6 +1,6 @@
 import numpy as np
 
-from . import measure
+from . import measure, monitor
 from .decks import bias_block
 from .spice import table
 from .stimuli import trapezoid
@@ -16,16 +16,23 @@ STEP = 1e-12
 MAX_STEP = 10e-12  # within 0.01 fC a cycle (0.4 ps) of a 2 ps step, at half the cost of 5 ps
 
 
-def detector(corner, vctrl=None):
+def detector(corner, vctrl=None, monitor=False):
     """Two receivers from one 500 MHz source and its delayed copy (skew parameter), the PFD, the pump and the
-    filter. With vctrl a source holds the control node there; without, the caller loads and starts it."""
+    filter. With vctrl a source holds the control node there; without, the caller loads and starts it. With
+    monitor the phase monitor stands on ref and fb in place of the estimate of its input, its code pins from the
+    caller's sources."""
+    inputs = ["cw_ref ref 0 10f", "cw_fb fb 0 10f"]  # wire and the monitor's input
+    if monitor:
+        inputs = ["cw_ref ref 0 7f", "cw_fb fb 0 7f",  # wire
+                  "xmon ref fb code5 code4 code3 code2 code1 code0 early vdd 0 monitor",
+                  "cw_early early 0 5f"]  # synchroniser input and wire
     lines = [
         "vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdda}",
         f".param source_delay={SOURCE_DELAY:.6e} skew=0",
         trapezoid("vref", "refsrc", SOURCE_DELAY, PERIOD), "rref refsrc ref_in 50",
         trapezoid("vfb", "fbsrc", "{source_delay + skew}", PERIOD), "rfb fbsrc fb_in 50",
         "xref ref_in ref vdd 0 refrx", "xfb fb_in fb vdd 0 refrx",
-        "cw_ref ref 0 10f", "cw_fb fb 0 10f",  # wire and the monitor's input
+        *inputs,
         # The divide-by-4 clock gates (5.2 um at 0.13 um) stand as capacitance, since the rings cost a quarter
         # of the run and need a starting state.
         "cin_ref4 ref 0 8f", "cin_fb4 fb 0 8f",
@@ -95,3 +102,65 @@ def zero(corner, vctrl, count=len(SKEWS)):
     skews, charges = zip(*points)
     found, outside = measure.charge_zero(skews, charges)
     return found, outside, points
+
+
+# MONITOR
+FIRST_FALL = SOURCE_DELAY + PERIOD / 2  # the source's falling edge that reaches the PFD as its first rising one
+HELD = (0, monitor.CODES - 1)  # codes held after the search at the shift voltage
+
+
+def search_name(vctrl):
+    return f"search_v{round(vctrl * 1000)}"
+
+
+def imposed_skew(zero, points):
+    """Source skew that puts the measured skew at the PFD inputs on the zero, from the bracket's points (measured
+    skew and charge at each of SKEWS), whose receivers add the same offset."""
+    measured = np.array([skew for skew, _ in points])
+    if measured.size != len(SKEWS):
+        raise measure.MeasureError(f"{measured.size} bracket points for {len(SKEWS)} skews")
+    return zero - float(np.mean(measured - np.array(SKEWS)))
+
+
+def search_detector(corner):
+    """The bracket's sources, receivers and PFD with the monitor on ref and fb. The pump's switch gates stand as
+    capacitance on the PFD's outputs, because the pump, its bias and the filter lie behind the PFD and do not
+    reach the edges that the monitor compares. That halves the cost of the run."""
+    return [
+        "vvdd vdd 0 {vdd}",
+        f".param source_delay={SOURCE_DELAY:.6e} skew=0",
+        trapezoid("vref", "refsrc", SOURCE_DELAY, PERIOD), "rref refsrc ref_in 50",
+        trapezoid("vfb", "fbsrc", "{source_delay + skew}", PERIOD), "rfb fbsrc fb_in 50",
+        "xref ref_in ref vdd 0 refrx", "xfb fb_in fb vdd 0 refrx",
+        "cw_ref ref 0 7f", "cw_fb fb 0 7f",  # wire
+        "xmon ref fb code5 code4 code3 code2 code1 code0 early vdd 0 monitor",
+        "cw_early early 0 5f",  # synchroniser input and wire
+        "cin_ref4 ref 0 8f", "cin_fb4 fb 0 8f",
+        "xpfd ref fb rst up upb dn dnb vdd 0 pfd",
+        f"vrst rst 0 pwl(0 {corner.vdd} {RELEASE:.4e} {corner.vdd} {RELEASE + 50e-12:.4e} 0)",
+        "cg_up up 0 25f", "cg_upb upb 0 25f", "cg_dn dn 0 25f", "cg_dnb dnb 0 25f",  # pump switch gates
+    ]
+
+
+def search_body(corner, imposed, shift_volts=0.6):
+    """One deck with a search transient at each control voltage's zero, its source skew from imposed (voltage
+    to skew). At shift_volts the codes of HELD follow the search for a cycle each."""
+    lines = [*search_detector(corner), *monitor.code_sources(monitor.MID, corner.vdd), ".options method=trap",
+             ".control", "set wr_singlescale", "set wr_vecnames"]
+    for vctrl, skew in imposed.items():
+        then = HELD if np.isclose(vctrl, shift_volts) else ()
+        stop = monitor.search_stop(FIRST_FALL, PERIOD, then)
+        tran = f"tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}"
+        lines += [f"alterparam skew = {skew:.4e}", "reset",
+                  *monitor.search_control(FIRST_FALL, PERIOD, corner.vdd, tran, then),
+                  f"wrdata {search_name(vctrl)}.dat v(ref) v(fb) v(early) "
+                  + " ".join(f"v(code{bit})" for bit in range(monitor.BITS)), "destroy all"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def search(corner, vctrl, shift_volts=0.6):
+    """The monitor's final code, reading and measured skews at one control voltage (monitor.search_run)."""
+    then = HELD if np.isclose(vctrl, shift_volts) else ()
+    data = table(corner.folder / f"{search_name(vctrl)}.dat")
+    return monitor.search_run(data, corner.vdd, FIRST_FALL, PERIOD, then)
