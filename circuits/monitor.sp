@@ -2,8 +2,8 @@
 * Junction areas are left at 0 so the model computes them from w and ng.
 
 * INPUT BUFFER
-xmp_in n1 in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ about 2 fF, the only load this line puts on ref or fb
-xmn_in n1 in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_in n1 in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ about 6 fF, the only load this line puts on ref or fb
+xmn_in n1 in vss vss sg13_lv_nmos w=2u l=0.13u ng=1  $ four times the smallest area, for matching
 xmp_pre n2 n1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ fan-out of three into the first loaded stage
 xmn_pre n2 n1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 

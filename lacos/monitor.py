@@ -207,14 +207,15 @@ def sequence_sources(codes, change, period, vdd, prefix="code"):
 
 def line_body(corner):
     """The monitor alone, both inputs from one source through a receiver each, its code stepping through
-    LINE_CODES one a cycle, with the sampler loading both lines."""
-    stop = LINE_DELAY + (len(LINE_CODES) - 0.5) * LINE_PERIOD + LINE_CHANGE
+    LINE_CODES one a cycle after a cycle to settle at the first, with the sampler loading both lines."""
+    codes = (LINE_CODES[0], *LINE_CODES)
+    stop = LINE_DELAY + (len(codes) - 0.5) * LINE_PERIOD + LINE_CHANGE
     return "\n".join([
         "vvdd vdd 0 {vdd}",
         trapezoid("vclk", "clksrc", LINE_DELAY, LINE_PERIOD), "rclk clksrc clk_in 50",
         "xrx_ref clk_in ref vdd 0 refrx", "xrx_fb clk_in fb vdd 0 refrx",
         "cw_ref ref 0 7f", "cw_fb fb 0 7f",  # wire
-        *sequence_sources(LINE_CODES, LINE_DELAY + LINE_PERIOD / 2 + LINE_CHANGE, LINE_PERIOD, corner.vdd),
+        *sequence_sources(codes, LINE_DELAY + LINE_PERIOD / 2 + LINE_CHANGE, LINE_PERIOD, corner.vdd),
         "xmon ref fb code5 code4 code3 code2 code1 code0 early vdd 0 monitor",
         "cw_early early 0 5f",  # synchroniser input and wire
         ".options method=trap",
@@ -225,13 +226,13 @@ def line_body(corner):
 
 
 def line_delays(data, vdd, count=None):
-    """Delay of each line from its input to its output at each cycle (rising edges at vdd/2), reference line
-    first."""
+    """Delay of each line from its input to its output at each cycle after the settling one (rising edges at
+    vdd/2), reference line first."""
     count = len(LINE_CODES) if count is None else count
     time = data["time"]
     found = []
     for source, late in (("v(ref)", "v(xmon.ref_late)"), ("v(fb)", "v(xmon.fb_late)")):
-        inputs = measure.crossings(time, data[source], vdd / 2)[:count]
+        inputs = measure.crossings(time, data[source], vdd / 2)[1:count + 1]
         outputs = measure.crossings(time, data[late], vdd / 2)
         if inputs.size < count or outputs.size < count:
             raise measure.MeasureError(f"{inputs.size} input and {outputs.size} output edges, "

@@ -135,6 +135,7 @@ def test_sequence_sources_step_through_the_codes():
 
 
 def line_data(delays, fb_delay=310e-12):
+    delays = np.concatenate([[delays[0] + 20e-12], delays])  # the settling cycle, slow from the operating point
     count = len(delays)
     time = np.arange(0.0, count * 1.4e-9 + 1e-9, 1e-12)
     starts = 0.6e-9 + 1.4e-9 * np.arange(count)
@@ -161,6 +162,9 @@ def test_line_delays_refuse_missing_edges():
     data["v(xmon.ref_late)"] = np.zeros_like(data["time"])
     with pytest.raises(measure.MeasureError):
         monitor.line_delays(data, 1.2)
+    short = line_data(300e-12 + STEP * np.arange(5, dtype=float))
+    with pytest.raises(measure.MeasureError, match="fewer"):
+        monitor.line_delays(short, 1.2)
 
 
 # SEARCH TRANSIENT

@@ -17,7 +17,8 @@ ref_in ─ refrx ─ ref ─┬──────────────► pfd
 bias ─► pump, vco, cml, outbuf; vmid to the pump's preset switch; vlo, vlo_inner, vhi_inner, vhi and ib_window to the window
 ```
 
-The monitor is not built yet. It and the rest of what is open are listed in signoff/pending, which CI prints.
+The static phase error monitor (doc/monitor.md) is built as a schematic and sits on ref and fb in the top level.
+What is open is listed in signoff/pending, which CI prints.
 The logic (rtl/, described in doc/logic.md) runs in its cocotb bench around the model but has not been through
 the OpenROAD flow. The charge pump is drawn (doc/pump_layout.md). It passes the kit's DRC and LVS in its own
 configuration, signoff/pump.toml, and every bench of signoff/lacos.toml that holds the pump simulates its

@@ -22,13 +22,15 @@ schematics.
 | fb4, fbq | output | feedback divide-by-4, Johnson q0 and q1, for the logic's counters |
 | above, below | output | outer window comparators, vctrl above 0.80 V or below 0.40 V |
 | above_inner, below_inner | output | inner window comparators, vctrl above 0.70 V or below 0.50 V |
+| mon_code5 to mon_code0 | input | monitor delay code from the logic, 0/vdd, changed while the reference is high |
+| early | output | monitor decision to the logic's synchroniser, 1 while the delayed reference edge leads |
 | vdd | supply | 1.2 V core: reference receiver, PFD, pump, converter, TSPC dividers, bias |
 | vdda | supply | 1.5 V analog: oscillator, CML dividers, converter input pairs, output buffer, bias |
 | vss | supply | ground |
 
 The analog top level is circuits/lacos.sp. The logic (rtl/, doc/logic.md) drives b4 to b0 (band), en (pump_en)
-and preset, reads the window and divide-by-4 outputs, and holds the lock flag and the registers. The monitor
-and its mon_code and early pins are not built yet.
+and preset, reads the window and divide-by-4 outputs, and holds the lock flag and the registers. It drives the
+monitor's code and reads its early output (doc/monitor.md).
 
 ## Registers
 

@@ -1042,3 +1042,34 @@ each checked with `signoff sim` only; the whole run has not been repeated with t
   they were left apart until both can be rerun together.
 - layout/merge_fingers.py reads device lines with a parser of its own beside lacos/netlist.py, because it must
   write the file back line for line.
+
+## Monitor
+
+### Switches opened with their node high
+The first line run stepped the code half a period before each measured edge, which in the receivers' inverted
+sense is while the line's loaded nodes are high. Codes with bit 0 on then read up to 4 ps slow, and code 7 read
+faster than code 6. A switch that opens with its node high leaves the bottom plate at ground, so the next fall
+pushes it about 1 V below ground, the switch conducts as if its source were that plate, and the element loads the
+falling edge. With the code moved while the reference is high (nodes a and c low), the same codes held still gave
+steps within 0.3 ps of the held-code runs. Every bench and the logic now change the code in that half cycle.
+
+### A sampler clocked from a NOR of its inputs lost its decisions
+The first sampler clocked its StrongARM latch from a NOR of the two delayed edges and an inverter. The clock came
+80 ps after the first edge, when both inputs were within 0.2 V of the rail, so the latch compared two nearly equal
+voltages. Loaded unevenly by its own SR latch, it kept its last decision over a dead band of about 10 ps, and the
+search at tt read 12.8 ps for a skew of 4.9 ps. The tail is now clocked by the two edges through two tail devices
+in parallel, and inverters isolate the sense nodes from the latch. The same search read 4.0 ps.
+
+### Decisions not settled when read at slow
+At slow the sampler's output settled 0.4 ns after the edge and a control script reading 0.81 ns after the
+reference edge took an unsettled decision, so the code on the pins did not follow the sampler. The last inverters
+and the latch were made stronger, which brought the output to 0.34 ns after the edge, and the read moved to 1.05 ns
+after the source edge, 0.15 ns before the loaded nodes rise at slow. A decision that is still between the rails
+when read is a near tie, taken as the pins show it.
+
+### Step tracks the MOS corner more than planned
+The step is 0.82 ps at tt, 1.32 ps at slow and 0.54 ps at fast (schematic, no mismatch), which is +60% and -34%
+against the plan's 30%. The step is set by the drive of the loaded stages, and the slow corner joins the ss
+devices, 125 C and 1.14 V with MIM capacitance 10% up. A resistor-dominated stage would track the poly and MIM
+corners instead, which move the same way at slow (about +25%), and it would need drivers four times larger. The
+reading's error from the step is that fraction of the static error, so it is largest where the static error is.
