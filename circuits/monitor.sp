@@ -1,10 +1,15 @@
 .subckt monitor_line in out t1 t2 t3 b3 b2 b1 b0 vdd vss
-* Junction areas are left at 0 so the model computes them from w and ng.
+* Junction areas are left at 0 so the model computes them from w and ng. The devices that time the rising edge
+* are drawn as two or three separate transistors in parallel, since each transistor's length error (2 nm, 1.5% of
+* its current at 0.13 um) is its own and averages over them, where the fingers of one device share it in the
+* model.
 
 * INPUT BUFFER
 xmp_in n1 in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ about 6 fF, the only load this line puts on ref or fb
-xmn_in n1 in vss vss sg13_lv_nmos w=2u l=0.13u ng=1  $ four times the smallest area, for matching
-xmp_pre n2 n1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ fan-out of three into the first loaded stage
+xmn_in1 n1 in vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ two devices, each with its own length error
+xmn_in2 n1 in vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmp_pre1 n2 n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ fan-out of three into the first loaded stage
+xmp_pre2 n2 n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmn_pre n2 n1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * LOADED STAGES
@@ -13,12 +18,18 @@ xmn_pre n2 n1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * and conduct. The code must therefore change while the input is high, as it does a clock-to-output delay after
 * the reference edge that clocks the logic.
 xmp_a a n2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-xmn_a a n2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3  $ sets the step with xmn_c, about 0.35 ps/fF
-xmp_b b a vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2  $ long gate for matching, it reads a slow edge
+xmn_a1 a n2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1  $ three devices set the step with xmn_c, about 0.4 ps/fF
+xmn_a2 a n2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmn_a3 a n2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmp_b1 b a vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1  $ long gate for matching, it reads a slow edge
+xmp_b2 b a vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
 xmn_b b a vss vss sg13_lv_nmos w=2u l=0.26u ng=1
 xmp_c c b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3  $ equal to the first loaded stage, so a unit weighs the same
-xmn_c c b vss vss sg13_lv_nmos w=6u l=0.13u ng=3  $ on either node
-xmp_out out c vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ sharp edges into the sampler, which then resolves sooner
+xmn_c1 c b vss vss sg13_lv_nmos w=2u l=0.13u ng=1  $ on either node
+xmn_c2 c b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmn_c3 c b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmp_out1 out c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ sharp edges into the sampler, which then resolves sooner
+xmp_out2 out c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmn_out out c vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * SWITCHED LOADS
@@ -93,8 +104,10 @@ xmn_t3 t3 a54 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * on the two sides.
 xmn_tail_a tail a vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmn_tail_b tail b vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmn_in_a da a tail vss sg13_lv_nmos w=4u l=0.26u ng=2  $ long and wide for matching
-xmn_in_b db b tail vss sg13_lv_nmos w=4u l=0.26u ng=2
+xmn_in_a1 da a tail vss sg13_lv_nmos w=2u l=0.26u ng=1  $ long and wide for matching, two devices a side
+xmn_in_a2 da a tail vss sg13_lv_nmos w=2u l=0.26u ng=1
+xmn_in_b1 db b tail vss sg13_lv_nmos w=2u l=0.26u ng=1
+xmn_in_b2 db b tail vss sg13_lv_nmos w=2u l=0.26u ng=1
 xmn_lat_a sa sr da vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmn_lat_b sr sa db vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmp_lat_a sa sr vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1

@@ -6,7 +6,7 @@ from . import measure
 from .spice import table
 from .stimuli import trapezoid
 
-NOMINAL_STEP = 0.8e-12  # reading per code, the datasheet's figure
+NOMINAL_STEP = 0.82e-12  # reading per code, the datasheet's figure: the step at tt
 MID = 32
 BITS = 6
 CODES = 2 ** BITS

@@ -5,7 +5,7 @@ import pytest
 
 from lacos import measure, monitor, static
 
-STEP = 0.8e-12
+STEP = monitor.NOMINAL_STEP
 PERIOD = 2e-9
 FIRST_FALL = 1.5e-9
 
@@ -26,13 +26,13 @@ def test_search_of_a_late_feedback_reads_positive():
     tried, final = monitor.search(decisions)
     assert tried == [32, 48, 40, 36, 38, 39]
     assert final == 38
-    assert monitor.reading(final) == pytest.approx(4.8e-12)
+    assert monitor.reading(final) == pytest.approx(6 * STEP)
 
 
 def test_search_of_an_early_feedback_reads_negative():
     tried, final = monitor.search(ideal_decisions(-5.3e-12))
     assert final == 25
-    assert monitor.reading(final) == pytest.approx(-5.6e-12)
+    assert monitor.reading(final) == pytest.approx(-7 * STEP)
 
 
 def test_search_ends_at_both_ends_of_the_range():
@@ -200,7 +200,7 @@ def search_data(skew, decisions=None, codes=None, then=()):
 def test_search_run_reads_a_known_skew():
     found = monitor.search_run(search_data(5.3e-12), 1.2, FIRST_FALL, PERIOD)
     assert found.final == 38
-    assert found.reading == pytest.approx(4.8e-12)
+    assert found.reading == pytest.approx(6 * STEP)
     assert found.skews == pytest.approx(np.full(6, 5.3e-12), abs=1e-16)
     assert found.held.size == 0
     assert found.ties == []
@@ -209,7 +209,7 @@ def test_search_run_reads_a_known_skew():
 def test_search_run_reads_an_early_feedback():
     found = monitor.search_run(search_data(-7.1e-12), 1.2, FIRST_FALL, PERIOD)
     assert found.final == 23
-    assert found.reading == pytest.approx(-7.2e-12)
+    assert found.reading == pytest.approx(-9 * STEP)
     assert found.skews == pytest.approx(np.full(6, -7.1e-12), abs=1e-16)
 
 
