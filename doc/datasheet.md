@@ -117,6 +117,20 @@ stage has no reset. Both stages are placed in circuits/lacos.sp.
 Each figure is the worst of -40 and 125 C, from `signoff sim` of the johnson bench at each corner. Sequence
 errors are counted over 23 steps of each path after 8 ns of start-up.
 
+## Phase monitor
+
+The monitor sits on the PFD's input nets and reads the static phase error through the MONITOR register. The
+logic's binary search finds the largest code at which the delayed reference still leads, and the reading is
+(code - 32) x 0.82 ps, the feedback's lag behind the reference, with no trim. doc/monitor.md describes the block.
+
+| Figure | tt | slow | fast | Source |
+|---|---|---|---|---|
+| Reading less the static error, 8 mismatch samples (at most 8 ps) | 3.12 ps | 7.87 ps | 6.34 ps | offset bench, schematic monitor |
+| Mean step | 0.825 ps | 1.321 ps | 0.539 ps | offset bench, schematic, no mismatch |
+| Largest step error | 0.31 ps | 0.70 ps | 0.22 ps | offset bench, schematic, no mismatch |
+| Move of the lock point from code 0 to 63 | 0.047 ps | 0.066 ps | 0.038 ps | offset bench, schematic monitor, 8 mismatch samples |
+| Power at 500 MHz, code 32 | 0.42 mW | 0.32 mW | 0.45 mW | hand run, schematic |
+
 ## Performance
 
 The table of every row of the specification and of the project's own rows, with the worst figure at each

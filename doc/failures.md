@@ -1069,7 +1069,18 @@ when read is a near tie, taken as the pins show it.
 
 ### Step tracks the MOS corner more than planned
 The step is 0.82 ps at tt, 1.32 ps at slow and 0.54 ps at fast (schematic, no mismatch), which is +60% and -34%
-against the plan's 30%. The step is set by the drive of the loaded stages, and the slow corner joins the ss
+against the plan's 30%. With 8 mismatch samples the worst monitor_error at slow is 7.87 ps against 8, most of it
+this term on a static error of 12.6 ps. The step is set by the drive of the loaded stages, and the slow corner joins the ss
 devices, 125 C and 1.14 V with MIM capacitance 10% up. A resistor-dominated stage would track the poly and MIM
 corners instead, which move the same way at slow (about +25%), and it would need drivers four times larger. The
 reading's error from the step is that fraction of the static error, so it is largest where the static error is.
+
+### Lines mismatched by each transistor's length error
+With 8 mismatch samples the first lines differed by up to 7.5 ps at mid code (sigma 2.5 ps at tt), and
+monitor_error reached 9.1 ps at slow and 8.3 ps at fast in the same sample. The kit draws a 2 nm length error for
+each transistor, 1.5% of the current at 0.13 um, and one draw serves all the fingers of a device. With about 300
+ps through six stages and a 0.5 um input device, that alone gave a sigma of about 2 ps a line. The input buffer
+went from 0.5/1 um to 2/2 um, and each transistor that times the rising edge is drawn as two or three separate
+devices in parallel, so that the model averages their length errors as separate transistors in the layout
+would. The sigma at mid code fell to
+1.0 to 1.4 ps, and monitor_error to 3.1, 7.9 and 6.3 ps at tt, slow and fast.

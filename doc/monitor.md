@@ -17,15 +17,18 @@ at the PFD inputs, the sign that the offset bench uses for its zeros, and it lie
 
 ## Design
 
-Each line is six inverters. The first (0.5/1 um) is the only load on ref or fb, about 2 fF. Two loaded nodes,
+Each line is six inverters. The first (2/2 um) is the only load on ref or fb, about 6 fF. Two loaded nodes,
 a and c, fall on a rising input and are driven by equal 6/6 um inverters, which give about 0.4 ps per fF. The
 inverter between them has long gates (0.26 um) for matching, since it reads the slowest edge, and the last
-inverter gives the sampler sharp edges.
+inverter gives the sampler sharp edges. Each transistor that times the rising edge is drawn as two or three
+separate devices in parallel. The kit draws one 2 nm length error a device (1.5% of the current at 0.13 um), so
+separate devices average it where the fingers of one device would not, and the lines then match to 1.0 to 1.4 ps
+(sigma) at mid code.
 
 A unit load is the smallest MIM capacitor (1.14 um square, 2 fF) below a 0.5 um switch to ground. Code bits 3 to
 0 are binary (1, 2, 4 and 8 units) and bits 5 and 4 are decoded inside the block into three unary elements of 16
-units, so the carry at mid code, where every small reading falls, is from 15 binary units to one unary element
-with no binary weight behind it. Every element but bit 0 puts half its units on node a and half on node c. The
+units. The carry at mid code, where every small reading falls, then swaps 15 binary units for one unary element,
+as the carries at 16 and 48 do, and not all 31 units for one of 32. Every element but bit 0 puts half its units on node a and half on node c. The
 feedback line is the same circuit with its switches tied to code 32, so the two lines match at mid code.
 
 A switch must not open while its node is high. The bottom plate would then be pushed below ground at the next
@@ -45,16 +48,17 @@ favour its last decision.
 
 | Part | Devices | Reason |
 |---|---|---|
-| input buffer | 0.5/1 um | least load on the PFD's inputs |
-| loaded stage drivers | 6/6 um, 3 fingers | about 0.8 ps a unit with a 2 fF unit |
+| input buffer | 2/2 um, the NMOS as two devices | matching, at about 6 fF on each PFD input |
+| loaded stage drivers | 6/6 um, the NMOS as three devices | about 0.8 ps a unit with a 2 fF unit, and matching |
 | reader of node a | 2/4 um at 0.26 um | matching on a slow edge |
 | last inverter | 2/4 um | sharp edges into the sampler, which then resolves sooner |
-| sampler input pair | 4 um at 0.26 um | matching |
+| sampler input pair | two 2 um devices at 0.26 um a side | matching |
 | switches | 0.5 um a unit | on-resistance a few ps against 2 fF |
 
-The block has 100 transistors and 26 MIM capacitors. At tt it draws 0.33 mA (0.39 mW) at 500 MHz with code 32,
-0.29 mW at slow and 0.42 mW at fast (hand run of the block with two receivers, schematic), which is over the
-0.3 mW aimed at. Most of it is the switched loads and the crowbar current of the inverters that read them.
+The block has 118 transistors and 26 MIM capacitors. At tt it draws 0.35 mA (0.42 mW) at 500 MHz with code 32,
+0.32 mW at slow and 0.45 mW at fast (a hand run of the block behind two receivers, schematic, supply current
+averaged over four cycles), which is over the 0.3 mW aimed at. Most of it is the switched loads at mid code and
+the current through the inverters that read the slow loaded nodes.
 
 ## Offset bench
 
@@ -69,8 +73,8 @@ Each transient settles for one reference cycle and then takes the six decisions 
 cycle each (the bench is noiseless). We chose one transient with `stop when`, `alter` and `resume` over six
 transients, since it runs the operating point and the settling cycle once. The control script stops 1.05 ns after
 each source falling edge, reads early, moves the code sources (each behind 2 kohm, the logic's output) and
-resumes. The script reads the decisions back from the code pins, which must step as a binary search does and
-agree with the sampler wherever it had resolved, and reads the last decision 0.3 ns after the others would be.
+resumes. The bench then reads the decisions back from the code pins, which must step as a binary search does
+and agree with the sampler wherever it had resolved, and reads the last decision 0.3 ns after the others.
 A near tie, where the sampler had not reached a rail, is taken as the pins show and printed as a comment. At 0.6 V
 codes 0 and 63 follow for a cycle each.
 
@@ -94,4 +98,33 @@ every code. A full sweep of 64 codes cost 70 CPU seconds at tt and was left out 
 
 ## Figures
 
-FIGURES_TO_FILL
+Every figure is from `signoff sim signoff/lacos.toml offset -j 3 --corner CORNER` with the default 8 mismatch
+samples, the monitor as a schematic. The zeros come from the extracted pump with the schematic PFD, receivers,
+filter and bias block; the search and line runs hold the schematic receivers, PFD and monitor.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| monitor_error (at most 8 ps) | 0.70 to 3.12 ps | 3.30 to 7.87 ps | 2.12 to 6.34 ps |
+| monitor_error_signed | -2.21 to 3.12 ps | -7.87 to 5.91 ps | -6.34 to 6.05 ps |
+| static error that the monitor read | 4.7 to 12.0 ps | 7.0 to 18.0 ps | 4.3 to 10.1 ps |
+| monitor_zero_shift (within 0.5 ps) | -0.046 to 0.047 ps | -0.050 to 0.066 ps | -0.034 to 0.038 ps |
+| monitor_step | 0.806 to 0.838 ps | 1.290 to 1.341 ps | 0.531 to 0.549 ps |
+| monitor_step_error | 0.27 to 0.46 ps | 0.41 to 0.72 ps | -0.17 to 0.37 ps |
+| monitor_line_offset | -2.16 to 1.81 ps (sigma 1.26) | -2.11 to 2.58 ps (sigma 1.39) | -1.91 to 1.36 ps (sigma 1.0) |
+| CPU time of the whole bench | 65 to 84 s a sample | 68 to 89 s | 67 to 90 s |
+
+The nominal step of 0.82 ps is the tt step of the line without mismatch (0.825 ps, samples 0). The step is 57%
+longer at slow and 35% shorter at fast, more than the 30% that the plan allowed, so the reading's error is largest
+where the static error is large. At slow the worst sample read 7.87 ps against 8, a static error of -12.6 ps read
+as -4.7 ps with the line's and sampler's offsets on top. The static error itself is over its own 5 ps target
+(static_error_monitor) in most samples, which is the condition that the plan set for this budget.
+
+The two loaded nodes do not weigh a unit equally. Without mismatch at tt a unit on node a (bit 0 alone) adds
+0.76 ps and a unit on node c about 1.1 ps, against a mean step of 0.825 ps. The steps into codes 2, 4 and 8, which
+come to one unit on node c, are the longest (+0.22 to +0.31 ps), and the unary carries into codes 16, 32 and 48
+are within 0.08 ps of the mean.
+
+Without mismatch the readings at tt were 4.10, -4.92 and -6.56 ps against measured static errors of 4.93, -4.78
+and -6.58 ps (monitor_error 0.83 ps). The whole bench took 83 CPU seconds a sample at tt with samples 0, beside
+the loop bench, against 33 seconds before the monitor was added (at the start of the same session, on a less
+loaded machine).

@@ -47,9 +47,9 @@ The bench prints:
 | zero_0p35_ps, zero_0p60_ps, zero_0p85_ps | the zero at each control voltage |
 | cpu_s | CPU time of the script and its ngspice run |
 
-The phase monitor is still to be built. Its step will take the three zeros that `zeros()` returns and run one
-more transient at each voltage with the skew set to the zero (`static.transient`), where the monitor's search
-reads the error. The monitor then reads the static error itself rather than the bracket's imposed skew.
+After the zeros the bench runs the phase monitor's search at each of them and its line run, and prints the
+monitor's figures, which doc/monitor.md describes. The monitor reads the static error itself rather than the
+bracket's imposed skew.
 
 ## Spur bench
 
