@@ -34,6 +34,17 @@ def test_transistor_deck_holds_the_top_level_once():
     assert "ven en 0 pwl(0 0 3.0000e-08 0" in twin
 
 
+def test_transistor_deck_holds_the_monitor_at_mid_code():
+    body = closedloop.transistor_body(FakeCorner(), 5, 0.55, 1e-9, 2e-9, 30e-9, True)
+    instance = next(line for line in body.splitlines() if line.startswith("xpll "))
+    assert "mon_code5 mon_code4 mon_code3 mon_code2 mon_code1 mon_code0 early vdd vdda 0 lacos" in instance
+    assert "vmon_code5 mon_code5 0 {vdd}" in body
+    for bit in range(5):
+        assert f"vmon_code{bit} mon_code{bit} 0 0" in body
+    ports = Path(ROOT / "circuits/lacos.sp").read_text().split(".subckt lacos ")[1].split("\n*")[0]
+    assert len(instance.split()) - 2 == len(ports.replace("+", " ").split())
+
+
 def test_main_and_twin_share_their_sources_at_time_zero():
     main = closedloop.transistor_body(FakeCorner(), 5, 0.55, 1.3e-9, 4e-9, 30e-9, True)
     twin = closedloop.transistor_body(FakeCorner(), 5, 0.55, 0.5e-9, 30e-9, 30e-9, False)
