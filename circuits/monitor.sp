@@ -24,8 +24,8 @@ xmn_a3 a n2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmp_b1 b a vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1  $ long gate for matching, it reads a slow edge
 xmp_b2 b a vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
 xmn_b b a vss vss sg13_lv_nmos w=2u l=0.26u ng=1
-xmp_c c b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3  $ equal to the first loaded stage, so a unit weighs the same
-xmn_c1 c b vss vss sg13_lv_nmos w=2u l=0.13u ng=1  $ on either node
+xmp_c c b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3  $ equal to the first loaded stage
+xmn_c1 c b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmn_c2 c b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmn_c3 c b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmp_out1 out c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ sharp edges into the sampler, which then resolves sooner
