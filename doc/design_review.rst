@@ -112,7 +112,8 @@ covers each case, or the part that will once it is built.
      - Clean-clone CI run: pump.toml DRC, LVS and pump_mismatch_drawn (0.54% worst), both planted pump faults
        caught; spur -87.6 to -88.6 dBc; static_error 12.0, 18.0 and 9.8 ps at tt, slow and fast, missed and
        pending (lacos:spec:static_error, lacos:spec:static_error_monitor); model_agreement 23.5 to 29.3%,
-       missed and pending. The monitor row stays pending (monitor, lacos:spec:monitor_error).
+       missed and pending. The monitor row is met on the schematic monitor in `signoff sim` of the offset
+       bench at each corner (doc/monitor.md), not yet in a whole run.
    * - S3
      - The Johnson state bits and the Gray counter are not captured together. A window edge that falls
        between the Johnson wrap and the counter's increment reads four counts low, two bands.
@@ -151,15 +152,19 @@ covers each case, or the part that will once it is built.
      - High
      - Hold the static error to 5 ps after extraction and make the line's upper bits unary.
      - The offset bench holds the 5 ps as the project row static_error_monitor. In the clean-clone CI run it is
-       missed in 20 of 24 samples (4.2 to 18.0 ps), so it stays pending with static_error. The monitor is not
-       built (monitor, lacos:spec:monitor_error).
+       missed in 20 of 24 samples (4.2 to 18.0 ps), so it stays pending with static_error. The monitor is built
+       as a schematic with its two upper bits unary (doc/monitor.md). Its step is 0.825, 1.32 and 0.54 ps at
+       tt, slow and fast (+60% and -35%), its largest step error 0.22 to 0.70 ps, and the step at the mid-code
+       carry is 0.07 ps off the mean at tt. With 8 mismatch samples monitor_error reaches 3.1, 7.9 and 6.3 ps at
+       tt, slow and fast (`signoff sim` of the offset bench), 0.1 ps inside the row at slow.
    * - T3
      - The offset bench's bracketing transients impose +-10 ps of skew, so a perfect monitor read there fails
        the row while a wrong one can pass.
      - High
      - Run the monitor in a transient of its own with the skew set to the interpolated zero of net charge.
-     - The offset bench finds the zero at each control voltage and has the place for the monitor's own
-       transient at that skew (doc/offset.md). Pending with the monitor (lacos:spec:monitor_error).
+     - The offset bench finds the zero at each control voltage, runs the monitor's search in a transient of
+       its own with the skew at the PFD inputs on that zero, and prints the reading less the skew measured in
+       the same transient (row monitor_error, doc/monitor.md).
    * - T4
      - The built benches took 165 CPU minutes and 36 minutes of wall time, and the new benches would bring
        the run to about an hour.
