@@ -129,3 +129,8 @@ and -6.58 ps (monitor_error 0.83 ps). The whole bench took 83 CPU seconds a samp
 the loop bench, against 33 seconds before the monitor was added, on a less loaded machine. Run by hand beside the
 loop bench, the search deck took 39 and the line run 13 CPU seconds at tt, so the monitor adds about 50 seconds
 a sample, over the 45 that were planned for it.
+
+The loop bench's transistor run holds the monitor at mid code in the whole top level. At tt (`signoff sim
+signoff/lacos.toml loop --corner tt`, 36 CPU minutes) it drew 33.5 mW against 33.1 mW in the last whole run, with
+no count error and 15.13 ps of correction, and its other figures were those of that run. slow and fast were not run
+with the monitor in place.
