@@ -1084,3 +1084,12 @@ went from 0.5/1 um to 2/2 um, and each transistor that times the rising edge is 
 devices in parallel, so that the model averages their length errors as separate transistors in the layout
 would. The sigma at mid code fell to
 1.0 to 1.4 ps, and monitor_error to 3.1, 7.9 and 6.3 ps at tt, slow and fast.
+
+### Sampler decision at slow not yet symmetric
+At slow without mismatch the search at +3.79 ps read one step (0.82 ps) where the line alone gives three, because
+the sampler called the feedback first with the delayed reference leading by 1.03 ps at the sampler's inputs,
+while it read -8.88 ps within a step. At tt and fast the readings follow the line within the floor of one step. Two
+changes were tried by hand at slow and not kept: two more inverters before the sampler, so that its input edges no
+longer follow the code, gave the same readings, and precharge through two series pairs in opposite order on
+every sense node made the negative readings worse (code 15 for -8.88 ps). The cause is not traced. The 8-sample
+figures in doc/monitor.md are of the design without either change.
