@@ -1087,8 +1087,8 @@ would. The sigma at mid code fell to
 
 ### Sampler decision at slow not yet symmetric
 At slow without mismatch the search at +3.79 ps read one step (0.82 ps) where the line alone gives three, because
-the sampler called the feedback first with the delayed reference leading by 1.03 ps at the sampler's inputs,
-while it read -8.88 ps within a step. At tt and fast the readings follow the line within the floor of one step. Two
+the sampler called the feedback first with the delayed reference leading by 1.03 ps at the sampler's inputs.
+At -8.88 ps it chose code 25, whose line delay (-8.75 ps) lies within a step of the skew. At tt and fast the readings follow the line within the floor of one step. Two
 changes were tried by hand at slow and not kept: two more inverters before the sampler, so that its input edges no
 longer follow the code, gave the same readings, and precharge through two series pairs in opposite order on
 every sense node made the negative readings worse (code 15 for -8.88 ps). The cause is not traced. The 8-sample
