@@ -39,6 +39,9 @@ def searches(corner, found):
               f"{found.skews.max() * 1e12:+.3f} ps")
         if found.ties:
             print(f"# {vctrl:.2f} V: near tie at decision {', '.join(str(index + 1) for index in found.ties)}")
+        if found.late:
+            print(f"# {vctrl:.2f} V: decision {', '.join(str(index + 1) for index in found.late)} settled after "
+                  "the code moved, and the search kept the earlier level")
         results[vctrl] = found.reading, float(np.mean(found.skews))
         if found.held.size:
             shift = found.held[1] - found.held[0]

@@ -18,7 +18,8 @@ CODE_DRIVE = 2e3  # logic output resistance at the code pins
 # while the lines' loaded nodes are still low (they rise 1.25 ns after it at slow), so that no switch opens with
 # its node high.
 CODE_CHANGE = 1.05e-9
-READ_AFTER = 0.3e-9  # each decision is taken from the data this long after the code moved, to let a near tie resolve
+READ_AFTER = 0.3e-9  # the last decision is taken from the data this long after the others, to let a near tie resolve
+LATE_READ = 0.1e-9  # after the next source fall, before the next decision can reach the sampler's output
 
 # The line run takes both ends, both sides of every carry and the first steps of the binary bits, a code a
 # cycle at about 700 MHz. Its code moves 0.75 ns after each source fall, 0.55 to 0.65 ns after ref rises.
@@ -119,6 +120,7 @@ class Search:
     skews: np.ndarray  # measured at each decision edge, feedback less reference at the PFD inputs
     held: np.ndarray  # the same at each held code's edge
     ties: list  # decisions read between the rails
+    late: list  # decisions that changed after they were read, before the next edge
 
 
 def search_run(data, vdd, first_fall, period, then=()):
@@ -158,12 +160,17 @@ def search_run(data, vdd, first_fall, period, then=()):
     last, tie = decide(np.interp(times[BITS - 1] + READ_AFTER, time, data["v(early)"]), vdd)
     if tie:
         ties.append(BITS - 1)
+
+    # A decision that settles after the code moved is one the logic would still have taken, since it samples
+    # many cycles later. The bench keeps what the pins followed and names the decision.
+    settled = np.interp(np.array(times[:BITS - 1]) + period - CODE_CHANGE + LATE_READ, time, data["v(early)"])
+    late = [index for index, level in enumerate(settled) if decide(level, vdd)[0] != decisions[index]]
     tried, final = search([*decisions, last])
     if codes[:BITS] != tried or codes[0] != MID:
         raise measure.MeasureError(f"the pins held {codes[:BITS]}, where the search calls for {tried}")
     if codes[BITS:] != list(then):
         raise measure.MeasureError(f"the pins held {codes[BITS:]} after the search, not {list(then)}")
-    return Search(final, reading(final), np.array(skews[:BITS]), np.array(skews[BITS:]), ties)
+    return Search(final, reading(final), np.array(skews[:BITS]), np.array(skews[BITS:]), ties, late)
 
 
 # LINE

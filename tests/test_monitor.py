@@ -244,6 +244,21 @@ def test_search_run_takes_a_near_tie_from_the_pins():
     assert found.ties == [3]
 
 
+def test_search_run_names_a_decision_that_settled_late():
+    # The sampler holds its old level past the read of decision 2 and flips before the next edge; the pins
+    # followed the old level.
+    decisions = ideal_decisions(5.3e-12)
+    followed = [*decisions[:1], 1 - decisions[1], *decisions[2:]]
+    tried, _ = monitor.search(followed)
+    data = search_data(5.3e-12, followed, tried)
+    read = monitor.decision_times(FIRST_FALL, PERIOD)[1]
+    data["v(early)"][(data["time"] > read + 0.05e-9) & (data["time"] < read + 1.2e-9)] = 1.2 * decisions[1]
+    found = monitor.search_run(data, 1.2, FIRST_FALL, PERIOD)
+    assert found.late == [1]
+    assert found.final == monitor.search(followed)[1]
+    assert monitor.search_run(search_data(5.3e-12), 1.2, FIRST_FALL, PERIOD).late == []
+
+
 def test_search_run_refuses_a_missing_sampler_output():
     data = search_data(5.3e-12)
     data["v(early)"] = np.full_like(data["time"], np.nan)
