@@ -128,22 +128,23 @@ xmp_set set sa vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ sa falls when a came fi
 xmn_set set sa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmp_reset reset sr vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmn_reset reset sr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmp_q_a q_p reset vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ q = nor(reset, qb)
-xmp_q_b q qb q_p vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmn_q_a q reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmn_q_b q qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmp_qb_a qb_p set vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ qb = nor(set, q)
-xmp_qb_b qb q qb_p vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmn_qb_a qb set vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmn_qb_b qb q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmp_q_a q_p reset vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3  $ q = nor(reset, qb), wide series pair for a fast rise
+xmp_q_b q qb q_p vdd sg13_lv_pmos w=6u l=0.13u ng=3
+xmn_q_a q reset vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmn_q_b q qb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmp_qb_a qb_p set vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3  $ qb = nor(set, q)
+xmp_qb_b qb q qb_p vdd sg13_lv_pmos w=6u l=0.13u ng=3
+xmn_qb_a qb set vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmn_qb_b qb q vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * OUTPUT
-xmp_qi qi q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmn_qi qi q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmp_qbi qbi qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ dummy, loads qb as qi loads q
-xmn_qbi qbi qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmp_early early qi vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ into the logic's synchroniser and its wire
-xmn_early early qi vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* early is taken from qb through one inverter, since qb falls one stage after set while q rises two stages after
+* it; at slow a narrow win then reaches early 0.15 ns sooner.
+xmp_early early qb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ into the logic's synchroniser and its wire
+xmn_early early qb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmp_qd qd q vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ dummy, loads q as the output stage loads qb
+xmn_qd qd q vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+cw_qd qd vss 5f  $ as the synchroniser input on early
 
 * WIRE
 cw_sa sa vss 1f  $ wire
