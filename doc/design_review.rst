@@ -155,8 +155,8 @@ covers each case, or the part that will once it is built.
        missed in 20 of 24 samples (4.2 to 18.0 ps), so it stays pending with static_error. The monitor is built
        as a schematic with its two upper bits unary (doc/monitor.md). Its step is 0.825, 1.32 and 0.54 ps at
        tt, slow and fast (+60% and -35%), its largest step error 0.22 to 0.70 ps, and the step at the mid-code
-       carry is 0.07 ps off the mean at tt. With 8 mismatch samples monitor_error reaches 3.1, 7.9 and 6.3 ps at
-       tt, slow and fast (`signoff sim` of the offset bench), 0.1 ps inside the row at slow.
+       carry is 0.07 ps off the mean at tt. With 8 mismatch samples monitor_error reaches 3.1, 5.8 and 6.4 ps at
+       tt, slow and fast (`signoff sim` of the offset bench).
    * - T3
      - The offset bench's bracketing transients impose +-10 ps of skew, so a perfect monitor read there fails
        the row while a wrong one can pass.

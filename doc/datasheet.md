@@ -125,11 +125,11 @@ logic's binary search finds the largest code at which the delayed reference stil
 
 | Figure | tt | slow | fast | Source |
 |---|---|---|---|---|
-| Reading less the static error, 8 mismatch samples (at most 8 ps) | 3.12 ps | 7.87 ps | 6.34 ps | offset bench, schematic monitor |
+| Reading less the static error, 8 mismatch samples (at most 8 ps) | 3.13 ps | 5.84 ps | 6.38 ps | offset bench, schematic monitor |
 | Mean step | 0.825 ps | 1.321 ps | 0.539 ps | offset bench, schematic, no mismatch |
 | Largest step error | 0.31 ps | 0.70 ps | 0.22 ps | offset bench, schematic, no mismatch |
 | Move of the lock point from code 0 to 63 | 0.047 ps | 0.066 ps | 0.038 ps | offset bench, schematic monitor, 8 mismatch samples |
-| Power at 500 MHz, code 32 | 0.42 mW | 0.32 mW | 0.45 mW | hand run, schematic |
+| Power at 500 MHz, code 32 | 0.43 mW | 0.32 mW | 0.46 mW | hand run, schematic |
 
 ## Performance
 

@@ -1069,8 +1069,8 @@ when read is a near tie, taken as the pins show it.
 
 ### Step tracks the MOS corner more than planned
 The step is 0.82 ps at tt, 1.32 ps at slow and 0.54 ps at fast (schematic, no mismatch), which is +60% and -34%
-against the plan's 30%. With 8 mismatch samples the worst monitor_error at slow is 7.87 ps against 8, most of it
-this term on a static error of 12.6 ps. The step is set by the drive of the loaded stages, and the slow corner joins the ss
+against the plan's 30%. With 8 mismatch samples the worst monitor_error at slow was 7.87 ps against 8 before
+the sampler's output was shortened, most of it this term on a static error of 12.6 ps, and 5.84 ps after. The step is set by the drive of the loaded stages, and the slow corner joins the ss
 devices, 125 C and 1.14 V with MIM capacitance 10% up. A resistor-dominated stage would track the poly and MIM
 corners instead, which move the same way at slow (about +25%), and it would need drivers four times larger. The
 reading's error from the step is that fraction of the static error, so it is largest where the static error is.
@@ -1083,13 +1083,16 @@ ps through six stages and a 0.5 um input device, that alone gave a sigma of abou
 went from 0.5/1 um to 2/2 um, and each transistor that times the rising edge is drawn as two or three separate
 devices in parallel, so that the model averages their length errors as separate transistors in the layout
 would. The sigma at mid code fell to
-1.0 to 1.4 ps, and monitor_error to 3.1, 7.9 and 6.3 ps at tt, slow and fast.
+1.0 to 1.4 ps, and monitor_error to 3.1, 7.9 and 6.3 ps at tt, slow and fast (5.8 ps at slow after the
+sampler's output was shortened).
 
-### Sampler decision at slow not yet symmetric
-At slow without mismatch the search at +3.79 ps read one step (0.82 ps) where the line alone gives three, because
-the sampler called the feedback first with the delayed reference leading by 1.03 ps at the sampler's inputs.
-At -8.88 ps it chose code 25, whose line delay (-8.75 ps) lies within a step of the skew. At tt and fast the readings follow the line within the floor of one step. Two
-changes were tried by hand at slow and not kept: two more inverters before the sampler, so that its input edges no
-longer follow the code, gave the same readings, and precharge through two series pairs in opposite order on
-every sense node made the negative readings worse (code 15 for -8.88 ps). The cause is not traced. The 8-sample
-figures in doc/monitor.md are of the design without either change.
+### Decisions at slow settled after the code moved
+At slow without mismatch the search at +3.79 ps read one step (0.82 ps) where the line alone gives three. The
+sampler had called the delayed reference first, by 1.03 ps at its inputs, but early rose 0.57 ns after that edge:
+0.3 ns for the latch to resolve so narrow a lead and 0.28 ns through the NOR latch (q rises a stage after qb) and
+two output inverters. The control script had read the old level 0.5 ns after the edge and moved the code on it.
+The bench could not see this, since the old level sat on a rail. Two changes tried first and not kept, two more
+inverters before the sampler and precharge through two series pairs on every sense node, did not touch the
+cause. early is now taken from qb through one inverter and the latch's series PMOS are three times wider, which
+brings such a decision to early 0.15 ns sooner, and the bench compares each decision with the sampler's level
+just before the next edge and names any that settled after the code moved.

@@ -44,7 +44,8 @@ clocked the latch from a NOR of the two edges; by the time that clock arrived bo
 the decisions were lost (doc/failures.md). The latch precharges while both inputs are low, through series PMOS
 pairs stacked in opposite order on its two sides. Inverters pass its outputs to a NOR latch, which holds early
 until the next decision. They keep the latch's state off the sense nodes, which would otherwise make the sampler
-favour its last decision.
+favour its last decision. early is taken from the latch's qb through one inverter, the shortest path from a win
+of the reference, so that a narrow decision at slow settles about 0.4 ns after the edge.
 
 | Part | Devices | Reason |
 |---|---|---|
@@ -55,8 +56,8 @@ favour its last decision.
 | sampler input pair | two 2 um devices at 0.26 um a side | matching |
 | switches | 0.5 um a unit | on-resistance a few ps against 2 fF |
 
-The block has 118 transistors and 26 MIM capacitors. At tt it draws 0.35 mA (0.42 mW) at 500 MHz with code 32,
-0.32 mW at slow and 0.45 mW at fast (a hand run of the block behind two receivers, schematic, supply current
+The block has 116 transistors and 26 MIM capacitors. At tt it draws 0.36 mA (0.43 mW) at 500 MHz with code 32,
+0.32 mW at slow and 0.46 mW at fast (a hand run of the block behind two receivers, schematic, supply current
 averaged over four cycles), which is over the 0.3 mW aimed at. Most of it is the switched loads at mid code and
 the current through the inverters that read the slow loaded nodes.
 
@@ -75,8 +76,10 @@ transients, since it runs the operating point and the settling cycle once. The c
 each source falling edge, reads early, moves the code sources (each behind 2 kohm, the logic's output) and
 resumes. The bench then reads the decisions back from the code pins, which must step as a binary search does
 and agree with the sampler wherever it had resolved, and reads the last decision 0.3 ns after the others.
-A near tie, where the sampler had not reached a rail, is taken as the pins show and printed as a comment. At 0.6 V
-codes 0 and 63 follow for a cycle each.
+A near tie, where the sampler had not reached a rail, is taken as the pins show and printed as a comment. So is a
+decision whose level just before the next edge differs from the one read, which settled after the code moved.
+The logic samples early many cycles after each code change, so such a decision would stand in the chip and is an
+error of the bench's one cycle a decision. At 0.6 V codes 0 and 63 follow for a cycle each.
 
 The bench prints:
 
@@ -104,20 +107,21 @@ filter and bias block; the search and line runs hold the schematic receivers, PF
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| monitor_error (at most 8 ps) | 0.70 to 3.12 ps | 3.30 to 7.87 ps | 2.12 to 6.34 ps |
-| monitor_error_signed | -2.21 to 3.12 ps | -7.87 to 5.91 ps | -6.34 to 6.05 ps |
+| monitor_error (at most 8 ps) | 0.55 to 3.13 ps | 2.93 to 5.84 ps | 2.13 to 6.38 ps |
+| monitor_error_signed | -1.96 to 3.13 ps | -5.41 to 5.84 ps | -6.38 to 6.05 ps |
 | static error that the monitor read | 4.7 to 12.0 ps | 7.0 to 18.0 ps | 4.3 to 10.1 ps |
 | monitor_zero_shift (within 0.5 ps) | -0.046 to 0.047 ps | -0.050 to 0.066 ps | -0.034 to 0.038 ps |
 | monitor_step | 0.806 to 0.838 ps | 1.290 to 1.341 ps | 0.531 to 0.549 ps |
 | monitor_step_error | 0.27 to 0.46 ps | 0.41 to 0.72 ps | -0.17 to 0.37 ps |
 | monitor_line_offset | -2.16 to 1.81 ps (sigma 1.26) | -2.11 to 2.58 ps (sigma 1.39) | -1.91 to 1.36 ps (sigma 1.0) |
-| CPU time of the whole bench | 65 to 84 s a sample | 68 to 89 s | 67 to 90 s |
+| CPU time of the whole bench, three samples at once | 69 to 89 s a sample | 73 to 95 s | 75 to 89 s |
 
 The nominal step of 0.82 ps is the tt step of the line without mismatch (0.825 ps, samples 0). The step is 57%
 longer at slow and 35% shorter at fast, more than the 30% that the plan allowed, so the reading's error is largest
-where the static error is large. At slow the worst sample read 7.87 ps against 8, a static error of -12.6 ps read
-as -4.7 ps with the line's and sampler's offsets on top. The static error itself is over its own 5 ps target
-(static_error_monitor) in most samples, which is the condition that the plan set for this budget.
+where the static error is large. The static error itself is over its own 5 ps target (static_error_monitor) in
+most samples, which is the condition that the plan set for this budget. At slow 6 of the 24 search transients
+named a decision that settled after the code moved (none at tt and fast), and their readings stand as the pins
+followed them.
 
 The two loaded nodes do not weigh a unit equally. Without mismatch at tt a unit on node a (bit 0 alone) adds
 0.76 ps and a unit on node c about 1.1 ps, against a mean step of 0.825 ps. The steps into codes 2, 4 and 8, which
@@ -125,7 +129,8 @@ come to one unit on node c, are the longest (+0.22 to +0.31 ps), and the unary c
 are within 0.08 ps of the mean.
 
 Without mismatch the readings at tt were 4.10, -4.92 and -6.56 ps against measured static errors of 4.93, -4.78
-and -6.58 ps (monitor_error 0.83 ps). The whole bench took 83 CPU seconds a sample at tt with samples 0, beside
+and -6.58 ps (monitor_error 0.83 ps, before the last change to the sampler's output, which left the tt readings of
+a hand run of the same skews as they were). The whole bench took 83 CPU seconds a sample at tt with samples 0, beside
 the loop bench, against 33 seconds before the monitor was added, on a less loaded machine. Run by hand beside the
 loop bench, the search deck took 39 and the line run 13 CPU seconds at tt, so the monitor adds about 50 seconds
 a sample, over the 45 that were planned for it.
