@@ -34,17 +34,17 @@ def searches(corner, found):
     corner.run("search", "monitor search at the zeros", static.search_body(corner, imposed, SHIFT_VOLTS))
     results, shift = {}, None
     for vctrl in VOLTS:
-        found = static.search(corner, vctrl, SHIFT_VOLTS)
-        print(f"# {vctrl:.2f} V: code {found.final}, skew over the decisions {found.skews.min() * 1e12:+.3f} to "
-              f"{found.skews.max() * 1e12:+.3f} ps")
-        if found.ties:
-            print(f"# {vctrl:.2f} V: near tie at decision {', '.join(str(index + 1) for index in found.ties)}")
-        if found.late:
-            print(f"# {vctrl:.2f} V: decision {', '.join(str(index + 1) for index in found.late)} settled after "
+        run = static.search(corner, vctrl, SHIFT_VOLTS)
+        print(f"# {vctrl:.2f} V: code {run.final}, skew over the decisions {run.skews.min() * 1e12:+.3f} to "
+              f"{run.skews.max() * 1e12:+.3f} ps")
+        if run.ties:
+            print(f"# {vctrl:.2f} V: near tie at decision {', '.join(str(index + 1) for index in run.ties)}")
+        if run.late:
+            print(f"# {vctrl:.2f} V: decision {', '.join(str(index + 1) for index in run.late)} settled after "
                   "the code moved, and the search kept the earlier level")
-        results[vctrl] = found.reading, float(np.mean(found.skews))
-        if found.held.size:
-            shift = found.held[1] - found.held[0]
+        results[vctrl] = run.reading, float(np.mean(run.skews))
+        if run.held.size:
+            shift = run.held[1] - run.held[0]
     if shift is None:
         raise measure.MeasureError(f"no search transient at {SHIFT_VOLTS} V held codes 0 and 63")
     return results, shift

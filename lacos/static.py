@@ -16,23 +16,16 @@ STEP = 1e-12
 MAX_STEP = 10e-12  # within 0.01 fC a cycle (0.4 ps) of a 2 ps step, at half the cost of 5 ps
 
 
-def detector(corner, vctrl=None, monitor=False):
+def detector(corner, vctrl=None):
     """Two receivers from one 500 MHz source and its delayed copy (skew parameter), the PFD, the pump and the
-    filter. With vctrl a source holds the control node there; without, the caller loads and starts it. With
-    monitor the phase monitor stands on ref and fb in place of the estimate of its input, its code pins from the
-    caller's sources."""
-    inputs = ["cw_ref ref 0 10f", "cw_fb fb 0 10f"]  # wire and the monitor's input
-    if monitor:
-        inputs = ["cw_ref ref 0 7f", "cw_fb fb 0 7f",  # wire
-                  "xmon ref fb code5 code4 code3 code2 code1 code0 early vdd 0 monitor",
-                  "cw_early early 0 5f"]  # synchroniser input and wire
+    filter. With vctrl a source holds the control node there; without, the caller loads and starts it."""
     lines = [
         "vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdda}",
         f".param source_delay={SOURCE_DELAY:.6e} skew=0",
         trapezoid("vref", "refsrc", SOURCE_DELAY, PERIOD), "rref refsrc ref_in 50",
         trapezoid("vfb", "fbsrc", "{source_delay + skew}", PERIOD), "rfb fbsrc fb_in 50",
         "xref ref_in ref vdd 0 refrx", "xfb fb_in fb vdd 0 refrx",
-        *inputs,
+        "cw_ref ref 0 10f", "cw_fb fb 0 10f",  # wire and the monitor's input
         # The divide-by-4 clock gates (5.2 um at 0.13 um) stand as capacitance, since the rings cost a quarter
         # of the run and need a starting state.
         "cin_ref4 ref 0 8f", "cin_fb4 fb 0 8f",

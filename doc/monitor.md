@@ -129,10 +129,9 @@ come to one unit on node c, are the longest (+0.22 to +0.31 ps), and the unary c
 are within 0.08 ps of the mean.
 
 Without mismatch the readings at tt were 4.10, -4.92 and -6.56 ps against measured static errors of 4.93, -4.78
-and -6.58 ps (monitor_error 0.83 ps, before the last change to the sampler's output, which left the tt readings of
-a hand run of the same skews as they were). The whole bench took 83 CPU seconds a sample at tt with samples 0, beside
+and -6.58 ps (monitor_error 0.83 ps). The whole bench took 77 CPU seconds a sample at tt with samples 0, beside
 the loop bench, against 33 seconds before the monitor was added, on a less loaded machine. Run by hand beside the
-loop bench, the search deck took 39 and the line run 13 CPU seconds at tt, so the monitor adds about 50 seconds
+loop bench, the search deck took 39 and the line run 13 CPU seconds at tt, so the monitor adds about 45 to 50 seconds
 a sample, over the 45 that were planned for it.
 
 The loop bench's transistor run holds the monitor at mid code in the whole top level. At tt (`signoff sim
