@@ -132,7 +132,7 @@ Without mismatch the readings at tt were 4.10, -4.92 and -6.56 ps against measur
 and -6.58 ps (monitor_error 0.83 ps). The whole bench took 77 CPU seconds a sample at tt with samples 0, beside
 the loop bench, against 33 seconds before the monitor was added, on a less loaded machine. Run by hand beside the
 loop bench, the search deck took 39 and the line run 13 CPU seconds at tt, so the monitor adds about 45 to 50 seconds
-a sample, over the 45 that were planned for it.
+a sample, at or a little over the 45 that were planned for it.
 
 The loop bench's transistor run holds the monitor at mid code in the whole top level. At tt (`signoff sim
 signoff/lacos.toml loop --corner tt`, 36 CPU minutes) it drew 33.5 mW against 33.1 mW in the last whole run, with
