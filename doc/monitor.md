@@ -135,6 +135,6 @@ loop bench, the search deck took 39 and the line run 13 CPU seconds at tt, so th
 a sample, at or a little over the 45 that were planned for it.
 
 The loop bench's transistor run holds the monitor at mid code in the whole top level. At tt (`signoff sim
-signoff/lacos.toml loop --corner tt`, 36 CPU minutes) it drew 33.5 mW against 33.1 mW in the last whole run, with
+signoff/lacos.toml loop --corner tt`, 31 CPU minutes with the final design) it drew 33.5 mW against 33.1 mW in the last whole run, with
 no count error and 15.13 ps of correction, and its other figures were those of that run. slow and fast were not run
 with the monitor in place.
