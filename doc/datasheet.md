@@ -22,13 +22,15 @@ schematics.
 | fb4, fbq | output | feedback divide-by-4, Johnson q0 and q1, for the logic's counters |
 | above, below | output | outer window comparators, vctrl above 0.80 V or below 0.40 V |
 | above_inner, below_inner | output | inner window comparators, vctrl above 0.70 V or below 0.50 V |
+| mon_code5 to mon_code0 | input | monitor delay code from the logic, 0/vdd, changed while the reference is high |
+| early | output | monitor decision to the logic's synchroniser, 1 while the delayed reference edge leads |
 | vdd | supply | 1.2 V core: reference receiver, PFD, pump, converter, TSPC dividers, bias |
 | vdda | supply | 1.5 V analog: oscillator, CML dividers, converter input pairs, output buffer, bias |
 | vss | supply | ground |
 
 The analog top level is circuits/lacos.sp. The logic (rtl/, doc/logic.md) drives b4 to b0 (band), en (pump_en)
-and preset, reads the window and divide-by-4 outputs, and holds the lock flag and the registers. The monitor
-and its mon_code and early pins are not built yet.
+and preset, reads the window and divide-by-4 outputs, and holds the lock flag and the registers. It drives the
+monitor's code and reads its early output (doc/monitor.md).
 
 ## Registers
 
@@ -114,6 +116,20 @@ stage has no reset. Both stages are placed in circuits/lacos.sp.
 
 Each figure is the worst of -40 and 125 C, from `signoff sim` of the johnson bench at each corner. Sequence
 errors are counted over 23 steps of each path after 8 ns of start-up.
+
+## Phase monitor
+
+The monitor sits on the PFD's input nets and reads the static phase error through the MONITOR register. The
+logic's binary search finds the largest code at which the delayed reference still leads, and the reading is
+(code - 32) x 0.82 ps, the feedback's lag behind the reference, with no trim. doc/monitor.md describes the block.
+
+| Figure | tt | slow | fast | Source |
+|---|---|---|---|---|
+| Reading less the static error, 8 mismatch samples (at most 8 ps) | 3.13 ps | 5.84 ps | 6.38 ps | offset bench, schematic monitor |
+| Mean step | 0.825 ps | 1.321 ps | 0.539 ps | offset bench, schematic, no mismatch |
+| Largest step error | 0.31 ps | 0.70 ps | 0.22 ps | offset bench, schematic, no mismatch |
+| Move of the lock point from code 0 to 63 | 0.047 ps | 0.066 ps | 0.038 ps | offset bench, schematic monitor, 8 mismatch samples |
+| Power at 500 MHz, code 32 | 0.43 mW | 0.32 mW | 0.46 mW | hand run, schematic |
 
 ## Performance
 

@@ -1179,3 +1179,57 @@ and buffer. The offset is already there before the loop acts. In the recorded ru
 by the preset and the PFD reset, the tank ran at 15.7866 GHz from 3 ns on (read by hand from twin.dat) against the
 fit's 15.7928 GHz at 0.6006 V, 6.4 MHz below once the 0.3 mV higher vctrl is allowed for. So the ripple on vctrl is
 not its cause. The cause was not traced further, and no fix was made.
+
+## Monitor
+
+### Switches opened with their node high
+The first line run stepped the code half a period before each measured edge, which in the receivers' inverted
+sense is while the line's loaded nodes are high. Codes with bit 0 on then read up to 4 ps slow, and code 7 read
+faster than code 6. A switch that opens with its node high leaves the bottom plate at ground, so the next fall
+pushes it about 1 V below ground, the switch conducts as if its source were that plate, and the element loads the
+falling edge. With the code moved while the reference is high (nodes a and c low), the same codes held still gave
+steps within 0.3 ps of the held-code runs. Every bench and the logic now change the code in that half cycle.
+
+### A sampler clocked from a NOR of its inputs lost its decisions
+The first sampler clocked its StrongARM latch from a NOR of the two delayed edges and an inverter. The clock came
+80 ps after the first edge, when both inputs were within 0.2 V of the rail, so the latch compared two nearly equal
+voltages. Loaded unevenly by its own SR latch, it kept its last decision over a dead band of about 10 ps, and the
+search at tt read 12.8 ps for a skew of 4.9 ps. The tail is now clocked by the two edges through two tail devices
+in parallel, and inverters isolate the sense nodes from the latch. The same search read 4.0 ps.
+
+### Decisions not settled when read at slow
+At slow the sampler's output settled 0.4 ns after the edge and a control script reading 0.81 ns after the
+reference edge took an unsettled decision, so the code on the pins did not follow the sampler. The last inverters
+and the latch were made stronger, which brought the output to 0.34 ns after the edge, and the read moved to 1.05 ns
+after the source edge, 0.15 ns before the loaded nodes rise at slow. A decision that is still between the rails
+when read is a near tie, taken as the pins show it.
+
+### Step tracks the MOS corner more than planned
+The step is 0.82 ps at tt, 1.32 ps at slow and 0.54 ps at fast (schematic, no mismatch), which is +60% and -34%
+against the plan's 30%. With 8 mismatch samples the worst monitor_error at slow was 7.87 ps against 8 before
+the sampler's output was shortened, most of it this term on a static error of 12.6 ps, and 5.84 ps after. The step is set by the drive of the loaded stages, and the slow corner joins the ss
+devices, 125 C and 1.14 V with MIM capacitance 10% up. A resistor-dominated stage would track the poly and MIM
+corners instead, which move the same way at slow (about +25%), and it would need drivers four times larger. The
+reading's error from the step is that fraction of the static error, so it is largest where the static error is.
+
+### Lines mismatched by each transistor's length error
+With 8 mismatch samples the first lines differed by up to 7.5 ps at mid code (sigma 2.5 ps at tt), and
+monitor_error reached 9.1 ps at slow and 8.3 ps at fast in the same sample. The kit draws a 2 nm length error for
+each transistor, 1.5% of the current at 0.13 um, and one draw serves all the fingers of a device. With about 300
+ps through six stages and a 0.5 um input device, that alone gave a sigma of about 2 ps a line. The input buffer
+went from 0.5/1 um to 2/2 um, and each transistor that times the rising edge is drawn as two or three separate
+devices in parallel, so that the model averages their length errors as separate transistors in the layout
+would. The sigma at mid code fell to
+1.0 to 1.4 ps, and monitor_error to 3.1, 7.9 and 6.3 ps at tt, slow and fast (5.8 ps at slow after the
+sampler's output was shortened).
+
+### Decisions at slow settled after the code moved
+At slow without mismatch the search at +3.79 ps read one step (0.82 ps) where the line alone gives three. The
+sampler had called the delayed reference first, by 1.03 ps at its inputs, but early rose 0.57 ns after that edge:
+0.3 ns for the latch to resolve so narrow a lead and 0.28 ns through the NOR latch (q rises a stage after qb) and
+two output inverters. The control script had read the old level 0.5 ns after the edge and moved the code on it.
+The bench could not see this, since the old level sat on a rail. Two changes tried first and not kept, two more
+inverters before the sampler and precharge through two series pairs on every sense node, did not touch the
+cause. early is now taken from qb through one inverter and the latch's series PMOS are three times wider, which
+brings such a decision to early 0.15 ns sooner, and the bench compares each decision with the sampler's level
+just before the next edge and names any that settled after the code moved.
