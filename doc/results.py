@@ -10,6 +10,9 @@ SOURCES = {
     "pump": "pump bench, extracted pump with the schematic bias block, 20 mismatch samples",
     "pump/pump": "pump bench, extracted pump alone, 20 mismatch samples",
     "offset": "offset bench, extracted pump with schematic PFD, receivers, filter and bias block, 8 mismatch samples",
+    "offset.monitor": "offset bench, schematic monitor, PFD and receivers at the extracted pump's zeros, 8 mismatch "
+                      "samples",
+    "flow": "flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate",
     "spur": "spur bench, extracted pump with schematic PFD, window, filter and oscillator",
     "model": "model bench, model fitted to blocks (extracted pump, other blocks schematic)",
     "model.jitter": "model bench, estimate from .noise device noise and simulated sensitivities (extracted pump)",

@@ -47,7 +47,7 @@ high). Status reaches pclk through two-stage synchronisers qualified by valid bi
 | 0x4 | STATUS | 3 | lost_lock, sticky | read, write 1 to clear |
 | 0x4 | STATUS | 4 | no_ref | read |
 | 0x4 | STATUS | 12:8 | band | read |
-| 0x8 | MONITOR | 5:0 | reading, two's complement steps | read |
+| 0x8 | MONITOR | 5:0 | reading, two's complement steps of 0.82 ps (nominal, no trim), feedback lag positive | read |
 | 0x8 | MONITOR | 8 | valid | read |
 
 ## Start-up
@@ -131,6 +131,46 @@ logic's binary search finds the largest code at which the delayed reference stil
 | Move of the lock point from code 0 to 63 | 0.047 ps | 0.066 ps | 0.038 ps | offset bench, schematic monitor, 8 mismatch samples |
 | Power at 500 MHz, code 32 | 0.43 mW | 0.32 mW | 0.46 mW | hand run, schematic |
 
+## Logic
+
+The logic (rtl/, doc/logic.md) runs on clk_ref4 (125 MHz at most), counts the feedback on fb4 and serves the
+register port on pclk, timed at 100 MHz. It goes through the kit's stock OpenROAD flow by flow/run.sh, and the
+routed design is timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners one at a time, with a
+5% derate on cells and nets.
+
+| Figure | Value | Source |
+|---|---|---|
+| Standard cells, fill excluded | 2206 (384 flip-flops, 122 clock buffers) | flow bench, routed |
+| Cell area, fill excluded | 40,278 um2 at 47% of the core | flow bench, routed |
+| Die | 330.6 um square | flow bench, routed |
+| Worst setup slack | 1.22 ns at slow (1.68 ns at fast) | flow bench, routed, flow's own extraction |
+| Worst hold slack | 0.082 ns at fast (0.266 ns at slow) | flow bench, routed, flow's own extraction |
+| Violations left by the detailed router | 0 | flow bench, routed |
+| Self-checking bench failures | 0 | logic bench, RTL in Icarus around the model |
+
+The flow figures are from `signoff sim signoff/lacos.toml flow`, twice with the same result; the logic bench's
+is from the last clean-clone CI run. No GDS of the logic is kept, and the flow's own LVS is not run.
+
+## Full transistor run
+
+The closed loop with every analog block on transistors, started from the preset code and vmid with 400 ps of
+phase error, is run outside CI by `make fullrun` at typical, since it costs about 14 CPU seconds a nanosecond on
+one thread (doc/fullrun.md). Its one recorded run (extracted pump, other blocks schematic, before the monitor was
+placed) stopped at its chosen 580 ns of the 2.5 us that the settling run takes, after 8103 CPU seconds, and had
+not settled.
+
+| Figure | Full transistor run | Settling run, same edges |
+|---|---|---|
+| Start error | +400.8 ps | +384.9 ps |
+| Deepest undershoot | -407.9 ps | -436.4 ps |
+| Error over the last eight cycles | 277.0 ps | 284.0 ps |
+| vctrl at the end | 0.5208 V | 0.5107 V |
+| Largest edge difference from the settling run | 53.2 ps | |
+| Count | 32 at every feedback cycle | |
+
+Its oscillator runs a median 5.8 MHz below the fitted tuning curve, already in the twin run before the loop acts,
+for a reason not yet traced (full_run in signoff/pending).
+
 ## Performance
 
 The table of every row of the specification and of the project's own rows, with the worst figure at each
@@ -141,6 +181,8 @@ corner and the run that made it, is doc/results.md. It is generated from the las
 - doc/tuning_tt.png: oscillator tuning, all 32 codes at 0.35, 0.42, 0.60, 0.78 and 0.85 V, tt, vco bench (schematic).
 - doc/lock_transient_tt.png: phase error and vctrl of the settling run at tt on the extracted pump, with the
   model's prediction of the same start (loop bench of the last clean-clone CI run, drawn by doc/plots.py).
+- doc/fullrun_tt.png: phase error of the full transistor run at tt against the settling run's over the same
+  580 ns (`make fullrun`, drawn by doc/plots.py).
 - doc/pump_layout.png: the drawn charge pump, drawn by layout/plot.py from the GDS that layout/pump.py writes.
 - doc/phase_noise_slow.png: output phase noise by source at slow and 16.0 GHz, model bench's jitter estimate
   from .noise device noise and simulated sensitivities (doc/jitter.md).
