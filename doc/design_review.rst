@@ -110,10 +110,10 @@ the run or row that covers each case, or the part that will once it is built.
        joined). The extracted wiring moved the zero of net charge by up to 10 ps across the window; placing the
        transmission gates beside their steering switches cut the switch nodes from 60-80 fF to 37-51 fF.
      - Clean-clone CI run: pump.toml DRC, LVS and pump_mismatch_drawn (0.54% worst), both planted pump faults
-       caught; spur -87.6 to -88.6 dBc; static_error 12.0, 18.0 and 9.8 ps at tt, slow and fast, missed and
-       pending (lacos:spec:static_error, lacos:spec:static_error_monitor); model_agreement 23.5 to 29.3%,
-       missed and pending. The monitor row is met on the schematic monitor in `signoff sim` of the offset
-       bench at each corner (doc/monitor.md), not yet in a whole run.
+       caught; spur -87.6 to -88.6 dBc; static_error 12.0, 18.0 and 10.1 ps at tt, slow and fast, missed and
+       pending (lacos:spec:static_error, lacos:spec:static_error_monitor); model_agreement 8.7, 10.0 and
+       6.7% once the model follows the pump's dump node (23.5 to 29.3% without it). The monitor row reads 3.1,
+       5.8 and 6.4 ps on the schematic monitor (doc/monitor.md).
    * - S3
      - The Johnson state bits and the Gray counter are not captured together. A window edge that falls
        between the Johnson wrap and the counter's increment reads four counts low, two bands.
@@ -152,11 +152,11 @@ the run or row that covers each case, or the part that will once it is built.
      - High
      - Hold the static error to 5 ps after extraction and make the line's upper bits unary.
      - The offset bench holds the 5 ps as the project row static_error_monitor. In the clean-clone CI run it is
-       missed in 20 of 24 samples (4.2 to 18.0 ps), so it stays pending with static_error. The monitor is built
+       missed in 19 of 24 samples (4.3 to 18.0 ps), so it stays pending with static_error. The monitor is built
        as a schematic with its two upper bits unary (doc/monitor.md). Its step is 0.825, 1.32 and 0.54 ps at
        tt, slow and fast (+60% and -35%), its largest step error 0.22 to 0.70 ps, and the step at the mid-code
        carry is 0.07 ps off the mean at tt. With 8 mismatch samples monitor_error reaches 3.1, 5.8 and 6.4 ps at
-       tt, slow and fast (`signoff sim` of the offset bench).
+       tt, slow and fast in the clean-clone CI run.
    * - T3
      - The offset bench's bracketing transients impose +-10 ps of skew, so a perfect monitor read there fails
        the row while a wrong one can pass.
@@ -171,7 +171,8 @@ the run or row that covers each case, or the part that will once it is built.
      - Medium
      - One reference cycle a monitor decision, a CPU figure for every new bench before it is written, and
        cheaper vco and loop benches.
-     - The README's table of CPU time a bench and the whole run's wall time from the last clean-clone run.
+     - The README's table of CPU time a bench and the whole run's wall time from the last clean-clone run:
+       51.6 minutes for signoff/lacos.toml, over the 45 (run_time, pending).
    * - T5
      - The CML-to-CMOS converter did not switch at ss, 1.14 V and -40 C, so the loop could not lock cold at
        the slow corner.

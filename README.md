@@ -38,10 +38,10 @@ from the model is from the model fitted to those blocks.
 | range_high | at least 16.0 | GHz | 17.06 | 16.39 | 17.78 | vco bench, schematic |
 | band_overlap | at least 30 | % | 258.6 | 196.3 | 321.6 | vco bench, schematic |
 | pump_mismatch | at most 2 | % | 0.044 to 0.607 | 0.019 to 0.533 | 0.049 to 0.681 | pump bench, extracted pump with the schematic bias block, 20 mismatch samples |
-| spur | at most -42 | dBc | -87.59 | -88.37 | -88.61 | spur bench, extracted pump with schematic PFD, window, filter and oscillator |
-| spur_stretch (stretch) | at most -45 | dBc | -87.59 | -88.37 | -88.61 | spur bench, extracted pump with schematic PFD, window, filter and oscillator |
-| static_error | at most 10 | ps | 4.658 to 11.96 | 7.027 to 17.96 | 4.175 to 9.785 | offset bench, extracted pump with schematic PFD, receivers, filter and bias block, 8 mismatch samples |
-| monitor_error | at most 8 | ps | not run | not run | not run | offset bench, extracted pump with schematic PFD, receivers, filter and bias block, 8 mismatch samples |
+| spur | at most -42 | dBc | -87.56 | -88.34 | -88.61 | spur bench, extracted pump with schematic PFD, window, filter and oscillator |
+| spur_stretch (stretch) | at most -45 | dBc | -87.56 | -88.34 | -88.61 | spur bench, extracted pump with schematic PFD, window, filter and oscillator |
+| static_error | at most 10 | ps | 4.703 to 11.98 | 7.013 to 17.96 | 4.266 to 10.11 | offset bench, extracted pump with schematic PFD, receivers, filter and bias block, 8 mismatch samples |
+| monitor_error | at most 8 | ps | 0.553 to 3.128 | 2.927 to 5.84 | 2.127 to 6.38 | offset bench, schematic monitor, PFD and receivers at the extracted pump's zeros, 8 mismatch samples |
 | window_high | at most 0.85 | V | 0.8007 to 0.8145 | 0.799 to 0.816 | 0.8004 to 0.8116 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
 | window_low | at least 0.35 | V | 0.3844 to 0.3936 | 0.3855 to 0.396 | 0.3844 to 0.3922 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
 | bandwidth | at least 0.8 and at most 2.4 | MHz | 1.564 to 1.702 | 1.407 to 1.514 | 1.665 to 1.808 | model bench, model fitted to blocks (extracted pump, other blocks schematic) |
@@ -53,13 +53,13 @@ from the model is from the model fitted to those blocks.
 | lock_start | at least 300 | ps | 384.9 | 381.9 | 399.1 | loop bench, settling and transistor runs (extracted pump) |
 | lock_window | at least 0.35 and at most 0.85 | V | 0.5317 | 0.5121 | 0.5932 | loop bench, settling run (extracted pump, behavioural oscillator and divider, bias block as DC) |
 | lock_count | at most 0 |  | 0 | 0 | 0 | loop bench, transistor run (extracted pump, other blocks schematic) |
-| lock_correction | at least 1 | ps | 15.07 | 15.49 | 16.71 | loop bench, transistor run (extracted pump, other blocks schematic) |
-| model_agreement | at most 20 | % | 23.5 | 29.3 | 24 | loop bench, settling run against the model |
-| power | at most 60 | mW | 33.1 | not held | not held | loop bench, transistor run (extracted pump, other blocks schematic) |
+| lock_correction | at least 1 | ps | 15.13 | 15.55 | 16.77 | loop bench, transistor run (extracted pump, other blocks schematic) |
+| model_agreement | at most 20 | % | 8.7 | 10 | 6.7 | loop bench, settling run against the model |
+| power | at most 60 | mW | 33.51 | not held | not held | loop bench, transistor run (extracted pump, other blocks schematic) |
 | logic_bench | at most 0 |  | 0 | not held | not held | logic bench, RTL in Icarus around the model |
-| flow_setup | at least 0 | ns | not run | not held | not held | not run |
-| flow_hold | at least 0 | ns | not run | not held | not held | not run |
-| flow_violations | at most 0 |  | not run | not held | not held | not run |
+| flow_setup | at least 0 | ns | 1.222 | not held | not held | flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate |
+| flow_hold | at least 0 | ns | 0.0819 | not held | not held | flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate |
+| flow_violations | at most 0 |  | 0 | not held | not held | flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate |
 | range_low_inner | at most 15.5 | GHz | 14.53 | 13.89 | 15.25 | vco bench, schematic |
 | range_high_inner | at least 16.0 | GHz | 16.97 | 16.32 | 17.68 | vco bench, schematic |
 | kvco_low_edge | at least 300 | MHz/V | 396.8 | 351.2 | 440.4 | vco bench, schematic |
@@ -87,16 +87,16 @@ from the model is from the model fitted to those blocks.
 | converter_duty | at least 45 and at most 55 | % | 49.71 to 49.74 | 50.34 to 53.57 | 49.14 to 49.15 | divider bench, schematic, at -40 and 125 C |
 | divider_ratio | at least 32 and at most 32 |  | 32 to 32 | 32 to 32 | 32 to 32 | divider bench, schematic, at -40 and 125 C |
 | temperature_walk | at most 50 | mV | 33 | 30.5 | 42.3 | walk bench, schematic on the bias block, -40 and 125 C |
-| static_error_monitor | at most 5 | ps | 4.658 to 11.96 | 7.027 to 17.96 | 4.175 to 9.785 | offset bench, extracted pump with schematic PFD, receivers, filter and bias block, 8 mismatch samples |
+| static_error_monitor | at most 5 | ps | 4.703 to 11.98 | 7.013 to 17.96 | 4.266 to 10.11 | offset bench, extracted pump with schematic PFD, receivers, filter and bias block, 8 mismatch samples |
+| monitor_zero_shift | at least -0.5 and at most 0.5 | ps | -0.0462 to 0.0472 | -0.0501 to 0.0658 | -0.0343 to 0.038 | offset bench, schematic monitor, PFD and receivers at the extracted pump's zeros, 8 mismatch samples |
 
 Two rows are missed on the extracted pump and stay in signoff/pending. static_error reaches 12.0, 18.0 and
-9.8 ps at tt, slow and fast against 10, and the project's static_error_monitor row misses its 5 ps in 20 of 24
+10.1 ps at tt, slow and fast against 10, and the project's static_error_monitor row misses its 5 ps in 19 of 24
 samples. The PFD's flip-flops and their output inverters set most of the spread with mismatch, and the steering
 pairs' gaps near the window ends move the charge of the pump's source and switch nodes (doc/offset.md and Design
-failures). model_agreement read 23.5, 29.3 and 24.0% against 20 in that run. The pump's dump buffer follows vctrl
-slowly, and the dump node's offset from vctrl moves the pump's charge, which the model left out. With the dump
-node in the model it reads 8.7, 10.0 and 6.7% (loop bench by `signoff sim` at each corner, not yet in a whole
-run).
+failures). The monitor still reads within 3.1, 5.8 and 6.4 ps of that static error (monitor_error, 8 ps).
+model_agreement, which read 23.5 to 29.3% in the previous run, now reads 8.7, 10.0 and 6.7%: the model follows
+the pump's dump node, whose slow buffer lets it lag vctrl and so moves the pump's charge.
 
 The stretch row lock_time_stretch misses its 10 us: the model's cold start takes 22.3 us, set by the logic's
 two 4.1 us neighbour windows. The spur meets both its rows by more than 40 dB. The jitter row is an estimate from
@@ -117,20 +117,19 @@ block's rows there. The misses at the crossings are listed in signoff/pending.
 ## Run time
 
 The last whole run was `bash .ci/run` on a clean clone with an empty HOME on this eight-core machine. It took
-50.5 minutes and 314 CPU minutes with the package install and the tests. signoff/pump.toml ran on two cores
-beside signoff/lacos.toml and ended first (SIGNOFF PASS). The run of signoff/lacos.toml took 49.3 minutes (39.9
-for the spec check and 9.4 for the two faults) and ended SIGNOFF OPEN. That is over the 45 minutes that a whole
+52.8 minutes and 332 CPU minutes with the package install and the tests. signoff/pump.toml ran on two cores
+beside signoff/lacos.toml and ended first (SIGNOFF PASS). The run of signoff/lacos.toml took 51.6 minutes (47.2
+for the spec check and 4.4 for the two faults) and ended SIGNOFF OPEN. That is over the 45 minutes that a whole
 run may take (run_time in signoff/pending).
 
-The sign-off starts the benches in the order of their rows, so the loop bench, whose 38 to 40 CPU minutes a corner
-are over the 20 that no bench should pass, started 15 minutes into the run, after the vco, pump, spur, offset and
-window benches. After this run the offset bench's step limit went from 5 to 10 ps (32 against 57 CPU seconds a
-sample at fast, zeros within 0.36 ps sample by sample). The model bench now starts each simulation once the runs
-that it reads have ended, three at a time. With `signoff sim` of the model bench at slow on this machine, it took
-294 s of wall time against 334 s before, back to back at a load of 8 to 9, and 223 s against 416 s at loads of
-2 to 7, with every figure as before. The loop bench runs its band search beside its fits, and its settling run
-(17.0 minutes at tt with `signoff sim`) still sets its length. These changes were checked with `signoff sim`
-only, and the whole run has not been repeated with them.
+The sign-off starts the benches in the order of their rows. The loop bench started 17.0 minutes into the run,
+after the vco, pump, spur, offset, window and model benches, and it set the end: 26.0, 26.4 and 30.2 minutes of
+wall time at tt, slow and fast. Its twin and main transistor runs go one after the other, because the main run takes
+its reference placement from the twin, and together they now take longer than its settling run: 15.1 and 9.3
+minutes against 22.2 at tt, and 16.6 and 11.2 against 20.4 at fast. In the run before, with no monitor in the top
+level, they took 12.3 and 8.1 minutes at slow. From 32 minutes on, only the three loop benches ran. The
+model bench, whose reruns are the faults' length, took 7.7 minutes of wall time at slow beside the other benches,
+and the faults 4.4 minutes, against 9.4 in the run before.
 
 The CPU time that each command bench printed, summed over its runs at each corner, is below (doc/runtime.md,
 generated from the same run). The outbuf deck and the faults print none. A bench named with (pump) is from
@@ -139,18 +138,19 @@ signoff/pump.toml.
 | Bench | tt | slow | fast | without a corner |
 |---|---|---|---|---|
 | bias | 0.5 min in 16 runs | 0.5 min in 16 runs | 0.5 min in 16 runs |  |
-| divider | 3.2 min in 2 runs | 3.0 min in 2 runs | 3.2 min in 2 runs |  |
-| johnson | 1.0 min in 2 runs | 1.0 min in 2 runs | 1.0 min in 2 runs |  |
-| logic | 2.3 min in 1 runs |  |  |  |
-| loop | 38.1 min in 1 runs | 39.3 min in 1 runs | 40.5 min in 1 runs |  |
-| model | 5.7 min in 1 runs | 11.4 min in 1 runs | 6.6 min in 1 runs |  |
-| offset | 7.9 min in 8 runs | 8.6 min in 8 runs | 7.6 min in 8 runs |  |
-| pump | 1.2 min in 20 runs | 1.3 min in 20 runs | 2.3 min in 20 runs |  |
+| divider | 2.8 min in 2 runs | 2.9 min in 2 runs | 3.1 min in 2 runs |  |
+| flow | 8.7 min in 1 runs |  |  |  |
+| johnson | 0.9 min in 2 runs | 0.9 min in 2 runs | 0.8 min in 2 runs |  |
+| logic | 1.7 min in 1 runs |  |  |  |
+| loop | 41.2 min in 1 runs | 41.7 min in 1 runs | 43.9 min in 1 runs |  |
+| model | 4.6 min in 1 runs | 10.1 min in 1 runs | 5.6 min in 1 runs |  |
+| offset | 13.5 min in 8 runs | 13.4 min in 8 runs | 10.1 min in 8 runs |  |
+| pump | 1.3 min in 20 runs | 1.3 min in 20 runs | 2.3 min in 20 runs |  |
 | pump (pump) | 1.8 min in 20 runs | 1.6 min in 20 runs | 1.9 min in 20 runs |  |
-| spur | 1.8 min in 1 runs | 1.9 min in 1 runs | 1.9 min in 1 runs |  |
-| vco | 18.3 min in 1 runs | 20.2 min in 1 runs | 22.2 min in 1 runs |  |
-| walk | 4.5 min in 1 runs | 4.3 min in 1 runs | 4.2 min in 1 runs |  |
-| window | 2.8 min in 8 runs | 2.8 min in 8 runs | 2.8 min in 8 runs |  |
+| spur | 1.4 min in 1 runs | 1.4 min in 1 runs | 1.5 min in 1 runs |  |
+| vco | 18.5 min in 1 runs | 20.1 min in 1 runs | 21.8 min in 1 runs |  |
+| walk | 4.0 min in 1 runs | 3.9 min in 1 runs | 3.8 min in 1 runs |  |
+| window | 2.3 min in 8 runs | 2.5 min in 8 runs | 2.4 min in 8 runs |  |
 
 ## Use
 

@@ -82,14 +82,13 @@ and in doc/window.md.
 | PFD reset pulse | 138 ps | 191 ps | 97.7 ps | loop bench fit, schematic PFD, extracted pump |
 | Oscillator gain at lock, 15.75 GHz | 616 MHz/V | 587 MHz/V | 643 MHz/V | loop bench fit, schematic |
 | Lock voltage, 15.75 GHz | 0.532 V | 0.512 V | 0.592 V | loop bench fit, schematic |
-| PFD and pump zero of net charge at lock, no mismatch | +1.5 ps | -0.6 ps | -2.0 ps | loop bench fit (feedback late), extracted pump |
-| Static phase error over 0.35 to 0.85 V, 8 mismatch samples | 4.7 to 12.0 ps | 7.0 to 18.0 ps | 4.2 to 9.8 ps | offset bench, extracted pump |
-| Reference spur | -87.6 dBc | -88.4 dBc | -88.6 dBc | spur bench, extracted pump |
+| PFD and pump zero of net charge at lock, no mismatch, dump node held at vctrl | +1.8 ps | +0.2 ps | -1.4 ps | loop bench fit (feedback late), extracted pump |
+| Static phase error over 0.35 to 0.85 V, 8 mismatch samples | 4.7 to 12.0 ps | 7.0 to 18.0 ps | 4.3 to 10.1 ps | offset bench, extracted pump |
+| Reference spur | -87.6 dBc | -88.3 dBc | -88.6 dBc | spur bench, extracted pump |
 
 Every figure in this table is from the last clean-clone CI run (`signoff run` on signoff/pump.toml and
 signoff/lacos.toml); the README and doc/results.md give every row of that run. The static phase error misses the
-specification's 10 ps at tt and slow (pending). The offset bench's step limit was widened from 5 to 10 ps after
-that run, which moved the zeros by at most 0.36 ps at fast.
+specification's 10 ps at every corner (pending).
 
 The pump current was set to 35 uA, below the plan's 50 uA, because the oscillator's gain near lock is about
 600 MHz/V rather than 400 MHz/V. The closed-loop bandwidth then stays between 1.4 and 1.8 MHz.
@@ -125,10 +124,10 @@ logic's binary search finds the largest code at which the delayed reference stil
 
 | Figure | tt | slow | fast | Source |
 |---|---|---|---|---|
-| Reading less the static error, 8 mismatch samples (at most 8 ps) | 3.13 ps | 5.84 ps | 6.38 ps | offset bench, schematic monitor |
-| Mean step | 0.825 ps | 1.321 ps | 0.539 ps | offset bench, schematic, no mismatch |
-| Largest step error | 0.31 ps | 0.70 ps | 0.22 ps | offset bench, schematic, no mismatch |
-| Move of the lock point from code 0 to 63 | 0.047 ps | 0.066 ps | 0.038 ps | offset bench, schematic monitor, 8 mismatch samples |
+| Reading less the static error, 8 mismatch samples (at most 8 ps) | 3.13 ps | 5.84 ps | 6.38 ps | offset bench in the clean-clone CI run, schematic monitor |
+| Mean step | 0.825 ps | 1.321 ps | 0.539 ps | offset bench by `signoff sim` without mismatch, schematic |
+| Largest step error | 0.31 ps | 0.70 ps | 0.22 ps | offset bench by `signoff sim` without mismatch, schematic |
+| Move of the skew at the PFD inputs from code 0 to 63, at 0.6 V | 0.047 ps | 0.066 ps | 0.038 ps | offset bench in the clean-clone CI run, schematic monitor, 8 mismatch samples |
 | Power at 500 MHz, code 32 | 0.43 mW | 0.32 mW | 0.46 mW | hand run, schematic |
 
 ## Logic
@@ -148,8 +147,8 @@ routed design is timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C
 | Violations left by the detailed router | 0 | flow bench, routed |
 | Self-checking bench failures | 0 | logic bench, RTL in Icarus around the model |
 
-The flow figures are from `signoff sim signoff/lacos.toml flow`, twice with the same result; the logic bench's
-is from the last clean-clone CI run. No GDS of the logic is kept, and the flow's own LVS is not run.
+Every figure here is from the flow and logic benches in the last clean-clone CI run; two earlier runs of the
+flow bench by `signoff sim` gave the same slack. No GDS of the logic is kept, and the flow's own LVS is not run.
 
 ## Full transistor run
 
@@ -173,8 +172,115 @@ for a reason not yet traced (full_run in signoff/pending).
 
 ## Performance
 
-The table of every row of the specification and of the project's own rows, with the worst figure at each
-corner and the run that made it, is doc/results.md. It is generated from the last whole `signoff run`.
+Every row of the specification and of the project's own rows, with the worst figure at each corner (or the range
+over mismatch samples and temperatures), is below. The table is copied from doc/results.md, which doc/results.py
+generates from the values of the last whole run: `signoff run` on signoff/pump.toml and signoff/lacos.toml, run by
+.ci/run from a clean clone. The source column says which blocks were extracted; every other block is a schematic,
+and a figure from the model is from the model fitted to those blocks at the same corner. A row held at tt alone
+reads "not held" at slow and fast.
+
+| Row | Limit | Unit | tt | slow | fast | Source |
+|---|---|---|---|---|---|---|
+| pump_mismatch_drawn | at most 2 | % | 0.035 to 0.461 | 0.007 to 0.392 | 0.032 to 0.538 | pump bench, extracted pump alone, 20 mismatch samples |
+| range_low | at most 15.5 | GHz | 14.46 | 13.84 | 15.18 | vco bench, schematic |
+| range_high | at least 16.0 | GHz | 17.06 | 16.39 | 17.78 | vco bench, schematic |
+| band_overlap | at least 30 | % | 258.6 | 196.3 | 321.6 | vco bench, schematic |
+| pump_mismatch | at most 2 | % | 0.044 to 0.607 | 0.019 to 0.533 | 0.049 to 0.681 | pump bench, extracted pump with the schematic bias block, 20 mismatch samples |
+| spur | at most -42 | dBc | -87.56 | -88.34 | -88.61 | spur bench, extracted pump with schematic PFD, window, filter and oscillator |
+| spur_stretch (stretch) | at most -45 | dBc | -87.56 | -88.34 | -88.61 | spur bench, extracted pump with schematic PFD, window, filter and oscillator |
+| static_error | at most 10 | ps | 4.703 to 11.98 | 7.013 to 17.96 | 4.266 to 10.11 | offset bench, extracted pump with schematic PFD, receivers, filter and bias block, 8 mismatch samples |
+| monitor_error | at most 8 | ps | 0.553 to 3.128 | 2.927 to 5.84 | 2.127 to 6.38 | offset bench, schematic monitor, PFD and receivers at the extracted pump's zeros, 8 mismatch samples |
+| window_high | at most 0.85 | V | 0.8007 to 0.8145 | 0.799 to 0.816 | 0.8004 to 0.8116 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
+| window_low | at least 0.35 | V | 0.3844 to 0.3936 | 0.3855 to 0.396 | 0.3844 to 0.3922 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
+| bandwidth | at least 0.8 and at most 2.4 | MHz | 1.564 to 1.702 | 1.407 to 1.514 | 1.665 to 1.808 | model bench, model fitted to blocks (extracted pump, other blocks schematic) |
+| phase_margin | at least 55 | deg | 63.35 to 63.58 | 62.94 to 63.27 | 63.68 to 63.69 | model bench, model fitted to blocks (extracted pump, other blocks schematic) |
+| jitter | at most 1.2 | ps | not held | 0.9973 | not held | model bench, estimate from .noise device noise and simulated sensitivities (extracted pump) |
+| lock_time_stretch (stretch) | at most 10 | us | 22.34 | 22.34 | 22.34 | model bench, cold start of the model fitted to blocks (extracted pump) |
+| lock_tt | at most 20 | ps | 7.94 | not held | not held | loop bench, settling run (extracted pump, behavioural oscillator and divider, bias block as DC) |
+| lock_corners | at most 20 | ps | 7.94 | 13.46 | 7.86 | loop bench, settling run (extracted pump, behavioural oscillator and divider, bias block as DC) |
+| lock_start | at least 300 | ps | 384.9 | 381.9 | 399.1 | loop bench, settling and transistor runs (extracted pump) |
+| lock_window | at least 0.35 and at most 0.85 | V | 0.5317 | 0.5121 | 0.5932 | loop bench, settling run (extracted pump, behavioural oscillator and divider, bias block as DC) |
+| lock_count | at most 0 |  | 0 | 0 | 0 | loop bench, transistor run (extracted pump, other blocks schematic) |
+| lock_correction | at least 1 | ps | 15.13 | 15.55 | 16.77 | loop bench, transistor run (extracted pump, other blocks schematic) |
+| model_agreement | at most 20 | % | 8.7 | 10 | 6.7 | loop bench, settling run against the model |
+| power | at most 60 | mW | 33.51 | not held | not held | loop bench, transistor run (extracted pump, other blocks schematic) |
+| logic_bench | at most 0 |  | 0 | not held | not held | logic bench, RTL in Icarus around the model |
+| flow_setup | at least 0 | ns | 1.222 | not held | not held | flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate |
+| flow_hold | at least 0 | ns | 0.0819 | not held | not held | flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate |
+| flow_violations | at most 0 |  | 0 | not held | not held | flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate |
+| range_low_inner | at most 15.5 | GHz | 14.53 | 13.89 | 15.25 | vco bench, schematic |
+| range_high_inner | at least 16.0 | GHz | 16.97 | 16.32 | 17.68 | vco bench, schematic |
+| kvco_low_edge | at least 300 | MHz/V | 396.8 | 351.2 | 440.4 | vco bench, schematic |
+| kvco_high_edge | at least 300 | MHz/V | 442.2 | 343.6 | 529.4 | vco bench, schematic |
+| outbuf_swing | at least 0.6 | V | 0.909 to 1.114 | 0.6429 to 0.9097 | 1.124 to 1.306 | outbuf deck, schematic, at -40 and 125 C |
+| outbuf_tail | at least 0.2 | V | 0.3849 to 0.4124 | 0.2329 to 0.2604 | 0.5024 to 0.5728 | outbuf deck, schematic, at -40 and 125 C |
+| outbuf_junction | at least -1.5 and at most 0.3 | V | 0.02462 to 0.1768 | -0.1508 to 0.07867 | 0.1592 to 0.2637 | outbuf deck, schematic, at -40 and 125 C |
+| cold_lock_low | at least 0.5 | V | 0.5559 | 0.5269 | 0.5498 | model bench, cold start of the model fitted to blocks (extracted pump) |
+| cold_lock_high | at most 0.7 | V | 0.6513 | 0.6575 | 0.6411 | model bench, cold start of the model fitted to blocks (extracted pump) |
+| bias_vlo | at least -2 and at most 2 | % | -1.419 to 0.923 | -1.083 to 1.243 | -1.897 to 0.552 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
+| bias_vlo_inner | at least -2 and at most 2 | % | -1.396 to 0.812 | -1.077 to 1.115 | -1.853 to 0.506 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
+| bias_vhi_inner | at least -2 and at most 2 | % | -1.366 to 0.636 | -1.066 to 0.919 | -1.801 to 0.425 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
+| bias_vhi | at least -2 and at most 2 | % | -1.384 to 0.696 | -1.09 to 0.973 | -1.811 to 0.486 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
+| bias_vmid | at least -2 and at most 2 | % | -1.148 to 0.69 | -1.713 to 0.109 | -0.745 to 1.099 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
+| bias_ladder_worst | at most 2 | % | 0.175 to 1.419 | 0.432 to 1.713 | 0.122 to 1.897 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
+| window_inner_high | at least 0.67 and at most 0.73 | V | 0.7001 to 0.7129 | 0.6991 to 0.7152 | 0.6997 to 0.7106 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
+| window_inner_low | at least 0.47 and at most 0.53 | V | 0.4849 to 0.4944 | 0.4854 to 0.4967 | 0.4852 to 0.4929 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
+| window_offset_high | at least -15 and at most 15 | mV | -3.924 to 4.514 | -4.011 to 4.725 | -3.691 to 4.289 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
+| window_offset_low | at least -15 and at most 15 | mV | -4.408 to 4.103 | -4.47 to 4.069 | -4.665 to 4.368 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
+| window_offset_inner_high | at least -15 and at most 15 | mV | -1.443 to 2.648 | -1.553 to 2.787 | -1.418 to 2.502 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
+| window_offset_inner_low | at least -15 and at most 15 | mV | -2.977 to 2.89 | -3.052 to 2.862 | -2.934 to 2.779 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
+| window_hysteresis | at least 5 | mV | 11.62 to 12.84 | 11.91 to 12.84 | 10.57 to 11.94 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
+| johnson_sequence | at most 0 |  | 0 to 0 | 0 to 0 | 0 to 0 | johnson bench, schematic, at -40 and 125 C |
+| johnson_duty | at least 45 and at most 55 | % | 49.37 to 49.41 | 49.11 to 49.18 | 49.52 to 49.56 | johnson bench, schematic, at -40 and 125 C |
+| converter_duty | at least 45 and at most 55 | % | 49.71 to 49.74 | 50.34 to 53.57 | 49.14 to 49.15 | divider bench, schematic, at -40 and 125 C |
+| divider_ratio | at least 32 and at most 32 |  | 32 to 32 | 32 to 32 | 32 to 32 | divider bench, schematic, at -40 and 125 C |
+| temperature_walk | at most 50 | mV | 33 | 30.5 | 42.3 | walk bench, schematic on the bias block, -40 and 125 C |
+| static_error_monitor | at most 5 | ps | 4.703 to 11.98 | 7.013 to 17.96 | 4.266 to 10.11 | offset bench, extracted pump with schematic PFD, receivers, filter and bias block, 8 mismatch samples |
+| monitor_zero_shift | at least -0.5 and at most 0.5 | ps | -0.0462 to 0.0472 | -0.0501 to 0.0658 | -0.0343 to 0.038 | offset bench, schematic monitor, PFD and receivers at the extracted pump's zeros, 8 mismatch samples |
+
+Two rows are missed: static_error (12.0, 18.0 and 10.1 ps against 10) and the project's static_error_monitor (5
+ps), both with the PFD's flip-flop mismatch as the main cause (doc/offset.md). The stretch row lock_time_stretch
+misses its 10 us with 22.3 us. signoff/pending holds every open item with its reason.
+
+## Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings of process, supply, temperature and
+passives that the specification's ranges allow. The table is copied from doc/crossings.md, generated by
+doc/crossings.py from `signoff sim crossings/crossings.toml` at each crossing (schematic, with the extracted pump
+in the pump bench). Every miss is in signoff/pending.
+
+| Row | Limit | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| Lowest frequency reached with the control voltage inside 0.35 to 0.85 V | at most 15.5 | 13.845 GHz (met) | 15.19 GHz (met) | 15.052 GHz (met) | 13.969 GHz (met) |
+| Highest frequency reached with the control voltage inside 0.35 to 0.85 V | at least 16 | 16.465 GHz (met) | 17.696 GHz (met) | 17.502 GHz (met) | 16.621 GHz (met) |
+| Least overlap of adjacent bands inside the window, as a share of their step | at least 30 | 241.5 % (met) | 237.6 % (met) | 260.7 % (met) | 191.8 % (met) |
+| 2\|Iup-Idn\|/(Iup+Idn) over 0.35 to 0.85 V, with mismatch and no trim | at most 2 | 0.936 % (met) | 0.641 % (met) | 0.655 % (met) | 97.758 % (missed) |
+| Highest control voltage that the lock window reads as inside, with mismatch | at most 0.85 | not measured | 0.80341 V (met) | 0.8156 V (met) | not measured |
+| Lowest control voltage that the lock window reads as inside, with mismatch | at least 0.35 | not measured | 0.38373 V (met) | 0.38468 V (met) | not measured |
+| Lowest frequency reached with the control voltage inside 0.50 to 0.70 V | at most 15.5 | 13.902 GHz (met) | 15.275 GHz (met) | 15.131 GHz (met) | 14.018 GHz (met) |
+| Highest frequency reached with the control voltage inside 0.50 to 0.70 V | at least 16 | 16.362 GHz (met) | 17.639 GHz (met) | 17.442 GHz (met) | 16.52 GHz (met) |
+| Least oscillator gain over every code between 0.35 and 0.42 V | at least 300 | 352.4 MHz/V (met) | 550 MHz/V (met) | 509.7 MHz/V (met) | 302.3 MHz/V (met) |
+| Least oscillator gain over every code between 0.78 and 0.85 V | at least 300 | 470.5 MHz/V (met) | 204.9 MHz/V (missed) | 172.9 MHz/V (missed) | 462.1 MHz/V (met) |
+| Differential swing at 16 GHz into 100 ohm with 150 fF per side | at least 0.6 | 0.64286 V (met) | 1.0836 V (met) | 0.59788 V (missed) | 1.1283 V (met) |
+| Least voltage across the buffer's tail device | at least 0.2 | 0.23286 V (met) | 0.36311 V (met) | 0.28755 V (met) | 0.47249 V (met) |
+| Largest base-collector forward voltage in the buffer | at least -1.5, at most 0.3 | 0.078672 V (met) | 0.2521 V (met) | 0.10888 V (met) | 0.23777 V (met) |
+| Error of vlo against 0.40 V | at least -2, at most 2 | 1.243 % (met) | -2.784 % (missed) | -1.161 % (met) | -1.999 % (met) |
+| Error of vlo_inner against 0.50 V | at least -2, at most 2 | 1.115 % (met) | -2.741 % (missed) | -1.117 % (met) | -1.992 % (met) |
+| Error of vhi_inner against 0.70 V | at least -2, at most 2 | -1.066 % (met) | -2.689 % (missed) | -1.064 % (met) | -1.982 % (met) |
+| Error of vhi against 0.80 V | at least -2, at most 2 | -1.09 % (met) | -2.699 % (missed) | -1.074 % (met) | -2.006 % (missed) |
+| Error of vmid against 0.60 V | at least -2, at most 2 | -1.713 % (met) | -2.569 % (missed) | -1.929 % (met) | 1.189 % (met) |
+| Largest error of the four window taps and vmid | at most 2 | 1.713 % (met) | 2.784 % (missed) | 1.929 % (met) | 2.006 % (missed) |
+| Control voltage at which above_inner asserts on the way up, with mismatch | at least 0.67, at most 0.73 | not measured | 0.68762 V (met) | 0.71549 V (met) | not measured |
+| Control voltage at which below_inner asserts on the way down, with mismatch | at least 0.47, at most 0.53 | not measured | 0.48212 V (met) | 0.48483 V (met) | not measured |
+| Offset of the above comparator (0.80 V tap), mid-point of its trip points less the tap | at least -15, at most 15 | not measured | 4.7344 mV (met) | 4.435 mV (met) | not measured |
+| Offset of the below comparator (0.40 V tap), mid-point of its trip points less the tap | at least -15, at most 15 | not measured | -4.8675 mV (met) | -4.5114 mV (met) | not measured |
+| Offset of the above_inner comparator (0.70 V tap), mid-point of its trip points less the tap | at least -15, at most 15 | not measured | 2.8039 mV (met) | 2.6968 mV (met) | not measured |
+| Offset of the below_inner comparator (0.50 V tap), mid-point of its trip points less the tap | at least -15, at most 15 | not measured | -2.8577 mV (met) | -3.0515 mV (met) | not measured |
+| Least hysteresis of the four comparators, with mismatch | at least 5 | not measured | 8.071 mV (met) | 11.766 mV (met) | not measured |
+| Input cycles whose (q1, q0) step is not the next Gray state, over 23 steps of each path | at most 0 | 0 (met) | 0 (met) | 0 (met) | 0 (met) |
+| Duty cycle of q0, the path farthest from 50 % | at least 45, at most 55 | 49.11 % (met) | 49.43 % (met) | 49.11 % (met) | 49.52 % (met) |
+| Converter output duty at 2 GHz into the first tspcdiv, mean of the periods after 3.5 ns | at least 45, at most 55 | 53.57 % (met) | 49.47 % (met) | not measured | 49.14 % (met) |
+| 16 GHz input cycles in every feedback cycle, the one farthest from 32 of four | at least 32, at most 32 | 32 (met) | 32 (met) | not measured | 32 (met) |
 
 ## Plots
 
