@@ -54,8 +54,8 @@ def main():
         return
 
     # FITS
-    # Three simulations at a time, as many as the settling and transistor runs and the detector fit below
-    corner = replace(corner, slots=threading.BoundedSemaphore(3))
+    # Four simulations at a time, as many as the settling run, the twin and main runs and the detector fit below
+    corner = replace(corner, slots=threading.BoundedSemaphore(4))
     up, down, vmid, core_vdd = fits.fit_pump(corner)
     with schedule.SharedSearch(corner, vmid) as shared, ThreadPoolExecutor(2) as pool:
         code = pool.submit(shared.code, REFERENCE_HZ)

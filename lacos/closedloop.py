@@ -1,3 +1,4 @@
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -170,22 +171,36 @@ def reference_shift(twin, vdd):
 
 
 def transistor_runs(corner, code, vlock):
-    """Twin run with the pump disabled, then the run with it enabled, with the reference moved so that the
-    feedback lags it by LAG at the first counted edge. Returns (reference edge times, phase errors, data) of
-    each, by name.
+    """Twin run with the pump disabled and the run with it enabled, side by side, with the main run's reference
+    moved so that the feedback lags it by LAG at the first counted edge. Returns (reference edge times, phase
+    errors, data) of each, by name.
 
     Both runs must start from the same operating point, or the dividers can start in opposite states and the
     feedback moves by half a period. So the main run enables the pump at ENABLE, while the PFD is still reset,
     and every source is the same in both runs at time zero."""
     stop = SETTLED + TRANSISTOR_CYCLES * PERIOD
-    corner.run("twin", "transistor run, pump disabled",
-               transistor_body(corner, code, vlock, SOURCE_DELAY, stop, stop, False), minutes=30)
-    twin = table(corner.folder / "twin.dat")
-    first, shift = reference_shift(twin, corner.vdd)
-    # Releasing the pfd just before the first counted reference edge lets it see that edge first.
-    corner.run("main", "transistor run",
-               transistor_body(corner, code, vlock, SOURCE_DELAY + shift, first - LAG - 0.3e-9, stop, True),
+
+    # The pilot is the twin's deck stopped just past the first counted feedback edge. It takes the same steps as
+    # the twin up to there, so it places the main run's reference as the whole twin would, and the twin and main
+    # runs then go side by side.
+    pilot_stop = SETTLED + LAG + PERIOD + 0.4e-9
+    corner.run("pilot", "transistor run, pump disabled, to the first counted edge",
+               transistor_body(corner, code, vlock, SOURCE_DELAY, pilot_stop, pilot_stop, False, name="pilot"),
                minutes=30)
+    first, shift = reference_shift(table(corner.folder / "pilot.dat"), corner.vdd)
+
+    # Releasing the pfd just before the first counted reference edge lets it see that edge first.
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(corner.run, "twin", "transistor run, pump disabled",
+                            transistor_body(corner, code, vlock, SOURCE_DELAY, stop, stop, False), minutes=30),
+                pool.submit(corner.run, "main", "transistor run",
+                            transistor_body(corner, code, vlock, SOURCE_DELAY + shift, first - LAG - 0.3e-9, stop,
+                                            True), minutes=30)]
+        for run in runs:
+            run.result()
+    twin = table(corner.folder / "twin.dat")
+    if abs(reference_shift(twin, corner.vdd)[0] - first) > 0.1e-12:
+        raise measure.MeasureError("the twin's first counted feedback edge lies more than 0.1 ps from the pilot's")
 
     # The reference only reaches the pfd and the disabled pump in the twin, so the twin's feedback edges are
     # measured against the main run's reference edges.

@@ -127,7 +127,10 @@ after the vco, pump, spur, offset, window and model benches, and it set the end:
 wall time at tt, slow and fast. Its twin and main transistor runs go one after the other, because the main run takes
 its reference placement from the twin, and together they now take longer than its settling run: 15.1 and 9.3
 minutes against 22.2 at tt, and 16.6 and 11.2 against 20.4 at fast. In the run before, with no monitor in the top
-level, they took 12.3 and 8.1 minutes at slow. From 32 minutes on, only the three loop benches ran. The
+level, they took 12.3 and 8.1 minutes at slow. After this run a short pilot of the twin's deck, to its first
+counted feedback edge, places the main run's reference, and the twin and main runs go side by side behind it
+(doc/failures.md, Bench run time). A hand run of the pilot on this run's tt deck placed the edge as the twin did
+to 1e-5 fs; the whole run has not been repeated with it. From 32 minutes on, only the three loop benches ran. The
 model bench, whose reruns are the faults' length, took 7.7 minutes of wall time at slow beside the other benches,
 and the faults 4.4 minutes, against 9.4 in the run before.
 

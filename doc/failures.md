@@ -657,6 +657,18 @@ from the end of the pump fit to the end of its tuning, against 101 s for the sam
 Every figure, the loop.json summary and the settling, twin and main data were the same as that run's at tt, byte
 for byte.
 
+### Twin and main runs set the loop bench's length once the monitor was placed
+In the clean-clone CI run with the monitor in the top level, the twin and main runs took 15.1 and 9.3 minutes
+at tt and 16.6 and 11.2 minutes at fast, one after the other, against settling runs of 22.2 and 20.4 minutes.
+The loop bench at fast ended 30.2 minutes after it started and 4 minutes after the other two, and from 32 minutes
+into the run only the three loop benches ran. The main run only needs the twin's first counted feedback edge, at
+about 4.7 ns of the twin's 28 ns, so a pilot run of the twin's deck to 5.8 ns now places the main run's
+reference, and the twin and main runs go side by side after it. The pilot takes the same steps as the twin up to
+its end. Run by hand on the CI run's tt twin deck, it gave the first counted edge 1e-5 fs from the twin's, so the
+main deck is the same text as before, in about 2 CPU minutes. The bench checks that the twin's edge lies within
+0.1 ps of the pilot's, and the loop bench now runs four simulations at a time. The whole run has not been
+repeated with this change.
+
 ## Sign-off configuration
 
 ### Mismatch rows judged at typical alone
