@@ -211,6 +211,7 @@ requirements.txt, and the sign-off benches run with that environment first on th
 | circuits/ | one subcircuit a block, and circuits/lacos.sp, the analog top level |
 | layout/ | the pump's layout script (pump.py), the script that draws its picture (plot.py) and the one that joins the extracted fingers (merge_fingers.py) |
 | rtl/ | the logic, one SystemVerilog module a file, with its timing constants in lacos_pkg.sv |
+| flow/ | the logic's OpenROAD flow script (run.sh, also the sign-off bench flow), its flow settings, constraints and timing script |
 | benches/ | sign-off benches (vco.py, pump.py, window.py, johnson.py, bias.py, divider.py, walk.py, offset.py, spur.py, model.py, loop.py, logic.py), the full transistor run (fullrun.py, with fullrun.toml, which only `make fullrun` runs), the output buffer deck, the block decks under blocks/ and the logic's cocotb cases and testbench under logic/ |
 | lacos/ | measurements, the ngspice runner, the stimuli, block fits and closed-loop runs that the model and loop benches share, the loop model, its cold start and jitter estimate, and the plant that the logic bench drives |
 | signoff/ | the two sign-off configurations (lacos.toml for the IP, pump.toml for the drawn pump), their locked limits and the pending list |
