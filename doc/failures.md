@@ -666,8 +666,10 @@ about 4.7 ns of the twin's 28 ns, so a pilot run of the twin's deck to 5.8 ns no
 reference, and the twin and main runs go side by side after it. The pilot takes the same steps as the twin up to
 its end. Run by hand on the CI run's tt twin deck, it gave the first counted edge 1e-5 fs from the twin's, so the
 main deck is the same text as before, in about 2 CPU minutes. The bench checks that the twin's edge lies within
-0.1 ps of the pilot's, and the loop bench now runs four simulations at a time. The whole run has not been
-repeated with this change.
+0.1 ps of the pilot's, and the loop bench now runs four simulations at a time. The changed loop bench at tt
+(`signoff sim signoff/lacos.toml loop --corner tt`, on a lightly loaded machine) printed every figure as the CI
+run did, its twin and main data were the same files byte for byte, and it took 914 s of wall time and 2418 CPU
+seconds. The whole run has not been repeated with this change.
 
 ## Sign-off configuration
 
