@@ -130,8 +130,8 @@ minutes against 22.2 at tt, and 16.6 and 11.2 against 20.4 at fast. In the run b
 level, they took 12.3 and 8.1 minutes at slow. After this run a short pilot of the twin's deck, to its first
 counted feedback edge, places the main run's reference, and the twin and main runs go side by side behind it
 (doc/failures.md, Bench run time). A hand run of the pilot on this run's tt deck placed the edge as the twin did
-to 1e-5 fs, and the changed loop bench at tt by `signoff sim` printed every figure as this run did, in 914 s of
-wall time on a lightly loaded machine. The whole run has not been repeated with it. From 32 minutes on, only the three loop benches ran. The
+to 1e-5 fs, and the changed loop bench at tt and slow by `signoff sim` printed every figure as this run did, in 914
+and 957 s of wall time on a lightly loaded machine. The whole run has not been repeated with it. From 32 minutes on, only the three loop benches ran. The
 model bench, whose reruns are the faults' length, took 7.7 minutes of wall time at slow beside the other benches,
 and the faults 4.4 minutes, against 9.4 in the run before.
 

@@ -669,7 +669,8 @@ main deck is the same text as before, in about 2 CPU minutes. The bench checks t
 0.1 ps of the pilot's, and the loop bench now runs four simulations at a time. The changed loop bench at tt
 (`signoff sim signoff/lacos.toml loop --corner tt`, on a lightly loaded machine) printed every figure as the CI
 run did, its twin and main data were the same files byte for byte, and it took 914 s of wall time and 2418 CPU
-seconds. The whole run has not been repeated with this change.
+seconds. At slow, where the first counted edge falls latest (5.30 ns against the pilot's 5.83 ns), the same
+check gave the same result in 957 s and 2440 CPU seconds. The whole run has not been repeated with this change.
 
 ## Sign-off configuration
 
