@@ -83,7 +83,6 @@ def main():
     icp = 0.5 * (blocks.up(vlock) + blocks.down(vlock))
     loop.detector = model.detector_table(skews, charges / icp)
     loop.dump = model.Dump(sensitivity, rest, charged, followed, PERIOD)
-    last = times > times[-1] - 8.5 * PERIOD
 
     # MODEL OF THE SAME START
     # The pump's enable leaves vctrl some millivolts above the zero node at the first edge, so the model starts
@@ -108,7 +107,7 @@ def main():
     print(f"detector_zero_ps = {np.interp(0.0, charges, skews) * 1e12:.2f}")
     print(f"dump_sensitivity_ff_v = {sensitivity * 1e15:.1f}")
     print(f"settle_start_error_ps = {abs(errors[0]) * 1e12:.1f}")
-    print(f"settle_error_ps = {np.max(np.abs(errors[last])) * 1e12:.2f}")
+    print(f"settle_error_ps = {closedloop.last_cycles_error(times, errors) * 1e12:.2f}")
     print(f"settle_vctrl_v = {voltages[-1]:.4f}")
     print(f"step_error_pct = {step_error:.1f}")
     start_errors = [abs(errors[0])]

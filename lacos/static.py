@@ -16,21 +16,32 @@ STEP = 1e-12
 MAX_STEP = 10e-12  # within 0.01 fC a cycle (0.4 ps) of a 2 ps step, at half the cost of 5 ps
 
 
-def detector(corner, vctrl=None):
-    """Two receivers from one 500 MHz source and its delayed copy (skew parameter), the PFD, the pump and the
-    filter. With vctrl a source holds the control node there; without, the caller loads and starts it."""
-    lines = [
-        "vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdda}",
+def sources_and_receivers():
+    """One 500 MHz source and its copy delayed by the skew parameter, each through 50 ohm into a receiver."""
+    return [
         f".param source_delay={SOURCE_DELAY:.6e} skew=0",
         trapezoid("vref", "refsrc", SOURCE_DELAY, PERIOD), "rref refsrc ref_in 50",
         trapezoid("vfb", "fbsrc", "{source_delay + skew}", PERIOD), "rfb fbsrc fb_in 50",
-        "xref ref_in ref vdd 0 refrx", "xfb fb_in fb vdd 0 refrx",
-        "cw_ref ref 0 10f", "cw_fb fb 0 10f",  # wire and the monitor's input
+        "xref ref_in ref vdd 0 refrx", "xfb fb_in fb vdd 0 refrx"]
+
+
+def released_pfd(corner):
+    """The divide-by-4 loads on ref and fb, and the PFD released just before the first edges."""
+    return [
         # The divide-by-4 clock gates (5.2 um at 0.13 um) stand as capacitance, since the rings cost a quarter
         # of the run and need a starting state.
         "cin_ref4 ref 0 8f", "cin_fb4 fb 0 8f",
         "xpfd ref fb rst up upb dn dnb vdd 0 pfd",
-        f"vrst rst 0 pwl(0 {corner.vdd} {RELEASE:.4e} {corner.vdd} {RELEASE + 50e-12:.4e} 0)",
+        f"vrst rst 0 pwl(0 {corner.vdd} {RELEASE:.4e} {corner.vdd} {RELEASE + 50e-12:.4e} 0)"]
+
+
+def detector(corner, vctrl=None):
+    """Two receivers from one 500 MHz source and its delayed copy (skew parameter), the PFD, the pump and the
+    filter. With vctrl a source holds the control node there; without, the caller loads and starts it."""
+    lines = [
+        "vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdda}", *sources_and_receivers(),
+        "cw_ref ref 0 10f", "cw_fb fb 0 10f",  # wire and the monitor's input
+        *released_pfd(corner),
         "ven en 0 {vdd}", "vpreset preset 0 0",
         "xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 pump",
         "xfilter vctrl 0 filter",
@@ -120,17 +131,11 @@ def search_detector(corner):
     capacitance on the PFD's outputs, because the pump, its bias and the filter lie behind the PFD and do not
     reach the edges that the monitor compares. That halves the cost of the run."""
     return [
-        "vvdd vdd 0 {vdd}",
-        f".param source_delay={SOURCE_DELAY:.6e} skew=0",
-        trapezoid("vref", "refsrc", SOURCE_DELAY, PERIOD), "rref refsrc ref_in 50",
-        trapezoid("vfb", "fbsrc", "{source_delay + skew}", PERIOD), "rfb fbsrc fb_in 50",
-        "xref ref_in ref vdd 0 refrx", "xfb fb_in fb vdd 0 refrx",
+        "vvdd vdd 0 {vdd}", *sources_and_receivers(),
         "cw_ref ref 0 7f", "cw_fb fb 0 7f",  # wire
         "xmon ref fb code5 code4 code3 code2 code1 code0 early vdd 0 monitor",
         "cw_early early 0 5f",  # synchroniser input and wire
-        "cin_ref4 ref 0 8f", "cin_fb4 fb 0 8f",
-        "xpfd ref fb rst up upb dn dnb vdd 0 pfd",
-        f"vrst rst 0 pwl(0 {corner.vdd} {RELEASE:.4e} {corner.vdd} {RELEASE + 50e-12:.4e} 0)",
+        *released_pfd(corner),
         "cg_up up 0 25f", "cg_upb upb 0 25f", "cg_dn dn 0 25f", "cg_dnb dnb 0 25f",  # pump switch gates
     ]
 

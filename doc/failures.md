@@ -1157,6 +1157,16 @@ each checked with `signoff sim` only; the whole run has not been repeated with t
   rerun together.
 - layout/merge_fingers.py reads device lines with a parser of its own beside lacos/netlist.py, because it must
   write the file back line for line.
+- The offset bench's bracket deck still loads ref and fb with the 10 fF estimate for wire and the monitor's
+  input, while its search deck holds the monitor itself behind 7 fF of wire. Both inputs carry the same load in
+  either deck, so the zero should move little, but putting the monitor into the bracket deck moves the
+  static_error figures and waits for a run at every corner. The two decks now share their sources, receivers
+  and released PFD (lacos/static.py), with every deck's text unchanged.
+- fits.fit_dump runs the pulsed pump at zero skew with the dump node at vctrl, which is also one of the
+  detector fit's nine runs. Taking that charge from the detector fit would save one short transient a corner
+  beside the settling run, off the bench's longest path, and couple the two fits, so both runs stay.
+- The loop bench, the model bench and the full run assemble the block fits three ways: the first two run the
+  pump, reset-delay and filter fits side by side, and the full run, outside CI, calls fits.fit_blocks.
 
 ## Logic flow
 
