@@ -1,4 +1,5 @@
 import sys
+from functools import partial
 from pathlib import Path
 
 import pya
@@ -6,6 +7,8 @@ import pya
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from layout import drawing  # noqa: E402
+from layout.drawing import boxes, microns  # noqa: E402
 from lacos.netlist import NetlistError, flatten, read_subcircuits  # noqa: E402
 
 SCHEMATIC = ROOT / "circuits" / "pump.sp"
@@ -36,60 +39,14 @@ ROWS = [
 X0 = 0.0            # left edge of every row
 GAP = 0.6           # between device outlines
 TRACK = 0.6         # Metal4 track and Metal3 spine pitch
-WIRE = 0.3          # Metal3 and Metal4 wire width
-PAD = 0.4           # metal square around every via
-
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
-    "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
-    "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0), "tv1": (125, 0),
-    "m4text": (50, 25),
-}
-
-
-def microns(value):
-    return float(value.lower().rstrip("u"))
-
 
 # DRAWING
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("pump")
-index = {key: layout.layer(*value) for key, value in LAYERS.items()}
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.shapes(index[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def wire(layer, points, width=WIRE):
-    top.shapes(index[layer]).insert(pya.DPath([pya.DPoint(x, y) for x, y in points], width, width / 2, width / 2))
-
-
-def via(level, x, y):
-    cut = 0.095
-    rect(f"v{level}", x - cut, y - cut, x + cut, y + cut)
-    for metal in (f"m{level}", f"m{level + 1}"):
-        rect(metal, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-
-
-def place(name, params, x, y):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-
-
-def boxes(cell, layer):
-    found, shapes = set(), cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))
-    while not shapes.at_end():
-        box = shapes.shape().dbbox().transformed(shapes.dtrans())
-        found.add((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
-        shapes.next()
-    return sorted(found)
+layout, top = drawing.new_layout("pump")
+rect, wire, via, place = (partial(function, top) for function in (drawing.rect, drawing.wire, drawing.via, drawing.place))
 
 
 # DEVICES
-# Each builder draws one device with its origin at x, y and returns its taps as
-# (net, x, y, metal); every tap is carried up to Metal3 and on to its channel.
+# Every tap is carried up to Metal3 and on to its channel.
 def mos(kind, nodes, params, x, y):
     drain, gate, source, _ = nodes
     finger = microns(params["w"]) / int(params["ng"]) * 100
@@ -131,36 +88,6 @@ def mos(kind, nodes, params, x, y):
     return taps, x + right + 0.9, y + width + 0.8
 
 
-def resistor(nodes, params, x, y):
-    x += 0.4
-    place("rppd", {"w": params["w"], "l": params["l"], "b": params["b"]}, x, y)
-    length = microns(params["l"])
-    rect("m1", x + 0.5, y - 0.43, x + 2.0, y - 0.13)
-    taps = [(nodes[0], x + 0.5, y + length + 0.28, 1), (nodes[1], x + 1.75, y - 0.28, 1)]
-    return taps, x + 2.2, y + length + 0.8
-
-
-def capacitor(nodes, params, x, y):
-    x += 0.6
-    place("cmim", {"w": params["w"], "l": params["l"]}, x, y)
-    width, length = microns(params["w"]), microns(params["l"])
-    plate, bottom = x + round(0.6 * width, 1), x + round(0.25 * width, 1)
-
-    # bottom plate: a Metal5 tab
-    rect("m5", bottom - 0.3, y + length + 0.5, bottom + 0.3, y + length + 1.6)
-    via(4, bottom, y + length + 1.3)
-    via(3, bottom, y + length + 1.3)
-
-    # top plate: a TopMetal1 tab down onto its own Metal5 island
-    rect("tm1", plate - 0.9, y + length - 0.6, plate + 0.9, y + length + 4.0)
-    rect("tv1", plate - 0.21, y + length + 3.09, plate + 0.21, y + length + 3.51)
-    rect("m5", plate - 0.5, y + length + 2.8, plate + 0.5, y + length + 3.8)
-    via(4, plate, y + length + 3.3)
-    via(3, plate, y + length + 3.3)
-    taps = [(nodes[0], plate, y + length + 3.3, 3), (nodes[1], bottom, y + length + 1.3, 3)]
-    return taps, x + width + 0.6, y + length + 4.3
-
-
 def well_tap(kind, net, x0, x1, y):
     place("ntap1" if kind == "p" else "ptap1", {"w": f"{x1 - x0:.2f}u", "l": "1u"}, x0, y - 2.3)
     return [(net, X0 - 1.5, y - 1.8, 1)]
@@ -190,7 +117,7 @@ for kind, names in ROWS:
                     raise SystemExit(f"pump layout: {name} needs an even number of fingers")
                 params = dict(params, w=f"{microns(params['w']) / 2:g}u", ng=str(int(params["ng"]) // 2))
         drawn.append(name)
-        builder = {"rppd": resistor, "cap_cmim": capacitor}.get(model)
+        builder = {"rppd": partial(drawing.resistor, top), "cap_cmim": partial(drawing.capacitor, top)}.get(model)
         if builder:
             new, right, high = builder(nodes, params, x, y)
         else:
@@ -241,7 +168,7 @@ for number, (base, taps) in enumerate(channels):
             via(3, spines[net], track)
         wire("m4", [(min(xs), track), (max(xs), track)])
         if net in PORTS and len(tracks[net]) == 1:
-            top.shapes(index["m4text"]).insert(pya.DText(net, min(xs) + 0.1, track))
+            drawing.label(top, net, min(xs) + 0.1, track)
 for net, x in spines.items():
     wire("m3", [(x, min(tracks[net])), (x, max(tracks[net]))])
 
