@@ -94,15 +94,18 @@ flow:
 tables: venv
 	$(PYTHON) tests/cases/make_tables.py
 
-# Drawn charge pump
+# Drawn charge pump and loop filter
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pump.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/filter.py
 
-# The pump's extraction with each device's fingers joined, for the benches of signoff/lacos.toml
+# The pump's extraction with each device's fingers joined, for the benches of signoff/lacos.toml, and the
+# filter's as signoff extracts it for them
 extracted: layout
 	signoff extract signoff/pump.toml pump
 	python3 layout/merge_fingers.py build/extracted/pump.spice build/extracted/pump_merged.spice
+	signoff extract signoff/filter.toml filter
 
 layout-plot: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py

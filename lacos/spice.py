@@ -68,7 +68,19 @@ class Corner:
         run writes NAME.raw as it goes."""
         path = self.folder / f"{name}.sp"
         path.write_text(self.deck(title, body))
-        command = ["ngspice", "-b", *(["-r", f"{name}.raw"] if raw else []), path.name]
+        return self.execute(name, raw, minutes)
+
+    def run_deck(self, deck, minutes=20):
+        """Run a plain deck file, which includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST itself, in the bench's
+        folder and return its log. Any error raises SimulationError."""
+        deck = Path(deck)
+        if not deck.exists():
+            raise SimulationError(f"{deck} does not exist")
+        shutil.copy(deck, self.folder / deck.name)
+        return self.execute(deck.stem, False, minutes)
+
+    def execute(self, name, raw, minutes):
+        command = ["ngspice", "-b", *(["-r", f"{name}.raw"] if raw else []), f"{name}.sp"]
         try:
             with self.slots or nullcontext():
                 done = subprocess.run(command, cwd=self.folder, capture_output=True, text=True,

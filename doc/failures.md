@@ -707,6 +707,21 @@ The first whole run of signoff/pump.toml met the mismatch row in every sample at
 pump, but failed the row because the pump bench also holds the bias block, which has no layout. The row stays open
 until the bias block is drawn or the bench stops holding it.
 
+## Filter layout
+
+### MIM halves over the kit's largest MIM
+C1 was drawn as the schematic had it, two 156 x 156 um cap_cmim halves. DRC (`signoff run signoff/filter.toml
+--only drc,lvs`) failed both on MIM.g, which holds a MIM device to at most 5625 um2, while LVS passed. C1 is now
+nine equal 73.5 x 73.5 um units (5402 um2 each, 73.04 pF together against 73.06 pF before) in a 3 x 3 array, in
+circuits/filter.sp and in the layout, and the fault patch that shortens the zero resistor was rebased onto the new
+schematic.
+
+### Top plates closer than TopMetal1's space
+The first array put the units' MIM edges 1.2 um apart so that their Metal5 bottom plates abutted. The PCell insets
+the top plate by only 0.21 um at 73.5 um (0.51 um at 156 um), so the top plates stood 1.62 um apart and DRC found 24
+places under TM1.b (1.64 um). The units are now 1.3 um apart with one Metal5 sheet drawn under the whole array,
+and the script reads the inset from the PCell and stops if the plates would come closer than 1.64 um.
+
 ## Zero of net charge
 
 ### Zero of 6 ps at the low end of the window
