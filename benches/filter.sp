@@ -13,6 +13,7 @@ iprobe 0 vctrl dc 0 ac 1
 xfilter vctrl 0 filter
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac dec 50 1k 100meg

@@ -99,6 +99,38 @@ def test_a_failed_run_gives_its_slot_back(tmp_path, monkeypatch):
         with pytest.raises(spice.SimulationError):
             corner.run(f"run{index}", "title", "r1 a 0 1")
     assert slots.acquire(blocking=False)
+def test_run_deck_copies_a_plain_deck_and_runs_it(tmp_path, monkeypatch):
+    seen = []
+
+    def run(command, cwd, **_):
+        seen.append((command, (cwd / command[-1]).read_text()))
+        return subprocess.CompletedProcess(command, 0, "ok\n", "")
+
+    monkeypatch.setattr(spice.subprocess, "run", run)
+    deck = tmp_path / "probe.sp"
+    deck.write_text("probe\n.end\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    assert corner_in(folder).run_deck(deck) == "ok\n"
+    assert seen == [(["ngspice", "-b", "probe.sp"], "probe\n.end\n")]
+    assert (folder / "probe.log").read_text() == "ok\n"
+
+
+def test_run_deck_fails_on_an_error_or_a_missing_deck(tmp_path, monkeypatch):
+    def run(command, **_):
+        return subprocess.CompletedProcess(command, 0, "Error: could not find include file\n", "")
+
+    monkeypatch.setattr(spice.subprocess, "run", run)
+    deck = tmp_path / "probe.sp"
+    deck.write_text("probe\n.end\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(spice.SimulationError):
+        corner_in(folder).run_deck(deck)
+    with pytest.raises(spice.SimulationError):
+        corner_in(folder).run_deck(tmp_path / "absent.sp")
+
+
 def raw_bytes(names, rows, points):
     header = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
               f"No. Points: {points:<8}", "Variables:",
