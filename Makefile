@@ -16,6 +16,7 @@ test: venv
 
 signoff: venv extracted
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/pump.toml
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/filter.toml
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $(CONFIG)
 
 # Closed loop at one corner, then the lock-transient plot
