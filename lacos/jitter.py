@@ -42,7 +42,7 @@ OSCILLATOR_GROUPS = [
     ("vco_loads", r"(xdiv|xbuf|rconv|rd2)"),
 ]
 PUMP_GROUPS = [("pump", r"xpump(\.|$)"), ("pump_bias", r"(xbias\.|xqib_|xmwindow)")]
-FILTER_GROUPS = [("filter", r"xfilter\."), ("leak", r"rleak$")]
+FILTER_GROUPS = [("filter", r"xfilter(\.|$)"), ("leak", r"rleak$")]
 
 
 # DECK LINES

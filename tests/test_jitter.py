@@ -3,7 +3,7 @@ import threading
 import numpy as np
 import pytest
 
-from lacos import jitter
+from lacos import jitter, noise
 from lacos.measure import MeasureError
 from lacos.spice import SimulationError
 
@@ -93,3 +93,12 @@ def test_estimate_fails_with_any_chain(chains, monkeypatch):
     monkeypatch.setattr(jitter, "tuning_sensitivities", broken)
     with pytest.raises(SimulationError):
         jitter.simulations(None, 3, 0.64, 16e9, 500e6)
+
+
+def test_extracted_filter_elements_fall_in_the_filter_group():
+    # Magic's extraction puts a resistor for a floating net directly under xfilter.
+    entries = {"onoise_spectrum": np.sqrt(1e-16 + 4e-18 + 9e-30), "onoise_n.xfilter.x8.nr1": 1e-8,
+               "onoise_r.xfilter.rfloat0": 3e-15, "onoise_r.rleak": 2e-9}
+    power = noise.grouped_power(noise.device_densities(entries), jitter.FILTER_GROUPS)
+    assert power["filter"] == pytest.approx(1e-16 + 9e-30)
+    assert power["leak"] == pytest.approx(4e-18)

@@ -722,6 +722,13 @@ the top plate by only 0.21 um at 73.5 um (0.51 um at 156 um), so the top plates 
 places under TM1.b (1.64 um). The units are now 1.3 um apart with one Metal5 sheet drawn under the whole array,
 and the script reads the inset from the PCell and stops if the plates would come closer than 1.64 um.
 
+### Filter noise outside its group
+Magic's extraction gives the resistor body of the zero resistor a net of its own, and signoff ties it to ground
+through a resistor (Rfloat0) placed directly under the filter instance. A hand-run .noise deck on the extraction
+gave that resistor 5.9e-15 V/rtHz at v(fvctrl), and the filter's noise group matched only paths below xfilter, so
+the jitter estimate at slow would have stopped with "device xfilter belongs to no noise group", as it once did for
+the pump. The group now takes xfilter itself as well.
+
 ## Zero of net charge
 
 ### Zero of 6 ps at the low end of the window
