@@ -9,24 +9,28 @@ SOURCES = {
     "vco": "vco bench, schematic",
     "pump": "pump bench, extracted pump with the schematic bias block, 20 mismatch samples",
     "pump/pump": "pump bench, extracted pump alone, 20 mismatch samples",
-    "offset": "offset bench, extracted pump with schematic PFD, receivers, filter and bias block, 8 mismatch samples",
+    "filter/filter": "filter bench, AC impedance of the extracted filter alone",
+    "offset": "offset bench, extracted pump and filter with schematic PFD, receivers and bias block, 8 mismatch "
+              "samples",
     "offset.monitor": "offset bench, schematic monitor, PFD and receivers at the extracted pump's zeros, 8 mismatch "
                       "samples",
     "flow": "flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate",
-    "spur": "spur bench, extracted pump with schematic PFD, window, filter and oscillator",
-    "model": "model bench, model fitted to blocks (extracted pump, other blocks schematic)",
-    "model.jitter": "model bench, estimate from .noise device noise and simulated sensitivities (extracted pump)",
-    "model.lock_": "model bench, cold start of the model fitted to blocks (extracted pump)",
+    "spur": "spur bench, extracted pump and filter with schematic PFD, window and oscillator",
+    "model": "model bench, model fitted to blocks (extracted pump and filter, other blocks schematic)",
+    "model.jitter": "model bench, estimate from .noise device noise and simulated sensitivities (extracted pump and "
+                    "filter)",
+    "model.lock_": "model bench, cold start of the model fitted to blocks (extracted pump and filter)",
     "outbuf": "outbuf deck, schematic, at -40 and 125 C",
     "bias": "bias bench, schematic, 8 mismatch samples, at -40 and 125 C",
-    "window": "window bench, schematic with the bias block's ladder, 8 mismatch samples",
+    "window": "window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples",
     "johnson": "johnson bench, schematic, at -40 and 125 C",
     "divider": "divider bench, schematic, at -40 and 125 C",
     "walk": "walk bench, schematic on the bias block, -40 and 125 C",
     "logic": "logic bench, RTL in Icarus around the model",
-    "loop.settle": "loop bench, settling run (extracted pump, behavioural oscillator and divider, bias block as DC)",
-    "loop.tran": "loop bench, transistor run (extracted pump, other blocks schematic)",
-    "loop.start": "loop bench, settling and transistor runs (extracted pump)",
+    "loop.settle": "loop bench, settling run (extracted pump and filter, behavioural oscillator and divider, bias "
+                   "block as DC)",
+    "loop.tran": "loop bench, transistor run (extracted pump and filter, other blocks schematic)",
+    "loop.start": "loop bench, settling and transistor runs (extracted pump and filter)",
     "loop.step": "loop bench, settling run against the model",
 }
 
