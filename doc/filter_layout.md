@@ -42,8 +42,8 @@ substrate tap and loads neither vctrl nor nz.
 
 ## Results
 
-From `signoff run signoff/filter.toml` on this layout (capacitance only), which ended SIGNOFF PASS in 9.3 s of
-wall time and 21.9 s of CPU time, DRC included:
+From `signoff run signoff/filter.toml -j 1` on this layout (capacitance only), which ended SIGNOFF PASS in 48.7 s
+of wall time and 48.8 s of CPU time with DRC and both planted faults:
 
 | Figure | Value |
 |---|---|
@@ -74,12 +74,18 @@ admittance at the ends of its 1 kHz to 100 MHz sweep, and from them the zero and
 The row's limit is 55° at every corner. On the schematic (`signoff sim signoff/filter.toml filter --schematic`)
 the margins were 63.63, 62.28 and 63.01°, so the extraction takes 0.01 to 0.04° away.
 
+The same run caught both faults of the configuration:
+- the straps between the array's rows left out of layout/filter.py, so that six top plates float (LVS)
+- the zero resistor drawn a third of its length, in the schematic and so in the layout (the row read 31.8 to
+  42.0°); signoff/lacos.toml plants the same patch against the model bench's phase_margin row
+
 ## In the IP's benches
 
 signoff/lacos.toml gives the filter its layout, so every bench that holds it (model, loop, window, offset and
 spur) simulates this extraction, which signoff makes from the GDS. The model bench at tt (`signoff sim
 signoff/lacos.toml model --corner tt`, 157 CPU seconds) read a bandwidth of 1.565 to 1.703 MHz and a phase margin
 of 63.31 to 63.55° on it, against 1.564 to 1.702 MHz and 63.35 to 63.58° with the schematic filter in the last
-whole run. The window bench at tt with 8 mismatch samples met every window row, and its trip points lay within
-0.2 mV of the same bench's with the schematic filter (`--schematic`). The loop, offset and spur benches and the
-other corners were not run with the extracted filter.
+whole run. At slow (264 CPU seconds) it read 1.407 to 1.514 MHz, 62.90 to 63.23° and a jitter estimate of 0.998
+ps with 0.105 ps from the filter, against 1.407 to 1.514 MHz, 62.94 to 63.27° and 0.997 ps. The window bench at tt with 8 mismatch samples met every window row, and its trip points lay within
+0.2 mV of the same bench's with the schematic filter (`--schematic`). The loop, offset and spur benches, the model bench at fast
+and the window bench at slow and fast were not run with the extracted filter.
