@@ -36,6 +36,9 @@ units = [name for row in ARRAY for name in row]
 missing = set(devices) - {RIPPLE, RESISTOR, *units}
 if missing:
     raise SystemExit(f"filter layout: devices not placed: {' '.join(sorted(missing))}")
+unknown = {RIPPLE, RESISTOR, *units} - set(devices)
+if unknown:
+    raise SystemExit(f"filter layout: not in the schematic: {' '.join(sorted(unknown))}")
 if len({(devices[name][1][0], devices[name][2]["w"], devices[name][2]["l"]) for name in units}) != 1:
     raise SystemExit("filter layout: the array's units differ in size or top-plate net")
 
@@ -43,7 +46,7 @@ layout, top = drawing.new_layout("filter")
 rect, wire, via, place = (partial(function, top) for function in (drawing.rect, drawing.wire, drawing.via, drawing.place))
 
 # DEVICES
-_, nodes, params = devices[ARRAY[0][0]]
+params = devices[ARRAY[0][0]][2]
 width, length = microns(params["w"]), microns(params["l"])
 level = len(ARRAY) * length + (len(ARRAY) - 1) * SPACE
 
@@ -61,29 +64,33 @@ x += GAP
 
 # The top-left unit carries both tabs. The others join it through one Metal5
 # sheet under the array and TopMetal1 straps between top plates.
-corner, unit = {}, None
+origins, placed = {}, None
 for row, names in enumerate(ARRAY):
     for column, name in enumerate(names):
         ux, uy = x + 0.6 + column * (width + SPACE), (len(ARRAY) - 1 - row) * (length + SPACE)
-        corner[row, column] = (ux, uy)
+        origins[row, column] = (ux, uy)
         if (row, column) == (0, 0):
             new, _, high = drawing.capacitor(top, devices[name][1], params, ux - 0.6, uy)
             taps += new
         else:
-            unit = place("cmim", {"w": params["w"], "l": params["l"]}, ux, uy)
-inset = drawing.boxes(unit, "tm1")[0][0]
+            placed = place("cmim", {"w": params["w"], "l": params["l"]}, ux, uy)
+inset = drawing.boxes(placed, "tm1")[0][0]
 if SPACE + 2 * inset < 1.64:
     raise SystemExit(f"filter layout: top plates {SPACE + 2 * inset:.2f} um apart, under TopMetal1's 1.64 um space")
 rect("m5", x, -0.6, x + 1.2 + len(ARRAY[0]) * (width + SPACE) - SPACE, level + 0.6)
-for (row, column), (ux, uy) in corner.items():
-    reach = inset + 0.5
-    if (row, column + 1) in corner:
-        rect("tm1", ux + width - reach, uy + length / 2 - STRAP / 2, ux + width + SPACE + reach, uy + length / 2 + STRAP / 2)
-    if (row + 1, column) in corner:
+reach = inset + 0.5
+for (row, column), (ux, uy) in origins.items():
+    if (row, column + 1) in origins:
+        rect("tm1", ux + width - reach, uy + length / 2 - STRAP / 2,
+             ux + width + SPACE + reach, uy + length / 2 + STRAP / 2)
+    if (row + 1, column) in origins:
         rect("tm1", ux + width / 2 - STRAP / 2, uy - SPACE - reach, ux + width / 2 + STRAP / 2, uy + reach)
 
 # WIRES
 # Each net has one Metal4 track in the channel, and every tap rises to it on Metal3.
+if {net for net, *_ in taps} != set(TRACKS):
+    raise SystemExit(f"filter layout: taps on {' '.join(sorted({net for net, *_ in taps}))}, tracks for "
+                     f"{' '.join(TRACKS)}")
 for order, net in enumerate(TRACKS):
     track = high + 0.6 + TRACK * order
     xs = [tx for name, tx, _, _ in taps if name == net]
@@ -95,10 +102,6 @@ for order, net in enumerate(TRACKS):
     wire("m4", [(min(xs), track), (max(xs), track)])
     if net in PORTS:
         drawing.label(top, net, min(xs) + 0.1, track)
-
-unwired = {net for net, *_ in taps} - set(TRACKS)
-if unwired:
-    raise SystemExit(f"filter layout: nets with no track: {' '.join(sorted(unwired))}")
 
 GDS.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(GDS))

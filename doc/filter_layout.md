@@ -42,8 +42,8 @@ substrate tap and loads neither vctrl nor nz.
 
 ## Results
 
-From `signoff run signoff/filter.toml -j 1` on this layout (capacitance only), which ended SIGNOFF PASS in 48.7 s
-of wall time and 48.8 s of CPU time with DRC and both planted faults:
+From `signoff run signoff/filter.toml -j 1` on this layout (capacitance only), which ended SIGNOFF PASS in 48.9 s
+of wall time and 48.5 s of CPU time with DRC and both planted faults:
 
 | Figure | Value |
 |---|---|
@@ -62,8 +62,8 @@ The row phase_margin_filter_drawn takes the filter bench (benches/filter.py), an
 from vctrl with a 1 A AC current source as the stimulus (benches/filter.sp). The bench forms the open-loop gain
 G(f) = Icp/(2 pi) Z(f) 2 pi Kvco/(j 2 pi f)/N with Icp = 35 uA, Kvco = 600 MHz/V and N = 32, finds where its
 magnitude crosses unity and reads the phase margin there (lacos/margin.py). It also reads R, C1 and C2 from the
-admittance at the ends of its 1 kHz to 100 MHz sweep, and from them the zero and pole. Each corner took 0.8 to
-1.0 CPU seconds.
+admittance at the ends of its 1 kHz to 100 MHz sweep, and from them the zero and pole. Each corner took 1.05 to
+1.10 CPU seconds in that run.
 
 | Corner | Phase margin | Unity gain | Zero | Pole | R | C1 | C2 |
 |---|---|---|---|---|---|---|---|
