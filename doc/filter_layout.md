@@ -81,11 +81,12 @@ The same run caught both faults of the configuration:
 
 ## In the IP's benches
 
-signoff/lacos.toml gives the filter its layout, so every bench that holds it (model, loop, window, offset and
-spur) simulates this extraction, which signoff makes from the GDS. The model bench at tt (`signoff sim
-signoff/lacos.toml model --corner tt`, 157 CPU seconds) read a bandwidth of 1.565 to 1.703 MHz and a phase margin
-of 63.31 to 63.55° on it, against 1.564 to 1.702 MHz and 63.35 to 63.58° with the schematic filter in the last
-whole run. At slow (264 CPU seconds) it read 1.407 to 1.514 MHz, 62.90 to 63.23° and a jitter estimate of 0.998
-ps with 0.105 ps from the filter, against 1.407 to 1.514 MHz, 62.94 to 63.27° and 0.997 ps. The window bench at tt with 8 mismatch samples met every window row, and its trip points lay within
-0.2 mV of the same bench's with the schematic filter (`--schematic`). The loop, offset and spur benches, the model bench at fast
-and the window bench at slow and fast were not run with the extracted filter.
+signoff/lacos.toml gives the filter its layout, so every bench that holds it (model, loop, window, offset and spur)
+simulates this extraction, which signoff makes from the GDS. The model bench at tt (`signoff sim signoff/lacos.toml
+model --corner tt`, 157 CPU seconds) read a bandwidth of 1.565 to 1.703 MHz and a phase margin of 63.31 to 63.55° on
+it, against 1.564 to 1.702 MHz and 63.35 to 63.58° with the schematic filter in the last whole run. At slow (264 CPU
+seconds) it read 1.407 to 1.514 MHz, 62.90 to 63.23° and a jitter estimate of 0.998 ps with 0.105 ps from the
+filter, against 1.407 to 1.514 MHz, 62.94 to 63.27° and 0.997 ps. The window bench at tt with 8 mismatch samples met
+every window row, and its trip points lay within 0.2 mV of the same bench's with the schematic filter
+(`--schematic`). The loop, offset and spur benches, the model bench at fast and the window bench at slow and fast
+were not run with the extracted filter.
