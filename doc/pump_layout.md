@@ -1,7 +1,8 @@
 # Charge pump layout
 
 The charge pump (subcircuits pump and pump_ota in circuits/pump.sp) is drawn by layout/pump.py, a KLayout script
-that places the kit's SG13_dev PCells and draws every wire as a path with its vias. `make layout` writes
+that places the kit's SG13_dev PCells and draws every wire as a path with its vias. Its drawing primitives and its
+rppd and cap_cmim builders are in layout/drawing.py, which the filter's script shares. `make layout` writes
 build/gds/pump.gds, and `make layout-plot` draws doc/pump_layout.png from it with layout/plot.py. The script reads
 each device's w, l and ng, and the rppd and cap_cmim sizes, from circuits/pump.sp when it runs, so a resized device
 only lengthens its row. It stops if a device of the schematic is not placed, if a finger width is off the 10 nm grid
