@@ -16,6 +16,7 @@ test: venv
 
 signoff: venv extracted
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/pump.toml
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/filter.toml
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $(CONFIG)
 
 # Closed loop at one corner, then the lock-transient plot
@@ -66,10 +67,11 @@ divider: venv
 
 # Results table of the last whole sign-off run
 results: venv
-	$(PYTHON) doc/results.py "signoff run on signoff/pump.toml and signoff/lacos.toml" \
-		build/signoff/pump/spec/values.csv build/signoff/lacos/spec/values.csv > doc/results.md
-	$(PYTHON) doc/runtime.py "signoff run on signoff/pump.toml and signoff/lacos.toml" \
-		build/signoff/pump/spec build/signoff/lacos/spec > doc/runtime.md
+	$(PYTHON) doc/results.py "signoff run on signoff/pump.toml, signoff/filter.toml and signoff/lacos.toml" \
+		build/signoff/pump/spec/values.csv build/signoff/filter/spec/values.csv build/signoff/lacos/spec/values.csv \
+		> doc/results.md
+	$(PYTHON) doc/runtime.py "signoff run on signoff/pump.toml, signoff/filter.toml and signoff/lacos.toml" \
+		build/signoff/pump/spec build/signoff/filter/spec build/signoff/lacos/spec > doc/runtime.md
 
 # Each block's shortest bench at the crossings of process, supply, temperature and passives
 crossings: venv
@@ -94,15 +96,18 @@ flow:
 tables: venv
 	$(PYTHON) tests/cases/make_tables.py
 
-# Drawn charge pump
+# Drawn charge pump and loop filter
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pump.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/filter.py
 
-# The pump's extraction with each device's fingers joined, for the benches of signoff/lacos.toml
+# The pump's extraction with each device's fingers joined, for the benches of signoff/lacos.toml, and the
+# filter's as signoff extracts it for them
 extracted: layout
 	signoff extract signoff/pump.toml pump
 	python3 layout/merge_fingers.py build/extracted/pump.spice build/extracted/pump_merged.spice
+	signoff extract signoff/filter.toml filter
 
 layout-plot: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
