@@ -11,7 +11,7 @@ from lacos.spice import Corner, SimulationError, table  # noqa: E402
 
 RATIO = 32
 FREQUENCY = 16e9
-STEP = 1.25e-12  # 50 points a 16 GHz cycle
+STEP = 2.0e-12  # 250 points a converter cycle; the 16 GHz input is a source, so no tank sets its period
 SETTLED = 3.5e-9  # coupling biases of the dividers and the converter, and the bias block
 FEEDBACK_CYCLES = 4
 STOP = SETTLED + (FEEDBACK_CYCLES + 1.1) * RATIO / FREQUENCY
