@@ -33,16 +33,19 @@ def run(corner, name, temp, points):
     return {point: read_frequency(corner, name, *point, settle=FIT_SETTLE, least=FIT_LEAST_EDGES) for point in points}, vbe
 
 
-def curves(corner, code, pool):
-    """Tuning curves of one code at both temperatures."""
+def curves(corner, code, pool, cold_known):
+    """Tuning curves of one code at both temperatures. The cold points in cold_known (point: Hz) are not run
+    again."""
     points = [(code, v) for v in CURVE]
-    jobs = [pool.submit(run, corner, f"{label}{code}", temp, points) for label, temp in (("cold", COLD), ("hot", HOT))]
-    return [job.result() for job in jobs]
+    cold = pool.submit(run, corner, f"cold{code}", COLD, [point for point in points if point not in cold_known])
+    hot = pool.submit(run, corner, f"hot{code}", HOT, points)
+    (found, vbe_cold), result_hot = cold.result(), hot.result()
+    return (found | cold_known, vbe_cold), result_hot
 
 
 def pick(corner):
     """The code whose cold frequency at PICK_VOLTS is nearest the target, by a prediction from two codes and a
-    check of its neighbours."""
+    check of its neighbours, and that frequency."""
     probe, _ = run(corner, "probe", COLD, [(code, PICK_VOLTS) for code in PROBE_CODES])
     picked = {code: probe[code, PICK_VOLTS] for code in PROBE_CODES}
     code = search.predicted_code(picked, TARGET_HZ)
@@ -53,7 +56,7 @@ def pick(corner):
             picked |= {other: found[other, PICK_VOLTS] for other in need}
         nearest = search.nearest_code(picked, TARGET_HZ)
         if nearest == code:
-            return code
+            return code, picked[code]
         code = nearest
     raise measure.MeasureError(f"no code settled as nearest {TARGET_HZ / 1e9:.2f} GHz in {ROUNDS} rounds")
 
@@ -62,9 +65,12 @@ def main():
     corner = Corner.from_environment()
 
     # CODE NEAREST 15.75 GHZ AT 0.60 V, COLD
-    code = pick(corner)
+    code, picked = pick(corner)
+
+    # The cold curve takes its 0.60 V point from the pick's run, whose deck gives that point the same lines and
+    # the same start
     with ThreadPoolExecutor(2) as pool:
-        (cold, vbe_cold), (hot, vbe_hot) = curves(corner, code, pool)
+        (cold, vbe_cold), (hot, vbe_hot) = curves(corner, code, pool, {(code, PICK_VOLTS): picked})
 
     # TEMPERATURE CHECK
     drift = (vbe_hot - vbe_cold) / (HOT - COLD)
