@@ -672,6 +672,88 @@ run did, its twin and main data were the same files byte for byte, and it took 9
 seconds. At slow, where the first counted edge falls latest (5.30 ns against the pilot's 5.83 ns), the same
 check gave the same result in 957 s and 2440 CPU seconds. The whole run has not been repeated with this change.
 
+### Oscillator points not shortened
+
+The vco bench spends its CPU time in transient steps. A point takes 1.5 ms a step at the 1.25 ps ceiling with
+about three Newton iterations a step, and its operating point about ten iterations, so the time follows the
+simulated length (164 points of 2 ns and 18 ns of calibration a corner). The trap rule's own frequency error fixes
+the step, and a point at tt on code 0 and 0.35 V read 0.41% lower at 2.5 ps than at 1.25 ps. KLU refused the
+deck's .ic, and reltol=2e-3 left 4904 of 4959 iterations. Only shorter points could bring the bench to 12 CPU
+minutes a corner, about 55% of its CI figure at fast.
+
+Shorter windows were read from the bench's own runs, since a run to an earlier stop takes the same steps up to it.
+The table gives the change of each figure against the bench's window of 1 to 2 ns (MHz/V, and MHz for fmin;
+schematic, the unchanged vco bench by `signoff sim` at each corner on this machine).
+
+| Window | Simulated length | tt kvco low, high | slow kvco low, high | fast kvco low, high | slow fmin |
+|---|---|---|---|---|---|
+| 0.8 to 1.6 ns | 81% | -1.0, +0.8 | -3.9, -4.3 | -1.0, +1.7 | +3.1 |
+| 0.6 to 1.4 ns | 72% | -1.7, +1.4 | -6.9, -8.7 | -1.3, +2.8 | +6.5 |
+| 0.5 to 1.2 ns | 62% | -2.2, +1.5 | -9.1, -11.4 | -1.5, +3.5 | +9.2 |
+
+At slow the high codes are still settling inside the bench's window. On code 31 at 0.85 V the swing left by the
+kick falls from 0.88 to 0.70 Vppd over about 1.5 ns, and the frequency falls with it. Two 40 ns runs from the
+bench's starts at slow on code 31 read 14.009833 and 14.034009 GHz over their last 4 ns at 0.78 and 0.85 V. The
+bench reads 78 and 69 ppm above them and 343.6 MHz/V at the high edge, against 345.4 MHz/V from the long runs.
+Every window in the table moves the slow figures further from the long runs than that.
+
+Better starts did not shorten the settling. A restart at slow on code 31 and 0.85 V from the 40 ns run's final
+slow-node values, with the plate mirror's gate, the plate chain and the base bias's emitter also set, read 452 ppm
+high over 0.5 to 1 ns and 71 ppm over 1 to 2 ns, as the bench's own start does. With the kick scaled so that the
+first swing matched the running swing, and the slow nodes taken from two runs at that code and voltage with the
+same kick, it read -254 ppm over 0.2 to 0.6 ns, +69 ppm over 0.5 to 1 ns, then +5 and -14 ppm over the next two
+half nanoseconds. About 1 ns after any kick is spent before the frequency holds within tens of ppm. A kick matched
+at one voltage also misses at the others, since the running swing at slow on code 31 is 0.61 Vppd at 0.6 V and
+0.70 Vppd at 0.85 V. A run of the same kind with every node saved shows where the rest goes. The first divider's
+emitter nodes and the second divider's outputs move by 20 to 38 mV over the first 0.5 ns as the dividers start to
+divide from their balanced operating point. Setting those nodes from a snapshot of the run before, taken at a
+rising zero crossing of the tank, removed most of it, and a third run at that point then read within 21 ppm of its
+last nanosecond from 0.1 ns on. A step of vctrl inside one transient, from 0.35 to 0.42 V at tt on code 0, read
+301 ppm low 0.1 to 0.4 ns after the step and 64 ppm low 1 to 1.5 ns after it against the bench's own point, so
+chained points settle no sooner.
+
+Points away from the calibration's own code and voltage still settled over about 1 ns. With starts interpolated
+from runs at codes 0 and 31 and 0.6 V, with the divider snapshot, and with each kick set for the point's running
+swing as read from an earlier run, the frequency over 0.3 to 0.9 ns lay 50 ppm below the point's own 1 to 2 ns
+figure on code 31 at 0.85 V, and 36 and 20 ppm above it on code 0 at 0.85 V and code 8 at 0.78 V (slow). A
+difference of 20 ppm between the two points of a window edge is 4 to 5 MHz/V of gain, more than the bench's own
+error at slow, so a short window would move the gain figures. The bench is unchanged.
+
+The plate mirror's gate (xvco.pgateplate, 2000 um^2 of PMOS gate at about 50 uA) is not among the calibrated nodes
+and relaxes over about 7 ns. In a 30 ns run at tt on code 0 and 0.85 V the frequency rose 154 ppm above its final
+value at 8 to 10 ns and came back, while the bench's window read within 1 ppm of the last 4 ns. The bench's
+frequencies therefore hold to about 0.015%.
+
+### Walk bench windows
+
+Read from the walk bench's own runs at tt (code 13), a shorter window moved the walk. Against 33.0 mV over 1.5 to
+2.5 ns it read 3.1 mV less over 1.0 to 2.0 ns, 1.6 mV less over 1.2 to 2.2 ns and 0.6 mV less over 1.5 to 2.2 ns,
+and 0.6 mV more over 1.8 to 2.5 ns. The points are still settling, so the window stays. The cold curve now takes
+its 0.60 V point from the pick's run, which wrote the same file byte for byte, and the bench runs one transient
+fewer.
+
+### Divider bench step
+
+The divider bench steps at 2 ps in place of 1.25 ps. Its 16 GHz input is a source, so no tank sets a period that
+the trap rule could shift, and its figures are a count, a duty and a power. Hand runs of the bench's own decks
+with only the step changed gave these figures at slow and -40 C, where the converter's duty lies farthest from 50%
+(schematic).
+
+| Step | duty_pct | duty_min_pct | duty_max_pct | Power (uW) | Time points |
+|---|---|---|---|---|---|
+| 0.625 ps | 53.563 | 53.107 | 53.894 | 393.83 | 21937 |
+| 1.25 ps | 53.565 | 53.020 | 53.860 | 393.83 | 10977 |
+| 1.6 ps | 53.563 | 52.969 | 53.851 | 393.84 | 8579 |
+| 2.0 ps | 53.562 | 52.936 | 53.845 | 393.84 | 6867 |
+| 2.5 ps | 53.624 | 53.310 | 54.653 | 395.39 | 5497 |
+
+At 2.5 ps the least and largest duty moved by 0.29 and 0.79 % and the power by 1.6 uW, so that step was not kept.
+At 2 ps the least duty moves by 0.084 %, as far as the 1.25 ps figure already lies from the 0.625 ps one (0.087
+%), and the mean that the row judges moves by 0.003 %. At tt and 125 C the least duty read 49.405, 49.409 and
+49.420 % at 0.625, 1.25 and 2 ps.
+
+
+
 ## Sign-off configuration
 
 ### Mismatch rows judged at typical alone
