@@ -674,12 +674,15 @@ check gave the same result in 957 s and 2440 CPU seconds. The whole run has not 
 
 ### Oscillator points not shortened
 
-The vco bench spends its CPU time in transient steps. A point takes 1.5 ms a step at the 1.25 ps ceiling with
-about three Newton iterations a step, and its operating point about ten iterations, so the time follows the
-simulated length (164 points of 2 ns and 18 ns of calibration a corner). The trap rule's own frequency error fixes
-the step, and a point at tt on code 0 and 0.35 V read 0.41% lower at 2.5 ps than at 1.25 ps. KLU refused the
-deck's .ic, and reltol=2e-3 left 4904 of 4959 iterations. Only shorter points could bring the bench to 12 CPU
-minutes a corner, about 55% of its CI figure at fast.
+The vco bench spends its CPU time in transient steps. A point takes 1.5 to 1.9 ms a step (hand runs of its decks,
+with the machine's load) at the 1.25 ps ceiling with about three Newton iterations a step, and its operating point
+about ten iterations, so the time follows the simulated length (164 points of 2 ns and 18 ns of calibration a
+corner). The trap rule's own frequency error fixes the step, and a point at tt on code 0 and 0.35 V read 0.41%
+lower at 2.5 ps than at 1.25 ps. KLU refused the deck's .ic and stopped, and reltol=2e-3 left 4904 of 4959
+iterations. Only shorter points could bring the bench to 12 CPU minutes a corner, about 55% of its CI figure at
+fast. The bench as it stands took 423, 598 and 540 CPU seconds at tt, slow and fast on this machine (`signoff sim`
+with two workers, at a load of 3 to 8), against 18.5, 20.1 and 21.8 CPU minutes in the clean-clone CI run, where
+every core was busy.
 
 Shorter windows were read from the bench's own runs, since a run to an earlier stop takes the same steps up to it.
 The table gives the change of each figure against the bench's window of 1 to 2 ns (MHz/V, and MHz for fmin;
