@@ -358,3 +358,23 @@ def charge_zero(skews, charges, reach=1.0):
         raise MeasureError(f"the zero at {found * 1e12:.2f} ps lies more than {reach:g} spans outside "
                            f"{skews.min() * 1e12:.2f} to {skews.max() * 1e12:.2f} ps")
     return float(found), bool(beyond > 0)
+
+
+def edges_after(time, value, level, start):
+    """Crossings of level in either direction after start. The trace must run on past start."""
+    time, value = _trace(time, value)
+    if not np.isfinite(start) or not time[0] <= start < time[-1]:
+        raise MeasureError(f"the trace from {time[0]:.4g} to {time[-1]:.4g} s does not run past {start:.4g} s")
+    found = np.concatenate([crossings(time, value, level, edge) for edge in ("rise", "fall")])
+    return int(np.count_nonzero(found > start))
+
+
+def mean_after(time, value, start):
+    """Time average of value from start to the end of the trace."""
+    time, value = _trace(time, value)
+    if not np.isfinite(start) or not time[0] <= start < time[-1]:
+        raise MeasureError(f"the trace from {time[0]:.4g} to {time[-1]:.4g} s does not run past {start:.4g} s")
+    inside = time > start
+    times = np.concatenate([[start], time[inside]])
+    values = np.concatenate([[np.interp(start, time, value)], value[inside]])
+    return float(np.trapezoid(values, times) / (times[-1] - times[0]))

@@ -480,3 +480,53 @@ def test_step_response_refuses_a_garbled_trace():
     volts[500] = np.nan
     with pytest.raises(measure.MeasureError):
         measure.step_response(time, volts, 100e-9, 5e-6, 2e-9, 100)
+
+
+# EDGES AFTER A STOP
+def stopped_clock(first, step=1e-12):
+    """A 1 GHz clock that starts at level first, stops at 10.25 ns and makes one more edge at 20 ns."""
+    time = np.arange(0.0, 30e-9, step)
+    running = np.where(((time * 1e9) % 1.0) < 0.5, first, 1.2 - first)
+    held = running[np.searchsorted(time, 10.25e-9)]
+    return time, np.where(time < 10.25e-9, running, np.where(time < 20e-9, held, 1.2 - held))
+
+
+@pytest.mark.parametrize("first", [0.0, 1.2])
+def test_edges_after_counts_both_directions_in_either_order(first):
+    time, value = stopped_clock(first)
+    assert measure.edges_after(time, value, 0.6, 10.4e-9) == 1
+    assert measure.edges_after(time, value, 0.6, 5.2e-9) == 11
+    assert measure.edges_after(time, value, 0.6, 20.5e-9) == 0
+
+
+def test_edges_after_sees_a_clock_that_runs_on():
+    time, value = square(300e6, 200e-9)
+    assert measure.edges_after(time, value, 0.6, 50.5e-9) == 89
+
+
+@pytest.mark.parametrize("time, value, start", [
+    ([0.0, 1e-9, 2e-9], [0.0, 1.2, 0.0], 2e-9),
+    ([0.0, 1e-9, 2e-9], [0.0, 1.2, 0.0], -1e-9),
+    ([0.0, 1e-9, 2e-9], [0.0, 1.2, 0.0], float("nan")),
+    ([0.0, 2e-9, 1e-9], [0.0, 1.2, 0.0], 0.5e-9),
+    ([0.0, 1e-9, 2e-9], [0.0, float("nan"), 0.0], 0.5e-9),
+    ([], [], 0.0),
+])
+def test_edges_after_refuses_a_short_or_garbled_trace(time, value, start):
+    with pytest.raises(measure.MeasureError):
+        measure.edges_after(time, value, 0.6, start)
+
+
+def test_mean_after_of_a_known_settling():
+    time = np.linspace(0.0, 100e-9, 10001)
+    value = 1.2 * (1 - np.exp(-time / 10e-9))
+    expected = 1.2 - 1.2 * 10e-9 * (np.exp(-5.0) - np.exp(-10.0)) / 50e-9
+    assert measure.mean_after(time, value, 50e-9) == pytest.approx(expected, rel=1e-6)
+    assert measure.mean_after(time, 1.2 - value, 50e-9) == pytest.approx(1.2 - expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("start", [100e-9, -1e-9, float("inf")])
+def test_mean_after_refuses_a_start_outside_the_trace(start):
+    time = np.linspace(0.0, 100e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_after(time, np.zeros_like(time), start)
