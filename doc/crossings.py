@@ -5,7 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/crossings.toml"
-BENCHES = ("bias", "pump", "window", "johnson", "divider", "outbuf", "vco")
+BENCHES = ("bias", "pump", "window", "johnson", "refidle", "divider", "outbuf", "vco")
 COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 
 
