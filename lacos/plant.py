@@ -160,6 +160,11 @@ class Plant:
         self.pfd = 0  # +1 up, -1 down
         self.reference_running = True
         self.stop_level = None  # stop the reference once clk_ref4 is at this level
+        # With the reference stopped, clk_ref4 is frozen, or runs on at this multiple of its rate with no
+        # reference edge at the PFD, as a divider clocked from a receiver resting at mid-supply would.
+        self.idle_rate = None
+        self.free_edge = None  # time of the next clk_ref4 edge while it runs on
+        self.stopped_at = None  # time of the last stop of the reference
         self.fixed = None  # feedback frequency that ignores the loop, for capture tests
         self.early = 0
         self.sent = {}  # comparator levels last sent
@@ -229,9 +234,12 @@ class Plant:
         events = []
         end = self.now + self.period
         if self.stop_level is not None and self.clk_ref4 == self.stop_level:
-            self.reference_running, self.stop_level = False, None
+            self.reference_running, self.stop_level, self.stopped_at = False, None, self.now
         if self.reference_running:
+            self.free_edge = None
             self._reference_edge(events)
+        elif self.idle_rate:
+            self._free_edges(events, end)
         while True:
             span = self._time_to_edge(end - self.now)
             if span is None:
@@ -267,6 +275,17 @@ class Plant:
         if early != self.early:
             self.early = early
             events.append((self.now + self.sampler_delay, "early", early))
+
+    def _free_edges(self, events, end):
+        """clk_ref4 edges up to end while it runs on at idle_rate times its rate, each counted as two reference
+        edges so that clk_ref4's level follows."""
+        spacing = 2 * self.period / self.idle_rate
+        if self.free_edge is None:
+            self.free_edge = self.now + spacing
+        while self.free_edge < end:
+            events.append((self.free_edge, "clk_ref4", 1 - self.clk_ref4))
+            self.references += 2
+            self.free_edge += spacing
 
     def _feedback_edge(self, events):
         before = JOHNSON[self.edges % 4]

@@ -44,16 +44,20 @@ module lacos_logic
 
   // REFERENCE WATCHDOG
   logic no_ref, no_ref_ref, no_ref_p;
-  logic [1:0] ref_count;
+  logic [REF_COUNT_BITS-1:0] ref_count, ref_next, ref_gray;
 
-  // In lock fb4 and clk_ref4 rise together. A toggle that flipped on every clk_ref4 edge would change right
-  // at every sampling edge of the watchdog, which could then see it still for many cycles, so it flips on
-  // every second edge and each flip is seen within one fb4 cycle.
+  assign ref_next = ref_count + 1'b1;
+
   always_ff @(posedge clk_ref4 or negedge rst_ref_n)
-    if (!rst_ref_n) ref_count <= '0;
-    else ref_count <= ref_count + 1'b1;
+    if (!rst_ref_n) begin
+      ref_count <= '0;
+      ref_gray <= '0;
+    end else begin
+      ref_count <= ref_next;
+      ref_gray <= ref_next ^ (ref_next >> 1);
+    end
 
-  lacos_watchdog u_watchdog (.fb4(fb4), .rst_n(rst_fb_n), .ref_toggle(ref_count[1]), .no_ref(no_ref));
+  lacos_watchdog u_watchdog (.fb4(fb4), .rst_n(rst_fb_n), .ref_gray(ref_gray), .no_ref(no_ref));
   lacos_sync u_no_ref_ref (.clk(clk_ref4), .rst_n(rst_ref_n), .d(no_ref), .q(no_ref_ref));
   lacos_sync u_no_ref_p (.clk(pclk), .rst_n(rst_p_n), .d(no_ref), .q(no_ref_p));
 

@@ -132,6 +132,29 @@ def test_a_stopped_reference_pulls_down_and_stops_at_its_level():
     assert plant.vctrl < start - 0.1
 
 
+@pytest.mark.parametrize("level", [0, 1])
+def test_a_stopped_reference_can_leave_clk_ref4_running_fast(level):
+    table = linear_table()
+    plant = Plant(table, table(8, 0.6) / 32)
+    plant.band, plant.preset, plant.pump_en = 8, 0, 1
+    for _ in range(100):
+        plant.step()
+    plant.idle_rate, plant.stop_level = 2.5, level
+    events = []
+    for _ in range(6):
+        events += plant.step()
+    assert not plant.reference_running and plant.stopped_at is not None
+    start = plant.vctrl
+    clocks = [event for event in events if event[1] == "clk_ref4" and event[0] > plant.stopped_at]
+    for _ in range(40):
+        clocks += [event for event in plant.step() if event[1] == "clk_ref4"]
+    levels = [event[2] for event in clocks]
+    assert levels[0] == 1 - level and all(a != b for a, b in zip(levels, levels[1:]))
+    spacing = np.diff([event[0] for event in clocks])
+    assert spacing == pytest.approx(np.full(spacing.size, 0.8 * plant.period), rel=1e-9)
+    assert plant.vctrl < start - 0.1
+
+
 @pytest.mark.parametrize("skew, code", [(4.1e-12, 37), (-4.1e-12, 26)])
 def test_sampler_turns_at_the_skew(skew, code):
     table = linear_table()

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import FallingEdge, ReadOnly, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -21,6 +21,8 @@ RATIO = 32
 LOCK_LOW, LOCK_HIGH = 0.50, 0.70
 OUTPUTS = ("band", "preset", "pump_en", "mon_code", "lock", "prdata", "pready")
 LIMIT_CYCLES = 12000  # clk_ref4 cycles from reset to lock or cal_fail
+FALSE_RATE = 2.5  # clk_ref4 running on from a receiver that rests at mid-supply
+FALSE_LIMIT_CYCLES = 16  # fb4 cycles from the stop to no_ref and the pump disabled
 STATUS, MONITOR, CTRL = 0x4, 0x8, 0x0
 INPUTS = {"psel": 0, "penable": 0, "pwrite": 0, "paddr": 0, "pwdata": 0}
 
@@ -455,6 +457,61 @@ async def reference_stop(dut):
         failures.append(f"STATUS reads {fields} at power-up with no reference")
     failures += harness.unknown
     record("reference_stop", "reference_stop_power_up", failures)
+
+
+async def times_of(signal, edge, found):
+    """Record the simulation time (fs) of every edge of a signal."""
+    while True:
+        await edge(signal)
+        found.append(get_sim_time("fs"))
+
+
+@cocotb.test()
+async def reference_fast(dut):
+    """After lock the reference stops and clk_ref4 runs on at 2.5 times its rate, as from a receiver resting at
+    mid-supply: no_ref and the pump disabled within 16 fb4 cycles, lock low, no_ref and lost_lock read from
+    STATUS, then relock on the same band once the reference returns."""
+    harness, figures = await cold_start(dut, table("tt"), 15.75e9)
+    if figures["outcome"] != "lock":
+        record("reference_fast", "reference_fast", ["no lock to start from"])
+        return
+    plant = harness.plant
+    band = plant.band
+    failures = []
+    flagged, disabled = [], []
+    watchers = [cocotb.start_soon(times_of(dut.u_logic.no_ref, RisingEdge, flagged)),
+                cocotb.start_soon(times_of(dut.pump_en, FallingEdge, disabled))]
+    plant.idle_rate, plant.stop_level = FALSE_RATE, 0
+    await wait_for(harness, lambda: not plant.reference_running, 100e-9, poll_ns=4)
+    stopped = harness.fs(plant.stopped_at)
+    await wait_for(harness, lambda: False, 0.5e-6)
+    fb4_period = 4 * plant.period * 1e15
+    delays = {}
+    for name, times in (("no_ref", flagged), ("pump_en", disabled)):
+        later = [time for time in times if time >= stopped]
+        delays[name] = (later[0] - stopped) / fb4_period if later else None
+        if delays[name] is None or delays[name] > FALSE_LIMIT_CYCLES:
+            failures.append(f"{name} did not change within {FALSE_LIMIT_CYCLES} fb4 cycles of the stop "
+                            f"({'never' if delays[name] is None else f'{delays[name]:.1f} cycles'})")
+    if int(dut.pump_en.value) != 0 or int(dut.lock.value) != 0:
+        failures.append("pump enabled or lock set with clk_ref4 running fast")
+    fields = status_fields(await apb_read(dut, STATUS))
+    if fields is None or not (fields["no_ref"] == 1 and fields["lost_lock"] == 1 and fields["lock"] == 0):
+        failures.append(f"STATUS reads {fields} with clk_ref4 running fast")
+    await wait_for(harness, lambda: False, plant.stopped_at + 2e-6 - plant.now)
+    plant.idle_rate, plant.reference_running = None, True
+    relocked = await wait_for(harness, lambda: int(dut.lock.value) == 1, 40e-6)
+    if not relocked or plant.band != band:
+        failures.append(f"no relock on band {band} within 40 us of the reference's return")
+    await apb_write(dut, STATUS, 1 << 3)
+    fields = status_fields(await apb_read(dut, STATUS))
+    if fields is None or fields["lost_lock"] != 0 or fields["no_ref"] != 0:
+        failures.append(f"STATUS reads {fields} after the reference's return and a clear")
+    for watcher in watchers:
+        watcher.cancel()
+    failures += harness.unknown
+    record("reference_fast", "reference_fast", failures,
+           **{f"{name}_fb4_cycles": None if delay is None else round(delay, 1) for name, delay in delays.items()})
 
 
 @cocotb.test()
