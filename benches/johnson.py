@@ -113,9 +113,10 @@ def body():
         "xref4 ref clk_ref4 ref_q1 vdd_ref4 0 tspcdiv4", "xfb4 fb fb4 fbq vdd_fb4 0 tspcdiv4",
         *(f"cin_{net} {net} 0 5f\ncw_{net} {net} 0 10f" for net in ("clk_ref4", "ref_q1", "fb4", "fbq")),
 
-        # The receiver's output rests near mid-supply, which leaves the reference ring's nine inversions all
-        # half on. Its operating point fails at -40 C with the house 1 Tohm shunt and converges with 10 Gohm,
-        # whose 0.1 nA moves a 2 fF dynamic node by under 0.1 mV in a 1 ns clock phase.
+        # A receiver output near mid-supply leaves the reference ring's nine inversions all half on, and that
+        # operating point fails at -40 C with the house 1 Tohm shunt and converges with 10 Gohm, whose 0.1 nA
+        # moves a 2 fF dynamic node by under 0.1 mV in a 1 ns clock phase. The receiver with hysteresis no
+        # longer rests there, but the shunt is kept.
         ".options method=trap rshunt=1e10",
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"tran 10p {STOP:.4e} 0 20p",

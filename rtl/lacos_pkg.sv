@@ -26,10 +26,10 @@ package lacos_pkg;
   // The reference toggle flips every second clk_ref4 cycle, and two synchroniser stages and the output flop
   // come on top, so no_ref rises within 16 fb4 cycles of the last clk_ref4 edge
   localparam int WATCHDOG_CYCLES = 10;
-  // A legal search leaves fb4 within 0.857 to 1.163 times clk_ref4 (the bank at either rail against 15.5 and
-  // 16.0 GHz at every corner), so the rate check reads clk_ref4 as false only beyond 25% either way, that is
-  // more than 40 or fewer than 24 cycles in 32. A clock 2.5 times too fast is seen within 6 cycles, and no_ref
-  // follows about 5 cycles later.
+  // A legal search leaves fb4 within 0.857 to 1.163 times clk_ref4 (every code of the oscillator tables at
+  // vctrl 0 to 1.2 V against 15.5 and 16.0 GHz), so the rate check reads clk_ref4 as false only beyond 25%
+  // either way, that is more than 40 or fewer than 24 cycles in 32. A clock 2.5 times too fast passes 40 after
+  // 6 cycles, and with the synchroniser no_ref comes within 16 fb4 cycles of its start.
   localparam int RATE_WINDOW_CYCLES = 32;
   localparam int RATE_FAST_COUNT = 40;
   localparam int RATE_SLOW_COUNT = 24;

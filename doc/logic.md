@@ -110,17 +110,33 @@ switched between them.
 
 ## Reference watchdog
 
-The watchdog runs on fb4, which keeps running when the reference stops. A toggle in the clk_ref4 domain flips
-on every second clk_ref4 edge, and the watchdog counts fb4 cycles in which its synchronised copy has not changed.
-After 10 such cycles it raises no_ref, which with the two synchroniser stages and the output flop comes within
-16 fb4 cycles of the last clk_ref4 edge. no_ref gates lock and pump_en directly at the outputs, reaches STATUS
-through its own synchroniser into pclk, and sets lost_lock there, so all three work with clk_ref4 stopped. At a
-power-up with no reference the clk_ref4 domain stays in reset, so preset stays high and the pump disabled, and
-no_ref is set once fb4 runs.
+The watchdog runs on fb4, which keeps running when the reference stops or when the reference divide-by-4 runs
+at a false rate. The clk_ref4 domain keeps a 4-bit Gray count of its cycles, and every bit passes two
+synchroniser stages into fb4, so each sample is one count or the next. The watchdog sets no_ref, from a flop,
+when either check below fails, and clears it once both pass.
 
-The toggle flips on every second edge rather than every edge because in lock fb4 and clk_ref4 rise together. A
-toggle that changed on every clk_ref4 edge would change right at every sampling edge of the watchdog, and the
-synchroniser could then read it as steady for many cycles.
+| Check | Fails when | Time to no_ref |
+|---|---|---|
+| quiet | the count's lowest Gray bit, which flips on every second clk_ref4 edge, has not changed for 10 fb4 cycles | within 16 fb4 cycles of the last clk_ref4 edge |
+| rate | more than 40 or fewer than 24 clk_ref4 cycles over the last 32 fb4 cycles | 9.1 fb4 cycles for a clk_ref4 2.5 times too fast (logic bench) |
+
+The rate check sums the count's step in each fb4 cycle over a sliding window of 32 fb4 cycles, with a step
+above 3 kept as 3, which still reads as fast. It is armed once the window has filled after the fb4 domain's
+reset, so an empty window never reads as slow. Its limits are 25% either way. A legal band search leaves fb4
+between 0.857 and 1.163 times clk_ref4, taking every code of the oscillator tables at vctrl from 0 to 1.2 V
+against targets of 15.5 and 16.0 GHz, and lock leaves them equal, so neither can set no_ref. A reference outside
+that range, or a divider running free behind a receiver that rests at mid-supply, does. When the reference
+returns after a stop, the quiet check passes at once and the rate check after about 24 fb4 cycles.
+
+no_ref gates lock and pump_en directly at the outputs, reaches STATUS through its own synchroniser into pclk,
+and sets lost_lock there, so all three work with clk_ref4 stopped or false. It also reaches the sequencer
+through a synchroniser into clk_ref4, and in lock the sequencer then drops lock and returns to lock detection on
+the same band. At a power-up with no reference the clk_ref4 domain stays in reset, so preset stays high and the
+pump disabled, and no_ref is set once fb4 runs.
+
+The quiet check watches a bit that flips on every second clk_ref4 edge rather than every edge because in lock
+fb4 and clk_ref4 rise together. A bit that changed on every clk_ref4 edge would change right at every sampling
+edge of the watchdog, and the synchroniser could then read it as steady for many cycles.
 
 ## Monitor sweep
 
@@ -153,7 +169,7 @@ Reads return zero elsewhere. Read data is registered in the setup phase and prea
 |---|---|---|---|
 | fb4 | clk_ref4 | Gray counters, Johnson bits | two stages on every bit |
 | fb4 | clk_ref4, pclk | no_ref | two stages each |
-| clk_ref4 | fb4 | watchdog toggle | two stages |
+| clk_ref4 | fb4 | Gray count of clk_ref4 cycles (4 bits) | two stages on every bit |
 | clk_ref4 | pclk | lock, cal_done, cal_fail, band, reading, valid | held bus qualified by a request toggle (two stages), acknowledged back (two stages) |
 | clk_ref4 | pclk | loss of lock | toggle, two stages |
 | pclk | clk_ref4 | start, monitor_start | toggles, two stages, edge detected |
@@ -169,7 +185,8 @@ below places, routes and times the logic.
 The cocotb bench (benches/logic.py, bench logic in the sign-off configuration) runs the logic in Icarus inside a
 testbench that plays the edges of a plant model (lacos/plant.py). The plant advances the house loop model's
 filter edge by edge with a tri-state PFD, a 35 uA pump that preset ties to vmid and that pump_en gates, R 10 kohm,
-C1 73 pF and C2 4.2 pF. It takes the oscillator from tables of f(code, vctrl) that the vco bench makes
+C1 73 pF and C2 4.2 pF. When a case stops the reference, clk_ref4 either freezes at a level or runs on at a
+given multiple of its rate with no reference edge at the PFD, as each case chooses. It takes the oscillator from tables of f(code, vctrl) that the vco bench makes
 (tests/cases/oscillator_CORNER_TEMP.csv, from `make tables`), and models the window comparators with 10 mV of
 hysteresis and the monitor's sampler with 0.8 ps steps and Gaussian noise. The counters get a clock-to-output
 delay of 300 ps in this simulation only (define LACOS_COUNTER_DELAY), since in zero-delay simulation the
@@ -183,6 +200,7 @@ counters change together with the Johnson bits and the capture hazard never show
 | band_step_slow | sixteen targets across the band step nearest 15.75 GHz at slow (thirteen evenly spaced from end to end, one count either side of the midpoint and half a count above it): lock inside 0.50 to 0.70 V or cal_fail within 12000 cycles |
 | outside_bank | targets 3% above and below the bank end in cal_fail, read from STATUS, with the pump disabled |
 | reference_stop | reference stopped low and high for 2 us in lock: lock low within 0.5 us, pump disabled, no_ref and lost_lock read from STATUS, relock on the same band, lost_lock cleared; power-up with no reference: every output known, pump disabled, no_ref read |
+| reference_fast | after lock the reference stops and clk_ref4 runs on at 2.5 times its rate: no_ref set and pump_en low within 16 fb4 cycles of the stop, lock low, no_ref and lost_lock read from STATUS, relock on the same band within 40 us of the reference's return, lost_lock cleared |
 | count_capture | fb4 0.87% faster than clk_ref4, so each capture edge lands 0.87% of an fb4 period further on: every captured edge count within one count of the true count |
 | temperature_walk | lock with the slow table at -40 C, then a 20 us ramp to the slow table at 125 C with the band frozen: lock held and lost_lock clear |
 | monitor_sweep | five static errors from -12.3 to +11.6 ps: reading within one step of the sampler's mean error |
@@ -192,12 +210,14 @@ logic_bench row holds at zero. A test that raises, or writes fewer results than 
 and the bench exits non-zero when the simulation cannot run.
 
 We ran the bench alone with `signoff sim signoff/lacos.toml logic` on the RTL of this note and the four tables
-(vco bench, schematic, at tt 27 C, slow 125 C, fast -40 C and slow -40 C). It wrote 74 case results with no
-failed check in 122 CPU seconds. Every cold start locked in 2704 cycles without a move, the inner-move case in
-3662 cycles, the lock point stayed between 0.524 and 0.669 V, the count_capture case read every one of 612
+(vco bench, schematic, at tt 27 C, slow 125 C, fast -40 C and slow -40 C). It wrote 75 case results with no
+failed check in 69 CPU seconds. Every cold start locked in 2704 cycles without a move, the inner-move case in
+3662 cycles, the lock point stayed between 0.523 and 0.669 V, the count_capture case read every one of 612
 captures right with steps of 0.67% of the fb4 period at most, lock dropped 97.5 ns after the reference stopped,
-and the temperature ramp moved the lock point from 0.590 to 0.644 V (+53 mV) with lock held. With the planted
-fault (tests/faults/neighbour_keeps_worse.patch) applied to a copy, the same bench failed 49 checks.
+no_ref and the pump's disable came 9.1 fb4 cycles after clk_ref4 began to run 2.5 times too fast, and the
+temperature ramp moved the lock point from 0.626 to 0.669 V (+43 mV) with lock held. The reference_fast case
+failed 4 checks on the watchdog without its rate check. The planted fault (tests/faults/neighbour_keeps_worse.patch)
+was not rerun on this RTL. On the RTL before the rate check, the bench failed 49 checks with it.
 
 ## Flow
 
@@ -252,21 +272,24 @@ corner and the detailed router's last violation count, which must agree with its
 take the worse corner. The bench exits non-zero when the flow or a timing run fails, or when a figure can't be
 read.
 
-The figures below are from `signoff sim signoff/lacos.toml flow --corner tt` on the routed layout with its
-extracted parasitics. Each row of the specification is met.
+The figures below are from `signoff sim signoff/lacos.toml flow` on the routed layout of the RTL with the
+watchdog's rate check, with its extracted parasitics. Each row of the specification is met.
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
-| Worst setup slack (ns) | 1.222 | 1.685 | flow_setup, at least 0 |
-| Worst hold slack (ns) | 0.266 | 0.082 | flow_hold, at least 0 |
+| Worst setup slack (ns) | 1.216 | 1.682 | flow_setup, at least 0 |
+| Worst hold slack (ns) | 0.251 | 0.081 | flow_hold, at least 0 |
 | Violations after detailed routing | 0 | | flow_violations, at most 0 |
 
-The worst setup path is the 2 ns bound on the status handshake's held bus into pclk. By group, the worst setup
-slacks at slow are 2.38 ns for recovery, 2.85 ns in clk_ref4, 3.27 ns in fb4 and 4.70 ns in pclk. The worst
-hold path is between the two stages of a synchroniser in clk_ref4 at fast. The design has 2206 standard cells
-(40,278 um2, fill excluded), of which 384 are flip-flops and 122 clock buffers, at 47% of the core. A hand check
-of the same layout with report_parasitic_annotation found every loaded net annotated. The 80 drivers without
-parasitics are the clock tree's dummy loads and the 29 unused bits of pwdata.
+The worst setup path is the 2 ns crossing bound from the watchdog's no_ref flop to the pump_en output. By
+group, the worst setup slacks at slow are 2.54 ns for recovery, 2.18 ns in clk_ref4, 3.23 ns in fb4 and 4.81 ns
+in pclk. The worst hold path is between two stages of the watchdog's window history in fb4 at fast. The design
+has 2387 standard cells (46,447 um2, fill excluded), of which 476 are flip-flops and 116 clock buffers, at 47%
+of the core. A hand check
+of the layout before the rate check with report_parasitic_annotation found every loaded net annotated, and the
+80 drivers without parasitics were the clock tree's dummy loads and the 29 unused bits of pwdata. It was not
+repeated on this layout.
 
-Two runs of the bench took 539 and 521 CPU seconds (6.0 minutes of wall time each on two cores), of which
-detailed routing took 5.8 CPU minutes and global routing with its pin access 0.9. Its bound in the sign-off configuration is 20 minutes.
+This run took 430 CPU seconds and 6.1 minutes of wall time on two cores. Two runs before the rate check took
+539 and 521 CPU seconds (6.0 minutes of wall time each), of which detailed routing took 5.8 CPU minutes and
+global routing with its pin access 0.9. Its bound in the sign-off configuration is 20 minutes.
