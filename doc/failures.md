@@ -136,7 +136,7 @@ level of its only resistor, so a bench whose source starts at its mean starts wi
 state, as before. The output inverters are unchanged.
 
 With 8 mismatch samples the refidle bench now reads no clk_ref4 edge after 50 ns at tt, slow and fast, with ref at
-0 V after a stop at the mean, high or open and at vdd after a stop low. Each sample took 14 to 25 CPU seconds for
+0 V after a stop at the mean, high or open and at vdd after a stop low. Each sample took 13 to 25 CPU seconds for
 all four stops. The johnson bench with the new receiver meets its rows at tt, slow and fast with the same figures
 as before (duty 49.37 to 49.41, 49.11 to 49.18 and 49.52 to 49.56%).
 

@@ -216,8 +216,9 @@ failed check in 69 CPU seconds. Every cold start locked in 2704 cycles without a
 captures right with steps of 0.67% of the fb4 period at most, lock dropped 97.5 ns after the reference stopped,
 no_ref and the pump's disable came 9.1 fb4 cycles after clk_ref4 began to run 2.5 times too fast, and the
 temperature ramp moved the lock point from 0.626 to 0.669 V (+43 mV) with lock held. The reference_fast case
-failed 4 checks on the watchdog without its rate check. The planted fault (tests/faults/neighbour_keeps_worse.patch)
-was not rerun on this RTL. On the RTL before the rate check, the bench failed 49 checks with it.
+failed 4 checks on the watchdog without its rate check. With the planted fault
+(tests/faults/neighbour_keeps_worse.patch) applied to a copy, the same bench, run by hand on the copy, failed 48
+checks.
 
 ## Flow
 
