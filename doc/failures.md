@@ -121,28 +121,30 @@ At the slow-and-cold crossing (ss, 1.14 V, -40 C) the tspcdiv bench stopped befo
 
 The receiver was AC coupled and biased by a resistor from its first inverter's output to its input, so with its
 source stopped every inverter drifted back to its trip point and ref rested near mid-supply (0.632 V at tt). The
-TSPC divide-by-4 on ref then ran free at about 300 MHz. The refidle bench (`signoff sim signoff/lacos.toml
-refidle --corner tt --samples 0`, schematic, the old receiver) counted 60, 53, 53 and 59 clk_ref4 edges later
-than 50 ns after the source stopped at its mean, high, low and open (225 in all), and a first hand run of the same
-stops, with the whole monitor cell on ref, saw clk_ref4 rise again 32.3 ns after a stop at the mean and then every 3.3 to 3.4 ns. The watchdog on fb4
-saw clk_ref4 toggle and never set no_ref.
+TSPC divide-by-4 on ref then ran free at about 300 MHz. The refidle bench (`signoff sim signoff/lacos.toml refidle
+--corner tt --samples 0`, schematic, the old receiver) counted 60, 53, 53 and 59 clk_ref4 edges later than 50 ns
+after the source stopped at its mean, high, low and open (225 in all), and a first hand run of the same stops, with
+the whole monitor cell on ref, saw clk_ref4 rise again 32.3 ns after a stop at the mean and then every 3.3 to 3.4
+ns. The watchdog on fb4 saw clk_ref4 toggle and never set no_ref.
 
-The input is now biased through 50 kohm from a replica of the first inverter with its input and output joined,
-and a weak inverter from second drives first back through 6 kohm, so the first inverter has hysteresis. The
-replica's trip point lies inside the hysteresis band, with the thresholds 52 to 91 mV either side of it over the
-three corners with 8 mismatch samples (DC sweeps by hand), and 0.8 Vpp swamps it. Once the source stops, bias returns to the
-replica's level and first, second and ref stay at the rails they last had. The bias node's mean is still the DC
+The input is now biased through 50 kohm from a replica of the first inverter with its input and output joined, and
+a weak inverter from second drives first back through 6 kohm, so the first inverter has hysteresis. The replica's
+trip point lies inside the hysteresis band, with the thresholds 52 to 91 mV either side of it over the three
+corners with 8 mismatch samples (DC sweeps by hand), and 0.8 Vpp swamps it. Once the source stops, bias returns to
+the replica's level and first, second and ref stay at the rails they last had. The bias node's mean is still the DC
 level of its only resistor, so a bench whose source starts at its mean starts with the receiver at its running
 state, as before. The output inverters are unchanged.
 
-With 8 mismatch samples the refidle bench now reads no clk_ref4 edge after 50 ns at tt, slow and fast, with ref at
-0 V after a stop at the mean, high or open and at vdd after a stop low. Each sample took 13 to 25 CPU seconds for
-all four stops. The johnson bench with the new receiver meets its rows at tt, slow and fast with the same figures
-as before (duty 49.37 to 49.41, 49.11 to 49.18 and 49.52 to 49.56%).
+The refidle bench loads ref with the PFD held in reset, the divide-by-4 and the monitor's reference line at code
+32, whose input buffer is the monitor's only load on ref, with 20 fF for the sampler's input behind it. With 8
+mismatch samples it now reads no clk_ref4 edge after 50 ns at tt, slow and fast, with ref at 0 V after a stop at
+the mean, high or open and at vdd after a stop low. Each sample took 13 to 25 CPU seconds for all four stops. The
+johnson bench with the new receiver meets its rows at tt, slow and fast with the same figures as before (duty 49.37
+to 49.41, 49.11 to 49.18 and 49.52 to 49.56%).
 
-The cost on ref's edges, from the refrx block bench (benches/blocks/refrx.sp, 80 ps edges, schematic, no
-mismatch, run by hand), is below. Delay runs from the source crossing its mean to ref's rise at vdd/2, and rise
-and fall are 10 to 90%. The figures are equal at 484.375 and 500 MHz within 0.3 ps.
+The cost on ref's edges, from the refrx block bench (benches/blocks/refrx.sp, 80 ps edges, schematic, no mismatch,
+run by hand), is below. Delay runs from the source crossing its mean to ref's rise at vdd/2, and rise and fall are
+10 to 90%. The figures are equal at 484.375 and 500 MHz within 0.3 ps.
 
 | Corner | Delay (ps) | Rise (ps) | Fall (ps) | Duty at 484.375 and 500 MHz (%) |
 |---|---|---|---|---|
@@ -155,8 +157,8 @@ and fall are 10 to 90%. The figures are equal at 484.375 and 500 MHz within 0.3 
 
 With the block bench's 0.8 Vpp sine the delay grows by 30 to 42 ps (270.4, 327.0 and 215.2 ps at 500 MHz), since
 the band's edge is reached later on a slow slope, and the duty moves to 50.2 to 50.6%. The receiver draws 58.9,
-47.7 and 81.9 uA running at 500 MHz (41.2, 37.7 and 45.3 before), most of the rise being the replica, and 54 to
-56, 35 to 36 and 96 to 101 uA stopped (99, 63 and 179 before, with all three inverters at mid-supply).
+47.7 and 81.9 uA running at 500 MHz (41.2, 37.7 and 45.3 before), most of the rise being the replica, and 54 to 56,
+35 to 36 and 96 to 101 uA stopped (99, 63 and 179 before, with all three inverters at mid-supply).
 
 Two attempts came first:
 - A resistor from a keeper inverter on first back to the bias node, beside the old feedback resistor, made the
@@ -167,23 +169,23 @@ Two attempts came first:
 - A keeper inverter from second with 0.5 um long gates and no resistor gave the band, but its gates on second
   slowed ref's rise by 2.1 to 3.5 ps at tt, so the keeper is now a narrow short inverter behind a resistor.
 
-With no input at all the operating point can land on the unstable balance of the hysteresis loop (ref 1.15 V at
-tt in a DC run of the receiver alone). Any disturbance resolves it, and the benches start from a running source.
+With no input at all the operating point can land on the unstable balance of the hysteresis loop (ref 1.15 V at tt
+in a DC run of the receiver alone). Any disturbance resolves it, and the benches start from a running source.
 
 ### One clk_ref4 edge at the fast and hot crossing (open)
 
 At the fast-and-hot-at-low-supply crossing (ff, 1.14 V, 125 C, bcs passives) the refidle bench with 8 mismatch
-samples reads one clk_ref4 edge in every sample, after the stop low, 84.6 ns after the stop in sample 1
-(`signoff sim crossings/crossings.toml refidle --corner fast_hot_low --samples 8`). ref is held at vdd there, and
-the TSPC divider's dynamic nodes leak until its state flips once. With ref held low (the other three stops) no
-edge comes, and the slow_cold, ss_bcs and ff_wcs crossings read none. By its count the watchdog's rate check keeps
-no_ref set through a single stray edge, since 1 clk_ref4 cycle in 32 fb4 cycles reads as slow (not simulated).
+samples reads one clk_ref4 edge in every sample, after the stop low, 84.6 ns after the stop in sample 1 (`signoff
+sim crossings/crossings.toml refidle --corner fast_hot_low --samples 8`). ref is held at vdd there, and the TSPC
+divider's dynamic nodes leak until its state flips once. With ref held low (the other three stops) no edge comes,
+and the slow_cold, ss_bcs and ff_wcs crossings read none. By its count the watchdog's rate check keeps no_ref set
+through a single stray edge, since 1 clk_ref4 cycle in 32 fb4 cycles reads as slow (not simulated).
 
-We tried a receiver whose bias sits above the band, through 10 kohm to the replica and 40 kohm to vdd, so that
-ref always rests low. At the same crossing it read no edge (hand run, no mismatch), but its crossings move to the
+We tried a receiver whose bias sits above the band, through 10 kohm to the replica and 40 kohm to vdd, so that ref
+always rests low. At the same crossing it read no edge (hand run, no mismatch), but its crossings move to the
 band's ends, which cost 24 to 49 ps of delay, 2.1 to 3.4 ps of rise and a duty of 46.2 to 48.0% at tt, slow and
-fast (38.3 to 38.8% with the sine), on the block bench by hand. Since ref's edge shape sets the PFD's zero of net charge, the hysteresis
-design was kept and the crossing is listed in signoff/pending.
+fast (38.3 to 38.8% with the sine), on the block bench by hand. Since ref's edge shape sets the PFD's zero of net
+charge, the hysteresis design was kept and the crossing is listed in signoff/pending.
 
 ## PFD and pump static offset
 
