@@ -23,7 +23,7 @@ EXPECTED = {
     "band_step_slow": 16,
     "outside_bank": 2,
     "reference_stop": 3,
-    "reference_fast": 1,
+    "reference_fast": 2,
     "count_capture": 1,
     "temperature_walk": 1,
     "monitor_sweep": 5,

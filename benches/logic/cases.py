@@ -23,6 +23,7 @@ OUTPUTS = ("band", "preset", "pump_en", "mon_code", "lock", "prdata", "pready")
 LIMIT_CYCLES = 12000  # clk_ref4 cycles from reset to lock or cal_fail
 FALSE_RATE = 2.5  # clk_ref4 running on from a receiver that rests at mid-supply
 FALSE_LIMIT_CYCLES = 16  # fb4 cycles from the stop to no_ref and the pump disabled
+STRAY_RATE = 1 / 40  # a stopped divide-by-4 that loses its state now and then by leakage
 STATUS, MONITOR, CTRL = 0x4, 0x8, 0x0
 INPUTS = {"psel": 0, "penable": 0, "pwrite": 0, "paddr": 0, "pwdata": 0}
 
@@ -470,7 +471,8 @@ async def times_of(signal, edge, found):
 async def reference_fast(dut):
     """After lock the reference stops and clk_ref4 runs on at 2.5 times its rate, as from a receiver resting at
     mid-supply: no_ref and the pump disabled within 16 fb4 cycles, lock low, no_ref and lost_lock read from
-    STATUS, then relock on the same band once the reference returns."""
+    STATUS, then relock on the same band once the reference returns. Then a stop with a stray clk_ref4 edge every
+    80 reference periods: no_ref held throughout."""
     harness, figures = await cold_start(dut, table("tt"), 15.75e9)
     if figures["outcome"] != "lock":
         record("reference_fast", "reference_fast", ["no lock to start from"])
@@ -512,6 +514,29 @@ async def reference_fast(dut):
     failures += harness.unknown
     record("reference_fast", "reference_fast", failures,
            **{f"{name}_fb4_cycles": None if delay is None else round(delay, 1) for name, delay in delays.items()})
+
+    # A stray clk_ref4 edge every 80 reference periods must not release no_ref between them.
+    failures = []
+    cleared = []
+    watcher = cocotb.start_soon(times_of(dut.u_logic.no_ref, FallingEdge, cleared))
+    plant.idle_rate, plant.stop_level = STRAY_RATE, 0
+    await wait_for(harness, lambda: not plant.reference_running, 100e-9, poll_ns=4)
+    set_by = harness.fs(plant.stopped_at) + FALSE_LIMIT_CYCLES * fb4_period
+    stray = plant.references
+    await wait_for(harness, lambda: False, 2e-6)
+    watcher.cancel()
+    edges = (plant.references - stray) // 2
+    if edges < 4:
+        failures.append(f"only {edges} stray clk_ref4 edges in 2 us")
+    if any(time > set_by for time in cleared) or int(dut.u_logic.no_ref.value) != 1:
+        failures.append("no_ref released between stray clk_ref4 edges")
+    if int(dut.pump_en.value) != 0:
+        failures.append("pump enabled with stray clk_ref4 edges")
+    plant.idle_rate, plant.reference_running = None, True
+    if not await wait_for(harness, lambda: int(dut.lock.value) == 1, 40e-6):
+        failures.append("no relock within 40 us of the reference's return")
+    failures += harness.unknown
+    record("reference_fast", "reference_stray", failures, stray_edges=edges)
 
 
 @cocotb.test()

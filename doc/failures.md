@@ -177,15 +177,28 @@ in a DC run of the receiver alone). Any disturbance resolves it, and the benches
 At the fast-and-hot-at-low-supply crossing (ff, 1.14 V, 125 C, bcs passives) the refidle bench with 8 mismatch
 samples reads one clk_ref4 edge in every sample, after the stop low, 84.6 ns after the stop in sample 1 (`signoff
 sim crossings/crossings.toml refidle --corner fast_hot_low --samples 8`). ref is held at vdd there, and the TSPC
-divider's dynamic nodes leak until its state flips once. With ref held low (the other three stops) no edge comes,
-and the slow_cold, ss_bcs and ff_wcs crossings read none. By its count the watchdog's rate check keeps no_ref set
-through a single stray edge, since 1 clk_ref4 cycle in 32 fb4 cycles reads as slow (not simulated).
+divider's dynamic nodes leak until its state flips once. With ref held low (the other three stops) no edge comes
+within the bench's 150 ns, and the slow_cold, ss_bcs and ff_wcs crossings read none. In the logic bench's
+reference_stray case (a stray clk_ref4 edge every 80 reference periods after a stop) the watchdog's rate check
+keeps no_ref set throughout, where the quiet check alone released it.
 
 We tried a receiver whose bias sits above the band, through 10 kohm to the replica and 40 kohm to vdd, so that ref
-always rests low. At the same crossing it read no edge (hand run, no mismatch), but its crossings move to the
-band's ends, which cost 24 to 49 ps of delay, 2.1 to 3.4 ps of rise and a duty of 46.2 to 48.0% at tt, slow and
-fast (38.3 to 38.8% with the sine), on the block bench by hand. Since ref's edge shape sets the PFD's zero of net
-charge, the hysteresis design was kept and the crossing is listed in signoff/pending.
+always rests low. At the same crossing it read no edge within the bench's 150 ns (hand run, no mismatch), but its
+crossings move to the band's ends, which cost 24 to 49 ps of delay, 2.1 to 3.4 ps of rise and a duty of 46.2 to
+48.0% at tt, slow and fast (38.3 to 38.8% with the sine), on the block bench by hand. Nor would it cure the
+divider: with ref held low at this crossing, here by the present receiver after a stop high, the divider's state
+node s0 drifts up as well, and clk_ref4 and the inverted state reach mid-supply about 400 ns after the stop (hand
+run to 400 ns).
+
+The divider holds a stopped clock only dynamically. With ref held high, a0 floats up through the clocked PMOS until
+the evaluate pair discharges b0. A weak PMOS keeper on b from s (0.15 um wide) put the flip off to 248 ns with a
+0.13 um gate but a0 still rose towards vdd, and a weak NMOS keeper on a from b (0.15/1 um) fought a's rise in every
+precharge phase and left b1 and s1 at intermediate levels, so neither was kept. At slow and 125 C the divider held
+both levels for 1 us with its nodes drifting by under 0.1 V (hand run).
+
+Since ref's edge shape sets the PFD's zero of net charge, the hysteresis receiver and the divider were kept and the
+crossing is listed in signoff/pending. A static divider, or a keeper that holds a from the divider's own state, is
+the next attempt.
 
 ## PFD and pump static offset
 

@@ -200,7 +200,7 @@ counters change together with the Johnson bits and the capture hazard never show
 | band_step_slow | sixteen targets across the band step nearest 15.75 GHz at slow (thirteen evenly spaced from end to end, one count either side of the midpoint and half a count above it): lock inside 0.50 to 0.70 V or cal_fail within 12000 cycles |
 | outside_bank | targets 3% above and below the bank end in cal_fail, read from STATUS, with the pump disabled |
 | reference_stop | reference stopped low and high for 2 us in lock: lock low within 0.5 us, pump disabled, no_ref and lost_lock read from STATUS, relock on the same band, lost_lock cleared; power-up with no reference: every output known, pump disabled, no_ref read |
-| reference_fast | after lock the reference stops and clk_ref4 runs on at 2.5 times its rate: no_ref set and pump_en low within 16 fb4 cycles of the stop, lock low, no_ref and lost_lock read from STATUS, relock on the same band within 40 us of the reference's return, lost_lock cleared |
+| reference_fast | after lock the reference stops and clk_ref4 runs on at 2.5 times its rate: no_ref set and pump_en low within 16 fb4 cycles of the stop, lock low, no_ref and lost_lock read from STATUS, relock on the same band within 40 us of the reference's return, lost_lock cleared; then a stop with a stray clk_ref4 edge every 80 reference periods (reference_stray): no_ref held and the pump disabled throughout, relock |
 | count_capture | fb4 0.87% faster than clk_ref4, so each capture edge lands 0.87% of an fb4 period further on: every captured edge count within one count of the true count |
 | temperature_walk | lock with the slow table at -40 C, then a 20 us ramp to the slow table at 125 C with the band frozen: lock held and lost_lock clear |
 | monitor_sweep | five static errors from -12.3 to +11.6 ps: reading within one step of the sampler's mean error |
@@ -209,16 +209,16 @@ The bench prints a line for each case and `failures`, the number of failed check
 logic_bench row holds at zero. A test that raises, or writes fewer results than it should, counts as failed,
 and the bench exits non-zero when the simulation cannot run.
 
-We ran the bench alone with `signoff sim signoff/lacos.toml logic` on the RTL of this note and the four tables
-(vco bench, schematic, at tt 27 C, slow 125 C, fast -40 C and slow -40 C). It wrote 75 case results with no
-failed check in 69 CPU seconds. Every cold start locked in 2704 cycles without a move, the inner-move case in
-3662 cycles, the lock point stayed between 0.523 and 0.669 V, the count_capture case read every one of 612
-captures right with steps of 0.67% of the fb4 period at most, lock dropped 97.5 ns after the reference stopped,
-no_ref and the pump's disable came 9.1 fb4 cycles after clk_ref4 began to run 2.5 times too fast, and the
-temperature ramp moved the lock point from 0.626 to 0.669 V (+43 mV) with lock held. The reference_fast case
-failed 4 checks on the watchdog without its rate check. With the planted fault
-(tests/faults/neighbour_keeps_worse.patch) applied to a copy, the same bench, run by hand on the copy, failed 48
-checks.
+We ran the bench alone with `signoff sim signoff/lacos.toml logic` on the RTL of this note and the four tables (vco
+bench, schematic, at tt 27 C, slow 125 C, fast -40 C and slow -40 C). It wrote 76 case results with no failed check
+in 80 CPU seconds. Every cold start locked in 2704 cycles without a move, the inner-move case in 3662 cycles, the
+lock point stayed between 0.523 and 0.669 V, the count_capture case read every one of 612 captures right with steps
+of 0.67% of the fb4 period at most, lock dropped 97.5 ns after the reference stopped, no_ref and the pump's disable
+came 9.1 fb4 cycles after clk_ref4 began to run 2.5 times too fast, no_ref held through 13 stray clk_ref4 edges,
+and the temperature ramp moved the lock point from 0.626 to 0.669 V (+43 mV) with lock held. On the watchdog
+without its rate check the reference_fast case failed 4 checks and reference_stray 1. With the planted fault
+(tests/faults/neighbour_keeps_worse.patch) applied to a copy, the same bench, run by hand on the copy before the
+reference_stray case was added, failed 48 checks.
 
 ## Flow
 
