@@ -479,7 +479,9 @@ bench never saw that case. The plant now lets each case choose whether clk_ref4 
 rate. In the new reference_fast case, clk_ref4 runs on at 2.5 times its rate after lock, and the old watchdog
 failed 4 checks (pump_en never dropped and STATUS read no_ref 0). The watchdog now also counts clk_ref4 cycles
 over a sliding window of 32 fb4 cycles and sets no_ref beyond 25% either way. The same case then sees no_ref and
-the pump disabled 9.1 fb4 cycles after the stop.
+the pump disabled 9.1 fb4 cycles after the stop. A stopped divider that leaks its state now and then gave the old
+watchdog a moment without no_ref at every second stray edge, and the reference_stray case (a stray edge every 80
+reference periods) now holds no_ref throughout.
 
 ### Plant skipped a feedback edge
 
