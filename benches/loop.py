@@ -1,5 +1,6 @@
 import argparse
 import json
+import os
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -54,8 +55,9 @@ def main():
         return
 
     # FITS
-    # Four simulations at a time, as many as the settling run, the twin and main runs and the detector fit below
-    corner = replace(corner, slots=threading.BoundedSemaphore(4))
+    # Four simulations at a time, as many as the settling run, the twin and main runs and the detector fit below,
+    # unless LOOP_SIMULATIONS gives fewer for a machine shared with other work
+    corner = replace(corner, slots=threading.BoundedSemaphore(int(os.environ.get("LOOP_SIMULATIONS", 4))))
     up, down, vmid, core_vdd = fits.fit_pump(corner)
     with schedule.SharedSearch(corner, vmid) as shared, ThreadPoolExecutor(2) as pool:
         code = pool.submit(shared.code, REFERENCE_HZ)
@@ -65,19 +67,21 @@ def main():
         code.result()
         tuning = fits.tune(corner, vmid, REFERENCE_HZ, shared.searched([REFERENCE_HZ]))
         blocks = fits.Blocks(up, down, vmid, core_vdd, reset_delay.result(), *resistance_c1_c2)
-    loop = blocks.loop(tuning.frequency, REFERENCE_HZ)
-    vlock = loop.lock_voltage(0.2, 1.0)
+    vlock = blocks.loop(tuning.frequency, REFERENCE_HZ).lock_voltage(0.2, 1.0)
+    window = fits.fit_window_load(corner, [vlock])[0]
+    loop = blocks.loop(tuning.frequency, REFERENCE_HZ, window)
 
     # SETTLING AND TRANSISTOR RUNS AND THE DETECTOR FIT, side by side in folders of their own
     ideal = tuple(filter(None, args.ideal.split(",")))
     bias = None if args.full_bias else (blocks.core_vdd, blocks.vmid)
     with ThreadPoolExecutor(3) as pool:
-        settling = pool.submit(closedloop.settle, corner.subfolder("settle"), tuning, first_ref, ideal, bias=bias)
+        settling = pool.submit(closedloop.settle, corner.subfolder("settle"), tuning, first_ref, ideal, bias=bias,
+                               window=window)
         transistor = None
         if not args.skip_transistor:
             transistor = pool.submit(closedloop.transistor_runs, corner.subfolder("transistor"), tuning.code, vlock)
-        skews, charges = fits.fit_detector(corner, vlock, first_ref, bias)
-        sensitivity, rest, charged, followed = fits.fit_dump(corner, vlock, first_ref, bias)
+        skews, charges, zero_charge = fits.fit_detector(corner, vlock, first_ref, bias)
+        sensitivity, rest, charged, followed = fits.fit_dump(corner, vlock, first_ref, zero_charge, bias)
         times, errors, voltages, zeros = settling.result()
         runs = transistor.result() if transistor else None
     icp = 0.5 * (blocks.up(vlock) + blocks.down(vlock))
@@ -94,6 +98,7 @@ def main():
                header="time_s error_s vctrl_v model_error_s")
     summary = {"code": tuning.code, "searched_hz": tuning.searched, "vmid": blocks.vmid, "vlock": vlock,
                "reset_delay": blocks.reset_delay, "resistance": blocks.resistance, "c1": blocks.c1, "c2": blocks.c2,
+               "window_load": window,
                "fit_hz": {str(point): hz for point, hz in tuning.points.items()}, "icp_up": blocks.up(vlock),
                "icp_down": blocks.down(vlock), "detector_skews": list(skews), "detector_charges": list(charges),
                "dump_sensitivity": sensitivity, "dump_rest": rest, "dump_charged": list(charged[::10]),
@@ -104,6 +109,7 @@ def main():
     print(f"lock_v = {vlock:.4f}")
     print(f"kvco_lock_mhz_v = {loop.gain(vlock) / 1e6:.1f}")
     print(f"reset_delay_ps = {blocks.reset_delay * 1e12:.1f}")
+    print(f"window_load_ff = {window * 1e15:.1f}")
     print(f"detector_zero_ps = {np.interp(0.0, charges, skews) * 1e12:.2f}")
     print(f"dump_sensitivity_ff_v = {sensitivity * 1e15:.1f}")
     print(f"settle_start_error_ps = {abs(errors[0]) * 1e12:.1f}")

@@ -33,6 +33,7 @@ def main():
     with schedule.SharedSearch(common, vmid) as shared, ThreadPoolExecutor(8) as pool:
         reset_delay = pool.submit(fits.fit_reset_delay, own, (core_vdd, vmid))
         resistance_c1_c2 = pool.submit(fits.fit_filter, own)
+        window_at_preset = pool.submit(fits.fit_window_load, own, [vmid], "fit_window_preset")
         codes = [pool.submit(shared.code, reference) for reference in references]
 
         def tune(index):
@@ -40,11 +41,14 @@ def main():
                 code.result()
             return fits.tune(common, vmid, references[index], shared.searched(references[:index + 1]))
 
+        # The cold starts hold one C2 for every target, so they take the window's load at vmid, where each
+        # of them starts.
         def cold_starts():
             for code in codes:
                 code.result()
             printed = output.held(coldstart.report, own, blocks.up, blocks.down, blocks.vmid, blocks.reset_delay,
-                                  blocks.resistance, blocks.c1, blocks.c2, shared.searched(references))
+                                  blocks.resistance, blocks.c1, blocks.c2 + window_at_preset.result()[0],
+                                  shared.searched(references))
             common.slots.release()
             return printed
 
@@ -54,14 +58,15 @@ def main():
         estimate = None
         for output_hz, reference, tuning in zip(RANGE_HZ, references, tunings):
             tuning = tuning.result()
-            loop = blocks.loop(tuning.frequency, reference)
-            vlock = loop.lock_voltage(0.0, 1.2)
+            vlock = blocks.loop(tuning.frequency, reference).lock_voltage(0.0, 1.2)
+            window = fits.fit_window_load(common, [vlock], f"fit_window{tuning.code}")[0]
+            loop = blocks.loop(tuning.frequency, reference, window)
             fc, margin = model.crossover(loop)
 
             # FIGURES (model, fitted at this corner)
             print(f"# {output_hz / 1e9:.1f} GHz: code {tuning.code}, lock at {vlock:.3f} V, "
                   f"Kvco {loop.gain(vlock) / 1e6:.0f} MHz/V, Icp {blocks.up(vlock) * 1e6:.1f} uA, "
-                  f"fc {fc / 1e6:.3f} MHz")
+                  f"window {window * 1e15:.0f} fF, fc {fc / 1e6:.3f} MHz")
             print(f"bandwidth_mhz = {model.bandwidth(loop) / 1e6:.3f}")
             print(f"phase_margin_deg = {margin:.2f}")
             if corner.name == "slow" and output_hz == RANGE_HZ[-1]:

@@ -1,5 +1,6 @@
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from time import sleep
 
 import numpy as np
 
@@ -7,7 +8,7 @@ from . import measure
 from .monitor import MID
 from .decks import bias_block, bias_equivalent
 from .stimuli import PERIOD, RATIO, REFERENCE_HZ, SOURCE_DELAY, band_sources, reference_source, sequencer, supplies
-from .spice import table
+from .spice import SimulationError, rawfile, table
 
 ROOT = Path(__file__).resolve().parents[1]
 LAG = 0.40e-9  # feedback behind the reference at the pfd when the runs start
@@ -16,7 +17,9 @@ SETTLE_STOP = 2.5e-6
 OSCILLATOR_STEP = 1.25e-12  # the oscillator fit's step, so the transistor run sees the fitted frequency
 SETTLED = 3.0e-9  # oscillator and dividers running in the transistor run
 ENABLE = 1.0e-9  # pump enable in the transistor run
-TRANSISTOR_CYCLES = 12.5
+COUNTED = 10  # reference cycles over which the transistor run's correction is read
+COUNTED_TAIL = 0.4e-9  # run past the last counted feedback edge
+POLL = 2.0  # seconds between reads of the twin's rawfile
 
 
 def top_level(vlock):
@@ -46,12 +49,14 @@ def edge_errors(data, vdd, ref="v(ref)", fb="v(fb)"):
 
 
 # SETTLING RUN
-def settle_body(tuning, first_ref, ideal=(), stop=SETTLE_STOP, bias=None):
+def settle_body(tuning, first_ref, ideal=(), stop=SETTLE_STOP, bias=None, window=0.0):
     """Every block on transistors but the oscillator and dividers, which are one behavioural phase integrator
     of the fitted cubic, and the bias block where bias gives its operating point (core_vdd, vmid).
 
     The bias block only sets DC levels in this run, and it is a third of each time step's cost, so with bias
-    given it enters as its pump reference device with the gate held at core_vdd, and vmid from a source."""
+    given it enters as its pump reference device with the gate held at core_vdd, and vmid from a source. The
+    window block's comparators do not switch here either, so their gates enter as window (F), the block's load
+    on vctrl at the lock point from fits.fit_window_load."""
     f3, f2, f1, f0 = np.pad(tuning.polynomial.coeffs, (4 - len(tuning.polynomial.coeffs), 0))
     phase0 = -(first_ref + LAG) * REFERENCE_HZ
     enable = first_ref - 0.3e-9
@@ -64,7 +69,7 @@ def settle_body(tuning, first_ref, ideal=(), stop=SETTLE_STOP, bias=None):
         "xrefrx ref_in ref vdd 0 refrx", "cw_ref ref 0 10f",
         f"xpfd ref fb rst up upb dn dnb vdd 0 {pfd}",
         f"xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 {pump}",
-        "xfilter vctrl 0 filter", "cw_vctrl vctrl 0 20f",
+        "xfilter vctrl 0 filter", "cw_vctrl vctrl 0 20f", *([f"cwindow vctrl 0 {window:.4e}"] if window else []),
         f"xosc vctrl fb vdd 0 oscdiv f0={f0:.8e} f1={f1:.8e} f2={f2:.8e} f3={f3:.8e} vfit=0.6 "
         f"fnominal={RATIO * REFERENCE_HZ:.8e} phase0={phase0:.6f}",
         "cw_fb fb 0 10f",
@@ -74,10 +79,10 @@ def settle_body(tuning, first_ref, ideal=(), stop=SETTLE_STOP, bias=None):
         "wrdata settle.dat v(ref) v(fb) v(vctrl) v(xfilter.nz)", ".endc"])
 
 
-def settle(corner, tuning, first_ref, ideal=(), stop=SETTLE_STOP, bias=None):
+def settle(corner, tuning, first_ref, ideal=(), stop=SETTLE_STOP, bias=None, window=0.0):
     """Phase error, vctrl and the filter's zero node at each reference edge from the first one that the PFD
     sees."""
-    corner.run("settle", "settling run", settle_body(tuning, first_ref, ideal, stop, bias), minutes=70)
+    corner.run("settle", "settling run", settle_body(tuning, first_ref, ideal, stop, bias, window), minutes=70)
     data = table(corner.folder / "settle.dat")
     times, errors, voltages = edges_from(data, corner.vdd, first_ref - 0.2e-9)
     return times, errors, voltages, np.interp(times, data["time"], data["v(xfilter.nz)"])
@@ -178,29 +183,31 @@ def transistor_runs(corner, code, vlock):
     Both runs must start from the same operating point, or the dividers can start in opposite states and the
     feedback moves by half a period. So the main run enables the pump at ENABLE, while the PFD is still reset,
     and every source is the same in both runs at time zero."""
-    stop = SETTLED + TRANSISTOR_CYCLES * PERIOD
+    # The first counted feedback edge falls within a period after SETTLED + LAG + 0.1 ns, so the twin runs to the
+    # last counted edge after the latest of them.
+    latest = SETTLED + LAG + 0.1e-9 + PERIOD
+    twin_stop = latest + COUNTED * PERIOD + COUNTED_TAIL
 
-    # The pilot is the twin's deck stopped just past the first counted feedback edge. It takes the same steps as
-    # the twin up to there, so it places the main run's reference as the whole twin would, and the twin and main
-    # runs then go side by side.
-    pilot_stop = SETTLED + LAG + PERIOD + 0.4e-9
-    corner.run("pilot", "transistor run, pump disabled, to the first counted edge",
-               transistor_body(corner, code, vlock, SOURCE_DELAY, pilot_stop, pilot_stop, False, name="pilot"),
-               minutes=30)
-    first, shift = reference_shift(table(corner.folder / "pilot.dat"), corner.vdd)
-
-    # Releasing the pfd just before the first counted reference edge lets it see that edge first.
+    # The twin writes its rawfile as it goes, and the main run starts once the twin has passed its first counted
+    # feedback edge, which places the main run's reference.
     with ThreadPoolExecutor(2) as pool:
-        runs = [pool.submit(corner.run, "twin", "transistor run, pump disabled",
-                            transistor_body(corner, code, vlock, SOURCE_DELAY, stop, stop, False), minutes=30),
-                pool.submit(corner.run, "main", "transistor run",
-                            transistor_body(corner, code, vlock, SOURCE_DELAY + shift, first - LAG - 0.3e-9, stop,
-                                            True), minutes=30)]
-        for run in runs:
+        twin_run = pool.submit(corner.run, "twin", "transistor run, pump disabled",
+                               transistor_body(corner, code, vlock, SOURCE_DELAY, twin_stop, twin_stop, False,
+                                               streamed=True), minutes=30, raw=True)
+        first, shift = reference_shift(streamed_past(corner.folder / "twin.raw", latest + 0.3e-9, twin_run),
+                                       corner.vdd)
+
+        # Releasing the pfd just before the first counted reference edge lets it see that edge first.
+        main_stop = first + COUNTED * PERIOD + COUNTED_TAIL
+        main_run = pool.submit(corner.run, "main", "transistor run",
+                               transistor_body(corner, code, vlock, SOURCE_DELAY + shift, first - LAG - 0.3e-9,
+                                               main_stop, True), minutes=30)
+        for run in (twin_run, main_run):
             run.result()
-    twin = table(corner.folder / "twin.dat")
-    if abs(reference_shift(twin, corner.vdd)[0] - first) > 0.1e-12:
-        raise measure.MeasureError("the twin's first counted feedback edge lies more than 0.1 ps from the pilot's")
+    twin, whole = rawfile(corner.folder / "twin.raw")
+    if not whole or abs(reference_shift(twin, corner.vdd)[0] - first) > 0.1e-12:
+        raise measure.MeasureError("the twin's rawfile is short, or its first counted feedback edge moved after "
+                                   "the main run was placed")
 
     # The reference only reaches the pfd and the disabled pump in the twin, so the twin's feedback edges are
     # measured against the main run's reference edges.
@@ -213,6 +220,26 @@ def transistor_runs(corner, code, vlock):
         times, errors = measure.phase_errors(reference, edges)
         results[name] = (times, errors, data)
     return results
+
+
+def streamed_past(path, until, run):
+    """The vectors of a rawfile that a running simulation writes, once they reach until (s). run is the future
+    of that simulation, whose failure, or an end short of until, raises."""
+    while True:
+        ended = run.done()
+        if ended:
+            run.result()
+        try:
+            data, _ = rawfile(path)
+            if data["time"][-1] >= until:
+                return data
+        except SimulationError:
+            if ended:
+                raise
+        if ended:
+            raise measure.MeasureError(f"{path.name} ends at {data['time'][-1] * 1e9:.2f} ns, short of "
+                                       f"{until * 1e9:.2f} ns")
+        sleep(POLL)
 
 
 def count_error(data, vdd):

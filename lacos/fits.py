@@ -4,7 +4,7 @@ import numpy as np
 from scipy import optimize
 
 from . import measure, model, search
-from .decks import bias_block, bias_equivalent
+from .decks import TAPS, bias_block, bias_equivalent
 from .netlist import bring_out
 from .oscillator import FIT_LEAST_EDGES, FIT_SETTLE, oscillator_body, read_frequency
 from .spice import table, values
@@ -20,6 +20,8 @@ DUMP_START = 20e-9
 DUMP_SPAN = 2.5e-6  # the settling run's length
 RECEIVER_SETTLED = 5e-9
 RECEIVER_STEP = 10e-12
+WINDOW_HZ = 1e6  # well inside the loop bandwidth, where the comparators' gates load vctrl as a capacitance
+WINDOW_OUTPUTS = ("above", "below", "above_inner", "below_inner")
 
 
 @dataclass
@@ -35,9 +37,11 @@ class Blocks:
     c1: float
     c2: float
 
-    def loop(self, frequency, reference):
-        return model.Loop(self.up, self.down, frequency, self.resistance, self.c1, self.c2, self.reset_delay,
-                          reference, RATIO)
+    def loop(self, frequency, reference, window=0.0):
+        """The loop at one band. window is the window block's load on vctrl at the lock point (fit_window_load),
+        which stands beside the filter's C2."""
+        return model.Loop(self.up, self.down, frequency, self.resistance, self.c1, self.c2 + window,
+                          self.reset_delay, reference, RATIO)
 
 
 @dataclass
@@ -131,6 +135,32 @@ def filter_values(time, volts):
     found, _ = optimize.curve_fit(lambda t, r, c1, c2: filter_response(t, r * 1e4, c1 * 1e-10, c2 * 1e-11),
                                   time[keep], volts[keep], p0=(1.0, 0.73, 0.42))
     return found[0] * 1e4, found[1] * 1e-10, found[2] * 1e-11
+
+
+def fit_window_load(corner, voltages, name="fit_window"):
+    """Capacitance (F) that the window block puts on vctrl at each control voltage: the imaginary part of its
+    input admittance at WINDOW_HZ, with the block on the bias block's ladder taps and ib_window as in the top
+    level. The comparators' input devices turn on near each tap, so the load is read at the voltages wanted
+    rather than interpolated."""
+    body = [supplies(), *bias_block(window=False), "xmpump ib_pump ib_pump 0 0 sg13_lv_nmos w=20u l=8u ng=2",
+            *(f"cw{tap} {tap} 0 20f" for tap in TAPS),
+            "xwindow vctrl vlo vlo_inner vhi_inner vhi ib_window " + " ".join(WINDOW_OUTPUTS) + " vdd 0 window",
+            *(f"cw_{name} {name} 0 10f" for name in WINDOW_OUTPUTS),
+            "vctrl vctrl 0 dc 0.6 ac 1", ".control"]
+    for index, volts in enumerate(voltages):
+        body += [f"alter vctrl dc = {volts:.5f}", f"ac lin 1 {WINDOW_HZ:.4e} {WINDOW_HZ:.4e}",
+                 f"let window_load{index} = -imag(i(vctrl)) / (2 * pi * {WINDOW_HZ:.4e})",
+                 f"print window_load{index}"]
+    log = corner.run(name, "window block load on vctrl", "\n".join(body + [".endc"]))
+    return window_loads(log, len(voltages))
+
+
+def window_loads(log, count):
+    """The window loads that a fit_window_load deck printed, in farads, each checked to be a gate load."""
+    loads = [operating_value(log, f"window_load{index}") for index in range(count)]
+    if not all(0 < load < 2e-12 for load in loads):
+        raise measure.MeasureError(f"window loads of {[load * 1e15 for load in loads]} fF lie outside 0 to 2 pF")
+    return loads
 
 
 def fit_blocks(corner):
@@ -253,25 +283,26 @@ def pulsed_charges(corner, name, count, first_ref):
 def fit_detector(corner, vlock, first_ref, bias=None):
     """Net pump charge a cycle against the skew of feedback behind reference, with vctrl held at the lock voltage
     and the dump node at vctrl. Returns the skews in rising order and the charges, each over the mean pump current
-    (an effective skew) where the model takes it. bias (core_vdd, vmid) puts the bias block's operating point in
-    place of the block."""
+    (an effective skew) where the model takes it, then the charge of the run at zero skew. bias (core_vdd, vmid)
+    puts the bias block's operating point in place of the block."""
     runs = [(skew, 0.0) for skew in DETECTOR_SKEWS]
     body = pulsed_pump(corner, vlock, bias) + pulsed_runs("detector", runs, first_ref, SOURCE_DELAY + 7 * PERIOD)
     corner.run("fit_detector", "pfd and pump charge against skew", "\n".join(body))
     skews, charges = pulsed_charges(corner, "detector", len(runs), first_ref)
     order = np.argsort(skews)
-    return skews[order], charges[order]
+    return skews[order], charges[order], float(charges[DETECTOR_SKEWS.index(0.0)])
 
 
-def fit_dump(corner, vlock, first_ref, bias=None):
+def fit_dump(corner, vlock, first_ref, zero_charge, bias=None):
     """The dump node's part in the pump's charge (lacos.model.Dump): the charge a cycle added per volt of dump node
     above vctrl, at zero skew; the node less vctrl with the pump idle; and the node's move per ampere of a current
-    step into it and per volt of a step of vctrl, one value a reference period from the step on."""
-    runs = [(0.0, 0.0), (0.0, DUMP_OFFSET)]
+    step into it and per volt of a step of vctrl, one value a reference period from the step on. zero_charge is
+    the detector fit's charge at zero skew, which is the same run with the node at vctrl."""
+    runs = [(0.0, DUMP_OFFSET)]
     body = pulsed_pump(corner, vlock, bias) + pulsed_runs("dump", runs, first_ref, SOURCE_DELAY + 7 * PERIOD)
     corner.run("fit_dump_charge", "pump charge against dump node offset", "\n".join(body))
     _, charges = pulsed_charges(corner, "dump", len(runs), first_ref)
-    sensitivity = (charges[1] - charges[0]) / DUMP_OFFSET
+    sensitivity = (charges[0] - zero_charge) / DUMP_OFFSET
 
     # The idle pump, with a current step into the dump node, then with a step of vctrl
     stop = DUMP_START + DUMP_SPAN

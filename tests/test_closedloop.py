@@ -220,3 +220,103 @@ def test_fit_offsets_need_edges_inside_the_trace():
         closedloop.fit_offsets([1e-9, 6e-9], time, np.full(501, 0.6), lambda volts: 15.75e9)
     with pytest.raises(measure.MeasureError):
         closedloop.fit_offsets([1e-9], time, np.full(501, 0.6), lambda volts: 15.75e9)
+
+
+def test_settle_deck_holds_the_window_load_on_vctrl():
+    tuning = Tuning(3, np.poly1d([1e8, -2e8, 6e8, 15.7e9]), {}, {})
+    lines = closedloop.settle_body(tuning, 6e-9, bias=(0.6318, 0.6006), window=2.83e-13).splitlines()
+    assert [line for line in lines if line.startswith("cwindow ")] == ["cwindow vctrl 0 2.8300e-13"]
+    bare = closedloop.settle_body(tuning, 6e-9, bias=(0.6318, 0.6006)).splitlines()
+    assert not any(line.startswith("cwindow ") for line in bare)
+
+
+def edge_wave(time, rising, edge=20e-12):
+    """0 to 1.2 V square wave, high for half a period from each rising edge, with linear edges."""
+    rising = np.asarray(rising)
+    index = np.searchsorted(rising, time + edge / 2, side="right") - 1
+    since = time - rising[np.maximum(index, 0)]
+    level = np.clip(0.5 + since / edge, 0, 1) - np.clip(0.5 + (since - closedloop.PERIOD / 2) / edge, 0, 1)
+    return np.where(index >= 0, 1.2 * level, 0.0)
+
+
+def stop_of(body):
+    return float(next(line for line in body.splitlines() if line.startswith(".tran ")).split()[2])
+
+
+class TransistorCorner:
+    """Runs the twin and main decks as waves: the twin's feedback follows its reference by 2.6 ns less a whole
+    period, and the main run's feedback moves 1.5 ps earlier at each edge after the first counted one."""
+
+    vdd = 1.2
+    TWIN_REFERENCE = 1.3e-9
+
+    def __init__(self, folder):
+        self.folder, self.bodies, self.raw = folder, {}, {}
+
+    def run(self, name, title, body, minutes=20, raw=False):
+        from test_spice import raw_bytes
+        self.bodies[name], self.raw[name] = body, raw
+        time = np.arange(0, stop_of(body), 1e-12)
+        period = closedloop.PERIOD
+        edges = np.arange(-2, 20)
+        feedback = self.TWIN_REFERENCE + 2.6e-9 - period + period * edges
+        if name == "twin":
+            reference = self.TWIN_REFERENCE + period * edges
+            columns = [time, edge_wave(time, reference), edge_wave(time, feedback)]
+            (self.folder / "twin.raw").write_bytes(raw_bytes(["time", "v(xpll.ref)", "v(xpll.fb)"],
+                                                             np.column_stack(columns), time.size))
+            return ""
+        delay = float(re.search(r"^vref .* td=(\S+)$", body, re.M)[1])
+        reference = self.TWIN_REFERENCE + delay - closedloop.SOURCE_DELAY + period * edges
+        first = feedback[feedback > closedloop.SETTLED + closedloop.LAG + 0.1e-9][0]
+        feedback = feedback - 1.5e-12 * np.maximum(np.rint((feedback - first) / period), 0)
+        columns = [time, edge_wave(time, reference), edge_wave(time, feedback)] + [np.zeros_like(time)] * 5
+        text = "time " + closedloop.TRANSISTOR_SAVED + "\n" + "\n".join(
+            " ".join(f"{value:.6e}" for value in row) for row in np.column_stack(columns)[::5])
+        (self.folder / "main.dat").write_text(text + "\n")
+        return ""
+
+
+def test_transistor_runs_place_the_main_run_from_the_streamed_twin(tmp_path, monkeypatch):
+    monkeypatch.setattr(closedloop, "POLL", 0.01)
+    corner = TransistorCorner(tmp_path)
+    runs = closedloop.transistor_runs(corner, 13, 0.53)
+    period = closedloop.PERIOD
+    first = TransistorCorner.TWIN_REFERENCE + 2.6e-9 - period + period
+    assert corner.raw == {"twin": True, "main": False}
+    assert ".control" not in corner.bodies["twin"] and "wrdata main.dat" in corner.bodies["main"]
+    assert stop_of(corner.bodies["main"]) == pytest.approx(first + 10 * period + 0.4e-9, abs=5e-12)
+    assert stop_of(corner.bodies["twin"]) >= closedloop.SETTLED + closedloop.LAG + 0.1e-9 + 11 * period
+    twin_times, twin_errors, _ = runs["twin"]
+    main_times, main_errors, _ = runs["main"]
+    assert main_errors[0] == pytest.approx(closedloop.LAG, abs=0.2e-12)
+    assert twin_errors[10] - main_errors[10] == pytest.approx(15e-12, abs=0.2e-12)
+    assert twin_times.size >= 11 and main_times.size >= 11
+
+
+class FinishedRun:
+    def __init__(self, error=None):
+        self.error = error
+
+    def done(self):
+        return True
+
+    def result(self):
+        if self.error:
+            raise self.error
+
+
+def test_streamed_past_needs_the_run_to_reach_its_time(tmp_path):
+    from test_spice import raw_bytes
+    path = tmp_path / "twin.raw"
+    path.write_bytes(raw_bytes(["time", "v(a)"], [[0, 0.1], [1e-9, 0.2], [2e-9, 0.3]], 3))
+    assert closedloop.streamed_past(path, 1.5e-9, FinishedRun())["v(a)"][-1] == pytest.approx(0.3)
+    with pytest.raises(measure.MeasureError):
+        closedloop.streamed_past(path, 2.5e-9, FinishedRun())
+
+
+def test_streamed_past_passes_on_a_failed_run(tmp_path):
+    with pytest.raises(closedloop.SimulationError):
+        closedloop.streamed_past(tmp_path / "twin.raw", 1e-9, FinishedRun(closedloop.SimulationError("twin failed")))
+    with pytest.raises(closedloop.SimulationError):
+        closedloop.streamed_past(tmp_path / "absent.raw", 1e-9, FinishedRun())

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -5,6 +6,7 @@ import pytest
 
 from lacos import fits, measure
 from lacos.spice import SimulationError
+from lacos.stimuli import PERIOD
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -135,3 +137,77 @@ def test_pulsed_deck_holds_the_dump_node_and_senses_the_pump_alone(tmp_path):
     runs = fits.pulsed_runs("dump", [(0.0, 0.0), (0.0, 10e-3)], 6e-9, 20e-9)
     assert runs.count("alterparam offset = 1.0000e-02") == 1
     assert "wrdata dump1.dat v(ref) v(fb) i(vsense)" in runs
+
+
+class DeckCorner:
+    """A corner whose run keeps each deck body and returns a given log."""
+
+    vdd = 1.2
+
+    def __init__(self, log=""):
+        self.log, self.bodies = log, {}
+
+    def run(self, name, title, body, minutes=20, raw=False):
+        self.bodies[name] = body
+        return self.log
+
+
+def test_window_load_deck_puts_the_window_block_on_the_bias_ladder():
+    corner = DeckCorner("window_load0 = 2.83e-13\nwindow_load1 = 3.04e-13\n")
+    loads = fits.fit_window_load(corner, [0.53, 0.6])
+    assert loads == pytest.approx([2.83e-13, 3.04e-13])
+    body = corner.bodies["fit_window"]
+    assert "xwindow vctrl vlo vlo_inner vhi_inner vhi ib_window above below above_inner below_inner vdd 0 window" in body
+    assert re.search(r"^xbias ib_pump ib_window .* bias$", body, re.M)
+    assert "alter vctrl dc = 0.53000" in body and "alter vctrl dc = 0.60000" in body
+    assert body.index("alter vctrl dc = 0.53000") < body.index("let window_load0") < body.index("dc = 0.60000")
+
+
+def test_window_loads_read_each_run_in_order():
+    log = "window_load1 = 3.1e-13\nwindow_load0 = 2.3e-13\n"
+    assert fits.window_loads(log, 2) == pytest.approx([2.3e-13, 3.1e-13])
+
+
+@pytest.mark.parametrize("log", ["window_load0 = 2.3e-13\n", "window_load0 = 2.3e-13\nwindow_load1 = nan\n",
+                                 "window_load0 = 2.3e-13\nwindow_load1 = -3.1e-13\n",
+                                 "window_load0 = 2.3e-13\nwindow_load1 = 3.1e-10\n"])
+def test_window_loads_refuse_a_missing_garbled_or_impossible_load(log):
+    with pytest.raises(measure.MeasureError):
+        fits.window_loads(log, 2)
+
+
+def test_loop_puts_the_window_load_beside_c2():
+    blocks = fits.Blocks(lambda v: 35e-6, lambda v: 35e-6, 0.6, 0.63, 140e-12, 10e3, 73e-12, 4.2e-12)
+    assert blocks.loop(lambda v: 15.75e9, 492.1875e6).c2 == pytest.approx(4.2e-12)
+    loop = blocks.loop(lambda v: 15.75e9, 492.1875e6, 0.28e-12)
+    assert loop.c2 == pytest.approx(4.48e-12) and loop.c1 == pytest.approx(73e-12)
+
+
+class ChargeCorner(PulsedCorner):
+    """Runs every pulsed deck with a net charge of 20 fC a cycle per ns of skew plus 50 fC/V of dump node offset,
+    and the dump node's step decks with a known response."""
+
+    def run(self, name, title, body, minutes=20, raw=False):
+        runs = re.findall(r"alterparam skew = (\S+)\nalterparam release = \S+\nalterparam offset = (\S+)\n.*?"
+                          r"wrdata (\w+)\.dat", body, re.S)
+        for skew, offset, data in runs:
+            write_pulsed(self.folder / f"{data}.dat", float(skew), 20e-15 * float(skew) / 1e-9
+                         + 50e-15 * float(offset) - 0.1e-15, period=PERIOD, cycles=8)
+        if name == "fit_dump":
+            time = np.arange(0, fits.DUMP_START + fits.DUMP_SPAN + 1e-9, 0.5e-9)
+            rows = "\n".join(f"{t:.6e} {0.551 + 0.002 * (t > fits.DUMP_START + 1e-9):.6f}" for t in time)
+            for data in ("fit_dump_charged", "fit_dump_followed"):
+                (self.folder / f"{data}.dat").write_text(" time v(dump)\n" + rows + "\n")
+        return ""
+
+
+def test_detector_and_dump_fits_share_the_zero_skew_run(tmp_path):
+    corner = ChargeCorner(tmp_path)
+    skews, charges, zero = fits.fit_detector(corner, 0.55, 1e-9)
+    assert np.all(np.diff(skews) > 0)
+    assert skews == pytest.approx(sorted(fits.DETECTOR_SKEWS), abs=2e-12)
+    assert zero == pytest.approx(-0.1e-15, abs=0.02e-15)
+    sensitivity, rest, charged, followed = fits.fit_dump(corner, 0.55, 1e-9, zero)
+    assert sensitivity == pytest.approx(50e-15, rel=0.02)
+    assert rest == pytest.approx(0.001, abs=1e-6)
+    assert not (tmp_path / "dump1.dat").exists(), "the zero-skew run must not be run again"
