@@ -153,7 +153,8 @@ def transistor_body(corner, code, vstart, ref_delay, reset_until, stop, enabled,
         supplies(), reference_source(ref_delay), band_sources(code, corner.vdd),
         sequencer(preset_until, enable_from, reset_until),
         top_level(vstart),
-        ".options method=trap",
+        # KLU factors the top level's matrix in half of Sparse's time, with the same time points
+        ".options method=trap klu",
         f".tran {OSCILLATOR_STEP:.3e} {stop:.4e} 0 {OSCILLATOR_STEP:.3e}"]
     if streamed:
         return "\n".join(lines + [f".save {TRANSISTOR_SAVED}"])

@@ -18,6 +18,7 @@ DUMP_STEP = 5e-6  # A into the dump node, about the net pump current at 300 ps o
 DUMP_FOLLOW = 20e-3  # V, step of vctrl that the dump node follows
 DUMP_START = 20e-9
 DUMP_SPAN = 2.5e-6  # the settling run's length
+PULSED_STEP = 5e-12  # ceiling of the pulsed runs, within 0.02 ps and 2 aC of a 1 ps run
 RECEIVER_SETTLED = 5e-9
 RECEIVER_STEP = 10e-12
 WINDOW_HZ = 1e6  # well inside the loop bandwidth, where the comparators' gates load vctrl as a capacitance
@@ -260,7 +261,7 @@ def pulsed_runs(name, runs, first_ref, stop):
     for index, (skew, offset) in enumerate(runs):
         release = first_ref + min(skew, 0.0) - 0.3e-9
         lines += [f"alterparam skew = {skew:.4e}", f"alterparam release = {release:.4e}",
-                  f"alterparam offset = {offset:.4e}", "reset", f"tran 1p {stop:.4e} 0 2p",
+                  f"alterparam offset = {offset:.4e}", "reset", f"tran 1p {stop:.4e} 0 {PULSED_STEP:.0e}",
                   f"wrdata {name}{index}.dat v(ref) v(fb) i(vsense)", "destroy all"]
     return lines + [".endc"]
 
