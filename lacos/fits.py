@@ -21,7 +21,7 @@ DUMP_SPAN = 2.5e-6  # the settling run's length
 PULSED_STEP = 5e-12  # ceiling of the pulsed runs, within 0.02 ps and 2 aC of a 1 ps run
 RECEIVER_SETTLED = 5e-9
 RECEIVER_STEP = 10e-12
-WINDOW_HZ = 1e6  # well inside the loop bandwidth, where the comparators' gates load vctrl as a capacitance
+WINDOW_HZ = 1e6  # inside the loop bandwidth, where the comparators' gates load vctrl as a capacitance
 WINDOW_OUTPUTS = ("above", "below", "above_inner", "below_inner")
 
 

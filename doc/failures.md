@@ -506,6 +506,42 @@ last whole run, kvco_high_edge is 342.0 MHz/V at slow (was 316.2), 439.5 at tt a
 kvco_low_edge is 352.6, 398.5 and 437.7 MHz/V, range_low_inner is 13.89, 14.53 and 15.25 GHz and
 range_high_inner is 16.32, 16.97 and 17.67 GHz at slow, tt and fast.
 
+## Model
+
+### Window comparators' load left out of the loop filter
+The model took C2 from the filter's step response alone, and the settling run had only the 20 fF wire estimate
+on vctrl, while the transistor run holds the window block, whose four comparator gates load vctrl with 0.23 to
+0.34 pF (doc/window.md). The model's phase margin was therefore about 1 deg high, and the settling run was not
+the loop that the transistor run holds.
+
+The loop and model benches now fit the load at each corner (lacos.fits.fit_window_load): the window block on the
+bias block's ladder taps and ib_window, and the imaginary part of its admittance at 1 MHz at the lock voltage,
+where 100 kHz and 10 MHz read within 2.2%. The load stands beside C2 in the model, and the settling run holds it as
+a capacitor on vctrl, since the comparators do not switch there. The cold starts hold one C2 for all eleven
+targets, so they take the load at vmid. The fit takes about 5 CPU seconds.
+
+| Corner | Bench | Window load (fF) | Figure | Last CI run | Now |
+|---|---|---|---|---|---|
+| tt | model | 304 and 291 | bandwidth, MHz | 1.564 to 1.702 | 1.571 to 1.708 |
+| tt | model | | phase_margin, deg | 63.35 to 63.58 | 62.43 to 62.67 |
+| slow | model | 285 and 331 | bandwidth, MHz | 1.407 to 1.514 | 1.412 to 1.518 |
+| slow | model | | phase_margin, deg | 62.94 to 63.27 | 61.94 to 62.44 |
+| slow | model | | jitter, ps | 0.9973 | 1.0087 |
+| tt | loop | 283.5 | model_agreement, % | 8.7 | 8.6 |
+| slow | loop | 294.5 | model_agreement, % | 10.0 | 10.1 |
+| fast | loop | 296.1 | model_agreement, % | 6.7 | 6.6 |
+| tt | loop | | lock_tt and lock_corners, ps | 7.94 | 7.79 |
+| slow | loop | | lock_corners, ps | 13.46 | 13.03 |
+| fast | loop | | lock_corners, ps | 7.86 | 7.66 |
+| tt, slow, fast | loop | | lock_window, V | 0.5317, 0.5121, 0.5932 | 0.5319, 0.5122, 0.5932 |
+
+The model bench's figures are from `signoff sim` at tt and slow (model fitted to the extracted pump and the other
+blocks' schematics), and its cold starts printed the CI run's lock points and lock time. The loop figures are from
+the loop bench's settling run and the model at each corner (`signoff sim`, with the run-time changes of "Loop
+bench over 30 CPU minutes a corner"). At tt the settling run's deck differed from the unchanged bench's only
+by the window's capacitor, and at every corner the settling run's figures moved by 0.15 to 0.43 ps over the last
+eight cycles, against 0.24 ps between the 10 and 5 ps ceilings at tt.
+
 ## Model cold start
 
 ### Lock time of 22.3 us against the 10 us stretch row
@@ -671,6 +707,75 @@ main deck is the same text as before, in about 2 CPU minutes. The bench checks t
 run did, its twin and main data were the same files byte for byte, and it took 914 s of wall time and 2418 CPU
 seconds. At slow, where the first counted edge falls latest (5.30 ns against the pilot's 5.83 ns), the same
 check gave the same result in 957 s and 2440 CPU seconds. The whole run has not been repeated with this change.
+
+### Loop bench over 30 CPU minutes a corner
+The clean-clone CI run gave the loop bench 41.2, 41.7 and 43.9 CPU minutes at tt, slow and fast, against the
+plan's 30. The CPU seconds that this machine gives for the same work change from day to day: on a later day the
+unchanged bench at tt (`signoff sim signoff/lacos.toml loop --corner tt`, two simulations at a time, extracted
+pump, other blocks schematic) took 1572 CPU seconds (26.2 minutes) and printed every figure as the CI run did.
+Each change below was measured against that run on the same day.
+
+- The pilot run is gone. The twin writes its rawfile as it runs (ngspice -r), and the main run is placed and
+  started as soon as the twin has passed its first counted feedback edge.
+- The main run stops 0.4 ns after its tenth counted feedback edge, about 25 ns against 28.4 ns, and the twin at
+  26.3 ns, 0.4 ns after the tenth counted edge that follows the latest first counted edge possible.
+- The transistor runs use KLU. Over the first 4 ns of the tt twin it took the same 3261 time points and 10678
+  iterations as Sparse 1.3, the feedback edge moved by 0.002 fs, and the run took 66.5 against 74.0 CPU seconds
+  side by side (factor and solve 4.4 against 8.2 s). In the settling run, whose matrix is small, KLU saved
+  nothing (52.8 s against 52.8 s over 200 ns).
+- The detector and dump-charge runs take a 5 ps ceiling in place of 2 ps. Against the same nine runs at 1 ps
+  (tt, CI decks) the 2 ps fit moved the charges by up to 0.3 aC and the zero by 0.003 ps, and the 5 ps fit by up
+  to 1.3 aC and 0.014 ps. Replayed with the settling run, the model agreement read 8.698, 8.699 and 8.697% with
+  the 2, 1 and 5 ps tables. The nine runs took 70 CPU seconds against 160.
+- The dump-charge fit's run at zero skew and zero offset was the detector fit's zero-skew run, byte for byte, so
+  the dump fit now takes that charge from the detector fit and runs its offset run alone.
+
+| Loop bench, same day | CPU | Wall time (2 at a time) |
+|---|---|---|
+| tt, unchanged | 1572 s (26.2 min) | 15.8 min |
+| tt, changed, with the window load (Model) | 1315 s (21.9 min) | 12.0 min |
+| slow, changed | 1260 s (21.0 min) | 11.0 min |
+| fast, changed | 1278 s (21.3 min) | 12.4 min |
+
+In the changed bench the settling run took 599, 588 and 511 CPU seconds at tt, slow and fast, the twin 296, 252
+and 325, the main run 274 at slow and 289 at fast, the detector fit 74, 72 and 54, and the dump fits about 15.
+Every figure of the transistor runs (start error, correction, count error and power) printed as in the CI run at
+all three corners. The settling run's figures moved with the window load (Model), and the 5 ps pulsed fits
+alone moved the model agreement by 0.001% at tt (replay above).
+
+If the CI machine's CPU seconds stay 1.57 times this day's, as the unchanged bench at tt gives, the changed bench
+would read about 34 CPU minutes a corner there, still over 30. The settling run is now nearly half of the bench,
+and none of the attempts below shortened it without moving its figures.
+
+We measured how closely the settling run's own figures are known with the tt deck at a 5 ps ceiling (518,041
+points, 963 CPU seconds). Against the bench's 10 ps it read 8.18 against 7.94 ps over the last eight cycles,
+384.99 against 384.89 ps at the start, 0.53173 against 0.53174 V at the end and a model agreement of 8.699
+against 8.698%, and no edge of the 1228 lay more than 0.32 ps from the 10 ps run's.
+
+Three attempts on the settling run were not kept:
+
+- A longer ceiling between edges. ngspice reads the ceiling from the analysis each time a paused run resumes,
+  so it holds for the whole transient, but trtol can change at a `stop when time > t` pause. We ran the first
+  200 ns at tt with a 50 ps ceiling, trtol 0.1 in windows around every rising and falling edge of ref and fb
+  (placed from the CI run's errors, half of the run) and 7 between. It took 29,841 time points with 8,029
+  rejected and 80 CPU seconds, against 21,570 points and 43 s at 10 ps, and moved an edge by up to 1.23 ps.
+- A reference source without breakpoints. The trapezoid's corners cut the step after each of them, which adds
+  11% of the settling run's points. The same trapezoid from a B source took 7% fewer points over 200 ns but no
+  less CPU, and moved an edge by up to 0.49 ps.
+- An end once settled. At tt the largest error over the last eight cycles read 20.8, 11.5, 11.8, 15.9, 15.9,
+  8.0, 2.1, 3.0, 3.7 and 7.9 ps with the run cut at 1.6, 1.7 and so on to 2.5 us. From 1.7 us on the loop wanders
+  between 2 and 16 ps, as the dump node follows vctrl, so a run stopped by the 20 ps of the rows would
+  print a different figure for each stop. The model agreement's largest difference falls at 0.41 us and would
+  not move.
+
+### Loop bench's start in the sign-off
+The sign-off starts the benches in the order of their rows, and the included limits file's rows come first, so
+the order is vco, pump, spur, offset, window, model and then loop. signoff/lacos.toml lists its benches in
+another order (model third, loop seventh), which changed nothing, its own rows follow the included ones, and no
+key of a bench sets a priority (`signoff help settings` lists as_printed, cell, command, deck, may_fail,
+minutes, name, no_corners and post). So nothing in the project's configuration can start the loop bench earlier
+without editing the locked file. What the project can change is the length of the benches ahead of it and of
+the loop bench itself, whose settling run sets its end.
 
 ## Sign-off configuration
 

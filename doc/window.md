@@ -56,13 +56,14 @@ the mid-point of a comparator's two trip points less its tap voltage, read at th
 
 ## Load on vctrl
 
-The four input gates add 0.23 to 0.30 pF to vctrl over 0.35 to 0.85 V (AC run by hand, tt, schematic), about 7% of
-the 4.2 pF ripple capacitor. The loop bench does not include the window yet, so its bandwidth and phase margin
-figures do not carry this load. The loop model's linear open loop, with the pump currents and oscillator gains of
-the datasheet's loop table, gives 0.8 to 1.0 deg less phase margin with C2 at 4.5 pF than at 4.2 pF (about 63
-against 62 deg), and the same bandwidth within 1%. When a comparator switches, vctrl departs from its ramp by 38 to
-178 uV (kick_uv, window bench, all corners). This happens only when vctrl crosses a tap, never once a reference
-cycle.
+The four input gates and the block's wire load vctrl with 0.23 to 0.34 pF over 0.35 to 0.85 V, about 7% of the 4.2
+pF ripple capacitor. At tt on the schematic (the deck of lacos.fits.fit_window_load, run by hand at 15 voltages: AC
+admittance at 1 MHz with the bias block's ladder and ib_window) the load is 232 fF at 0.35 V, 283 fF at 0.53 V, 304
+fF at 0.60 V and 342 fF at 0.70 V, where the above_inner pair turns on, and 280 fF at 0.85 V. The loop and model
+benches fit it at each corner at the lock voltage and add it to C2, and the settling run holds it as a capacitor on
+vctrl. It takes about 1 deg of phase margin and moves the bandwidth by less than 1% (model bench, doc/failures.md,
+Model). When a comparator switches, vctrl departs from its ramp by 38 to 178 uV (kick_uv, window bench, all
+corners). This happens only when vctrl crosses a tap, never once a reference cycle.
 
 ## Window bench
 
