@@ -743,8 +743,9 @@ Every figure of the transistor runs (start error, correction, count error and po
 all three corners. The settling run's figures moved with the window load (Model), and the 5 ps pulsed fits
 alone moved the model agreement by 0.001% at tt (replay above).
 
-If the CI machine's CPU seconds stay 1.57 times this day's, as the unchanged bench at tt gives, the changed bench
-would read about 34 CPU minutes a corner there, still over 30. The settling run is now nearly half of the bench,
+The unchanged bench's CPU seconds at tt were 1.54 times this day's in the pilot's check run (2418 s) and about
+1.65 times in the CI run (41.2 minutes without the pilot, against about 25 here), so the changed bench would read
+about 34 to 36 CPU minutes a corner on the machine of those runs, still over 30. This is an estimate. The settling run is now nearly half of the bench,
 and none of the attempts below shortened it without moving its figures.
 
 We measured how closely the settling run's own figures are known with the tt deck at a 5 ps ceiling (518,041
