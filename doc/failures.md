@@ -770,13 +770,13 @@ Three attempts on the settling run were not kept:
   not move.
 
 ### Loop bench's start in the sign-off
-The sign-off starts the benches in the order of their rows, and the included limits file's rows come first, so
-the order is vco, pump, spur, offset, window, model and then loop. signoff/lacos.toml lists its benches in
-another order (model third, loop seventh), which changed nothing, its own rows follow the included ones, and no
-key of a bench sets a priority (`signoff help settings` lists as_printed, cell, command, deck, may_fail,
-minutes, name, no_corners and post). So nothing in the project's configuration can start the loop bench earlier
-without editing the locked file. What the project can change is the length of the benches ahead of it and of
-the loop bench itself, whose settling run sets its end.
+In the CI run the loop bench started after the vco, pump, spur, offset, window and model benches, which is the order
+of the first rows that name each bench in the locked limits file. signoff/lacos.toml lists the model bench third and
+the loop bench seventh, ahead of spur, offset and window, so the order of [[bench]] entries does not set it.
+`signoff help` does not describe the order, and no key of a bench sets a priority (its keys are as_printed, cell,
+command, deck, may_fail, minutes, name, no_corners and post). We found nothing in the project's configuration that
+starts the loop bench earlier without editing the locked file. What the project can change is the CPU of the benches
+ahead of it and the loop bench's own length, which its settling run sets.
 
 ## Sign-off configuration
 
