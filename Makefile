@@ -25,7 +25,7 @@ loop: venv extracted
 	$(PYTHON) doc/plots.py lock build/signoff/lacos.sim.loop/spec/loop/$(CORNER)/settle_errors.txt doc/lock_transient_$(CORNER).png
 
 vco: venv
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) vco --corner $(CORNER)
+	PATH=$(CURDIR)/.venv/bin:$$PATH VCO_MIDDLE=1 signoff sim $(CONFIG) vco --corner $(CORNER)
 	$(PYTHON) doc/plots.py tuning build/signoff/lacos.sim.vco/spec/vco/$(CORNER)/tuning.csv doc/tuning_$(CORNER).png
 
 # Full transistor settling run at typical, outside CI: about 14 CPU seconds a nanosecond on one thread, so nearly

@@ -1,3 +1,4 @@
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,9 +15,13 @@ CODES = range(32)
 LOCK_LOW, LOCK_HIGH = 0.35, 0.85
 SEARCH_LOW, SEARCH_HIGH = 0.42, 0.78  # band-search window
 INNER = (0.50, 0.70)  # search window less tolerance and temperature walk
-VOLTS = (LOCK_LOW, SEARCH_LOW, 0.60, SEARCH_HIGH, LOCK_HIGH)  # tuning.csv columns
+EDGES = (LOCK_LOW, SEARCH_LOW, SEARCH_HIGH, LOCK_HIGH)
+MIDDLE = 0.60
+# No row reads the 0.60 V column, which only the logic bench's tables and the tuning plot need, so the sign-off
+# runs leave it out (a fifth of the bench) and `make tables` and `make vco` ask for it.
+VOLTS = tuple(sorted(EDGES + (MIDDLE,))) if os.environ.get("VCO_MIDDLE") == "1" else EDGES  # tuning.csv columns
 WORKERS = 3
-DECKS = 6  # about 27 points a deck
+DECKS = 6  # about 21 points a deck
 
 
 def sweep(corner, name, points, start):

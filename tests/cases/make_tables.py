@@ -22,7 +22,7 @@ def run_bench(corner, temp, shifted):
     command = ["signoff", "sim", "signoff/lacos.toml", "vco", "--corner", corner, "--out", relative]
     if shifted:
         command += ["--at", f"temp={temp}"]
-    env = dict(os.environ, PATH=f"{ROOT / '.venv' / 'bin'}:{os.environ['PATH']}")
+    env = dict(os.environ, PATH=f"{ROOT / '.venv' / 'bin'}:{os.environ['PATH']}", VCO_MIDDLE="1")
     done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
     out.mkdir(parents=True, exist_ok=True)
     (out / "signoff.log").write_text(done.stdout + done.stderr)
@@ -37,7 +37,7 @@ def convert(source, target, command):
     with open(source) as handle:
         rows = list(csv.reader(handle))
     header, body = rows[0], rows[1:]
-    if header[0] != "code" or len(header) < 3 or len(body) != 32:
+    if header[0] != "code" or "f_0.60_ghz" not in header or len(body) != 32:
         raise SystemExit(f"{source}: unexpected layout ({header}, {len(body)} rows)")
     for row in body:
         [float(cell) for cell in row]
