@@ -147,6 +147,45 @@ def pulse_widths(time, value, level, after=0.0):
     return np.array(widths)
 
 
+def steering_pulses(time, true, complement, edges, reach):
+    """Width of the pulse of a complementary pair of switch gates that starts within reach after each edge, from
+    where true rises through complement to where it falls back through it, and the mean gate voltage at those
+    two crossings. A steering pair hands its current from one switch to the other where its two gates cross,
+    whatever level that is."""
+    time, true = _trace(time, true)
+    _, complement = _trace(time, complement)
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise MeasureError("the pulses need one or more edges to start from")
+    if reach <= 0:
+        raise MeasureError("reach must be positive")
+    starts = crossings(time, true - complement, 0.0, "rise")
+    ends = crossings(time, true - complement, 0.0, "fall")
+    widths, levels = [], []
+    for edge in edges:
+        found = starts[(starts >= edge) & (starts < edge + reach)]
+        if found.size != 1:
+            raise MeasureError(f"{found.size} pulses start within {reach * 1e12:.0f} ps of the edge at "
+                               f"{edge * 1e9:.4f} ns, not one")
+        later = ends[ends > found[0]]
+        if later.size == 0:
+            raise MeasureError(f"the pulse from {found[0] * 1e9:.4f} ns does not end inside the trace")
+        widths.append(later[0] - found[0])
+        levels.append(np.mean(np.interp([found[0], later[0]], time, true)))
+    return np.array(widths), np.array(levels)
+
+
+def width_offset(up, down):
+    """Up less down pulse width, the mean over the cycles."""
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    if up.ndim != 1 or up.shape != down.shape or up.size == 0:
+        raise MeasureError("each cycle needs one up and one down width")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))) or np.any(up <= 0) or np.any(down <= 0):
+        raise MeasureError("a pulse width is not a positive number")
+    return float(np.mean(up - down))
+
+
 def cycles_between(edges, fast_edges):
     """Fast cycles in each interval between consecutive edges.
 

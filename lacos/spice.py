@@ -66,8 +66,20 @@ class Corner:
     def run(self, name, title, body, minutes=20, raw=False):
         """Run one deck in the bench's folder and return its log. Any error raises SimulationError. With raw, the
         run writes NAME.raw as it goes."""
+        (self.folder / f"{name}.sp").write_text(self.deck(title, body))
+        return self._ngspice(name, minutes, raw)
+
+    def run_plain(self, deck, minutes=20):
+        """Run a plain deck of the project, copied unchanged into the bench's folder, and return its log. The
+        deck includes what it needs from that folder."""
+        deck = Path(deck)
+        if not deck.exists():
+            raise SimulationError(f"{deck} does not exist")
+        shutil.copy(deck, self.folder / deck.name)
+        return self._ngspice(deck.stem, minutes)
+
+    def _ngspice(self, name, minutes, raw=False):
         path = self.folder / f"{name}.sp"
-        path.write_text(self.deck(title, body))
         command = ["ngspice", "-b", *(["-r", f"{name}.raw"] if raw else []), path.name]
         try:
             with self.slots or nullcontext():

@@ -203,6 +203,78 @@ def test_pulse_widths_refuse_a_flat_trace():
         measure.pulse_widths([0.0, 1.0, 2.0], [0.0, 0.0, 0.0], 0.5)
 
 
+def gates(start, width, duration=6e-9, period=2e-9, edge=40e-12, step=1e-12, high=1.2):
+    """A pulse of the given width each period from start, as two complementary gates whose linear edges cross
+    at half swing."""
+    time = np.arange(0.0, duration, step)
+    phase = (time - start + edge / 2) % period
+    rising = np.clip(phase / edge, 0.0, 1.0)
+    falling = np.clip((phase - width) / edge, 0.0, 1.0)
+    true = high * (rising - falling) * (time >= start - edge / 2)
+    return time, true, high - true
+
+
+def test_steering_pulses_of_known_widths():
+    time, true, complement = gates(0.5e-9, 150e-12)
+    widths, levels = measure.steering_pulses(time, true, complement, [0.4e-9, 2.4e-9], 0.5e-9)
+    assert widths == pytest.approx([150e-12, 150e-12], abs=0.5e-12)
+    assert levels == pytest.approx([0.6, 0.6], abs=1e-3)
+
+
+def test_steering_pulses_are_not_the_gap_between_them():
+    time, true, complement = gates(0.5e-9, 150e-12)
+    widths, _ = measure.steering_pulses(time, complement, true, [0.6e-9], 0.5e-9)
+    assert widths == pytest.approx([1850e-12], abs=0.5e-12)
+
+
+def test_steering_pulses_end_where_a_late_complement_crosses():
+    time, true, complement = gates(0.5e-9, 150e-12)
+    late = complement.copy()
+    ending = time > 0.6e-9
+    late[ending] = np.interp(time[ending] - 20e-12, time, complement)  # complement rises 20 ps late
+    widths, levels = measure.steering_pulses(time, true, late, [0.4e-9], 0.5e-9)
+    assert widths == pytest.approx([160e-12], abs=0.5e-12)  # not 150 (true alone) or 170 (complement alone)
+    assert levels[0] == pytest.approx((0.6 + 0.3) / 2, abs=2e-3)
+
+
+@pytest.mark.parametrize("up_width, down_width", [(150e-12, 120e-12), (120e-12, 150e-12)])
+def test_width_offset_keeps_the_sign_in_both_orders(up_width, down_width):
+    time, up, upb = gates(0.5e-9, up_width)
+    _, down, downb = gates(0.52e-9, down_width)
+    edges = [0.45e-9, 2.45e-9]
+    ups, _ = measure.steering_pulses(time, up, upb, edges, 0.5e-9)
+    downs, _ = measure.steering_pulses(time, down, downb, edges, 0.5e-9)
+    assert measure.width_offset(ups, downs) == pytest.approx(up_width - down_width, abs=1e-12)
+
+
+def test_width_offset_is_the_mean_over_cycles():
+    assert measure.width_offset([150e-12, 152e-12], [140e-12, 146e-12]) == pytest.approx(8e-12)
+
+
+@pytest.mark.parametrize("up, down", [([], []), ([1e-10], [1e-10, 1e-10]), ([1e-10], [float("nan")]),
+                                      ([1e-10], [-1e-10])])
+def test_width_offset_refuses_garbled_widths(up, down):
+    with pytest.raises(measure.MeasureError):
+        measure.width_offset(up, down)
+
+
+def test_steering_pulses_refuse_a_missing_or_unfinished_pulse():
+    time, true, complement = gates(0.5e-9, 150e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.steering_pulses(time, true, complement, [1.0e-9], 0.5e-9)  # no pulse starts in reach
+    with pytest.raises(measure.MeasureError):
+        measure.steering_pulses(time, true, np.full_like(true, 1.3), [0.4e-9], 0.5e-9)  # the pair never crosses
+    cut = time < 4.55e-9
+    with pytest.raises(measure.MeasureError):
+        measure.steering_pulses(time[cut], true[cut], complement[cut], [4.4e-9], 0.5e-9)
+    garbled = true.copy()
+    garbled[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.steering_pulses(time, garbled, complement, [0.4e-9], 0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.steering_pulses(time, true, complement[:-1], [0.4e-9], 0.5e-9)
+
+
 def test_cycles_between_counts_each_interval():
     fast = np.arange(0.0, 200.0)
     slow = np.array([0.3, 32.3, 63.3, 96.3])

@@ -3,6 +3,7 @@ import subprocess
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -144,3 +145,21 @@ def test_rawfile_refuses_garbled_files(tmp_path, content):
 def test_rawfile_refuses_a_missing_file(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.rawfile(tmp_path / "absent.raw")
+
+
+def test_a_plain_deck_runs_unchanged_in_the_folder(tmp_path, monkeypatch):
+    seen = {}
+
+    def run(command, cwd, **_):
+        seen["deck"] = (Path(cwd) / command[-1]).read_text()
+        return subprocess.CompletedProcess(command, 0, "ok\n", "")
+
+    monkeypatch.setattr(spice.subprocess, "run", run)
+    deck = tmp_path / "bench.sp"
+    deck.write_text("bench title\nr1 a 0 1\n.end\n")
+    corner = corner_in(tmp_path / "run")
+    corner.folder.mkdir()
+    assert corner.run_plain(deck) == "ok\n"
+    assert seen["deck"] == deck.read_text()
+    with pytest.raises(spice.SimulationError):
+        corner.run_plain(tmp_path / "missing.sp")
