@@ -1,12 +1,14 @@
 import sys
 from pathlib import Path
 
-import pya
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "layout"))
 
 from lacos.netlist import NetlistError, flatten, read_subcircuits  # noqa: E402
+
+import draw  # noqa: E402
+from draw import Sheet, microns  # noqa: E402
 
 SCHEMATIC = ROOT / "circuits" / "pump.sp"
 GDS = ROOT / "build" / "gds" / "pump.gds"
@@ -36,135 +38,8 @@ ROWS = [
 X0 = 0.0            # left edge of every row
 GAP = 0.6           # between device outlines
 TRACK = 0.6         # Metal4 track and Metal3 spine pitch
-WIRE = 0.3          # Metal3 and Metal4 wire width
-PAD = 0.4           # metal square around every via
 
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
-    "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
-    "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0), "tv1": (125, 0),
-    "m4text": (50, 25),
-}
-
-
-def microns(value):
-    return float(value.lower().rstrip("u"))
-
-
-# DRAWING
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("pump")
-index = {key: layout.layer(*value) for key, value in LAYERS.items()}
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.shapes(index[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def wire(layer, points, width=WIRE):
-    top.shapes(index[layer]).insert(pya.DPath([pya.DPoint(x, y) for x, y in points], width, width / 2, width / 2))
-
-
-def via(level, x, y):
-    cut = 0.095
-    rect(f"v{level}", x - cut, y - cut, x + cut, y + cut)
-    for metal in (f"m{level}", f"m{level + 1}"):
-        rect(metal, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-
-
-def place(name, params, x, y):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-
-
-def boxes(cell, layer):
-    found, shapes = set(), cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))
-    while not shapes.at_end():
-        box = shapes.shape().dbbox().transformed(shapes.dtrans())
-        found.add((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
-        shapes.next()
-    return sorted(found)
-
-
-# DEVICES
-# Each builder draws one device with its origin at x, y and returns its taps as
-# (net, x, y, metal); every tap is carried up to Metal3 and on to its channel.
-def mos(kind, nodes, params, x, y):
-    drain, gate, source, _ = nodes
-    finger = microns(params["w"]) / int(params["ng"]) * 100
-    if abs(finger - round(finger)) > 1e-6:
-        # The PCell draws such a finger without contacts, and KLayout raises nothing.
-        raise SystemExit(f"pump layout: finger of {params['w']}/{params['ng']} is off the 10 nm grid")
-    cell = layout.create_cell(kind, "SG13_dev", {"w": params["w"], "l": params["l"], "ng": params["ng"]})
-    strips = [box for box in boxes(cell, "m1") if box[1] == 0.0]
-    fingers = boxes(cell, "poly")
-    width = max(box[3] for box in boxes(cell, "activ"))
-    sources, drains = strips[0::2], strips[1::2]
-    left = sources[0][0] - 0.9
-    x -= left
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-
-    # gate bar above the device, contacted over every finger
-    gx = round((fingers[0][0] + fingers[-1][2]) / 2, 2)
-    centres = [round((box[0] + box[2]) / 2, 2) for box in fingers]
-    poly = (min(fingers[0][0], centres[0] - 0.15, gx - 0.25), max(fingers[-1][2], centres[-1] + 0.15, gx + 0.25))
-    rect("poly", x + poly[0], y + width + 0.1, x + poly[1], y + width + 0.7)
-    for cx in centres:
-        rect("cont", x + cx - 0.08, y + width + 0.34, x + cx + 0.08, y + width + 0.5)
-    rect("m1", x + min(centres[0] - 0.15, gx - 0.2), y + width + 0.27,
-         x + max(centres[-1] + 0.15, gx + 0.2), y + width + 0.57)
-
-    # sources joined on Metal1 below the device
-    for box in sources:
-        rect("m1", x + box[0], y - 0.6, x + box[2], y + 0.01)
-    rect("m1", x + sources[0][0] - 0.8, y - 0.9, x + sources[-1][2], y - 0.6)
-
-    # drains joined on Metal2 across the middle
-    for box in drains:
-        via(1, x + (box[0] + box[2]) / 2, y + width / 2)
-    right = strips[-1][2]
-    rect("m2", x + drains[0][0], y + width / 2 - 0.15, x + right + 0.8, y + width / 2 + 0.15)
-
-    taps = [(gate, x + gx, y + width + 0.42, 1), (source, x + sources[0][0] - 0.55, y - 0.75, 1),
-            (drain, x + right + 0.55, y + width / 2, 2)]
-    return taps, x + right + 0.9, y + width + 0.8
-
-
-def resistor(nodes, params, x, y):
-    x += 0.4
-    place("rppd", {"w": params["w"], "l": params["l"], "b": params["b"]}, x, y)
-    length = microns(params["l"])
-    rect("m1", x + 0.5, y - 0.43, x + 2.0, y - 0.13)
-    taps = [(nodes[0], x + 0.5, y + length + 0.28, 1), (nodes[1], x + 1.75, y - 0.28, 1)]
-    return taps, x + 2.2, y + length + 0.8
-
-
-def capacitor(nodes, params, x, y):
-    x += 0.6
-    place("cmim", {"w": params["w"], "l": params["l"]}, x, y)
-    width, length = microns(params["w"]), microns(params["l"])
-    plate, bottom = x + round(0.6 * width, 1), x + round(0.25 * width, 1)
-
-    # bottom plate: a Metal5 tab
-    rect("m5", bottom - 0.3, y + length + 0.5, bottom + 0.3, y + length + 1.6)
-    via(4, bottom, y + length + 1.3)
-    via(3, bottom, y + length + 1.3)
-
-    # top plate: a TopMetal1 tab down onto its own Metal5 island
-    rect("tm1", plate - 0.9, y + length - 0.6, plate + 0.9, y + length + 4.0)
-    rect("tv1", plate - 0.21, y + length + 3.09, plate + 0.21, y + length + 3.51)
-    rect("m5", plate - 0.5, y + length + 2.8, plate + 0.5, y + length + 3.8)
-    via(4, plate, y + length + 3.3)
-    via(3, plate, y + length + 3.3)
-    taps = [(nodes[0], plate, y + length + 3.3, 3), (nodes[1], bottom, y + length + 1.3, 3)]
-    return taps, x + width + 0.6, y + length + 4.3
-
-
-def well_tap(kind, net, x0, x1, y):
-    place("ntap1" if kind == "p" else "ptap1", {"w": f"{x1 - x0:.2f}u", "l": "1u"}, x0, y - 2.3)
-    return [(net, X0 - 1.5, y - 1.8, 1)]
-
+sheet = Sheet("pump")
 
 # ROWS AND CHANNELS
 try:
@@ -190,17 +65,18 @@ for kind, names in ROWS:
                     raise SystemExit(f"pump layout: {name} needs an even number of fingers")
                 params = dict(params, w=f"{microns(params['w']) / 2:g}u", ng=str(int(params["ng"]) // 2))
         drawn.append(name)
-        builder = {"rppd": resistor, "cap_cmim": capacitor}.get(model)
+        builder = {"rppd": draw.resistor, "cap_cmim": draw.capacitor}.get(model)
         if builder:
-            new, right, high = builder(nodes, params, x, y)
+            new, right, high = builder(sheet, nodes, params, x, y)
         else:
-            new, right, high = mos("pmos" if "pmos" in model else "nmos", nodes, params, x, y)
+            new, right, high = draw.mos(sheet, "pmos" if "pmos" in model else "nmos", nodes, params, x, y,
+                                        "pump layout")
         taps += new
         x, row_top = right + GAP, max(row_top, high)
     if rail:
-        taps += well_tap(kind, rail, X0 - 2.2, x, y)
+        taps += draw.well_tap(sheet, kind, rail, X0 - 2.2, x, y)
     if kind == "p":
-        rect("nwell", X0 - 2.7, y - 2.8, x + 0.5, row_top)
+        draw.rect(sheet, "nwell", X0 - 2.7, y - 2.8, x + 0.5, row_top)
     channels.append((row_top + 0.6, taps))
     right_edge = max(right_edge, x + 0.5)
     y = row_top + 0.6 + TRACK * len({tap[0] for tap in taps}) + 0.6
@@ -233,22 +109,22 @@ for number, (base, taps) in enumerate(channels):
         xs = [tap[1] for tap in taps if tap[0] == net]
         for _, tx, ty, metal in (tap for tap in taps if tap[0] == net):
             for level in range(metal, 3):
-                via(level, tx, ty)
-            wire("m3", [(tx, ty), (tx, track)])
-            via(3, tx, track)
+                draw.via(sheet, level, tx, ty)
+            draw.wire(sheet, "m3", [(tx, ty), (tx, track)])
+            draw.via(sheet, 3, tx, track)
         if net in spines:
             xs.append(spines[net])
-            via(3, spines[net], track)
-        wire("m4", [(min(xs), track), (max(xs), track)])
+            draw.via(sheet, 3, spines[net], track)
+        draw.wire(sheet, "m4", [(min(xs), track), (max(xs), track)])
         if net in PORTS and len(tracks[net]) == 1:
-            top.shapes(index["m4text"]).insert(pya.DText(net, min(xs) + 0.1, track))
+            draw.label(sheet, "m4text", net, min(xs) + 0.1, track)
 for net, x in spines.items():
-    wire("m3", [(x, min(tracks[net])), (x, max(tracks[net]))])
+    draw.wire(sheet, "m3", [(x, min(tracks[net])), (x, max(tracks[net]))])
 
 unlabelled = set(PORTS) - set(tracks)
 if unlabelled:
     raise SystemExit(f"pump layout: ports with no wire: {' '.join(sorted(unlabelled))}")
 
 GDS.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(GDS))
-print(f"{GDS.relative_to(ROOT)}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+sheet.layout.write(str(GDS))
+print(f"{GDS.relative_to(ROOT)}: {sheet.top.dbbox().width():.1f} x {sheet.top.dbbox().height():.1f} um")
