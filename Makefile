@@ -16,6 +16,7 @@ test: venv
 
 signoff: venv extracted
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/pump.toml
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/pfd.toml
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $(CONFIG)
 
 # Closed loop at one corner, then the lock-transient plot
@@ -94,15 +95,21 @@ flow:
 tables: venv
 	$(PYTHON) tests/cases/make_tables.py
 
-# Drawn charge pump
+# Drawn charge pump and PFD
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pump.py
+	$(KLAYOUT) -r layout/pump.py
+	$(KLAYOUT) -r layout/pfd.py
 
-# The pump's extraction with each device's fingers joined, for the benches of signoff/lacos.toml
+# The pump's extraction with each device's fingers joined, for the benches of signoff/lacos.toml, and the PFD's
+# with its fingers shared out as the schematic's instances, for both configurations that hold it
 extracted: layout
 	signoff extract signoff/pump.toml pump
 	python3 layout/merge_fingers.py build/extracted/pump.spice build/extracted/pump_merged.spice
+	signoff extract signoff/pfd.toml pfd -D pfd_extracted=
+	python3 layout/merge_fingers.py build/extracted/pfd.spice build/extracted/pfd_merged.spice circuits/pfd.sp pfd
 
 layout-plot: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
+	$(KLAYOUT) -r layout/plot.py -rd cell=pump
+	$(KLAYOUT) -r layout/plot.py -rd cell=pfd

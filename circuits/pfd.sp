@@ -69,13 +69,4 @@ xmp_dn_hold_i dn_i dn_t vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmn_dn_hold_i dn_i dn_t vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmp_dn_hold_t dn_t dn_i vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmn_dn_hold_t dn_t dn_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* WIRE
-cw_ref_y ref_y vss 1f  $ wire
-cw_fb_y fb_y vss 1f    $ wire
-cw_reset reset vss 3f  $ wire
-cw_up up vss 2f        $ wire
-cw_upb upb vss 2f      $ wire
-cw_dn dn vss 2f        $ wire
-cw_dnb dnb vss 2f      $ wire
 .ends pfd

@@ -1,3 +1,5 @@
+import sys
+
 import pya
 
 LAYERS = {
@@ -8,20 +10,29 @@ LAYERS = {
 }
 WIRE = 0.3          # Metal3 and Metal4 wire width
 PAD = 0.4           # metal square around every via
+TOP_METAL_WIDTH = 1.64  # TM1.a
 
 
 class Sheet:
-    """One top cell being drawn. With axis set, every shape lands mirrored about the line y = axis."""
+    """One top cell being drawn. Every y given to the functions below lands at sign * y + offset, so that a
+    part can be drawn upside down (sign -1) with its own code."""
 
     def __init__(self, name):
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
-        self.axis = None
+        self.sign, self.offset = 1, 0.0
 
     def y(self, value):
-        return value if self.axis is None else 2 * self.axis - value
+        return self.sign * value + self.offset
+
+
+def fail(message):
+    """Stop the script with an error. KLayout exits with status 0 and prints nothing on a SystemExit that
+    carries a message, so the message is printed here and the status given as a number."""
+    print(message, file=sys.stderr)
+    sys.exit(1)
 
 
 def microns(value):
@@ -50,8 +61,8 @@ def via(sheet, level, x, y):
 
 
 def insert(sheet, cell, x, y):
-    if sheet.axis is None:
-        transform = pya.DTrans(x, y)
+    if sheet.sign > 0:
+        transform = pya.DTrans(x, sheet.y(y))
     else:
         transform = pya.DTrans(pya.DTrans.M0, x, sheet.y(y))
     sheet.top.insert(pya.DCellInstArray(cell.cell_index(), transform))
@@ -78,7 +89,7 @@ def mos(sheet, kind, nodes, params, x, y, owner="layout"):
     finger = microns(params["w"]) / int(params["ng"]) * 100
     if abs(finger - round(finger)) > 1e-6:
         # The PCell draws such a finger without contacts, and KLayout raises nothing.
-        raise SystemExit(f"{owner}: finger of {params['w']}/{params['ng']} is off the 10 nm grid")
+        fail(f"{owner}: finger of {params['w']}/{params['ng']} is off the 10 nm grid")
     cell = sheet.layout.create_cell(kind, "SG13_dev", {"w": params["w"], "l": params["l"], "ng": params["ng"]})
     strips = [box for box in boxes(sheet, cell, "m1") if box[1] == 0.0]
     fingers = boxes(sheet, cell, "poly")
@@ -135,7 +146,12 @@ def capacitor(sheet, nodes, params, x, y):
     via(sheet, 3, bottom, y + length + 1.3)
 
     # top plate: a TopMetal1 tab down onto its own Metal5 island
-    rect(sheet, "tm1", plate - 0.9, y + length - 0.6, plate + 0.9, y + length + 4.0)
+    if width < TOP_METAL_WIDTH + 0.06:
+        # The PCell's TopMetal1 over a small plate is narrower than the rule, so the tab covers it.
+        rect(sheet, "tm1", x + width / 2 - TOP_METAL_WIDTH / 2, y - 0.22, x + width / 2 + TOP_METAL_WIDTH / 2,
+             y + length + 4.0)
+    else:
+        rect(sheet, "tm1", plate - 0.9, y + length - 0.6, plate + 0.9, y + length + 4.0)
     rect(sheet, "tv1", plate - 0.21, y + length + 3.09, plate + 0.21, y + length + 3.51)
     rect(sheet, "m5", plate - 0.5, y + length + 2.8, plate + 0.5, y + length + 3.8)
     via(sheet, 4, plate, y + length + 3.3)

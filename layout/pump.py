@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 from lacos.netlist import NetlistError, flatten, read_subcircuits  # noqa: E402
 
 import draw  # noqa: E402
-from draw import Sheet, microns  # noqa: E402
+from draw import Sheet, fail, microns  # noqa: E402
 
 SCHEMATIC = ROOT / "circuits" / "pump.sp"
 GDS = ROOT / "build" / "gds" / "pump.gds"
@@ -45,7 +45,7 @@ sheet = Sheet("pump")
 try:
     devices = flatten(read_subcircuits(SCHEMATIC.read_text()), "pump")
 except NetlistError as error:
-    raise SystemExit(f"pump layout: {SCHEMATIC.relative_to(ROOT)}: {error}")
+    fail(f"pump layout: {SCHEMATIC.relative_to(ROOT)}: {error}")
 drawn, channels, y, right_edge = [], [], 0.0, X0
 for kind, names in ROWS:
     rail = {"n": "vss", "p": "vdd"}.get(kind)
@@ -62,7 +62,7 @@ for kind, names in ROWS:
             model, nodes, params = devices[name.split("/")[0]]
             if name.endswith("/2"):
                 if int(params["ng"]) % 2:
-                    raise SystemExit(f"pump layout: {name} needs an even number of fingers")
+                    fail(f"pump layout: {name} needs an even number of fingers")
                 params = dict(params, w=f"{microns(params['w']) / 2:g}u", ng=str(int(params["ng"]) // 2))
         drawn.append(name)
         builder = {"rppd": draw.resistor, "cap_cmim": draw.capacitor}.get(model)
@@ -83,7 +83,7 @@ for kind, names in ROWS:
 
 missing = {name for name in devices} - {name.split("/")[0] for name in drawn}
 if missing:
-    raise SystemExit(f"pump layout: devices not placed: {' '.join(sorted(missing))}")
+    fail(f"pump layout: devices not placed: {' '.join(sorted(missing))}")
 
 # WIRES
 # Every net has one Metal4 track in each channel it reaches and, where it
@@ -123,7 +123,7 @@ for net, x in spines.items():
 
 unlabelled = set(PORTS) - set(tracks)
 if unlabelled:
-    raise SystemExit(f"pump layout: ports with no wire: {' '.join(sorted(unlabelled))}")
+    fail(f"pump layout: ports with no wire: {' '.join(sorted(unlabelled))}")
 
 GDS.parent.mkdir(parents=True, exist_ok=True)
 sheet.layout.write(str(GDS))

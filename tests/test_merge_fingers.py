@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 
-from merge_fingers import MergeError, merge, number, parse  # noqa: E402
+from merge_fingers import MergeError, merge, number, parse, schematic_instances  # noqa: E402
 
 FINGER = "X{} {} g {} vss sg13_lv_nmos ad={} pd=2u as={} ps=3u w=10u l=8u pre_layout=0"
 
@@ -50,3 +50,39 @@ def test_garbled_device_fails():
         merge(["X0 d g s vss sg13_lv_nmos w=10u l=8u pd"])
     with pytest.raises(MergeError):
         merge(["X0 d g s vss sg13_lv_nmos w=1x0u l=8u"])
+
+
+SCHEMATIC = """.subckt cell d g s vss
+xm_one d g s vss sg13_lv_nmos w=20u l=8u ng=2  $ one instance of two fingers
+xm_left s g x vss sg13_lv_nmos w=10u l=8u ng=1
+xm_right x g s vss sg13_lv_nmos w=10u l=8u ng=1
+.ends cell
+"""
+
+
+def test_schematic_instances_keep_their_own_devices():
+    instances = schematic_instances(SCHEMATIC, "cell")
+    lines = [FINGER.format(0, "d", "s", "1p", "1p"), FINGER.format(1, "s", "d", "1p", "1p"),
+             FINGER.format(2, "x", "s", "1p", "1p"), FINGER.format(3, "s", "x", "1p", "1p")]
+    found = [parse(line) for line in merge(lines, instances) if line.startswith("X")]
+    by_nets = sorted((sorted({nets[0], nets[2]}), params["ng"], number(params["w"])) for _, nets, _, params in found)
+    assert by_nets == [(["d", "s"], "2", pytest.approx(20e-6)), (["s", "x"], "1", pytest.approx(10e-6)),
+                       (["s", "x"], "1", pytest.approx(10e-6))]
+    assert len({name for name, *_ in found}) == 3
+
+
+def test_without_the_schematic_parallel_instances_join():
+    lines = [FINGER.format(2, "x", "s", "1p", "1p"), FINGER.format(3, "s", "x", "1p", "1p")]
+    assert len(devices(lines)) == 1
+
+
+def test_drawn_and_schematic_widths_must_agree():
+    instances = schematic_instances(SCHEMATIC, "cell")
+    lines = [FINGER.format(0, "d", "s", "1p", "1p"), FINGER.format(2, "x", "s", "1p", "1p"),
+             FINGER.format(3, "s", "x", "1p", "1p")]
+    with pytest.raises(MergeError):
+        merge(lines, instances)  # one finger of xm_one missing
+    with pytest.raises(MergeError):
+        merge(lines + [FINGER.format(1, "d", "s", "1p", "1p"), FINGER.format(4, "d", "y", "1p", "1p")], instances)
+    with pytest.raises(MergeError):
+        schematic_instances(SCHEMATIC, "other")

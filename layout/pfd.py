@@ -1,0 +1,273 @@
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "layout"))
+
+from lacos.netlist import NetlistError, flatten, read_subcircuits  # noqa: E402
+
+import draw  # noqa: E402
+from draw import Sheet, fail, microns  # noqa: E402
+
+SCHEMATIC = ROOT / "circuits" / "pfd.sp"
+GDS = ROOT / "build" / "gds" / "pfd.gds"
+
+PORTS = "ref fb rst up upb dn dnb vdd vss".split()
+
+# PLACEMENT
+# The reference half's columns, each an NMOS and the PMOS above it ("-" for none), from
+# the output side (left, facing the pump's up, upb, dn and dnb) to the inputs. The
+# feedback half is its mirror image below the axis, with each device's partner in the
+# same place.
+COLUMNS = [
+    "xmn_upb/xmp_upb", "xmn_up/xmp_up", "xmn_up_pass/xmp_up_pass", "xmn_up_hold_t/xmp_up_hold_t",
+    "xmn_up_hold_i/xmp_up_hold_i", "xmn_up_i/xmp_up_i", "xmn_up_q/xmp_up_q", "xmn_both_a/xmp_both_a",
+    "xmn_ref_c/xmp_ref_c", "xmn_ref_b/xmp_ref_b", "xmn_ref_r/xmp_ref_r", "xmn_ref_a/xmp_ref_a",
+]
+DEVICE_PARTNERS = [("_ref", "_fb"), ("_up", "_dn"), ("both_a", "both_b")]
+NET_PARTNERS = {"ref": "fb", "up": "dn", "upb": "dnb"}  # by the first word of a net name
+AXIS = ["xc_delay"]  # on the axis, right of the columns
+OUTPUTS = ["up", "upb", "dn", "dnb"]  # tracks run out to the left edge
+INPUTS = ["ref", "fb"]  # and to the right edge
+LEFT = ["vdd"]  # spines; every other net that crosses the axis has one on the right
+
+X0 = 0.0            # left edge of every row
+GAP = 0.6           # between device outlines
+TRACK = 0.62        # Metal4 track and Metal3 spine pitch: via pads on adjacent tracks 0.22 um apart
+CLEAR = 0.61        # least distance between unrelated risers (pad, space, pad)
+
+
+def partner(name):
+    for old, new in DEVICE_PARTNERS:
+        name = name.replace(old, new)
+    return name
+
+
+def role(net):
+    """The reference half's name of a net, shared by both halves' copies."""
+    words = net.split("_")
+    back = {value: key for key, value in NET_PARTNERS.items()}
+    return "_".join([back.get(words[0], words[0]), *words[1:]])
+
+
+def finger(name):
+    _, _, params = devices[name]
+    return microns(params["w"]) / int(params["ng"])
+
+
+# DEVICES
+try:
+    devices = flatten(read_subcircuits(SCHEMATIC.read_text()), "pfd")
+except NetlistError as error:
+    fail(f"pfd layout: {SCHEMATIC.relative_to(ROOT)}: {error}")
+columns = [[None if name == "-" else name for name in column.split("/")] for column in COLUMNS]
+halves = [columns, [[partner(name) if name else None for name in column] for column in columns]]
+placed = [name for half in halves for column in half for name in column if name] + AXIS
+unknown = sorted(set(placed) - set(devices))
+missing = sorted(set(devices) - set(placed))
+twice = sorted({name for name in placed if placed.count(name) > 1})
+if unknown or missing or twice:
+    fail(f"pfd layout: not in {SCHEMATIC.name}: {' '.join(unknown) or 'none'}; not placed: "
+                     f"{' '.join(missing) or 'none'}; placed twice: {' '.join(twice) or 'none'}")
+for half in halves:
+    for nmos, pmos in half:
+        for name, kind in ((nmos, "nmos"), (pmos, "pmos")):
+            if name and kind not in devices[name][0]:
+                fail(f"pfd layout: {name} is not an {kind} ({devices[name][0]})")
+
+sheet = Sheet("pfd")
+SIGNS = (1, -1)  # reference half above the axis, feedback half mirrored below it
+
+
+def frame(sign, flip=None):
+    """Half coordinates, or with flip a row drawn upside down, its origin at half coordinate flip."""
+    if flip is None:
+        sheet.sign, sheet.offset = sign, 0.0
+    else:
+        sheet.sign, sheet.offset = -sign, sign * flip
+
+
+# ROWS
+# In each half the NMOS row faces the axis with its substrate tap, the PMOS row is drawn
+# upside down with its NWell tap on the outer edge, and both rows' gate bars face the one
+# channel between them. A source on the rail is strapped to the tap on Metal1.
+N_ROW = 2.5  # NMOS origin: the two substrate taps' implants lie 0.34 um apart across the axis
+n_top = N_ROW + max(finger(nmos) for half in halves for nmos, _ in half if nmos) + 0.8
+p_height = max(finger(pmos) for half in halves for _, pmos in half if pmos) + 0.8
+
+taps = [[], []]  # (net, x, half y, metal, row, fingers) of each half
+
+
+def device(sign, name, kind, x, flip):
+    model, nodes, params = devices[name]
+    new, edge, _ = draw.mos(sheet, kind, nodes, params, x, 0.0 if flip else N_ROW, "pfd layout")
+    rail = {"nmos": "vss", "pmos": "vdd"}[kind]
+    kept = []
+    for net, tx, ty, metal in new:
+        if net == rail and ty < 0 + (0 if flip else N_ROW):
+            draw.rect(sheet, "m1", tx - 0.2, ty - 0.65, tx + 0.2, ty + 0.05)
+        else:
+            kept.append((net, tx, flip - ty if flip else ty, metal, kind, int(params["ng"])))
+    return kept, edge
+
+
+def rows(flip):
+    """Both halves, column by column, so that a device and its partner start at the same x."""
+    x = X0
+    for index in range(len(columns)):
+        right = [x]
+        for sign, half in zip(SIGNS, halves):
+            for name, kind in zip(half[index], ("nmos", "pmos")):
+                if name:
+                    row_flip = flip if kind == "pmos" else None
+                    frame(sign, row_flip)
+                    kept, edge = device(sign, name, kind, x, row_flip)
+                    taps[SIGNS.index(sign)].extend(kept)
+                    right.append(edge)
+        x = max(right) + GAP
+    return x
+
+
+# The channel's height follows the number of tracks, which the order below sets, so the
+# PMOS row is first placed at a trial height and the whole cell is drawn again once known.
+def draw_cell(tracks_count):
+    global sheet
+    sheet = Sheet("pfd")
+    for found in taps:
+        found.clear()
+    base = n_top + 0.6
+    p_origin = base + TRACK * (tracks_count - 1) + 0.6 + p_height
+    row_end = rows(p_origin)
+    for sign, found in zip(SIGNS, taps):
+        frame(sign)
+        found += [(net, tx, ty, metal, "nmos", 0) for net, tx, ty, metal in
+                  draw.well_tap(sheet, "n", "vss", X0 - 2.2, row_end, N_ROW)]
+        frame(sign, p_origin)
+        found += [(net, tx + 0.9, p_origin - ty, metal, "pmos", 0) for net, tx, ty, metal in
+                  draw.well_tap(sheet, "p", "vdd", X0 - 2.2, row_end, 0.0)]
+        draw.rect(sheet, "nwell", X0 - 2.7, -2.8, row_end + 0.5, p_height)
+    for found in taps:
+        join(found)
+    return base, row_end
+
+
+def join(found):
+    """An NMOS and a PMOS tap of one net that lie too close for two risers share one: the tap of the device
+    with more fingers moves onto the other, since its gate bar and drain bus reach that far."""
+    for number, low in enumerate(found):
+        for other, high in enumerate(found):
+            if (low[4], high[4]) != ("nmos", "pmos") or low[0] != high[0] or not 0 < abs(low[1] - high[1]) < CLEAR:
+                continue
+            if high[5] > low[5]:
+                found[other] = (high[0], low[1], *high[2:])
+            elif low[5] > high[5]:
+                found[number] = (low[0], high[1], *low[2:])
+            else:
+                fail(f"pfd layout: taps of {low[0]} {abs(low[1] - high[1]):.2f} um apart on equal devices")
+
+
+def track_order():
+    """Track index of every net by role: a riser from the NMOS row that passes close to an unrelated riser
+    from the PMOS row must end on a lower track, one track apart."""
+    nets = sorted({role(tap[0]) for found in taps for tap in found})
+    lowest = {net: min(tap[1] for found in taps for tap in found if role(tap[0]) == net) for net in nets}
+    below = {net: set() for net in nets}
+    for found in taps:
+        for low in (tap for tap in found if tap[4] == "nmos"):
+            for high in (tap for tap in found if tap[4] == "pmos"):
+                if abs(low[1] - high[1]) < CLEAR and role(low[0]) != role(high[0]):
+                    below[role(high[0])].add(role(low[0]))
+    index, done = {}, set()
+    while len(done) < len(nets):
+        ready = [net for net in nets if net not in done and below[net] <= done]
+        if not ready:
+            fail(f"pfd layout: risers cross in a loop among {' '.join(sorted(set(nets) - done))}")
+        net = min(ready, key=lambda name: lowest[name])
+        index[net] = max([len(done) and max(index.values()) + 1 or 0,
+                          *(index[other] + 1 for other in below[net])])
+        done.add(net)
+    return index
+
+
+draw_cell(1)
+order = track_order()
+base, row_end = draw_cell(max(order.values()) + 1)
+if track_order() != order:
+    fail("pfd layout: the track order moved when the channel grew")
+
+# capacitor on the axis, its plate to reset and its bottom to both substrate taps
+frame(1)
+axis_taps = []
+for name in AXIS:
+    model, nodes, params = devices[name]
+    if model != "cap_cmim":
+        fail(f"pfd layout: {name} is a {model}, and only a capacitor sits on the axis")
+    length = microns(params["l"])
+    new, edge, _ = draw.capacitor(sheet, nodes, params, row_end + 0.4, -(length + 1.3))
+    for net, tx, ty, metal in new:
+        if net == "vss":
+            draw.via(sheet, 2, tx, ty)
+            draw.via(sheet, 1, tx, ty)
+            draw.rect(sheet, "m1", row_end - 1.5, -(N_ROW - 1.33), tx + 0.2, N_ROW - 1.33)
+        else:
+            axis_taps.append((net, tx, ty, metal))
+    row_end = edge
+
+# WIRES
+# Every net has one Metal4 track in its half's channel, at the same index in both halves.
+# A net that reaches both halves gets a Metal3 spine beside the rows; the substrate taps
+# already join vss across the axis.
+crossing = sorted({tap[0] for tap in taps[0]} & {tap[0] for tap in taps[1]} - {"vss"}
+                  | {tap[0] for tap in axis_taps})
+left = [net for net in crossing if net in LEFT]
+right = [net for net in crossing if net not in LEFT]
+spines = {net: X0 - 2.4 - TRACK * number for number, net in enumerate(left)}
+spines.update({net: row_end + 1.5 + TRACK * number for number, net in enumerate(right)})
+left_edge = min([X0 - 2.7, *spines.values()]) - 0.6
+right_edge = max([row_end, *spines.values()]) + 0.6
+
+tracks, starts = {}, {}  # world y of every track, and where its label goes
+for sign, found in zip(SIGNS, taps):
+    frame(sign)
+    for net in sorted({tap[0] for tap in found}):
+        track = base + TRACK * order[role(net)]
+        xs = [tap[1] for tap in found if tap[0] == net]
+        for _, tx, ty, metal, *_ in (tap for tap in found if tap[0] == net):
+            for level in range(metal, 3):
+                draw.via(sheet, level, tx, ty)
+            draw.wire(sheet, "m3", [(tx, ty), (tx, track)])
+            draw.via(sheet, 3, tx, track)
+        if net in spines:
+            xs.append(spines[net])
+            draw.via(sheet, 3, spines[net], track)
+        if net in OUTPUTS:
+            xs.append(left_edge)
+        if net in INPUTS:
+            xs.append(right_edge)
+        draw.wire(sheet, "m4", [(min(xs), track), (max(xs), track)])
+        tracks.setdefault(net, []).append(sheet.y(track))
+        starts[net] = (max(xs) - 0.1 if net in INPUTS else min(xs) + 0.1, sheet.y(track))
+
+frame(1)
+for net, tx, ty, metal in axis_taps:
+    draw.via(sheet, 3, tx, ty)
+    draw.via(sheet, 3, spines[net], ty)
+    draw.wire(sheet, "m4", [(tx, ty), (spines[net], ty)])
+    tracks[net].append(ty)
+for net, x in spines.items():
+    draw.wire(sheet, "m3", [(x, min(tracks[net])), (x, max(tracks[net]))])
+
+# PORTS
+for net in PORTS:
+    if net not in tracks:
+        fail(f"pfd layout: port {net} has no wire")
+    if net in spines:
+        draw.label(sheet, "m3text", net, spines[net], sum(tracks[net][:2]) / 2)
+    else:
+        draw.label(sheet, "m4text", net, *starts[net])
+
+GDS.parent.mkdir(parents=True, exist_ok=True)
+sheet.layout.write(str(GDS))
+print(f"{GDS.relative_to(ROOT)}: {sheet.top.dbbox().width():.1f} x {sheet.top.dbbox().height():.1f} um, "
+      f"{max(order.values()) + 1} tracks a channel")
