@@ -67,10 +67,11 @@ divider: venv
 
 # Results table of the last whole sign-off run
 results: venv
-	$(PYTHON) doc/results.py "signoff run on signoff/pump.toml and signoff/lacos.toml" \
-		build/signoff/pump/spec/values.csv build/signoff/lacos/spec/values.csv > doc/results.md
-	$(PYTHON) doc/runtime.py "signoff run on signoff/pump.toml and signoff/lacos.toml" \
-		build/signoff/pump/spec build/signoff/lacos/spec > doc/runtime.md
+	$(PYTHON) doc/results.py "signoff run on signoff/pump.toml, signoff/pfd.toml and signoff/lacos.toml" \
+		build/signoff/pump/spec/values.csv build/signoff/pfd/spec/values.csv build/signoff/lacos/spec/values.csv \
+		> doc/results.md
+	$(PYTHON) doc/runtime.py "signoff run on signoff/pump.toml, signoff/pfd.toml and signoff/lacos.toml" \
+		build/signoff/pump/spec build/signoff/pfd/spec build/signoff/lacos/spec > doc/runtime.md
 
 # Each block's shortest bench at the crossings of process, supply, temperature and passives
 crossings: venv

@@ -31,10 +31,12 @@ AXIS = ["xc_delay"]  # on the axis, right of the columns
 OUTPUTS = ["up", "upb", "dn", "dnb"]  # tracks run out to the left edge
 INPUTS = ["ref", "fb"]  # and to the right edge
 LEFT = ["vdd"]  # spines; every other net that crosses the axis has one on the right
+APART = [("reset", "both_n1")]  # never on adjacent tracks: the NOR's output and its stack node run side by side
 
 X0 = 0.0            # left edge of every row
 GAP = 0.6           # between device outlines
-TRACK = 0.62        # Metal4 track and Metal3 spine pitch: via pads on adjacent tracks 0.22 um apart
+TRACK = 0.62        # Metal4 track pitch: via pads on adjacent tracks 0.22 um apart
+SPINE = 2.0         # Metal3 spine pitch: at the track pitch, reset and both_n1 coupled by 9 fF
 CLEAR = 0.61        # least distance between unrelated risers (pad, space, pad)
 
 
@@ -187,6 +189,10 @@ def track_order():
         index[net] = max([len(done) and max(index.values()) + 1 or 0,
                           *(index[other] + 1 for other in below[net])])
         done.add(net)
+    for first, second in APART:
+        if first in index and second in index and abs(index[first] - index[second]) == 1:
+            above = max(index[first], index[second])
+            index = {net: number + (number >= above) for net, number in index.items()}
     return index
 
 
@@ -222,8 +228,8 @@ crossing = sorted({tap[0] for tap in taps[0]} & {tap[0] for tap in taps[1]} - {"
                   | {tap[0] for tap in axis_taps})
 left = [net for net in crossing if net in LEFT]
 right = [net for net in crossing if net not in LEFT]
-spines = {net: X0 - 2.4 - TRACK * number for number, net in enumerate(left)}
-spines.update({net: row_end + 1.5 + TRACK * number for number, net in enumerate(right)})
+spines = {net: X0 - 2.4 - SPINE * number for number, net in enumerate(left)}
+spines.update({net: row_end + 1.5 + SPINE * number for number, net in enumerate(right)})
 left_edge = min([X0 - 2.7, *spines.values()]) - 0.6
 right_edge = max([row_end, *spines.values()]) + 0.6
 
