@@ -707,6 +707,62 @@ The first whole run of signoff/pump.toml met the mismatch row in every sample at
 pump, but failed the row because the pump bench also holds the bias block, which has no layout. The row stays open
 until the bias block is drawn or the bench stops holding it.
 
+## PFD layout
+
+### Layout script errors passed as success
+KLayout exits with status 0 and prints nothing when a script raises SystemExit with a message, so a guard in a
+layout script (a device not placed, a port with no wire) left the old GDS in place and `make layout` went on. The
+pump's and the PFD's scripts now stop through draw.fail, which prints the message and exits with status 1.
+
+### Pump-style channels loaded the flip-flop nodes
+The first PFD layout used the pump's scheme, a channel above every row and a side spine for every net that reaches
+two rows. Nearly every net reaches both rows, so every net ran out to a spine. The extraction held 298 fF of
+wiring, with 23.5 fF on ref_y and 44 fF on reset against the estimated 1 and 3 fF. Each half now has one channel
+between its NMOS row and its upside-down PMOS row, and only nets that cross the axis have spines. That cut the
+wiring to 143 fF and reset to 23 fF.
+
+### Risers of the two rows in a loop
+A channel shared by both rows means a riser from below and one from above can stand at the same x, and then the
+NMOS net must take the lower track. With columns that paired xmn_ref_b (gate ref) with xmp_ref_c (gate ref_x) and
+xmn_ref_c with xmp_ref_b, each pair asked the opposite order, and the script found no order. Each column now pairs
+the two devices that share a gate.
+
+### DRC on the first drawn cell
+- TM1.a at the reset capacitor. The PCell's TopMetal1 over a 1.2 um plate is 1.26 um wide against 1.64 um, so the
+  top plate's tab now covers the whole plate when the plate is that small.
+- pSD.b across the axis. The two substrate taps' implants lay 0.24 um apart against 0.31 um, so the NMOS rows
+  moved out by 0.05 um.
+- M3.b, M4.b and V3.b. Via pads on adjacent tracks stood 0.2 um apart where two risers passed close, and two risers
+  of one net 0.26 um apart left a notch. The track pitch is now 0.62 um, and such risers share one.
+
+### Reset coupled to the NOR's stack node
+With the right-hand spines at the 0.62 um track pitch and their tracks side by side, reset and both_n1 coupled by
+9.3 fF, rst and reset by 3.1 fF. The spines are now 2 um apart and reset and both_n1 never take adjacent tracks,
+which left reset at 15.3 fF and the coupling at 3.1 fF.
+
+### Pulses widened by the extracted wiring
+The extracted flip-flop and reset nodes carry 9 to 15 fF where the schematic estimated 1 to 3 fF, so the reset loop
+is slower. At tt without mismatch the pfd bench read up and down pulses of 148 and 133 ps on the schematic, and
+about 230 and 215 ps on the extraction (`signoff sim signoff/pfd.toml pfd`, with and without `--schematic`). The
+reset pulse that removes the dead zone is therefore about 80 ps longer than the 136 ps set on the schematic. Not
+mended here, since the PFD is being resized and its reset timing must be set again on the extraction.
+
+### Drawn PFD row missed by design of the drivers
+The pfd bench holds the PFD alone to 10 ps of up less down width at the switch gates. The up and down drivers are
+unequal on purpose (circuits/pfd.sp), because the pump's up branch delivers less charge for the same gate pulse,
+and the offset bench trimmed them for zero net charge at zero skew. At the gates the up pulse is therefore longer.
+Without mismatch the schematic read 15.4, 21.5 and 12.2 ps at tt, slow and fast (`signoff sim signoff/pfd.toml pfd
+--schematic --samples 0`), and the extracted PFD reads RESULT. The row can only be met once the drivers are
+balanced at the gates and the pump's own share is mended in the pump, as the plan's make-before-break drive
+intends.
+
+### Input skew left by the alignment
+The bench moves the feedback clock until the edges at the two PFD inputs coincide. A first version aligned with a
+10 ps step limit and measured with 5 ps, and the two runs placed the edges 0.39 ps apart. The receiver's input
+coupling still settles and moves the reference edge by 0.1 ps a cycle, so an edge aligned at the second cycle drifted
+0.3 ps by the last counted one. The second alignment pass now uses the pulses' 5 ps step and the middle counted edge,
+and the three counted cycles see -0.1, 0 and +0.1 ps, whose mean cancels in the mean width difference.
+
 ## Zero of net charge
 
 ### Zero of 6 ps at the low end of the window

@@ -5,7 +5,8 @@ that places the kit's SG13_dev PCells and draws every wire as a path with its vi
 build/gds/pump.gds, and `make layout-plot` draws doc/pump_layout.png from it with layout/plot.py. The script reads
 each device's w, l and ng, and the rppd and cap_cmim sizes, from circuits/pump.sp when it runs, so a resized device
 only lengthens its row. It stops if a device of the schematic is not placed, if a finger width is off the 10 nm grid
-(the PCell would draw it without contacts) or if a port has no wire.
+(the PCell would draw it without contacts) or if a port has no wire. Its drawing functions (devices, wires, vias and labels) are in
+layout/draw.py, which the PFD's script (doc/pfd_layout.md) shares.
 
 ![Pump layout](pump_layout.png)
 
