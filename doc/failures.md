@@ -743,7 +743,8 @@ which left reset at 15.3 fF and the coupling at 3.1 fF.
 ### Pulses widened by the extracted wiring
 The extracted flip-flop and reset nodes carry 9 to 15 fF where the schematic estimated 1 to 3 fF, so the reset loop
 is slower. At tt without mismatch the pfd bench read up and down pulses of 148 and 133 ps on the schematic, and
-about 230 and 215 ps on the extraction (`signoff sim signoff/pfd.toml pfd`, with and without `--schematic`). The
+228 and 214 ps on the extraction (`signoff sim signoff/pfd.toml pfd --corner tt --samples 0`, with and
+without `--schematic`). The
 reset pulse that removes the dead zone is therefore about 80 ps longer than the 136 ps set on the schematic. Not
 mended here, since the PFD is being resized and its reset timing must be set again on the extraction.
 
@@ -752,7 +753,9 @@ The pfd bench holds the PFD alone to 10 ps of up less down width at the switch g
 unequal on purpose (circuits/pfd.sp), because the pump's up branch delivers less charge for the same gate pulse,
 and the offset bench trimmed them for zero net charge at zero skew. At the gates the up pulse is therefore longer.
 Without mismatch the schematic read 15.4, 21.5 and 12.2 ps at tt, slow and fast (`signoff sim signoff/pfd.toml pfd
---schematic --samples 0`), and the extracted PFD reads RESULT. The row can only be met once the drivers are
+--schematic --samples 0`). The extracted PFD read 13.6 ps at tt without mismatch, and with 20 mismatch samples
++14.7, +20.2 and +10.9 ps on average at tt, slow and fast with a sigma of 7 to 13 ps (`signoff run
+signoff/pfd.toml`). The row can only be met once the drivers are
 balanced at the gates and the pump's own share is mended in the pump, as the plan's make-before-break drive
 intends.
 
