@@ -34,8 +34,8 @@ side to the inputs, are below (reference half; the feedback half takes each part
 
 The reset capacitor xc_delay sits on the axis to the right of the columns. The outputs leave on the left edge,
 which faces the pump. layout/pump.py puts the pump's up and upb ports on Metal4 at x = 148.6 and 153.2 um, y = 139
-um, and dn and dnb at x = 115.1 and 111.5 um, y = 114 um, inside its 185 um wide outline. With the PFD against the
-pump's right edge and its axis near y = 126 um, its up and dn tracks lie level with those ports, and the top-level
+um, and dn and dnb at x = 115.1 and 111.5 um, y = 114 um, and its outline ends at x = 185 um. With the PFD
+against that edge and its axis near y = 126 um, its up and dn tracks lie level with those ports, and the top-level
 wires are about 35 um (up, upb) and 70 um (dn, dnb) long. There is no top-level layout yet, so those wires are not
 drawn or extracted.
 
