@@ -16,6 +16,7 @@ test: venv
 
 signoff: venv extracted
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/pump.toml
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/filter.toml
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/pfd.toml
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $(CONFIG)
 
@@ -67,11 +68,13 @@ divider: venv
 
 # Results table of the last whole sign-off run
 results: venv
-	$(PYTHON) doc/results.py "signoff run on signoff/pump.toml, signoff/pfd.toml and signoff/lacos.toml" \
-		build/signoff/pump/spec/values.csv build/signoff/pfd/spec/values.csv build/signoff/lacos/spec/values.csv \
-		> doc/results.md
-	$(PYTHON) doc/runtime.py "signoff run on signoff/pump.toml, signoff/pfd.toml and signoff/lacos.toml" \
-		build/signoff/pump/spec build/signoff/pfd/spec build/signoff/lacos/spec > doc/runtime.md
+	$(PYTHON) doc/results.py \
+		"signoff run on signoff/pump.toml, signoff/filter.toml, signoff/pfd.toml and signoff/lacos.toml" \
+		build/signoff/pump/spec/values.csv build/signoff/filter/spec/values.csv build/signoff/pfd/spec/values.csv \
+		build/signoff/lacos/spec/values.csv > doc/results.md
+	$(PYTHON) doc/runtime.py \
+		"signoff run on signoff/pump.toml, signoff/filter.toml, signoff/pfd.toml and signoff/lacos.toml" \
+		build/signoff/pump/spec build/signoff/filter/spec build/signoff/pfd/spec build/signoff/lacos/spec > doc/runtime.md
 
 # Each block's shortest bench at the crossings of process, supply, temperature and passives
 crossings: venv
@@ -96,21 +99,23 @@ flow:
 tables: venv
 	$(PYTHON) tests/cases/make_tables.py
 
-# Drawn charge pump and PFD
+# Drawn charge pump, loop filter and PFD
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/pump.py
+	$(KLAYOUT) -r layout/filter.py
 	$(KLAYOUT) -r layout/pfd.py
 
-# The pump's extraction with each device's fingers joined, for the benches of signoff/lacos.toml, and the PFD's
-# with its fingers shared out as the schematic's instances, for both configurations that hold it
+# The pump's extraction with each device's fingers joined, for the benches of signoff/lacos.toml, the filter's as
+# signoff extracts it for them, and the PFD's with its fingers shared out as the schematic's instances, for both
+# configurations that hold it
 extracted: layout
 	signoff extract signoff/pump.toml pump
 	python3 layout/merge_fingers.py build/extracted/pump.spice build/extracted/pump_merged.spice
+	signoff extract signoff/filter.toml filter
 	signoff extract signoff/pfd.toml pfd -D pfd_extracted=
 	python3 layout/merge_fingers.py build/extracted/pfd.spice build/extracted/pfd_merged.spice circuits/pfd.sp pfd
 
 layout-plot: layout
-	$(KLAYOUT) -r layout/plot.py -rd cell=pump
-	$(KLAYOUT) -r layout/plot.py -rd cell=pfd
+	$(KLAYOUT) -r layout/plot.py

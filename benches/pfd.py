@@ -32,7 +32,7 @@ def setup(corner):
 def main():
     corner = Corner.from_environment()
     setup(corner)
-    corner.run_plain(DECK)
+    corner.run_deck(DECK)
     data = table(corner.folder / "pfd.dat")
     time, level = data["time"], 0.5 * data["v(vdd)"][0]
     reference = measure.crossings(time, data["v(ref)"], level)

@@ -66,21 +66,22 @@ class Corner:
     def run(self, name, title, body, minutes=20, raw=False):
         """Run one deck in the bench's folder and return its log. Any error raises SimulationError. With raw, the
         run writes NAME.raw as it goes."""
-        (self.folder / f"{name}.sp").write_text(self.deck(title, body))
-        return self._ngspice(name, minutes, raw)
+        path = self.folder / f"{name}.sp"
+        path.write_text(self.deck(title, body))
+        return self.execute(name, raw, minutes)
 
-    def run_plain(self, deck, minutes=20):
-        """Run a plain deck of the project, copied unchanged into the bench's folder, and return its log. The
-        deck includes what it needs from that folder."""
+    def run_deck(self, deck, minutes=20):
+        """Run a plain deck file of the project, copied unchanged into the bench's folder, and return its log. The
+        deck includes what it needs itself: $SIGNOFF_HEADER and $SIGNOFF_NETLIST, or a file that the bench writes
+        into that folder. Any error raises SimulationError."""
         deck = Path(deck)
         if not deck.exists():
             raise SimulationError(f"{deck} does not exist")
         shutil.copy(deck, self.folder / deck.name)
-        return self._ngspice(deck.stem, minutes)
+        return self.execute(deck.stem, False, minutes)
 
-    def _ngspice(self, name, minutes, raw=False):
-        path = self.folder / f"{name}.sp"
-        command = ["ngspice", "-b", *(["-r", f"{name}.raw"] if raw else []), path.name]
+    def execute(self, name, raw, minutes):
+        command = ["ngspice", "-b", *(["-r", f"{name}.raw"] if raw else []), f"{name}.sp"]
         try:
             with self.slots or nullcontext():
                 done = subprocess.run(command, cwd=self.folder, capture_output=True, text=True,

@@ -3,12 +3,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "layout"))
 
+from layout import drawing  # noqa: E402
+from layout.drawing import Sheet, fail, microns  # noqa: E402
 from lacos.netlist import NetlistError, flatten, read_subcircuits  # noqa: E402
-
-import draw  # noqa: E402
-from draw import Sheet, fail, microns  # noqa: E402
 
 SCHEMATIC = ROOT / "circuits" / "pfd.sp"
 GDS = ROOT / "build" / "gds" / "pfd.gds"
@@ -71,7 +69,7 @@ missing = sorted(set(devices) - set(placed))
 twice = sorted({name for name in placed if placed.count(name) > 1})
 if unknown or missing or twice:
     fail(f"pfd layout: not in {SCHEMATIC.name}: {' '.join(unknown) or 'none'}; not placed: "
-                     f"{' '.join(missing) or 'none'}; placed twice: {' '.join(twice) or 'none'}")
+         f"{' '.join(missing) or 'none'}; placed twice: {' '.join(twice) or 'none'}")
 for half in halves:
     for nmos, pmos in half:
         for name, kind in ((nmos, "nmos"), (pmos, "pmos")):
@@ -103,12 +101,12 @@ taps = [[], []]  # (net, x, half y, metal, row, fingers) of each half
 
 def device(sign, name, kind, x, flip):
     model, nodes, params = devices[name]
-    new, edge, _ = draw.mos(sheet, kind, nodes, params, x, 0.0 if flip else N_ROW, "pfd layout")
+    new, edge, _ = drawing.mos(sheet, kind, nodes, params, x, 0.0 if flip else N_ROW, "pfd layout")
     rail = {"nmos": "vss", "pmos": "vdd"}[kind]
     kept = []
     for net, tx, ty, metal in new:
         if net == rail and ty < 0 + (0 if flip else N_ROW):
-            draw.rect(sheet, "m1", tx - 0.2, ty - 0.65, tx + 0.2, ty + 0.05)
+            drawing.rect(sheet, "m1", tx - 0.2, ty - 0.65, tx + 0.2, ty + 0.05)
         else:
             kept.append((net, tx, flip - ty if flip else ty, metal, kind, int(params["ng"])))
     return kept, edge
@@ -144,11 +142,11 @@ def draw_cell(tracks_count):
     for sign, found in zip(SIGNS, taps):
         frame(sign)
         found += [(net, tx, ty, metal, "nmos", 0) for net, tx, ty, metal in
-                  draw.well_tap(sheet, "n", "vss", X0 - 2.2, row_end, N_ROW)]
+                  drawing.well_tap(sheet, "n", "vss", X0 - 2.2, row_end, N_ROW)]
         frame(sign, p_origin)
         found += [(net, tx + 0.9, p_origin - ty, metal, "pmos", 0) for net, tx, ty, metal in
-                  draw.well_tap(sheet, "p", "vdd", X0 - 2.2, row_end, 0.0)]
-        draw.rect(sheet, "nwell", X0 - 2.7, -2.8, row_end + 0.5, p_height)
+                  drawing.well_tap(sheet, "p", "vdd", X0 - 2.2, row_end, 0.0)]
+        drawing.rect(sheet, "nwell", X0 - 2.7, -2.8, row_end + 0.5, p_height)
     for found in taps:
         join(found)
     return base, row_end
@@ -210,12 +208,12 @@ for name in AXIS:
     if model != "cap_cmim":
         fail(f"pfd layout: {name} is a {model}, and only a capacitor sits on the axis")
     length = microns(params["l"])
-    new, edge, _ = draw.capacitor(sheet, nodes, params, row_end + 0.4, -(length + 1.3))
+    new, edge, _ = drawing.capacitor(sheet, nodes, params, row_end + 0.4, -(length + 1.3))
     for net, tx, ty, metal in new:
         if net == "vss":
-            draw.via(sheet, 2, tx, ty)
-            draw.via(sheet, 1, tx, ty)
-            draw.rect(sheet, "m1", row_end - 1.5, -(N_ROW - 1.33), tx + 0.2, N_ROW - 1.33)
+            drawing.via(sheet, 2, tx, ty)
+            drawing.via(sheet, 1, tx, ty)
+            drawing.rect(sheet, "m1", row_end - 1.5, -(N_ROW - 1.33), tx + 0.2, N_ROW - 1.33)
         else:
             axis_taps.append((net, tx, ty, metal))
     row_end = edge
@@ -241,37 +239,37 @@ for sign, found in zip(SIGNS, taps):
         xs = [tap[1] for tap in found if tap[0] == net]
         for _, tx, ty, metal, *_ in (tap for tap in found if tap[0] == net):
             for level in range(metal, 3):
-                draw.via(sheet, level, tx, ty)
-            draw.wire(sheet, "m3", [(tx, ty), (tx, track)])
-            draw.via(sheet, 3, tx, track)
+                drawing.via(sheet, level, tx, ty)
+            drawing.wire(sheet, "m3", [(tx, ty), (tx, track)])
+            drawing.via(sheet, 3, tx, track)
         if net in spines:
             xs.append(spines[net])
-            draw.via(sheet, 3, spines[net], track)
+            drawing.via(sheet, 3, spines[net], track)
         if net in OUTPUTS:
             xs.append(left_edge)
         if net in INPUTS:
             xs.append(right_edge)
-        draw.wire(sheet, "m4", [(min(xs), track), (max(xs), track)])
+        drawing.wire(sheet, "m4", [(min(xs), track), (max(xs), track)])
         tracks.setdefault(net, []).append(sheet.y(track))
         starts[net] = (max(xs) - 0.1 if net in INPUTS else min(xs) + 0.1, sheet.y(track))
 
 frame(1)
 for net, tx, ty, metal in axis_taps:
-    draw.via(sheet, 3, tx, ty)
-    draw.via(sheet, 3, spines[net], ty)
-    draw.wire(sheet, "m4", [(tx, ty), (spines[net], ty)])
+    drawing.via(sheet, 3, tx, ty)
+    drawing.via(sheet, 3, spines[net], ty)
+    drawing.wire(sheet, "m4", [(tx, ty), (spines[net], ty)])
     tracks[net].append(ty)
 for net, x in spines.items():
-    draw.wire(sheet, "m3", [(x, min(tracks[net])), (x, max(tracks[net]))])
+    drawing.wire(sheet, "m3", [(x, min(tracks[net])), (x, max(tracks[net]))])
 
 # PORTS
 for net in PORTS:
     if net not in tracks:
         fail(f"pfd layout: port {net} has no wire")
     if net in spines:
-        draw.label(sheet, "m3text", net, spines[net], sum(tracks[net][:2]) / 2)
+        drawing.label(sheet, "m3text", net, spines[net], sum(tracks[net][:2]) / 2)
     else:
-        draw.label(sheet, "m4text", net, *starts[net])
+        drawing.label(sheet, "m4text", net, *starts[net])
 
 GDS.parent.mkdir(parents=True, exist_ok=True)
 sheet.layout.write(str(GDS))

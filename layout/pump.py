@@ -3,12 +3,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "layout"))
 
+from layout import drawing  # noqa: E402
+from layout.drawing import Sheet, fail, microns  # noqa: E402
 from lacos.netlist import NetlistError, flatten, read_subcircuits  # noqa: E402
-
-import draw  # noqa: E402
-from draw import Sheet, fail, microns  # noqa: E402
 
 SCHEMATIC = ROOT / "circuits" / "pump.sp"
 GDS = ROOT / "build" / "gds" / "pump.gds"
@@ -65,18 +63,18 @@ for kind, names in ROWS:
                     fail(f"pump layout: {name} needs an even number of fingers")
                 params = dict(params, w=f"{microns(params['w']) / 2:g}u", ng=str(int(params["ng"]) // 2))
         drawn.append(name)
-        builder = {"rppd": draw.resistor, "cap_cmim": draw.capacitor}.get(model)
+        builder = {"rppd": drawing.resistor, "cap_cmim": drawing.capacitor}.get(model)
         if builder:
             new, right, high = builder(sheet, nodes, params, x, y)
         else:
-            new, right, high = draw.mos(sheet, "pmos" if "pmos" in model else "nmos", nodes, params, x, y,
-                                        "pump layout")
+            new, right, high = drawing.mos(sheet, "pmos" if "pmos" in model else "nmos", nodes, params, x, y,
+                                           "pump layout")
         taps += new
         x, row_top = right + GAP, max(row_top, high)
     if rail:
-        taps += draw.well_tap(sheet, kind, rail, X0 - 2.2, x, y)
+        taps += drawing.well_tap(sheet, kind, rail, X0 - 2.2, x, y)
     if kind == "p":
-        draw.rect(sheet, "nwell", X0 - 2.7, y - 2.8, x + 0.5, row_top)
+        drawing.rect(sheet, "nwell", X0 - 2.7, y - 2.8, x + 0.5, row_top)
     channels.append((row_top + 0.6, taps))
     right_edge = max(right_edge, x + 0.5)
     y = row_top + 0.6 + TRACK * len({tap[0] for tap in taps}) + 0.6
@@ -109,17 +107,17 @@ for number, (base, taps) in enumerate(channels):
         xs = [tap[1] for tap in taps if tap[0] == net]
         for _, tx, ty, metal in (tap for tap in taps if tap[0] == net):
             for level in range(metal, 3):
-                draw.via(sheet, level, tx, ty)
-            draw.wire(sheet, "m3", [(tx, ty), (tx, track)])
-            draw.via(sheet, 3, tx, track)
+                drawing.via(sheet, level, tx, ty)
+            drawing.wire(sheet, "m3", [(tx, ty), (tx, track)])
+            drawing.via(sheet, 3, tx, track)
         if net in spines:
             xs.append(spines[net])
-            draw.via(sheet, 3, spines[net], track)
-        draw.wire(sheet, "m4", [(min(xs), track), (max(xs), track)])
+            drawing.via(sheet, 3, spines[net], track)
+        drawing.wire(sheet, "m4", [(min(xs), track), (max(xs), track)])
         if net in PORTS and len(tracks[net]) == 1:
-            draw.label(sheet, "m4text", net, min(xs) + 0.1, track)
+            drawing.label(sheet, "m4text", net, min(xs) + 0.1, track)
 for net, x in spines.items():
-    draw.wire(sheet, "m3", [(x, min(tracks[net])), (x, max(tracks[net]))])
+    drawing.wire(sheet, "m3", [(x, min(tracks[net])), (x, max(tracks[net]))])
 
 unlabelled = set(PORTS) - set(tracks)
 if unlabelled:

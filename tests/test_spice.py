@@ -3,7 +3,6 @@ import subprocess
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -100,6 +99,40 @@ def test_a_failed_run_gives_its_slot_back(tmp_path, monkeypatch):
         with pytest.raises(spice.SimulationError):
             corner.run(f"run{index}", "title", "r1 a 0 1")
     assert slots.acquire(blocking=False)
+
+
+def test_run_deck_runs_a_plain_deck_unchanged_in_the_folder(tmp_path, monkeypatch):
+    seen = []
+
+    def run(command, cwd, **_):
+        seen.append((command, (cwd / command[-1]).read_text()))
+        return subprocess.CompletedProcess(command, 0, "ok\n", "")
+
+    monkeypatch.setattr(spice.subprocess, "run", run)
+    deck = tmp_path / "probe.sp"
+    deck.write_text("probe\nr1 a 0 1\n.end\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    assert corner_in(folder).run_deck(deck) == "ok\n"
+    assert seen == [(["ngspice", "-b", "probe.sp"], deck.read_text())]
+    assert (folder / "probe.log").read_text() == "ok\n"
+
+
+def test_run_deck_fails_on_an_error_or_a_missing_deck(tmp_path, monkeypatch):
+    def run(command, **_):
+        return subprocess.CompletedProcess(command, 0, "Error: could not find include file\n", "")
+
+    monkeypatch.setattr(spice.subprocess, "run", run)
+    deck = tmp_path / "probe.sp"
+    deck.write_text("probe\n.end\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(spice.SimulationError):
+        corner_in(folder).run_deck(deck)
+    with pytest.raises(spice.SimulationError):
+        corner_in(folder).run_deck(tmp_path / "absent.sp")
+
+
 def raw_bytes(names, rows, points):
     header = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
               f"No. Points: {points:<8}", "Variables:",
@@ -145,21 +178,3 @@ def test_rawfile_refuses_garbled_files(tmp_path, content):
 def test_rawfile_refuses_a_missing_file(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.rawfile(tmp_path / "absent.raw")
-
-
-def test_a_plain_deck_runs_unchanged_in_the_folder(tmp_path, monkeypatch):
-    seen = {}
-
-    def run(command, cwd, **_):
-        seen["deck"] = (Path(cwd) / command[-1]).read_text()
-        return subprocess.CompletedProcess(command, 0, "ok\n", "")
-
-    monkeypatch.setattr(spice.subprocess, "run", run)
-    deck = tmp_path / "bench.sp"
-    deck.write_text("bench title\nr1 a 0 1\n.end\n")
-    corner = corner_in(tmp_path / "run")
-    corner.folder.mkdir()
-    assert corner.run_plain(deck) == "ok\n"
-    assert seen["deck"] == deck.read_text()
-    with pytest.raises(spice.SimulationError):
-        corner.run_plain(tmp_path / "missing.sp")

@@ -13,6 +13,7 @@ PAD = 0.4           # metal square around every via
 TOP_METAL_WIDTH = 1.64  # TM1.a
 
 
+# DRAWING
 class Sheet:
     """One top cell being drawn. Every y given to the functions below lands at sign * y + offset, so that a
     part can be drawn upside down (sign -1) with its own code."""
@@ -69,7 +70,9 @@ def insert(sheet, cell, x, y):
 
 
 def place(sheet, name, params, x, y):
-    insert(sheet, sheet.layout.create_cell(name, "SG13_dev", params), x, y)
+    cell = sheet.layout.create_cell(name, "SG13_dev", params)
+    insert(sheet, cell, x, y)
+    return cell
 
 
 def boxes(sheet, cell, layer):

@@ -6,9 +6,10 @@ kit's SG13_dev PCells and draws every wire as a path with its vias. `make layout
 from circuits/pfd.sp when it runs, so a resized device only widens its column or deepens its row, and a changed
 circuit needs only the column list at the top of the script. It stops if a device of the schematic is not placed,
 if a device's partner in the other half is missing, if a finger width is off the 10 nm grid or if a port has no
-wire. The drawing functions that it shares with the pump's script are in layout/draw.py. After they moved there,
-KLayout's LayoutDiff found build/gds/pump.gds identical to the one drawn before (cells, instances, shapes and
-texts), and the XOR of every layer was empty.
+wire. The drawing functions that it shares with the pump's and the filter's scripts are in layout/drawing.py. After
+they moved there, KLayout's LayoutDiff found build/gds/pump.gds identical to the one drawn before (cells, instances,
+shapes and texts), and the XOR of every layer was empty. The same held for all three GDS, and for the pump's and
+the filter's faulted GDS, when the filter's drawing functions joined them in one module.
 
 ![PFD layout](pfd_layout.png)
 
