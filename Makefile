@@ -99,10 +99,11 @@ flow:
 tables: venv
 	$(PYTHON) tests/cases/make_tables.py
 
-# Drawn charge pump, loop filter and PFD
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# Drawn charge pump, loop filter and PFD. The kit's PCell library writes modules to $TMPDIR/NAME_pre.py and removes
+# them as KLayout starts, so each copy of the project keeps its own (fault builds go side by side).
+KLAYOUT := TMPDIR=$(CURDIR)/build/klayout KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
-	mkdir -p build/gds
+	mkdir -p build/gds build/klayout
 	$(KLAYOUT) -r layout/pump.py
 	$(KLAYOUT) -r layout/filter.py
 	$(KLAYOUT) -r layout/pfd.py

@@ -792,6 +792,13 @@ The first whole run of signoff/pump.toml met the mismatch row in every sample at
 pump, but failed the row because the pump bench also holds the bias block, which has no layout. The row stays open
 until the bias block is drawn or the bench stops holding it.
 
+### Fault builds side by side
+With the filter's and the PFD's scripts in `make layout`, `signoff run signoff/pump.toml -j 2` built its two faults
+side by side and one build stopped as KLayout started: /tmp/SVaricap_code_pre.py not found. The kit's PCell library
+writes each module that has defines to $TMPDIR/NAME_pre.py, loads it and removes it, so KLayout runs that start
+together share those files. Four runs started together with one TMPDIR failed in 4 of 20 rounds, with a TMPDIR
+each in none. `make layout` now gives KLayout build/klayout as its TMPDIR, one for each copy of the project.
+
 ## PFD layout
 
 ### Layout script errors passed as success
