@@ -71,8 +71,9 @@ class Corner:
         return self.execute(name, raw, minutes)
 
     def run_deck(self, deck, minutes=20):
-        """Run a plain deck file, which includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST itself, in the bench's
-        folder and return its log. Any error raises SimulationError."""
+        """Run a plain deck file of the project, copied unchanged into the bench's folder, and return its log. The
+        deck includes what it needs itself: $SIGNOFF_HEADER and $SIGNOFF_NETLIST, or a file that the bench writes
+        into that folder. Any error raises SimulationError."""
         deck = Path(deck)
         if not deck.exists():
             raise SimulationError(f"{deck} does not exist")

@@ -22,3 +22,4 @@ def draw(cell, width, height):
 
 draw("pump", 900, 1070)
 draw("filter", 1000, 820)
+draw("pfd", 640, 600)

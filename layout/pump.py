@@ -1,14 +1,11 @@
 import sys
-from functools import partial
 from pathlib import Path
-
-import pya
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from layout import drawing  # noqa: E402
-from layout.drawing import boxes, microns  # noqa: E402
+from layout.drawing import Sheet, fail, microns  # noqa: E402
 from lacos.netlist import NetlistError, flatten, read_subcircuits  # noqa: E402
 
 SCHEMATIC = ROOT / "circuits" / "pump.sp"
@@ -40,64 +37,13 @@ X0 = 0.0            # left edge of every row
 GAP = 0.6           # between device outlines
 TRACK = 0.6         # Metal4 track and Metal3 spine pitch
 
-# DRAWING
-layout, top = drawing.new_layout("pump")
-rect, wire, via, place = (partial(function, top) for function in (drawing.rect, drawing.wire, drawing.via, drawing.place))
-
-
-# DEVICES
-# Every tap is carried up to Metal3 and on to its channel.
-def mos(kind, nodes, params, x, y):
-    drain, gate, source, _ = nodes
-    finger = microns(params["w"]) / int(params["ng"]) * 100
-    if abs(finger - round(finger)) > 1e-6:
-        # The PCell draws such a finger without contacts, and KLayout raises nothing.
-        raise SystemExit(f"pump layout: finger of {params['w']}/{params['ng']} is off the 10 nm grid")
-    cell = layout.create_cell(kind, "SG13_dev", {"w": params["w"], "l": params["l"], "ng": params["ng"]})
-    strips = [box for box in boxes(cell, "m1") if box[1] == 0.0]
-    fingers = boxes(cell, "poly")
-    width = max(box[3] for box in boxes(cell, "activ"))
-    sources, drains = strips[0::2], strips[1::2]
-    left = sources[0][0] - 0.9
-    x -= left
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-
-    # gate bar above the device, contacted over every finger
-    gx = round((fingers[0][0] + fingers[-1][2]) / 2, 2)
-    centres = [round((box[0] + box[2]) / 2, 2) for box in fingers]
-    poly = (min(fingers[0][0], centres[0] - 0.15, gx - 0.25), max(fingers[-1][2], centres[-1] + 0.15, gx + 0.25))
-    rect("poly", x + poly[0], y + width + 0.1, x + poly[1], y + width + 0.7)
-    for cx in centres:
-        rect("cont", x + cx - 0.08, y + width + 0.34, x + cx + 0.08, y + width + 0.5)
-    rect("m1", x + min(centres[0] - 0.15, gx - 0.2), y + width + 0.27,
-         x + max(centres[-1] + 0.15, gx + 0.2), y + width + 0.57)
-
-    # sources joined on Metal1 below the device
-    for box in sources:
-        rect("m1", x + box[0], y - 0.6, x + box[2], y + 0.01)
-    rect("m1", x + sources[0][0] - 0.8, y - 0.9, x + sources[-1][2], y - 0.6)
-
-    # drains joined on Metal2 across the middle
-    for box in drains:
-        via(1, x + (box[0] + box[2]) / 2, y + width / 2)
-    right = strips[-1][2]
-    rect("m2", x + drains[0][0], y + width / 2 - 0.15, x + right + 0.8, y + width / 2 + 0.15)
-
-    taps = [(gate, x + gx, y + width + 0.42, 1), (source, x + sources[0][0] - 0.55, y - 0.75, 1),
-            (drain, x + right + 0.55, y + width / 2, 2)]
-    return taps, x + right + 0.9, y + width + 0.8
-
-
-def well_tap(kind, net, x0, x1, y):
-    place("ntap1" if kind == "p" else "ptap1", {"w": f"{x1 - x0:.2f}u", "l": "1u"}, x0, y - 2.3)
-    return [(net, X0 - 1.5, y - 1.8, 1)]
-
+sheet = Sheet("pump")
 
 # ROWS AND CHANNELS
 try:
     devices = flatten(read_subcircuits(SCHEMATIC.read_text()), "pump")
 except NetlistError as error:
-    raise SystemExit(f"pump layout: {SCHEMATIC.relative_to(ROOT)}: {error}")
+    fail(f"pump layout: {SCHEMATIC.relative_to(ROOT)}: {error}")
 drawn, channels, y, right_edge = [], [], 0.0, X0
 for kind, names in ROWS:
     rail = {"n": "vss", "p": "vdd"}.get(kind)
@@ -114,27 +60,28 @@ for kind, names in ROWS:
             model, nodes, params = devices[name.split("/")[0]]
             if name.endswith("/2"):
                 if int(params["ng"]) % 2:
-                    raise SystemExit(f"pump layout: {name} needs an even number of fingers")
+                    fail(f"pump layout: {name} needs an even number of fingers")
                 params = dict(params, w=f"{microns(params['w']) / 2:g}u", ng=str(int(params["ng"]) // 2))
         drawn.append(name)
-        builder = {"rppd": partial(drawing.resistor, top), "cap_cmim": partial(drawing.capacitor, top)}.get(model)
+        builder = {"rppd": drawing.resistor, "cap_cmim": drawing.capacitor}.get(model)
         if builder:
-            new, right, high = builder(nodes, params, x, y)
+            new, right, high = builder(sheet, nodes, params, x, y)
         else:
-            new, right, high = mos("pmos" if "pmos" in model else "nmos", nodes, params, x, y)
+            new, right, high = drawing.mos(sheet, "pmos" if "pmos" in model else "nmos", nodes, params, x, y,
+                                           "pump layout")
         taps += new
         x, row_top = right + GAP, max(row_top, high)
     if rail:
-        taps += well_tap(kind, rail, X0 - 2.2, x, y)
+        taps += drawing.well_tap(sheet, kind, rail, X0 - 2.2, x, y)
     if kind == "p":
-        rect("nwell", X0 - 2.7, y - 2.8, x + 0.5, row_top)
+        drawing.rect(sheet, "nwell", X0 - 2.7, y - 2.8, x + 0.5, row_top)
     channels.append((row_top + 0.6, taps))
     right_edge = max(right_edge, x + 0.5)
     y = row_top + 0.6 + TRACK * len({tap[0] for tap in taps}) + 0.6
 
 missing = {name for name in devices} - {name.split("/")[0] for name in drawn}
 if missing:
-    raise SystemExit(f"pump layout: devices not placed: {' '.join(sorted(missing))}")
+    fail(f"pump layout: devices not placed: {' '.join(sorted(missing))}")
 
 # WIRES
 # Every net has one Metal4 track in each channel it reaches and, where it
@@ -160,22 +107,22 @@ for number, (base, taps) in enumerate(channels):
         xs = [tap[1] for tap in taps if tap[0] == net]
         for _, tx, ty, metal in (tap for tap in taps if tap[0] == net):
             for level in range(metal, 3):
-                via(level, tx, ty)
-            wire("m3", [(tx, ty), (tx, track)])
-            via(3, tx, track)
+                drawing.via(sheet, level, tx, ty)
+            drawing.wire(sheet, "m3", [(tx, ty), (tx, track)])
+            drawing.via(sheet, 3, tx, track)
         if net in spines:
             xs.append(spines[net])
-            via(3, spines[net], track)
-        wire("m4", [(min(xs), track), (max(xs), track)])
+            drawing.via(sheet, 3, spines[net], track)
+        drawing.wire(sheet, "m4", [(min(xs), track), (max(xs), track)])
         if net in PORTS and len(tracks[net]) == 1:
-            drawing.label(top, net, min(xs) + 0.1, track)
+            drawing.label(sheet, "m4text", net, min(xs) + 0.1, track)
 for net, x in spines.items():
-    wire("m3", [(x, min(tracks[net])), (x, max(tracks[net]))])
+    drawing.wire(sheet, "m3", [(x, min(tracks[net])), (x, max(tracks[net]))])
 
 unlabelled = set(PORTS) - set(tracks)
 if unlabelled:
-    raise SystemExit(f"pump layout: ports with no wire: {' '.join(sorted(unlabelled))}")
+    fail(f"pump layout: ports with no wire: {' '.join(sorted(unlabelled))}")
 
 GDS.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(GDS))
-print(f"{GDS.relative_to(ROOT)}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+sheet.layout.write(str(GDS))
+print(f"{GDS.relative_to(ROOT)}: {sheet.top.dbbox().width():.1f} x {sheet.top.dbbox().height():.1f} um")

@@ -99,7 +99,9 @@ def test_a_failed_run_gives_its_slot_back(tmp_path, monkeypatch):
         with pytest.raises(spice.SimulationError):
             corner.run(f"run{index}", "title", "r1 a 0 1")
     assert slots.acquire(blocking=False)
-def test_run_deck_copies_a_plain_deck_and_runs_it(tmp_path, monkeypatch):
+
+
+def test_run_deck_runs_a_plain_deck_unchanged_in_the_folder(tmp_path, monkeypatch):
     seen = []
 
     def run(command, cwd, **_):
@@ -108,11 +110,11 @@ def test_run_deck_copies_a_plain_deck_and_runs_it(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice.subprocess, "run", run)
     deck = tmp_path / "probe.sp"
-    deck.write_text("probe\n.end\n")
+    deck.write_text("probe\nr1 a 0 1\n.end\n")
     folder = tmp_path / "run"
     folder.mkdir()
     assert corner_in(folder).run_deck(deck) == "ok\n"
-    assert seen == [(["ngspice", "-b", "probe.sp"], "probe\n.end\n")]
+    assert seen == [(["ngspice", "-b", "probe.sp"], deck.read_text())]
     assert (folder / "probe.log").read_text() == "ok\n"
 
 

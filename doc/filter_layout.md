@@ -1,8 +1,8 @@
 # Loop filter layout
 
 The loop filter (subcircuit filter in circuits/filter.sp) is drawn by layout/filter.py, a KLayout script that
-places the kit's SG13_dev PCells and draws every wire as a path with its vias. It shares the pump's drawing
-primitives and its rppd and cap_cmim builders (layout/drawing.py). `make layout` writes build/gds/filter.gds, and
+places the kit's SG13_dev PCells and draws every wire as a path with its vias. It shares the drawing functions of
+the pump's and the PFD's scripts (layout/drawing.py). `make layout` writes build/gds/filter.gds, and
 `make layout-plot` draws doc/filter_layout.png from it with layout/plot.py. The script reads each device's size
 from the schematic when it runs, and it stops if a device is not placed, if the array's units differ or if two top
 plates would come closer than TopMetal1's 1.64 um space.
