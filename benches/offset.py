@@ -12,10 +12,18 @@ VOLTS = (0.35, 0.60, 0.85)
 SHIFT_VOLTS = 0.60
 
 
-def zeros(corner):
+def calibrated(corner):
+    """Feedback clock delay that puts the feedback edge on the reference edge at the PFD inputs."""
+    corner.run("calibration", "feedback path delay", static.calibration_body(corner))
+    delay = static.clock_delay(corner)
+    print(f"# feedback clock source at {delay * 1e9:.4f} ns")
+    return delay
+
+
+def zeros(corner, delay):
     """Zero of net charge at each control voltage with the bracket's points, from two transients a voltage in
     one ngspice run."""
-    corner.run("bracket", "pfd and pump net charge against skew", static.bracket_body(corner, VOLTS))
+    corner.run("bracket", "pfd and pump net charge against skew", static.bracket_body(corner, VOLTS, delay))
     found = {}
     for vctrl in VOLTS:
         zero, outside, points = static.zero(corner, vctrl)
@@ -27,11 +35,11 @@ def zeros(corner):
     return found
 
 
-def searches(corner, found):
+def searches(corner, found, delay):
     """The monitor's search at each zero, in one ngspice run of a transient a voltage. Returns the reading and
     the skew measured at the PFD inputs over the decisions, by voltage, and the skew's move from code 0 to 63."""
     imposed = {vctrl: static.imposed_skew(zero, points) for vctrl, (zero, points) in found.items()}
-    corner.run("search", "monitor search at the zeros", static.search_body(corner, imposed, SHIFT_VOLTS))
+    corner.run("search", "monitor search at the zeros", static.search_body(corner, imposed, delay, SHIFT_VOLTS))
     results, shift = {}, None
     for vctrl in VOLTS:
         run = static.search(corner, vctrl, SHIFT_VOLTS)
@@ -52,9 +60,10 @@ def searches(corner, found):
 
 def main():
     corner = Corner.from_environment()
-    found = zeros(corner)
+    delay = calibrated(corner)
+    found = zeros(corner, delay)
     signed = measure.worst_signed([zero for zero, _ in found.values()])
-    results, shift = searches(corner, found)
+    results, shift = searches(corner, found, delay)
     errors = [reading - skew for reading, skew in results.values()]
     step, step_error, line_offset = monitor.line(corner)
 

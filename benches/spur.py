@@ -42,13 +42,13 @@ def lock_point(corner):
 
 
 # STEADY LOCK
-def ripple_body(corner, vlock, skew):
+def ripple_body(corner, vlock, skew, delay):
     """The PFD, pump and filter with the window comparators and their taps on vctrl, started at the lock point
-    with the skew at the zero of net charge."""
+    with the source skew that puts the PFD inputs at the zero of net charge, and the feedback clock at delay."""
     cycles = SETTLE_CYCLES + RIPPLE_CYCLES
     stop = static.SOURCE_DELAY + cycles * static.PERIOD + 0.4e-9
     return "\n".join([
-        *bias_block(window=False), *static.detector(corner),
+        *bias_block(window=False), *static.detector(corner, delay),
         "xwindow vctrl vlo vlo_inner vhi_inner vhi ib_window above below above_inner below_inner vdd 0 window",
         *(f"cw_{tap} {tap} 0 20f" for tap in TAPS),
         *(f"cw_{output} {output} 0 15f" for output in OUTPUTS),  # logic input and wire
@@ -59,10 +59,10 @@ def ripple_body(corner, vlock, skew):
         ".endc"])
 
 
-def ripple(corner, vlock, skew):
+def ripple(corner, vlock, skew, delay):
     """Component of vctrl at fref over the last cycles and its drift a cycle. A window output that moves over
     those cycles fails the run."""
-    corner.run("ripple", "pfd, pump, filter and window in steady lock", ripple_body(corner, vlock, skew))
+    corner.run("ripple", "pfd, pump, filter and window in steady lock", ripple_body(corner, vlock, skew, delay))
     data = table(corner.folder / "ripple.dat")
     time, vctrl = data["time"], data["v(vctrl)"]
     reference = measure.crossings(time, data["v(ref)"], corner.vdd / 2)
@@ -86,13 +86,16 @@ def ripple(corner, vlock, skew):
 def main():
     corner = Corner.from_environment()
     code, vlock, kvco = lock_point(corner)
-    corner.run("bracket", "pfd and pump net charge at the lock point", static.bracket_body(corner, (vlock,)))
+    corner.run("calibration", "feedback path delay", static.calibration_body(corner))
+    delay = static.clock_delay(corner)
+    print(f"# feedback clock source at {delay * 1e9:.4f} ns")
+    corner.run("bracket", "pfd and pump net charge at the lock point", static.bracket_body(corner, (vlock,), delay))
     zero, outside, points = static.zero(corner, vlock)
     for skew, charge in points:
         print(f"# {vlock:.3f} V: skew {skew * 1e12:+.2f} ps, net {charge * 1e15:+.3f} fC a cycle")
     if outside:
         print(f"# zero at {zero * 1e12:+.2f} ps lies outside the bracket, extrapolated")
-    amplitude, drift = ripple(corner, vlock, zero)
+    amplitude, drift = ripple(corner, vlock, static.imposed_skew(zero, points), delay)
 
     # FIGURES (schematic, spur bench)
     print(f"# code {code}, drift {drift * 1e6:+.3f} uV a cycle")

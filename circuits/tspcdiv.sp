@@ -17,10 +17,13 @@ xmn4 q clk n3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1   $ stacked pull-down
 xmn5 n3 b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 
 * OUTPUT BUFFERS
-xmn6 outb q vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1  $ light load on the dynamic q node
-xmp6 outb q vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn7 out outb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ drives the next stage's four clock gates
-xmp7 out outb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+* The last stage drives the PFD beside the reference receiver, so its buffers are the receiver's
+* output inverters. With 3/1.5 um the feedback edge was 25 ps slower and the PFD's zero of net
+* charge moved by 10 ps.
+xmn6 outb q vss vss sg13_lv_nmos w=1u l=0.13u ng=1    $ as the receiver's second inverter
+xmp6 outb q vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+xmn7 out outb vss vss sg13_lv_nmos w=2u l=0.13u ng=2  $ as the receiver's output, edges near 55 ps on the PFD
+xmp7 out outb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
 
 * WIRE
 cw_a a vss 0.5f   $ wire

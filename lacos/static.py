@@ -15,32 +15,61 @@ COUNTED_CYCLES = 1
 STEP = 1e-12
 MAX_STEP = 10e-12  # within 0.01 fC a cycle (0.4 ps) of a 2 ps step, at half the cost of 5 ps
 
+# FEEDBACK PATH
+CLOCK_PERIOD = PERIOD / 2  # the last divide-by-2 stage's clock
+CLOCK_EDGE = 40e-12
+# The receiver inverts, so the source's falling edge at SOURCE_DELAY + PERIOD / 2 gives the first rising ref edge,
+# and the receiver is the slower path by about 0.2 ns.
+FIRST_GUESS = SOURCE_DELAY + PERIOD / 2 + 0.2e-9
 
-def sources_and_receivers():
-    """One 500 MHz source and its copy delayed by the skew parameter, each through 50 ohm into a receiver."""
+
+def sources_and_receivers(delay):
+    """The reference from a 500 MHz source through 50 ohm into its receiver, and the feedback from the last
+    divide-by-2 stage. That stage's 1 GHz clock comes from a source through 50 ohm and two inverters sized as the
+    first stage's output buffers, which give it the edges that it has in the loop. The clock source starts at
+    delay (seconds) plus the skew parameter."""
+    high = CLOCK_PERIOD / 2 - CLOCK_EDGE
     return [
-        f".param source_delay={SOURCE_DELAY:.6e} skew=0",
+        f".param source_delay={SOURCE_DELAY:.6e} clock_delay={delay:.6e} skew=0",
         trapezoid("vref", "refsrc", SOURCE_DELAY, PERIOD), "rref refsrc ref_in 50",
-        trapezoid("vfb", "fbsrc", "{source_delay + skew}", PERIOD), "rfb fbsrc fb_in 50",
-        "xref ref_in ref vdd 0 refrx", "xfb fb_in fb vdd 0 refrx"]
+        "xref ref_in ref vdd 0 refrx",
+        f"vclock clocksrc 0 pulse(0 {{vdd}} {{clock_delay + skew}} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high:.4e} "
+        f"{CLOCK_PERIOD:.4e})",
+        "rclock clocksrc clock_in 50",
+        "xmn_clock_b clock_b clock_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1",
+        "xmp_clock_b clock_b clock_in vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1",
+        "xmn_clock clock clock_b 0 0 sg13_lv_nmos w=2u l=0.13u ng=2",
+        "xmp_clock clock clock_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2",
+        "cw_clock_b clock_b 0 1f", "cw_clock clock 0 2f",  # wire, as inside the first stage
+        "xfbdiv clock fb fbb vdd 0 tspcdiv", "cw_fbb fbb 0 2f",
+        # The stage's latch floats while its clock is low, so its starting state is set, which puts the rising
+        # feedback edges on the odd clock edges from the first one.
+        ".ic v(xfbdiv.q)=0"]
+
+
+def input_loads(monitor=False):
+    """The loop's loads on ref and fb besides the PFD: wire, the divide-by-4 clock gates and, unless the deck holds
+    the monitor, its input inverters."""
+    return [
+        "cw_ref ref 0 7f", "cw_fb fb 0 7f",  # wire
+        *([] if monitor else ["cmon_ref ref 0 6f", "cmon_fb fb 0 6f"]),  # 2/2 um of monitor input at 0.13 um
+        # The divide-by-4 clock gates (5.2 um at 0.13 um) stand as capacitance, since the rings cost a quarter
+        # of the run and need a starting state.
+        "cin_ref4 ref 0 8f", "cin_fb4 fb 0 8f"]
 
 
 def released_pfd(corner):
-    """The divide-by-4 loads on ref and fb, and the PFD released just before the first edges."""
+    """The PFD, released just before the first edges."""
     return [
-        # The divide-by-4 clock gates (5.2 um at 0.13 um) stand as capacitance, since the rings cost a quarter
-        # of the run and need a starting state.
-        "cin_ref4 ref 0 8f", "cin_fb4 fb 0 8f",
         "xpfd ref fb rst up upb dn dnb vdd 0 pfd",
         f"vrst rst 0 pwl(0 {corner.vdd} {RELEASE:.4e} {corner.vdd} {RELEASE + 50e-12:.4e} 0)"]
 
 
-def detector(corner, vctrl=None):
-    """Two receivers from one 500 MHz source and its delayed copy (skew parameter), the PFD, the pump and the
-    filter. With vctrl a source holds the control node there; without, the caller loads and starts it."""
+def detector(corner, delay, vctrl=None):
+    """The reference and feedback paths with the clock source at delay (sources_and_receivers), the PFD, the pump
+    and the filter. With vctrl a source holds the control node there; without, the caller loads and starts it."""
     lines = [
-        "vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdda}", *sources_and_receivers(),
-        "cw_ref ref 0 10f", "cw_fb fb 0 10f",  # wire and the monitor's input
+        "vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdda}", *sources_and_receivers(delay), *input_loads(),
         *released_pfd(corner),
         "ven en 0 {vdd}", "vpreset preset 0 0",
         "xpump up upb dn dnb en preset vmid ib_pump vctrl vdd 0 pump",
@@ -60,9 +89,10 @@ def transient(name, skew, stop=SOURCE_DELAY + (SETTLE_CYCLES + COUNTED_CYCLES - 
             f"wrdata {name}.dat {saved}", "destroy all"]
 
 
-def bracket_body(corner, volts, skews=SKEWS, bias=None):
-    """One deck with the control node held at each voltage in turn and a transient at each skew."""
-    lines = [*(bias if bias is not None else bias_block()), *detector(corner, volts[0]),
+def bracket_body(corner, volts, delay, skews=SKEWS, bias=None):
+    """One deck with the control node held at each voltage in turn and a transient at each skew, the clock source
+    at delay."""
+    lines = [*(bias if bias is not None else bias_block()), *detector(corner, delay, volts[0]),
              ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
     for vctrl in volts:
         lines.append(f"alterparam hold = {vctrl:.5f}")
@@ -108,6 +138,26 @@ def zero(corner, vctrl, count=len(SKEWS)):
     return found, outside, points
 
 
+def calibration_body(corner, delay=FIRST_GUESS, bias=None):
+    """The bracket's deck at 0.60 V with one transient at zero skew, through the first counted cycle."""
+    stop = SOURCE_DELAY + (SETTLE_CYCLES + COUNTED_CYCLES - 1) * PERIOD + 0.7e-9
+    return "\n".join([*(bias if bias is not None else bias_block()), *detector(corner, delay, 0.6),
+                      ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
+                      *transient("calibration", 0.0, stop), ".endc"])
+
+
+def clock_delay(corner, guess=FIRST_GUESS):
+    """Delay of the feedback clock source that puts the feedback edge on the reference edge at the PFD inputs, from
+    the skew that the calibration run measured with the guess. The paths' delays differ by corner and sample, and
+    the bracket must straddle the zero at the PFD."""
+    skew, _ = net_charge(corner, "calibration")
+    delay = guess - skew
+    if delay <= 0:
+        raise measure.MeasureError(f"the feedback path is {skew * 1e12:.1f} ps late with the clock at {guess:.3e} s, "
+                                   "so the clock source would start before zero")
+    return delay
+
+
 # MONITOR
 FIRST_FALL = SOURCE_DELAY + PERIOD / 2  # the source's falling edge that reaches the PFD as its first rising one
 HELD = (0, monitor.CODES - 1)  # codes held after the search at the shift voltage
@@ -119,20 +169,19 @@ def search_name(vctrl):
 
 def imposed_skew(zero, points):
     """Source skew that puts the measured skew at the PFD inputs on the zero, from the bracket's points (measured
-    skew and charge at each of SKEWS), whose receivers add the same offset."""
+    skew and charge at each of SKEWS), whose paths add the same offset."""
     measured = np.array([skew for skew, _ in points])
     if measured.size != len(SKEWS):
         raise measure.MeasureError(f"{measured.size} bracket points for {len(SKEWS)} skews")
     return zero - float(np.mean(measured - np.array(SKEWS)))
 
 
-def search_detector(corner):
-    """The bracket's sources, receivers and PFD with the monitor on ref and fb. The pump's switch gates stand as
+def search_detector(corner, delay):
+    """The bracket's sources, paths and PFD with the monitor on ref and fb. The pump's switch gates stand as
     capacitance on the PFD's outputs, because the pump, its bias and the filter lie behind the PFD and do not
     reach the edges that the monitor compares. That halves the cost of the run."""
     return [
-        "vvdd vdd 0 {vdd}", *sources_and_receivers(),
-        "cw_ref ref 0 7f", "cw_fb fb 0 7f",  # wire
+        "vvdd vdd 0 {vdd}", *sources_and_receivers(delay), *input_loads(monitor=True),
         "xmon ref fb code5 code4 code3 code2 code1 code0 early vdd 0 monitor",
         "cw_early early 0 5f",  # synchroniser input and wire
         *released_pfd(corner),
@@ -140,10 +189,10 @@ def search_detector(corner):
     ]
 
 
-def search_body(corner, imposed, shift_volts=0.6):
+def search_body(corner, imposed, delay, shift_volts=0.6):
     """One deck with a search transient at each control voltage's zero, its source skew from imposed (voltage
-    to skew). At shift_volts the codes of HELD follow the search for a cycle each."""
-    lines = [*search_detector(corner), *monitor.code_sources(monitor.MID, corner.vdd), ".options method=trap",
+    to skew) and the clock source at delay. At shift_volts the codes of HELD follow the search for a cycle each."""
+    lines = [*search_detector(corner, delay), *monitor.code_sources(monitor.MID, corner.vdd), ".options method=trap",
              ".control", "set wr_singlescale", "set wr_vecnames"]
     for vctrl, skew in imposed.items():
         then = HELD if np.isclose(vctrl, shift_volts) else ()

@@ -124,7 +124,7 @@ def test_net_charge_refuses_a_missing_or_short_run(tmp_path):
 
 
 def test_bracket_deck_holds_each_voltage_by_parameter():
-    body = static.bracket_body(corner("."), (0.35, 0.6), (-10e-12, 10e-12), bias=[])
+    body = static.bracket_body(corner("."), (0.35, 0.6), 1.7e-9, (-10e-12, 10e-12), bias=[])
     assert "vctrl vctrl 0 {hold}" in body
     assert body.count("alterparam hold") == 2
     assert body.count("\ntran ") == 4
@@ -141,3 +141,30 @@ def test_net_charge_refuses_a_feedback_edge_far_from_the_reference(tmp_path):
     write_run(tmp_path, "run", 0.8e-9, 50e-6, 50e-6)
     with pytest.raises(measure.MeasureError):
         static.net_charge(corner(tmp_path), "run")
+
+
+# FEEDBACK CLOCK DELAY
+def test_feedback_path_is_driven_by_the_last_divider_stage():
+    body = static.bracket_body(corner("."), (0.6,), 1.7e-9, bias=[])
+    assert "xfbdiv clock fb fbb vdd 0 tspcdiv" in body
+    assert ".ic v(xfbdiv.q)=0" in body
+    assert "clock_delay=1.700000e-09" in body
+    assert body.count(" refrx") == 1
+
+
+def test_clock_delay_takes_out_a_late_feedback_path(tmp_path):
+    write_run(tmp_path, "calibration", 23e-12, 50e-6, 50e-6)
+    assert static.clock_delay(corner(tmp_path), 1.7e-9) == pytest.approx(1.7e-9 - 23e-12, abs=0.5e-12)
+
+
+def test_clock_delay_takes_out_an_early_feedback_path(tmp_path):
+    write_run(tmp_path, "calibration", -31e-12, 50e-6, 50e-6)
+    assert static.clock_delay(corner(tmp_path), 1.7e-9) == pytest.approx(1.7e-9 + 31e-12, abs=0.5e-12)
+
+
+def test_clock_delay_refuses_a_missing_run_or_a_source_before_zero(tmp_path):
+    with pytest.raises(SimulationError):
+        static.clock_delay(corner(tmp_path))
+    write_run(tmp_path, "calibration", 40e-12, 50e-6, 50e-6)
+    with pytest.raises(measure.MeasureError):
+        static.clock_delay(corner(tmp_path), 30e-12)

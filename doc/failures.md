@@ -1053,6 +1053,25 @@ present bench gives +2.15, -1.65 and -0.25 ps at tt, +0.22, -2.55 and -0.87 ps a
 - The make-before-break drivers of attempt 4 remove the wiring's effect, but their own slope over the window must
   be trimmed to within +-3 ps at tt, slow and fast before they can replace the present drivers.
 
+### Feedback edge from a copy of the reference receiver
+The offset and spur benches drove the PFD's fb input from a second reference receiver, while in the loop the
+feedback edge comes from the last TSPC stage. With that stage in the benches (its 1 GHz clock through two inverters
+sized as the first stage's buffers, doc/offset.md), its 3/1.5 um output inverter gave fb edges of 80 ps (rise) and
+72 ps (fall, 10 to 90%) against the receiver's 55 and 57 ps. The PFD's flip-flops fire well above vdd/2, so the
+slower edge reached them later and the zero moved by about 10 ps. The monitor's input inverters read the same
+edges differently again, and at slow the monitor read 15.7 ps away from the zero against its 8 ps row.
+
+The tspcdiv output buffers are now the receiver's two output inverters (2.5/1 um and 5/2 um), so ref and fb have the
+same edges into equal loads (55 and 57 ps at tt). The tspcdiv block deck at slow then divides up to 4.0 GHz
+against 4.5 GHz before. The zeros at tt, from `signoff sim signoff/lacos.toml offset --corner tt --samples 0`
+(extracted pump, other blocks schematic, PFD unchanged):
+
+| feedback path | 0.35 V | 0.60 V | 0.85 V | monitor_error |
+|---|---|---|---|---|
+| second reference receiver | +4.97 ps | -4.78 ps | -6.59 ps | 0.83 ps |
+| last tspcdiv stage, 3/1.5 um output | -4.31 ps | -14.48 ps | -16.30 ps | 7.64 ps |
+| last tspcdiv stage, 5/2 um output | +5.30 ps | -4.59 ps | -6.48 ps | 0.52 ps |
+
 ### Offset bench over its CPU budget on the extracted pump
 On the extracted pump the offset bench took 72 to 104 CPU seconds a sample against the minute budgeted (94 s at
 tt without mismatch, against 57 s on the schematic), and 1306 of the 1498 steps of a transient sat at the 5 ps

@@ -9,18 +9,26 @@ tests/test_spur.py.
 
 ## Offset bench
 
-One 500 MHz trapezoid source (0.8 Vpp, 80 ps edges, 50 ohm) feeds the reference receiver, and a copy delayed by
-the skew feeds a second receiver in place of the feedback divider. Both receivers drive the PFD, each with 10 fF
-of wire and 8 fF for the divide-by-4 clock gates, which stand as capacitance because the rings need a starting
-state and cost a quarter of the run. The PFD drives the pump, fed by the bias block, and the pump drives the filter
-with 20 fF of wire. A source holds vctrl at 0.35, 0.60 and 0.85 V in turn, so its current is the pump's net
-output. The PFD is held reset until 0.3 ns before the first edge.
+A 500 MHz trapezoid source (0.8 Vpp, 80 ps edges, 50 ohm) feeds the reference receiver. The feedback comes from
+the last TSPC divide-by-2 stage, as in the loop. Its 1 GHz clock is a pulse source (40 ps edges, 50 ohm) through two
+inverters sized as the first stage's output buffers, so the clock has the edges that the first stage gives it. A
+whole first stage at 2 GHz would add fifteen switching devices and a second divider state to set. The last stage's
+latch floats while its clock is low, so its state is set by .ic, and the skew is the clock source's delay.
+
+Each input carries what it carries in the loop besides the PFD: 7 fF of wire, 6 fF for the monitor's input
+inverters and 8 fF for the divide-by-4 clock gates. The monitor and the rings stand as capacitance because the
+rings need a starting state and cost a quarter of the run. The PFD drives the pump, fed by the bias block, and the
+pump drives the filter with 20 fF of wire. A source holds vctrl at 0.35, 0.60 and 0.85 V in turn, so its current
+is the pump's net output. The PFD is held reset until 0.3 ns before the first edge.
+
+The receiver and the divider stage differ in delay by corner and sample, so a first transient at zero source skew
+measures the skew at the PFD inputs, and the clock source's delay is moved by that amount before the bracket.
 
 At each voltage two transients are run, with the feedback 10 ps early and 10 ps late. Each runs from the operating
 point through two reference cycles of settling and the counted one, and stops 0.35 ns after the counted cycle
 ends. The net charge into vctrl is integrated over that cycle, from half a period before its reference edge to
 half a period after it, with a step limit of 5 ps. The skew of each transient is measured at the PFD inputs (rising crossings at vdd/2),
-so a mismatch between the two receivers moves the bracket but not the result. The zero of net charge is taken
+so a mismatch between the two paths moves the bracket but not the result. The zero of net charge is taken
 from the straight line through the two points. All six transients are one ngspice run, the voltage and the skew
 being parameters changed by alterparam.
 
@@ -61,10 +69,11 @@ at most three times. A quadratic through the three points gives the lock voltage
 Two bracketing transients at the lock voltage then give that corner's zero of net charge, as in the offset bench.
 The benches share no results, so the spur bench finds its own.
 
-The steady-lock run has the same receivers, PFD, pump and filter, with the window comparators and the bias
-block's taps on vctrl as in the analog top level, 20 fF of wire and 50 fF for the oscillator's varactor channels.
-No source is on vctrl. It starts at the lock voltage (.ic on vctrl alone, so the filter's inner node starts
-there too) with the skew at the zero, and runs ten reference cycles. The component of vctrl at 500 MHz is taken
+The steady-lock run has the same reference and feedback paths, PFD, pump and filter, with the window comparators
+and the bias block's taps on vctrl as in the analog top level, 20 fF of wire and 50 fF for the oscillator's varactor
+channels. No source is on vctrl. It starts at the lock voltage (.ic on vctrl and the divider's latch, so the
+filter's inner node starts there too) with the source skew that puts the PFD inputs at the zero, and runs ten
+reference cycles. The component of vctrl at 500 MHz is taken
 over the last four cycles after removing the drift, which is found from the mean of each cycle. The drift is the
 charge on C2 relaxing into C1 with a time constant near 40 ns, and it reads 6 to 8 uV a cycle. The window
 outputs must not move over the same cycles.
@@ -130,6 +139,6 @@ at most 0.36 ps sample by sample and halved the CPU time (32 against 57 seconds 
 
 The first tables above are from the schematic pump with its estimated wire loads. The pump is now drawn, and
 signoff puts its extraction in place of the schematic in both benches, since both list the pump among their cells.
-Both benches take every block from signoff's netlist and probe no node inside the pump. The PFD, receivers,
-filter, bias block and window remain schematics. The spur in the clean-clone CI run, on the extracted pump, was
+Both benches take every block from signoff's netlist and probe no node inside the pump. The PFD, receiver,
+divider stage, filter, bias block and window remain schematics. The spur in the clean-clone CI run, on the extracted pump, was
 -87.6, -88.4 and -88.6 dBc at tt, slow and fast.
