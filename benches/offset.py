@@ -22,23 +22,23 @@ def calibrated(corner):
 
 def zeros(corner, delay):
     """Zero of net charge at each control voltage with the bracket's points, from two transients a voltage in
-    one ngspice run."""
-    corner.run("bracket", "pfd and pump net charge against skew", static.bracket_body(corner, VOLTS, delay))
+    one ngspice run, and two more around each zero that lay outside its first bracket."""
     found = {}
-    for vctrl in VOLTS:
-        zero, outside, points = static.zero(corner, vctrl)
+    for vctrl, (zero, outside, points, centre) in static.zeros(corner, VOLTS, delay).items():
+        if centre:
+            print(f"# {vctrl:.2f} V: bracketed again around {centre * 1e12:+.2f} ps of source skew")
         for skew, charge in points:
             print(f"# {vctrl:.2f} V: skew {skew * 1e12:+.2f} ps, net {charge * 1e15:+.3f} fC a cycle")
         if outside:
             print(f"# {vctrl:.2f} V: zero at {zero * 1e12:+.2f} ps lies outside the bracket, extrapolated")
-        found[vctrl] = zero, points
+        found[vctrl] = zero, points, centre
     return found
 
 
 def searches(corner, found, delay):
     """The monitor's search at each zero, in one ngspice run of a transient a voltage. Returns the reading and
     the skew measured at the PFD inputs over the decisions, by voltage, and the skew's move from code 0 to 63."""
-    imposed = {vctrl: static.imposed_skew(zero, points) for vctrl, (zero, points) in found.items()}
+    imposed = {vctrl: static.imposed_skew(zero, points, centre) for vctrl, (zero, points, centre) in found.items()}
     corner.run("search", "monitor search at the zeros", static.search_body(corner, imposed, delay, SHIFT_VOLTS))
     results, shift = {}, None
     for vctrl in VOLTS:
@@ -62,7 +62,7 @@ def main():
     corner = Corner.from_environment()
     delay = calibrated(corner)
     found = zeros(corner, delay)
-    signed = measure.worst_signed([zero for zero, _ in found.values()])
+    signed = measure.worst_signed([zero for zero, _, _ in found.values()])
     results, shift = searches(corner, found, delay)
     errors = [reading - skew for reading, skew in results.values()]
     step, step_error, line_offset = monitor.line(corner)
@@ -70,7 +70,7 @@ def main():
     # FIGURES (offset bench)
     print(f"static_error_ps = {abs(signed) * 1e12:.3f}")
     print(f"static_error_signed_ps = {signed * 1e12:.3f}")
-    for vctrl, (zero, _) in found.items():
+    for vctrl, (zero, _, _) in found.items():
         print(f"zero_0p{round(vctrl * 100):02d}_ps = {zero * 1e12:.3f}")
     print(f"monitor_error_ps = {abs(measure.worst_signed(errors)) * 1e12:.3f}")
     print(f"monitor_error_signed_ps = {measure.worst_signed(errors) * 1e12:.3f}")

@@ -89,13 +89,14 @@ def main():
     corner.run("calibration", "feedback path delay", static.calibration_body(corner))
     delay = static.clock_delay(corner)
     print(f"# feedback clock source at {delay * 1e9:.4f} ns")
-    corner.run("bracket", "pfd and pump net charge at the lock point", static.bracket_body(corner, (vlock,), delay))
-    zero, outside, points = static.zero(corner, vlock)
+    zero, outside, points, centre = static.zeros(corner, (vlock,), delay)[vlock]
+    if centre:
+        print(f"# {vlock:.3f} V: bracketed again around {centre * 1e12:+.2f} ps of source skew")
     for skew, charge in points:
         print(f"# {vlock:.3f} V: skew {skew * 1e12:+.2f} ps, net {charge * 1e15:+.3f} fC a cycle")
     if outside:
         print(f"# zero at {zero * 1e12:+.2f} ps lies outside the bracket, extrapolated")
-    amplitude, drift = ripple(corner, vlock, static.imposed_skew(zero, points), delay)
+    amplitude, drift = ripple(corner, vlock, static.imposed_skew(zero, points, centre), delay)
 
     # FIGURES (schematic, spur bench)
     print(f"# code {code}, drift {drift * 1e6:+.3f} uV a cycle")

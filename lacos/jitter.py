@@ -263,8 +263,8 @@ PARAMETERS = {"xdiv1": "ntail=25 nx=2 lload=1.35u cside=10u wsw=0.8u lshift=15u"
               "xdiv3": "ntail=2 nx=1 lload=19.8u cside=12u wsw=6u lshift=6u"}
 # (group, instance, output nodes) in the order that an edge passes them
 REFERENCE_PATH = [("refrx", "xrefrx", ("first",)), ("refrx", "xrefrx", ("second",)), ("refrx", "xrefrx", ("ref",)),
-                  ("pfd", "xpfd", ("ref_y",)), ("pfd", "xpfd", ("up_q",)), ("pfd", "xpfd", ("up_i",)),
-                  ("pfd", "xpfd", ("up",))]
+                  ("pfd", "xpfd", ("ref_y",)), ("pfd", "xpfd", ("up_q",)), ("pfd", "xpfd", ("up_a",)),
+                  ("pfd", "xpfd", ("up_b",)), ("pfd", "xpfd", ("up_c",)), ("pfd", "xpfd", ("up",))]
 FEEDBACK_PATH = [("dividers", "xdiv1", ("outp", "outn")), ("dividers", "xdiv2", ("outp", "outn")),
                  ("dividers", "xdiv3", ("outp", "outn")),
                  ("dividers", "xconv", ("an", "ap")), ("dividers", "xconv", ("gp",)),
@@ -274,7 +274,7 @@ FEEDBACK_PATH = [("dividers", "xdiv1", ("outp", "outn")), ("dividers", "xdiv2", 
                  ("dividers", "xtspc1", ("out",)),
                  ("dividers", "xtspc2", ("b",)), ("dividers", "xtspc2", ("q",)), ("dividers", "xtspc2", ("outb",)),
                  ("dividers", "xtspc2", ("out",)),
-                 ("pfd", "xpfd", ("fb_y",)), ("pfd", "xpfd", ("dn_q",)), ("pfd", "xpfd", ("dn_i",)),
+                 ("pfd", "xpfd", ("fb_y",)), ("pfd", "xpfd", ("dn_q",)), ("pfd", "xpfd", ("dn_wide",)),
                  ("pfd", "xpfd", ("dn",))]
 SUPPLIES = {"vdd": "vdd", "vdda": "vdda", "vss": "0"}
 

@@ -89,21 +89,22 @@ def transient(name, skew, stop=SOURCE_DELAY + (SETTLE_CYCLES + COUNTED_CYCLES - 
             f"wrdata {name}.dat {saved}", "destroy all"]
 
 
-def bracket_body(corner, volts, delay, skews=SKEWS, bias=None):
+def bracket_body(corner, volts, delay, skews=SKEWS, bias=None, centres=None, prefix="bracket"):
     """One deck with the control node held at each voltage in turn and a transient at each skew, the clock source
-    at delay."""
+    at delay. centres (voltage to source skew) moves each voltage's skews by its centre."""
     lines = [*(bias if bias is not None else bias_block()), *detector(corner, delay, volts[0]),
              ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
     for vctrl in volts:
         lines.append(f"alterparam hold = {vctrl:.5f}")
+        centre = centres[vctrl] if centres else 0.0
         for index, skew in enumerate(skews):
-            lines += transient(run_name(vctrl, index), skew)
+            lines += transient(run_name(vctrl, index, prefix), centre + skew)
     lines.append(".endc")
     return "\n".join(lines)
 
 
-def run_name(vctrl, index):
-    return f"bracket_v{round(vctrl * 1000)}_{index}"
+def run_name(vctrl, index, prefix="bracket"):
+    return f"{prefix}_v{round(vctrl * 1000)}_{index}"
 
 
 def net_charge(corner, name):
@@ -130,12 +131,41 @@ def net_charge(corner, name):
     return float(np.mean(errors)), charge
 
 
-def zero(corner, vctrl, count=len(SKEWS)):
+def zero(corner, vctrl, count=len(SKEWS), prefix="bracket"):
     """Zero of net charge at one control voltage from its bracketing transients, with the points behind it."""
-    points = [net_charge(corner, run_name(vctrl, index)) for index in range(count)]
+    points = [net_charge(corner, run_name(vctrl, index, prefix)) for index in range(count)]
     skews, charges = zip(*points)
     found, outside = measure.charge_zero(skews, charges)
     return found, outside, points
+
+
+def second_centres(corner, volts, count=len(SKEWS)):
+    """Source skew at the line's zero for each voltage whose zero lies outside its first bracket. Such a zero is
+    bracketed again around that skew, since the line is only known between its points."""
+    centres = {}
+    for vctrl in volts:
+        points = [net_charge(corner, run_name(vctrl, index)) for index in range(count)]
+        skews, charges = zip(*points)
+        found, outside = measure.charge_zero(skews, charges, reach=np.inf)
+        if outside:
+            centres[vctrl] = imposed_skew(found, points)
+    return centres
+
+
+def zeros(corner, volts, delay, bias=None):
+    """Zero of net charge at each voltage with whether it lies outside its bracket, the bracket's points and the
+    bracket's source skew centre, from a first bracket at 0 and a second around each zero that lay outside the
+    first."""
+    corner.run("bracket", "pfd and pump net charge against skew", bracket_body(corner, volts, delay, bias=bias))
+    centres = second_centres(corner, volts)
+    if centres:
+        corner.run("rebracket", "pfd and pump net charge around the first zeros",
+                   bracket_body(corner, tuple(centres), delay, bias=bias, centres=centres, prefix="rebracket"))
+    found = {}
+    for vctrl in volts:
+        prefix = "rebracket" if vctrl in centres else "bracket"
+        found[vctrl] = (*zero(corner, vctrl, prefix=prefix), centres.get(vctrl, 0.0))
+    return found
 
 
 def calibration_body(corner, delay=FIRST_GUESS, bias=None):
@@ -167,13 +197,13 @@ def search_name(vctrl):
     return f"search_v{round(vctrl * 1000)}"
 
 
-def imposed_skew(zero, points):
+def imposed_skew(zero, points, centre=0.0):
     """Source skew that puts the measured skew at the PFD inputs on the zero, from the bracket's points (measured
-    skew and charge at each of SKEWS), whose paths add the same offset."""
+    skew and charge at each of SKEWS moved by centre), whose paths add the same offset."""
     measured = np.array([skew for skew, _ in points])
     if measured.size != len(SKEWS):
         raise measure.MeasureError(f"{measured.size} bracket points for {len(SKEWS)} skews")
-    return zero - float(np.mean(measured - np.array(SKEWS)))
+    return zero - float(np.mean(measured - centre - np.array(SKEWS)))
 
 
 def search_detector(corner, delay):

@@ -168,3 +168,32 @@ def test_clock_delay_refuses_a_missing_run_or_a_source_before_zero(tmp_path):
     write_run(tmp_path, "calibration", 40e-12, 50e-6, 50e-6)
     with pytest.raises(measure.MeasureError):
         static.clock_delay(corner(tmp_path), 30e-12)
+
+
+# SECOND BRACKET
+def test_second_bracket_only_around_a_zero_outside_the_first(tmp_path):
+    for index, skew in enumerate(static.SKEWS):
+        write_run(tmp_path, static.run_name(0.6, index), skew, 50e-6, 50e-6)
+        write_run(tmp_path, static.run_name(0.85, index), skew, 60e-6, 50e-6)
+    centres = static.second_centres(corner(tmp_path), (0.6, 0.85))
+    assert list(centres) == [0.85]
+    # 60 uA up against 50 uA down for 140 ps, at 55 uA of slope: the zero lies near -26 ps
+    assert centres[0.85] == pytest.approx(-26.4e-12, abs=1e-12)
+
+
+def test_second_bracket_refuses_charge_that_falls_with_skew(tmp_path):
+    for index, skew in enumerate(static.SKEWS):
+        write_run(tmp_path, static.run_name(0.6, index), skew, -50e-6, -50e-6)
+    with pytest.raises(measure.MeasureError, match="swapped"):
+        static.second_centres(corner(tmp_path), (0.6,))
+
+
+def test_second_bracket_deck_moves_each_voltage_by_its_centre():
+    body = static.bracket_body(corner("."), (0.85,), 1.7e-9, bias=[], centres={0.85: -26e-12}, prefix="rebracket")
+    assert "alterparam skew = -3.6000e-11" in body and "alterparam skew = -1.6000e-11" in body
+    assert "wrdata rebracket_v850_0.dat" in body
+
+
+def test_imposed_skew_of_a_second_bracket_removes_its_centre():
+    points = [(-36e-12 + 0.4e-12, -1e-15), (-16e-12 + 0.4e-12, 1e-15)]
+    assert static.imposed_skew(-25e-12, points, -26e-12) == pytest.approx(-25.4e-12)

@@ -40,8 +40,11 @@ We use these conventions:
   late.
 
 The charge must rise with skew, or the measurement fails as a swapped edge or sign. A zero outside the bracket is
+bracketed again, with two more transients 10 ps either side of the source skew at which the first line crosses
+zero, all such voltages in one more ngspice run. If the second zero still lies outside its bracket it is
 extrapolated along the line, and the bench prints a comment saying so. It fails if the zero lies more than one
-bracket width beyond it. A hand sweep of eight skews from -30 to +20 ps at tt and 0.60 V (schematic) checked the
+bracket width beyond it. The second bracket was added when a slow mismatch sample put the zero at 0.85 V near
+-30 ps, 20 ps beyond the first bracket. A hand sweep of eight skews from -30 to +20 ps at tt and 0.60 V (schematic) checked the
 line. Inside the bracket the points lie within 0.003 fC a cycle of the line through -10 and +10 ps, and the
 two-point zero is 0.03 ps from a fit of five points. At +20 ps that line is 0.04 fC (0.7 ps) off and at -30 ps
 0.07 fC (1.1 ps), so an extrapolated zero carries an error of the order of half a picosecond.
