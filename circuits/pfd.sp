@@ -1,8 +1,8 @@
 .subckt pfd ref fb rst up upb dn dnb vdd vss
 * Junction areas are left at 0 so the model computes them from w and ng.
-* The devices that time the up and down edges are 0.16 to 0.26 um long and five to ten times the area
-* of the first PFD's, since the kit's 2 nm length error does not shrink with width. Every timed device
-* of the reference side has its twin on the feedback side with the same load.
+* The flip-flops and taps are 0.16 to 0.26 um long and three to ten times the area of the first PFD's
+* devices, since the kit's 2 nm length error does not shrink with width. The two flip-flops carry
+* equal loads.
 
 * REFERENCE FLIP-FLOP
 xmp_ref_a ref_n1 reset vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2  $ precharges the 50 fF ref_x within half a cycle at slow
@@ -58,8 +58,8 @@ xmp_up up up_c vdd vdd sg13_lv_pmos w=13.4u l=0.13u ng=4  $ same as upb
 xmn_up up up_c vss vss sg13_lv_nmos w=10.1u l=0.13u ng=2
 
 * DOWN TAPS
-xmp_dn_q dn_q fb_y vdd vdd sg13_lv_pmos w=10u l=0.2u ng=4  $ as up_q, with the NOR on its output
-xmn_dn_q dn_q fb_y vss vss sg13_lv_nmos w=3u l=0.26u ng=2
+xmp_dn_q dn_q fb_y vdd vdd sg13_lv_pmos w=10u l=0.2u ng=4  $ drives the NOR as well as a tap
+xmn_dn_q dn_q fb_y vss vss sg13_lv_nmos w=3u l=0.26u ng=2  $ down NMOS widths even the pulse widths at every corner
 xmp_dn_a dn_a dn_q vdd vdd sg13_lv_pmos w=11.9u l=0.16u ng=2
 xmn_dn_a dn_a dn_q vss vss sg13_lv_nmos w=6.8u l=0.16u ng=2
 xmp_dn_b dn_b dn_a vdd vdd sg13_lv_pmos w=11.9u l=0.16u ng=2

@@ -1072,6 +1072,99 @@ against 4.5 GHz before. The zeros at tt, from `signoff sim signoff/lacos.toml of
 | last tspcdiv stage, 3/1.5 um output | -4.31 ps | -14.48 ps | -16.30 ps | 7.64 ps |
 | last tspcdiv stage, 5/2 um output | +5.30 ps | -4.59 ps | -6.48 ps | 0.52 ps |
 
+### PFD rebuilt for matching
+With the real feedback edge in the offset bench, the old PFD gave zeros of +5.30, -4.59 and -6.48 ps at tt without
+mismatch, and with 8 mismatch samples a static error of 3.8 to 17.8 ps at tt, 3.3 to 12.3 ps at fast and 7.1 to
+23.9 ps at slow (over 10 ps in 15 of 24 samples). The PFD's flip-flops, their output inverters and the output
+drivers were 1 to 4 um devices at 0.13 um, and the pump's steering pairs were driven break-before-make, so each
+pair was off for 20 to 40 ps at its end of the window.
+
+The PFD is now built as follows (circuits/pfd.sp, 50 MOS against 48):
+
+- The flip-flops keep their topology. The evaluate pair, the reset discharge NMOS and the output PMOS are 6, 8 and
+  8 um at 0.2 um (six to ten times the old area). The precharge stack went from 1 to 3 um, because the 1 um stack
+  left the larger x node at 0.8 V after the half cycle at slow.
+- Each flip-flop drives a chain of taps (inverters at 0.16 to 0.26 um). The out switch's gate (upb, dn) comes from
+  a NAND or NOR of two taps two stages apart and the dump switch's gate (up, dnb) from the tap between them, so the
+  switch that turns on moves one gate delay before the one that turns off, at both ends of the pulse.
+- All four outputs come from final inverters, of one size on each side, so up and upb (and dn and dnb) have the
+  same edges. The weak alignment inverters are gone.
+- Both pairs overlap by 24, 32 and 44 ps at fast, tt and slow, about 1.3 times their 10 to 90% edges.
+
+Each figure below is a hand run of the offset bench's deck (ngspice with the kit's MOS mismatch section, seeds 1 to
+8, not the sign-off's samples), with mismatch switched off (mm_ok=0) in every device but those of one group. The
+receiver and divider stage, bias block and filter were held without mismatch except where named. The figure is the
+sigma of the zero at 0.60 V at tt over the 8 seeds. Groups are not independent draws, so they do not add exactly.
+
+| group varied | old PFD | new PFD |
+|---|---|---|
+| every device of PFD, pump, receiver and divider stage | 4.48 ps | 2.31 ps |
+| PFD | 4.62 ps | 2.36 ps |
+| flip-flops | 3.25 ps | 1.15 ps |
+| flip-flop output inverters (old) or taps (new) | 2.52 ps | 1.05 ps |
+| output drivers and pass gates (old) or NAND, NOR and final inverters (new) | 2.22 ps | 0.55 and 0.47 ps |
+| alignment inverters | 0.89 ps | none |
+| reset NOR | 0.21 ps | 0.17 ps |
+| pump | 3.62 ps | 3.32 ps |
+| receiver and last divider stage | 0.60 ps | 0.57 ps |
+
+At 0.85 V everything but the pump gives 3.6 ps (old) and 2.2 ps (new) at tt, and the PFD alone 6.2 and 3.0 ps at
+slow, while the pump's share grows to 7.8 ps at tt and 10.7 ps at slow (next note). The PFD's share misses the 1.5 ps of the plan's
+budget. The device areas are six to ten times the old ones rather than nine to sixteen, because the input load
+(about 19 fF on ref and fb with the precharge) already slows both inputs from 55 to 71 ps at tt and 97 ps at slow.
+
+#### Attempts
+Each zero is from the offset bench's deck run by hand without mismatch, extracted pump, at 0.35, 0.60 and 0.85 V.
+
+1. Out switches' gates from a NOR (up pair) or NAND (down pair) of taps one stage apart, dump switches' gates from
+   an inverter. At tt the zeros were -4.5, +1.8 and +10.6 ps. With 30 ps of overlap and 25 to 43 ps edges the
+   pairs' gate waveforms crossed at 0.22 V (up) and 1.09 V (down), where the switches are off at the window ends.
+2. Larger NOR, NAND and taps, so the overlap reached 35 to 60 ps. The mismatch of the taps gave a sigma of 3.0 ps
+   (2.5 ps from up_q alone, which drove the NOR's 20 um PMOS). With up_q and dn_q at 8/6 um and 0.2/0.26 um the
+   PFD's sigma fell to 2.0 ps (6 seeds).
+3. The NOR and NAND trimmed by width at tt gave +0.3, -1.0 and +0.7 ps there, but +27.4, +25.0 and +14.4 ps at slow,
+   where the 1 um precharge stack left the x nodes at 0.8 V. With a 3 um stack, a width trim at all three corners
+   reached +6.8, +3.5 and +3.4 ps at tt, +6.3, +2.7 and -2.7 ps at slow and +6.7, +5.0 and -8.1 ps at fast. The NOR's and NAND's rise and fall on the out switches'
+   gates differed by 10 to 30 ps, and the out switch's channel charge then did not cancel over a pulse.
+4. All four outputs from equal inverters, the NAND and NOR one stage earlier. After a width trim at tt the zeros
+   were +0.2, -0.8 and +0.2 ps at tt, -2.4, -2.6 and -3.4 ps at fast, and +11.9, +9.3 and -0.5 ps at slow. The same
+   deck at slow with vdd at 1.26 V gave +13.5, +12.5 and +9.3 ps, so most of the slope at slow comes from the
+   pump's headroom at 1.14 V.
+5. As 4 with overlaps shortened to about 1.3 edge times and widths trimmed at all three corners together. Kept.
+
+#### Result
+Without mismatch the zeros are -1.1, -1.8 and +0.8 ps at tt, +4.9, +4.2 and -5.0 ps at slow and -1.2, -1.2 and -0.5
+ps at fast (hand runs as above). The slow corner misses the plan's +-2 ps at both ends of the window.
+
+With 8 mismatch samples (`signoff sim signoff/lacos.toml offset --corner CORNER --samples 8 -j 3`, extracted pump,
+other blocks schematic, real feedback path) the figures are, against the old PFD on the same bench:
+
+| corner | static_error_ps, old PFD | static_error_ps, new PFD | over 10 ps, old / new | over 5 ps, old / new | monitor_error_ps, old / new |
+|---|---|---|---|---|---|
+| tt | 3.8 to 17.8 | 3.9 to 17.0 | 5 / 1 of 8 | 7 / 6 of 8 | 0.8 to 4.6 / 1.4 to 5.2 |
+| slow | 7.1 to 23.9 | 5.4 to 32.9 | 7 / 5 of 8 | 8 / 8 of 8 | 4.2 to 8.8 / 0.8 to 15.6 |
+| fast | 3.3 to 12.3 | 1.0 to 13.4 | 3 / 1 of 8 | 7 / 2 of 8 | 1.8 to 10.6 / 0.7 to 9.1 |
+
+monitor_zero_shift stays within 0.13 ps. static_error is missed at every corner and static_error_monitor in 16 of
+24 samples. monitor_error is missed at slow and fast with either PFD on the real feedback path. Its worst samples
+are the largest zeros (at slow sample 5, -32.9 ps read with the step 60% long) and the monitor's own offset (fast
+sample 2 read 9 ps high at zeros within 2.3 ps). The worst zeros lie at 0.85 V, and in every sample the largest
+ones follow the pump's draws (next note).
+
+### Steering switches' share at the window ends
+The same hand deck at 0.85 V with only the pump's devices varied gives a sigma of 7.8 ps at tt (8 seeds, new PFD).
+In four of those seeds the zero moved by -8.9, -9.8, +5.7 and +14.1 ps with the new drive and by -8.1, -9.2, +4.8
+and +12.7 ps with the old one, so the drive scheme changes this share by about a tenth. Split further at tt, the
+steering switches and their transmission gates give 7.2 ps, the current sources with every device on their source
+nodes 7.5 ps, the two amplifiers 1.2 ps and the dump buffer's amplifier alone 2.5 ps. At 0.60 V the pump gives
+3.3 ps, of which the dump buffer's amplifier gives 1.4 ps and the replica's amplifier under 0.1 ps.
+
+At 0.85 V the down switches conduct with about 0.2 V of overdrive, so a threshold difference between the out and
+dump switch moves their common source node by nearly as much whenever the current moves between them, and that
+node's capacitance carries the difference into vctrl at each pulse. The up switches do the same at 0.35 V. The PFD
+does not set this share, which exceeds the plan's 1.5 ps for the whole zero, so static_error cannot be met with the
+pump as drawn whatever the PFD. Not fixed here; the pump is not changed.
+
 ### Offset bench over its CPU budget on the extracted pump
 On the extracted pump the offset bench took 72 to 104 CPU seconds a sample against the minute budgeted (94 s at
 tt without mismatch, against 57 s on the schematic), and 1306 of the 1498 steps of a transient sat at the 5 ps
