@@ -1109,8 +1109,8 @@ sigma of the zero at 0.60 V at tt over the 8 seeds. Groups are not independent d
 | receiver and last divider stage | 0.60 ps | 0.57 ps |
 
 At 0.85 V everything but the pump gives 3.6 ps (old) and 2.2 ps (new) at tt, and the PFD alone 6.2 and 3.0 ps at
-slow, while the pump's share grows to 7.8 ps at tt and 10.7 ps at slow (next note). The PFD's share misses the 1.5 ps of the plan's
-budget. The device areas are six to ten times the old ones rather than nine to sixteen, because the input load
+slow, while the pump's share grows to 7.8 ps at tt and 10.7 ps at slow (next note). The PFD's share misses the
+1.5 ps of the plan's budget. The device areas are six to ten times the old ones rather than nine to sixteen, because the input load
 (about 19 fF on ref and fb with the precharge) already slows both inputs from 55 to 71 ps at tt and 97 ps at slow.
 
 #### Attempts
@@ -1124,13 +1124,17 @@ Each zero is from the offset bench's deck run by hand without mismatch, extracte
    PFD's sigma fell to 2.0 ps (6 seeds).
 3. The NOR and NAND trimmed by width at tt gave +0.3, -1.0 and +0.7 ps there, but +27.4, +25.0 and +14.4 ps at slow,
    where the 1 um precharge stack left the x nodes at 0.8 V. With a 3 um stack, a width trim at all three corners
-   reached +6.8, +3.5 and +3.4 ps at tt, +6.3, +2.7 and -2.7 ps at slow and +6.7, +5.0 and -8.1 ps at fast. The NOR's and NAND's rise and fall on the out switches'
-   gates differed by 10 to 30 ps, and the out switch's channel charge then did not cancel over a pulse.
+   reached +6.8, +3.5 and +3.4 ps at tt, +6.3, +2.7 and -2.7 ps at slow and +6.7, +5.0 and -8.1 ps at fast. The
+   NOR's and NAND's rise and fall on the out switches' gates differed by 10 to 30 ps, and we read the residue as
+   the out switch's channel charge, which then does not cancel over a pulse.
 4. All four outputs from equal inverters, the NAND and NOR one stage earlier. After a width trim at tt the zeros
    were +0.2, -0.8 and +0.2 ps at tt, -2.4, -2.6 and -3.4 ps at fast, and +11.9, +9.3 and -0.5 ps at slow. The same
    deck at slow with vdd at 1.26 V gave +13.5, +12.5 and +9.3 ps, so most of the slope at slow comes from the
    pump's headroom at 1.14 V.
 5. As 4 with overlaps shortened to about 1.3 edge times and widths trimmed at all three corners together. Kept.
+6. The reset NOR's PMOS at 20 um in place of 12 um, to shorten the reset loop. The mean of the up and down pulses
+   fell from 124, 173 and 245 ps to 106, 151 and 216 ps at fast, tt and slow, but the down pair's overlap at the
+   start of a pulse fell to 8 ps at fast and the zeros moved to -4.9 to -7.7 ps at tt. Rejected.
 
 #### Result
 Without mismatch the zeros are -1.1, -1.8 and +0.8 ps at tt, +4.9, +4.2 and -5.0 ps at slow and -1.2, -1.2 and -0.5
@@ -1145,11 +1149,24 @@ other blocks schematic, real feedback path) the figures are, against the old PFD
 | slow | 7.1 to 23.9 | 5.4 to 32.9 | 7 / 5 of 8 | 8 / 8 of 8 | 4.2 to 8.8 / 0.8 to 15.6 |
 | fast | 3.3 to 12.3 | 1.0 to 13.4 | 3 / 1 of 8 | 7 / 2 of 8 | 1.8 to 10.6 / 0.7 to 9.1 |
 
+With ref and fb from one source (the model's fit of the reset delay, hand runs), the narrow pulse (up) is 101,
+141 and 196 ps wide at fast, tt and slow and the mean of up and dn, which the model takes as the reset delay, 124,
+173 and 245 ps, against 98, 138 and 191 ps for the old PFD. The slow corner is over the plan's 190 ps by the
+overlaps, which attempt 6 could not shorten. No dead zone is left, since both flip-flops fire at every edge.
+
+The spur bench at tt gives -83.9 dBc with a zero of -1.07 ps at the lock point. The divider and johnson benches
+at tt meet their rows as before. The loop bench at tt (`signoff sim signoff/lacos.toml loop --corner tt`) gives
+lock_tt 7.77 ps, lock_correction 12.57 ps, model_agreement 8.6%, power 34.1 mW and a reset delay of 173.4 ps, in
+1320 CPU seconds and 572 s of wall time. Its settling run took 269,486 steps in 533 s of wall time. The PFD has
+50 MOS against 48, so at the 25 us a switching MOS a step of the tool notes the settling run costs about 13 s
+more. The offset bench took 46 to 82 CPU seconds a sample, the calibration transient and the divider stage
+included.
+
 monitor_zero_shift stays within 0.13 ps. static_error is missed at every corner and static_error_monitor in 16 of
 24 samples. monitor_error is missed at slow and fast with either PFD on the real feedback path. Its worst samples
 are the largest zeros (at slow sample 5, -32.9 ps read with the step 60% long) and the monitor's own offset (fast
-sample 2 read 9 ps high at zeros within 2.3 ps). The worst zeros lie at 0.85 V, and in every sample the largest
-ones follow the pump's draws (next note).
+sample 2 read 9 ps high at zeros within 2.3 ps). The largest zeros lie at 0.85 V (tt sample 5, slow samples 3, 5
+and 8) or 0.35 V (fast sample 5), where the pump's own mismatch dominates (next note).
 
 ### Steering switches' share at the window ends
 The same hand deck at 0.85 V with only the pump's devices varied gives a sigma of 7.8 ps at tt (8 seeds, new PFD).
@@ -1157,12 +1174,13 @@ In four of those seeds the zero moved by -8.9, -9.8, +5.7 and +14.1 ps with the 
 and +12.7 ps with the old one, so the drive scheme changes this share by about a tenth. Split further at tt, the
 steering switches and their transmission gates give 7.2 ps, the current sources with every device on their source
 nodes 7.5 ps, the two amplifiers 1.2 ps and the dump buffer's amplifier alone 2.5 ps. At 0.60 V the pump gives
-3.3 ps, of which the dump buffer's amplifier gives 1.4 ps and the replica's amplifier under 0.1 ps.
+3.3 ps. With an earlier form of the new drive (6 seeds) the dump buffer's amplifier gave 1.4 ps of that and the
+replica's amplifier under 0.1 ps.
 
-At 0.85 V the down switches conduct with about 0.2 V of overdrive, so a threshold difference between the out and
-dump switch moves their common source node by nearly as much whenever the current moves between them, and that
-node's capacitance carries the difference into vctrl at each pulse. The up switches do the same at 0.35 V. The PFD
-does not set this share, which exceeds the plan's 1.5 ps for the whole zero, so static_error cannot be met with the
+At 0.85 V the down switches conduct with about 0.2 V of overdrive. Our reading, not tested further than the groups
+above, is that a threshold difference between the out and dump switch then moves their common source node by
+nearly as much whenever the current moves between them, and that node's capacitance carries the difference into
+vctrl at each pulse. The up switches would do the same at 0.35 V. The PFD does not set this share, which exceeds the plan's 1.5 ps for the whole zero, so static_error cannot be met with the
 pump as drawn whatever the PFD. Not fixed here; the pump is not changed.
 
 ### Offset bench over its CPU budget on the extracted pump

@@ -43,10 +43,10 @@ The charge must rise with skew, or the measurement fails as a swapped edge or si
 bracketed again, with two more transients 10 ps either side of the source skew at which the first line crosses
 zero, all such voltages in one more ngspice run. If the second zero still lies outside its bracket it is
 extrapolated along the line, and the bench prints a comment saying so. It fails if the zero lies more than one
-bracket width beyond it. The second bracket was added when a slow mismatch sample put the zero at 0.85 V near
--30 ps, 20 ps beyond the first bracket. A hand sweep of eight skews from -30 to +20 ps at tt and 0.60 V (schematic) checked the
-line. Inside the bracket the points lie within 0.003 fC a cycle of the line through -10 and +10 ps, and the
-two-point zero is 0.03 ps from a fit of five points. At +20 ps that line is 0.04 fC (0.7 ps) off and at -30 ps
+bracket width beyond it. The second bracket was added when a slow mismatch sample put the zero at 0.85 V 20 ps
+beyond the first bracket, near -30 ps. A hand sweep of eight skews from -30 to +20 ps at tt and 0.60 V (schematic)
+checked the line. Inside the bracket the points lie within 0.003 fC a cycle of the line through -10 and +10 ps, and
+the two-point zero is 0.03 ps from a fit of five points. At +20 ps that line is 0.04 fC (0.7 ps) off and at -30 ps
 0.07 fC (1.1 ps), so an extrapolated zero carries an error of the order of half a picosecond.
 
 The bench prints:
@@ -142,6 +142,9 @@ at most 0.36 ps sample by sample and halved the CPU time (32 against 57 seconds 
 
 The first tables above are from the schematic pump with its estimated wire loads. The pump is now drawn, and
 signoff puts its extraction in place of the schematic in both benches, since both list the pump among their cells.
-Both benches take every block from signoff's netlist and probe no node inside the pump. The PFD, receiver,
-divider stage, filter, bias block and window remain schematics. The spur in the clean-clone CI run, on the extracted pump, was
--87.6, -88.4 and -88.6 dBc at tt, slow and fast.
+Both benches take every block from signoff's netlist and probe no node inside the pump. The PFD, receiver, divider
+stage, filter, bias block and window remain schematics. The spur in the clean-clone CI run, on the extracted pump,
+was -87.6, -88.4 and -88.6 dBc at tt, slow and fast.
+
+The tables above predate the real feedback path and the rebuilt PFD. Their figures on both benches are in
+doc/failures.md (Feedback edge from a copy of the reference receiver, and PFD rebuilt for matching).
