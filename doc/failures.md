@@ -1160,7 +1160,8 @@ lock_tt 7.77 ps, lock_correction 12.57 ps, model_agreement 8.6%, power 34.1 mW a
 1320 CPU seconds and 572 s of wall time. Its settling run took 269,486 steps in 533 s of wall time. The PFD has
 50 MOS against 48, so at the 25 us a switching MOS a step of the tool notes the settling run costs about 13 s
 more. The offset bench took 46 to 82 CPU seconds a sample, the calibration transient and the divider stage
-included.
+included. The model bench at slow, whose jitter estimate follows the edges through the PFD's taps, gives 1.0015 ps
+of jitter (0.033 ps from the PFD) and the same bandwidth and phase margin as before.
 
 monitor_zero_shift stays within 0.13 ps. static_error is missed at every corner and static_error_monitor in 16 of
 24 samples. monitor_error is missed at slow and fast with either PFD on the real feedback path. Its worst samples
@@ -1173,7 +1174,8 @@ The same hand deck at 0.85 V with only the pump's devices varied gives a sigma o
 In four of those seeds the zero moved by -8.9, -9.8, +5.7 and +14.1 ps with the new drive and by -8.1, -9.2, +4.8
 and +12.7 ps with the old one, so the drive scheme changes this share by about a tenth. Split further at tt, the
 steering switches and their transmission gates give 7.2 ps, the current sources with every device on their source
-nodes 7.5 ps, the two amplifiers 1.2 ps and the dump buffer's amplifier alone 2.5 ps. At 0.60 V the pump gives
+nodes 7.5 ps, the two amplifiers 1.2 ps and the dump buffer's amplifier alone 2.5 ps. The two down steering
+switches alone give 4.1 ps and the two up steering switches 1.3 ps. At 0.60 V the pump gives
 3.3 ps. With an earlier form of the new drive (6 seeds) the dump buffer's amplifier gave 1.4 ps of that and the
 replica's amplifier under 0.1 ps.
 
