@@ -5,7 +5,7 @@
 * equal loads.
 
 * REFERENCE FLIP-FLOP
-xmp_ref_a ref_n1 reset vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2  $ precharges the 50 fF ref_x within half a cycle at slow
+xmp_ref_a ref_n1 reset vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2  $ precharges the 40 fF ref_x within half a cycle at slow
 xmp_ref_r ref_n3 rst ref_n1 vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xmp_ref_b ref_x ref ref_n3 vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xmn_ref_a ref_x reset vss vss sg13_lv_nmos w=8u l=0.2u ng=2  $ ends the pulse, long for matching
