@@ -19,13 +19,18 @@ PORTS = "ref fb rst up upb dn dnb vdd vss".split()
 # feedback half is its mirror image below the axis, with each device's partner in the
 # same place.
 COLUMNS = [
-    "xmn_upb/xmp_upb", "xmn_up/xmp_up", "xmn_up_pass/xmp_up_pass", "xmn_up_hold_t/xmp_up_hold_t",
-    "xmn_up_hold_i/xmp_up_hold_i", "xmn_up_i/xmp_up_i", "xmn_up_q/xmp_up_q", "xmn_both_a/xmp_both_a",
+    "xmn_upb/xmp_upb", "xmn_up/xmp_up", "xmn_up_wide_c/xmp_up_wide_c", "xmn_up_wide_a/xmp_up_wide_a",
+    "xmn_up_c/xmp_up_c", "xmn_up_b/xmp_up_b", "xmn_up_a/xmp_up_a", "xmn_up_q/xmp_up_q", "xmn_both_a/xmp_both_a",
     "xmn_ref_c/xmp_ref_c", "xmn_ref_b/xmp_ref_b", "xmn_ref_r/xmp_ref_r", "xmn_ref_a/xmp_ref_a",
 ]
-DEVICE_PARTNERS = [("_ref", "_fb"), ("_up", "_dn"), ("both_a", "both_b")]
-NET_PARTNERS = {"ref": "fb", "up": "dn", "upb": "dnb"}  # by the first word of a net name
-AXIS = ["xc_delay"]  # on the axis, right of the columns
+
+# The down side's steering drive is one tap shorter, so its devices and nets take the places of
+# the up side's by function and up_a's place below the axis stays empty. The flip-flops and the
+# reset NOR change ref for fb.
+PARTNERS = {"upb": "dn", "up": "dnb", "up_wide_c": "dn_wide_b", "up_wide_a": "dn_wide_q", "up_c": "dn_b",
+            "up_b": "dn_a", "up_a": None, "up_q": "dn_q", "both_a": "both_b"}
+NET_PARTNERS = {"upb": "dn", "up": "dnb", "up_wide": "dn_wide", "up_a": "dn_q", "up_b": "dn_a",
+                "up_c": "dn_b", "ref": "fb"}
 OUTPUTS = ["up", "upb", "dn", "dnb"]  # tracks run out to the left edge
 INPUTS = ["ref", "fb"]  # and to the right edge
 LEFT = ["vdd"]  # spines; every other net that crosses the axis has one on the right
@@ -36,19 +41,22 @@ GAP = 0.6           # between device outlines
 TRACK = 0.62        # Metal4 track pitch: via pads on adjacent tracks 0.22 um apart
 SPINE = 2.0         # Metal3 spine pitch: at the track pitch, reset and both_n1 coupled by 9 fF
 CLEAR = 0.61        # least distance between unrelated risers (pad, space, pad)
+STEP = 0.2          # furthest a tap moves along its own bar or bus between equal devices
 
 
 def partner(name):
-    for old, new in DEVICE_PARTNERS:
-        name = name.replace(old, new)
-    return name
+    kind, _, stem = name.partition("_")
+    if stem in PARTNERS:
+        return PARTNERS[stem] and f"{kind}_{PARTNERS[stem]}"
+    return name.replace("_ref_", "_fb_")
 
 
 def role(net):
     """The reference half's name of a net, shared by both halves' copies."""
-    words = net.split("_")
     back = {value: key for key, value in NET_PARTNERS.items()}
-    return "_".join([back.get(words[0], words[0]), *words[1:]])
+    if net in back:
+        return back[net]
+    return "ref_" + net[3:] if net.startswith("fb_") else net
 
 
 def finger(name):
@@ -63,7 +71,7 @@ except NetlistError as error:
     fail(f"pfd layout: {SCHEMATIC.relative_to(ROOT)}: {error}")
 columns = [[None if name == "-" else name for name in column.split("/")] for column in COLUMNS]
 halves = [columns, [[partner(name) if name else None for name in column] for column in columns]]
-placed = [name for half in halves for column in half for name in column if name] + AXIS
+placed = [name for half in halves for column in half for name in column if name]
 unknown = sorted(set(placed) - set(devices))
 missing = sorted(set(devices) - set(placed))
 twice = sorted({name for name in placed if placed.count(name) > 1})
@@ -92,21 +100,27 @@ def frame(sign, flip=None):
 # In each half the NMOS row faces the axis with its substrate tap, the PMOS row is drawn
 # upside down with its NWell tap on the outer edge, and both rows' gate bars face the one
 # channel between them. A source on the rail is strapped to the tap on Metal1.
+# Every device stands against the channel, so a narrow device's risers are as short as a wide
+# one's and only its rail strap grows.
 N_ROW = 2.5  # NMOS origin: the two substrate taps' implants lie 0.34 um apart across the axis
-n_top = N_ROW + max(finger(nmos) for half in halves for nmos, _ in half if nmos) + 0.8
-p_height = max(finger(pmos) for half in halves for _, pmos in half if pmos) + 0.8
+n_finger = max(finger(nmos) for half in halves for nmos, _ in half if nmos)
+p_finger = max(finger(pmos) for half in halves for _, pmos in half if pmos)
+n_top = N_ROW + n_finger + 0.8
+p_height = p_finger + 0.8
 
 taps = [[], []]  # (net, x, half y, metal, row, fingers) of each half
 
 
 def device(sign, name, kind, x, flip):
     model, nodes, params = devices[name]
-    new, edge, _ = drawing.mos(sheet, kind, nodes, params, x, 0.0 if flip else N_ROW, "pfd layout")
+    lift = (n_finger if kind == "nmos" else p_finger) - finger(name)
+    origin = (0.0 if flip else N_ROW) + lift
+    new, edge, _ = drawing.mos(sheet, kind, nodes, params, x, origin, "pfd layout")
     rail = {"nmos": "vss", "pmos": "vdd"}[kind]
     kept = []
     for net, tx, ty, metal in new:
-        if net == rail and ty < 0 + (0 if flip else N_ROW):
-            drawing.rect(sheet, "m1", tx - 0.2, ty - 0.65, tx + 0.2, ty + 0.05)
+        if net == rail and ty < origin:
+            drawing.rect(sheet, "m1", tx - 0.2, ty - 0.65 - lift, tx + 0.2, ty + 0.05)
         else:
             kept.append((net, tx, flip - ty if flip else ty, metal, kind, int(params["ng"])))
     return kept, edge
@@ -154,7 +168,8 @@ def draw_cell(tracks_count):
 
 def join(found):
     """An NMOS and a PMOS tap of one net that lie too close for two risers share one: the tap of the device
-    with more fingers moves onto the other, since its gate bar and drain bus reach that far."""
+    with more fingers moves onto the other, since its gate bar and drain bus reach that far. Between equal
+    devices only a step within a pad's overlap of its bar is taken, the PMOS tap's."""
     for number, low in enumerate(found):
         for other, high in enumerate(found):
             if (low[4], high[4]) != ("nmos", "pmos") or low[0] != high[0] or not 0 < abs(low[1] - high[1]) < CLEAR:
@@ -163,6 +178,8 @@ def join(found):
                 found[other] = (high[0], low[1], *high[2:])
             elif low[5] > high[5]:
                 found[number] = (low[0], high[1], *low[2:])
+            elif abs(low[1] - high[1]) <= STEP:
+                found[other] = (high[0], low[1], *high[2:])
             else:
                 fail(f"pfd layout: taps of {low[0]} {abs(low[1] - high[1]):.2f} um apart on equal devices")
 
@@ -200,30 +217,15 @@ base, row_end = draw_cell(max(order.values()) + 1)
 if track_order() != order:
     fail("pfd layout: the track order moved when the channel grew")
 
-# capacitor on the axis, its plate to reset and its bottom to both substrate taps
+# both substrate taps joined across the axis
 frame(1)
-axis_taps = []
-for name in AXIS:
-    model, nodes, params = devices[name]
-    if model != "cap_cmim":
-        fail(f"pfd layout: {name} is a {model}, and only a capacitor sits on the axis")
-    length = microns(params["l"])
-    new, edge, _ = drawing.capacitor(sheet, nodes, params, row_end + 0.4, -(length + 1.3))
-    for net, tx, ty, metal in new:
-        if net == "vss":
-            drawing.via(sheet, 2, tx, ty)
-            drawing.via(sheet, 1, tx, ty)
-            drawing.rect(sheet, "m1", row_end - 1.5, -(N_ROW - 1.33), tx + 0.2, N_ROW - 1.33)
-        else:
-            axis_taps.append((net, tx, ty, metal))
-    row_end = edge
+drawing.rect(sheet, "m1", X0 - 2.2, -(N_ROW - 1.33), row_end, N_ROW - 1.33)
 
 # WIRES
 # Every net has one Metal4 track in its half's channel, at the same index in both halves.
 # A net that reaches both halves gets a Metal3 spine beside the rows; the substrate taps
 # already join vss across the axis.
-crossing = sorted({tap[0] for tap in taps[0]} & {tap[0] for tap in taps[1]} - {"vss"}
-                  | {tap[0] for tap in axis_taps})
+crossing = sorted({tap[0] for tap in taps[0]} & {tap[0] for tap in taps[1]} - {"vss"})
 left = [net for net in crossing if net in LEFT]
 right = [net for net in crossing if net not in LEFT]
 spines = {net: X0 - 2.4 - SPINE * number for number, net in enumerate(left)}
@@ -254,11 +256,6 @@ for sign, found in zip(SIGNS, taps):
         starts[net] = (max(xs) - 0.1 if net in INPUTS else min(xs) + 0.1, sheet.y(track))
 
 frame(1)
-for net, tx, ty, metal in axis_taps:
-    drawing.via(sheet, 3, tx, ty)
-    drawing.via(sheet, 3, spines[net], ty)
-    drawing.wire(sheet, "m4", [(tx, ty), (spines[net], ty)])
-    tracks[net].append(ty)
 for net, x in spines.items():
     drawing.wire(sheet, "m3", [(x, min(tracks[net])), (x, max(tracks[net]))])
 
