@@ -33,7 +33,8 @@ NET_PARTNERS = {"upb": "dn", "up": "dnb", "up_wide": "dn_wide", "up_a": "dn_q", 
                 "up_c": "dn_b", "ref": "fb"}
 OUTPUTS = ["up", "upb", "dn", "dnb"]  # tracks run out to the left edge
 INPUTS = ["ref", "fb"]  # and to the right edge
-LEFT = ["vdd"]  # spines; every other net that crosses the axis has one on the right
+LEFT = ["vdd"]  # spines beside the rows, every other net's on the right unless it is inner
+INNER = {"both_n1": "xmn_up_q", "reset": "xmn_both_a"}  # spines through the rows, right of these columns
 APART = [("reset", "both_n1")]  # never on adjacent tracks: the NOR's output and its stack node run side by side
 
 X0 = 0.0            # left edge of every row
@@ -42,6 +43,8 @@ TRACK = 0.62        # Metal4 track pitch: via pads on adjacent tracks 0.22 um ap
 SPINE = 2.0         # Metal3 spine pitch: at the track pitch, reset and both_n1 coupled by 9 fF
 CLEAR = 0.61        # least distance between unrelated risers (pad, space, pad)
 STEP = 0.2          # furthest a tap moves along its own bar or bus between equal devices
+INNER_GAP = 0.6     # added to a column gap that an inner spine passes through
+SHARE = 1.0         # least gap between two tracks on one line: pad, space, pad and some
 
 
 def partner(name):
@@ -109,6 +112,7 @@ n_top = N_ROW + n_finger + 0.8
 p_height = p_finger + 0.8
 
 taps = [[], []]  # (net, x, half y, metal, row, fingers) of each half
+inner = {}  # x of each inner spine
 
 
 def device(sign, name, kind, x, flip):
@@ -139,7 +143,10 @@ def rows(flip):
                     kept, edge = device(sign, name, kind, x, row_flip)
                     taps[SIGNS.index(sign)].extend(kept)
                     right.append(edge)
-        x = max(right) + GAP
+        for net, before in INNER.items():
+            if columns[index][0] == before:
+                inner[net] = max(right) + (GAP + INNER_GAP) / 2
+        x = max(right) + GAP + (INNER_GAP if columns[index][0] in INNER.values() else 0.0)
     return x
 
 
@@ -184,37 +191,80 @@ def join(found):
                 fail(f"pfd layout: taps of {low[0]} {abs(low[1] - high[1]):.2f} um apart on equal devices")
 
 
-def track_order():
-    """Track index of every net by role: a riser from the NMOS row that passes close to an unrelated riser
-    from the PMOS row must end on a lower track, one track apart."""
+def sides(row_end):
+    """Spine x of every net that reaches both halves, and the left and right edges that the ports' tracks reach.
+    The substrate taps already join vss across the axis."""
+    crossing = sorted({tap[0] for tap in taps[0]} & {tap[0] for tap in taps[1]} - {"vss"})
+    left = [net for net in crossing if net in LEFT]
+    right = [net for net in crossing if net not in LEFT and net not in INNER]
+    spines = {net: X0 - 2.4 - SPINE * number for number, net in enumerate(left)}
+    spines.update({net: row_end + 1.5 + SPINE * number for number, net in enumerate(right)})
+    spines.update({net: inner[net] for net in crossing if net in INNER})
+    for net in INNER:
+        close = sorted({tap[0] for found in taps for tap in found if tap[0] != net and abs(tap[1] - inner[net]) < CLEAR})
+        if net not in crossing or close:
+            fail(f"pfd layout: inner spine of {net} {'by ' + ' '.join(close) if close else 'on no crossing net'}")
+    return spines, min([X0 - 2.7, *spines.values()]) - 0.6, max([row_end, *spines.values()]) + 0.6
+
+
+def reach(net, found, spines, left_edge, right_edge):
+    """Both ends of a net's track in the half whose taps are found."""
+    xs = [tap[1] for tap in found if tap[0] == net]
+    if net in spines:
+        xs.append(spines[net])
+    if net in OUTPUTS:
+        xs.append(left_edge)
+    if net in INPUTS:
+        xs.append(right_edge)
+    return min(xs), max(xs)
+
+
+def track_order(spines, left_edge, right_edge):
+    """Track index of every net by role, shared by both halves. Nets whose tracks do not overlap share an
+    index, filled from the lowest track up in order of their left ends. A riser from the NMOS row that passes
+    close to an unrelated riser from the PMOS row must end on a lower track."""
     nets = sorted({role(tap[0]) for found in taps for tap in found})
-    lowest = {net: min(tap[1] for found in taps for tap in found if role(tap[0]) == net) for net in nets}
+    ends = {}
+    for found in taps:
+        for net in {tap[0] for tap in found}:
+            low, high = reach(net, found, spines, left_edge, right_edge)
+            old = ends.get(role(net), (low, high))
+            ends[role(net)] = (min(low, old[0]), max(high, old[1]))
     below = {net: set() for net in nets}
     for found in taps:
         for low in (tap for tap in found if tap[4] == "nmos"):
             for high in (tap for tap in found if tap[4] == "pmos"):
                 if abs(low[1] - high[1]) < CLEAR and role(low[0]) != role(high[0]):
                     below[role(high[0])].add(role(low[0]))
-    index, done = {}, set()
-    while len(done) < len(nets):
-        ready = [net for net in nets if net not in done and below[net] <= done]
-        if not ready:
-            fail(f"pfd layout: risers cross in a loop among {' '.join(sorted(set(nets) - done))}")
-        net = min(ready, key=lambda name: lowest[name])
-        index[net] = max([len(done) and max(index.values()) + 1 or 0,
-                          *(index[other] + 1 for other in below[net])])
-        done.add(net)
-    for first, second in APART:
-        if first in index and second in index and abs(index[first] - index[second]) == 1:
-            above = max(index[first], index[second])
-            index = {net: number + (number >= above) for net, number in index.items()}
+
+    def overlap(first, second):
+        return ends[first][0] < ends[second][1] + SHARE and ends[second][0] < ends[first][1] + SHARE
+
+    index, track, idle = {}, 0, 0
+    while len(index) < len(nets):
+        ready = [net for net in nets if net not in index and all(index.get(other, track) < track
+                                                                  for other in below[net])]
+        placed = []
+        for net in sorted(ready, key=lambda name: ends[name][0]):
+            if any(overlap(net, other) for other in placed):
+                continue
+            near = [second if first == net else first for first, second in APART if net in (first, second)]
+            if any(index.get(other) == track - 1 and overlap(net, other) for other in near):
+                continue
+            index[net] = track
+            placed.append(net)
+        idle = 0 if placed else idle + 1
+        if idle > 1:
+            fail(f"pfd layout: risers cross in a loop among {' '.join(sorted(set(nets) - set(index)))}")
+        track += 1
     return index
 
 
-draw_cell(1)
-order = track_order()
+spines, left_edge, right_edge = sides(draw_cell(1)[1])
+order = track_order(spines, left_edge, right_edge)
 base, row_end = draw_cell(max(order.values()) + 1)
-if track_order() != order:
+spines, left_edge, right_edge = sides(row_end)
+if track_order(spines, left_edge, right_edge) != order:
     fail("pfd layout: the track order moved when the channel grew")
 
 # both substrate taps joined across the axis
@@ -223,16 +273,7 @@ drawing.rect(sheet, "m1", X0 - 2.2, -(N_ROW - 1.33), row_end, N_ROW - 1.33)
 
 # WIRES
 # Every net has one Metal4 track in its half's channel, at the same index in both halves.
-# A net that reaches both halves gets a Metal3 spine beside the rows; the substrate taps
-# already join vss across the axis.
-crossing = sorted({tap[0] for tap in taps[0]} & {tap[0] for tap in taps[1]} - {"vss"})
-left = [net for net in crossing if net in LEFT]
-right = [net for net in crossing if net not in LEFT]
-spines = {net: X0 - 2.4 - SPINE * number for number, net in enumerate(left)}
-spines.update({net: row_end + 1.5 + SPINE * number for number, net in enumerate(right)})
-left_edge = min([X0 - 2.7, *spines.values()]) - 0.6
-right_edge = max([row_end, *spines.values()]) + 0.6
-
+# A net that reaches both halves gets a Metal3 spine beside the rows.
 tracks, starts = {}, {}  # world y of every track, and where its label goes
 for sign, found in zip(SIGNS, taps):
     frame(sign)
@@ -245,15 +286,11 @@ for sign, found in zip(SIGNS, taps):
             drawing.wire(sheet, "m3", [(tx, ty), (tx, track)])
             drawing.via(sheet, 3, tx, track)
         if net in spines:
-            xs.append(spines[net])
             drawing.via(sheet, 3, spines[net], track)
-        if net in OUTPUTS:
-            xs.append(left_edge)
-        if net in INPUTS:
-            xs.append(right_edge)
-        drawing.wire(sheet, "m4", [(min(xs), track), (max(xs), track)])
+        low, high = reach(net, found, spines, left_edge, right_edge)
+        drawing.wire(sheet, "m4", [(low, track), (high, track)])
         tracks.setdefault(net, []).append(sheet.y(track))
-        starts[net] = (max(xs) - 0.1 if net in INPUTS else min(xs) + 0.1, sheet.y(track))
+        starts[net] = (high - 0.1 if net in INPUTS else low + 0.1, sheet.y(track))
 
 frame(1)
 for net, x in spines.items():
