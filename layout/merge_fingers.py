@@ -81,7 +81,8 @@ def merge(lines, instances=None):
 
 
 def schematic_instances(text, cell):
-    """The MOS instances of one subcircuit by the key that merge joins fingers under, each as (width, fingers)."""
+    """The MOS instances of one subcircuit by the key that merge joins fingers under, each as (width, fingers,
+    drain)."""
     found, inside = {}, False
     for line in text.splitlines():
         fields = line.split("$")[0].split()
@@ -94,7 +95,7 @@ def schematic_instances(text, cell):
         elif inside and len(fields) >= 6 and fields[5] in MOS:
             _, (drain, gate, source, bulk), model, params = parse(" ".join(fields))
             key = (gate, bulk, model, round(number(params["l"]) * 1e9), frozenset((drain, source)))
-            found.setdefault(key, []).append((number(params["w"]), int(params.get("ng", "1"))))
+            found.setdefault(key, []).append((number(params["w"]), int(params.get("ng", "1")), drain))
     if not found:
         raise MergeError(f"no MOS instance in a subcircuit {cell}")
     return found
@@ -106,10 +107,14 @@ def shared_out(device, instances):
     if abs(device["width"] - width) > 0.01 * width or device["fingers"] != fingers:
         raise MergeError(f"{device['name']} on {' '.join(device['nets'])}: {device['fingers']} fingers of "
                          f"{device['width']:.4g} m drawn, {fingers} of {width:.4g} m in the schematic")
+    # Magic names either side of a finger the drain. With ng even the kit's model gives the drain the
+    # inner diffusions, as the PCell draws them, so each instance takes the schematic's drain.
     lines = []
-    for index, (instance_width, instance_fingers) in enumerate(instances):
+    for index, (instance_width, instance_fingers, drain) in enumerate(instances):
         name = device["names"][index] if index < len(device["names"]) else f"{device['name']}_{index}"
-        lines.append(device_line(dict(device, name=name, width=instance_width, fingers=instance_fingers)))
+        first, gate, second, bulk = device["nets"]
+        nets = (first, gate, second, bulk) if drain == first else (second, gate, first, bulk)
+        lines.append(device_line(dict(device, name=name, nets=nets, width=instance_width, fingers=instance_fingers)))
     return lines
 
 

@@ -86,3 +86,12 @@ def test_drawn_and_schematic_widths_must_agree():
         merge(lines + [FINGER.format(1, "d", "s", "1p", "1p"), FINGER.format(4, "d", "y", "1p", "1p")], instances)
     with pytest.raises(MergeError):
         schematic_instances(SCHEMATIC, "other")
+
+
+def test_shared_out_instances_take_the_schematic_drain():
+    instances = schematic_instances(SCHEMATIC, "cell")
+    lines = [FINGER.format(0, "s", "d", "1p", "1p"), FINGER.format(1, "d", "s", "1p", "1p"),
+             FINGER.format(2, "s", "x", "1p", "1p"), FINGER.format(3, "x", "s", "1p", "1p")]
+    found = sorted((nets[0], nets[2]) for _, nets, _, _ in (parse(line) for line in merge(lines, instances)
+                                                            if line.startswith("X")))
+    assert found == [("d", "s"), ("s", "x"), ("x", "s")]
