@@ -59,7 +59,7 @@ xmn_up up up_c vss vss sg13_lv_nmos w=10.1u l=0.13u ng=2
 
 * DOWN TAPS
 xmp_dn_q dn_q fb_y vdd vdd sg13_lv_pmos w=10u l=0.2u ng=4  $ drives the NOR as well as a tap
-xmn_dn_q dn_q fb_y vss vss sg13_lv_nmos w=3.24u l=0.26u ng=2  $ down NMOS widths even the pulse widths at every corner
+xmn_dn_q dn_q fb_y vss vss sg13_lv_nmos w=3.24u l=0.26u ng=2  $ down NMOS widths even the pulse widths at every corner, this one on the extraction
 xmp_dn_a dn_a dn_q vdd vdd sg13_lv_pmos w=11.9u l=0.16u ng=2
 xmn_dn_a dn_a dn_q vss vss sg13_lv_nmos w=6.8u l=0.16u ng=2
 xmp_dn_b dn_b dn_a vdd vdd sg13_lv_pmos w=11.9u l=0.16u ng=2

@@ -1052,12 +1052,81 @@ signoff/pfd.toml`). The row can only be met once the drivers are
 balanced at the gates and the pump's own share is mended in the pump, as the plan's make-before-break drive
 intends.
 
+The rebuilt PFD, drawn, reads -10.9 to +1.1, -23.3 to -6.1 and -7.3 to +1.3 ps at tt, slow and fast with 20
+mismatch samples, a sigma of 1.9 to 3.8 ps, and is over 10 ps in 18 of 60 samples, 17 of them at slow (`signoff run
+signoff/pfd.toml -j 2`). Without mismatch it reads -2.9, -12.1 and -1.2 ps, so the slow corner's miss is again the
+drivers' balance for zero net charge, which there asks for the longer down pulse at the gates.
+
 ### Input skew left by the alignment
 The bench moves the feedback clock until the edges at the two PFD inputs coincide. A first version aligned with a
 10 ps step limit and measured with 5 ps, and the two runs placed the edges 0.39 ps apart. The receiver's input
 coupling still settles and moves the reference edge by 0.1 ps a cycle, so an edge aligned at the second cycle drifted
 0.3 ps by the last counted one. The second alignment pass now uses the pulses' 5 ps step and the middle counted edge,
 and the three counted cycles see -0.1, 0 and +0.1 ps, whose mean cancels in the mean width difference.
+
+### Layout script left behind by the rebuilt PFD
+The rebuilt PFD has 50 MOS with other names, and its down drive is one tap shorter than its up drive (three taps
+and a NOR against four taps and a NAND), so the halves are no longer copies and `make layout` stopped on the
+unknown devices. The partners are now named by function: dn and dnb take the places of upb and up, the NOR's
+inputs on dn_q and dn_b those of the NAND's on up_a and up_c, and dn_q, dn_a and dn_b those of up_q, up_b and up_c.
+up_a's place below the axis stays empty, so the tracks of dn_q and up_a, which both feed a tap and a gate input,
+run over the same columns.
+
+### Reset and the NOR's stack node on long spines
+The first drawing of the rebuilt PFD gave each net its own track (21 a channel) and ran every net that crosses the
+axis to a spine right of the rows. The cell was 62.4 x 71.0 um and the extraction held 187 fF of wiring, with
+20.3 fF on reset and 12.5 fF on both_n1 (`signoff extract signoff/pfd.toml pfd`). Sharing a line between tracks
+that do not overlap cut the channel to 7 tracks, but reset rose to 22.3 fF and both_n1 to 14.3 fF, since their
+tracks still ran some 20 um out to the spines beside rst, ref and fb. Those two spines now pass through the rows
+in widened gaps beside the NOR's column, which left reset at 13.9 fF, both_n1 at 8.1 fF and 161 fF in all.
+
+Every device also stands against its half's channel rather than on its row's rail, so that the flip-flops'
+devices, whose fingers are 0.5 to 4 um against the taps' 6 to 7.6 um, have short risers. Only their rail straps
+grow.
+
+### Drains and sources swapped in the merged extraction
+Magic names either side of each finger the drain, and merge_fingers.py kept the first finger's order. With an even
+number of fingers the kit's model gives the drain the inner diffusions and the source the outer ones, about 1.8
+times larger, so 23 of the 50 devices had the larger junction on their output. With the extracted wiring removed
+and pre_layout=1 restored, the extraction then read up and down pulses of 170.2 and 173.3 ps in the pfd bench at tt
+against the schematic's 166.6 and 168.3 ps. Each shared-out instance now takes the schematic's drain, as the
+PCell draws it, and the same run reads the schematic's widths exactly.
+
+### Up and down pulses unbalanced by the extraction
+With the layout above, the reset loop on the extraction matched the schematic, but the pfd bench read the up pulse
+less the down pulse 6.4, 7.6 and 5.5 ps lower than the schematic at tt, slow and fast (-8.0, -19.7 and -4.8 ps
+against -1.6, -12.1 and +0.8 ps, `signoff sim signoff/pfd.toml pfd --samples 0`, with and without
+`--schematic`). Runs of the bench's deck by hand at tt on copies of the extraction split that shift:
+
+| extraction at tt | up less down |
+|---|---|
+| as extracted | -8.0 ps |
+| wiring removed | -5.4 ps |
+| wiring removed, pre_layout=1 | -1.6 ps |
+| wiring of the taps, NAND, NOR and drivers removed | -7.1 ps |
+| wiring of the flip-flops, NOR and reset removed | -2.0 ps |
+| feedback flip-flop's wiring replaced by a mirror of the reference one's | -8.8 ps |
+
+So about 3.7 ps come from the kit's post-layout device model (pre_layout=0 takes the overlap capacitance out of
+every device, and the extraction's wiring puts its share back), and most of the rest from the flip-flops' wiring,
+although it is symmetric. We read this as dn_q's high threshold (10 um PMOS against 3 um NMOS), which makes the
+down pulse start earlier and end later as fb_y's edges slow, while up_q switches near mid-supply. The layout cannot
+remove that, so xmn_dn_q, the down width that evens the pulses, went from 3 to 3.24 um. At 4 um the bench read
++10.0, +7.1 and +8.1 ps, and at 3.36 um -0.5, -8.5 and +0.5 ps.
+
+The offset bench on the extracted pump, without mismatch, gives these zeros at 0.35, 0.60 and 0.85 V (hand runs of
+benches/offset.py on the netlist that `signoff sim signoff/lacos.toml offset --samples 0` wrote, with the PFD
+swapped, and that command itself for the extracted PFD at fast):
+
+| PFD | tt | slow | fast |
+|---|---|---|---|
+| schematic, xmn_dn_q 3 um | -1.0, -2.1, +1.0 ps | +3.7, +3.4, -5.8 ps | -2.0, -1.5, -0.5 ps |
+| extracted, 3 um | +1.9, +1.7, +7.1 ps | +9.6, +9.4, 0.0 ps | not run |
+| extracted, 3.36 um | -3.8, -4.0, +1.5 ps | +1.1, +0.9, -8.5 ps | not run |
+| extracted, 3.24 um | -2.1, -2.2, +3.2 ps | +3.7, +3.6, -5.8 ps | -4.3, -1.8, +0.9 ps |
+
+With 3.24 um the extracted zeros lie within 2.3 ps of the schematic's at every corner and point. On the schematic
+the change shortens the down pulse at vdd/2 from 199.8 to 194.2 ps at tt (the model's reset-delay deck by hand).
 
 ## Filter layout
 
