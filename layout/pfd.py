@@ -201,7 +201,8 @@ def sides(row_end):
     spines.update({net: row_end + 1.5 + SPINE * number for number, net in enumerate(right)})
     spines.update({net: inner[net] for net in crossing if net in INNER})
     for net in INNER:
-        close = sorted({tap[0] for found in taps for tap in found if tap[0] != net and abs(tap[1] - inner[net]) < CLEAR})
+        close = sorted({tap[0] for found in taps for tap in found
+                        if tap[0] != net and abs(tap[1] - inner[net]) < CLEAR})
         if net not in crossing or close:
             fail(f"pfd layout: inner spine of {net} {'by ' + ' '.join(close) if close else 'on no crossing net'}")
     return spines, min([X0 - 2.7, *spines.values()]) - 0.6, max([row_end, *spines.values()]) + 0.6
@@ -273,13 +274,12 @@ drawing.rect(sheet, "m1", X0 - 2.2, -(N_ROW - 1.33), row_end, N_ROW - 1.33)
 
 # WIRES
 # Every net has one Metal4 track in its half's channel, at the same index in both halves.
-# A net that reaches both halves gets a Metal3 spine beside the rows.
+# A net that reaches both halves gets a Metal3 spine beside or through the rows.
 tracks, starts = {}, {}  # world y of every track, and where its label goes
 for sign, found in zip(SIGNS, taps):
     frame(sign)
     for net in sorted({tap[0] for tap in found}):
         track = base + TRACK * order[role(net)]
-        xs = [tap[1] for tap in found if tap[0] == net]
         for _, tx, ty, metal, *_ in (tap for tap in found if tap[0] == net):
             for level in range(metal, 3):
                 drawing.via(sheet, level, tx, ty)
