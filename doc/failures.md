@@ -1612,6 +1612,21 @@ are the largest zeros (at slow sample 5, -32.9 ps read with the step 60% long) a
 sample 2 read 9 ps high at zeros within 2.3 ps). The largest zeros lie at 0.85 V (tt sample 5, slow samples 3, 5
 and 8) or 0.35 V (fast sample 5), where the pump's own mismatch dominates (next note).
 
+With the PFD drawn and extracted (layout/pfd.py, xmn_dn_q at 3.24 um, doc/pfd_layout.md) the same bench gives the
+figures below (`signoff sim signoff/lacos.toml offset --corner CORNER --samples 8 -j 2`, extracted PFD and pump,
+other blocks schematic), beside the schematic PFD's above. A sample does not draw the same mismatch in both, since
+the two netlists name their devices differently.
+
+| corner | static_error_ps, extracted / schematic PFD | over 10 ps | over 5 ps | monitor_error_ps, extracted / schematic PFD | monitor_zero_shift_ps, extracted |
+|---|---|---|---|---|---|
+| tt | 2.3 to 17.5 / 3.9 to 17.0 | 4 / 1 of 8 | 7 / 6 of 8 | 0.46 to 4.44 / 1.4 to 5.2 | -0.028 to -0.024 |
+| slow | 6.3 to 19.7 / 5.4 to 32.9 | 4 / 5 of 8 | 8 / 8 of 8 | 1.9 to 8.5 / 0.8 to 15.6 | -0.025 to -0.022 |
+| fast | 1.8 to 9.2 / 1.0 to 13.4 | 0 / 1 of 8 | 5 / 2 of 8 | 0.67 to 7.7 / 0.7 to 9.1 | -0.029 to -0.024 |
+
+Without mismatch the extracted PFD's zeros are -2.1, -2.2 and +3.2 ps at tt, +3.7, +3.6 and -5.8 ps at slow and
+-4.3, -1.8 and +0.9 ps at fast (PFD layout, Up and down pulses unbalanced by the extraction). static_error is
+missed at tt and slow, static_error_monitor in 20 of 24 samples, and monitor_error at slow in 2 of 8 samples.
+
 ### Steering switches' share at the window ends
 The same hand deck at 0.85 V with only the pump's devices varied gives a sigma of 7.8 ps at tt (8 seeds, new PFD).
 In four of those seeds the zero moved by -8.9, -9.8, +5.7 and +14.1 ps with the new drive and by -8.1, -9.2, +4.8
