@@ -1090,7 +1090,10 @@ number of fingers the kit's model gives the drain the inner diffusions and the s
 times larger, so 23 of the 50 devices had the larger junction on their output. With the extracted wiring removed
 and pre_layout=1 restored, the extraction then read up and down pulses of 170.2 and 173.3 ps in the pfd bench at tt
 against the schematic's 166.6 and 168.3 ps. Each shared-out instance now takes the schematic's drain, as the
-PCell draws it, and the same run reads the schematic's widths exactly.
+PCell draws it, and the same run reads the schematic's widths exactly. The pump's merge, which joins fingers
+without the schematic, still keeps Magic's order, and at least 10 of its 55 joined devices have the schematic's
+source as their drain with an even number of fingers. That was read from build/extracted/pump_merged.spice and not
+simulated or changed here.
 
 ### Up and down pulses unbalanced by the extraction
 With the layout above, the reset loop on the extraction matched the schematic, but the pfd bench read the up pulse
