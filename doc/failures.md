@@ -1115,7 +1115,8 @@ every device, and the extraction's wiring puts its share back), and most of the 
 although it is symmetric. We read this as dn_q's high threshold (10 um PMOS against 3 um NMOS), which makes the
 down pulse start earlier and end later as fb_y's edges slow, while up_q switches near mid-supply. The layout cannot
 remove that, so xmn_dn_q, the down width that evens the pulses, went from 3 to 3.24 um. At 4 um the bench read
-+10.0, +7.1 and +8.1 ps, and at 3.36 um -0.5, -8.5 and +0.5 ps.
++10.0, +7.1 and +8.1 ps, and at 3.36 um -0.5, -8.5 and +0.5 ps. At 3.24 um it reads -2.9, -12.1 and -1.2 ps, and
+the schematic, which has no wire loads, now reads +4.2, -3.2 and +5.2 ps.
 
 The offset bench on the extracted pump, without mismatch, gives these zeros at 0.35, 0.60 and 0.85 V (hand runs of
 benches/offset.py on the netlist that `signoff sim signoff/lacos.toml offset --samples 0` wrote, with the PFD
