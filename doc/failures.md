@@ -1085,9 +1085,9 @@ devices, whose fingers are 0.5 to 4 um against the taps' 6 to 7.6 um, have short
 grow.
 
 ### Drains and sources swapped in the merged extraction
-Magic names either side of each finger the drain, and merge_fingers.py kept the first finger's order. With an even
-number of fingers the kit's model gives the drain the inner diffusions and the source the outer ones, about 1.8
-times larger, so 23 of the 50 devices had the larger junction on their output. With the extracted wiring removed
+Magic may name either diffusion of a finger its drain, and merge_fingers.py kept the first finger's order. With an
+even number of fingers the kit's model gives the drain the inner diffusions and the source the outer ones, 1.4 to
+1.8 times larger, so 23 of the 50 devices had the larger junction on their output. With the extracted wiring removed
 and pre_layout=1 restored, the extraction then read up and down pulses of 170.2 and 173.3 ps in the pfd bench at tt
 against the schematic's 166.6 and 168.3 ps. Each shared-out instance now takes the schematic's drain, as the
 PCell draws it, and the same run reads the schematic's widths exactly. The pump's merge, which joins fingers
@@ -1096,8 +1096,8 @@ source as their drain with an even number of fingers. That was read from build/e
 simulated or changed here.
 
 ### Up and down pulses unbalanced by the extraction
-With the layout above, the reset loop on the extraction matched the schematic, but the pfd bench read the up pulse
-less the down pulse 6.4, 7.6 and 5.5 ps lower than the schematic at tt, slow and fast (-8.0, -19.7 and -4.8 ps
+With the layout above, the reset pulses on the extraction were 4 to 5 ps shorter than on the schematic at every
+corner (the model's reset-delay deck by hand), but the pfd bench read the up pulse less the down pulse 6.4, 7.6 and 5.5 ps lower than the schematic at tt, slow and fast (-8.0, -19.7 and -4.8 ps
 against -1.6, -12.1 and +0.8 ps, `signoff sim signoff/pfd.toml pfd --samples 0`, with and without
 `--schematic`). Runs of the bench's deck by hand at tt on copies of the extraction split that shift:
 
@@ -1110,8 +1110,8 @@ against -1.6, -12.1 and +0.8 ps, `signoff sim signoff/pfd.toml pfd --samples 0`,
 | wiring of the flip-flops, NOR and reset removed | -2.0 ps |
 | feedback flip-flop's wiring replaced by a mirror of the reference one's | -8.8 ps |
 
-So about 3.7 ps come from the kit's post-layout device model (pre_layout=0 takes the overlap capacitance out of
-every device, and the extraction's wiring puts its share back), and most of the rest from the flip-flops' wiring,
+So about 3.7 ps come from the kit's post-layout device model (pre_layout=0 takes part of the overlap and fringe
+capacitance out of every device, and the extraction's wiring puts its share back), and most of the rest from the flip-flops' wiring,
 although it is symmetric. We read this as dn_q's high threshold (10 um PMOS against 3 um NMOS), which makes the
 down pulse start earlier and end later as fb_y's edges slow, while up_q switches near mid-supply. The layout cannot
 remove that, so xmn_dn_q, the down width that evens the pulses, went from 3 to 3.24 um. At 4 um the bench read
