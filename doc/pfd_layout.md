@@ -41,7 +41,7 @@ input), dn_b where up_c runs and dn_wide where up_wide runs. The outputs leave o
 pump. layout/pump.py puts the pump's up and upb ports on Metal4 at x = 148.6 and 153.2 um, y = 139 um, and dn and
 dnb at x = 115.1 and 111.5 um, y = 114 um, and its outline ends at x = 185 um. The PFD's up and upb tracks lie 11.5
 and 12.1 um above its axis and dnb and dn as far below it, so with the PFD against that edge and its axis near
-y = 126.5 um they are level with those ports, and the top-level wires are about 35 um (up, upb) and 70 um (dn, dnb)
+y = 126.5 um they lie within 1 um of those ports' heights, and the top-level wires are about 35 um (up, upb) and 70 um (dn, dnb)
 long. There is no top-level layout yet, so those wires are not drawn or extracted.
 
 | Port | Edge | Metal |
