@@ -19,16 +19,22 @@ PORTS = "ref fb rst up upb dn dnb vdd vss".split()
 # feedback half is its mirror image below the axis, with each device's partner in the
 # same place.
 COLUMNS = [
-    "xmn_upb/xmp_upb", "xmn_up/xmp_up", "xmn_up_pass/xmp_up_pass", "xmn_up_hold_t/xmp_up_hold_t",
-    "xmn_up_hold_i/xmp_up_hold_i", "xmn_up_i/xmp_up_i", "xmn_up_q/xmp_up_q", "xmn_both_a/xmp_both_a",
+    "xmn_upb/xmp_upb", "xmn_up/xmp_up", "xmn_up_wide_c/xmp_up_wide_c", "xmn_up_wide_a/xmp_up_wide_a",
+    "xmn_up_c/xmp_up_c", "xmn_up_b/xmp_up_b", "xmn_up_a/xmp_up_a", "xmn_up_q/xmp_up_q", "xmn_both_a/xmp_both_a",
     "xmn_ref_c/xmp_ref_c", "xmn_ref_b/xmp_ref_b", "xmn_ref_r/xmp_ref_r", "xmn_ref_a/xmp_ref_a",
 ]
-DEVICE_PARTNERS = [("_ref", "_fb"), ("_up", "_dn"), ("both_a", "both_b")]
-NET_PARTNERS = {"ref": "fb", "up": "dn", "upb": "dnb"}  # by the first word of a net name
-AXIS = ["xc_delay"]  # on the axis, right of the columns
+
+# The down side's steering drive is one tap shorter, so its devices and nets take the places of
+# the up side's by function and up_a's place below the axis stays empty. The flip-flops and the
+# reset NOR change ref for fb.
+PARTNERS = {"upb": "dn", "up": "dnb", "up_wide_c": "dn_wide_b", "up_wide_a": "dn_wide_q", "up_c": "dn_b",
+            "up_b": "dn_a", "up_a": None, "up_q": "dn_q", "both_a": "both_b"}
+NET_PARTNERS = {"upb": "dn", "up": "dnb", "up_wide": "dn_wide", "up_a": "dn_q", "up_b": "dn_a",
+                "up_c": "dn_b", "ref": "fb"}
 OUTPUTS = ["up", "upb", "dn", "dnb"]  # tracks run out to the left edge
 INPUTS = ["ref", "fb"]  # and to the right edge
-LEFT = ["vdd"]  # spines; every other net that crosses the axis has one on the right
+LEFT = ["vdd"]  # spines beside the rows, every other net's on the right unless it is inner
+INNER = {"both_n1": "xmn_up_q", "reset": "xmn_both_a"}  # spines through the rows, right of these columns
 APART = [("reset", "both_n1")]  # never on adjacent tracks: the NOR's output and its stack node run side by side
 
 X0 = 0.0            # left edge of every row
@@ -36,19 +42,24 @@ GAP = 0.6           # between device outlines
 TRACK = 0.62        # Metal4 track pitch: via pads on adjacent tracks 0.22 um apart
 SPINE = 2.0         # Metal3 spine pitch: at the track pitch, reset and both_n1 coupled by 9 fF
 CLEAR = 0.61        # least distance between unrelated risers (pad, space, pad)
+STEP = 0.2          # furthest a tap moves along its own bar or bus between equal devices
+INNER_GAP = 0.6     # added to a column gap that an inner spine passes through
+SHARE = 1.0         # least gap between two tracks on one line: pad, space, pad and some
 
 
 def partner(name):
-    for old, new in DEVICE_PARTNERS:
-        name = name.replace(old, new)
-    return name
+    kind, _, stem = name.partition("_")
+    if stem in PARTNERS:
+        return PARTNERS[stem] and f"{kind}_{PARTNERS[stem]}"
+    return name.replace("_ref_", "_fb_")
 
 
 def role(net):
     """The reference half's name of a net, shared by both halves' copies."""
-    words = net.split("_")
     back = {value: key for key, value in NET_PARTNERS.items()}
-    return "_".join([back.get(words[0], words[0]), *words[1:]])
+    if net in back:
+        return back[net]
+    return "ref_" + net[3:] if net.startswith("fb_") else net
 
 
 def finger(name):
@@ -63,7 +74,7 @@ except NetlistError as error:
     fail(f"pfd layout: {SCHEMATIC.relative_to(ROOT)}: {error}")
 columns = [[None if name == "-" else name for name in column.split("/")] for column in COLUMNS]
 halves = [columns, [[partner(name) if name else None for name in column] for column in columns]]
-placed = [name for half in halves for column in half for name in column if name] + AXIS
+placed = [name for half in halves for column in half for name in column if name]
 unknown = sorted(set(placed) - set(devices))
 missing = sorted(set(devices) - set(placed))
 twice = sorted({name for name in placed if placed.count(name) > 1})
@@ -92,21 +103,28 @@ def frame(sign, flip=None):
 # In each half the NMOS row faces the axis with its substrate tap, the PMOS row is drawn
 # upside down with its NWell tap on the outer edge, and both rows' gate bars face the one
 # channel between them. A source on the rail is strapped to the tap on Metal1.
+# Every device stands against the channel, so a narrow device's risers are as short as a wide
+# one's and only its rail strap grows.
 N_ROW = 2.5  # NMOS origin: the two substrate taps' implants lie 0.34 um apart across the axis
-n_top = N_ROW + max(finger(nmos) for half in halves for nmos, _ in half if nmos) + 0.8
-p_height = max(finger(pmos) for half in halves for _, pmos in half if pmos) + 0.8
+n_finger = max(finger(nmos) for half in halves for nmos, _ in half if nmos)
+p_finger = max(finger(pmos) for half in halves for _, pmos in half if pmos)
+n_top = N_ROW + n_finger + 0.8
+p_height = p_finger + 0.8
 
 taps = [[], []]  # (net, x, half y, metal, row, fingers) of each half
+inner = {}  # x of each inner spine
 
 
 def device(sign, name, kind, x, flip):
     model, nodes, params = devices[name]
-    new, edge, _ = drawing.mos(sheet, kind, nodes, params, x, 0.0 if flip else N_ROW, "pfd layout")
+    lift = (n_finger if kind == "nmos" else p_finger) - finger(name)
+    origin = (0.0 if flip else N_ROW) + lift
+    new, edge, _ = drawing.mos(sheet, kind, nodes, params, x, origin, "pfd layout")
     rail = {"nmos": "vss", "pmos": "vdd"}[kind]
     kept = []
     for net, tx, ty, metal in new:
-        if net == rail and ty < 0 + (0 if flip else N_ROW):
-            drawing.rect(sheet, "m1", tx - 0.2, ty - 0.65, tx + 0.2, ty + 0.05)
+        if net == rail and ty < origin:
+            drawing.rect(sheet, "m1", tx - 0.2, ty - 0.65 - lift, tx + 0.2, ty + 0.05)
         else:
             kept.append((net, tx, flip - ty if flip else ty, metal, kind, int(params["ng"])))
     return kept, edge
@@ -125,7 +143,10 @@ def rows(flip):
                     kept, edge = device(sign, name, kind, x, row_flip)
                     taps[SIGNS.index(sign)].extend(kept)
                     right.append(edge)
-        x = max(right) + GAP
+        for net, before in INNER.items():
+            if columns[index][0] == before:
+                inner[net] = max(right) + (GAP + INNER_GAP) / 2
+        x = max(right) + GAP + (INNER_GAP if columns[index][0] in INNER.values() else 0.0)
     return x
 
 
@@ -154,7 +175,8 @@ def draw_cell(tracks_count):
 
 def join(found):
     """An NMOS and a PMOS tap of one net that lie too close for two risers share one: the tap of the device
-    with more fingers moves onto the other, since its gate bar and drain bus reach that far."""
+    with more fingers moves onto the other, since its gate bar and drain bus reach that far. Between equal
+    devices only a step within a pad's overlap of its bar is taken, the PMOS tap's."""
     for number, low in enumerate(found):
         for other, high in enumerate(found):
             if (low[4], high[4]) != ("nmos", "pmos") or low[0] != high[0] or not 0 < abs(low[1] - high[1]) < CLEAR:
@@ -163,102 +185,114 @@ def join(found):
                 found[other] = (high[0], low[1], *high[2:])
             elif low[5] > high[5]:
                 found[number] = (low[0], high[1], *low[2:])
+            elif abs(low[1] - high[1]) <= STEP:
+                found[other] = (high[0], low[1], *high[2:])
             else:
                 fail(f"pfd layout: taps of {low[0]} {abs(low[1] - high[1]):.2f} um apart on equal devices")
 
 
-def track_order():
-    """Track index of every net by role: a riser from the NMOS row that passes close to an unrelated riser
-    from the PMOS row must end on a lower track, one track apart."""
+def sides(row_end):
+    """Spine x of every net that reaches both halves, and the left and right edges that the ports' tracks reach.
+    The substrate taps already join vss across the axis."""
+    crossing = sorted({tap[0] for tap in taps[0]} & {tap[0] for tap in taps[1]} - {"vss"})
+    left = [net for net in crossing if net in LEFT]
+    right = [net for net in crossing if net not in LEFT and net not in INNER]
+    spines = {net: X0 - 2.4 - SPINE * number for number, net in enumerate(left)}
+    spines.update({net: row_end + 1.5 + SPINE * number for number, net in enumerate(right)})
+    spines.update({net: inner[net] for net in crossing if net in INNER})
+    for net in INNER:
+        close = sorted({tap[0] for found in taps for tap in found
+                        if tap[0] != net and abs(tap[1] - inner[net]) < CLEAR})
+        if net not in crossing or close:
+            fail(f"pfd layout: inner spine of {net} {'by ' + ' '.join(close) if close else 'on no crossing net'}")
+    return spines, min([X0 - 2.7, *spines.values()]) - 0.6, max([row_end, *spines.values()]) + 0.6
+
+
+def reach(net, found, spines, left_edge, right_edge):
+    """Both ends of a net's track in the half whose taps are found."""
+    xs = [tap[1] for tap in found if tap[0] == net]
+    if net in spines:
+        xs.append(spines[net])
+    if net in OUTPUTS:
+        xs.append(left_edge)
+    if net in INPUTS:
+        xs.append(right_edge)
+    return min(xs), max(xs)
+
+
+def track_order(spines, left_edge, right_edge):
+    """Track index of every net by role, shared by both halves. Nets whose tracks do not overlap share an
+    index, filled from the lowest track up in order of their left ends. A riser from the NMOS row that passes
+    close to an unrelated riser from the PMOS row must end on a lower track."""
     nets = sorted({role(tap[0]) for found in taps for tap in found})
-    lowest = {net: min(tap[1] for found in taps for tap in found if role(tap[0]) == net) for net in nets}
+    ends = {}
+    for found in taps:
+        for net in {tap[0] for tap in found}:
+            low, high = reach(net, found, spines, left_edge, right_edge)
+            old = ends.get(role(net), (low, high))
+            ends[role(net)] = (min(low, old[0]), max(high, old[1]))
     below = {net: set() for net in nets}
     for found in taps:
         for low in (tap for tap in found if tap[4] == "nmos"):
             for high in (tap for tap in found if tap[4] == "pmos"):
                 if abs(low[1] - high[1]) < CLEAR and role(low[0]) != role(high[0]):
                     below[role(high[0])].add(role(low[0]))
-    index, done = {}, set()
-    while len(done) < len(nets):
-        ready = [net for net in nets if net not in done and below[net] <= done]
-        if not ready:
-            fail(f"pfd layout: risers cross in a loop among {' '.join(sorted(set(nets) - done))}")
-        net = min(ready, key=lambda name: lowest[name])
-        index[net] = max([len(done) and max(index.values()) + 1 or 0,
-                          *(index[other] + 1 for other in below[net])])
-        done.add(net)
-    for first, second in APART:
-        if first in index and second in index and abs(index[first] - index[second]) == 1:
-            above = max(index[first], index[second])
-            index = {net: number + (number >= above) for net, number in index.items()}
+
+    def overlap(first, second):
+        return ends[first][0] < ends[second][1] + SHARE and ends[second][0] < ends[first][1] + SHARE
+
+    index, track, idle = {}, 0, 0
+    while len(index) < len(nets):
+        ready = [net for net in nets if net not in index and all(index.get(other, track) < track
+                                                                  for other in below[net])]
+        placed = []
+        for net in sorted(ready, key=lambda name: ends[name][0]):
+            if any(overlap(net, other) for other in placed):
+                continue
+            near = [second if first == net else first for first, second in APART if net in (first, second)]
+            if any(index.get(other) == track - 1 and overlap(net, other) for other in near):
+                continue
+            index[net] = track
+            placed.append(net)
+        idle = 0 if placed else idle + 1
+        if idle > 1:
+            fail(f"pfd layout: risers cross in a loop among {' '.join(sorted(set(nets) - set(index)))}")
+        track += 1
     return index
 
 
-draw_cell(1)
-order = track_order()
+spines, left_edge, right_edge = sides(draw_cell(1)[1])
+order = track_order(spines, left_edge, right_edge)
 base, row_end = draw_cell(max(order.values()) + 1)
-if track_order() != order:
+spines, left_edge, right_edge = sides(row_end)
+if track_order(spines, left_edge, right_edge) != order:
     fail("pfd layout: the track order moved when the channel grew")
 
-# capacitor on the axis, its plate to reset and its bottom to both substrate taps
+# both substrate taps joined across the axis
 frame(1)
-axis_taps = []
-for name in AXIS:
-    model, nodes, params = devices[name]
-    if model != "cap_cmim":
-        fail(f"pfd layout: {name} is a {model}, and only a capacitor sits on the axis")
-    length = microns(params["l"])
-    new, edge, _ = drawing.capacitor(sheet, nodes, params, row_end + 0.4, -(length + 1.3))
-    for net, tx, ty, metal in new:
-        if net == "vss":
-            drawing.via(sheet, 2, tx, ty)
-            drawing.via(sheet, 1, tx, ty)
-            drawing.rect(sheet, "m1", row_end - 1.5, -(N_ROW - 1.33), tx + 0.2, N_ROW - 1.33)
-        else:
-            axis_taps.append((net, tx, ty, metal))
-    row_end = edge
+drawing.rect(sheet, "m1", X0 - 2.2, -(N_ROW - 1.33), row_end, N_ROW - 1.33)
 
 # WIRES
 # Every net has one Metal4 track in its half's channel, at the same index in both halves.
-# A net that reaches both halves gets a Metal3 spine beside the rows; the substrate taps
-# already join vss across the axis.
-crossing = sorted({tap[0] for tap in taps[0]} & {tap[0] for tap in taps[1]} - {"vss"}
-                  | {tap[0] for tap in axis_taps})
-left = [net for net in crossing if net in LEFT]
-right = [net for net in crossing if net not in LEFT]
-spines = {net: X0 - 2.4 - SPINE * number for number, net in enumerate(left)}
-spines.update({net: row_end + 1.5 + SPINE * number for number, net in enumerate(right)})
-left_edge = min([X0 - 2.7, *spines.values()]) - 0.6
-right_edge = max([row_end, *spines.values()]) + 0.6
-
+# A net that reaches both halves gets a Metal3 spine beside or through the rows.
 tracks, starts = {}, {}  # world y of every track, and where its label goes
 for sign, found in zip(SIGNS, taps):
     frame(sign)
     for net in sorted({tap[0] for tap in found}):
         track = base + TRACK * order[role(net)]
-        xs = [tap[1] for tap in found if tap[0] == net]
         for _, tx, ty, metal, *_ in (tap for tap in found if tap[0] == net):
             for level in range(metal, 3):
                 drawing.via(sheet, level, tx, ty)
             drawing.wire(sheet, "m3", [(tx, ty), (tx, track)])
             drawing.via(sheet, 3, tx, track)
         if net in spines:
-            xs.append(spines[net])
             drawing.via(sheet, 3, spines[net], track)
-        if net in OUTPUTS:
-            xs.append(left_edge)
-        if net in INPUTS:
-            xs.append(right_edge)
-        drawing.wire(sheet, "m4", [(min(xs), track), (max(xs), track)])
+        low, high = reach(net, found, spines, left_edge, right_edge)
+        drawing.wire(sheet, "m4", [(low, track), (high, track)])
         tracks.setdefault(net, []).append(sheet.y(track))
-        starts[net] = (max(xs) - 0.1 if net in INPUTS else min(xs) + 0.1, sheet.y(track))
+        starts[net] = (high - 0.1 if net in INPUTS else low + 0.1, sheet.y(track))
 
 frame(1)
-for net, tx, ty, metal in axis_taps:
-    drawing.via(sheet, 3, tx, ty)
-    drawing.via(sheet, 3, spines[net], ty)
-    drawing.wire(sheet, "m4", [(tx, ty), (spines[net], ty)])
-    tracks[net].append(ty)
 for net, x in spines.items():
     drawing.wire(sheet, "m3", [(x, min(tracks[net])), (x, max(tracks[net]))])
 

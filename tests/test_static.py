@@ -124,7 +124,7 @@ def test_net_charge_refuses_a_missing_or_short_run(tmp_path):
 
 
 def test_bracket_deck_holds_each_voltage_by_parameter():
-    body = static.bracket_body(corner("."), (0.35, 0.6), (-10e-12, 10e-12), bias=[])
+    body = static.bracket_body(corner("."), (0.35, 0.6), 1.7e-9, (-10e-12, 10e-12), bias=[])
     assert "vctrl vctrl 0 {hold}" in body
     assert body.count("alterparam hold") == 2
     assert body.count("\ntran ") == 4
@@ -141,3 +141,59 @@ def test_net_charge_refuses_a_feedback_edge_far_from_the_reference(tmp_path):
     write_run(tmp_path, "run", 0.8e-9, 50e-6, 50e-6)
     with pytest.raises(measure.MeasureError):
         static.net_charge(corner(tmp_path), "run")
+
+
+# FEEDBACK CLOCK DELAY
+def test_feedback_path_is_driven_by_the_last_divider_stage():
+    body = static.bracket_body(corner("."), (0.6,), 1.7e-9, bias=[])
+    assert "xfbdiv clock fb fbb vdd 0 tspcdiv" in body
+    assert ".ic v(xfbdiv.q)=0" in body
+    assert "clock_delay=1.700000e-09" in body
+    assert body.count(" refrx") == 1
+
+
+def test_clock_delay_takes_out_a_late_feedback_path(tmp_path):
+    write_run(tmp_path, "calibration", 23e-12, 50e-6, 50e-6)
+    assert static.clock_delay(corner(tmp_path), 1.7e-9) == pytest.approx(1.7e-9 - 23e-12, abs=0.5e-12)
+
+
+def test_clock_delay_takes_out_an_early_feedback_path(tmp_path):
+    write_run(tmp_path, "calibration", -31e-12, 50e-6, 50e-6)
+    assert static.clock_delay(corner(tmp_path), 1.7e-9) == pytest.approx(1.7e-9 + 31e-12, abs=0.5e-12)
+
+
+def test_clock_delay_refuses_a_missing_run_or_a_source_before_zero(tmp_path):
+    with pytest.raises(SimulationError):
+        static.clock_delay(corner(tmp_path))
+    write_run(tmp_path, "calibration", 40e-12, 50e-6, 50e-6)
+    with pytest.raises(measure.MeasureError):
+        static.clock_delay(corner(tmp_path), 30e-12)
+
+
+# SECOND BRACKET
+def test_second_bracket_only_around_a_zero_outside_the_first(tmp_path):
+    for index, skew in enumerate(static.SKEWS):
+        write_run(tmp_path, static.run_name(0.6, index), skew, 50e-6, 50e-6)
+        write_run(tmp_path, static.run_name(0.85, index), skew, 60e-6, 50e-6)
+    centres = static.second_centres(corner(tmp_path), (0.6, 0.85))
+    assert list(centres) == [0.85]
+    # 60 uA up against 50 uA down for 140 ps, at 55 uA of slope: the zero lies near -26 ps
+    assert centres[0.85] == pytest.approx(-26.4e-12, abs=1e-12)
+
+
+def test_second_bracket_refuses_charge_that_falls_with_skew(tmp_path):
+    for index, skew in enumerate(static.SKEWS):
+        write_run(tmp_path, static.run_name(0.6, index), skew, -50e-6, -50e-6)
+    with pytest.raises(measure.MeasureError, match="swapped"):
+        static.second_centres(corner(tmp_path), (0.6,))
+
+
+def test_second_bracket_deck_moves_each_voltage_by_its_centre():
+    body = static.bracket_body(corner("."), (0.85,), 1.7e-9, bias=[], centres={0.85: -26e-12}, prefix="rebracket")
+    assert "alterparam skew = -3.6000e-11" in body and "alterparam skew = -1.6000e-11" in body
+    assert "wrdata rebracket_v850_0.dat" in body
+
+
+def test_imposed_skew_of_a_second_bracket_removes_its_centre():
+    points = [(-36e-12 + 0.4e-12, -1e-15), (-16e-12 + 0.4e-12, 1e-15)]
+    assert static.imposed_skew(-25e-12, points, -26e-12) == pytest.approx(-25.4e-12)

@@ -1052,12 +1052,85 @@ signoff/pfd.toml`). The row can only be met once the drivers are
 balanced at the gates and the pump's own share is mended in the pump, as the plan's make-before-break drive
 intends.
 
+The rebuilt PFD, drawn, reads -10.9 to +1.1, -23.3 to -6.1 and -7.3 to +1.3 ps at tt, slow and fast with 20
+mismatch samples, a sigma of 1.9 to 3.8 ps, and is over 10 ps in 18 of 60 samples, 17 of them at slow (`signoff run
+signoff/pfd.toml -j 2`). Without mismatch it reads -2.9, -12.1 and -1.2 ps, so the slow corner's miss is again the
+drivers' balance for zero net charge, which there asks for the longer down pulse at the gates.
+
 ### Input skew left by the alignment
 The bench moves the feedback clock until the edges at the two PFD inputs coincide. A first version aligned with a
 10 ps step limit and measured with 5 ps, and the two runs placed the edges 0.39 ps apart. The receiver's input
 coupling still settles and moves the reference edge by 0.1 ps a cycle, so an edge aligned at the second cycle drifted
 0.3 ps by the last counted one. The second alignment pass now uses the pulses' 5 ps step and the middle counted edge,
 and the three counted cycles see -0.1, 0 and +0.1 ps, whose mean cancels in the mean width difference.
+
+### Layout script left behind by the rebuilt PFD
+The rebuilt PFD has 50 MOS with other names, and its down drive is one tap shorter than its up drive (three taps
+and a NOR against four taps and a NAND), so the halves are no longer copies and `make layout` stopped on the
+unknown devices. The partners are now named by function: dn and dnb take the places of upb and up, the NOR's
+inputs on dn_q and dn_b those of the NAND's on up_a and up_c, and dn_q, dn_a and dn_b those of up_q, up_b and up_c.
+up_a's place below the axis stays empty, so the tracks of dn_q and up_a, which both feed a tap and a gate input,
+run over the same columns.
+
+### Reset and the NOR's stack node on long spines
+The first drawing of the rebuilt PFD gave each net its own track (21 a channel) and ran every net that crosses the
+axis to a spine right of the rows. The cell was 62.4 x 71.0 um and the extraction held 187 fF of wiring, with
+20.3 fF on reset and 12.5 fF on both_n1 (`signoff extract signoff/pfd.toml pfd`). Sharing a line between tracks
+that do not overlap cut the channel to 7 tracks, but reset rose to 22.3 fF and both_n1 to 14.3 fF, since their
+tracks still ran some 20 um out to the spines beside rst, ref and fb. Those two spines now pass through the rows
+in widened gaps beside the NOR's column, which left reset at 13.9 fF, both_n1 at 8.1 fF and 161 fF in all.
+
+Every device also stands against its half's channel rather than on its row's rail, so that the flip-flops'
+devices, whose fingers are 0.5 to 4 um against the taps' 6 to 7.6 um, have short risers. Only their rail straps
+grow.
+
+### Drains and sources swapped in the merged extraction
+Magic may name either diffusion of a finger its drain, and merge_fingers.py kept the first finger's order. With an
+even number of fingers the kit's model gives the drain the inner diffusions and the source the outer ones, 1.4 to
+1.8 times larger, so 23 of the 50 devices had the larger junction on their output. With the extracted wiring removed
+and pre_layout=1 restored, the extraction then read up and down pulses of 170.2 and 173.3 ps in the pfd bench at tt
+against the schematic's 166.6 and 168.3 ps. Each shared-out instance now takes the schematic's drain, as the
+PCell draws it, and the same run reads the schematic's widths exactly. The pump's merge, which joins fingers
+without the schematic, still keeps Magic's order, and at least 10 of its 55 joined devices have the schematic's
+source as their drain with an even number of fingers. That was read from build/extracted/pump_merged.spice and not
+simulated or changed here.
+
+### Up and down pulses unbalanced by the extraction
+With the layout above, the reset pulses on the extraction were 4 to 5 ps shorter than on the schematic at every
+corner (the model's reset-delay deck by hand), but the pfd bench read the up pulse less the down pulse 6.4, 7.6 and 5.5 ps lower than the schematic at tt, slow and fast (-8.0, -19.7 and -4.8 ps
+against -1.6, -12.1 and +0.8 ps, `signoff sim signoff/pfd.toml pfd --samples 0`, with and without
+`--schematic`). Runs of the bench's deck by hand at tt on copies of the extraction split that shift:
+
+| extraction at tt | up less down |
+|---|---|
+| as extracted | -8.0 ps |
+| wiring removed | -5.4 ps |
+| wiring removed, pre_layout=1 | -1.6 ps |
+| wiring of the taps, NAND, NOR and drivers removed | -7.1 ps |
+| wiring of the flip-flops, NOR and reset removed | -2.0 ps |
+| feedback flip-flop's wiring replaced by a mirror of the reference one's | -8.8 ps |
+
+So about 3.7 ps come from the kit's post-layout device model (pre_layout=0 takes part of the overlap and fringe
+capacitance out of every device, and the extraction's wiring puts its share back), and most of the rest from the flip-flops' wiring,
+although it is symmetric. We read this as dn_q's high threshold (10 um PMOS against 3 um NMOS), which makes the
+down pulse start earlier and end later as fb_y's edges slow, while up_q switches near mid-supply. The layout cannot
+remove that, so xmn_dn_q, the down width that evens the pulses, went from 3 to 3.24 um. At 4 um the bench read
++10.0, +7.1 and +8.1 ps, and at 3.36 um -0.5, -8.5 and +0.5 ps. At 3.24 um it reads -2.9, -12.1 and -1.2 ps, and
+the schematic, which has no wire loads, now reads +4.2, -3.2 and +5.2 ps.
+
+The offset bench on the extracted pump, without mismatch, gives these zeros at 0.35, 0.60 and 0.85 V (hand runs of
+benches/offset.py on the netlist that `signoff sim signoff/lacos.toml offset --samples 0` wrote, with the PFD
+swapped, and that command itself for the extracted PFD at fast):
+
+| PFD | tt | slow | fast |
+|---|---|---|---|
+| schematic, xmn_dn_q 3 um | -1.0, -2.1, +1.0 ps | +3.7, +3.4, -5.8 ps | -2.0, -1.5, -0.5 ps |
+| extracted, 3 um | +1.9, +1.7, +7.1 ps | +9.6, +9.4, 0.0 ps | not run |
+| extracted, 3.36 um | -3.8, -4.0, +1.5 ps | +1.1, +0.9, -8.5 ps | not run |
+| extracted, 3.24 um | -2.1, -2.2, +3.2 ps | +3.7, +3.6, -5.8 ps | -4.3, -1.8, +0.9 ps |
+
+With 3.24 um the extracted zeros lie within 2.3 ps of the schematic's at every corner and point. On the schematic
+the change shortens the down pulse at vdd/2 from 199.8 to 194.2 ps at tt (the model's reset-delay deck by hand).
 
 ## Filter layout
 
@@ -1426,6 +1499,153 @@ present bench gives +2.15, -1.65 and -0.25 ps at tt, +0.22, -2.55 and -0.87 ps a
   loop and the driver balance set again at every corner.
 - The make-before-break drivers of attempt 4 remove the wiring's effect, but their own slope over the window must
   be trimmed to within +-3 ps at tt, slow and fast before they can replace the present drivers.
+
+### Feedback edge from a copy of the reference receiver
+The offset and spur benches drove the PFD's fb input from a second reference receiver, while in the loop the
+feedback edge comes from the last TSPC stage. With that stage in the benches (its 1 GHz clock through two inverters
+sized as the first stage's buffers, doc/offset.md), its 3/1.5 um output inverter gave fb edges of 80 ps (rise) and
+72 ps (fall, 10 to 90%) against the receiver's 55 and 57 ps. The PFD's flip-flops fire well above vdd/2, so the
+slower edge reached them later and the zero moved by about 10 ps. The monitor's input inverters read the same
+edges differently again, and at slow the monitor read 15.7 ps away from the zero against its 8 ps row.
+
+The tspcdiv output buffers are now the receiver's two output inverters (2.5/1 um and 5/2 um), so ref and fb have the
+same edges into equal loads (55 and 57 ps at tt). The tspcdiv block deck at slow then divides up to 4.0 GHz
+against 4.5 GHz before. The zeros at tt, from `signoff sim signoff/lacos.toml offset --corner tt --samples 0`
+(extracted pump, other blocks schematic, PFD unchanged):
+
+| feedback path | 0.35 V | 0.60 V | 0.85 V | monitor_error |
+|---|---|---|---|---|
+| second reference receiver | +4.97 ps | -4.78 ps | -6.59 ps | 0.83 ps |
+| last tspcdiv stage, 3/1.5 um output | -4.31 ps | -14.48 ps | -16.30 ps | 7.64 ps |
+| last tspcdiv stage, 5/2 um output | +5.30 ps | -4.59 ps | -6.48 ps | 0.52 ps |
+
+### PFD rebuilt for matching
+With the real feedback edge in the offset bench, the old PFD gave zeros of +5.30, -4.59 and -6.48 ps at tt without
+mismatch, and with 8 mismatch samples a static error of 3.8 to 17.8 ps at tt, 3.3 to 12.3 ps at fast and 7.1 to
+23.9 ps at slow (over 10 ps in 15 of 24 samples). The PFD's flip-flops, their output inverters and the output
+drivers were 1 to 4 um devices at 0.13 um, and the pump's steering pairs were driven break-before-make, so each
+pair was off for 20 to 40 ps at its end of the window.
+
+The PFD is now built as follows (circuits/pfd.sp, 50 MOS against 48):
+
+- The flip-flops keep their topology. The evaluate pair, the reset discharge NMOS and the output PMOS are 6, 8 and
+  8 um at 0.2 um (six to ten times the old area). The precharge stack went from 1 to 3 um, because the 1 um stack
+  left the larger x node at 0.8 V after the half cycle at slow.
+- Each flip-flop drives a chain of taps (inverters at 0.16 to 0.26 um). The out switch's gate (upb, dn) comes from
+  a NAND or NOR of two taps two stages apart and the dump switch's gate (up, dnb) from the tap between them, so the
+  switch that turns on moves one gate delay before the one that turns off, at both ends of the pulse.
+- All four outputs come from final inverters, of one size on each side, so up and upb (and dn and dnb) have the
+  same edges. The weak alignment inverters are gone.
+- Both pairs overlap by 24, 32 and 44 ps at fast, tt and slow, about 1.3 times their 10 to 90% edges.
+
+Each figure below is a hand run of the offset bench's deck (ngspice with the kit's MOS mismatch section, seeds 1 to
+8, not the sign-off's samples), with mismatch switched off (mm_ok=0) in every device but those of one group. The
+receiver and divider stage, bias block and filter were held without mismatch except where named. The figure is the
+sigma of the zero at 0.60 V at tt over the 8 seeds. Groups are not independent draws, so they do not add exactly.
+
+| group varied | old PFD | new PFD |
+|---|---|---|
+| every device of PFD, pump, receiver and divider stage | 4.48 ps | 2.31 ps |
+| PFD | 4.62 ps | 2.36 ps |
+| flip-flops | 3.25 ps | 1.15 ps |
+| flip-flop output inverters (old) or taps (new) | 2.52 ps | 1.05 ps |
+| output drivers and pass gates (old) or NAND, NOR and final inverters (new) | 2.22 ps | 0.55 and 0.47 ps |
+| alignment inverters | 0.89 ps | none |
+| reset NOR | 0.21 ps | 0.17 ps |
+| pump | 3.62 ps | 3.32 ps |
+| receiver and last divider stage | 0.60 ps | 0.57 ps |
+
+At 0.85 V everything but the pump gives 3.6 ps (old) and 2.2 ps (new) at tt, and the PFD alone 6.2 and 3.0 ps at
+slow, while the pump's share grows to 7.8 ps at tt and 10.7 ps at slow (next note). The PFD's share misses the
+1.5 ps of the plan's budget. The device areas are six to ten times the old ones rather than nine to sixteen, because the input load
+(about 19 fF on ref and fb with the precharge) already slows both inputs from 55 to 71 ps at tt and 97 ps at slow.
+
+#### Attempts
+Each zero is from the offset bench's deck run by hand without mismatch, extracted pump, at 0.35, 0.60 and 0.85 V.
+
+1. Out switches' gates from a NOR (up pair) or NAND (down pair) of taps one stage apart, dump switches' gates from
+   an inverter. At tt the zeros were -4.5, +1.8 and +10.6 ps. With 30 ps of overlap and 25 to 43 ps edges the
+   pairs' gate waveforms crossed at 0.22 V (up) and 1.09 V (down), where the switches are off at the window ends.
+2. Larger NOR, NAND and taps, so the overlap reached 35 to 60 ps. The mismatch of the taps gave a sigma of 3.0 ps
+   (2.5 ps from up_q alone, which drove the NOR's 20 um PMOS). With up_q and dn_q at 8/6 um and 0.2/0.26 um the
+   PFD's sigma fell to 2.0 ps (6 seeds).
+3. The NOR and NAND trimmed by width at tt gave +0.3, -1.0 and +0.7 ps there, but +27.4, +25.0 and +14.4 ps at slow,
+   where the 1 um precharge stack left the x nodes at 0.8 V. With a 3 um stack, a width trim at all three corners
+   reached +6.8, +3.5 and +3.4 ps at tt, +6.3, +2.7 and -2.7 ps at slow and +6.7, +5.0 and -8.1 ps at fast. The
+   NOR's and NAND's rise and fall on the out switches' gates differed by 10 to 30 ps, and we read the residue as
+   the out switch's channel charge, which then does not cancel over a pulse.
+4. All four outputs from equal inverters, the NAND and NOR one stage earlier. After a width trim at tt the zeros
+   were +0.2, -0.8 and +0.2 ps at tt, -2.4, -2.6 and -3.4 ps at fast, and +11.9, +9.3 and -0.5 ps at slow. The same
+   deck at slow with vdd at 1.26 V gave +13.5, +12.5 and +9.3 ps, so most of the slope at slow comes from the
+   pump's headroom at 1.14 V.
+5. As 4 with overlaps shortened to about 1.3 edge times and widths trimmed at all three corners together. Kept.
+6. The reset NOR's PMOS at 20 um in place of 12 um, to shorten the reset loop. The mean of the up and down pulses
+   fell from 124, 173 and 245 ps to 106, 151 and 216 ps at fast, tt and slow, but the down pair's overlap at the
+   start of a pulse fell to 8 ps at fast and the zeros moved to -4.9 to -7.7 ps at tt. Rejected.
+
+#### Result
+Without mismatch the zeros are -1.1, -1.8 and +0.8 ps at tt, +4.9, +4.2 and -5.0 ps at slow and -1.2, -1.2 and -0.5
+ps at fast (hand runs as above). The slow corner misses the plan's +-2 ps at both ends of the window.
+
+With 8 mismatch samples (`signoff sim signoff/lacos.toml offset --corner CORNER --samples 8 -j 3`, extracted pump,
+other blocks schematic, real feedback path) the figures are, against the old PFD on the same bench:
+
+| corner | static_error_ps, old PFD | static_error_ps, new PFD | over 10 ps, old / new | over 5 ps, old / new | monitor_error_ps, old / new |
+|---|---|---|---|---|---|
+| tt | 3.8 to 17.8 | 3.9 to 17.0 | 5 / 1 of 8 | 7 / 6 of 8 | 0.8 to 4.6 / 1.4 to 5.2 |
+| slow | 7.1 to 23.9 | 5.4 to 32.9 | 7 / 5 of 8 | 8 / 8 of 8 | 4.2 to 8.8 / 0.8 to 15.6 |
+| fast | 3.3 to 12.3 | 1.0 to 13.4 | 3 / 1 of 8 | 7 / 2 of 8 | 1.8 to 10.6 / 0.7 to 9.1 |
+
+With ref and fb from one source (the model's fit of the reset delay, hand runs), the narrow pulse (up) is 101,
+141 and 196 ps wide at fast, tt and slow and the mean of up and dn, which the model takes as the reset delay, 124,
+173 and 245 ps, against 98, 138 and 191 ps for the old PFD. The slow corner is over the plan's 190 ps by the
+overlaps, which attempt 6 could not shorten. No dead zone is left, since both flip-flops fire at every edge.
+
+The spur bench at tt gives -83.9 dBc with a zero of -1.07 ps at the lock point. The divider and johnson benches
+at tt meet their rows as before. The loop bench at tt (`signoff sim signoff/lacos.toml loop --corner tt`) gives
+lock_tt 7.77 ps, lock_correction 12.57 ps, model_agreement 8.6%, power 34.1 mW and a reset delay of 173.4 ps, in
+1320 CPU seconds and 572 s of wall time. Its settling run took 269,486 steps in 533 s of wall time. The PFD has
+50 MOS against 48, so at the 25 us a switching MOS a step of the tool notes the settling run costs about 13 s
+more. The offset bench took 46 to 82 CPU seconds a sample, the calibration transient and the divider stage
+included. The model bench at slow, whose jitter estimate follows the edges through the PFD's taps, gives 1.0015 ps
+of jitter (0.033 ps from the PFD) and the same bandwidth and phase margin as before.
+
+monitor_zero_shift stays within 0.13 ps. static_error is missed at every corner and static_error_monitor in 16 of
+24 samples. monitor_error is missed at slow and fast with either PFD on the real feedback path. Its worst samples
+are the largest zeros (at slow sample 5, -32.9 ps read with the step 60% long) and the monitor's own offset (fast
+sample 2 read 9 ps high at zeros within 2.3 ps). The largest zeros lie at 0.85 V (tt sample 5, slow samples 3, 5
+and 8) or 0.35 V (fast sample 5), where the pump's own mismatch dominates (next note).
+
+With the PFD drawn and extracted (layout/pfd.py, xmn_dn_q at 3.24 um, doc/pfd_layout.md) the same bench gives the
+figures below (`signoff sim signoff/lacos.toml offset --corner CORNER --samples 8 -j 2`, extracted PFD and pump,
+other blocks schematic), beside the schematic PFD's above. A sample does not draw the same mismatch in both, since
+the two netlists name their devices differently.
+
+| corner | static_error_ps, extracted / schematic PFD | over 10 ps | over 5 ps | monitor_error_ps, extracted / schematic PFD | monitor_zero_shift_ps, extracted |
+|---|---|---|---|---|---|
+| tt | 2.3 to 17.5 / 3.9 to 17.0 | 4 / 1 of 8 | 7 / 6 of 8 | 0.46 to 4.44 / 1.4 to 5.2 | -0.028 to -0.024 |
+| slow | 6.3 to 19.7 / 5.4 to 32.9 | 4 / 5 of 8 | 8 / 8 of 8 | 1.9 to 8.5 / 0.8 to 15.6 | -0.025 to -0.022 |
+| fast | 1.8 to 9.2 / 1.0 to 13.4 | 0 / 1 of 8 | 5 / 2 of 8 | 0.67 to 7.7 / 0.7 to 9.1 | -0.029 to -0.024 |
+
+Without mismatch the extracted PFD's zeros are -2.1, -2.2 and +3.2 ps at tt, +3.7, +3.6 and -5.8 ps at slow and
+-4.3, -1.8 and +0.9 ps at fast (PFD layout, Up and down pulses unbalanced by the extraction). static_error is
+missed at tt and slow, static_error_monitor in 20 of 24 samples, and monitor_error at slow in 2 of 8 samples.
+
+### Steering switches' share at the window ends
+The same hand deck at 0.85 V with only the pump's devices varied gives a sigma of 7.8 ps at tt (8 seeds, new PFD).
+In four of those seeds the zero moved by -8.9, -9.8, +5.7 and +14.1 ps with the new drive and by -8.1, -9.2, +4.8
+and +12.7 ps with the old one, so the drive scheme changes this share by about a tenth. Split further at tt, the
+steering switches and their transmission gates give 7.2 ps, the current sources with every device on their source
+nodes 7.5 ps, the two amplifiers 1.2 ps and the dump buffer's amplifier alone 2.5 ps. The two down steering
+switches alone give 4.1 ps and the two up steering switches 1.3 ps. At 0.60 V the pump gives
+3.3 ps. With an earlier form of the new drive (6 seeds) the dump buffer's amplifier gave 1.4 ps of that and the
+replica's amplifier under 0.1 ps.
+
+At 0.85 V the down switches conduct with about 0.2 V of overdrive. Our reading, not tested further than the groups
+above, is that a threshold difference between the out and dump switch then moves their common source node by
+nearly as much whenever the current moves between them, and that node's capacitance carries the difference into
+vctrl at each pulse. The up switches would do the same at 0.35 V. The PFD does not set this share, which exceeds the plan's 1.5 ps for the whole zero, so static_error cannot be met with the
+pump as drawn whatever the PFD. Not fixed here; the pump is not changed.
 
 ### Offset bench over its CPU budget on the extracted pump
 On the extracted pump the offset bench took 72 to 104 CPU seconds a sample against the minute budgeted (94 s at
