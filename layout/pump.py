@@ -24,10 +24,10 @@ ROWS = [
           "xamp_dump.xm_cascode_out xamp_dump.xm_fold_out xm_preset_n xm_enb_n xm_presetb_n"),
     ("n", "dummy xm_rep_dn_source/2 xm_dn_source/2 xm_dn_source/2 xm_rep_dn_source/2 dummy "
           "xm_rep_dn_enable xm_rep_dn_out xm_dn_dump_enable xm_dn_dump xm_dn_out xm_dn_enable "
-          "xm_up_enable_n xm_up_dump_enable_n xm_rep_up_enable_n"),
+          "xm_up_enable_n xm_up_out_n xm_up_dump_n xm_up_dump_enable_n xm_rep_up_out_n xm_rep_up_enable_n"),
     ("p", "dummy xm_rep_up_source/2 xm_up_source/2 xm_up_source/2 xm_rep_up_source/2 dummy "
-          "xm_rep_up_enable xm_rep_up_out xm_up_dump_enable xm_up_dump xm_up_out xm_up_enable "
-          "xm_dn_enable_p xm_dn_dump_enable_p xm_rep_dn_enable_p"),
+          "xm_dn_enable_p xm_dn_out_p xm_dn_dump_p xm_dn_dump_enable_p xm_rep_dn_out_p xm_rep_dn_enable_p "
+          "xm_rep_up_enable xm_rep_up_out xm_up_dump_enable xm_up_dump xm_up_out xm_up_enable"),
     ("p", "xamp_rep.xm_load_p xamp_rep.xm_load_n xamp_rep.xm_mirror_p xamp_rep.xm_mirror_n xm_dump_source "
           "xm_preset_p xm_enb_p xm_presetb_p"),
     ("p", "xamp_dump.xm_load_p xamp_dump.xm_load_n xamp_dump.xm_mirror_p xamp_dump.xm_mirror_n"),
@@ -36,6 +36,9 @@ ROWS = [
 X0 = 0.0            # left edge of every row
 GAP = 0.6           # between device outlines
 TRACK = 0.6         # Metal4 track and Metal3 spine pitch
+STEERING = (3, 4)   # rows of the sources and steering switches
+CLEAR = 0.8         # from a link to any other riser
+VIA_CLEAR = 0.65    # from a link to a riser of its own net, for the via and pad spaces
 
 sheet = Sheet("pump")
 
@@ -86,13 +89,31 @@ if missing:
 # WIRES
 # Every net has one Metal4 track in each channel it reaches and, where it
 # reaches several, one Metal3 spine beside the rows, on the side nearer its taps.
+# A net that reaches only the channels of the two steering rows is joined by a
+# short Metal3 link across the upper row instead, at an x clear of every riser
+# of both rows, since a spine beside the rows tripled the wiring on the source
+# nodes and put 50 fF on each switch gate.
 reach, places = {}, {}
 for number, (_, taps) in enumerate(channels):
     for net, tx, *_ in taps:
         reach.setdefault(net, set()).add(number)
         places.setdefault(net, []).append(tx)
 spines, middle = {}, (X0 + right_edge) / 2
-shared = sorted(net for net in reach if len(reach[net]) > 1)
+
+risers = [tap[:2] for number in STEERING for tap in channels[number][1]]
+for net in sorted(net for net in reach if reach[net] == set(STEERING)):
+    ends = [[tx for name, tx, *_ in channels[number][1] if name == net] for number in STEERING]
+    low, high = sorted((max(min(end) for end in ends), min(max(end) for end in ends)))
+    for step in range(int(2 * (high - low + 40) / 0.05)):
+        x = round((low + high) / 2 + (step + 1) // 2 * 0.05 * (-1) ** step, 3)
+        if all(abs(x - tx) >= (CLEAR if name != net else VIA_CLEAR) for name, tx in risers):
+            break
+    else:
+        fail(f"pump layout: no clear x for the link of {net}")
+    spines[net] = x
+    risers.append((net, x))
+
+shared = sorted(net for net in reach if len(reach[net]) > 1 and net not in spines)
 on_left = [net for net in shared if sum(places[net]) / len(places[net]) < middle]
 on_right = [net for net in shared if net not in on_left]
 spines.update({net: X0 - 3.0 - TRACK * order for order, net in enumerate(on_left)})
