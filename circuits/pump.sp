@@ -5,17 +5,12 @@
 xm_bias ibias ibias vss vss sg13_lv_nmos w=20u l=8u ng=2           $ 17.5 uA reference, half of a down source
 
 * UP SOURCE AND STEERING
-* Every switch is a transmission gate. A lone PMOS with its source near 0.35 V,
-* or a lone NMOS near 0.85 V, sits in saturation or weak inversion, so its source
-* node rests a threshold from its gate and floats for nanoseconds after each pulse.
-* The steering pairs then move that node by their threshold difference at every
-* handover. With both halves the conducting switch is in triode at both window
-* ends and the source node follows vctrl or dump.
+* Every enable switch is a transmission gate. A lone PMOS with its source near
+* 0.35 V, or a lone NMOS near 0.85 V, sits in weak inversion and leaves its
+* switch node floating for nanoseconds after each pulse.
 xm_up_source up_source vbp vdd vdd sg13_lv_pmos w=60u l=8u ng=6  $ same area as 120u/4u, half the drain capacitance
 xm_up_out up_out upb up_source vdd sg13_lv_pmos w=12u l=0.13u ng=4  $ wide for a small drop at 0.85 V
-xm_up_out_n up_out up up_source vss sg13_lv_nmos w=4u l=0.13u ng=2  $ conducts at 0.35 V, as the down switches do
 xm_up_dump up_dump up up_source vdd sg13_lv_pmos w=12u l=0.13u ng=4
-xm_up_dump_n up_dump upb up_source vss sg13_lv_nmos w=4u l=0.13u ng=2
 xm_up_dump_enable dump vss up_dump vdd sg13_lv_pmos w=24u l=0.13u ng=4  $ copies the enable drop
 xm_up_dump_enable_n dump vdd up_dump vss sg13_lv_nmos w=8u l=0.13u ng=2
 xm_up_enable vctrl enb up_out vdd sg13_lv_pmos w=24u l=0.13u ng=4
@@ -24,9 +19,7 @@ xm_up_enable_n vctrl en up_out vss sg13_lv_nmos w=8u l=0.13u ng=2
 * DOWN SOURCE AND STEERING
 xm_dn_source dn_source ibias vss vss sg13_lv_nmos w=40u l=8u ng=4  $ long and wide for matching
 xm_dn_out dn_out dn dn_source vss sg13_lv_nmos w=4u l=0.13u ng=2  $ small drop at 0.35 V
-xm_dn_out_p dn_out dnb dn_source vdd sg13_lv_pmos w=12u l=0.13u ng=4  $ conducts at 0.85 V, as the up switches do
 xm_dn_dump dn_dump dnb dn_source vss sg13_lv_nmos w=4u l=0.13u ng=2
-xm_dn_dump_p dn_dump dn dn_source vdd sg13_lv_pmos w=12u l=0.13u ng=4
 xm_dn_dump_enable dump vdd dn_dump vss sg13_lv_nmos w=8u l=0.13u ng=2    $ copies the enable drop
 xm_dn_dump_enable_p dump vss dn_dump vdd sg13_lv_pmos w=24u l=0.13u ng=4
 xm_dn_enable vctrl en dn_out vss sg13_lv_nmos w=8u l=0.13u ng=2
@@ -37,12 +30,10 @@ xm_dn_enable_p vctrl enb dn_out vdd sg13_lv_pmos w=24u l=0.13u ng=4
 * replica sources see the drain voltages of the main sources exactly.
 xm_rep_up_source rep_up_source vbp vdd vdd sg13_lv_pmos w=60u l=8u ng=6
 xm_rep_up_out rep_up_out vss rep_up_source vdd sg13_lv_pmos w=12u l=0.13u ng=4
-xm_rep_up_out_n rep_up_out vdd rep_up_source vss sg13_lv_nmos w=4u l=0.13u ng=2
 xm_rep_up_enable rep vss rep_up_out vdd sg13_lv_pmos w=24u l=0.13u ng=4
 xm_rep_up_enable_n rep vdd rep_up_out vss sg13_lv_nmos w=8u l=0.13u ng=2
 xm_rep_dn_enable rep vdd rep_dn_out vss sg13_lv_nmos w=8u l=0.13u ng=2
 xm_rep_dn_enable_p rep vss rep_dn_out vdd sg13_lv_pmos w=24u l=0.13u ng=4
-xm_rep_dn_out_p rep_dn_out vss rep_dn_source vdd sg13_lv_pmos w=12u l=0.13u ng=4
 xm_rep_dn_out rep_dn_out vdd rep_dn_source vss sg13_lv_nmos w=4u l=0.13u ng=2
 xm_rep_dn_source rep_dn_source ibias vss vss sg13_lv_nmos w=40u l=8u ng=4
 

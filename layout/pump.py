@@ -24,9 +24,9 @@ ROWS = [
           "xamp_dump.xm_cascode_out xamp_dump.xm_fold_out xm_preset_n xm_enb_n xm_presetb_n"),
     ("n", "dummy xm_rep_dn_source/2 xm_dn_source/2 xm_dn_source/2 xm_rep_dn_source/2 dummy "
           "xm_rep_dn_enable xm_rep_dn_out xm_dn_dump_enable xm_dn_dump xm_dn_out xm_dn_enable "
-          "xm_up_enable_n xm_up_out_n xm_up_dump_n xm_up_dump_enable_n xm_rep_up_out_n xm_rep_up_enable_n"),
+          "xm_up_enable_n xm_up_dump_enable_n xm_rep_up_enable_n"),
     ("p", "dummy xm_rep_up_source/2 xm_up_source/2 xm_up_source/2 xm_rep_up_source/2 dummy "
-          "xm_dn_enable_p xm_dn_out_p xm_dn_dump_p xm_dn_dump_enable_p xm_rep_dn_out_p xm_rep_dn_enable_p "
+          "xm_dn_enable_p xm_dn_dump_enable_p xm_rep_dn_enable_p "
           "xm_rep_up_enable xm_rep_up_out xm_up_dump_enable xm_up_dump xm_up_out xm_up_enable"),
     ("p", "xamp_rep.xm_load_p xamp_rep.xm_load_n xamp_rep.xm_mirror_p xamp_rep.xm_mirror_n xm_dump_source "
           "xm_preset_p xm_enb_p xm_presetb_p"),
@@ -91,8 +91,8 @@ if missing:
 # reaches several, one Metal3 spine beside the rows, on the side nearer its taps.
 # A net that reaches only the channels of the two steering rows is joined by a
 # short Metal3 link across the upper row instead, at an x clear of every riser
-# of both rows, since a spine beside the rows tripled the wiring on the source
-# nodes and put 50 fF on each switch gate.
+# of both rows, since the long tracks out to a spine carried most of the switch
+# nodes' wiring.
 reach, places = {}, {}
 for number, (_, taps) in enumerate(channels):
     for net, tx, *_ in taps:
