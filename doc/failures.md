@@ -1559,6 +1559,92 @@ nearly as much whenever the current moves between them, and that node's capacita
 vctrl at each pulse. The up switches would do the same at 0.35 V. The PFD does not set this share, which exceeds the plan's 1.5 ps for the whole zero, so static_error cannot be met with the
 pump as drawn whatever the PFD. Not fixed here; the pump is not changed.
 
+### Transmission gates as steering switches
+Each of the four steering switches was made a transmission gate, as the previous note suggested: a 4/0.13 um NMOS
+beside each up switch, driven from up (out) and upb (dump), and a 12/0.13 um PMOS beside each down switch, driven
+from dnb (out) and dn (dump), with both halves copied into the replica branch (commit "Pump steering switches as
+transmission gates"). The conducting switch is then in triode at both window ends, and the source node rests
+within 20 to 40 mV of vctrl or dump instead of a threshold from the gate (up_source 0.37 V at 0.35 V, dn_source
+0.83 V at 0.85 V, tt). The attempt was rejected on the extraction and the pump is unchanged.
+
+The figures are hand runs of the offset bench's deck (lacos.static bracket at -10 and +10 ps, bracketed again around
+a zero outside, calibration delay from the bench at each corner), the PFD as its schematic, the kit's MOS mismatch
+section with seeds 1 to 8 and mismatch switched off (mm_ok=0) in every device outside the group. They are not the
+sign-off's samples, whose draws follow another device order. The sigma of the zero is over the 8 seeds, and with
+8 seeds it is itself uncertain by about a quarter, so the groups do not add exactly.
+
+| group varied | vctrl | present pump, extracted | present pump, schematic | transmission gates, schematic |
+|---|---|---|---|---|
+| PFD, pump, receiver and divider stage, tt | 0.35 V | 3.61 ps | | 4.29 ps |
+| PFD, pump, receiver and divider stage, tt | 0.85 V | 2.46 ps | | 4.08 ps |
+| pump, tt | 0.35 V | 1.51 ps | 2.59 ps | 2.37 ps |
+| pump, tt | 0.85 V | 2.94 ps | 4.44 ps | 3.77 ps |
+| down steering switches (with their new halves), tt | 0.85 V | 3.51 ps | | 0.98 ps |
+| up steering switches (with their new halves), tt | 0.85 V | | | 0.77 ps |
+| sources and bias mirror, tt | 0.85 V | | | 0.26 ps |
+| enable and dump-enable gates, tt | 0.85 V | | | 0.30 ps |
+| dump buffer (amplifier, dump source and sink), tt | 0.35 V | 1.31 ps | | 1.11 ps |
+| dump buffer (amplifier, dump source and sink), tt | 0.85 V | 3.31 ps | | 2.20 ps |
+| replica amplifier, tt | 0.85 V | | | 0.02 ps |
+| pump, slow | 0.35 V | | 2.77 ps | 2.87 ps |
+| pump, slow | 0.85 V | | 7.56 ps | 6.64 ps |
+| PFD, pump, receiver and divider stage, slow | 0.35 V | | 5.02 ps | 4.12 ps |
+| PFD, pump, receiver and divider stage, slow | 0.85 V | | 9.26 ps | 6.45 ps |
+
+The gates remove the down switches' share at 0.85 V (3.5 to 1.0 ps), but the pump's share hardly moves, because
+the dump buffer's offset then sets it. With the switches in triode both source nodes follow dump while their
+current is dumped, so an offset of dump against vctrl moves both nodes at every pulse. A 2 mV source in series
+with the dump amplifier's vctrl input moved the zero by 1.71, 1.38 and 3.39 ps/mV at 0.35, 0.60 and 0.85 V at tt
+(104, 88 and 172 fC/V at zero skew), against 0.85, 1.04 and 2.40 ps/mV for the present pump, and by 6.3 ps/mV at
+slow and 0.85 V. Moving only the up path's dump connection gave 129 fC/V at 0.85 V and the down path's 44 fC/V, so
+most of it is the up source itself, which is in triode at 0.85 V and whose channel charge follows its drain. At
+slow and 0.85 V the dump buffer alone spreads the zero by 4.2 ps (its input pair 3.0 ps, the NMOS mirrors and
+cascodes 2.2 ps, the PMOS loads 1.2 ps, the output stage nothing), which is about 0.66 mV of offset sigma. Halving
+that offset takes four times the input pair's 80 um² a side, and those gates sit on vctrl next to the 4.2 pF of C2.
+
+The drive has a hazard of its own. The PFD's overlap is make-before-break for the original halves (both gates of
+the up pair low, both of the down pair high), so the added halves, which take the other gate of the pair, are both
+off during each overlap. At the window ends, where only the added halves are strong, each pair then breaks before
+it makes for one overlap (30 to 45 ps), as the old drive did.
+
+#### Attempts
+Zeros without mismatch at 0.35, 0.60 and 0.85 V, hand runs as above.
+
+| attempt | tt | slow | fast |
+|---|---|---|---|
+| present pump, schematic (`signoff sim ... --schematic --samples 0`) | +0.1, -0.2, +3.0 | +6.0, +6.9, +0.3 | -1.4, -1.3, -1.7 |
+| present pump, extracted as drawn before | -1.0, -2.1, +1.0 | +3.8, +3.3, -5.5 | -2.0, -1.4, -0.5 |
+| 1, gates with 4 um NMOS and 12 um PMOS halves, PFD unchanged, schematic | -4.1, -3.1, +4.7 | +2.0, -0.2, +3.9 | -4.7, -2.2, -2.0 |
+| 2, as 1 with the down output inverters at 13.4/10.1 um | -26.9, -7.0, +5.4 | -20.9, -2.0, +3.0 | -26.0, -8.0, -2.2 |
+| 2, as 1 with the down output inverters at 7.4/3 um | -9.8, -3.8, +5.2 | | |
+| 3, halves of 2 um NMOS and 6 um PMOS | +0.5, -1.2, +1.8 | +11.3, +4.1, 0.0 | -2.1, -1.2, -3.2 |
+| 3, halves of 3 um NMOS and 9 um PMOS | -2.9, -2.1, +3.7 | +5.0, +2.2, +2.5 | -3.5, -1.6, -1.8 |
+| 3, halves of 4 um NMOS and 9 um PMOS | -3.8, -1.1, +4.6 | +3.1, +3.1, +3.6 | -4.3, -0.9, -1.6 |
+| 4, added halves from four inverters in the pump (true make-before-break for both halves) | -0.8, +3.9, +8.6 | +7.5, +11.3, +10.5 | -2.0, +3.7, +3.9 |
+| 5, attempt 1 drawn and extracted | +2.4, +0.9, +15.2 | +10.6, +1.5, +10.3 | +0.2, +1.2, +9.8 |
+| 5, as drawn with the down output inverters at 9.8/4 um | -5.6, +6.5, +30.2 | | |
+
+1. The added PMOS halves tripled the gate load on dn and dnb (about 8 to 33 fF), so with the PFD as it is their
+   edges slowed from 22 to 36 ps at tt and 49 ps at slow, and the overlaps fell to about 0.9 edge times.
+2. Larger down output inverters restore the edges, but their larger inputs load the NOR and the tap behind them
+   unequally, so the down pair's overlap at the start of the pulse fell to 17 ps while the one at its end grew to
+   42 ps (13.4/10.1 um, tt). The zero at 0.35 V followed the inverters' size from -4 to -27 ps. The other PFD
+   devices were not to be changed, so this was not taken further.
+3. The halves' widths trade the window ends against each other across the corners. Small halves put slow at
+   0.35 V over +11 ps, large ones tt and fast at 0.35 V near -4 ps, and no pair of widths held +-2 ps at all three.
+4. An inverter in the pump in front of each added half gives both halves an overlap, at the cost of that
+   inverter's delay and its own mismatch. The zeros rose to +8.6 ps at tt and +11.3 ps at slow without a trim.
+5. Drawn with the added halves in the steering rows (each beside the enable half on its own output node), the
+   extraction put 18 to 25 fF of wiring and 5 to 7 fF of coupling between the complements on up, upb, dn and dnb.
+   The down edges reached 58 to 70 ps at tt and the zero at 0.85 V +15.2 ps. Stronger down inverters made it
+   worse (+30.2 ps). A first drawing with the new nets on spines beside the rows had put 82 to 94 fF on the source
+   nodes and 44 to 53 fF on each switch gate.
+
+We read the pump's remaining spread at the window ends as the dump buffer's offset acting on the up source in
+triode, which no choice of switch removes. What is left to try is an offset well below 0.3 mV on dump without the
+input capacitance on vctrl (a larger input pair on the dump amplifier alone, or chopping), or more headroom for
+the up source at 0.85 V.
+
 ### Offset bench over its CPU budget on the extracted pump
 On the extracted pump the offset bench took 72 to 104 CPU seconds a sample against the minute budgeted (94 s at
 tt without mismatch, against 57 s on the schematic), and 1306 of the 1498 steps of a transient sat at the 5 ps

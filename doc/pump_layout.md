@@ -32,16 +32,20 @@ NWell rows. vss is the only substrate ground.
 
 Above each row is a channel of Metal4 tracks at a 0.6 um pitch, one for every net the row reaches. Every device
 terminal rises on Metal3 to its track. A net that reaches more than one channel gets a Metal3 spine beside the rows,
-on the side nearer its terminals, and the spine joins its tracks. Metal5 and TopMetal1 are used only at the
+on the side nearer its terminals, and the spine joins its tracks. The exception is a net that reaches only the
+channels of rows 3 and 4 (the switch nodes and the replica's output nodes). Its two tracks are joined by a short
+Metal3 link across row 4, placed between the two groups of terminals at an x that keeps 0.8 um from every riser of
+either row (0.65 um from one of its own net, for the via and pad spaces), and the script stops if it finds none. Metal5 and TopMetal1 are used only at the
 capacitors. The bottom plate leaves through a Metal5 tab, and the top plate through a TopMetal1 tab that comes down
 to a Metal5 island of its own. The ports are labelled on their Metal4 tracks.
 
 The steering switches sit in the rows of their sources, each beside its transmission gate, and both halves of
-every gate are in the two middle rows, so the switch nodes reach only the adjacent channels of rows 3 and 4. The
-wiring on the critical nodes (coupling included) is 37 fF on up_source, 26 fF on dn_source and 37 to 51 fF on
-up_out, dn_out, up_dump and dn_dump. With the gates' halves in rows 2 and 6, as first drawn, the switch nodes
-carried 60 to 80 fF. The rows can take longer devices, since only the row length and the tracks follow a change
-of size.
+every gate are in the two middle rows, so the switch nodes reach only the adjacent channels of rows 3 and 4. In
+row 4 the PMOS halves of the down path's gates come first after the source group, so that they lie over the down
+switches of row 3 and their links stay short. The wiring on the critical nodes (coupling included) is 36 fF on
+up_source, 26 fF on dn_source and 19 to 26 fF on up_out, dn_out, up_dump and dn_dump. With spines in place of the
+links these nodes carried 37 to 51 fF, and with the gates' halves in rows 2 and 6, as first drawn, 60 to 80 fF. The
+rows can take longer devices, since only the row length and the tracks follow a change of size.
 
 ## Common centroid
 
@@ -60,25 +64,28 @@ about half as much to simulate. Each joined device's mismatch follows its summed
 
 ## Results
 
-From `signoff run signoff/pump.toml --only drc,lvs` and `signoff extract signoff/pump.toml pump` on the present
-floorplan (capacitance only):
+From `signoff run signoff/pump.toml -j 2` and `signoff extract signoff/pump.toml pump` on the present floorplan
+(capacitance only):
 
 | Figure | Value |
 |---|---|
-| Area | 35,769 um² (194.3 x 184.1 um) |
-| Wiring capacitance, all nets | 1796 fF |
-| vctrl, dump, rep, vbp wiring | 157, 154, 128, 232 fF |
+| Area | 35,106 um² (190.7 x 184.1 um) |
+| Wiring capacitance, all nets | 1728 fF |
+| vctrl, dump, rep, vbp wiring | 159, 145, 121, 232 fF |
 | DRC, LVS | clean, 58 devices and 11 ports matched |
 
 | Corner | Mismatch over 0.35 to 0.85 V, 20 samples |
 |---|---|
-| tt | 0.035 to 0.461 % |
-| slow | 0.007 to 0.392 % |
-| fast | 0.032 to 0.538 % |
+| tt | 0.036 to 0.469 % |
+| slow | 0.038 to 0.440 % |
+| fast | 0.032 to 0.540 % |
 
-These are the row pump_mismatch_drawn in the clean-clone CI run of signoff/pump.toml (SIGNOFF PASS), which also
-caught both planted faults: the via left out of vbp (LVS) and the replica amplifier's inputs swapped (the
-mismatch row). The bench runs the pump alone from an ideal 17.5 uA reference current (`benches/pump.py --alone`),
+These are the row pump_mismatch_drawn from that run, 66 to 78 CPU seconds a corner. Its two planted faults could
+not be built there, because their build (`make layout`) stops at the PFD's layout script, which does not yet
+match circuits/pfd.sp. Each fault was therefore applied to a copy of the tree with only the pump drawn: the via left
+out of vbp fails LVS (`signoff run signoff/pump.toml --only lvs`, vbp split in two), and the replica amplifier's
+inputs swapped fail the mismatch row (see Design failures, Transmission gates as steering switches). In the
+clean-clone CI run before the links, both faults were caught and the row read 0.035 to 0.538 %. The bench runs the pump alone from an ideal 17.5 uA reference current (`benches/pump.py --alone`),
 so that the row is judged on the drawn block only. The schematic's estimated wire loads (cw_vctrl 10 fF, cw_dump
 5 fF, cw_rep 5 fF, cw_vbp 10 fF) were well below the extracted wiring and have been removed, since every bench
 that holds the pump now simulates its extraction.
