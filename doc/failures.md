@@ -1645,6 +1645,24 @@ triode, which no choice of switch removes. What is left to try is an offset well
 input capacitance on vctrl (a larger input pair on the dump amplifier alone, or chopping), or more headroom for
 the up source at 0.85 V.
 
+#### Result
+The pump keeps its single steering switches. The layout now joins the nets of the two steering rows by short links
+(doc/pump_layout.md), which takes the switch nodes from 37 to 51 fF of wiring to 19 to 26 fF and leaves the source
+nodes at 36 and 26 fF. Hand runs as above on that extraction give zeros of -1.1, -1.2 and +1.6 ps at tt, +3.7,
++4.7 and -3.3 ps at slow and -2.1, -0.9 and +0.1 ps at fast without mismatch. With 8 mismatch samples
+(`signoff sim` of the offset bench at each corner, -j 1, extracted pump and filter, the PFD as its schematic since
+its layout script does not yet match circuits/pfd.sp):
+
+| corner | static_error_ps | over 10 ps | over 5 ps | monitor_error_ps | CPU, wall |
+|---|---|---|---|---|---|
+| tt | 2.9 to 11.5 | 2 of 8 | 7 of 8 | 0.50 to 4.91 | 593 s, 599 s |
+| slow | 5.8 to 21.9 | 2 of 8 | 8 of 8 | 0.72 to 9.46 | 606 s, 611 s |
+| fast | 0.8 to 6.2 | 0 of 8 | 2 of 8 | 0.66 to 8.20 | 547 s, 552 s |
+
+monitor_zero_shift stays within 0.031 ps. The worst zeros lie at 0.85 V (tt sample 7 at -10.1 ps and sample 2 at
++11.5 ps, slow sample 7 at -21.9 ps). The pump bench at tt reads 0.049 to 0.592 % with 20 samples (43 CPU
+seconds) and the spur bench at tt -83.2 dBc (50 CPU seconds), on the same extraction.
+
 ### Offset bench over its CPU budget on the extracted pump
 On the extracted pump the offset bench took 72 to 104 CPU seconds a sample against the minute budgeted (94 s at
 tt without mismatch, against 57 s on the schematic), and 1306 of the 1498 steps of a transient sat at the 5 ps

@@ -84,8 +84,9 @@ These are the row pump_mismatch_drawn from that run, 66 to 78 CPU seconds a corn
 not be built there, because their build (`make layout`) stops at the PFD's layout script, which does not yet
 match circuits/pfd.sp. Each fault was therefore applied to a copy of the tree with only the pump drawn: the via left
 out of vbp fails LVS (`signoff run signoff/pump.toml --only lvs`, vbp split in two), and the replica amplifier's
-inputs swapped fail the mismatch row (see Design failures, Transmission gates as steering switches). In the
-clean-clone CI run before the links, both faults were caught and the row read 0.035 to 0.538 %. The bench runs the pump alone from an ideal 17.5 uA reference current (`benches/pump.py --alone`),
+inputs swapped fail the mismatch row (109.7 to 151.8 % over the 60 samples, `signoff run signoff/pump.toml
+--only lvs,spec`). In the clean-clone CI run before the links, both faults were caught in the sign-off itself and
+the row read 0.035 to 0.538 %. The bench runs the pump alone from an ideal 17.5 uA reference current (`benches/pump.py --alone`),
 so that the row is judged on the drawn block only. The schematic's estimated wire loads (cw_vctrl 10 fF, cw_dump
 5 fF, cw_rep 5 fF, cw_vbp 10 fF) were well below the extracted wiring and have been removed, since every bench
 that holds the pump now simulates its extraction.
