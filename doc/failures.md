@@ -1591,8 +1591,10 @@ sign-off's samples, whose draws follow another device order. The sigma of the ze
 | PFD, pump, receiver and divider stage, slow | 0.35 V | | 5.02 ps | 4.12 ps |
 | PFD, pump, receiver and divider stage, slow | 0.85 V | | 9.26 ps | 6.45 ps |
 
-The gates remove the down switches' share at 0.85 V (3.5 to 1.0 ps), but the pump's share hardly moves, because
-the dump buffer's offset then sets it. With the switches in triode both source nodes follow dump while their
+The gates remove the down switches' share at 0.85 V (3.5 ps on the extracted pump, 1.0 ps with the gates on the
+schematic), but the pump's share hardly moves, because the dump buffer's offset then sets it. These decks read the
+pump's share at 0.85 V and tt as 2.9 ps on the extraction, against 7.8 ps in the previous note; the difference was
+not traced. With the switches in triode both source nodes follow dump while their
 current is dumped, so an offset of dump against vctrl moves both nodes at every pulse. A 2 mV source in series
 with the dump amplifier's vctrl input moved the zero by 1.71, 1.38 and 3.39 ps/mV at 0.35, 0.60 and 0.85 V at tt
 (104, 88 and 172 fC/V at zero skew), against 0.85, 1.04 and 2.40 ps/mV for the present pump, and by 6.3 ps/mV at
