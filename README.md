@@ -20,9 +20,11 @@ bias ─► pump, vco, cml, outbuf; vmid to the pump's preset switch; vlo, vlo_i
 The static phase error monitor (doc/monitor.md) is built as a schematic and sits on ref and fb in the top level.
 What is open is listed in signoff/pending, which CI prints.
 The logic (rtl/, described in doc/logic.md) runs in its cocotb bench around the model, and goes through the
-kit's stock OpenROAD flow by one script (flow/run.sh, bench flow). The charge pump is drawn
-(doc/pump_layout.md). It passes the kit's DRC and LVS in its own configuration, signoff/pump.toml, and every bench of signoff/lacos.toml that holds the pump simulates its
-extraction (capacitance only, each device's fingers joined). Every other block is still a schematic.
+kit's stock OpenROAD flow by one script (flow/run.sh, bench flow). Three blocks are drawn: the charge pump
+(doc/pump_layout.md), the PFD (doc/pfd_layout.md) and the loop filter (doc/filter_layout.md). Each passes the
+kit's DRC and LVS in its own configuration (signoff/pump.toml, signoff/pfd.toml and signoff/filter.toml), and
+every bench of signoff/lacos.toml that holds it simulates its extraction (capacitance only; the pump's and the
+PFD's fingers joined into the schematic's devices). Every other block is still a schematic.
 
 ## Results
 
@@ -170,12 +172,14 @@ Run the closed loop at the typical corner and write the lock-transient plot (doc
 
     make loop
 
-Draw the charge pump and judge it on its own (DRC, LVS, extraction, the mismatch row on the extracted pump and the
-planted layout and circuit faults). The layout needs KLayout with the kit's PCells, Magic and Netgen. Both
-configurations read what `make layout extracted` writes, since no GDS or netlist is committed:
+Draw the charge pump, the PFD and the loop filter and judge each on its own (DRC, LVS, extraction, the row on the
+extracted block and its planted faults). The layouts need KLayout with the kit's PCells, Magic and Netgen. Every
+configuration reads what `make layout extracted` writes, since no GDS or netlist is committed:
 
     make layout extracted
     signoff run signoff/pump.toml
+    signoff run signoff/pfd.toml
+    signoff run signoff/filter.toml
     signoff run signoff/lacos.toml
 
 Other targets:
@@ -190,9 +194,9 @@ Other targets:
 | `make results` | doc/results.md and doc/runtime.md from the last whole run |
 | `make flow` | the logic through the kit's OpenROAD flow, then its timing at slow and fast (build/flow) |
 | `make crossings` | each block's shortest bench at the four crossings, doc/crossings.md |
-| `make layout` | the pump's GDS (build/gds/pump.gds) |
-| `make extracted` | the GDS, then its extraction with each device's fingers joined (build/extracted/pump_merged.spice), which the benches of signoff/lacos.toml simulate |
-| `make layout-plot` | the GDS, then doc/pump_layout.png |
+| `make layout` | the pump's, the PFD's and the filter's GDS (build/gds/) |
+| `make extracted` | the GDS, then their extractions, the pump's and the PFD's with their fingers joined (build/extracted/), which the benches of signoff/lacos.toml simulate |
+| `make layout-plot` | the GDS, then doc/pump_layout.png, doc/pfd_layout.png and doc/filter_layout.png |
 | `make fullrun` | the full transistor run at typical to `FULLRUN_STOP` seconds (2.5e-6 unless given), compared with the settling run, and doc/fullrun_tt.png; hours on one thread |
 
 `CORNER=slow` or `CORNER=fast` selects another corner.
@@ -210,11 +214,11 @@ requirements.txt, and the sign-off benches run with that environment first on th
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block, and circuits/lacos.sp, the analog top level |
-| layout/ | the pump's layout script (pump.py), the script that draws its picture (plot.py) and the one that joins the extracted fingers (merge_fingers.py) |
+| layout/ | the layout scripts of the pump, the PFD and the filter (pump.py, pfd.py, filter.py) with their shared drawing functions (drawing.py), the script that draws their pictures (plot.py) and the one that joins the extracted fingers (merge_fingers.py) |
 | rtl/ | the logic, one SystemVerilog module a file, with its timing constants in lacos_pkg.sv |
 | flow/ | the logic's OpenROAD flow script (run.sh, also the sign-off bench flow), its flow settings, constraints and timing script |
-| benches/ | sign-off benches (vco.py, pump.py, window.py, johnson.py, bias.py, divider.py, walk.py, offset.py, spur.py, model.py, loop.py, logic.py), the full transistor run (fullrun.py, with fullrun.toml, which only `make fullrun` runs), the output buffer deck, the block decks under blocks/ and the logic's cocotb cases and testbench under logic/ |
+| benches/ | sign-off benches (vco.py, pump.py, window.py, johnson.py, bias.py, divider.py, walk.py, offset.py, spur.py, model.py, loop.py, logic.py, refidle.py with refidle.sp, pfd.py with pfd.sp, filter.py with filter.sp), the full transistor run (fullrun.py, with fullrun.toml, which only `make fullrun` runs), the output buffer deck, the block decks under blocks/ and the logic's cocotb cases and testbench under logic/ |
 | lacos/ | measurements, the ngspice runner, the stimuli, block fits and closed-loop runs that the model and loop benches share, the loop model, its cold start and jitter estimate, and the plant that the logic bench drives |
-| signoff/ | the two sign-off configurations (lacos.toml for the IP, pump.toml for the drawn pump), their locked limits and the pending list |
+| signoff/ | the sign-off configurations (lacos.toml for the IP, pump.toml, pfd.toml and filter.toml for the drawn blocks), their locked limits and the pending list |
 | doc/ | datasheet, design review, failure notes and plots |
 | tests/ | unit tests of the measurements, the model and the plant; oscillator tables and their generator in cases/; planted faults in faults/ |

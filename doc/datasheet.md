@@ -93,6 +93,26 @@ specification's 10 ps at every corner (pending).
 The pump current was set to 35 uA, below the plan's 50 uA, because the oscillator's gain near lock is about
 600 MHz/V rather than 400 MHz/V. The closed-loop bandwidth then stays between 1.4 and 1.8 MHz.
 
+## Reference input
+
+ref_in is AC coupled into refrx through 1 pF. The first inverter is biased through 50 kohm from a copy of itself
+with its input and output joined, and a weak inverter from the second stage feeds back into it through 6 kohm.
+Its trip points then sit 52 to 91 mV either side of the bias (hand DC sweeps at tt, slow and fast, 8 mismatch
+samples), so the 0.8 Vpp input swamps the hysteresis, and a source that stops at its mean, high, low or open
+leaves ref at the rail it last had. The divide-by-4 behind it then stops, and the watchdog sets no_ref within 16
+fb4 cycles (doc/logic.md). The watchdog also sets no_ref when clk_ref4 runs more than 25% fast or slow against fb4.
+
+| Figure | tt | slow | fast | Source |
+|---|---|---|---|---|
+| Delay, source crossing to ref at vdd/2 | 141.3 ps | 185.6 ps | 108.0 ps | refrx block deck, schematic, 80 ps input edges |
+| ref rise and fall, 10 to 90% | 39.5 and 40.1 ps | 54.5 and 57.2 ps | 29.3 and 30.1 ps | refrx block deck, schematic |
+| ref duty at 484.375 and 500 MHz | 50.1% | 50.3% | 50.1% | refrx block deck, schematic |
+| clk_ref4 edges later than 50 ns after the source stops, 8 mismatch samples | 0 | 0 | 0 | refidle bench, schematic (row ref_idle_edges) |
+
+The hysteresis added 2.3 ps of delay at tt and 3.3 ps at fast, and 30 to 42 ps with a sine input. At the
+fast-and-hot crossing at low supply one clk_ref4 edge still follows a stop, 85 ns later, because the stopped
+divide-by-4 holds its state only dynamically. The watchdog keeps no_ref set through it.
+
 ## Divide-by-4 stages
 
 The reference and the feedback each pass a tspcdiv4, a two-stage Johnson counter of TSPC flip-flops, before the

@@ -1867,6 +1867,12 @@ each checked with `signoff sim` only; the whole run has not been repeated with t
   beside the settling run, off the bench's longest path, and couple the two fits, so both runs stay.
 - The loop bench, the model bench and the full run assemble the block fits three ways: the first two run the
   pump, reset-delay and filter fits side by side, and the full run, outside CI, calls fits.fit_blocks.
+- The pump's finger merge keeps Magic's order of drain and source, while the PFD's now takes the schematic's
+  (layout/merge_fingers.py with the schematic and cell). Read from build/extracted/pump_merged.spice, at least 10
+  of the pump's 55 joined devices have an even number of fingers with the schematic's source as their drain, so
+  the kit's model puts the larger junction on the other side. The schematic form of the merge stops on the
+  pump's dummies and split halves (24 extracted devices with no schematic instance), so the pump keeps the plain
+  merge until it can take them. Its effect on the zero was not measured.
 
 ## Logic flow
 
