@@ -2,7 +2,8 @@ Design review
 =============
 
 The cases below are the findings of the LACOS design review: R1 to R11 on the plan before design work, S1 to
-S5 on the revised plan, and T1 to T8 on the first loop's netlists, failure notes and a quick temperature run.
+S5 on the revised plan, T1 to T8 on the first loop's netlists, failure notes and a quick temperature run, and U1
+to U7 on the drawn pump, the monitor and the flow.
 Each was worked as a concrete case, the plan was changed for it, and no limit was eased. The last column names
 the run or row that covers each case, or the part that will once it is built.
 
@@ -208,3 +209,59 @@ the run or row that covers each case, or the part that will once it is built.
      - The plate chain gets its own mirror near weak inversion at about 50 uA, and part of the top plate
        step is rhigh, whose resistance falls with temperature.
      - Row temperature_walk (walk bench) at every corner, lock points 0.50, 0.60 and 0.70 V, both directions.
+   * - U1
+     - With the reference stopped, the AC-coupled receiver drifted back to mid-supply and the TSPC divide-by-4
+       behind it ran free at about 300 MHz, so clk_ref4 kept toggling, no_ref was never set and the pump was
+       never gated off.
+     - High
+     - The receiver's input is biased from a replica of its first inverter, which has hysteresis of 52 to 91
+       mV either side, so a stopped source leaves ref at a rail. The watchdog also counts clk_ref4 against fb4
+       over 32 fb4 cycles and sets no_ref beyond 25% either way.
+     - Project row ref_idle_edges (refidle bench, source stopped at its mean, high, low and open, 8 mismatch
+       samples at every corner). Logic-bench cases reference_fast (clk_ref4 on at 2.5 times its rate) and
+       reference_stray. One edge at the fast-and-hot crossing at low supply is listed (crossing_ref_idle).
+   * - U2
+     - The static-error benches drove the PFD's fb input from a copy of the reference receiver, whose edges
+       differ from the last TSPC stage's, so the zero they read was not the loop's.
+     - High
+     - The offset and spur benches drive fb through the last tspcdiv stage clocked at 1 GHz. Its output
+       inverters are now the receiver's, so ref and fb reach the PFD with the same edges.
+     - Offset and spur benches. The zero at tt with both feedback paths is recorded in the failure notes.
+   * - U3
+     - With 8 mismatch samples the static error reached 12.0, 18.0 and 10.1 ps at tt, slow and fast, the
+       PFD's small timing devices and the pump's steering switches setting the spread.
+     - High
+     - The PFD's timing devices are five to ten times their old area at 0.16 to 0.26 um, and it drives the
+       steering pairs make-before-break from equal inverters, which halved its share of the spread (2.4 ps
+       sigma at 0.60 V, tt). The pump's steering pairs at the window ends still spread a zero by 3 to 11 ps
+       sigma. Transmission-gate steering switches removed the down switches' share but moved the extracted
+       zero at 0.85 V to +15 ps and were not kept.
+     - Rows static_error and static_error_monitor (offset bench, 8 mismatch samples at every corner, drawn
+       PFD, pump and filter): 2.9 to 20.7, 4.7 to 20.4 and 0.9 to 10.4 ps at tt, slow and fast, pending with
+       the attempts in the failure notes. The table of each device group's share is there too.
+   * - U4
+     - The static-error and spur rows name an extracted PFD and filter, but both were schematics.
+     - Medium
+     - The PFD (layout/pfd.py) and the filter (layout/filter.py) are drawn, each with its own configuration,
+       and their extractions replace the schematics in every bench that holds them.
+     - DRC, LVS and rows static_error_pfd_drawn (signoff/pfd.toml) and phase_margin_filter_drawn
+       (signoff/filter.toml), with a layout fault in each configuration.
+   * - U5
+     - At ss, 125 C with bcs passives the second CML divider runs free, so the loop cannot lock at that legal
+       crossing, and the crossings table predates the drawn pump.
+     - High
+     - Each block mended at the crossing where it fails, with the case kept as a row of its own bench.
+     - Not built yet. The misses stay in signoff/pending (cmldiv_slow_hot_bcs and the crossing rows).
+   * - U6
+     - The jitter margin fell to 17% (0.997 ps against 1.2 ps at slow), 0.86 ps of it the varactor plate bias,
+       which reaches the gates with no filtering below 100 MHz.
+     - Medium
+     - A low-pass between the plate string and the gate resistors, with its pole well below the loop
+       bandwidth.
+     - Not built yet. Row jitter (model bench at slow) reads 1.010 ps.
+   * - U7
+     - The whole run sat on its 45-minute limit with more benches to come.
+     - Medium
+     - CPU figures for every new bench, shorter transistor runs and fits in the loop bench, fewer points in
+       the vco, walk and divider benches.
+     - The README's run-time table from the last clean-clone run.
