@@ -399,6 +399,26 @@ async def outside_bank(dut):
         record("outside_bank", f"outside_bank_{name}_{target / 1e9:.2f}", failures, **figures)
 
 
+async def reference_returns(dut, harness, band, stopped, state):
+    """STATUS with the reference stopped, then the reference back 2 us after the stop: relock on the same band,
+    and no_ref and lost_lock clear after a write to STATUS. Returns the failures."""
+    plant = harness.plant
+    failures = []
+    fields = status_fields(await apb_read(dut, STATUS))
+    if fields is None or not (fields["no_ref"] == 1 and fields["lost_lock"] == 1 and fields["lock"] == 0):
+        failures.append(f"STATUS reads {fields} {state}")
+    await wait_for(harness, lambda: False, stopped + 2e-6 - plant.now)
+    plant.idle_rate, plant.reference_running = None, True
+    relocked = await wait_for(harness, lambda: int(dut.lock.value) == 1, 40e-6)
+    if not relocked or plant.band != band:
+        failures.append(f"no relock on band {band} within 40 us of the reference's return")
+    await apb_write(dut, STATUS, 1 << 3)
+    fields = status_fields(await apb_read(dut, STATUS))
+    if fields is None or fields["lost_lock"] != 0 or fields["no_ref"] != 0:
+        failures.append(f"STATUS reads {fields} after the reference's return and a clear")
+    return failures
+
+
 async def stop_reference(dut, harness, level):
     """Stop the reference for 2 us with clk_ref4 at level, in lock, then let it run again."""
     plant = harness.plant
@@ -416,18 +436,7 @@ async def stop_reference(dut, harness, level):
     await Timer(0.5, "us")
     if int(dut.pump_en.value) != 0:
         failures.append("pump still enabled with the reference stopped")
-    fields = status_fields(await apb_read(dut, STATUS))
-    if fields is None or not (fields["no_ref"] == 1 and fields["lost_lock"] == 1 and fields["lock"] == 0):
-        failures.append(f"STATUS reads {fields} with the reference stopped")
-    await wait_for(harness, lambda: False, stopped + 2e-6 - plant.now)
-    plant.reference_running = True
-    relocked = await wait_for(harness, lambda: int(dut.lock.value) == 1, 40e-6)
-    if not relocked or plant.band != band:
-        failures.append(f"no relock on band {band} within 40 us of the reference's return")
-    await apb_write(dut, STATUS, 1 << 3)
-    fields = status_fields(await apb_read(dut, STATUS))
-    if fields is None or fields["lost_lock"] != 0 or fields["no_ref"] != 0:
-        failures.append(f"STATUS reads {fields} after the reference's return and a clear")
+    failures += await reference_returns(dut, harness, band, stopped, "with the reference stopped")
     failures += harness.unknown
     record("reference_stop", f"reference_stop_{'high' if level else 'low'}", failures,
            lock_drop_ns=round(dropped * 1e9, 1))
@@ -497,18 +506,7 @@ async def reference_fast(dut):
                             f"({'never' if delays[name] is None else f'{delays[name]:.1f} cycles'})")
     if int(dut.pump_en.value) != 0 or int(dut.lock.value) != 0:
         failures.append("pump enabled or lock set with clk_ref4 running fast")
-    fields = status_fields(await apb_read(dut, STATUS))
-    if fields is None or not (fields["no_ref"] == 1 and fields["lost_lock"] == 1 and fields["lock"] == 0):
-        failures.append(f"STATUS reads {fields} with clk_ref4 running fast")
-    await wait_for(harness, lambda: False, plant.stopped_at + 2e-6 - plant.now)
-    plant.idle_rate, plant.reference_running = None, True
-    relocked = await wait_for(harness, lambda: int(dut.lock.value) == 1, 40e-6)
-    if not relocked or plant.band != band:
-        failures.append(f"no relock on band {band} within 40 us of the reference's return")
-    await apb_write(dut, STATUS, 1 << 3)
-    fields = status_fields(await apb_read(dut, STATUS))
-    if fields is None or fields["lost_lock"] != 0 or fields["no_ref"] != 0:
-        failures.append(f"STATUS reads {fields} after the reference's return and a clear")
+    failures += await reference_returns(dut, harness, band, plant.stopped_at, "with clk_ref4 running fast")
     for watcher in watchers:
         watcher.cancel()
     failures += harness.unknown
