@@ -67,13 +67,13 @@ divider: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) divider --corner slow --at temp=-40 --out build/signoff/divider_slow_cold
 
 # Results table of the last whole sign-off run
+RUN := signoff run on signoff/pump.toml, signoff/filter.toml, signoff/pfd.toml and signoff/lacos.toml at commit $(shell git rev-parse --short HEAD)
+
 results: venv
-	$(PYTHON) doc/results.py \
-		"signoff run on signoff/pump.toml, signoff/filter.toml, signoff/pfd.toml and signoff/lacos.toml" \
+	$(PYTHON) doc/results.py "$(RUN)" \
 		build/signoff/pump/spec/values.csv build/signoff/filter/spec/values.csv build/signoff/pfd/spec/values.csv \
 		build/signoff/lacos/spec/values.csv > doc/results.md
-	$(PYTHON) doc/runtime.py \
-		"signoff run on signoff/pump.toml, signoff/filter.toml, signoff/pfd.toml and signoff/lacos.toml" \
+	$(PYTHON) doc/runtime.py "$(RUN)" \
 		build/signoff/pump/spec build/signoff/filter/spec build/signoff/pfd/spec build/signoff/lacos/spec > doc/runtime.md
 
 # Each block's shortest bench at the crossings of process, supply, temperature and passives

@@ -173,7 +173,7 @@ the run or row that covers each case, or the part that will once it is built.
      - One reference cycle a monitor decision, a CPU figure for every new bench before it is written, and
        cheaper vco and loop benches.
      - The README's table of CPU time a bench and the whole run's wall time from the last clean-clone run:
-       51.6 minutes for signoff/lacos.toml, over the 45 (run_time, pending).
+       31.8 minutes for the whole of CI and 31.0 for signoff/lacos.toml, within the 45.
    * - T5
      - The CML-to-CMOS converter did not switch at ss, 1.14 V and -40 C, so the loop could not lock cold at
        the slow corner.
@@ -251,17 +251,22 @@ the run or row that covers each case, or the part that will once it is built.
        crossing, and the crossings table predates the drawn pump.
      - High
      - Each block mended at the crossing where it fails, with the case kept as a row of its own bench.
-     - Not built yet. The misses stay in signoff/pending (cmldiv_slow_hot_bcs and the crossing rows).
+     - Not built yet. The misses stay in signoff/pending (cmldiv_slow_hot_bcs and the crossing rows). Crossing
+       cases in the divider, vco, outbuf, bias, window, pump and refidle benches, and the crossings table at six
+       crossings, will cover it.
    * - U6
      - The jitter margin fell to 17% (0.997 ps against 1.2 ps at slow), 0.86 ps of it the varactor plate bias,
        which reaches the gates with no filtering below 100 MHz.
      - Medium
      - A low-pass between the plate string and the gate resistors, with its pole well below the loop
        bandwidth.
-     - Not built yet. Row jitter (model bench at slow) reads 1.010 ps.
+     - Not built yet. Row jitter (model bench at slow) reads 1.010 ps in the clean-clone CI run at commit
+       5bd60d1. A project row on the model bench's jitter_ps at slow will cover the fix.
    * - U7
      - The whole run sat on its 45-minute limit with more benches to come.
      - Medium
      - CPU figures for every new bench, shorter transistor runs and fits in the loop bench, fewer points in
        the vco, walk and divider benches.
-     - The README's run-time table from the last clean-clone run.
+     - The README's run-time table from the last clean-clone run (commit 5bd60d1): 200 CPU minutes of
+       benches against 240, the loop bench 23.3 to 25.2 CPU minutes a corner against 30, the vco bench 7.8 to
+       9.2 against 12, and 31.8 minutes of wall time for the whole of CI.

@@ -28,6 +28,8 @@ SOURCES = {
     "johnson": "johnson bench, schematic, extracted PFD as load, at -40 and 125 C",
     "divider": "divider bench, schematic, extracted PFD as load, at -40 and 125 C",
     "walk": "walk bench, schematic on the bias block, -40 and 125 C",
+    "refidle": "refidle bench, schematic receiver, divide-by-4 and monitor input, extracted PFD, source stopped four "
+               "ways, 8 mismatch samples",
     "logic": "logic bench, RTL in Icarus around the model",
     "loop.settle": "loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and divider, "
                    "bias block as DC)",

@@ -4,9 +4,9 @@ LACOS multiplies a 484.375 to 500 MHz reference by 32 and delivers 15.5 to 16.0 
 buffer into the converter's clock input. It runs from a 1.5 V analog supply for the HBT blocks and a 1.2 V core
 supply, each within 5%, from -40 to 125 C junction temperature. Every figure below names its source: the
 schematic (hand-written subcircuits with junction areas and estimated wire loads), the model (fitted to the
-blocks at the same corner), or an extracted layout. The charge pump is the drawn block (doc/pump_layout.md), and
-every figure of a bench that holds it is from its extraction (capacitance only) with the other blocks as
-schematics.
+blocks at the same corner), or an extracted layout. Three blocks are drawn: the charge pump
+(doc/pump_layout.md), the PFD (doc/pfd_layout.md) and the loop filter (doc/filter_layout.md). Every figure of a
+bench that holds one of them is from its extraction (capacitance only), with the other blocks as schematics.
 
 ## Pins
 
@@ -77,17 +77,18 @@ and in doc/window.md.
 | Parameter | tt | slow | fast | Source |
 |---|---|---|---|---|
 | Divide ratio | 32 | 32 | 32 | three CML and two TSPC divide-by-2 stages |
-| Pump current over the window, mean (up and down) | 36.2 uA | 31.5 uA | 42.1 uA | pump bench, extracted pump, first mismatch sample |
-| Loop filter | R 10 kohm, C1 73 pF, C2 4.2 pF | R and C at their wcs corners | R and C at their bcs corners | rppd and cap_cmim |
-| PFD reset pulse | 138 ps | 191 ps | 97.7 ps | loop bench fit, schematic PFD, extracted pump |
+| Pump current at the lock point, mean of up and down | 36.4 uA | 31.6 uA | 42.7 uA | loop bench fit, extracted pump |
+| Loop filter | R 10 kohm, C1 73 pF, C2 4.2 pF | R and C at their wcs corners | R and C at their bcs corners | rppd and cap_cmim, drawn |
+| Load of the window's comparators on vctrl | 284 fF | 295 fF | 296 fF | loop bench fit, schematic window |
+| PFD reset pulse | 162 ps | 230 ps | 115 ps | loop bench fit, extracted PFD and pump |
 | Oscillator gain at lock, 15.75 GHz | 616 MHz/V | 587 MHz/V | 643 MHz/V | loop bench fit, schematic |
 | Lock voltage, 15.75 GHz | 0.532 V | 0.512 V | 0.592 V | loop bench fit, schematic |
-| PFD and pump zero of net charge at lock, no mismatch, dump node held at vctrl | +1.8 ps | +0.2 ps | -1.4 ps | loop bench fit (feedback late), extracted pump |
-| Static phase error over 0.35 to 0.85 V, 8 mismatch samples | 4.7 to 12.0 ps | 7.0 to 18.0 ps | 4.3 to 10.1 ps | offset bench, extracted pump |
-| Reference spur | -87.6 dBc | -88.3 dBc | -88.6 dBc | spur bench, extracted pump |
+| PFD and pump zero of net charge at lock, no mismatch, dump node held at vctrl | 0.0 ps | +6.2 ps | -1.2 ps | loop bench fit (feedback late), extracted PFD and pump |
+| Static phase error over 0.35 to 0.85 V, 8 mismatch samples | 2.9 to 20.7 ps | 4.7 to 20.4 ps | 0.9 to 10.4 ps | offset bench, extracted PFD, pump and filter |
+| Reference spur | -84.9 dBc | -87.6 dBc | -86.4 dBc | spur bench, extracted PFD, pump and filter |
 
-Every figure in this table is from the last clean-clone CI run (`signoff run` on signoff/pump.toml and
-signoff/lacos.toml); the README and doc/results.md give every row of that run. The static phase error misses the
+Every figure in this table is from the last clean-clone CI run (`signoff run` on every configuration in signoff/
+at commit 5bd60d1). The README and doc/results.md give every row of that run. The static phase error misses the
 specification's 10 ps at every corner (pending).
 
 The pump current was set to 35 uA, below the plan's 50 uA, because the oscillator's gain near lock is about
@@ -107,7 +108,7 @@ fb4 cycles (doc/logic.md). The watchdog also sets no_ref when clk_ref4 runs more
 | Delay, source crossing to ref at vdd/2 | 141.3 ps | 185.6 ps | 108.0 ps | refrx block deck, schematic, 80 ps input edges |
 | ref rise and fall, 10 to 90% | 39.5 and 40.1 ps | 54.5 and 57.2 ps | 29.3 and 30.1 ps | refrx block deck, schematic |
 | ref duty at 484.375 and 500 MHz | 50.1% | 50.3% | 50.1% | refrx block deck, schematic |
-| clk_ref4 edges later than 50 ns after the source stops, 8 mismatch samples | 0 | 0 | 0 | refidle bench, schematic (row ref_idle_edges) |
+| clk_ref4 edges later than 50 ns after the source stops, 8 mismatch samples | 0 | 0 | 0 | refidle bench, schematic receiver and divide-by-4, extracted PFD (row ref_idle_edges) |
 
 The hysteresis added 2.3 ps of delay at tt and 3.3 ps at fast, and 30 to 42 ps with a sine input. At the
 fast-and-hot crossing at low supply one clk_ref4 edge still follows a stop, 85 ns later, because the stopped
@@ -144,10 +145,10 @@ logic's binary search finds the largest code at which the delayed reference stil
 
 | Figure | tt | slow | fast | Source |
 |---|---|---|---|---|
-| Reading less the static error, 8 mismatch samples (at most 8 ps) | 3.13 ps | 5.84 ps | 6.38 ps | offset bench in the clean-clone CI run, schematic monitor |
-| Mean step | 0.825 ps | 1.321 ps | 0.539 ps | offset bench by `signoff sim` without mismatch, schematic |
-| Largest step error | 0.31 ps | 0.70 ps | 0.22 ps | offset bench by `signoff sim` without mismatch, schematic |
-| Move of the skew at the PFD inputs from code 0 to 63, at 0.6 V | 0.047 ps | 0.066 ps | 0.038 ps | offset bench in the clean-clone CI run, schematic monitor, 8 mismatch samples |
+| Reading less the static error, 8 mismatch samples (at most 8 ps) | 4.75 ps | 9.55 ps | 7.95 ps | offset bench, schematic monitor, extracted PFD, pump and filter |
+| Mean step, 8 mismatch samples | 0.809 to 0.842 ps | 1.298 to 1.345 ps | 0.527 to 0.547 ps | offset bench, schematic monitor |
+| Largest step error, 8 mismatch samples | 0.52 ps | 0.71 ps | 0.32 ps | offset bench, schematic monitor |
+| Move of the skew at the PFD inputs from code 0 to 63, at 0.6 V | 0.028 ps | 0.025 ps | 0.029 ps | offset bench, schematic monitor, extracted PFD, 8 mismatch samples |
 | Power at 500 MHz, code 32 | 0.43 mW | 0.32 mW | 0.46 mW | hand run, schematic |
 
 ## Logic
@@ -159,16 +160,14 @@ routed design is timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C
 
 | Figure | Value | Source |
 |---|---|---|
-| Standard cells, fill excluded | 2206 (384 flip-flops, 122 clock buffers) | flow bench, routed |
-| Cell area, fill excluded | 40,278 um2 at 47% of the core | flow bench, routed |
-| Die | 330.6 um square | flow bench, routed |
+| Standard cells, fill excluded | 2387 | flow bench, routed |
+| Cell area, fill excluded | 46,447 um2 | flow bench, routed |
 | Worst setup slack | 1.22 ns at slow (1.68 ns at fast) | flow bench, routed, flow's own extraction |
-| Worst hold slack | 0.082 ns at fast (0.266 ns at slow) | flow bench, routed, flow's own extraction |
+| Worst hold slack | 0.081 ns at fast (0.251 ns at slow) | flow bench, routed, flow's own extraction |
 | Violations left by the detailed router | 0 | flow bench, routed |
 | Self-checking bench failures | 0 | logic bench, RTL in Icarus around the model |
 
-Every figure here is from the flow and logic benches in the last clean-clone CI run; two earlier runs of the
-flow bench by `signoff sim` gave the same slack. No GDS of the logic is kept, and the flow's own LVS is not run.
+Every figure here is from the flow and logic benches in the last clean-clone CI run (commit 5bd60d1). No GDS of the logic is kept, and the flow's own LVS is not run.
 
 ## Full transistor run
 
@@ -194,39 +193,41 @@ for a reason not yet traced (full_run in signoff/pending).
 
 Every row of the specification and of the project's own rows, with the worst figure at each corner (or the range
 over mismatch samples and temperatures), is below. The table is copied from doc/results.md, which doc/results.py
-generates from the values of the last whole run: `signoff run` on signoff/pump.toml and signoff/lacos.toml, run by
-.ci/run from a clean clone. The source column says which blocks were extracted; every other block is a schematic,
-and a figure from the model is from the model fitted to those blocks at the same corner. A row held at tt alone
-reads "not held" at slow and fast.
+generates from the values of the last whole run: `signoff run` on signoff/pump.toml, signoff/filter.toml,
+signoff/pfd.toml and signoff/lacos.toml, run by .ci/run from a clean clone at commit 5bd60d1. The source column
+says which blocks were extracted. Every other block is a schematic, and a figure from the model is from the model
+fitted to those blocks at the same corner. A row held at tt alone reads "not held" at slow and fast.
 
 | Row | Limit | Unit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| pump_mismatch_drawn | at most 2 | % | 0.035 to 0.461 | 0.007 to 0.392 | 0.032 to 0.538 | pump bench, extracted pump alone, 20 mismatch samples |
+| pump_mismatch_drawn | at most 2 | % | 0.036 to 0.469 | 0.038 to 0.44 | 0.032 to 0.54 | pump bench, extracted pump alone, 20 mismatch samples |
+| phase_margin_filter_drawn | at least 55 | deg | 63.6 | 62.24 | 63 | filter bench, AC impedance of the extracted filter alone |
+| static_error_pfd_drawn | at most 10 | ps | 0.025 to 10.88 | 6.061 to 23.26 | 0.148 to 7.32 | pfd bench, extracted PFD alone between schematic receiver and divider stage, extracted pump as load, 20 mismatch samples |
 | range_low | at most 15.5 | GHz | 14.46 | 13.84 | 15.18 | vco bench, schematic |
 | range_high | at least 16.0 | GHz | 17.06 | 16.39 | 17.78 | vco bench, schematic |
 | band_overlap | at least 30 | % | 258.6 | 196.3 | 321.6 | vco bench, schematic |
-| pump_mismatch | at most 2 | % | 0.044 to 0.607 | 0.019 to 0.533 | 0.049 to 0.681 | pump bench, extracted pump with the schematic bias block, 20 mismatch samples |
-| spur | at most -42 | dBc | -87.56 | -88.34 | -88.61 | spur bench, extracted pump with schematic PFD, window, filter and oscillator |
-| spur_stretch (stretch) | at most -45 | dBc | -87.56 | -88.34 | -88.61 | spur bench, extracted pump with schematic PFD, window, filter and oscillator |
-| static_error | at most 10 | ps | 4.703 to 11.98 | 7.013 to 17.96 | 4.266 to 10.11 | offset bench, extracted pump with schematic PFD, receivers, filter and bias block, 8 mismatch samples |
-| monitor_error | at most 8 | ps | 0.553 to 3.128 | 2.927 to 5.84 | 2.127 to 6.38 | offset bench, schematic monitor, PFD and receivers at the extracted pump's zeros, 8 mismatch samples |
-| window_high | at most 0.85 | V | 0.8007 to 0.8145 | 0.799 to 0.816 | 0.8004 to 0.8116 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
-| window_low | at least 0.35 | V | 0.3844 to 0.3936 | 0.3855 to 0.396 | 0.3844 to 0.3922 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
-| bandwidth | at least 0.8 and at most 2.4 | MHz | 1.564 to 1.702 | 1.407 to 1.514 | 1.665 to 1.808 | model bench, model fitted to blocks (extracted pump, other blocks schematic) |
-| phase_margin | at least 55 | deg | 63.35 to 63.58 | 62.94 to 63.27 | 63.68 to 63.69 | model bench, model fitted to blocks (extracted pump, other blocks schematic) |
-| jitter | at most 1.2 | ps | not held | 0.9973 | not held | model bench, estimate from .noise device noise and simulated sensitivities (extracted pump) |
-| lock_time_stretch (stretch) | at most 10 | us | 22.34 | 22.34 | 22.34 | model bench, cold start of the model fitted to blocks (extracted pump) |
-| lock_tt | at most 20 | ps | 7.94 | not held | not held | loop bench, settling run (extracted pump, behavioural oscillator and divider, bias block as DC) |
-| lock_corners | at most 20 | ps | 7.94 | 13.46 | 7.86 | loop bench, settling run (extracted pump, behavioural oscillator and divider, bias block as DC) |
-| lock_start | at least 300 | ps | 384.9 | 381.9 | 399.1 | loop bench, settling and transistor runs (extracted pump) |
-| lock_window | at least 0.35 and at most 0.85 | V | 0.5317 | 0.5121 | 0.5932 | loop bench, settling run (extracted pump, behavioural oscillator and divider, bias block as DC) |
-| lock_count | at most 0 |  | 0 | 0 | 0 | loop bench, transistor run (extracted pump, other blocks schematic) |
-| lock_correction | at least 1 | ps | 15.13 | 15.55 | 16.77 | loop bench, transistor run (extracted pump, other blocks schematic) |
-| model_agreement | at most 20 | % | 8.7 | 10 | 6.7 | loop bench, settling run against the model |
-| power | at most 60 | mW | 33.51 | not held | not held | loop bench, transistor run (extracted pump, other blocks schematic) |
+| pump_mismatch | at most 2 | % | 0.049 to 0.592 | 0.013 to 0.467 | 0.054 to 0.676 | pump bench, extracted pump with the schematic bias block, 20 mismatch samples |
+| spur | at most -42 | dBc | -84.88 | -87.63 | -86.44 | spur bench, extracted pump, PFD and filter with schematic window and oscillator |
+| spur_stretch (stretch) | at most -45 | dBc | -84.88 | -87.63 | -86.44 | spur bench, extracted pump, PFD and filter with schematic window and oscillator |
+| static_error | at most 10 | ps | 2.905 to 20.71 | 4.707 to 20.38 | 0.915 to 10.42 | offset bench, extracted pump, PFD and filter with schematic receivers and bias block, 8 mismatch samples |
+| monitor_error | at most 8 | ps | 0.593 to 4.754 | 1.148 to 9.55 | 0.562 to 7.952 | offset bench, schematic monitor and receivers, extracted PFD, at the extracted pump's zeros, 8 mismatch samples |
+| window_high | at most 0.85 | V | 0.7988 to 0.8114 | 0.7969 to 0.8125 | 0.7985 to 0.8094 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_low | at least 0.35 | V | 0.3889 to 0.3933 | 0.3893 to 0.3959 | 0.3886 to 0.3922 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| bandwidth | at least 0.8 and at most 2.4 | MHz | 1.572 to 1.709 | 1.412 to 1.518 | 1.674 to 1.818 | model bench, model fitted to blocks (extracted pump, PFD and filter, other blocks schematic) |
+| phase_margin | at least 55 | deg | 62.39 to 62.64 | 61.9 to 62.4 | 62.73 to 62.75 | model bench, model fitted to blocks (extracted pump, PFD and filter, other blocks schematic) |
+| jitter | at most 1.2 | ps | not held | 1.01 | not held | model bench, estimate from .noise device noise and simulated sensitivities (extracted pump and filter) |
+| lock_time_stretch (stretch) | at most 10 | us | 22.34 | 22.34 | 22.34 | model bench, cold start of the model fitted to blocks (extracted pump and filter) |
+| lock_tt | at most 20 | ps | 7.78 | not held | not held | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and divider, bias block as DC) |
+| lock_corners | at most 20 | ps | 7.78 | 4.66 | 4.76 | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and divider, bias block as DC) |
+| lock_start | at least 300 | ps | 386.5 | 381.6 | 399.3 | loop bench, settling and transistor runs (extracted pump and filter) |
+| lock_window | at least 0.35 and at most 0.85 | V | 0.5325 | 0.5124 | 0.5939 | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and divider, bias block as DC) |
+| lock_count | at most 0 |  | 0 | 0 | 0 | loop bench, transistor run (extracted pump, PFD and filter, other blocks schematic) |
+| lock_correction | at least 1 | ps | 11.39 | 10.59 | 13.09 | loop bench, transistor run (extracted pump, PFD and filter, other blocks schematic) |
+| model_agreement | at most 20 | % | 7.8 | 9.8 | 8.8 | loop bench, settling run against the model |
+| power | at most 60 | mW | 34.06 | not held | not held | loop bench, transistor run (extracted pump, PFD and filter, other blocks schematic) |
 | logic_bench | at most 0 |  | 0 | not held | not held | logic bench, RTL in Icarus around the model |
-| flow_setup | at least 0 | ns | 1.222 | not held | not held | flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate |
-| flow_hold | at least 0 | ns | 0.0819 | not held | not held | flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate |
+| flow_setup | at least 0 | ns | 1.216 | not held | not held | flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate |
+| flow_hold | at least 0 | ns | 0.0806 | not held | not held | flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate |
 | flow_violations | at most 0 |  | 0 | not held | not held | flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate |
 | range_low_inner | at most 15.5 | GHz | 14.53 | 13.89 | 15.25 | vco bench, schematic |
 | range_high_inner | at least 16.0 | GHz | 16.97 | 16.32 | 17.68 | vco bench, schematic |
@@ -235,39 +236,43 @@ reads "not held" at slow and fast.
 | outbuf_swing | at least 0.6 | V | 0.909 to 1.114 | 0.6429 to 0.9097 | 1.124 to 1.306 | outbuf deck, schematic, at -40 and 125 C |
 | outbuf_tail | at least 0.2 | V | 0.3849 to 0.4124 | 0.2329 to 0.2604 | 0.5024 to 0.5728 | outbuf deck, schematic, at -40 and 125 C |
 | outbuf_junction | at least -1.5 and at most 0.3 | V | 0.02462 to 0.1768 | -0.1508 to 0.07867 | 0.1592 to 0.2637 | outbuf deck, schematic, at -40 and 125 C |
-| cold_lock_low | at least 0.5 | V | 0.5559 | 0.5269 | 0.5498 | model bench, cold start of the model fitted to blocks (extracted pump) |
-| cold_lock_high | at most 0.7 | V | 0.6513 | 0.6575 | 0.6411 | model bench, cold start of the model fitted to blocks (extracted pump) |
+| cold_lock_low | at least 0.5 | V | 0.5559 | 0.5269 | 0.5498 | model bench, cold start of the model fitted to blocks (extracted pump and filter) |
+| cold_lock_high | at most 0.7 | V | 0.6513 | 0.6575 | 0.6411 | model bench, cold start of the model fitted to blocks (extracted pump and filter) |
 | bias_vlo | at least -2 and at most 2 | % | -1.419 to 0.923 | -1.083 to 1.243 | -1.897 to 0.552 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
 | bias_vlo_inner | at least -2 and at most 2 | % | -1.396 to 0.812 | -1.077 to 1.115 | -1.853 to 0.506 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
 | bias_vhi_inner | at least -2 and at most 2 | % | -1.366 to 0.636 | -1.066 to 0.919 | -1.801 to 0.425 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
 | bias_vhi | at least -2 and at most 2 | % | -1.384 to 0.696 | -1.09 to 0.973 | -1.811 to 0.486 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
 | bias_vmid | at least -2 and at most 2 | % | -1.148 to 0.69 | -1.713 to 0.109 | -0.745 to 1.099 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
 | bias_ladder_worst | at most 2 | % | 0.175 to 1.419 | 0.432 to 1.713 | 0.122 to 1.897 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
-| window_inner_high | at least 0.67 and at most 0.73 | V | 0.7001 to 0.7129 | 0.6991 to 0.7152 | 0.6997 to 0.7106 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
-| window_inner_low | at least 0.47 and at most 0.53 | V | 0.4849 to 0.4944 | 0.4854 to 0.4967 | 0.4852 to 0.4929 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
-| window_offset_high | at least -15 and at most 15 | mV | -3.924 to 4.514 | -4.011 to 4.725 | -3.691 to 4.289 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
-| window_offset_low | at least -15 and at most 15 | mV | -4.408 to 4.103 | -4.47 to 4.069 | -4.665 to 4.368 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
-| window_offset_inner_high | at least -15 and at most 15 | mV | -1.443 to 2.648 | -1.553 to 2.787 | -1.418 to 2.502 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
-| window_offset_inner_low | at least -15 and at most 15 | mV | -2.977 to 2.89 | -3.052 to 2.862 | -2.934 to 2.779 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
-| window_hysteresis | at least 5 | mV | 11.62 to 12.84 | 11.91 to 12.84 | 10.57 to 11.94 | window bench, schematic with the bias block's ladder, 8 mismatch samples |
-| johnson_sequence | at most 0 |  | 0 to 0 | 0 to 0 | 0 to 0 | johnson bench, schematic, at -40 and 125 C |
-| johnson_duty | at least 45 and at most 55 | % | 49.37 to 49.41 | 49.11 to 49.18 | 49.52 to 49.56 | johnson bench, schematic, at -40 and 125 C |
-| converter_duty | at least 45 and at most 55 | % | 49.71 to 49.74 | 50.34 to 53.57 | 49.14 to 49.15 | divider bench, schematic, at -40 and 125 C |
-| divider_ratio | at least 32 and at most 32 |  | 32 to 32 | 32 to 32 | 32 to 32 | divider bench, schematic, at -40 and 125 C |
+| window_inner_high | at least 0.67 and at most 0.73 | V | 0.7012 to 0.7127 | 0.7001 to 0.714 | 0.7007 to 0.7106 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_inner_low | at least 0.47 and at most 0.53 | V | 0.4842 to 0.4959 | 0.4844 to 0.4979 | 0.4842 to 0.4948 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_offset_high | at least -15 and at most 15 | mV | -2.774 to 2.524 | -3.074 to 2.621 | -2.756 to 2.484 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_offset_low | at least -15 and at most 15 | mV | -3.393 to 4.804 | -3.327 to 4.592 | -3.49 to 4.839 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_offset_inner_high | at least -15 and at most 15 | mV | -4.753 to 4.453 | -4.818 to 4.548 | -4.556 to 4.428 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_offset_inner_low | at least -15 and at most 15 | mV | -2.681 to 3.688 | -2.784 to 3.721 | -3.052 to 3.958 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_hysteresis | at least 5 | mV | 11.55 to 13.83 | 11.47 to 14.46 | 10.61 to 12.66 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| johnson_sequence | at most 0 |  | 0 to 0 | 0 to 0 | 0 to 0 | johnson bench, schematic, extracted PFD as load, at -40 and 125 C |
+| johnson_duty | at least 45 and at most 55 | % | 49.37 to 49.42 | 49.11 to 49.19 | 49.52 to 49.57 | johnson bench, schematic, extracted PFD as load, at -40 and 125 C |
+| converter_duty | at least 45 and at most 55 | % | 49.7 to 49.74 | 50.31 to 53.54 | 49.13 to 49.15 | divider bench, schematic, extracted PFD as load, at -40 and 125 C |
+| divider_ratio | at least 32 and at most 32 |  | 32 to 32 | 32 to 32 | 32 to 32 | divider bench, schematic, extracted PFD as load, at -40 and 125 C |
 | temperature_walk | at most 50 | mV | 33 | 30.5 | 42.3 | walk bench, schematic on the bias block, -40 and 125 C |
-| static_error_monitor | at most 5 | ps | 4.703 to 11.98 | 7.013 to 17.96 | 4.266 to 10.11 | offset bench, extracted pump with schematic PFD, receivers, filter and bias block, 8 mismatch samples |
-| monitor_zero_shift | at least -0.5 and at most 0.5 | ps | -0.0462 to 0.0472 | -0.0501 to 0.0658 | -0.0343 to 0.038 | offset bench, schematic monitor, PFD and receivers at the extracted pump's zeros, 8 mismatch samples |
+| static_error_monitor | at most 5 | ps | 2.905 to 20.71 | 4.707 to 20.38 | 0.915 to 10.42 | offset bench, extracted pump, PFD and filter with schematic receivers and bias block, 8 mismatch samples |
+| ref_idle_edges | at most 0 |  | 0 to 0 | 0 to 0 | 0 to 0 | refidle bench, schematic receiver, divide-by-4 and monitor input, extracted PFD, source stopped four ways, 8 mismatch samples |
+| monitor_zero_shift | at least -0.5 and at most 0.5 | ps | -0.0277 to -0.024 | -0.0249 to -0.0221 | -0.0285 to -0.0236 | offset bench, schematic monitor and receivers, extracted PFD, at the extracted pump's zeros, 8 mismatch samples |
 
-Two rows are missed: static_error (12.0, 18.0 and 10.1 ps against 10) and the project's static_error_monitor (5
-ps), both with the PFD's flip-flop mismatch as the main cause (doc/offset.md). The stretch row lock_time_stretch
-misses its 10 us with 22.3 us. signoff/pending holds every open item with its reason.
+Four rows are missed: static_error (20.7, 20.4 and 10.4 ps against 10), the project's static_error_monitor (5 ps),
+monitor_error at slow (9.55 ps against 8) and static_error_pfd_drawn at tt and slow (10.9 and 23.3 ps against 10).
+The pump's steering pairs and its dump buffer's offset set most of the static error's spread at the window ends
+(doc/offset.md and the failure notes). The stretch row lock_time_stretch misses its 10 us with 22.3 us.
+signoff/pending holds every open item with its reason.
 
 ## Crossings
 
 Each block's shortest bench was run once, outside CI, at the crossings of process, supply, temperature and
 passives that the specification's ranges allow. The table is copied from doc/crossings.md, generated by
 doc/crossings.py from `signoff sim crossings/crossings.toml` at each crossing (schematic, with the extracted pump
-in the pump bench). Every miss is in signoff/pending.
+in the pump bench). It was made before the PFD and the filter were drawn, and before the reference receiver's
+hysteresis. Every miss is in signoff/pending.
 
 | Row | Limit | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
@@ -305,10 +310,12 @@ in the pump bench). Every miss is in signoff/pending.
 ## Plots
 
 - doc/tuning_tt.png: oscillator tuning, all 32 codes at 0.35, 0.42, 0.60, 0.78 and 0.85 V, tt, vco bench (schematic).
-- doc/lock_transient_tt.png: phase error and vctrl of the settling run at tt on the extracted pump, with the
-  model's prediction of the same start (loop bench of the last clean-clone CI run, drawn by doc/plots.py).
+- doc/lock_transient_tt.png: phase error and vctrl of the settling run at tt on the extracted PFD, pump and
+  filter, with the model's prediction of the same start (loop bench of the clean-clone CI run at commit 5bd60d1,
+  drawn by doc/plots.py).
 - doc/fullrun_tt.png: phase error of the full transistor run at tt against the settling run's over the same
   580 ns (`make fullrun`, drawn by doc/plots.py).
-- doc/pump_layout.png: the drawn charge pump, drawn by layout/plot.py from the GDS that layout/pump.py writes.
+- doc/pump_layout.png, doc/pfd_layout.png and doc/filter_layout.png: the drawn charge pump, PFD and loop filter,
+  drawn by layout/plot.py from the GDS that layout/pump.py, layout/pfd.py and layout/filter.py write.
 - doc/phase_noise_slow.png: output phase noise by source at slow and 16.0 GHz, model bench's jitter estimate
-  from .noise device noise and simulated sensitivities (doc/jitter.md).
+  from .noise device noise and simulated sensitivities (doc/jitter.md), from the same run.

@@ -53,33 +53,34 @@ current.
 
 ## Result at slow
 
-The figures below are from `signoff sim signoff/lacos.toml model --corner slow`, with the model fitted to the
-schematic blocks, at 16.0 GHz, run after the oscillator's plate chain got its own mirror near weak inversion
-(walk bench, doc/failures.md "Oscillator temperature walk"). The whole bench took 596 CPU seconds on a busy
-machine. The earlier run, before that change, is kept in the last column.
+The figures below are from the model bench at slow in the clean-clone CI run at commit 5bd60d1, with the model
+fitted to the blocks (extracted PFD, pump and filter, the others schematic), at 16.0 GHz. They follow the
+oscillator's plate chain getting its own mirror near weak inversion (walk bench, doc/failures.md "Oscillator
+temperature walk"). The whole bench took 360 CPU seconds. An earlier run on the schematic blocks, before that
+change, is kept in the last column.
 
 | Source | Figure | Jitter (ps rms) | Before the plate change |
 |---|---|---|---|
-| Varactor plate bias | jitter_vco_plate_ps | 0.864 | 0.320 |
-| Cross-coupled pair | jitter_vco_pair_ps | 0.246 | 0.246 |
-| Oscillator bias input (bias block and unit copies) | jitter_vco_bias_ps | 0.204 | 0.278 |
-| Dividers and converter | jitter_dividers_ps | 0.202 | 0.148 |
-| Tail | jitter_vco_tail_ps | 0.156 | 0.077 |
-| Pump | jitter_pump_ps | 0.142 | 0.141 |
-| Base bias | jitter_vco_base_ps | 0.137 | 0.134 |
-| Filter resistor | jitter_filter_ps | 0.105 | 0.105 |
-| Varactor devices and gate resistors | jitter_vco_varactor_ps | 0.094 | 0.095 |
-| Coil loss | jitter_vco_coil_ps | 0.090 | 0.090 |
-| PFD | jitter_pfd_ps | 0.070 | 0.068 |
-| Pump bias reference | jitter_pump_bias_ps | 0.062 | 0.087 |
-| Reference receiver | jitter_refrx_ps | 0.043 | 0.043 |
+| Varactor plate bias | jitter_vco_plate_ps | 0.875 | 0.320 |
+| Cross-coupled pair | jitter_vco_pair_ps | 0.249 | 0.246 |
+| Oscillator bias input (bias block and unit copies) | jitter_vco_bias_ps | 0.206 | 0.278 |
+| Dividers and converter | jitter_dividers_ps | 0.203 | 0.148 |
+| Tail | jitter_vco_tail_ps | 0.157 | 0.077 |
+| Pump | jitter_pump_ps | 0.162 | 0.141 |
+| Base bias | jitter_vco_base_ps | 0.139 | 0.134 |
+| Filter resistor | jitter_filter_ps | 0.107 | 0.105 |
+| Varactor devices and gate resistors | jitter_vco_varactor_ps | 0.096 | 0.095 |
+| Coil loss | jitter_vco_coil_ps | 0.091 | 0.090 |
+| PFD | jitter_pfd_ps | 0.032 | 0.068 |
+| Pump bias reference | jitter_pump_bias_ps | 0.079 | 0.087 |
+| Reference receiver | jitter_refrx_ps | 0.048 | 0.043 |
 | Oscillator loads, capacitor bank | jitter_vco_loads_ps, jitter_vco_bank_ps | 0.032, 0.022 | 0.032, 0.022 |
-| Oscillator, all of the above marked vco | jitter_vco_ps | 0.954 | 0.532 |
-| Total, 10 kHz to 100 MHz | jitter_ps | 0.996 | 0.591 |
+| Oscillator, all of the above marked vco | jitter_vco_ps | 0.966 | 0.532 |
+| Total, 10 kHz to 100 MHz | jitter_ps | 1.010 | 0.591 |
 
 The row allows 1.2 ps, so it holds, with less margin than before. The plan's budget of 0.3 ps does not hold.
-The phase-noise plot (doc/phase_noise_slow.png, made by `make jitter`) is from the earlier run and has not
-been redrawn.
+The phase-noise plot (doc/phase_noise_slow.png, drawn by doc/plots.py as `make jitter` does) is from the same
+run.
 
 Most of it is slow noise on the varactor plates. The plate string is now fed at about 50 uA by a wide PMOS
 mirror near weak inversion, and the plate share rose from 0.32 to 0.86 ps with that change. Which device of the

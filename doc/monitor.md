@@ -101,20 +101,25 @@ every code. A full sweep of 64 codes cost 70 CPU seconds at tt and was left out 
 
 ## Figures
 
-Every figure is from `signoff sim signoff/lacos.toml offset -j 3 --corner CORNER` with the default 8 mismatch
-samples, the monitor as a schematic. The zeros come from the extracted pump with the schematic PFD, receivers,
-filter and bias block; the search and line runs hold the schematic receivers, PFD and monitor.
+Every figure is from the offset bench in the clean-clone CI run at commit 5bd60d1, with the default 8 mismatch
+samples and the monitor as a schematic. The zeros come from the extracted PFD, pump and filter with the schematic
+receivers, divider stage and bias block, and the search and line runs hold the schematic receivers and monitor
+with the extracted PFD.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| monitor_error (at most 8 ps) | 0.55 to 3.13 ps | 2.93 to 5.84 ps | 2.13 to 6.38 ps |
-| monitor_error_signed | -1.96 to 3.13 ps | -5.41 to 5.84 ps | -6.38 to 6.05 ps |
-| static error that the monitor read | 4.7 to 12.0 ps | 7.0 to 18.0 ps | 4.3 to 10.1 ps |
-| monitor_zero_shift (within 0.5 ps) | -0.046 to 0.047 ps | -0.050 to 0.066 ps | -0.034 to 0.038 ps |
-| monitor_step | 0.806 to 0.838 ps | 1.290 to 1.341 ps | 0.531 to 0.549 ps |
-| monitor_step_error | 0.27 to 0.46 ps | 0.41 to 0.72 ps | -0.17 to 0.37 ps |
-| monitor_line_offset | -2.16 to 1.81 ps (sigma 1.26) | -2.11 to 2.58 ps (sigma 1.39) | -1.91 to 1.36 ps (sigma 1.0) |
-| CPU time of the whole bench, three samples at once | 69 to 89 s a sample | 73 to 95 s | 75 to 89 s |
+| monitor_error (at most 8 ps) | 0.59 to 4.75 ps | 1.15 to 9.55 ps | 0.56 to 7.95 ps |
+| monitor_error_signed | -4.75 to 1.66 ps | -9.55 to 7.10 ps | -4.62 to 7.95 ps |
+| static error that the monitor read | 2.9 to 20.7 ps | 4.7 to 20.4 ps | 0.9 to 10.4 ps |
+| monitor_zero_shift (within 0.5 ps) | -0.028 to -0.024 ps | -0.025 to -0.022 ps | -0.029 to -0.024 ps |
+| monitor_step | 0.809 to 0.842 ps | 1.298 to 1.345 ps | 0.527 to 0.547 ps |
+| monitor_step_error | 0.28 to 0.52 ps | 0.50 to 0.71 ps | 0.14 to 0.32 ps |
+| monitor_line_offset | -0.82 to 3.30 ps (sigma 1.47) | -1.48 to 4.54 ps (sigma 2.04) | -0.82 to 2.53 ps (sigma 1.17) |
+| CPU time of the whole bench | 68 to 85 s a sample | 71 to 98 s | 67 to 83 s |
+
+monitor_error is missed at slow in 2 of 8 samples, both at the largest zeros, where the slow corner's long step
+adds most of the error. An earlier run with the schematic PFD and the receiver copy on the feedback input read
+within 3.13, 5.84 and 6.38 ps.
 
 The nominal step of 0.82 ps is the tt step of the line without mismatch (0.825 ps, samples 0). The step is 57%
 longer at slow and 35% shorter at fast, more than the 30% that the plan allowed, so the reading's error is largest

@@ -148,3 +148,21 @@ was -87.6, -88.4 and -88.6 dBc at tt, slow and fast.
 
 The tables above predate the real feedback path and the rebuilt PFD. Their figures on both benches are in
 doc/failures.md (Feedback edge from a copy of the reference receiver, and PFD rebuilt for matching).
+
+## Drawn PFD, pump and filter
+
+The PFD and the filter are now drawn as well, and both benches simulate all three extractions, with the real
+feedback path and the rebuilt PFD. The figures below are from the clean-clone CI run at commit 5bd60d1 (8 mismatch
+samples a corner).
+
+| Corner | zero at 0.35 V (ps) | zero at 0.60 V (ps) | zero at 0.85 V (ps) | static_error_ps | over 10 ps | over 5 ps | CPU a sample |
+|---|---|---|---|---|---|---|---|
+| tt | -7.1 to +3.2 | -6.3 to +5.7 | -5.5 to +20.7 | 2.9 to 20.7 | 5 of 8 | 7 of 8 | 68 to 85 s |
+| slow | -1.6 to +12.2 | -3.5 to +17.9 | -19.3 to +20.4 | 4.7 to 20.4 | 4 of 8 | 7 of 8 | 71 to 98 s |
+| fast | -5.6 to +0.1 | -4.0 to +3.0 | -4.1 to +10.4 | 0.9 to 10.4 | 1 of 8 | 5 of 8 | 67 to 83 s |
+
+The worst zeros are at 0.85 V, where the pump's steering pairs and the dump buffer's offset, acting on the up
+source in triode, set most of the spread (failure notes, Steering switches' share at the window ends). The
+locked static_error row is missed at every corner and the project's 5 ps row in 19 of 24 samples. The spur in the
+same run is -84.9, -87.6 and -86.4 dBc at tt, slow and fast, with zeros of -0.7, +6.8 and -1.6 ps in its steady
+lock (no mismatch).
