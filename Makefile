@@ -67,7 +67,7 @@ divider: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) divider --corner slow --at temp=-40 --out build/signoff/divider_slow_cold
 
 # Results table of the last whole sign-off run
-RUN := signoff run on signoff/pump.toml, signoff/filter.toml, signoff/pfd.toml and signoff/lacos.toml at commit $(shell git rev-parse --short HEAD)
+RUN = signoff run on signoff/pump.toml, signoff/filter.toml, signoff/pfd.toml and signoff/lacos.toml at commit $(shell git rev-parse --short HEAD)
 
 results: venv
 	$(PYTHON) doc/results.py "$(RUN)" \
