@@ -12,14 +12,6 @@ VOLTS = (0.35, 0.60, 0.85)
 SHIFT_VOLTS = 0.60
 
 
-def calibrated(corner):
-    """Feedback clock delay that puts the feedback edge on the reference edge at the PFD inputs."""
-    corner.run("calibration", "feedback path delay", static.calibration_body(corner))
-    delay = static.clock_delay(corner)
-    print(f"# feedback clock source at {delay * 1e9:.4f} ns")
-    return delay
-
-
 def zeros(corner, delay):
     """Zero of net charge at each control voltage with the bracket's points, from two transients a voltage in
     one ngspice run, and two more around each zero that lay outside its first bracket."""
@@ -60,7 +52,7 @@ def searches(corner, found, delay):
 
 def main():
     corner = Corner.from_environment()
-    delay = calibrated(corner)
+    delay = static.calibrated(corner)
     found = zeros(corner, delay)
     signed = measure.worst_signed([zero for zero, _, _ in found.values()])
     results, shift = searches(corner, found, delay)

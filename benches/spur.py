@@ -86,9 +86,7 @@ def ripple(corner, vlock, skew, delay):
 def main():
     corner = Corner.from_environment()
     code, vlock, kvco = lock_point(corner)
-    corner.run("calibration", "feedback path delay", static.calibration_body(corner))
-    delay = static.clock_delay(corner)
-    print(f"# feedback clock source at {delay * 1e9:.4f} ns")
+    delay = static.calibrated(corner)
     zero, outside, points, centre = static.zeros(corner, (vlock,), delay)[vlock]
     if centre:
         print(f"# {vlock:.3f} V: bracketed again around {centre * 1e12:+.2f} ps of source skew")

@@ -131,20 +131,24 @@ def net_charge(corner, name):
     return float(np.mean(errors)), charge
 
 
-def zero(corner, vctrl, count=len(SKEWS), prefix="bracket"):
-    """Zero of net charge at one control voltage from its bracketing transients, with the points behind it."""
-    points = [net_charge(corner, run_name(vctrl, index, prefix)) for index in range(count)]
+def bracket_points(corner, vctrl, prefix="bracket", count=len(SKEWS)):
+    """Measured skew and net charge of each bracketing transient at one control voltage."""
+    return [net_charge(corner, run_name(vctrl, index, prefix)) for index in range(count)]
+
+
+def zero(points):
+    """Zero of net charge from a bracket's points, whether it lies outside them, and the points."""
     skews, charges = zip(*points)
     found, outside = measure.charge_zero(skews, charges)
     return found, outside, points
 
 
-def second_centres(corner, volts, count=len(SKEWS)):
-    """Source skew at the line's zero for each voltage whose zero lies outside its first bracket. Such a zero is
-    bracketed again around that skew, since the line is only known between its points."""
+def second_centres(first):
+    """Source skew at the line's zero for each voltage whose zero lies outside its first bracket (first: voltage
+    to that bracket's points). Such a zero is bracketed again around that skew, since the line is only known
+    between its points."""
     centres = {}
-    for vctrl in volts:
-        points = [net_charge(corner, run_name(vctrl, index)) for index in range(count)]
+    for vctrl, points in first.items():
         skews, charges = zip(*points)
         found, outside = measure.charge_zero(skews, charges, reach=np.inf)
         if outside:
@@ -157,14 +161,15 @@ def zeros(corner, volts, delay, bias=None):
     bracket's source skew centre, from a first bracket at 0 and a second around each zero that lay outside the
     first."""
     corner.run("bracket", "pfd and pump net charge against skew", bracket_body(corner, volts, delay, bias=bias))
-    centres = second_centres(corner, volts)
+    first = {vctrl: bracket_points(corner, vctrl) for vctrl in volts}
+    centres = second_centres(first)
     if centres:
         corner.run("rebracket", "pfd and pump net charge around the first zeros",
                    bracket_body(corner, tuple(centres), delay, bias=bias, centres=centres, prefix="rebracket"))
     found = {}
     for vctrl in volts:
-        prefix = "rebracket" if vctrl in centres else "bracket"
-        found[vctrl] = (*zero(corner, vctrl, prefix=prefix), centres.get(vctrl, 0.0))
+        points = bracket_points(corner, vctrl, "rebracket") if vctrl in centres else first[vctrl]
+        found[vctrl] = (*zero(points), centres.get(vctrl, 0.0))
     return found
 
 
@@ -174,6 +179,14 @@ def calibration_body(corner, delay=FIRST_GUESS, bias=None):
     return "\n".join([*(bias if bias is not None else bias_block()), *detector(corner, delay, 0.6),
                       ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
                       *transient("calibration", 0.0, stop), ".endc"])
+
+
+def calibrated(corner):
+    """Run the calibration transient and return the feedback clock delay that it gives."""
+    corner.run("calibration", "feedback path delay", calibration_body(corner))
+    delay = clock_delay(corner)
+    print(f"# feedback clock source at {delay * 1e9:.4f} ns")
+    return delay
 
 
 def clock_delay(corner, guess=FIRST_GUESS):

@@ -290,6 +290,6 @@ def test_search_deck_holds_the_monitor_on_both_inputs():
 
     body = static.search_body(Corner(), {0.35: 1e-12, 0.6: -2e-12, 0.85: 0.5e-12}, 1.7e-9, 0.6)
     assert body.count(" monitor\n") == 1
-    assert "cw_ref ref 0 10f" not in body
+    assert "cmon_ref" not in body and "cmon_fb" not in body
     assert body.count("wrdata search_v") == 3
     assert body.count("alter vcode5_src dc = 1.2000") == 1  # the held code 63, at 0.6 V alone

@@ -175,7 +175,7 @@ def test_second_bracket_only_around_a_zero_outside_the_first(tmp_path):
     for index, skew in enumerate(static.SKEWS):
         write_run(tmp_path, static.run_name(0.6, index), skew, 50e-6, 50e-6)
         write_run(tmp_path, static.run_name(0.85, index), skew, 60e-6, 50e-6)
-    centres = static.second_centres(corner(tmp_path), (0.6, 0.85))
+    centres = static.second_centres({vctrl: static.bracket_points(corner(tmp_path), vctrl) for vctrl in (0.6, 0.85)})
     assert list(centres) == [0.85]
     # 60 uA up against 50 uA down for 140 ps, at 55 uA of slope: the zero lies near -26 ps
     assert centres[0.85] == pytest.approx(-26.4e-12, abs=1e-12)
@@ -185,7 +185,7 @@ def test_second_bracket_refuses_charge_that_falls_with_skew(tmp_path):
     for index, skew in enumerate(static.SKEWS):
         write_run(tmp_path, static.run_name(0.6, index), skew, -50e-6, -50e-6)
     with pytest.raises(measure.MeasureError, match="swapped"):
-        static.second_centres(corner(tmp_path), (0.6,))
+        static.second_centres({0.6: static.bracket_points(corner(tmp_path), 0.6)})
 
 
 def test_second_bracket_deck_moves_each_voltage_by_its_centre():
