@@ -125,7 +125,7 @@ fitted tuning curve, for a reason not yet traced.
 
 The crossings of process, supply, temperature and passives (slow and cold, fast and hot at low supply, ss with
 bcs passives, ff with wcs passives) are run outside CI by `make crossings`, and doc/crossings.md holds each
-block's rows there. That table was made before the PFD and the filter were drawn. The misses at the crossings are
+block's rows there, made at commit 1909e1a with the drawn PFD, pump and filter. The misses at the crossings are
 listed in signoff/pending.
 
 ## Run time
