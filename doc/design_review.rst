@@ -173,7 +173,7 @@ the run or row that covers each case, or the part that will once it is built.
      - One reference cycle a monitor decision, a CPU figure for every new bench before it is written, and
        cheaper vco and loop benches.
      - The README's table of CPU time a bench and the whole run's wall time from the last clean-clone run:
-       31.8 minutes for the whole of CI and 31.0 for signoff/lacos.toml, within the 45.
+       22.3 minutes for the whole of CI and 21.4 for signoff/lacos.toml at commit 85c70ae, within the 45.
    * - T5
      - The CML-to-CMOS converter did not switch at ss, 1.14 V and -40 C, so the loop could not lock cold at
        the slow corner.
@@ -267,6 +267,7 @@ the run or row that covers each case, or the part that will once it is built.
      - Medium
      - CPU figures for every new bench, shorter transistor runs and fits in the loop bench, fewer points in
        the vco, walk and divider benches.
-     - The README's run-time table from the last clean-clone run (commit 5bd60d1): 200 CPU minutes of
-       benches against 240, the loop bench 23.3 to 25.2 CPU minutes a corner against 30, the vco bench 7.8 to
-       9.2 against 12, and 31.8 minutes of wall time for the whole of CI.
+     - The README's run-time table from the last clean-clone run (commit 85c70ae): 136 CPU minutes of
+       benches against 240, the loop bench 15.8 to 16.5 CPU minutes a corner against 30, the vco bench 5.8 to
+       6.8 against 12, and 22.3 minutes of wall time for the whole of CI. The run before (commit 5bd60d1)
+       took 31.8 minutes and 200 CPU minutes of benches.

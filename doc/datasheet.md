@@ -87,9 +87,9 @@ and in doc/window.md.
 | Static phase error over 0.35 to 0.85 V, 8 mismatch samples | 2.9 to 20.7 ps | 4.7 to 20.4 ps | 0.9 to 10.4 ps | offset bench, extracted PFD, pump and filter |
 | Reference spur | -84.9 dBc | -87.6 dBc | -86.4 dBc | spur bench, extracted PFD, pump and filter |
 
-Every figure in this table is from the last clean-clone CI run (`signoff run` on every configuration in signoff/
-at commit 5bd60d1). The README and doc/results.md give every row of that run. The static phase error misses the
-specification's 10 ps at every corner (pending).
+Every figure in this table is from the clean-clone CI runs (`signoff run` on every configuration in signoff/) at
+commits 5bd60d1 and 85c70ae, which gave the same figures. The README and doc/results.md give every row of those
+runs. The static phase error misses the specification's 10 ps at every corner (pending).
 
 The pump current was set to 35 uA, below the plan's 50 uA, because the oscillator's gain near lock is about
 600 MHz/V rather than 400 MHz/V. The closed-loop bandwidth then stays between 1.4 and 1.8 MHz.
@@ -167,7 +167,8 @@ routed design is timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C
 | Violations left by the detailed router | 0 | flow bench, routed |
 | Self-checking bench failures | 0 | logic bench, RTL in Icarus around the model |
 
-Every figure here is from the flow and logic benches in the last clean-clone CI run (commit 5bd60d1). No GDS of the logic is kept, and the flow's own LVS is not run.
+Every figure here is from the flow and logic benches in the clean-clone CI runs at commits 5bd60d1 and 85c70ae, which gave the
+same figures. No GDS of the logic is kept, and the flow's own LVS is not run.
 
 ## Full transistor run
 
@@ -194,7 +195,7 @@ for a reason not yet traced (full_run in signoff/pending).
 Every row of the specification and of the project's own rows, with the worst figure at each corner (or the range
 over mismatch samples and temperatures), is below. The table is copied from doc/results.md, which doc/results.py
 generates from the values of the last whole run: `signoff run` on signoff/pump.toml, signoff/filter.toml,
-signoff/pfd.toml and signoff/lacos.toml, run by .ci/run from a clean clone at commit 5bd60d1. The source column
+signoff/pfd.toml and signoff/lacos.toml, run by .ci/run from a clean clone at commit 85c70ae. The source column
 says which blocks were extracted. Every other block is a schematic, and a figure from the model is from the model
 fitted to those blocks at the same corner. A row held at tt alone reads "not held" at slow and fast.
 
