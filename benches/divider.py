@@ -6,7 +6,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lacos import measure  # noqa: E402
-from lacos.decks import bias_block  # noqa: E402
+from lacos.decks import bias_block, divider_stage  # noqa: E402
 from lacos.spice import Corner, SimulationError, table  # noqa: E402
 
 RATIO = 32
@@ -19,6 +19,9 @@ STOP = SETTLED + (FEEDBACK_CYCLES + 1.1) * RATIO / FREQUENCY
 # The oscillator swings about 0.8 Vppd at slow and 1.6 Vppd at fast with every load on it. Typical takes the
 # 1.0 Vppd of the block decks.
 SWING_VPPD = {"ss": 0.8, "tt": 1.0, "ff": 1.6}
+# Crossings that this bench runs beside its sign-off corner (crossings/crossings.toml): at ss, 125 C with bcs
+# passives the second stage once ran free at 8.6 GHz.
+CROSSINGS = {"slow": ["ss_bcs"]}
 
 
 def body(corner):
@@ -36,9 +39,9 @@ def body(corner):
 
         *bias_block(fed=("ib_div1", "ib_div2", "ib_div3")),
         "xmpump ib_pump ib_pump 0 0 sg13_lv_nmos w=20u l=8u ng=2",  # the pump's reference diode
-        "xdiv1 vcop vcon d1p d1n ib_div1 vdda 0 cmldiv ntail=25 nx=2 lload=1.35u cside=10u wsw=0.8u lshift=15u",
-        "xdiv2 d1p d1n d2p d2n ib_div2 vdda 0 cmldiv ntail=6 nx=1 lload=6.5u cside=20u wsw=6u lshift=6u",
-        "xdiv3 d2p d2n d3p d3n ib_div3 vdda 0 cmldiv ntail=2 nx=1 lload=19.8u cside=12u wsw=6u lshift=6u",
+        f"xdiv1 vcop vcon d1p d1n ib_div1 vdda 0 cmldiv {divider_stage('xdiv1')}",
+        f"xdiv2 d1p d1n d2p d2n ib_div2 vdda 0 cmldiv {divider_stage('xdiv2')}",
+        f"xdiv3 d2p d2n d3p d3n ib_div3 vdda 0 cmldiv {divider_stage('xdiv3')}",
         "vvddc vddc 0 {vdd}", "vvddac vddac 0 {vdda}",  # the converter's own supplies, for its power
         "xconv d3p d3n c2g vddc vddac 0 cml2cmos",
         "xtspc1 c2g c1g c1gb vdd 0 tspcdiv",
@@ -58,8 +61,8 @@ def body(corner):
         ".endc"])
 
 
-def main():
-    corner = Corner.from_environment()
+def figures(corner):
+    """The chain's count, the converter's duty, the third stage's swing and the converter's power at one corner."""
     corner.run("divider", "divider chain from a 16 GHz source", body(corner))
     data = table(corner.folder / "divider.dat")
     time = data["time"]
@@ -68,7 +71,7 @@ def main():
     feedback = measure.crossings(time, data["v(fb)"], corner.vdd / 2)
     feedback = feedback[feedback > SETTLED]
     if feedback.size < FEEDBACK_CYCLES + 1:
-        raise measure.MeasureError(f"{feedback.size} feedback edges after {SETTLED * 1e9:.1f} ns, "
+        raise measure.MeasureError(f"{corner.name}: {feedback.size} feedback edges after {SETTLED * 1e9:.1f} ns, "
                                    f"{FEEDBACK_CYCLES + 1} needed")
     source = source[(source > SETTLED) & (source < feedback[FEEDBACK_CYCLES])]
     counts = measure.division_ratios(feedback[:FEEDBACK_CYCLES + 1], measure.period(source, least=RATIO))
@@ -78,17 +81,23 @@ def main():
     stage3 = data["v(d3p)"] - data["v(d3n)"]
     late = time > SETTLED
     power = -(np.mean(data["i(vvddc)"][late]) * corner.vdd + np.mean(data["i(vvddac)"][late]) * corner.vdda)
+    return {"fb_ratio": f"{ratio}", "count_error": f"{int(np.max(np.abs(counts - RATIO)))}",
+            "duty_pct": f"{np.mean(duty):.2f}", "duty_min_pct": f"{np.min(duty):.2f}",
+            "duty_max_pct": f"{np.max(duty):.2f}", "stage3_vppd": f"{np.ptp(stage3[late]):.3f}",
+            "converter_power_uw": f"{power * 1e6:.1f}"}
 
+
+def main():
+    corner = Corner.from_environment()
     # FIGURES (schematic, divider bench)
-    print(f"fb_ratio = {ratio}")
-    print(f"count_error = {int(np.max(np.abs(counts - RATIO)))}")
-    print(f"duty_pct = {np.mean(duty):.2f}")
-    print(f"duty_min_pct = {np.min(duty):.2f}")
-    print(f"duty_max_pct = {np.max(duty):.2f}")
-    print(f"stage3_vppd = {np.ptp(stage3[late]):.3f}")
-    print(f"converter_power_uw = {power * 1e6:.1f}")
+    for name, value in figures(corner).items():
+        print(f"{name} = {value}")
+    # Each crossing case prints the count of the chain with the crossing's corners, temperature and supplies
+    for crossing in corner.cases(CROSSINGS):
+        found = figures(corner.crossing(crossing))
+        print(f"fb_ratio_{crossing} = {found['fb_ratio']}")
+        print(f"stage3_vppd_{crossing} = {found['stage3_vppd']}")
     print(f"cpu_s = {corner.cpu_seconds():.1f}")
-
 
 if __name__ == "__main__":
     try:

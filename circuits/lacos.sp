@@ -28,9 +28,12 @@ xvco vctrl b4 b3 b2 b1 b0 ib_vco vcop vcon vdda vss vco
 xbuf vcop vcon outp outn ib_buf vdda vss outbuf
 
 * FEEDBACK DIVIDER
-xdiv1 vcop vcon d1p d1n ib_div1 vdda vss cmldiv ntail=25 nx=2 lload=1.35u cside=10u wsw=0.8u lshift=15u
-xdiv2 d1p d1n d2p d2n ib_div2 vdda vss cmldiv ntail=6 nx=1 lload=6.5u cside=20u wsw=6u lshift=6u
-xdiv3 d2p d2n d3p d3n ib_div3 vdda vss cmldiv ntail=2 nx=1 lload=19.8u cside=12u wsw=6u lshift=6u
+* Each stage's free-running rate sits near its output rate, where its input sensitivity is best. The second
+* stage sees only 0.23 to 0.34 Vppd from the first; with 600 uA tails it free-ran at 8 to 14 GHz and at ss,
+* 125 C with bcs passives ran free at 8.6 GHz instead of dividing.
+xdiv1 vcop vcon d1p d1n ib_div1 vdda vss cmldiv ntail=25 nx=2 lload=1.35u cside=10u wsw=0.8u lshift=15u  $ 2.5 mA for 16 GHz
+xdiv2 d1p d1n d2p d2n ib_div2 vdda vss cmldiv ntail=4 nx=1 lload=16u cside=20u wsw=6u lshift=6u  $ 400 uA into 1 kohm: free runs at 4.3 to 7.8 GHz, divides 0.13 Vppd
+xdiv3 d2p d2n d3p d3n ib_div3 vdda vss cmldiv ntail=2 nx=1 lload=19.8u cside=12u wsw=6u lshift=6u  $ 200 uA, 2 GHz out
 xconv d3p d3n c2g vdd vdda vss cml2cmos
 xtspc1 c2g c1g c1gb vdd vss tspcdiv
 xtspc2 c1g fb fbb vdd vss tspcdiv

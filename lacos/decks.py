@@ -1,6 +1,7 @@
 from pathlib import Path
 
 BIAS = Path(__file__).resolve().parents[1] / "circuits" / "bias.sp"
+TOP = Path(__file__).resolve().parents[1] / "circuits" / "lacos.sp"
 CONSUMERS = ("ib_vco", "ib_div1", "ib_div2", "ib_div3", "ib_buf")
 TAPS = ("vlo", "vlo_inner", "vhi_inner", "vhi")
 PORTS = "ib_pump ib_window " + " ".join(CONSUMERS) + " vmid " + " ".join(TAPS) + " vdd vdda 0"
@@ -34,3 +35,15 @@ def bias_equivalent(core_vdd, vmid):
     if device[1:5] != ["ib_pump", "core_vdd", "vdd", "vdd"]:
         raise ValueError(f"{BIAS}: xm_out_pump is not wired ib_pump core_vdd vdd vdd")
     return [f"vcore_vdd core_vdd 0 {core_vdd:.9f}", " ".join(device), f"vvmid vmid 0 {vmid:.9f}"]
+
+
+def divider_stage(instance):
+    """The sizing of one CML divider stage (xdiv1, xdiv2 or xdiv3), as its parameter text, read from the top
+    schematic circuits/lacos.sp, so that every deck holding the stage sizes it as the product does."""
+    found = [line.split("$")[0].split() for line in TOP.read_text().splitlines() if line.startswith(f"{instance} ")]
+    if len(found) != 1:
+        raise ValueError(f"{TOP} holds {len(found)} {instance} instances, not one")
+    words = found[0]
+    if len(words) < 9 or words[8] != "cmldiv" or not all("=" in word for word in words[9:]):
+        raise ValueError(f"{TOP}: {instance} is not a cmldiv instance with its parameters")
+    return " ".join(words[9:])

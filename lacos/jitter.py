@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, model, noise
-from .decks import bias_block
+from .decks import bias_block, divider_stage
 from .oscillator import bits, load_lines
 from .spice import table
 
@@ -258,9 +258,7 @@ BLOCKS = {
     "xtspc1": ("tspcdiv", {"clk": "c2g", "out": "c1g", "outb": "c1gb"}),
     "xtspc2": ("tspcdiv", {"clk": "c1g", "out": "fb", "outb": "fbb"}),
 }
-PARAMETERS = {"xdiv1": "ntail=25 nx=2 lload=1.35u cside=10u wsw=0.8u lshift=15u",
-              "xdiv2": "ntail=6 nx=1 lload=6.5u cside=20u wsw=6u lshift=6u",
-              "xdiv3": "ntail=2 nx=1 lload=19.8u cside=12u wsw=6u lshift=6u"}
+PARAMETERS = {instance: divider_stage(instance) for instance in ("xdiv1", "xdiv2", "xdiv3")}
 # (group, instance, output nodes) in the order that an edge passes them
 REFERENCE_PATH = [("refrx", "xrefrx", ("first",)), ("refrx", "xrefrx", ("second",)), ("refrx", "xrefrx", ("ref",)),
                   ("pfd", "xpfd", ("ref_y",)), ("pfd", "xpfd", ("up_q",)), ("pfd", "xpfd", ("up_a",)),

@@ -1,7 +1,7 @@
 import numpy as np
 
 from . import measure
-from .decks import CONSUMERS, bias_block
+from .decks import CONSUMERS, bias_block, divider_stage
 from .spice import table
 
 STEP = 1.25e-12  # 50 points a 16 GHz cycle
@@ -41,8 +41,8 @@ def load_lines():
         "ibdiv1 vdda ib_div1 100u",
         "ibdiv2 vdda ib_div2 100u",
         "ibbuf vdda ib_buf 100u",
-        "xdiv1 outp outn d1p d1n ib_div1 vdda 0 cmldiv ntail=25 nx=2 lload=1.35u cside=10u wsw=0.8u lshift=15u",
-        "xdiv2 d1p d1n d2p d2n ib_div2 vdda 0 cmldiv ntail=6 nx=1 lload=6.5u cside=20u wsw=6u lshift=6u",
+        f"xdiv1 outp outn d1p d1n ib_div1 vdda 0 cmldiv {divider_stage('xdiv1')}",
+        f"xdiv2 d1p d1n d2p d2n ib_div2 vdda 0 cmldiv {divider_stage('xdiv2')}",
         "rd2 d2p d2n 2k",
         "xbuf outp outn clkp clkn ib_buf vdda 0 outbuf",
         "rconv clkp clkn 100",

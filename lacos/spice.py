@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from contextlib import nullcontext
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -11,6 +12,13 @@ import numpy as np
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
                      r"unable to open|could not find a valid modelname|^too (few|many) parameters", re.I | re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+CROSSINGS = Path(__file__).resolve().parents[1] / "crossings" / "crossings.toml"
+# The kit's corner sections in a header's .lib lines: the library's file and the key of crossings.toml for each
+SECTIONS = {"cornerMOSlv.lib": ("mos", "process"), "cornerMOShv.lib": ("mos", "process"),
+            "cornerDIO.lib": ("dio", "process"), "cornerRES.lib": ("res", "res"), "cornerCAP.lib": ("cap", "cap"),
+            "cornerHBT.lib": ("hbt", "hbt")}
+LIBRARY = re.compile(r"^(\.lib\s+\S*?(cornerMOSlv|cornerMOShv|cornerDIO|cornerRES|cornerCAP|cornerHBT)\.lib\s+)"
+                     r"([a-z]+)_([a-z]+)(_mismatch)?\s*$", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -58,6 +66,50 @@ class Corner:
         if init.exists():
             shutil.copy(init, folder / init.name)
         return replace(self, folder=folder)
+
+    def crossing(self, name):
+        """The same sample at one of the crossings of crossings/crossings.toml, in a folder of its own inside this
+        one: its own header holds the crossing's MOS, resistor, capacitor, HBT and diode corners, temperature and
+        supplies, with this sample's seed and mismatch."""
+        found = [entry for entry in tomllib.loads(CROSSINGS.read_text())["corner"] if entry["name"] == name]
+        if len(found) != 1:
+            raise SimulationError(f"{CROSSINGS} holds {len(found)} crossings named {name}")
+        entry = found[0]
+        vdda = entry.get("params", {}).get("vdda")
+        if vdda is None:
+            raise SimulationError(f"crossing {name} sets no vdda")
+        lines, replaced = [], set()
+        for line in self.header.read_text().splitlines():
+            library = LIBRARY.match(line)
+            if library:
+                prefix, kind = SECTIONS[library[2] + ".lib"]
+                if library[3].lower() != prefix:
+                    raise SimulationError(f"{self.header}: {line} is not a {prefix} section")
+                line = f"{library[1]}{prefix}_{entry[kind]}{library[5] or ''}"
+                replaced.add(library[2])
+            elif line.startswith(".temp"):
+                line, _ = f".temp {entry['temp']}", replaced.add("temp")
+            elif line.startswith(".param vdd="):
+                line, _ = f".param vdd={entry['vdd']}", replaced.add("vdd")
+            elif line.startswith(".param vdda="):
+                line, _ = f".param vdda={vdda}", replaced.add("vdda")
+            lines.append(line)
+        need = {name[:-4] for name in SECTIONS} | {"temp", "vdd", "vdda"}
+        if missing := need - replaced:
+            raise SimulationError(f"{self.header} sets no {', '.join(sorted(missing))}; the crossing cannot stand")
+        folder = self.subfolder(name).folder
+        header = folder / "header.spice"
+        header.write_text("\n".join([f"* crossing {name}, from {self.header}", *lines]) + "\n")
+        return replace(self, name=name, process=entry["process"], vdd=float(entry["vdd"]), vdda=float(vdda),
+                       temp=float(entry["temp"]), folder=folder, header=header)
+
+    def cases(self, assigned):
+        """The crossings of assigned ({sign-off corner: [crossing, ...]}) that this run carries: those of this
+        corner whose temperature is this run's, so that a bench that runs at two temperatures runs each case once."""
+        entries = {entry["name"]: entry for entry in tomllib.loads(CROSSINGS.read_text())["corner"]}
+        if unknown := [name for names in assigned.values() for name in names if name not in entries]:
+            raise SimulationError(f"no crossing {', '.join(unknown)} in {CROSSINGS}")
+        return [name for name in assigned.get(self.name, []) if float(entries[name]["temp"]) == self.temp]
 
     def deck(self, title, body):
         """A whole deck: title, the corner's models and parameters, the cells, then the body."""

@@ -55,6 +55,88 @@ def test_subfolder_takes_the_spiceinit_along(tmp_path):
     assert (inner.name, inner.vdd, inner.header) == ("tt", 1.2, tmp_path / "header.spice")
 
 
+SLOW_HEADER = """* slow sample 3
+.lib /kit/models/cornerMOSlv.lib mos_ss_mismatch
+.lib /kit/models/cornerMOShv.lib mos_ss_mismatch
+.lib /kit/models/cornerRES.lib res_wcs_mismatch
+.lib /kit/models/cornerCAP.lib cap_wcs_mismatch
+.lib /kit/models/cornerHBT.lib hbt_wcs_mismatch
+.lib /kit/models/cornerDIO.lib dio_ss
+.option seed=3
+.temp 125
+.param vdd=1.14
+.param vdda=1.425
+"""
+
+CROSSINGS = """[[corner]]
+name = "ss_bcs"
+process = "ss"
+vdd = 1.14
+temp = 125
+res = "bcs"
+cap = "bcs"
+hbt = "wcs"
+params = {vdda = 1.425}
+
+[[corner]]
+name = "cold_split"
+process = "tt"
+vdd = 1.14
+temp = -40
+res = "typ"
+cap = "typ"
+hbt = "typ"
+params = {vdda = 1.575}
+"""
+
+
+def slow_corner(folder, monkeypatch, header=SLOW_HEADER):
+    (folder / "crossings.toml").write_text(CROSSINGS)
+    monkeypatch.setattr(spice, "CROSSINGS", folder / "crossings.toml")
+    (folder / "header.spice").write_text(header)
+    return spice.Corner("slow", "ss", 1.14, 1.425, 125.0, "3", folder, folder / "header.spice", folder / "cells.spice")
+
+
+def test_crossing_swaps_the_sections_temperature_and_supplies(tmp_path, monkeypatch):
+    crossing = slow_corner(tmp_path, monkeypatch).crossing("cold_split")
+    lines = crossing.header.read_text().splitlines()
+    assert ".lib /kit/models/cornerMOSlv.lib mos_tt_mismatch" in lines
+    assert ".lib /kit/models/cornerRES.lib res_typ_mismatch" in lines
+    assert ".lib /kit/models/cornerHBT.lib hbt_typ_mismatch" in lines
+    assert ".lib /kit/models/cornerDIO.lib dio_tt" in lines
+    assert [".temp -40", ".param vdd=1.14", ".param vdda=1.575"] == [line for line in lines if line.startswith((".temp", ".param"))]
+    assert ".option seed=3" in lines
+    assert (crossing.name, crossing.process, crossing.vdda, crossing.temp) == ("cold_split", "tt", 1.575, -40.0)
+    assert crossing.folder == tmp_path / "cold_split" and crossing.netlist == tmp_path / "cells.spice"
+
+
+def test_crossing_of_a_sample_without_mismatch(tmp_path, monkeypatch):
+    header = SLOW_HEADER.replace("_mismatch", "")
+    crossing = slow_corner(tmp_path, monkeypatch, header).crossing("ss_bcs")
+    assert ".lib /kit/models/cornerCAP.lib cap_bcs" in crossing.header.read_text().splitlines()
+
+
+@pytest.mark.parametrize("drop", [".temp 125", ".param vdda=1.425", ".lib /kit/models/cornerHBT.lib hbt_wcs_mismatch"])
+def test_crossing_refuses_a_header_that_misses_a_setting(tmp_path, monkeypatch, drop):
+    header = SLOW_HEADER.replace(drop + "\n", "")
+    with pytest.raises(spice.SimulationError):
+        slow_corner(tmp_path, monkeypatch, header).crossing("ss_bcs")
+
+
+def test_crossing_refuses_an_unknown_name(tmp_path, monkeypatch):
+    with pytest.raises(spice.SimulationError):
+        slow_corner(tmp_path, monkeypatch).crossing("nowhere")
+
+
+def test_cases_are_those_of_this_corner_at_this_temperature(tmp_path, monkeypatch):
+    corner = slow_corner(tmp_path, monkeypatch)
+    assert corner.cases({"slow": ["ss_bcs", "cold_split"], "fast": ["cold_split"]}) == ["ss_bcs"]
+    assert dataclasses.replace(corner, temp=-40.0).cases({"slow": ["ss_bcs", "cold_split"]}) == ["cold_split"]
+    assert dataclasses.replace(corner, name="tt").cases({"slow": ["ss_bcs"]}) == []
+    with pytest.raises(spice.SimulationError):
+        corner.cases({"slow": ["nowhere"]})
+
+
 def test_subfolder_without_a_spiceinit(tmp_path):
     inner = corner_in(tmp_path).subfolder("twin")
     assert inner.folder.is_dir() and not (inner.folder / ".spiceinit").exists()

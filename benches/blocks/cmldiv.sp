@@ -17,7 +17,7 @@ ib1 vdda ib1 dc 100u
 ib2 vdda ib2 dc 100u
 ib3 vdda ib3 dc 100u
 xd1 inp inn o1p o1n ib1 vdda 0 cmldiv ntail=25 nx=2 lload=1.35u cside=10u wsw=0.8u lshift=15u
-xd2 o1p o1n o2p o2n ib2 vdda 0 cmldiv ntail=6 nx=1 lload=6.5u cside=20u wsw=6u lshift=6u
+xd2 o1p o1n o2p o2n ib2 vdda 0 cmldiv ntail=4 nx=1 lload=16u cside=20u wsw=6u lshift=6u
 xd3 o2p o2n o3p o3n ib3 vdda 0 cmldiv ntail=2 nx=1 lload=19.8u cside=12u wsw=6u lshift=6u
 
 * LOAD

@@ -52,6 +52,20 @@ Stage 2 followed its 8 GHz clock or ran free near 20 GHz instead of dividing. It
 
 We scaled the currents down stage by stage instead (0.6 mA a latch in stage 2 and 0.2 mA in stage 3), so each stage's switch gates are a light load on the stage before it. The cascade then divides at every corner and at slow and cold, and the dividers draw 5.8 mA in all.
 
+### Second stage ran free at ss, 125 C with bcs passives
+
+At ss, 1.14/1.425 V, 125 C with bcs resistors and capacitors and wcs HBTs, the second stage ran at 6.2 to
+7.8 GHz instead of 4 GHz, so the chain gave no feedback edge (divider bench, `make crossings` at commit
+0746863, schematic). With 600 uA tails into 420 ohm the stage free-ran at 8.1 to 14.3 GHz with no input, two to
+three times its 4 GHz output, and needed more than 0.18 Vppd of clock to divide at 8 GHz. The first stage gives
+it only 0.23 Vppd at that crossing, against 0.30 at tt.
+
+The tails are now 400 uA into 1.0 kohm (ntail=4, lload=16u). The stage free-runs at 4.3 to 7.8 GHz, near its
+output rate, where a divider needs the least clock, and divides 0.13 Vppd at 8 GHz at ss, tt and ff with either
+passive corner (hand-run stage deck, 6 to 10 GHz in, schematic). The lower tail also loads the first stage less,
+which now gives 0.24 Vppd at that crossing. The chain counts 32 at the three corners and the six crossings, at
+-40 and 125 C (divider bench, schematic), and draws 0.4 mA less.
+
 ### Coupling bias settled slowly
 
 With 10 k clock bias resistors the last stage drifted by 30 ps a period for the first 2 ns. The feed resistors are now 5 k, and the bench measures from 1.5 ns.
