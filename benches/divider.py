@@ -19,9 +19,10 @@ STOP = SETTLED + (FEEDBACK_CYCLES + 1.1) * RATIO / FREQUENCY
 # The oscillator swings about 0.8 Vppd at slow and 1.6 Vppd at fast with every load on it. Typical takes the
 # 1.0 Vppd of the block decks.
 SWING_VPPD = {"ss": 0.8, "tt": 1.0, "ff": 1.6}
-# Crossings that this bench runs beside its sign-off corner (crossings/crossings.toml): at ss, 125 C with bcs
-# passives the second stage once ran free at 8.6 GHz.
+# Crossings that this bench runs beside its sign-off corner (crossings/crossings.toml), in its 125 C run: at ss,
+# 125 C with bcs passives the second stage once ran free at 8.6 GHz.
 CROSSINGS = {"slow": ["ss_bcs"]}
+CARRIED_AT = 125.0
 
 
 def body(corner):
@@ -93,7 +94,7 @@ def main():
     for name, value in figures(corner).items():
         print(f"{name} = {value}")
     # Each crossing case prints the count of the chain with the crossing's corners, temperature and supplies
-    for crossing in corner.cases(CROSSINGS):
+    for crossing in corner.cases(CROSSINGS, CARRIED_AT):
         found = figures(corner.crossing(crossing))
         print(f"fb_ratio_{crossing} = {found['fb_ratio']}")
         print(f"stage3_vppd_{crossing} = {found['stage3_vppd']}")

@@ -103,13 +103,16 @@ class Corner:
         return replace(self, name=name, process=entry["process"], vdd=float(entry["vdd"]), vdda=float(vdda),
                        temp=float(entry["temp"]), folder=folder, header=header)
 
-    def cases(self, assigned):
+    def cases(self, assigned, carried_at=None):
         """The crossings of assigned ({sign-off corner: [crossing, ...]}) that this run carries: those of this
-        corner whose temperature is this run's, so that a bench that runs at two temperatures runs each case once."""
-        entries = {entry["name"]: entry for entry in tomllib.loads(CROSSINGS.read_text())["corner"]}
-        if unknown := [name for names in assigned.values() for name in names if name not in entries]:
+        corner. A bench that signoff runs at more than one temperature names the one whose run carries them, so
+        that each case runs once."""
+        names = {entry["name"] for entry in tomllib.loads(CROSSINGS.read_text())["corner"]}
+        if unknown := [name for cases in assigned.values() for name in cases if name not in names]:
             raise SimulationError(f"no crossing {', '.join(unknown)} in {CROSSINGS}")
-        return [name for name in assigned.get(self.name, []) if float(entries[name]["temp"]) == self.temp]
+        if carried_at is not None and self.temp != carried_at:
+            return []
+        return list(assigned.get(self.name, []))
 
     def deck(self, title, body):
         """A whole deck: title, the corner's models and parameters, the cells, then the body."""

@@ -128,13 +128,18 @@ def test_crossing_refuses_an_unknown_name(tmp_path, monkeypatch):
         slow_corner(tmp_path, monkeypatch).crossing("nowhere")
 
 
-def test_cases_are_those_of_this_corner_at_this_temperature(tmp_path, monkeypatch):
+def test_cases_are_those_of_this_corner(tmp_path, monkeypatch):
     corner = slow_corner(tmp_path, monkeypatch)
-    assert corner.cases({"slow": ["ss_bcs", "cold_split"], "fast": ["cold_split"]}) == ["ss_bcs"]
-    assert dataclasses.replace(corner, temp=-40.0).cases({"slow": ["ss_bcs", "cold_split"]}) == ["cold_split"]
+    assert corner.cases({"slow": ["ss_bcs", "cold_split"], "fast": ["cold_split"]}) == ["ss_bcs", "cold_split"]
     assert dataclasses.replace(corner, name="tt").cases({"slow": ["ss_bcs"]}) == []
     with pytest.raises(spice.SimulationError):
         corner.cases({"slow": ["nowhere"]})
+
+
+def test_cases_run_once_in_a_bench_at_two_temperatures(tmp_path, monkeypatch):
+    corner = slow_corner(tmp_path, monkeypatch)
+    assert corner.cases({"slow": ["ss_bcs", "cold_split"]}, carried_at=125) == ["ss_bcs", "cold_split"]
+    assert dataclasses.replace(corner, temp=-40.0).cases({"slow": ["ss_bcs"]}, carried_at=125) == []
 
 
 def test_subfolder_without_a_spiceinit(tmp_path):
