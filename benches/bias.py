@@ -9,8 +9,8 @@ from lacos.spice import Corner, SimulationError, values  # noqa: E402
 
 NOMINAL = {"vlo": 0.40, "vlo_inner": 0.50, "vhi_inner": 0.70, "vhi": 0.80, "vmid": 0.60}
 # Crossings that this bench runs beside its sign-off corner (crossings/crossings.toml), each in the run at its own
-# temperature: at ff with bcs HBTs, 1.14/1.425 V and 125 C the taps once fell 2.8% below their nominals, and at ff
-# with wcs passives and -40 C vhi fell 2.0% below.
+# temperature: at ff with bcs HBTs, 1.14/1.425 V and 125 C the taps fall 2.8% below their nominals in one sample of
+# eight, and at ff with wcs passives vhi falls 2.0% below, though at 125 C rather than the crossing's -40 C.
 CROSSINGS = {125.0: {"fast": ["fast_hot_low"]}, -40.0: {"fast": ["ff_wcs"]}}
 
 

@@ -428,6 +428,69 @@ cross (ss with HBT bcs at 1.14 V of vdd, ff with HBT wcs at 1.26 V and 125 C), i
 conditions. All figures here are
 from operating points of the schematic.
 
+### Taps and vmid at the fast crossings (open)
+At ff with bcs passives and HBTs, 1.14/1.425 V and 125 C (fast_hot_low) the taps reach -2.78% and vmid
+-2.57% in one of 8 mismatch samples, and at ff with wcs passives, 1.26/1.575 V and 125 C (ff_wcs) vhi reaches
+-2.01% (`signoff sim crossings/crossings.toml bias --corner CROSSING --samples 8`, schematic). Both misses are
+in the same sample. Without mismatch the taps sit at -1.15% at fast_hot_low and 125 C against -0.22% at fast
+and 125 C, and the 8 samples spread them by 0.66% (sigma). Hand runs of the bias bench's operating point with
+the kit's mismatch switched off on all but one group (24 samples at fast_hot_low and 125 C) split the spread
+into 0.48% from the core transistors, 0.21% from the MOS devices (0.13% the amplifier pair) and 0.13% from the
+resistors.
+
+The systematic part is the core amplifier. Its 60/6 um input pair has an output conductance near a fiftieth
+of its gm in this kit, and its output (the core gate, one core Vsg below vdda) sits 0.10 to 0.22 V below its
+mirror diode. That leaves 1.8 to 6.5 mV of input offset, which moves with vdda, the MOS corner and
+temperature. Each mV of offset is about 0.75% on the taps, and at vdda = 1.425 V, ff and 125 C the offset is
+1.2 mV larger than at 1.575 V. The 2/4 um tail device also runs out of drain voltage at 125 C and loses up to
+40% of its current. The vmid buffer does the same on its own scale. Its 1 um pair sees its mirror diode at vdd
+less one Vsg against vmid at 0.6 V, which gives -5 to +9 mV of offset over the corners and crossings.
+
+The fix that was tried in three attempts:
+- The amplifier tail takes two core units through a copy of the core gate beside the start-up resistor,
+  through a 16/4 um mirror, and the loads are 14/8 um, at the core PMOS's current density. The gate and
+  amp_load then sit within 50 mV of each other everywhere, and the offset is 0 to 1.5 mV.
+- More core transistors, with the ten-emitter side larger, for a larger PTAT voltage over more instances.
+- A 2 um wide ladder, which halves its resistors' spread.
+- NMOS cascodes on the vmid buffer's input pair with their gates on vhi, which brings its offset to -2.5 to
+  +3 mV.
+
+The PTAT resistor, the Vbe dividers and the ladder were set again each time to hold ib_vco at 100.5 uA at tt
+and 27 C (100.3 before) and to centre the taps over the three corners and six crossings at -40 and 125 C.
+Without mismatch the taps then spread from -0.8% to +0.8% at those points, and most of that is the HBT corner
+(bcs against wcs), which no untrimmed bandgap removes. The outputs moved by 0.1 to 0.45%.
+
+| Attempt | Core transistors | Tap sigma, fast_hot_low, 125 C | Bias bench, 8 samples | Window bench, 8 samples |
+|---|---|---|---|---|
+| 1 | 32 single against 64 ten-emitter (Vt ln 160) | 0.32% | at most 0.69% at fast, 1.03% at fast_hot_low, 1.02% at ff_wcs | tt: 2 runs stop |
+| 2 | 16 single against 64 ten-emitter (Vt ln 320) | 0.39% | every row met at tt, slow, fast and the six crossings, worst 1.47% (ff_wcs, 125 C) | tt and slow run, fast: 2 runs stop |
+| 3 | 16 single against 32 ten-emitter (Vt ln 160) | not run | not run | fast: 2 runs stop |
+
+Every stop is a time step too small at an HBT of the block (an x core transistor or the ib_vco consumer
+diode) partway along the window bench's ramp. The block as it stands runs all 8 samples at fast. A larger
+compensation capacitor (28 um square) on attempt 2 stopped 4 samples at fast, so the stop is not a ringing
+core loop. The window bench's solver tolerance is where the earlier stops of this kind were cured, and that
+bench was not changed here. Since attempt 2 meets every bias row but costs two window runs at fast, the block
+was left as it was, and the bias bench carries both crossings as rows (bias_ladder_worst_fast_hot_low, open at
+2.78%, and bias_ladder_worst_ff_wcs, met at 1.19% at -40 C).
+
+Attempt 2 gave these worst errors (`signoff sim`, schematic, bias bench, 8 samples at -40 and 125 C):
+
+| Run | Taps before (%) | Taps, attempt 2 (%) | vmid before (%) | vmid, attempt 2 (%) |
+|---|---|---|---|---|
+| tt | -1.42 to +0.92 | -0.58 to +0.26 | -1.15 to +0.69 | -0.56 to +0.63 |
+| slow and slow_cold | -1.09 to +1.24 | -0.27 to +0.74 | -1.71 to +0.11 | -0.36 to +0.73 |
+| fast | -1.90 to +0.55 | -0.93 to 0.00 | -0.75 to +1.10 | -0.62 to +0.60 |
+| fast_hot_low | -2.78 to +0.08 | -1.24 to -0.11 | -2.57 to -0.33 | -1.04 to +0.05 |
+| ff_wcs | -2.01 to +0.35 | -1.47 to -0.41 | -0.68 to +1.19 | -1.02 to +0.09 |
+| ss_bcs | | +0.09 to +1.07 | | -0.07 to +0.89 |
+| core_high_analog_low | | -0.72 to +0.10 | | -0.56 to +0.58 |
+| core_low_analog_high | | -0.54 to +0.38 | | -0.58 to +0.49 |
+
+Load size alone (4/8 um loads on the resistor tail) or a one-unit copy in the tail was tried first and left
+the taps' spread over the corners and crossings at 1.74% and 1.48% without mismatch, against 1.78%, because
+the tail device was starved at 125 C.
+
 ## Jitter estimate
 
 ### Pushing read from the bias input came out near zero
