@@ -330,6 +330,60 @@ the shared tail biases alone did not help (3 of 8 still failed). The n-well is n
 and their diode are 16 by 2 um so that the 0.50 V comparator's tail keeps 0.1 V at the slow-and-cold crossing.
 No sample has failed since, in 40 runs at tt, slow, fast and slow at -40 C.
 
+### Transient stopped at a comparator flip at -40 C (open)
+The window bench still stops with "timestep too small" in 2 of 8 mismatch samples at the slow-and-cold crossing
+(samples 1 and 5), in 1 of 8 at ff with wcs passives (sample 5) and in 1 of 8 at tt with the core supply low and
+the analog supply high (sample 6). All three crossings are at -40 C. The other three crossings and tt, slow and
+fast run all 8 samples and meet every window row (window bench with 8 samples at commit d3fa416, schematic
+window and bias block, extracted filter).
+
+Each stop falls on the first step of a comparator's flip, with trap at steps of up to 1 us.
+
+| Crossing | Sample | Time | vctrl | Comparator |
+|---|---|---|---|---|
+| slow_cold | 1 | 3.797 ms | 0.394 V, falling | 0.40 V |
+| slow_cold | 5 | 0.424 ms | 0.410 V, rising | 0.40 V |
+| ff_wcs | 5 | 1.732 ms | 0.802 V, rising | 0.80 V |
+| core_low_analog_high | 6 | 3.805 ms | 0.391 V, falling | 0.40 V |
+
+We read it as the solver and not the circuit. The failing decks were rerun by hand with one setting changed at a
+time.
+- The flip itself is bounded. With a 0.1 us maximum step the 0.40 V comparator's output rises from 10 to 90% in
+  about 150 ns, the flip kicks the ladder taps by 0.35 mV, and the bias core's nodes move by less than 10 uV.
+- Every node of the comparators has device capacitance. With 10 fF more on each comparator and driver node, 2 of 32
+  slow-and-cold runs still stopped.
+- The stop moves with the step grid, not with the device draws. On the 8 slow-and-cold samples trap stopped samples
+  1 and 5 at a 1 us maximum step, sample 3 at 0.9 us, samples 3 and 7 at 0.8 us, and none at 0.7 or 1.2 us (5 of 40
+  runs). The four failing samples run through with the same models without mismatch.
+- The step that crosses the flip is far longer than the comparator's regeneration time (of the order of 1 ns by
+  hand estimate), so its static solution ends inside the step and Newton diverges. With ngspice's debug output the
+  iterate turns NaN, and every resistor of the bias block reports a voltage beyond its model's vmax. No retry
+  recovers from it down to the 1e-17 s minimum step. The node that the log names (vhi, xbias.gate, xbias.core_x or
+  an HBT of the core) is only the first one in the node order.
+- The HBTs' self-heating is not the cause. With selft=0 on every HBT, 1 of 24 slow-and-cold runs still stopped.
+- Trap also rings from step to step after each flip. At 1 us steps the input of the below_inner driver alternates
+  by 2.4 mV, and at 0.1 us steps the 0.40 V comparator's output alternates between 1.132 and 1.147 V on the 1.14 V
+  supply. Gear does not ring.
+
+We tried three mends in the bench's simulation settings, each first on the known failing runs. These are the four
+crossing samples, the two sign-off samples that stopped with gear and three slow-and-cold runs at 0.8 and 0.9 us
+steps. Gear, which ran the crossing samples through, was also run as the window bench at tt, slow and fast with 8
+samples.
+1. Gear integration ran the four failing crossing samples through, but stopped 2 of the 24 sign-off samples in the
+   same way (tt sample 8 at 0.744 ms, fast sample 8 at 2.811 ms), where trap runs all 24. The trip points moved by
+   up to 0.33 mV.
+2. Tighter step control did not help. With trtol=1 slow-and-cold sample 5 still stopped with trap, and tt sample 8
+   with gear. A 0.25 us maximum step cost 19 CPU seconds a sample against 7 and still stopped slow-and-cold sample
+   3 at 3.800 ms. The voltage-based truncation (newtrunc) changed nothing.
+3. Newton and the linear solver did not help either. With itl4=500 the first stop was passed, but 2 of 6 runs
+   stopped at a later flip, and with itl4=5000, 4 of 10 did after 34 CPU seconds each. KLU ran the 9 known failing
+   runs through, yet on the 8 slow-and-cold samples at four step grids it stopped 4 of 32 runs against 5 of 32 with
+   the default solver. With pivtol=1e-10, 3 of 9 stopped.
+
+Each setting only moves the stop to other samples and grids. The bench stays on trap, which ran all 24 sign-off
+samples in the CI run at commit 85c70ae and again at commit d3fa416. The case stays in signoff/pending, and no
+crossing row is added to CI while one sample in eight can stop.
+
 ## Bias window ladder
 
 ### Taps drifted with vdd, temperature and the start-up leak
