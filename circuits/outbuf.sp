@@ -11,10 +11,10 @@ xrbp vbb bp vss rppd w=0.5u l=10u b=0                          ; 5 k
 xrbn vbb bn vss rppd w=0.5u l=10u b=0
 
 * INPUT COUPLING
-* The coupling caps are kept small because the tank sees them. About 25 fF a side
+* The coupling caps are kept small because the tank sees them. About 26 fF a side
 * still switches the pair, since the peaking coil gives the stage its gain.
-xccp inp bp cap_cmim w=4.1u l=4.1u                           ; 25 fF, the most that keeps vbc under 0.3 V at fast
-xccn inn bn cap_cmim w=4.1u l=4.1u
+xccp inp bp cap_cmim w=4.2u l=4.2u                           ; 26 fF: 0.6 Vppd at ss with bcs caps, vbc 0.27 V at fast
+xccn inn bn cap_cmim w=4.2u l=4.2u
 cbpp bp vss 3f                                                 ; bottom plate and wire
 cbpn bn vss 3f
 

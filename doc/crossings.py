@@ -13,6 +13,14 @@ def crossings():
     return [corner["name"] for corner in tomllib.loads((ROOT / CONFIG).read_text())["corner"]]
 
 
+def case_rows():
+    """The descriptions of the rows that hold one crossing's case beside a sign-off corner (figure BENCH.NAME_CROSSING).
+    Each is the same case as that crossing's column, so the table leaves them out."""
+    names = crossings()
+    return {spec["about"] for spec in tomllib.loads((ROOT / "signoff/lacos.toml").read_text()).get("spec", [])
+            if any(spec["figure"].endswith(f"_{name}") for name in names)}
+
+
 def benches():
     present = {bench["name"] for bench in tomllib.loads((ROOT / "signoff/lacos.toml").read_text())["bench"]}
     return [name for name in BENCHES if name in present]
@@ -85,7 +93,9 @@ def main():
     cores = int(sys.argv[1]) if len(sys.argv) > 1 else 8
     names = benches()
     made_at = commit()
-    tables = {crossing: read_table(run(crossing, names, cores)) for crossing in crossings()}
+    cases = case_rows()
+    tables = {crossing: {row: cell for row, cell in read_table(run(crossing, names, cores)).items() if row not in cases}
+              for crossing in crossings()}
     text, missing = document(names, tables, f"signoff sim {CONFIG} {' '.join(names)} --corner CROSSING", made_at)
     missing += sum(1 for table in tables.values() for cell in table.values() if not cell["Worst"])
     (ROOT / "doc/crossings.md").write_text(text)

@@ -11,7 +11,8 @@ import numpy as np
 
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
                      r"unable to open|could not find a valid modelname|^too (few|many) parameters", re.I | re.M)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+# A name = number line, or a measure's result with its at= or from= to= after it
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s+(?:at|from|to)=\s*[-+0-9.eE]+)*\s*$", re.M)
 CROSSINGS = Path(__file__).resolve().parents[1] / "crossings" / "crossings.toml"
 # The kit's corner sections in a header's .lib lines: the library's file and the key of crossings.toml for each
 SECTIONS = {"cornerMOSlv.lib": ("mos", "process"), "cornerMOShv.lib": ("mos", "process"),

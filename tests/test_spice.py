@@ -36,6 +36,13 @@ def test_values_reads_name_number_lines():
     assert spice.values(log) == {"x": 1.0, "freq_ghz": 15.75, "skew": -2e-11}
 
 
+def test_values_reads_a_measure_with_its_window():
+    log = ("tail_v              =  4.124002e-01 at=  2.879530e-09\n"
+           "swing_vppd          =  9.090150e-01 from=  2.000000e-09 to=  3.000000e-09\n"
+           "late = 2e-9 after= 3e-9\n")
+    assert spice.values(log) == {"tail_v": 0.4124002, "swing_vppd": 0.909015}
+
+
 def test_corner_needs_signoff(monkeypatch):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER"):
         monkeypatch.delenv(name, raising=False)

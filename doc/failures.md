@@ -95,6 +95,17 @@ base-collector junction reached 0.331 V forward at fast (outbuf deck, sign-off r
 are now 25 fF (4.1 um square). At fast the junction peaks at 0.264 V, and at slow and 125 C the swing is still
 0.646 Vppd.
 
+### Output buffer swing at ss with bcs passives
+
+At ss, 1.14/1.425 V and 125 C with bcs resistors and capacitors and wcs HBTs, the swing was 0.598 Vppd against
+0.6 (outbuf deck, `make crossings` at commit 0746863, schematic). The bcs corner takes about 10% off the 25 fF
+coupling caps, so the pair gets less of the oscillator's 0.98 Vppd. A tail of 124 or 128 fingers in place of 120
+gave 0.603 and 0.607 Vppd there but lowered the tail to 0.224 and 0.216 V at slow and 125 C, since the larger base
+current drops more across the 5 kohm base feeds. The caps are now 4.2 um square (26 fF). The swing is 0.616 Vppd
+at that crossing, the tail keeps 0.233 V at slow and 125 C, and the base-collector junction peaks at 0.274 V at
+fast and -40 C against 0.3 (outbuf bench at the three corners and six crossings, schematic). The oscillator sees
+1.2 fF more a side.
+
 ## Pump, filter and bias failures
 
 ### Pump currents near zero
