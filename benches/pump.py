@@ -12,6 +12,9 @@ from lacos.spice import Corner, SimulationError, table  # noqa: E402
 
 LOW, HIGH, STEP = 0.35, 0.85, 0.01
 REFERENCE = 17.5e-6  # half of the nominal 35 uA pump current
+# Crossings that this bench runs beside its sign-off corner (crossings/crossings.toml): ff with wcs passives is
+# the pump's most extreme crossing, where the schematic pump once collapsed.
+CROSSINGS = {"fast": ["ff_wcs"]}
 
 
 def references(alone):
@@ -39,12 +42,9 @@ def body(corner, alone=False):
         ".endc"])
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--alone", action="store_true", help="the pump without the bias block")
-    args = parser.parse_args()
-    corner = Corner.from_environment()
-    corner.run("pump", "pump currents over the window", body(corner, args.alone))
+def figures(corner, alone):
+    """The worst mismatch over the window, the mean currents and where the worst lies."""
+    corner.run("pump", "pump currents over the window", body(corner, alone))
     up = table(corner.folder / "pump_up.dat")
     down = table(corner.folder / "pump_down.dat")
     vctrl = up["v-sweep"]
@@ -55,14 +55,23 @@ def main():
     if np.any(source <= 0) or np.any(sink <= 0):
         raise measure.MeasureError("up must source and down must sink current over the whole window")
     mismatch = measure.mismatch_pct(source, sink)
+    return {"mismatch_pct": f"{measure.worst(mismatch):.3f}", "iup_ua": f"{np.mean(source) * 1e6:.2f}",
+            "idn_ua": f"{np.mean(sink) * 1e6:.2f}", "mismatch_at_ctrl_v": f"{vctrl[np.argmax(mismatch)]:.3f}"}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--alone", action="store_true", help="the pump without the bias block")
+    args = parser.parse_args()
+    corner = Corner.from_environment()
 
     # FIGURES (schematic, pump bench)
-    print(f"mismatch_pct = {measure.worst(mismatch):.3f}")
-    print(f"iup_ua = {np.mean(source) * 1e6:.2f}")
-    print(f"idn_ua = {np.mean(sink) * 1e6:.2f}")
-    print(f"mismatch_at_ctrl_v = {vctrl[np.argmax(mismatch)]:.3f}")
+    for name, value in figures(corner, args.alone).items():
+        print(f"{name} = {value}")
+    if not args.alone:
+        for crossing in corner.cases(CROSSINGS):
+            print(f"mismatch_pct_{crossing} = {figures(corner.crossing(crossing), False)['mismatch_pct']}")
     print(f"cpu_s = {corner.cpu_seconds():.1f}")
-
 
 if __name__ == "__main__":
     try:
