@@ -2,42 +2,60 @@
 * Junction areas are left at 0 so the model computes them from w and ng.
 * No reset is needed. A two-bit Johnson ring has four states and every one of them lies on the count
 * (q1 q0 = 00, 01, 11, 10), so the ring counts from whatever state it powers up in.
+* Both flip-flops are static, so a clock stopped at either level leaves the count where it was. s0 and s1 are
+* the state nodes (high for q0 and q1 high), which the loop bench sets with .ic.
+
+* CLOCK PHASES
+* Both phases are made inside the cell, so the flip-flops see their own sharp edges whatever the edge on clk.
+xmp_ckb ckb clk vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1    $ the only load on clk, sized for today's clock pin
+xmn_ckb ckb clk vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xmp_ck ck ckb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1    $ eight gates on each phase
+xmn_ck ck ckb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 
 * FIRST FLIP-FLOP
 * q0 takes the inverse of q1 at each rising clock edge.
-xmp1_0 n1_0 d0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1    $ stacked pair, 500 MHz leaves a whole low phase
-xmp2_0 a0 clk n1_0 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
-xmn1_0 a0 d0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1      $ has the whole clock-high phase
-xmp3_0 b0 clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1     $ precharge in 1 ns, small clock load
-xmn2_0 b0 a0 n2_0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1     $ stacked evaluate pair
-xmn3_0 n2_0 clk vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xmp4_0 s0 b0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1      $ rising state, balanced against the stack
-xmn4_0 s0 clk n3_0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1    $ stacked pull-down
-xmn5_0 n3_0 b0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xmn_tm0 sb1 ckb m0 vss sg13_lv_nmos w=0.4u l=0.13u ng=1     $ master input, open while clk is low
+xmp_tm0 sb1 ck m0 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmp_m0 mb0 m0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1     $ drives the slave input and its keeper
+xmn_m0 mb0 m0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xmp_km0 pkm0 mb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ master keeper, on while clk is high
+xmp_kcm0 m0 ckb pkm0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xmn_kcm0 m0 ck nkm0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmn_km0 nkm0 mb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmn_ts0 mb0 ck x0 vss sg13_lv_nmos w=0.4u l=0.13u ng=1     $ slave input, open while clk is high
+xmp_ts0 mb0 ckb x0 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmp_s0 s0 x0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1      $ state, always driven
+xmn_s0 s0 x0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xmp_ks0 pks0 s0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   $ slave keeper, on while clk is low
+xmp_kcs0 x0 ck pks0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xmn_kcs0 x0 ckb nks0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmn_ks0 nks0 s0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * SECOND FLIP-FLOP
-* q1 takes q0 at each rising clock edge, through the inverted state sb0.
-xmp1_1 n1_1 sb0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ sized as the first flip-flop
-xmp2_1 a1 clk n1_1 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
-xmn1_1 a1 sb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xmp3_1 b1 clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xmn2_1 b1 a1 n2_1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xmn3_1 n2_1 clk vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xmp4_1 s1 b1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
-xmn4_1 s1 clk n3_1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xmn5_1 n3_1 b1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+* q1 takes q0 at each rising clock edge, sized as the first.
+xmn_tm1 s0 ckb m1 vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xmp_tm1 s0 ck m1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmp_m1 mb1 m1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+xmn_m1 mb1 m1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xmp_km1 pkm1 mb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xmp_kcm1 m1 ckb pkm1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xmn_kcm1 m1 ck nkm1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmn_km1 nkm1 mb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmn_ts1 mb1 ck x1 vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xmp_ts1 mb1 ckb x1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmp_s1 s1 x1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+xmn_s1 s1 x1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xmp_ks1 pks1 s1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xmp_kcs1 x1 ck pks1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xmn_kcs1 x1 ckb nks1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmn_ks1 nks1 s1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * STATE INVERTERS
-xmp_sb0 sb0 s0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1     $ light load on the dynamic state node
+* sb1 also feeds the first flip-flop, which is the ring's one inversion.
+xmp_sb0 sb0 s0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 xmn_sb0 sb0 s0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 xmp_sb1 sb1 s1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 xmn_sb1 sb1 s1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-
-* RING RETURN
-* The return inverter is sized as the second flip-flop's input pair, so sb0 and sb1 carry equal loads and
-* the two outputs keep equal delays.
-xmp_d0 d0 sb1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
-xmn_d0 d0 sb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * OUTPUT BUFFERS
 xmp_q0 q0 sb0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ about 5 fF of cell inputs and 10 fF of wire
@@ -46,14 +64,17 @@ xmp_q1 q1 sb1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmn_q1 q1 sb1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * WIRE
-cw_a0 a0 vss 0.5f   $ wire
-cw_b0 b0 vss 0.5f   $ wire
-cw_s0 s0 vss 0.5f   $ wire
-cw_a1 a1 vss 0.5f   $ wire
-cw_b1 b1 vss 0.5f   $ wire
-cw_s1 s1 vss 0.5f   $ wire
-cw_sb0 sb0 vss 1f   $ wire
-cw_sb1 sb1 vss 1f   $ wire
-cw_d0 d0 vss 1f     $ wire
-cw_clk clk vss 2f   $ wire
+cw_m0 m0 vss 0.5f     $ wire
+cw_mb0 mb0 vss 0.5f   $ wire
+cw_x0 x0 vss 0.5f     $ wire
+cw_s0 s0 vss 1f       $ wire
+cw_m1 m1 vss 0.5f     $ wire
+cw_mb1 mb1 vss 0.5f   $ wire
+cw_x1 x1 vss 0.5f     $ wire
+cw_s1 s1 vss 0.5f     $ wire
+cw_sb0 sb0 vss 0.5f   $ wire
+cw_sb1 sb1 vss 1f     $ wire
+cw_ckb ckb vss 1f     $ wire
+cw_ck ck vss 2f       $ wire
+cw_clk clk vss 2f     $ wire
 .ends tspcdiv4
