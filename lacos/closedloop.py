@@ -25,9 +25,11 @@ POLL = 2.0  # seconds between reads of the twin's rawfile
 def top_level(vlock):
     """The analog top level into the converter's load, started with vctrl at vlock and the tank kicked.
 
-    The divide-by-4 rings get a starting state too. Their clocks rest near mid-supply at the operating point,
-    where a ring of half-on stages has no solution that the solver finds."""
-    rings = " ".join(f"v(xpll.{ring}.s0)=0 v(xpll.{ring}.s1)={{vdd}}" for ring in ("xref4", "xfb4"))
+    The divide-by-4 rings get a starting state too, q0 low and q1 high. A static ring has no single operating
+    point, and its clock may rest high, where each flip-flop's master latch holds the state, or low, where the
+    slave does, so both latches are set."""
+    rings = " ".join(f"v(xpll.{ring}.{latch}0)=0 v(xpll.{ring}.{latch}1)={{vdd}}"
+                     for ring in ("xref4", "xfb4") for latch in ("m", "s"))
     return "\n".join([
         "xpll ref_in b4 b3 b2 b1 b0 rst en preset outp outn clk_ref4 fb4 fbq above below above_inner below_inner "
         "mon_code5 mon_code4 mon_code3 mon_code2 mon_code1 mon_code0 early vdd vdda 0 lacos",

@@ -53,8 +53,8 @@ def input_loads(monitor=False):
     return [
         "cw_ref ref 0 7f", "cw_fb fb 0 7f",  # wire
         *([] if monitor else ["cmon_ref ref 0 6f", "cmon_fb fb 0 6f"]),  # 2/2 um of monitor input at 0.13 um
-        # The divide-by-4 clock gates (5.2 um at 0.13 um) stand as capacitance, since the rings cost a quarter
-        # of the run and need a starting state.
+        # The divide-by-4 clock inputs (an inverter of 2.4 and 1.2 um at 0.13 um, 8.9 to 9.5 fF with its wire)
+        # stand as capacitance, since the rings cost a quarter of the run and need a starting state.
         "cin_ref4 ref 0 8f", "cin_fb4 fb 0 8f"]
 
 

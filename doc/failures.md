@@ -186,7 +186,7 @@ Two attempts came first:
 With no input at all the operating point can land on the unstable balance of the hysteresis loop (ref 1.15 V at tt
 in a DC run of the receiver alone). Any disturbance resolves it, and the benches start from a running source.
 
-### One clk_ref4 edge at the fast and hot crossing (open)
+### One clk_ref4 edge at the fast and hot crossing
 
 At the fast-and-hot-at-low-supply crossing (ff, 1.14 V, 125 C, bcs passives) the refidle bench with 8 mismatch
 samples reads one clk_ref4 edge in every sample, after the stop low, 84.6 ns after the stop in sample 1 (`signoff
@@ -210,9 +210,40 @@ the evaluate pair discharges b0. A weak PMOS keeper on b from s (0.15 um wide) p
 precharge phase and left b1 and s1 at intermediate levels, so neither was kept. At slow and 125 C the divider held
 both levels for 1 us with its nodes drifting by under 0.1 V (hand run).
 
-Since ref's edge shape sets the PFD's zero of net charge, the hysteresis receiver and the divider were kept and the
-crossing is listed in signoff/pending. A static divider, or a keeper that holds a from the divider's own state, is
-the next attempt.
+Since ref's edge shape sets the PFD's zero of net charge, the hysteresis receiver was kept and the divider was
+rebuilt as a static ring. Each flip-flop is now a master and a slave latch, each a transmission gate into an
+inverter with a clocked inverter as its keeper, and two inverters inside the cell make both clock phases from clk.
+The cell has 44 devices in place of 28. The state nodes s0 and s1 keep their meaning (high for q0 and q1 high), and
+the outputs and their buffers are unchanged. A stopped clock at either level leaves one latch of each flip-flop
+transparent from a driven node and the other held by its keeper. No node is left floating.
+
+The refidle figures below are from the schematic with 8 mismatch samples, and the johnson figures from the schematic
+without mismatch (`signoff sim` of each bench at commit fbf6606). The duty before is from the last whole run at
+commit 85c70ae, and the power before from a johnson run at commit d3fa416.
+
+| Check | Before | Now |
+|---|---|---|
+| ref_idle_edges at tt, slow and fast | 0 | 0 |
+| ref_idle_edges at fast_hot_low | 1 in each sample | 0 |
+| ref_idle_edges at the other five crossings | 0 at slow_cold, ss_bcs and ff_wcs | 0 |
+| johnson_sequence at tt, slow and fast, -40 and 125 C | 0 | 0 |
+| johnson_duty at tt, slow and fast, -40 and 125 C (%) | 49.11 to 49.57 | 49.94 to 49.98 |
+| Divider power at 500 MHz, tt (uW) | 19.2 to 19.7 | 33.8 to 34.5 |
+| Load on clk at tt, slow and fast, rise and fall (fF) | 8.3 to 10.6 | 8.9 to 9.5 |
+| Delay from clk to q0 at tt (ps) | 198 | 247 |
+
+The load is the charge drawn from a source with 40 ps edges over one edge divided by vdd, with the cell's 2 fF of
+wire, and the delay runs from clk to q0 at vdd/2 (hand deck of both cells side by side, no mismatch). The old
+ring drew 10.2 fF on a rising clock and 8.6 fF on a falling one at tt. The new input inverter (2.4/1.2 um) draws
+9.2 fF on both, and the 8 fF that the offset and spur benches put on ref and fb for the divider still stands. The
+extra 50 ps of delay is common to both paths, and the logic sees fb4 against clk_ref4 as before. The johnson bench also
+reads 0 sequence errors and 49.94 to 49.98% at the six crossings (`signoff sim crossings/crossings.toml johnson`,
+no mismatch).
+
+A hand run of the refidle deck at fast_hot_low without mismatch, watched for 1 us after the stop, kept every state
+and latch node of the reference divider within 0.1 mV of its rail from 50 ns after each of the four stops. The
+refidle bench now runs this crossing beside the fast corner (row ref_idle_edges_fast_hot_low). Each sample took
+12.0 to 15.8 CPU seconds at tt, slow and each crossing, and 24.9 to 30.8 at fast with the crossing case.
 
 ## PFD and pump static offset
 
@@ -312,6 +343,11 @@ timestep too small, with or without a 10 Gohm shunt, while the same top level wi
 `signoff sim` deck each way). The reference ring's clock rests near mid-supply, and the solver finds no point
 for a ring of half-on stages. The transistor run now starts both rings from a state (.ic on s0 low and s1 high),
 and its operating point then converged at tt, slow and fast; .nodeset on the same nodes did not help.
+
+The static ring holds its state in the master latches while its clock is high, so an .ic on s0 and s1 alone was
+overridden. In a hand run of the top level at tt (schematic, 0.3 ns) with ref resting high, the reference ring
+started with s1 low and the feedback ring with s0 high. The .ic now also sets the master nodes m0 low and m1 high,
+and both rings then started and stayed at q1 high, q0 low. This was not run at slow or fast.
 
 ## Lock-window comparators
 
