@@ -2,12 +2,12 @@
 * Junction areas are left at 0 so the model computes them from w and ng.
 * No reset is needed. A two-bit Johnson ring has four states and every one of them lies on the count
 * (q1 q0 = 00, 01, 11, 10), so the ring counts from whatever state it powers up in.
-* Both flip-flops are static, so a clock stopped at either level leaves the count where it was. s0 and s1 are
-* the state nodes (high for q0 and q1 high), which the loop bench sets with .ic.
+* The flip-flops are static and hold the count with the clock stopped at either level. The loop bench sets the
+* master nodes (m0, m1) and the state nodes (s0, s1, high for q0 and q1 high) with .ic.
 
 * CLOCK PHASES
-* Both phases are made inside the cell, so the flip-flops see their own sharp edges whatever the edge on clk.
-xmp_ckb ckb clk vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1    $ the only load on clk, sized for today's clock pin
+* Both phases are made inside the cell, and the latches see sharp edges whatever the edge on clk.
+xmp_ckb ckb clk vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1    $ the only load on clk, 9 fF as the TSPC ring drew
 xmn_ckb ckb clk vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 xmp_ck ck ckb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1    $ eight gates on each phase
 xmn_ck ck ckb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
