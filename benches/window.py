@@ -24,6 +24,12 @@ HOLD, RAMP = 50e-6, 2e-3
 TURN = 1.5 * HOLD + RAMP
 STOP = 3 * HOLD + 2 * RAMP
 SOURCE_OHMS = 100e3
+# At 1 us steps the Newton iterate at a comparator's flip went to NaN in about one sample in ten at the cold
+# crossings, and no smaller step recovered from it. 0.1 us takes a flip in two or three steps.
+STEP = 0.1e-6
+# Crossings that this bench runs beside its sign-off corner (crossings/crossings.toml): the bench once stopped in
+# two of eight samples at the slow-and-cold crossing.
+CROSSINGS = {"slow": ["slow_cold"]}
 
 
 def references():
@@ -48,26 +54,26 @@ def body():
         # or two of 8 samples at fast. The core's smallest branch carries 0.25 uA.
         ".options abstol=1e-10",
         ".control", "set wr_singlescale", "set wr_vecnames",
-        f"tran 1u {STOP:.6g} 0 1u",
+        f"tran {STEP:.3g} {STOP:.6g} 0 {STEP:.3g}",
         "wrdata window.dat v(vctrl) " + " ".join(f"v({name})" for name in outputs + list(TAPS)) + " i(vvddw)",
         ".endc"])
 
 
-def main():
-    corner = Corner.from_environment()
+def figures(corner):
+    """Trip points, hysteresis and offsets of the four comparators, the kick on vctrl and the static power."""
     corner.run("window", "window comparators over a slow vctrl ramp", body())
     data = table(corner.folder / "window.dat")
     time, vctrl = data["time"], data["v(vctrl)"]
     if time[-1] < STOP * (1 - 1e-6) or vctrl.min() > LOW + 0.01 or vctrl.max() < HIGH - 0.01:
-        raise measure.MeasureError(f"the ramp stopped at {time[-1] * 1e6:.1f} us or did not reach "
+        raise measure.MeasureError(f"{corner.name}: the ramp stopped at {time[-1] * 1e6:.1f} us or did not reach "
                                    f"{LOW} and {HIGH} V")
 
-    figures, edges = {}, []
+    found, edges = {}, []
     for output, tap, sense, suffix in COMPARATORS:
         trips = measure.trip_points(time, vctrl, data[f"v({output})"], corner.vdd / 2, TURN, sense)
         reference = np.mean(np.interp(trips["times"], time, data[f"v({tap})"]))
-        figures[suffix] = trips
-        figures[suffix]["offset"] = trips["centre"] - reference
+        found[suffix] = trips
+        found[suffix]["offset"] = trips["centre"] - reference
         edges += list(trips["times"])
     kick = measure.kick(time, vctrl, edges, 2e-6, 20e-6)
 
@@ -77,20 +83,26 @@ def main():
     held = [(time > 0.5 * HOLD) & (time < HOLD), (time > TURN - 0.4 * HOLD) & (time < TURN + 0.4 * HOLD)]
     power = corner.vdd * max(float(np.mean(current[hold])) for hold in held)
 
-    # FIGURES (schematic, window bench)
-    print(f"trip_high_v = {figures['high']['assert']:.5f}")
-    print(f"trip_low_v = {figures['low']['assert']:.5f}")
-    print(f"trip_inner_high_v = {figures['inner_high']['assert']:.5f}")
-    print(f"trip_inner_low_v = {figures['inner_low']['assert']:.5f}")
-    for suffix in ("high", "low", "inner_high", "inner_low"):
-        print(f"hysteresis_{suffix}_mv = {figures[suffix]['hysteresis'] * 1e3:.3f}")
-    for suffix in ("high", "low", "inner_high", "inner_low"):
-        print(f"offset_{suffix}_mv = {figures[suffix]['offset'] * 1e3:.3f}")
-    print(f"hysteresis_least_mv = {min(trips['hysteresis'] for trips in figures.values()) * 1e3:.3f}")
-    print(f"kick_uv = {kick * 1e6:.2f}")
-    print(f"power_uw = {power * 1e6:.2f}")
-    print(f"cpu_s = {corner.cpu_seconds():.1f}")
+    suffixes = ("high", "low", "inner_high", "inner_low")
+    printed = {f"trip_{suffix}_v": f"{found[suffix]['assert']:.5f}" for suffix in suffixes}
+    printed |= {f"hysteresis_{suffix}_mv": f"{found[suffix]['hysteresis'] * 1e3:.3f}" for suffix in suffixes}
+    printed |= {f"offset_{suffix}_mv": f"{found[suffix]['offset'] * 1e3:.3f}" for suffix in suffixes}
+    printed["hysteresis_least_mv"] = f"{min(trips['hysteresis'] for trips in found.values()) * 1e3:.3f}"
+    printed["kick_uv"] = f"{kick * 1e6:.2f}"
+    printed["power_uw"] = f"{power * 1e6:.2f}"
+    return printed
 
+
+def main():
+    corner = Corner.from_environment()
+    # FIGURES (schematic, window bench)
+    for name, value in figures(corner).items():
+        print(f"{name} = {value}")
+    for crossing in corner.cases(CROSSINGS):
+        found = figures(corner.crossing(crossing))
+        for name in ("trip_inner_high_v", "trip_inner_low_v", "hysteresis_least_mv"):
+            print(f"{name}_{crossing} = {found[name]}")
+    print(f"cpu_s = {corner.cpu_seconds():.1f}")
 
 if __name__ == "__main__":
     try:

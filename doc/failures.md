@@ -427,9 +427,16 @@ samples.
    runs through, yet on the 8 slow-and-cold samples at four step grids it stopped 4 of 32 runs against 5 of 32 with
    the default solver. With pivtol=1e-10, 3 of 9 stopped.
 
-Each setting only moves the stop to other samples and grids. The bench stays on trap, which ran all 24 sign-off
-samples in the CI run at commit 85c70ae and again at commit d3fa416. The case stays in signoff/pending, and no
-crossing row is added to CI while one sample in eight can stop.
+Each setting only moves the stop to other samples and grids. A fourth try, 1 pS from every node to ground
+(rshunt) to tie the kit resistors' thermal nodes, ran the four crossing samples through but stopped fast sample 7
+at 1.415 ms.
+
+The fix is a 0.1 us maximum step, which takes each flip in two or three steps. All 72 samples ran through on the
+first grid tried (8 each at tt, slow, fast and the six crossings, `signoff sim` of the window bench, schematic),
+and every window row is met at each of them. The trip points moved by under 0.6 mV and the least hysteresis rose
+by 0.1 to 0.6 mV, since the flips are no longer smeared over a 1 us step. A sample now takes 44 to 61 CPU seconds
+against about 7. The window bench runs the slow-and-cold crossing beside the slow corner as two rows
+(window_inner_high_slow_cold and window_inner_low_slow_cold).
 
 ## Bias window ladder
 
