@@ -377,7 +377,7 @@ the shared tail biases alone did not help (3 of 8 still failed). The n-well is n
 and their diode are 16 by 2 um so that the 0.50 V comparator's tail keeps 0.1 V at the slow-and-cold crossing.
 No sample has failed since, in 40 runs at tt, slow, fast and slow at -40 C.
 
-### Transient stopped at a comparator flip at -40 C (open)
+### Transient stopped at a comparator flip at -40 C
 The window bench still stops with "timestep too small" in 2 of 8 mismatch samples at the slow-and-cold crossing
 (samples 1 and 5), in 1 of 8 at ff with wcs passives (sample 5) and in 1 of 8 at tt with the core supply low and
 the analog supply high (sample 6). All three crossings are at -40 C. The other three crossings and tt, slow and
