@@ -95,6 +95,17 @@ base-collector junction reached 0.331 V forward at fast (outbuf deck, sign-off r
 are now 25 fF (4.1 um square). At fast the junction peaks at 0.264 V, and at slow and 125 C the swing is still
 0.646 Vppd.
 
+### Output buffer swing at ss with bcs passives
+
+At ss, 1.14/1.425 V and 125 C with bcs resistors and capacitors and wcs HBTs, the swing was 0.598 Vppd against
+0.6 (outbuf deck, `make crossings` at commit 0746863, schematic). The bcs corner takes about 10% off the 25 fF
+coupling caps, so the pair gets less of the oscillator's 0.98 Vppd. A tail of 124 or 128 fingers in place of 120
+gave 0.603 and 0.607 Vppd there but lowered the tail to 0.224 and 0.216 V at slow and 125 C, since the larger base
+current drops more across the 5 kohm base feeds. The caps are now 4.2 um square (26 fF). The swing is 0.616 Vppd
+at that crossing, the tail keeps 0.233 V at slow and 125 C, and the base-collector junction peaks at 0.274 V at
+fast and -40 C against 0.3 (outbuf bench at the three corners and six crossings, schematic). The oscillator sees
+1.2 fF more a side.
+
 ## Pump, filter and bias failures
 
 ### Pump currents near zero
@@ -186,7 +197,7 @@ Two attempts came first:
 With no input at all the operating point can land on the unstable balance of the hysteresis loop (ref 1.15 V at tt
 in a DC run of the receiver alone). Any disturbance resolves it, and the benches start from a running source.
 
-### One clk_ref4 edge at the fast and hot crossing (open)
+### One clk_ref4 edge at the fast and hot crossing
 
 At the fast-and-hot-at-low-supply crossing (ff, 1.14 V, 125 C, bcs passives) the refidle bench with 8 mismatch
 samples reads one clk_ref4 edge in every sample, after the stop low, 84.6 ns after the stop in sample 1 (`signoff
@@ -210,9 +221,40 @@ the evaluate pair discharges b0. A weak PMOS keeper on b from s (0.15 um wide) p
 precharge phase and left b1 and s1 at intermediate levels, so neither was kept. At slow and 125 C the divider held
 both levels for 1 us with its nodes drifting by under 0.1 V (hand run).
 
-Since ref's edge shape sets the PFD's zero of net charge, the hysteresis receiver and the divider were kept and the
-crossing is listed in signoff/pending. A static divider, or a keeper that holds a from the divider's own state, is
-the next attempt.
+Since ref's edge shape sets the PFD's zero of net charge, the hysteresis receiver was kept and the divider was
+rebuilt as a static ring. Each flip-flop is now a master and a slave latch, each a transmission gate into an
+inverter with a clocked inverter as its keeper, and two inverters inside the cell make both clock phases from clk.
+The cell has 44 devices in place of 28. The state nodes s0 and s1 keep their meaning (high for q0 and q1 high), and
+the outputs and their buffers are unchanged. A stopped clock at either level leaves one latch of each flip-flop
+transparent from a driven node and the other held by its keeper. No node is left floating.
+
+The refidle figures below are from the schematic with 8 mismatch samples, and the johnson figures from the schematic
+without mismatch (`signoff sim` of each bench at commit fbf6606). The duty before is from the last whole run at
+commit 85c70ae, and the power before from a johnson run at commit d3fa416.
+
+| Check | Before | Now |
+|---|---|---|
+| ref_idle_edges at tt, slow and fast | 0 | 0 |
+| ref_idle_edges at fast_hot_low | 1 in each sample | 0 |
+| ref_idle_edges at the other five crossings | 0 at slow_cold, ss_bcs and ff_wcs | 0 |
+| johnson_sequence at tt, slow and fast, -40 and 125 C | 0 | 0 |
+| johnson_duty at tt, slow and fast, -40 and 125 C (%) | 49.11 to 49.57 | 49.94 to 49.98 |
+| Divider power at 500 MHz, tt (uW) | 19.2 to 19.7 | 33.8 to 34.5 |
+| Load on clk at tt, slow and fast, rise and fall (fF) | 8.3 to 10.6 | 8.9 to 9.5 |
+| Delay from clk to q0 at tt (ps) | 198 | 247 |
+
+The load is the charge drawn from a source with 40 ps edges over one edge divided by vdd, with the cell's 2 fF of
+wire, and the delay runs from clk to q0 at vdd/2 (hand deck of both cells side by side, no mismatch). The old
+ring drew 10.2 fF on a rising clock and 8.6 fF on a falling one at tt. The new input inverter (2.4/1.2 um) draws
+9.2 fF on both, and the 8 fF that the offset and spur benches put on ref and fb for the divider still stands. The
+extra 50 ps of delay is common to both paths, and the logic sees fb4 against clk_ref4 as before. The johnson bench also
+reads 0 sequence errors and 49.94 to 49.98% at the six crossings (`signoff sim crossings/crossings.toml johnson`,
+no mismatch).
+
+A hand run of the refidle deck at fast_hot_low without mismatch, watched for 1 us after the stop, kept every state
+and latch node of the reference divider within 0.1 mV of its rail from 50 ns after each of the four stops. The
+refidle bench now runs this crossing beside the fast corner (row ref_idle_edges_fast_hot_low). Each sample took
+12.0 to 15.8 CPU seconds at tt, slow and each crossing, and 24.9 to 30.8 at fast with the crossing case.
 
 ## PFD and pump static offset
 
@@ -313,6 +355,11 @@ timestep too small, with or without a 10 Gohm shunt, while the same top level wi
 for a ring of half-on stages. The transistor run now starts both rings from a state (.ic on s0 low and s1 high),
 and its operating point then converged at tt, slow and fast; .nodeset on the same nodes did not help.
 
+The static ring holds its state in the master latches while its clock is high, so an .ic on s0 and s1 alone was
+overridden. In a hand run of the top level at tt (schematic, 0.3 ns) with ref resting high, the reference ring
+started with s1 low and the feedback ring with s0 high. The .ic now also sets the master nodes m0 low and m1 high,
+and both rings then started and stayed at q1 high, q0 low. This was not run at slow or fast.
+
 ## Lock-window comparators
 
 ### Hysteresis cancelled by the input devices
@@ -329,6 +376,67 @@ down. Gear integration ran through, and so did the same sample with the n-well o
 the shared tail biases alone did not help (3 of 8 still failed). The n-well is now on vdd, and the PMOS tails
 and their diode are 16 by 2 um so that the 0.50 V comparator's tail keeps 0.1 V at the slow-and-cold crossing.
 No sample has failed since, in 40 runs at tt, slow, fast and slow at -40 C.
+
+### Transient stopped at a comparator flip at -40 C
+The window bench still stops with "timestep too small" in 2 of 8 mismatch samples at the slow-and-cold crossing
+(samples 1 and 5), in 1 of 8 at ff with wcs passives (sample 5) and in 1 of 8 at tt with the core supply low and
+the analog supply high (sample 6). All three crossings are at -40 C. The other three crossings and tt, slow and
+fast run all 8 samples and meet every window row (window bench with 8 samples at commit d3fa416, schematic
+window and bias block, extracted filter).
+
+Each stop falls on the first step of a comparator's flip, with trap at steps of up to 1 us.
+
+| Crossing | Sample | Time | vctrl | Comparator |
+|---|---|---|---|---|
+| slow_cold | 1 | 3.797 ms | 0.394 V, falling | 0.40 V |
+| slow_cold | 5 | 0.424 ms | 0.410 V, rising | 0.40 V |
+| ff_wcs | 5 | 1.732 ms | 0.802 V, rising | 0.80 V |
+| core_low_analog_high | 6 | 3.805 ms | 0.391 V, falling | 0.40 V |
+
+We read it as the solver and not the circuit. The failing decks were rerun by hand with one setting changed at a
+time.
+- The flip itself is bounded. With a 0.1 us maximum step the 0.40 V comparator's output rises from 10 to 90% in
+  about 150 ns, the flip kicks the ladder taps by 0.35 mV, and the bias core's nodes move by less than 10 uV.
+- Every node of the comparators has device capacitance. With 10 fF more on each comparator and driver node, 2 of 32
+  slow-and-cold runs still stopped.
+- The stop moves with the step grid, not with the device draws. On the 8 slow-and-cold samples trap stopped samples
+  1 and 5 at a 1 us maximum step, sample 3 at 0.9 us, samples 3 and 7 at 0.8 us, and none at 0.7 or 1.2 us (5 of 40
+  runs). The four failing samples run through with the same models without mismatch.
+- The step that crosses the flip is far longer than the comparator's regeneration time (of the order of 1 ns by
+  hand estimate), so its static solution ends inside the step and Newton diverges. With ngspice's debug output the
+  iterate turns NaN, and every resistor of the bias block reports a voltage beyond its model's vmax. No retry
+  recovers from it down to the 1e-17 s minimum step. The node that the log names (vhi, xbias.gate, xbias.core_x or
+  an HBT of the core) is only the first one in the node order.
+- The HBTs' self-heating is not the cause. With selft=0 on every HBT, 1 of 24 slow-and-cold runs still stopped.
+- Trap also rings from step to step after each flip. At 1 us steps the input of the below_inner driver alternates
+  by 2.4 mV, and at 0.1 us steps the 0.40 V comparator's output alternates between 1.132 and 1.147 V on the 1.14 V
+  supply. Gear does not ring.
+
+We tried three mends in the bench's simulation settings, each first on the known failing runs. These are the four
+crossing samples, the two sign-off samples that stopped with gear and three slow-and-cold runs at 0.8 and 0.9 us
+steps. Gear, which ran the crossing samples through, was also run as the window bench at tt, slow and fast with 8
+samples.
+1. Gear integration ran the four failing crossing samples through, but stopped 2 of the 24 sign-off samples in the
+   same way (tt sample 8 at 0.744 ms, fast sample 8 at 2.811 ms), where trap runs all 24. The trip points moved by
+   up to 0.33 mV.
+2. Tighter step control did not help. With trtol=1 slow-and-cold sample 5 still stopped with trap, and tt sample 8
+   with gear. A 0.25 us maximum step cost 19 CPU seconds a sample against 7 and still stopped slow-and-cold sample
+   3 at 3.800 ms. The voltage-based truncation (newtrunc) changed nothing.
+3. Newton and the linear solver did not help either. With itl4=500 the first stop was passed, but 2 of 6 runs
+   stopped at a later flip, and with itl4=5000, 4 of 10 did after 34 CPU seconds each. KLU ran the 9 known failing
+   runs through, yet on the 8 slow-and-cold samples at four step grids it stopped 4 of 32 runs against 5 of 32 with
+   the default solver. With pivtol=1e-10, 3 of 9 stopped.
+
+Each setting only moves the stop to other samples and grids. A fourth try, 1 pS from every node to ground
+(rshunt) to tie the kit resistors' thermal nodes, ran the four crossing samples through but stopped fast sample 7
+at 1.415 ms.
+
+The fix is a 0.1 us maximum step, which takes each flip in two or three steps. All 72 samples ran through on the
+first grid tried (8 each at tt, slow, fast and the six crossings, `signoff sim` of the window bench, schematic),
+and every window row is met at each of them. The trip points moved by under 0.6 mV and the least hysteresis rose
+by 0.1 to 0.6 mV, since the flips are no longer smeared over a 1 us step. A sample now takes 44 to 61 CPU seconds
+against about 7. The window bench runs the slow-and-cold crossing beside the slow corner as two rows
+(window_inner_high_slow_cold and window_inner_low_slow_cold).
 
 ## Bias window ladder
 
