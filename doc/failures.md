@@ -582,6 +582,15 @@ bench was not changed here. Since attempt 2 meets every bias row but costs two w
 was left as it was, and the bias bench carries both crossings as rows (bias_ladder_worst_fast_hot_low, open at
 2.78%, and bias_ladder_worst_ff_wcs, met at 1.19% at -40 C).
 
+With the window bench later moved to a 0.1 us step (see the lock-window comparators), attempt 1 (commit d2aefed)
+was run again. It met every bias row at tt, slow, fast and the six crossings with 8 samples at -40 and 125 C
+(worst 1.28% at ss_bcs and 125 C, 1.03% at fast_hot_low), and the window bench ran all 8 samples at tt and slow
+with every row met, but stopped fast sample 3 at 1.742 ms, at the 0.80 V comparator's flip, in the bias core
+(also with the core's self-heating switched off). A 0.05 us step ran all 8 samples at fast, at 130 CPU seconds a
+sample against 50, and the larger core made the divider bench 35 to 45% slower (20 to 30 CPU seconds a run at tt).
+Together that would take about 80 CPU minutes more from a whole run held to 240 minutes of benches, so the block
+was kept as it is.
+
 Attempt 2 gave these worst errors (`signoff sim`, schematic, bias bench, 8 samples at -40 and 125 C):
 
 | Run | Taps before (%) | Taps, attempt 2 (%) | vmid before (%) | vmid, attempt 2 (%) |
