@@ -22,7 +22,7 @@ SOURCES = {
     "model.jitter": "model bench, estimate from .noise device noise and simulated sensitivities (extracted pump and "
                     "filter)",
     "model.lock_": "model bench, cold start of the model fitted to blocks (extracted pump and filter)",
-    "outbuf": "outbuf deck, schematic, at -40 and 125 C",
+    "outbuf": "outbuf bench, schematic, at -40 and 125 C",
     "bias": "bias bench, schematic, 8 mismatch samples, at -40 and 125 C",
     "window": "window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples",
     "johnson": "johnson bench, schematic, extracted PFD as load, at -40 and 125 C",
@@ -36,6 +36,22 @@ SOURCES = {
     "loop.tran": "loop bench, transistor run (extracted pump, PFD and filter, other blocks schematic)",
     "loop.start": "loop bench, settling and transistor runs (extracted pump and filter)",
     "loop.step": "loop bench, settling run against the model",
+    "pump.mismatch_pct_ff_wcs": "pump bench beside fast at ff with wcs passives, 1.26/1.575 V, -40 C, extracted pump "
+                                "with the schematic bias block, 20 mismatch samples",
+    "outbuf.swing_vppd_ss_bcs": "outbuf bench beside slow at ss with bcs passives and wcs HBTs, 1.14/1.425 V, 125 C, "
+                                "schematic",
+    "bias.worst_err_pct_fast_hot_low": "bias bench beside fast at ff with bcs passives, 1.14/1.425 V, 125 C, "
+                                       "schematic, 8 mismatch samples",
+    "bias.worst_err_pct_ff_wcs": "bias bench beside fast at ff with wcs passives, 1.26/1.575 V, -40 C, schematic, 8 "
+                                 "mismatch samples",
+    "window.trip_inner_high_v_slow_cold": "window bench beside slow at ss, wcs, 1.14/1.425 V, -40 C, schematic with the "
+                                          "bias block's ladder and the extracted filter, 8 mismatch samples",
+    "window.trip_inner_low_v_slow_cold": "window bench beside slow at ss, wcs, 1.14/1.425 V, -40 C, schematic with the "
+                                         "bias block's ladder and the extracted filter, 8 mismatch samples",
+    "divider.fb_ratio_ss_bcs": "divider bench beside slow at ss with bcs passives and wcs HBTs, 1.14/1.425 V, 125 C, "
+                               "schematic, extracted PFD as load",
+    "refidle.ref_idle_edges_fast_hot_low": "refidle bench beside fast at ff with bcs passives, 1.14/1.425 V, 125 C, "
+                                           "schematic receiver and divide-by-4, extracted PFD, 8 mismatch samples",
 }
 
 
