@@ -45,7 +45,8 @@ SOURCES = {
     "bias.worst_err_pct_ff_wcs": "bias bench beside fast at ff with wcs passives, 1.26/1.575 V, -40 C, schematic, 8 "
                                  "mismatch samples",
     **{f"window.trip_inner_{side}_v_slow_cold": "window bench beside slow at ss, wcs, 1.14/1.425 V, -40 C, "
-       "schematic with the bias block's ladder and the extracted filter, 8 mismatch samples" for side in ("high", "low")},
+       "schematic with the bias block's ladder and the extracted filter, 8 mismatch samples"
+       for side in ("high", "low")},
     "divider.fb_ratio_ss_bcs": "divider bench beside slow at ss with bcs passives and wcs HBTs, 1.14/1.425 V, 125 C, "
                                "schematic, extracted PFD as load",
     "refidle.ref_idle_edges_fast_hot_low": "refidle bench beside fast at ff with bcs passives, 1.14/1.425 V, 125 C, "
