@@ -10,7 +10,7 @@ currents match without trim.
 ```
 ref_in ─ refrx ─ ref ─┬──────────────► pfd ─ up/dn ─► pump ─ vctrl ─┬─ filter
                       ├─► monitor ◄─ fb ─┘                           ├─► window ─ above/below ─► logic
-                      └─► tspc÷4 ─ clk_ref4 ─► logic ◄─ fb4 ─ tspc÷4 │
+                      └─► ÷4 ───── clk_ref4 ─► logic ◄─ fb4 ─ ÷4     │
                                                  │                   └─► vco ─┬─► outbuf ─► out_p/out_n
                                                  │                            └─► cml÷2 ×3 ─► cml2cmos ─► tspc÷2 ×2 ─► fb
                                                  └─ band[4:0], preset, pump_en, mon_code[5:0], lock
@@ -231,7 +231,7 @@ requirements.txt, and the sign-off benches run with that environment first on th
 | layout/ | the layout scripts of the pump, the PFD and the filter (pump.py, pfd.py, filter.py) with their shared drawing functions (drawing.py), the script that draws their pictures (plot.py) and the one that joins the extracted fingers (merge_fingers.py) |
 | rtl/ | the logic, one SystemVerilog module a file, with its timing constants in lacos_pkg.sv |
 | flow/ | the logic's OpenROAD flow script (run.sh, also the sign-off bench flow), its flow settings, constraints and timing script |
-| benches/ | sign-off benches (vco.py, pump.py, window.py, johnson.py, bias.py, divider.py, walk.py, offset.py, spur.py, model.py, loop.py, logic.py, refidle.py with refidle.sp, pfd.py with pfd.sp, filter.py with filter.sp), the full transistor run (fullrun.py, with fullrun.toml, which only `make fullrun` runs), the output buffer deck, the block decks under blocks/ and the logic's cocotb cases and testbench under logic/ |
+| benches/ | sign-off benches (vco.py, pump.py, window.py, johnson.py, bias.py, divider.py, walk.py, offset.py, spur.py, model.py, loop.py, logic.py, refidle.py with refidle.sp, pfd.py with pfd.sp, filter.py with filter.sp), the output buffer bench (outbuf.py with outbuf.sp), the full transistor run (fullrun.py, with fullrun.toml, which only `make fullrun` runs), the block decks under blocks/ and the logic's cocotb cases and testbench under logic/ |
 | lacos/ | measurements, the ngspice runner, the stimuli, block fits and closed-loop runs that the model and loop benches share, the loop model, its cold start and jitter estimate, and the plant that the logic bench drives |
 | signoff/ | the sign-off configurations (lacos.toml for the IP, pump.toml, pfd.toml and filter.toml for the drawn blocks), their locked limits and the pending list |
 | doc/ | datasheet, design review, failure notes and plots |

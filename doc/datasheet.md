@@ -110,14 +110,13 @@ fb4 cycles (doc/logic.md). The watchdog also sets no_ref when clk_ref4 runs more
 | ref duty at 484.375 and 500 MHz | 50.1% | 50.3% | 50.1% | refrx block deck, schematic |
 | clk_ref4 edges later than 50 ns after the source stops, 8 mismatch samples | 0 | 0 | 0 | refidle bench, schematic receiver and divide-by-4, extracted PFD (row ref_idle_edges) |
 
-The hysteresis added 2.3 ps of delay at tt and 3.3 ps at fast, and 30 to 42 ps with a sine input. At the
-fast-and-hot crossing at low supply one clk_ref4 edge still follows a stop, 85 ns later, because the stopped
-divide-by-4 holds its state only dynamically. The watchdog keeps no_ref set through it.
+The hysteresis added 2.3 ps of delay at tt and 3.3 ps at fast, and 30 to 42 ps with a sine input.
 
 ## Divide-by-4 stages
 
-The reference and the feedback each pass a tspcdiv4, a two-stage Johnson counter of TSPC flip-flops, before the
-logic. Its outputs step through 00, 01, 11 and 10 as (q1, q0), one state a rising input edge, so q0 and q1 are
+The reference and the feedback each pass a tspcdiv4, a two-stage Johnson counter of static master-slave
+flip-flops (transmission gates with clocked keepers), before the logic. With its clock stopped at either level it
+holds its count for as long as the clock stays stopped. Its outputs step through 00, 01, 11 and 10 as (q1, q0), one state a rising input edge, so q0 and q1 are
 both a quarter of the input rate and q1 lags q0 by one input period. Every state lies on the count, so the
 stage has no reset. Both stages are placed in circuits/lacos.sp.
 
