@@ -46,34 +46,35 @@ xcbb vbb vss cap_cmim w=20u l=20u          $ 0.6 pF bypass
 * cancels the drift of the junction capacitances in the tank. Three plates 0.27 V apart
 * spread the tuning curve wider than the window, because the curve slides by about
 * 0.1 V between the slow and fast corners.
-* The rhigh part of the top step falls 32% from -40 to 125 C, so the top plate drops
-* with the others as the chain current rises with temperature. That holds the top of the
-* tuning curve in place, where the walk from a 0.70 V lock point was largest.
-xroffsethigh vplatehigh vhighsplit vss rppd w=0.5u l=6.4u b=0     $ 3.4 kohm
-xrtchigh vhighsplit vplatemid vss rhigh w=1u l=0.87u b=0          $ 1.4 kohm, negative temperature coefficient
+* Every plate steps up from a foot that is part rsil, whose +3100 ppm/K lifts all three
+* plates by about 35 mV from -40 to 125 C against the rppd steps alone, so the hot curve
+* slides less far below the top of the window.
+xroffsethigh vplatehigh vplatemid vss rppd w=0.5u l=9.44u b=0     $ 5.0 kohm, rppd alone so that the top step shrinks with bcs passives as the others do
 xroffsetlow vplatemid vplatelow vss rppd w=0.5u l=10.9u b=0       $ 5.6 kohm
 xmdiode1 vplatelow vplatelow vdiode vss sg13_lv_nmos w=125u l=0.5u ng=25   $ half width for half current, so weak inversion
 xmdiode2 vdiode vdiode vsrc vss sg13_lv_nmos w=125u l=0.5u ng=25
-xrs vsrc vss vss rppd w=0.5u l=5.6u b=0                  $ 3 kohm, low plate near 0.72 V
+xrs vsrc vsplit vss rppd w=0.5u l=3.3u b=0                 $ 1.8 kohm, with the rsil part low plate near 0.72 V
+xrssil vsplit vss vss rsil w=0.5u l=85u b=0                $ 1.2 kohm, positive temperature coefficient
 xcplatehigh vplatehigh vss cap_cmim w=14u l=14u         $ 0.3 pF bypass
 xcplatemid vplatemid vss cap_cmim w=14u l=14u
 xcplatelow vplatelow vss cap_cmim w=14u l=14u
 
 * VARACTOR
 * Three slices a side. The high slice is the largest because the curve sits lowest at
-* the slow corner, where the gain near 0.85 V is the smallest.
+* 125 C with bcs resistors, where the gain near 0.85 V is the smallest. The mid slice
+* is narrower than the others to keep the gain at the lock point near 700 MHz/V.
 xmvarlowp vctrl gatelowp vctrl vss sg13_lv_nmos w=1u l=0.5u ng=2 rfmode=1
 xmvarlown vctrl gatelown vctrl vss sg13_lv_nmos w=1u l=0.5u ng=2 rfmode=1
-xmvarmidp vctrl gatemidp vctrl vss sg13_lv_nmos w=1.26u l=0.5u ng=2 rfmode=1
-xmvarmidn vctrl gatemidn vctrl vss sg13_lv_nmos w=1.26u l=0.5u ng=2 rfmode=1
-xmvarhighp vctrl gatehighp vctrl vss sg13_lv_nmos w=1.6u l=0.5u ng=2 rfmode=1    $ holds 300 MHz/V at 0.85 V, slow, code 31
-xmvarhighn vctrl gatehighn vctrl vss sg13_lv_nmos w=1.6u l=0.5u ng=2 rfmode=1
+xmvarmidp vctrl gatemidp vctrl vss sg13_lv_nmos w=0.9u l=0.5u ng=2 rfmode=1
+xmvarmidn vctrl gatemidn vctrl vss sg13_lv_nmos w=0.9u l=0.5u ng=2 rfmode=1
+xmvarhighp vctrl gatehighp vctrl vss sg13_lv_nmos w=3.2u l=0.5u ng=2 rfmode=1    $ holds 300 MHz/V at 0.85 V, ss, 125 C, bcs, code 31
+xmvarhighn vctrl gatehighn vctrl vss sg13_lv_nmos w=3.2u l=0.5u ng=2 rfmode=1
 xcvlowp outp gatelowp cap_cmim w=4.9u l=4.9u      $ about twice the slice maximum
 xcvlown outn gatelown cap_cmim w=4.9u l=4.9u
-xcvmidp outp gatemidp cap_cmim w=5.5u l=5.5u
-xcvmidn outn gatemidn cap_cmim w=5.5u l=5.5u
-xcvhighp outp gatehighp cap_cmim w=6.2u l=6.2u
-xcvhighn outn gatehighn cap_cmim w=6.2u l=6.2u
+xcvmidp outp gatemidp cap_cmim w=4.65u l=4.65u
+xcvmidn outn gatemidn cap_cmim w=4.65u l=4.65u
+xcvhighp outp gatehighp cap_cmim w=8.77u l=8.77u
+xcvhighn outn gatehighn cap_cmim w=8.77u l=8.77u
 xrvlowp gatelowp vplatelow vss rppd w=0.5u l=40u b=0     $ 20 kohm
 xrvlown gatelown vplatelow vss rppd w=0.5u l=40u b=0
 xrvmidp gatemidp vplatemid vss rppd w=0.5u l=40u b=0

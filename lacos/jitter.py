@@ -35,7 +35,7 @@ OSCILLATOR_GROUPS = [
     ("vco_pair", r"xvco\.xq[12]$"),
     ("vco_coil", r"xvco\.xcoil$"),
     ("vco_varactor", r"xvco\.(xrv|xmvar|xcv)"),
-    ("vco_plate", r"xvco\.(xmp2|xmpplate|xmcopyplate|xroffset|xrtchigh|xmdiode|xrs|xcplate)"),
+    ("vco_plate", r"xvco\.(xmp2|xmpplate|xmcopyplate|xroffset|xmdiode|xrs|xcplate)"),
     ("vco_base", r"xvco\.(xrb|xqbias|xrt|xmp3|xcbb|xcc)"),
     ("vco_bank", r"xvco\.(xsw|xrd|xcb|xcfixed)"),
     ("vco_bias", r"(xvco\.(xmcopy|xmp1)|xbias\.|xqib_|xmwindow|xmpump_load)"),
