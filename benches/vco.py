@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lacos import measure  # noqa: E402
-from lacos.oscillator import STOP, oscillator_body, read_frequency, running_start  # noqa: E402
+from lacos.oscillator import STOP, Start, calibrate, oscillator_body, read_frequency, running_start  # noqa: E402
 from lacos.spice import Corner, SimulationError  # noqa: E402
 
 CODES = range(32)
@@ -23,10 +23,24 @@ VOLTS = tuple(sorted(EDGES + (MIDDLE,))) if os.environ.get("VCO_MIDDLE") == "1" 
 WORKERS = 3
 DECKS = 6  # about 21 points a deck
 
+# Crossings that this bench runs beside its sign-off corner (crossings/crossings.toml). Each takes code 31 alone,
+# the most loaded band, whose gain at the high edge is the least of every code in the full sweeps at all six
+# crossings, at tt and at fast. At slow it falls on code 28, with more than twice the margin to 300 MHz/V.
+CROSSINGS = {"tt": ["core_high_analog_low"], "slow": ["ss_bcs"], "fast": ["fast_hot_low"]}
+CROSSING_CODE = 31
+
 
 def sweep(corner, name, points, start):
     corner.run(name, "oscillator tuning", oscillator_body(corner, name, points, start, STOP), minutes=30)
     return {(code, vctrl): read_frequency(corner, name, code, vctrl) for code, vctrl in points}
+
+
+def high_edge(corner):
+    """Gain of CROSSING_CODE between SEARCH_HIGH and LOCK_HIGH, started from its own calibration."""
+    full = calibrate(corner, f"calibration{CROSSING_CODE}_", CROSSING_CODE)
+    points = [(CROSSING_CODE, SEARCH_HIGH), (CROSSING_CODE, LOCK_HIGH)]
+    found = sweep(corner, "edge", points, Start(full, full))
+    return measure.slope([SEARCH_HIGH, LOCK_HIGH], [found[point] for point in points])
 
 
 def main():
@@ -59,9 +73,14 @@ def main():
     print(f"overlap_pct = {measure.band_overlap_pct(low, high):.1f}")
     print(f"kvco_low_mhz_v = {measure.worst(kvco_low, 'min') / 1e6:.1f}")
     print(f"kvco_high_mhz_v = {measure.worst(kvco_high, 'min') / 1e6:.1f}")
+    print(f"kvco_high_code = {measure.worst_index(kvco_high, 'min')}")
     print(f"step_mhz = {np.max(np.abs(np.diff(np.sort(0.5 * (low + high))))) / 1e6:.1f}")
     print(f"fmin_inner_ghz = {min(inner.values()) / 1e9:.4f}")
     print(f"fmax_inner_ghz = {max(inner.values()) / 1e9:.4f}")
+
+    # CROSSING CASES
+    for crossing in corner.cases(CROSSINGS):
+        print(f"kvco_high_mhz_v_{crossing} = {high_edge(corner.crossing(crossing)) / 1e6:.1f}")
     print(f"cpu_s = {corner.cpu_seconds():.1f}")
 
 

@@ -132,6 +132,14 @@ def worst(values, sense="max"):
     return float(values.max() if sense == "max" else values.min())
 
 
+def worst_index(values, sense="max"):
+    """Index of the worst of a list of figures (as worst picks it); the first of equal ones."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite figures to pick from")
+    return int(np.argmax(values) if sense == "max" else np.argmin(values))
+
+
 def pulse_widths(time, value, level, after=0.0):
     """Width of each high pulse that starts after the given time and ends inside the trace."""
     rise = crossings(time, value, level, "rise")

@@ -138,6 +138,18 @@ def test_worst_picks_the_right_end():
         measure.worst([])
 
 
+def test_worst_index_in_both_orders():
+    gains = [442e6, 181e6, 530e6]
+    assert measure.worst_index(gains, "min") == 1
+    assert measure.worst_index(gains[::-1], "min") == 1
+    assert measure.worst_index(gains, "max") == 2
+    assert measure.worst_index(gains[::-1], "max") == 0
+    with pytest.raises(measure.MeasureError):
+        measure.worst_index([])
+    with pytest.raises(measure.MeasureError):
+        measure.worst_index([300e6, float("nan")], "min")
+
+
 # TUNING
 def test_slope_of_a_known_line():
     assert measure.slope([0.35, 0.42], [15.50e9, 15.53e9]) == pytest.approx(0.03e9 / 0.07)
