@@ -44,6 +44,87 @@ The tail device runs with about 0.16 V on its drain and so delivered 2.1 mA from
 
 With 2.5 mA in the tail the swing at fast on code 0 grew to 2.0 Vppd and the base-collector junction reached 0.33 V forward. Lowering the base bias drop by 40 mV gained only 13 mV there and starved the tail at slow, so it was not kept. The base coupling capacitors were cut from 26 fF to 19 fF (3.6 um square) instead. The worst case is now 0.28 V at fast and 0.25 V at the slow-and-cold crossing, both on code 0 and counting the start-up overshoot. Slow code 31 still starts and holds 0.55 Vppd at 8 ns, because the larger tail current makes up for the weaker base drive.
 
+### Gain at the high edge below 300 MHz/V at the hot crossings
+
+The crossings table at commit a606a57 read 204.9 MHz/V at fast_hot_low, 172.9 at ss_bcs and 266.3 at
+core_high_analog_low between 0.78 and 0.85 V (vco bench, schematic). With the second divider stage on its 400 uA
+tails the vco bench read 181.6 MHz/V at ss_bcs. In every sweep at these crossings the gain there fell steadily
+with the code, so code 31 was the worst.
+
+The plate string is built to fall with temperature faster than the varactor threshold, so that the tuning curve
+slides down by 0.10 to 0.15 V from -40 to 125 C and the varactor gives up the capacitance that the tank's
+junctions gain. The vco bench feeds the string from a fixed 100 uA, so every step also moves with the resistor
+corner. We read the plates at each corner and crossing (operating point, hand-run deck) and placed the step of
+each slice's small-signal capacitance against vctrl at those plates:
+
+| Case | Top plate | Step of the high slice | Gain of code 31, 0.78 to 0.85 V |
+|---|---|---|---|
+| tt | 1.262 V | 0.86 V | 443 MHz/V |
+| slow | 1.236 V | 0.86 V | 353 MHz/V |
+| ss_bcs | 1.098 V | 0.74 V | 182 MHz/V |
+| fast_hot_low | 0.972 V | 0.71 V | 204 MHz/V |
+| core_high_analog_low | 1.106 V | 0.79 V | 268 MHz/V |
+| ff_wcs | 1.391 V | 1.01 V | 462 MHz/V |
+
+The gains are from hand runs of code 31 with the bench's calibrated start, at commit d3fa416. At the three hot
+crossings the window's top lay on the flat upper end of the high slice. Of the 138 mV by which the top plate at
+ss_bcs sat below slow, the rhigh part of the top step gave 25 mV and the rppd steps and foot 108 mV, so the rhigh
+corner was the smaller share. Temperature alone was enough to miss the row, as core_high_analog_low has typical
+resistors.
+
+We made three attempts, each checked with hand runs of code 31 at every corner and crossing and with the walk
+bench at tt, slow and fast.
+
+- The top step all in rsil (4.8 kohm, +3100 ppm/K), with the top plate unchanged at 27 C. It rose 67 to 83 mV at
+  125 C. Code 31 gave 278, 272 and 336 MHz/V at ss_bcs, fast_hot_low and core_high_analog_low. The walk bench
+  gave 65.5 mV at tt and 45.7 mV at fast, worst heated from 0.70 V, and stopped at slow with the hot relock above
+  0.80 V (15.822 GHz off the curve). Since the high slice no longer slid when hot, it kept at 0.70 V the
+  capacitance that balances the tank's drift. Not kept.
+- A wider high slice, with rsil in the top step and in the foot. The slice at 2.6 um alone gave 272, 294 and 393
+  MHz/V, but walked 68.0 mV at fast and 53.8 mV at tt, every heated walk downwards. At 3.2 um with both rsil
+  parts, ss_bcs gave 359 and fast_hot_low 412 MHz/V, and the walk 31.5, 22.1 and 13.4 mV at slow, fast and tt.
+  But the walk bench's gain from 0.60 to 0.70 V rose from 652 to 918 MHz/V at tt and from 595 to 847 at fast
+  (cold), which would move the loop's bandwidth, set for about 600 MHz/V, toward its 2.4 MHz limit. Not kept.
+- The high slice at 3.2 um, the mid slice cut from 1.26 to 0.9 um, the top step on rppd alone (5.0 kohm), and the
+  foot 1.8 kohm of rppd with 1.2 kohm of rsil. Kept.
+
+The rsil part of the foot lifts all three plates by about 35 mV from -40 to 125 C. The wider high slice slides as
+before, so it still gives back capacitance at 0.70 V when hot, and its lower end now reaches the window's top at
+125 C. The narrower mid slice holds down the gain in the middle of the window. Integrated from 10 kHz to 100 MHz
+the noise on the plates fell by 2 to 9% (.noise of each plate with an ideal 100 uA feed, hand-run deck at tt and
+slow), as the rhigh part with its large flicker noise is gone. The jitter estimate was not run again.
+
+The vco bench (signoff sim at each corner and crossing, schematic, this change) gives:
+
+| Case | range_low | range_high | band_overlap | range_low_inner | range_high_inner | kvco_low_edge | kvco_high_edge |
+|---|---|---|---|---|---|---|---|
+| tt | 14.360 GHz | 16.956 GHz | 326.4% | 14.420 GHz | 16.825 GHz | 386.1 MHz/V | 682.1 MHz/V |
+| slow | 13.740 GHz | 16.292 GHz | 257.3% | 13.789 GHz | 16.177 GHz | 330.0 MHz/V | 669.3 MHz/V |
+| fast | 15.066 GHz | 17.680 GHz | 408.1% | 15.135 GHz | 17.536 GHz | 435.0 MHz/V | 750.7 MHz/V |
+| slow_cold | 13.754 GHz | 16.366 GHz | 292.5% | 13.810 GHz | 16.230 GHz | 354.9 MHz/V | 706.2 MHz/V |
+| fast_hot_low | 15.062 GHz | 17.614 GHz | 362.8% | 15.146 GHz | 17.517 GHz | 523.0 MHz/V | 419.7 MHz/V |
+| ss_bcs | 14.939 GHz | 17.421 GHz | 380.7% | 15.013 GHz | 17.318 GHz | 473.8 MHz/V | 376.2 MHz/V |
+| ff_wcs | 13.874 GHz | 16.507 GHz | 217.9% | 13.922 GHz | 16.379 GHz | 308.0 MHz/V | 617.7 MHz/V |
+| core_high_analog_low | 14.353 GHz | 16.916 GHz | 311.0% | 14.416 GHz | 16.808 GHz | 401.7 MHz/V | 538.0 MHz/V |
+| core_low_analog_high | 14.367 GHz | 16.964 GHz | 316.3% | 14.424 GHz | 16.822 GHz | 360.0 MHz/V | 729.0 MHz/V |
+
+The least gain at the high edge falls on code 31 at every crossing, at tt and at fast, and on code 28 at slow.
+The least gain at the low edge is at slow (330.0 MHz/V, against 351.2 in the clean-clone CI run at commit
+85c70ae) and at ff_wcs (308.0 MHz/V, against 302.3 in the crossings table). The top plate is highest at slow_cold
+and ff_wcs (1.365 and 1.362 V, operating point), below the 1.391 V of the earlier cut at ff_wcs, and code 0 at
+0.35 V ran at fast and ff_wcs.
+
+The walk bench (schematic, on the bias block) gives 11.4 mV at tt (code 12), 23.0 mV at slow (code 4) and 25.0 mV
+at fast (code 22), against 31.8, 32.9 and 42.4 mV at commit d3fa416. Its gains from 0.50 to 0.70 V are 630 and
+765 MHz/V at tt when cold (were 603 and 652), 690 and 800 MHz/V at slow when hot (623 and 584) and 587 and 701
+MHz/V at fast when cold (548 and 595).
+
+The vco bench now runs the three hot crossings as rows beside the sign-off corners: ss_bcs beside slow,
+core_high_analog_low beside tt, and fast_hot_low beside fast, whose MOS and passive corners it shares (slow
+shares only its supplies and temperature). Each case measures code 31 at 0.78 and 0.85 V from its own
+calibration, which took 16.7 CPU seconds in a hand run of the same decks at ss_bcs. The bench took 4.7, 4.9 and
+5.4 CPU minutes at tt, slow and fast with its case.
+
 ## CML dividers, output buffer and converter
 
 ### Later divider stages did not divide
