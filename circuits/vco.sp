@@ -47,9 +47,9 @@ xcbb vbb vss cap_cmim w=20u l=20u          $ 0.6 pF bypass
 * spread the tuning curve wider than the window, because the curve slides by about
 * 0.1 V between the slow and fast corners.
 * Every plate steps up from a foot that is part rsil, whose +3100 ppm/K lifts all three
-* plates by about 35 mV from -40 to 125 C against the rppd steps alone, so the hot curve
+* plates by about 30 mV from -40 to 125 C against the rppd steps alone, so the hot curve
 * slides less far below the top of the window.
-xroffsethigh vplatehigh vplatemid vss rppd w=0.5u l=9.44u b=0     $ 5.0 kohm, rppd alone so that the top step shrinks with bcs passives as the others do
+xroffsethigh vplatehigh vplatemid vss rppd w=0.5u l=9.44u b=0     $ 5.0 kohm, rppd alone, as the top slice must slide with the others to hold the walk
 xroffsetlow vplatemid vplatelow vss rppd w=0.5u l=10.9u b=0       $ 5.6 kohm
 xmdiode1 vplatelow vplatelow vdiode vss sg13_lv_nmos w=125u l=0.5u ng=25   $ half width for half current, so weak inversion
 xmdiode2 vdiode vdiode vsrc vss sg13_lv_nmos w=125u l=0.5u ng=25

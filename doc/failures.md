@@ -88,7 +88,7 @@ bench at tt, slow and fast.
 - The high slice at 3.2 um, the mid slice cut from 1.26 to 0.9 um, the top step on rppd alone (5.0 kohm), and the
   foot 1.8 kohm of rppd with 1.2 kohm of rsil. Kept.
 
-The rsil part of the foot lifts all three plates by about 35 mV from -40 to 125 C. The wider high slice slides as
+The rsil part of the foot lifts all three plates by about 30 mV from -40 to 125 C. The wider high slice slides as
 before, so it still gives back capacitance at 0.70 V when hot, and its lower end now reaches the window's top at
 125 C. The narrower mid slice holds down the gain in the middle of the window. Integrated from 10 kHz to 100 MHz
 the noise on the plates fell by 2 to 9% (.noise of each plate with an ideal 100 uA feed, hand-run deck at tt and
@@ -695,6 +695,9 @@ The vco bench still passes every row after the change (schematic, signoff sim at
 last whole run, kvco_high_edge is 342.0 MHz/V at slow (was 316.2), 439.5 at tt and 527.6 at fast,
 kvco_low_edge is 352.6, 398.5 and 437.7 MHz/V, range_low_inner is 13.89, 14.53 and 15.25 GHz and
 range_high_inner is 16.32, 16.97 and 17.67 GHz at slow, tt and fast.
+
+The rhigh part of the top step was taken out again when the gain at the high edge was mended at the hot
+crossings ("Gain at the high edge below 300 MHz/V at the hot crossings" above).
 
 ## Model
 
