@@ -67,8 +67,8 @@ xmvarlowp vctrl gatelowp vctrl vss sg13_lv_nmos w=1u l=0.5u ng=2 rfmode=1
 xmvarlown vctrl gatelown vctrl vss sg13_lv_nmos w=1u l=0.5u ng=2 rfmode=1
 xmvarmidp vctrl gatemidp vctrl vss sg13_lv_nmos w=0.9u l=0.5u ng=2 rfmode=1
 xmvarmidn vctrl gatemidn vctrl vss sg13_lv_nmos w=0.9u l=0.5u ng=2 rfmode=1
-xmvarhighp vctrl gatehighp vctrl vss sg13_lv_nmos w=3.2u l=0.5u ng=2 rfmode=1    $ holds 300 MHz/V at 0.85 V, ss, 125 C, bcs, code 31
-xmvarhighn vctrl gatehighn vctrl vss sg13_lv_nmos w=3.2u l=0.5u ng=2 rfmode=1
+xmvarhighp vctrl gatehighp vctrl vss sg13_lv_nmos w=4u l=0.4u ng=2 rfmode=1    $ holds 300 MHz/V at 0.85 V, ss, 125 C, bcs, code 31; short for the tank's Q
+xmvarhighn vctrl gatehighn vctrl vss sg13_lv_nmos w=4u l=0.4u ng=2 rfmode=1
 xcvlowp outp gatelowp cap_cmim w=4.9u l=4.9u      $ about twice the slice maximum
 xcvlown outn gatelown cap_cmim w=4.9u l=4.9u
 xcvmidp outp gatemidp cap_cmim w=4.65u l=4.65u
