@@ -27,7 +27,13 @@ def run_bench(corner, temp, shifted):
     out.mkdir(parents=True, exist_ok=True)
     (out / "signoff.log").write_text(done.stdout + done.stderr)
     found = sorted(out.rglob("tuning.csv"))
-    if done.returncode != 0 or len(found) != 1:
+
+    # signoff sim judges every row of the bench at the corner it is given, so the crossing rows carried at the other
+    # corners read as not measured and it exits 1. The table needs the sweep alone, so the bench's own log must end
+    # with its CPU line, which it prints only when every run and measure has gone through.
+    logs = sorted(out.rglob("command.log"))
+    lines = logs[0].read_text().strip().splitlines() if len(logs) == 1 else []
+    if not lines or not lines[-1].startswith("cpu_s = ") or len(found) != 1:
         raise SystemExit(f"vco bench at {corner} {temp} C failed (exit {done.returncode}, "
                          f"{len(found)} tuning.csv); see {out / 'signoff.log'}")
     return found[0], " ".join(command)
