@@ -63,11 +63,13 @@ xcplatelow vplatelow vss cap_cmim w=14u l=14u
 * Three slices a side. The high slice is the largest because the curve sits lowest at
 * 125 C with bcs resistors, where the gain near 0.85 V is the smallest. The mid slice
 * is narrower than the others to keep the gain at the lock point near 700 MHz/V.
+* The high slice is 0.4 um long because at 0.5 um its channel loss took 8% off the
+* tank swing at slow and 125 C, and the output buffer's swing with it.
 xmvarlowp vctrl gatelowp vctrl vss sg13_lv_nmos w=1u l=0.5u ng=2 rfmode=1
 xmvarlown vctrl gatelown vctrl vss sg13_lv_nmos w=1u l=0.5u ng=2 rfmode=1
 xmvarmidp vctrl gatemidp vctrl vss sg13_lv_nmos w=0.9u l=0.5u ng=2 rfmode=1
 xmvarmidn vctrl gatemidn vctrl vss sg13_lv_nmos w=0.9u l=0.5u ng=2 rfmode=1
-xmvarhighp vctrl gatehighp vctrl vss sg13_lv_nmos w=4u l=0.4u ng=2 rfmode=1    $ holds 300 MHz/V at 0.85 V, ss, 125 C, bcs, code 31; short for the tank's Q
+xmvarhighp vctrl gatehighp vctrl vss sg13_lv_nmos w=4u l=0.4u ng=2 rfmode=1    $ holds 300 MHz/V at 0.85 V, ss, 125 C, bcs, code 31
 xmvarhighn vctrl gatehighn vctrl vss sg13_lv_nmos w=4u l=0.4u ng=2 rfmode=1
 xcvlowp outp gatelowp cap_cmim w=4.9u l=4.9u      $ about twice the slice maximum
 xcvlown outn gatelown cap_cmim w=4.9u l=4.9u
