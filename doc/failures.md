@@ -86,44 +86,57 @@ bench at tt, slow and fast.
   But the walk bench's gain from 0.60 to 0.70 V rose from 652 to 918 MHz/V at tt and from 595 to 847 at fast
   (cold), which would move the loop's bandwidth, set for about 600 MHz/V, toward its 2.4 MHz limit. Not kept.
 - The high slice at 3.2 um, the mid slice cut from 1.26 to 0.9 um, the top step on rppd alone (5.0 kohm), and the
-  foot 1.8 kohm of rppd with 1.2 kohm of rsil. Kept.
+  foot 1.8 kohm of rppd with 1.2 kohm of rsil. The vco bench met every row at the three corners and six crossings
+  (least gain at the high edge 376.2 MHz/V at ss_bcs, at the low edge 308.0 MHz/V at ff_wcs), and the walk bench
+  gave 11.4, 23.0 and 25.0 mV at tt, slow and fast. But the outbuf deck read 0.594 V of swing at slow and 125 C
+  against 0.6 V (0.643 V before), because the wider slice's channel loss took the oscillator's own swing there
+  from 0.937 to 0.860 Vppd. A shorter slice has less channel resistance for its capacitance. At 4.57 by 0.35 um
+  the swing came back to 0.633 V but the walk at slow reached 55.0 mV. At 4 by 0.4 um it is 0.620 V with a walk
+  of 43.8 mV at slow. This is kept.
 
 The rsil part of the foot lifts all three plates by about 30 mV from -40 to 125 C. The wider high slice slides as
 before, so it still gives back capacitance at 0.70 V when hot, and its lower end now reaches the window's top at
 125 C. The narrower mid slice holds down the gain in the middle of the window. Integrated from 10 kHz to 100 MHz
 the noise on the plates fell by 2 to 9% (.noise of each plate with an ideal 100 uA feed, hand-run deck at tt and
-slow), as the rhigh part with its large flicker noise is gone. The jitter estimate was not run again.
+slow, with the 3.2 by 0.5 um slice), as the rhigh part with its large flicker noise is gone. The jitter estimate
+was not run again.
 
-The vco bench (signoff sim at each corner and crossing, schematic, this change) gives:
+The vco bench (signoff sim at each corner and crossing, schematic, the kept design) gives the figures below,
+with the code of least gain at the high edge in parentheses.
 
 | Case | range_low | range_high | band_overlap | range_low_inner | range_high_inner | kvco_low_edge | kvco_high_edge |
 |---|---|---|---|---|---|---|---|
-| tt | 14.360 GHz | 16.956 GHz | 326.4% | 14.420 GHz | 16.825 GHz | 386.1 MHz/V | 682.1 MHz/V |
-| slow | 13.740 GHz | 16.292 GHz | 257.3% | 13.789 GHz | 16.177 GHz | 330.0 MHz/V | 669.3 MHz/V |
-| fast | 15.066 GHz | 17.680 GHz | 408.1% | 15.135 GHz | 17.536 GHz | 435.0 MHz/V | 750.7 MHz/V |
-| slow_cold | 13.754 GHz | 16.366 GHz | 292.5% | 13.810 GHz | 16.230 GHz | 354.9 MHz/V | 706.2 MHz/V |
-| fast_hot_low | 15.062 GHz | 17.614 GHz | 362.8% | 15.146 GHz | 17.517 GHz | 523.0 MHz/V | 419.7 MHz/V |
-| ss_bcs | 14.939 GHz | 17.421 GHz | 380.7% | 15.013 GHz | 17.318 GHz | 473.8 MHz/V | 376.2 MHz/V |
-| ff_wcs | 13.874 GHz | 16.507 GHz | 217.9% | 13.922 GHz | 16.379 GHz | 308.0 MHz/V | 617.7 MHz/V |
-| core_high_analog_low | 14.353 GHz | 16.916 GHz | 311.0% | 14.416 GHz | 16.808 GHz | 401.7 MHz/V | 538.0 MHz/V |
-| core_low_analog_high | 14.367 GHz | 16.964 GHz | 316.3% | 14.424 GHz | 16.822 GHz | 360.0 MHz/V | 729.0 MHz/V |
+| tt | 14.368 GHz | 16.942 GHz | 299.1% | 14.426 GHz | 16.819 GHz | 377.5 MHz/V | 641.2 MHz/V (31) |
+| slow | 13.743 GHz | 16.273 GHz | 232.1% | 13.789 GHz | 16.163 GHz | 309.5 MHz/V | 662.1 MHz/V (28) |
+| fast | 15.075 GHz | 17.666 GHz | 378.5% | 15.143 GHz | 17.532 GHz | 429.7 MHz/V | 699.7 MHz/V (31) |
+| slow_cold | 13.762 GHz | 16.357 GHz | 270.2% | 13.818 GHz | 16.232 GHz | 352.0 MHz/V | 653.8 MHz/V (31) |
+| fast_hot_low | 15.062 GHz | 17.591 GHz | 346.4% | 15.138 GHz | 17.492 GHz | 471.1 MHz/V | 453.0 MHz/V (31) |
+| ss_bcs | 14.939 GHz | 17.401 GHz | 360.6% | 15.005 GHz | 17.295 GHz | 433.6 MHz/V | 428.7 MHz/V (31) |
+| ff_wcs | 13.883 GHz | 16.504 GHz | 203.7% | 13.931 GHz | 16.384 GHz | 307.3 MHz/V | 567.8 MHz/V (31) |
+| core_high_analog_low | 14.357 GHz | 16.894 GHz | 287.5% | 14.415 GHz | 16.788 GHz | 374.4 MHz/V | 557.2 MHz/V (31) |
+| core_low_analog_high | 14.376 GHz | 16.956 GHz | 294.6% | 14.433 GHz | 16.825 GHz | 357.0 MHz/V | 672.3 MHz/V (31) |
 
-The least gain at the high edge falls on code 31 at every crossing, at tt and at fast, and on code 28 at slow.
-The least gain at the low edge is at slow (330.0 MHz/V, against 351.2 in the clean-clone CI run at commit
-85c70ae) and at ff_wcs (308.0 MHz/V, against 302.3 in the crossings table). The top plate is highest at slow_cold
-and ff_wcs (1.365 and 1.362 V, operating point), below the 1.391 V of the earlier cut at ff_wcs, and code 0 at
-0.35 V ran at fast and ff_wcs.
+The low edge is now the thinner one. It reads 309.5 MHz/V at slow (351.2 in the clean-clone CI run at commit
+85c70ae) and 307.3 MHz/V at ff_wcs (302.3 in the crossings table).
 
-The walk bench (schematic, on the bias block) gives 11.4 mV at tt (code 12), 23.0 mV at slow (code 4) and 25.0 mV
-at fast (code 22), against 31.8, 32.9 and 42.4 mV at commit d3fa416. Its gains from 0.50 to 0.70 V are 630 and
-765 MHz/V at tt when cold (were 603 and 652), 690 and 800 MHz/V at slow when hot (623 and 584) and 587 and 701
-MHz/V at fast when cold (548 and 595).
+The walk bench (schematic, on the bias block) gives 20.0 mV at tt (code 12), 43.8 mV at slow (code 5) and
+10.3 mV at fast (code 22), against 31.8, 32.9 and 42.4 mV at commit d3fa416. Slow walks 41.0 to 43.8 mV up when
+heated, about evenly at the three lock points. The bench's gains from 0.50 to 0.70 V are 601 and 718 MHz/V at tt
+when cold (603 and 652 before), 601 and 737 MHz/V at slow when hot (623 and 584) and 561 and 660 MHz/V at fast
+when cold (548 and 595).
+
+The outbuf deck gives a least swing of 0.878, 0.620 and 1.089 V at tt, slow and fast (0.909, 0.643 and 1.124 V in
+the clean-clone CI run), all at 125 C, with its tail and junction rows met. At ss_bcs and 125 C the oscillator's
+swing falls from 0.983 to 0.901 Vppd and the buffer's from 0.598 to 0.550 V (outbuf deck at that crossing, before
+and after), which widens the open miss crossing_outbuf_swing. There the plates sit lowest and vctrl 0.60 V falls
+on the lossy part of the wider high slice's step.
 
 The vco bench now runs the three hot crossings as rows beside the sign-off corners: ss_bcs beside slow,
 core_high_analog_low beside tt, and fast_hot_low beside fast, whose MOS and passive corners it shares (slow
 shares only its supplies and temperature). Each case measures code 31 at 0.78 and 0.85 V from its own
-calibration, which took 16.7 CPU seconds in a hand run of the same decks at ss_bcs. The bench took 4.7, 4.9 and
-5.4 CPU minutes at tt, slow and fast with its case.
+calibration, which took 16.7 CPU seconds in a hand run of the same decks at ss_bcs. The cases read 428.7 MHz/V
+(ss_bcs), 453.0 (fast_hot_low) and 557.2 (core_high_analog_low), the same as the full sweeps at those
+crossings. The bench took 4.5, 5.0 and 5.4 CPU minutes at tt, slow and fast with its case.
 
 ## CML dividers, output buffer and converter
 
