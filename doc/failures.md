@@ -44,6 +44,100 @@ The tail device runs with about 0.16 V on its drain and so delivered 2.1 mA from
 
 With 2.5 mA in the tail the swing at fast on code 0 grew to 2.0 Vppd and the base-collector junction reached 0.33 V forward. Lowering the base bias drop by 40 mV gained only 13 mV there and starved the tail at slow, so it was not kept. The base coupling capacitors were cut from 26 fF to 19 fF (3.6 um square) instead. The worst case is now 0.28 V at fast and 0.25 V at the slow-and-cold crossing, both on code 0 and counting the start-up overshoot. Slow code 31 still starts and holds 0.55 Vppd at 8 ns, because the larger tail current makes up for the weaker base drive.
 
+### Gain at the high edge below 300 MHz/V at the hot crossings
+
+The crossings table at commit a606a57 read 204.9 MHz/V at fast_hot_low, 172.9 at ss_bcs and 266.3 at
+core_high_analog_low between 0.78 and 0.85 V (vco bench, schematic). With the second divider stage on its 400 uA
+tails the vco bench read 181.6 MHz/V at ss_bcs. In every sweep at these crossings the gain there fell steadily
+with the code, so code 31 was the worst.
+
+The plate string is built to fall with temperature faster than the varactor threshold, so that the tuning curve
+slides down by 0.10 to 0.15 V from -40 to 125 C and the varactor gives up the capacitance that the tank's
+junctions gain. The vco bench feeds the string from a fixed 100 uA, so every step also moves with the resistor
+corner. We read the plates at each corner and crossing (operating point, hand-run deck) and placed the step of
+each slice's small-signal capacitance against vctrl at those plates:
+
+| Case | Top plate | Step of the high slice | Gain of code 31, 0.78 to 0.85 V |
+|---|---|---|---|
+| tt | 1.262 V | 0.86 V | 443 MHz/V |
+| slow | 1.236 V | 0.86 V | 353 MHz/V |
+| ss_bcs | 1.098 V | 0.74 V | 182 MHz/V |
+| fast_hot_low | 0.972 V | 0.71 V | 204 MHz/V |
+| core_high_analog_low | 1.106 V | 0.79 V | 268 MHz/V |
+| ff_wcs | 1.391 V | 1.01 V | 462 MHz/V |
+
+The gains are from hand runs of code 31 with the bench's calibrated start, at commit d3fa416. At the three hot
+crossings the window's top lay on the flat upper end of the high slice. Of the 138 mV by which the top plate at
+ss_bcs sat below slow, the rhigh part of the top step gave 25 mV and the rppd steps and foot 108 mV, so the rhigh
+corner was the smaller share. Temperature alone was enough to miss the row, as core_high_analog_low has typical
+resistors.
+
+We made three attempts, each checked with hand runs of code 31 at every corner and crossing and with the walk
+bench at tt, slow and fast.
+
+- The top step all in rsil (4.8 kohm, +3100 ppm/K), with the top plate unchanged at 27 C. It rose 67 to 83 mV at
+  125 C. Code 31 gave 278, 272 and 336 MHz/V at ss_bcs, fast_hot_low and core_high_analog_low. The walk bench
+  gave 65.5 mV at tt and 45.7 mV at fast, worst heated from 0.70 V, and stopped at slow with the hot relock above
+  0.80 V (15.822 GHz off the curve). Since the high slice no longer slid when hot, it kept at 0.70 V the
+  capacitance that balances the tank's drift. Not kept.
+- A wider high slice, with rsil in the top step and in the foot. The slice at 2.6 um alone gave 272, 294 and 393
+  MHz/V, but walked 68.0 mV at fast and 53.8 mV at tt, every heated walk downwards. At 3.2 um with both rsil
+  parts, ss_bcs gave 359 and fast_hot_low 412 MHz/V, and the walk 31.5, 22.1 and 13.4 mV at slow, fast and tt.
+  But the walk bench's gain from 0.60 to 0.70 V rose from 652 to 918 MHz/V at tt and from 595 to 847 at fast
+  (cold), which would move the loop's bandwidth, set for about 600 MHz/V, toward its 2.4 MHz limit. Not kept.
+- The high slice at 3.2 um, the mid slice cut from 1.26 to 0.9 um, the top step on rppd alone (5.0 kohm), and the
+  foot 1.8 kohm of rppd with 1.2 kohm of rsil. The vco bench met every row at the three corners and six crossings
+  (least gain at the high edge 376.2 MHz/V at ss_bcs, at the low edge 308.0 MHz/V at ff_wcs), and the walk bench
+  gave 11.4, 23.0 and 25.0 mV at tt, slow and fast. But the outbuf deck read 0.594 V of swing at slow and 125 C
+  against 0.6 V (0.643 V before), because the wider slice's channel loss took the oscillator's own swing there
+  from 0.937 to 0.860 Vppd. A shorter slice has less channel resistance for its capacitance. At 4.57 by 0.35 um
+  the swing came back to 0.633 V but the walk at slow reached 55.0 mV. At 4 by 0.4 um it is 0.620 V with a walk
+  of 43.8 mV at slow. This is kept.
+
+The rsil part of the foot lifts all three plates by about 30 mV from -40 to 125 C. The wider high slice slides as
+before, so it still gives back capacitance at 0.70 V when hot, and its lower end now reaches the window's top at
+125 C. The narrower mid slice holds down the gain in the middle of the window. Integrated from 10 kHz to 100 MHz
+the noise on the plates fell by 2 to 9% (.noise of each plate with an ideal 100 uA feed, hand-run deck at tt and
+slow, with the 3.2 by 0.5 um slice), as the rhigh part with its large flicker noise is gone. The jitter estimate
+was not run again.
+
+The vco bench (signoff sim at each corner and crossing, schematic, the kept design) gives the figures below,
+with the code of least gain at the high edge in parentheses.
+
+| Case | range_low | range_high | band_overlap | range_low_inner | range_high_inner | kvco_low_edge | kvco_high_edge |
+|---|---|---|---|---|---|---|---|
+| tt | 14.368 GHz | 16.942 GHz | 299.1% | 14.426 GHz | 16.819 GHz | 377.5 MHz/V | 641.2 MHz/V (31) |
+| slow | 13.743 GHz | 16.273 GHz | 232.1% | 13.789 GHz | 16.163 GHz | 309.5 MHz/V | 662.1 MHz/V (28) |
+| fast | 15.075 GHz | 17.666 GHz | 378.5% | 15.143 GHz | 17.532 GHz | 429.7 MHz/V | 699.7 MHz/V (31) |
+| slow_cold | 13.762 GHz | 16.357 GHz | 270.2% | 13.818 GHz | 16.232 GHz | 352.0 MHz/V | 653.8 MHz/V (31) |
+| fast_hot_low | 15.062 GHz | 17.591 GHz | 346.4% | 15.138 GHz | 17.492 GHz | 471.1 MHz/V | 453.0 MHz/V (31) |
+| ss_bcs | 14.939 GHz | 17.401 GHz | 360.6% | 15.005 GHz | 17.295 GHz | 433.6 MHz/V | 428.7 MHz/V (31) |
+| ff_wcs | 13.883 GHz | 16.504 GHz | 203.7% | 13.931 GHz | 16.384 GHz | 307.3 MHz/V | 567.8 MHz/V (31) |
+| core_high_analog_low | 14.357 GHz | 16.894 GHz | 287.5% | 14.415 GHz | 16.788 GHz | 374.4 MHz/V | 557.2 MHz/V (31) |
+| core_low_analog_high | 14.376 GHz | 16.956 GHz | 294.6% | 14.433 GHz | 16.825 GHz | 357.0 MHz/V | 672.3 MHz/V (31) |
+
+The low edge is now the thinner one. It reads 309.5 MHz/V at slow (351.2 in the clean-clone CI run at commit
+85c70ae) and 307.3 MHz/V at ff_wcs (302.3 in the crossings table).
+
+The walk bench (schematic, on the bias block) gives 20.0 mV at tt (code 12), 43.8 mV at slow (code 5) and
+10.3 mV at fast (code 22), against 31.8, 32.9 and 42.4 mV at commit d3fa416. Slow walks 41.0 to 43.8 mV up when
+heated, about evenly at the three lock points. The bench's gains from 0.50 to 0.70 V are 601 and 718 MHz/V at tt
+when cold (603 and 652 before), 601 and 737 MHz/V at slow when hot (623 and 584) and 561 and 660 MHz/V at fast
+when cold (548 and 595).
+
+The outbuf deck gives a least swing of 0.878, 0.620 and 1.089 V at tt, slow and fast (0.909, 0.643 and 1.124 V in
+the clean-clone CI run), all at 125 C, with its tail and junction rows met. At ss_bcs and 125 C the oscillator's
+swing falls from 0.983 to 0.901 Vppd and the buffer's from 0.598 to 0.550 V (outbuf deck at that crossing, before
+and after), which widens the open miss crossing_outbuf_swing. There the plates sit lowest and vctrl 0.60 V falls
+on the lossy part of the wider high slice's step.
+
+The vco bench now runs the three hot crossings as rows beside the sign-off corners: ss_bcs beside slow,
+core_high_analog_low beside tt, and fast_hot_low beside fast, whose MOS and passive corners it shares (slow
+shares only its supplies and temperature). Each case measures code 31 at 0.78 and 0.85 V from its own
+calibration, which took 16.7 CPU seconds in a hand run of the same decks at ss_bcs. The cases read 428.7 MHz/V
+(ss_bcs), 453.0 (fast_hot_low) and 557.2 (core_high_analog_low), the same as the full sweeps at those
+crossings. The bench took 4.5, 5.0 and 5.4 CPU minutes at tt, slow and fast with its case.
+
 ## CML dividers, output buffer and converter
 
 ### Later divider stages did not divide
@@ -794,6 +888,9 @@ The vco bench still passes every row after the change (schematic, signoff sim at
 last whole run, kvco_high_edge is 342.0 MHz/V at slow (was 316.2), 439.5 at tt and 527.6 at fast,
 kvco_low_edge is 352.6, 398.5 and 437.7 MHz/V, range_low_inner is 13.89, 14.53 and 15.25 GHz and
 range_high_inner is 16.32, 16.97 and 17.67 GHz at slow, tt and fast.
+
+The rhigh part of the top step was taken out again when the gain at the high edge was mended at the hot
+crossings ("Gain at the high edge below 300 MHz/V at the hot crossings" above).
 
 ## Model
 
