@@ -200,6 +200,15 @@ at that crossing, the tail keeps 0.233 V at slow and 125 C, and the base-collect
 fast and -40 C against 0.3 (outbuf bench at the three corners and six crossings, schematic). The oscillator sees
 1.2 fF more a side.
 
+The oscillator's later high-edge mend (see the oscillator's notes) took its swing at that crossing from 0.98 to
+0.90 Vppd, and the buffer's fell to 0.568 Vppd with the 26 fF caps. Caps of 4.4 and 4.6 um square gave 0.602 and
+0.634 Vppd there, but the base-collector junction at fast and -40 C rose to 0.291 and 0.311 V. The caps are now
+4.5 um square (30 fF), and the base bias resistor is 4.8 um long in place of 4.5, which sets the bases about
+7 mV lower. The swing is 0.617 Vppd at ss with bcs passives, the junction peaks at 0.291 V at fast and the tail
+keeps 0.222 V at slow and 125 C (outbuf deck by hand at the three corners and six crossings, -40 and 125 C,
+schematic). The tank sees about 4 fF more a side, which takes the highest frequency inside 0.50 to 0.70 V at
+slow from 16.163 to 16.101 GHz against 16.0 (vco bench, schematic).
+
 ## Pump, filter and bias failures
 
 ### Pump currents near zero
