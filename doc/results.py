@@ -49,6 +49,11 @@ SOURCES = {
        for side in ("high", "low")},
     "divider.fb_ratio_ss_bcs": "divider bench beside slow at ss with bcs passives and wcs HBTs, 1.14/1.425 V, 125 C, "
                                "schematic, extracted PFD as load",
+    "vco.kvco_high_mhz_v_ss_bcs": "vco bench beside slow at ss with bcs passives and wcs HBTs, 1.14/1.425 V, 125 C, "
+                                  "code 31, schematic",
+    "vco.kvco_high_mhz_v_fast_hot_low": "vco bench beside fast at ff with bcs passives, 1.14/1.425 V, 125 C, code 31, "
+                                        "schematic",
+    "vco.kvco_high_mhz_v_core_high_analog_low": "vco bench beside tt at 1.26/1.425 V, 125 C, code 31, schematic",
     "refidle.ref_idle_edges_fast_hot_low": "refidle bench beside fast at ff with bcs passives, 1.14/1.425 V, 125 C, "
                                            "schematic receiver and divide-by-4, extracted PFD, 8 mismatch samples",
 }
