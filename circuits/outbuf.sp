@@ -5,16 +5,16 @@
 * BIAS
 xmref ibias ibias vss vss sg13_lv_nmos w=8u l=0.4u ng=1        ; 100 uA unit
 xmbb vbb ibias vss vss sg13_lv_nmos w=8u l=0.4u ng=1           ; 100 uA through the base bias resistor
-xrbb vdda vbb vss rppd w=1u l=4.8u b=0                         ; about 1.25 k, sets the tail voltage and vbc at fast
+xrbb vdda vbb vss rppd w=1u l=4.5u b=0                         ; about 1.2 k, sets the tail voltage
 xcbb vbb vss cap_cmim w=10u l=10u                              ; 150 fF
 xrbp vbb bp vss rppd w=0.5u l=10u b=0                          ; 5 k
 xrbn vbb bn vss rppd w=0.5u l=10u b=0
 
 * INPUT COUPLING
-* The coupling caps are kept small because the tank sees them. About 30 fF a side
+* The coupling caps are kept small because the tank sees them. About 25 fF a side
 * still switches the pair, since the peaking coil gives the stage its gain.
-xccp inp bp cap_cmim w=4.5u l=4.5u                           ; 30 fF: 0.6 Vppd at ss with bcs caps, vbc 0.29 V at fast
-xccn inn bn cap_cmim w=4.5u l=4.5u
+xccp inp bp cap_cmim w=4.1u l=4.1u                           ; 25 fF, the most that keeps vbc under 0.3 V at fast
+xccn inn bn cap_cmim w=4.1u l=4.1u
 cbpp bp vss 3f                                                 ; bottom plate and wire
 cbpn bn vss 3f
 

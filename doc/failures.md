@@ -189,25 +189,26 @@ base-collector junction reached 0.331 V forward at fast (outbuf deck, sign-off r
 are now 25 fF (4.1 um square). At fast the junction peaks at 0.264 V, and at slow and 125 C the swing is still
 0.646 Vppd.
 
-### Output buffer swing at ss with bcs passives
+### Output buffer swing at ss with bcs passives (open)
 
 At ss, 1.14/1.425 V and 125 C with bcs resistors and capacitors and wcs HBTs, the swing was 0.598 Vppd against
 0.6 (outbuf deck, `make crossings` at commit 0746863, schematic). The bcs corner takes about 10% off the 25 fF
-coupling caps, so the pair gets less of the oscillator's 0.98 Vppd. A tail of 124 or 128 fingers in place of 120
-gave 0.603 and 0.607 Vppd there but lowered the tail to 0.224 and 0.216 V at slow and 125 C, since the larger base
-current drops more across the 5 kohm base feeds. The caps are now 4.2 um square (26 fF). The swing is 0.616 Vppd
-at that crossing, the tail keeps 0.233 V at slow and 125 C, and the base-collector junction peaks at 0.274 V at
-fast and -40 C against 0.3 (outbuf bench at the three corners and six crossings, schematic). The oscillator sees
-1.2 fF more a side.
+coupling caps, so the pair gets less of the oscillator's 0.98 Vppd. The oscillator's later high-edge mend (see
+the oscillator's notes) took its swing there to 0.90 Vppd and the buffer's to 0.550 Vppd. Three attempts, each
+on the outbuf deck by hand or the outbuf bench at the three corners and six crossings, -40 and 125 C, schematic:
+- A tail of 124 or 128 fingers in place of 120 gave 0.603 and 0.607 Vppd there on the earlier oscillator, but
+  lowered the tail to 0.224 and 0.216 V at slow and 125 C, since the larger base current drops more across the
+  5 kohm base feeds.
+- Caps of 4.2 um square (26 fF) gave 0.616 Vppd on the earlier oscillator with every other buffer row met, and
+  0.568 Vppd on the mended one.
+- Caps of 4.5 um square (30 fF) with the base bias resistor 4.8 um long (bases about 7 mV lower) gave 0.617 Vppd,
+  a junction of 0.291 V at fast and -40 C and a tail of 0.222 V at slow and 125 C. The tank then saw about 4 fF
+  more a side, the walk bench at slow picked code 4 in place of 5, and the temperature walk read 55.8 mV against
+  50 (clean-clone CI run at commit 74b636b). With 26 fF it read 48.3 mV, on the same code.
 
-The oscillator's later high-edge mend (see the oscillator's notes) took its swing at that crossing from 0.98 to
-0.90 Vppd, and the buffer's fell to 0.568 Vppd with the 26 fF caps. Caps of 4.4 and 4.6 um square gave 0.602 and
-0.634 Vppd there, but the base-collector junction at fast and -40 C rose to 0.291 and 0.311 V. The caps are now
-4.5 um square (30 fF), and the base bias resistor is 4.8 um long in place of 4.5, which sets the bases about
-7 mV lower. The swing is 0.617 Vppd at ss with bcs passives, the junction peaks at 0.291 V at fast and the tail
-keeps 0.222 V at slow and 125 C (outbuf deck by hand at the three corners and six crossings, -40 and 125 C,
-schematic). The tank sees about 4 fF more a side, which takes the highest frequency inside 0.50 to 0.70 V at
-slow from 16.163 to 16.101 GHz against 16.0 (vco bench, schematic).
+The buffer keeps its 25 fF caps, with which the walk reads 43.8 mV at slow. The swing at the crossing stays
+listed at 0.550 Vppd. A mend that does not load the tank more, such as a tail current that holds its value
+against its drain voltage (10.7 mA at slow against 12.8 mA at fast today), is the next step.
 
 ## Pump, filter and bias failures
 
