@@ -250,9 +250,8 @@ the run or row that covers each case, or the part that will once it is built.
      - At ss, 125 C with bcs passives the second CML divider runs free, so the loop cannot lock at that legal
        crossing, and the crossings table predates the drawn pump.
      - High
-     - The second divider stage on 400 uA tails into 1 kohm, free-running near its 4 GHz output. The output
-       buffer's coupling caps at 30 fF. The oscillator's high varactor slice wider and its top plate step on rppd
-       alone. A static divide-by-4. The window bench at a 0.1 us step, which the solver needs at the
+     - The second divider stage on 400 uA tails into 1 kohm, free-running near its 4 GHz output. The
+       oscillator's high varactor slice wider and its top plate step on rppd alone. A static divide-by-4. The window bench at a 0.1 us step, which the solver needs at the
        comparators' flips. Each case is run by its own bench beside the nearest sign-off corner, with the
        crossing's corners, temperature and supplies in the bench's own decks.
      - Rows divider_ratio_ss_bcs, outbuf_swing_ss_bcs, kvco_high_edge_ss_bcs, window_inner_high_slow_cold and
@@ -260,7 +259,9 @@ the run or row that covers each case, or the part that will once it is built.
        pump_mismatch_ff_wcs (20 samples), kvco_high_edge_fast_hot_low, bias_ladder_worst_ff_wcs,
        bias_ladder_worst_fast_hot_low and ref_idle_edges_fast_hot_low beside fast. doc/crossings.md holds every
        block's rows at the six crossings. The taps at ff, 125 C and low supply (2.78% against 2%) stay pending
-       with four recorded attempts, since the bias core that meets them costs the window bench's solver.
+       with four recorded attempts, since the bias core that meets them costs the window bench's solver, and
+       so does the output swing at ss with bcs passives (0.550 V against 0.6 V), where larger coupling caps
+       load the tank and moved the temperature walk over its row.
    * - U6
      - The jitter margin fell to 17% (0.997 ps against 1.2 ps at slow), 0.86 ps of it the varactor plate bias,
        which reaches the gates with no filtering below 100 MHz.
