@@ -275,7 +275,7 @@ the run or row that covers each case, or the part that will once it is built.
      - Medium
      - CPU figures for every new bench, shorter transistor runs and fits in the loop bench, fewer points in
        the vco, walk and divider benches.
-     - The README's run-time table from the last clean-clone run (commit 85c70ae): 136 CPU minutes of
-       benches against 240, the loop bench 15.8 to 16.5 CPU minutes a corner against 30, the vco bench 5.8 to
-       6.8 against 12, and 22.3 minutes of wall time for the whole of CI. The run before (commit 5bd60d1)
-       took 31.8 minutes and 200 CPU minutes of benches.
+     - The README's run-time table from the last clean-clone run (commit f992182), with the crossing
+       cases and the window bench at its 0.1 us step: 148 CPU minutes of benches against 240, the loop
+       bench 15.0 to 15.7 CPU minutes a corner against 30, the vco bench 4.9 to 5.8 against 12, and 23.4
+       minutes of wall time for the whole of CI.

@@ -77,19 +77,18 @@ and in doc/window.md.
 | Parameter | tt | slow | fast | Source |
 |---|---|---|---|---|
 | Divide ratio | 32 | 32 | 32 | three CML and two TSPC divide-by-2 stages |
-| Pump current at the lock point, mean of up and down | 36.4 uA | 31.6 uA | 42.7 uA | loop bench fit, extracted pump |
+| Pump current at the earlier lock points (0.532, 0.512 and 0.592 V), mean of up and down | 36.4 uA | 31.6 uA | 42.7 uA | loop bench fit, extracted pump, CI run at commit 85c70ae |
 | Loop filter | R 10 kohm, C1 73 pF, C2 4.2 pF | R and C at their wcs corners | R and C at their bcs corners | rppd and cap_cmim, drawn |
-| Load of the window's comparators on vctrl | 284 fF | 295 fF | 296 fF | loop bench fit, schematic window |
+| Load of the window's comparators on vctrl | 274 fF | 327 fF | 294 fF | loop bench fit, schematic window |
 | PFD reset pulse | 162 ps | 230 ps | 115 ps | loop bench fit, extracted PFD and pump |
-| Oscillator gain at lock, 15.75 GHz | 616 MHz/V | 587 MHz/V | 643 MHz/V | loop bench fit, schematic |
-| Lock voltage, 15.75 GHz | 0.532 V | 0.512 V | 0.592 V | loop bench fit, schematic |
-| PFD and pump zero of net charge at lock, no mismatch, dump node held at vctrl | 0.0 ps | +6.2 ps | -1.2 ps | loop bench fit (feedback late), extracted PFD and pump |
+| Oscillator gain at lock, 15.75 GHz | 591 MHz/V | 609 MHz/V | 692 MHz/V | loop bench fit, schematic |
+| Lock voltage, 15.75 GHz | 0.501 V | 0.612 V | 0.583 V | loop bench fit, schematic |
+| PFD and pump zero of net charge at lock, no mismatch, dump node held at vctrl | +0.1 ps | +6.5 ps | -1.1 ps | loop bench fit (feedback late), extracted PFD and pump |
 | Static phase error over 0.35 to 0.85 V, 8 mismatch samples | 2.9 to 20.7 ps | 4.7 to 20.4 ps | 0.9 to 10.4 ps | offset bench, extracted PFD, pump and filter |
-| Reference spur | -84.9 dBc | -87.6 dBc | -86.4 dBc | spur bench, extracted PFD, pump and filter |
+| Reference spur | -86.0 dBc | -85.9 dBc | -85.8 dBc | spur bench, extracted PFD, pump and filter |
 
-Every figure in this table is from the clean-clone CI runs (`signoff run` on every configuration in signoff/) at
-commits 5bd60d1 and 85c70ae, which gave the same figures. The README and doc/results.md give every row of those
-runs. The static phase error misses the specification's 10 ps at every corner (pending).
+Every other figure in this table is from the clean-clone CI run (`signoff run` on every configuration in signoff/)
+at commit f992182. The README and doc/results.md give every row of that run. The static phase error misses the specification's 10 ps at every corner (pending).
 
 The pump current was set to 35 uA, below the plan's 50 uA, because the oscillator's gain near lock is about
 600 MHz/V rather than 400 MHz/V. The closed-loop bandwidth then stays between 1.4 and 1.8 MHz.
@@ -129,11 +128,11 @@ stage has no reset. Both stages are placed in circuits/lacos.sp.
 | Figure | tt | slow | fast | Source |
 |---|---|---|---|---|
 | Gray sequence errors, both paths | 0 | 0 | 0 | johnson bench, schematic |
-| q0 duty cycle, path farthest from 50 % | 49.4 % | 49.1 % | 49.5 % | johnson bench, schematic |
-| q0 to q1 delay | 1.001 periods | 1.002 periods | 1.001 periods | johnson bench, schematic |
-| Power of one stage | 19.7 uW | 17.5 uW | 22.6 uW | johnson bench, schematic |
+| q0 duty cycle, path farthest from 50 % | 49.96 % | 49.94 % | 49.95 % | johnson bench, schematic |
+| q0 to q1 delay | 1.000 periods | 1.000 periods | 1.000 periods | johnson bench, schematic |
+| Power of one stage | 34.5 uW | 30.3 uW | 39.1 uW | johnson bench, schematic |
 
-Each figure is the worst of -40 and 125 C, from `signoff sim` of the johnson bench at each corner. Sequence
+Each figure is the worst of -40 and 125 C, from the johnson bench in the clean-clone CI run at commit f992182. Sequence
 errors are counted over 23 steps of each path after 8 ns of start-up.
 
 ## Phase monitor
@@ -194,7 +193,7 @@ for a reason not yet traced (full_run in signoff/pending).
 Every row of the specification and of the project's own rows, with the worst figure at each corner (or the range
 over mismatch samples and temperatures), is below. The table is copied from doc/results.md, which doc/results.py
 generates from the values of the last whole run: `signoff run` on signoff/pump.toml, signoff/filter.toml,
-signoff/pfd.toml and signoff/lacos.toml, run by .ci/run from a clean clone at commit 85c70ae. The source column
+signoff/pfd.toml and signoff/lacos.toml, run by .ci/run from a clean clone at commit f992182. The source column
 says which blocks were extracted. Every other block is a schematic, and a figure from the model is from the model
 fitted to those blocks at the same corner. A row held at tt alone reads "not held" at slow and fast.
 
@@ -203,61 +202,72 @@ fitted to those blocks at the same corner. A row held at tt alone reads "not hel
 | pump_mismatch_drawn | at most 2 | % | 0.036 to 0.469 | 0.038 to 0.44 | 0.032 to 0.54 | pump bench, extracted pump alone, 20 mismatch samples |
 | phase_margin_filter_drawn | at least 55 | deg | 63.6 | 62.24 | 63 | filter bench, AC impedance of the extracted filter alone |
 | static_error_pfd_drawn | at most 10 | ps | 0.025 to 10.88 | 6.061 to 23.26 | 0.148 to 7.32 | pfd bench, extracted PFD alone between schematic receiver and divider stage, extracted pump as load, 20 mismatch samples |
-| range_low | at most 15.5 | GHz | 14.46 | 13.84 | 15.18 | vco bench, schematic |
-| range_high | at least 16.0 | GHz | 17.06 | 16.39 | 17.78 | vco bench, schematic |
-| band_overlap | at least 30 | % | 258.6 | 196.3 | 321.6 | vco bench, schematic |
+| range_low | at most 15.5 | GHz | 14.37 | 13.74 | 15.08 | vco bench, schematic |
+| range_high | at least 16.0 | GHz | 16.94 | 16.27 | 17.67 | vco bench, schematic |
+| band_overlap | at least 30 | % | 299.1 | 232.1 | 378.5 | vco bench, schematic |
 | pump_mismatch | at most 2 | % | 0.049 to 0.592 | 0.013 to 0.467 | 0.054 to 0.676 | pump bench, extracted pump with the schematic bias block, 20 mismatch samples |
-| spur | at most -42 | dBc | -84.88 | -87.63 | -86.44 | spur bench, extracted pump, PFD and filter with schematic window and oscillator |
-| spur_stretch (stretch) | at most -45 | dBc | -84.88 | -87.63 | -86.44 | spur bench, extracted pump, PFD and filter with schematic window and oscillator |
+| spur | at most -42 | dBc | -85.95 | -85.93 | -85.79 | spur bench, extracted pump, PFD and filter with schematic window and oscillator |
+| spur_stretch (stretch) | at most -45 | dBc | -85.95 | -85.93 | -85.79 | spur bench, extracted pump, PFD and filter with schematic window and oscillator |
 | static_error | at most 10 | ps | 2.905 to 20.71 | 4.707 to 20.38 | 0.915 to 10.42 | offset bench, extracted pump, PFD and filter with schematic receivers and bias block, 8 mismatch samples |
 | monitor_error | at most 8 | ps | 0.593 to 4.754 | 1.148 to 9.55 | 0.562 to 7.952 | offset bench, schematic monitor and receivers, extracted PFD, at the extracted pump's zeros, 8 mismatch samples |
-| window_high | at most 0.85 | V | 0.7988 to 0.8114 | 0.7969 to 0.8125 | 0.7985 to 0.8094 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
-| window_low | at least 0.35 | V | 0.3889 to 0.3933 | 0.3893 to 0.3959 | 0.3886 to 0.3922 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
-| bandwidth | at least 0.8 and at most 2.4 | MHz | 1.572 to 1.709 | 1.412 to 1.518 | 1.674 to 1.818 | model bench, model fitted to blocks (extracted pump, PFD and filter, other blocks schematic) |
-| phase_margin | at least 55 | deg | 62.39 to 62.64 | 61.9 to 62.4 | 62.73 to 62.75 | model bench, model fitted to blocks (extracted pump, PFD and filter, other blocks schematic) |
-| jitter | at most 1.2 | ps | not held | 1.01 | not held | model bench, estimate from .noise device noise and simulated sensitivities (extracted pump and filter) |
+| window_high | at most 0.85 | V | 0.7988 to 0.8115 | 0.7971 to 0.8127 | 0.7986 to 0.8094 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_low | at least 0.35 | V | 0.3886 to 0.393 | 0.3891 to 0.3958 | 0.3884 to 0.3921 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| bandwidth | at least 0.8 and at most 2.4 | MHz | 1.599 to 1.679 | 1.485 to 1.622 | 1.783 to 1.936 | model bench, model fitted to blocks (extracted pump, PFD and filter, other blocks schematic) |
+| phase_margin | at least 55 | deg | 62.49 to 62.61 | 61.5 to 62.02 | 62.62 to 62.74 | model bench, model fitted to blocks (extracted pump, PFD and filter, other blocks schematic) |
+| jitter | at most 1.2 | ps | not held | 0.9539 | not held | model bench, estimate from .noise device noise and simulated sensitivities (extracted pump and filter) |
 | lock_time_stretch (stretch) | at most 10 | us | 22.34 | 22.34 | 22.34 | model bench, cold start of the model fitted to blocks (extracted pump and filter) |
-| lock_tt | at most 20 | ps | 7.78 | not held | not held | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and divider, bias block as DC) |
-| lock_corners | at most 20 | ps | 7.78 | 4.66 | 4.76 | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and divider, bias block as DC) |
-| lock_start | at least 300 | ps | 386.5 | 381.6 | 399.3 | loop bench, settling and transistor runs (extracted pump and filter) |
-| lock_window | at least 0.35 and at most 0.85 | V | 0.5325 | 0.5124 | 0.5939 | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and divider, bias block as DC) |
+| lock_tt | at most 20 | ps | 8.15 | not held | not held | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and divider, bias block as DC) |
+| lock_corners | at most 20 | ps | 8.15 | 20.77 | 6.31 | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and divider, bias block as DC) |
+| lock_start | at least 300 | ps | 378.7 | 398 | 397.8 | loop bench, settling and transistor runs (extracted pump and filter) |
+| lock_window | at least 0.35 and at most 0.85 | V | 0.5019 | 0.6138 | 0.5841 | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and divider, bias block as DC) |
 | lock_count | at most 0 |  | 0 | 0 | 0 | loop bench, transistor run (extracted pump, PFD and filter, other blocks schematic) |
-| lock_correction | at least 1 | ps | 11.39 | 10.59 | 13.09 | loop bench, transistor run (extracted pump, PFD and filter, other blocks schematic) |
-| model_agreement | at most 20 | % | 7.8 | 9.8 | 8.8 | loop bench, settling run against the model |
-| power | at most 60 | mW | 34.06 | not held | not held | loop bench, transistor run (extracted pump, PFD and filter, other blocks schematic) |
+| lock_correction | at least 1 | ps | 10.62 | 10.68 | 13.64 | loop bench, transistor run (extracted pump, PFD and filter, other blocks schematic) |
+| model_agreement | at most 20 | % | 10.2 | 7.9 | 9.5 | loop bench, settling run against the model |
+| power | at most 60 | mW | 33.58 | not held | not held | loop bench, transistor run (extracted pump, PFD and filter, other blocks schematic) |
 | logic_bench | at most 0 |  | 0 | not held | not held | logic bench, RTL in Icarus around the model |
 | flow_setup | at least 0 | ns | 1.216 | not held | not held | flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate |
 | flow_hold | at least 0 | ns | 0.0806 | not held | not held | flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate |
 | flow_violations | at most 0 |  | 0 | not held | not held | flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate |
-| range_low_inner | at most 15.5 | GHz | 14.53 | 13.89 | 15.25 | vco bench, schematic |
-| range_high_inner | at least 16.0 | GHz | 16.97 | 16.32 | 17.68 | vco bench, schematic |
-| kvco_low_edge | at least 300 | MHz/V | 396.8 | 351.2 | 440.4 | vco bench, schematic |
-| kvco_high_edge | at least 300 | MHz/V | 442.2 | 343.6 | 529.4 | vco bench, schematic |
-| outbuf_swing | at least 0.6 | V | 0.909 to 1.114 | 0.6429 to 0.9097 | 1.124 to 1.306 | outbuf deck, schematic, at -40 and 125 C |
-| outbuf_tail | at least 0.2 | V | 0.3849 to 0.4124 | 0.2329 to 0.2604 | 0.5024 to 0.5728 | outbuf deck, schematic, at -40 and 125 C |
-| outbuf_junction | at least -1.5 and at most 0.3 | V | 0.02462 to 0.1768 | -0.1508 to 0.07867 | 0.1592 to 0.2637 | outbuf deck, schematic, at -40 and 125 C |
-| cold_lock_low | at least 0.5 | V | 0.5559 | 0.5269 | 0.5498 | model bench, cold start of the model fitted to blocks (extracted pump and filter) |
-| cold_lock_high | at most 0.7 | V | 0.6513 | 0.6575 | 0.6411 | model bench, cold start of the model fitted to blocks (extracted pump and filter) |
+| pump_mismatch_ff_wcs | at most 2 | % | not held | not held | 0.05 to 0.718 | pump bench beside fast at ff with wcs passives, 1.26/1.575 V, -40 C, extracted pump with the schematic bias block, 20 mismatch samples |
+| range_low_inner | at most 15.5 | GHz | 14.43 | 13.79 | 15.14 | vco bench, schematic |
+| range_high_inner | at least 16.0 | GHz | 16.82 | 16.16 | 17.53 | vco bench, schematic |
+| kvco_low_edge | at least 300 | MHz/V | 377.5 | 309.5 | 429.7 | vco bench, schematic |
+| kvco_high_edge | at least 300 | MHz/V | 641.2 | 662.1 | 699.7 | vco bench, schematic |
+| kvco_high_edge_ss_bcs | at least 300 | MHz/V | not held | 428.7 | not held | vco bench beside slow at ss with bcs passives and wcs HBTs, 1.14/1.425 V, 125 C, code 31, schematic |
+| kvco_high_edge_fast_hot_low | at least 300 | MHz/V | not held | not held | 453 | vco bench beside fast at ff with bcs passives, 1.14/1.425 V, 125 C, code 31, schematic |
+| kvco_high_edge_core_high_analog_low | at least 300 | MHz/V | 557.2 | not held | not held | vco bench beside tt at 1.26/1.425 V, 125 C, code 31, schematic |
+| outbuf_swing | at least 0.6 | V | 0.8776 to 1.099 | 0.62 to 0.896 | 1.089 to 1.29 | outbuf bench, schematic, at -40 and 125 C |
+| outbuf_tail | at least 0.2 | V | 0.3843 to 0.4126 | 0.2333 to 0.2602 | 0.5015 to 0.5723 | outbuf bench, schematic, at -40 and 125 C |
+| outbuf_junction | at least -1.5 and at most 0.3 | V | 0.01509 to 0.1723 | -0.158 to 0.0751 | 0.1474 to 0.2578 | outbuf bench, schematic, at -40 and 125 C |
+| outbuf_swing_ss_bcs | at least 0.6 | V | not held | 0.5504 | not held | outbuf bench beside slow at ss with bcs passives and wcs HBTs, 1.14/1.425 V, 125 C, schematic |
+| cold_lock_low | at least 0.5 | V | 0.568 | 0.5241 | 0.5563 | model bench, cold start of the model fitted to blocks (extracted pump and filter) |
+| cold_lock_high | at most 0.7 | V | 0.6555 | 0.6517 | 0.6408 | model bench, cold start of the model fitted to blocks (extracted pump and filter) |
 | bias_vlo | at least -2 and at most 2 | % | -1.419 to 0.923 | -1.083 to 1.243 | -1.897 to 0.552 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
 | bias_vlo_inner | at least -2 and at most 2 | % | -1.396 to 0.812 | -1.077 to 1.115 | -1.853 to 0.506 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
 | bias_vhi_inner | at least -2 and at most 2 | % | -1.366 to 0.636 | -1.066 to 0.919 | -1.801 to 0.425 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
 | bias_vhi | at least -2 and at most 2 | % | -1.384 to 0.696 | -1.09 to 0.973 | -1.811 to 0.486 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
 | bias_vmid | at least -2 and at most 2 | % | -1.148 to 0.69 | -1.713 to 0.109 | -0.745 to 1.099 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
 | bias_ladder_worst | at most 2 | % | 0.175 to 1.419 | 0.432 to 1.713 | 0.122 to 1.897 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
-| window_inner_high | at least 0.67 and at most 0.73 | V | 0.7012 to 0.7127 | 0.7001 to 0.714 | 0.7007 to 0.7106 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
-| window_inner_low | at least 0.47 and at most 0.53 | V | 0.4842 to 0.4959 | 0.4844 to 0.4979 | 0.4842 to 0.4948 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
-| window_offset_high | at least -15 and at most 15 | mV | -2.774 to 2.524 | -3.074 to 2.621 | -2.756 to 2.484 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
-| window_offset_low | at least -15 and at most 15 | mV | -3.393 to 4.804 | -3.327 to 4.592 | -3.49 to 4.839 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
-| window_offset_inner_high | at least -15 and at most 15 | mV | -4.753 to 4.453 | -4.818 to 4.548 | -4.556 to 4.428 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
-| window_offset_inner_low | at least -15 and at most 15 | mV | -2.681 to 3.688 | -2.784 to 3.721 | -3.052 to 3.958 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
-| window_hysteresis | at least 5 | mV | 11.55 to 13.83 | 11.47 to 14.46 | 10.61 to 12.66 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| bias_ladder_worst_fast_hot_low | at most 2 | % | not held | not held | 0.979 to 2.784 | bias bench beside fast at ff with bcs passives, 1.14/1.425 V, 125 C, schematic, 8 mismatch samples |
+| bias_ladder_worst_ff_wcs | at most 2 | % | not held | not held | 0.196 to 1.186 | bias bench beside fast at ff with wcs passives, 1.26/1.575 V, -40 C, schematic, 8 mismatch samples |
+| window_inner_high | at least 0.67 and at most 0.73 | V | 0.7012 to 0.7127 | 0.7002 to 0.714 | 0.7007 to 0.7106 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_inner_low | at least 0.47 and at most 0.53 | V | 0.4839 to 0.4958 | 0.4843 to 0.4975 | 0.4841 to 0.4949 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_offset_high | at least -15 and at most 15 | mV | -2.898 to 2.618 | -2.995 to 2.573 | -2.777 to 2.477 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_offset_low | at least -15 and at most 15 | mV | -3.385 to 4.695 | -3.333 to 4.565 | -3.526 to 4.848 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_offset_inner_high | at least -15 and at most 15 | mV | -4.598 to 4.304 | -4.733 to 4.397 | -4.582 to 4.345 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_offset_inner_low | at least -15 and at most 15 | mV | -2.794 to 3.751 | -2.692 to 3.624 | -2.988 to 3.944 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_hysteresis | at least 5 | mV | 11.7 to 14.23 | 11.9 to 14.83 | 10.81 to 12.85 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_inner_high_slow_cold | at least 0.67 and at most 0.73 | V | not held | 0.7013 to 0.7112 | not held | window bench beside slow at ss, wcs, 1.14/1.425 V, -40 C, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_inner_low_slow_cold | at least 0.47 and at most 0.53 | V | not held | 0.4863 to 0.4969 | not held | window bench beside slow at ss, wcs, 1.14/1.425 V, -40 C, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
 | johnson_sequence | at most 0 |  | 0 to 0 | 0 to 0 | 0 to 0 | johnson bench, schematic, extracted PFD as load, at -40 and 125 C |
-| johnson_duty | at least 45 and at most 55 | % | 49.37 to 49.42 | 49.11 to 49.19 | 49.52 to 49.57 | johnson bench, schematic, extracted PFD as load, at -40 and 125 C |
-| converter_duty | at least 45 and at most 55 | % | 49.7 to 49.74 | 50.31 to 53.54 | 49.13 to 49.15 | divider bench, schematic, extracted PFD as load, at -40 and 125 C |
+| johnson_duty | at least 45 and at most 55 | % | 49.96 to 49.98 | 49.94 to 49.98 | 49.95 to 49.95 | johnson bench, schematic, extracted PFD as load, at -40 and 125 C |
+| converter_duty | at least 45 and at most 55 | % | 49.68 to 49.76 | 50.35 to 53.56 | 49.13 to 49.16 | divider bench, schematic, extracted PFD as load, at -40 and 125 C |
 | divider_ratio | at least 32 and at most 32 |  | 32 to 32 | 32 to 32 | 32 to 32 | divider bench, schematic, extracted PFD as load, at -40 and 125 C |
-| temperature_walk | at most 50 | mV | 33 | 30.5 | 42.3 | walk bench, schematic on the bias block, -40 and 125 C |
+| divider_ratio_ss_bcs | at least 32 and at most 32 |  | not held | 32 | not held | divider bench beside slow at ss with bcs passives and wcs HBTs, 1.14/1.425 V, 125 C, schematic, extracted PFD as load |
+| temperature_walk | at most 50 | mV | 20 | 43.8 | 10.3 | walk bench, schematic on the bias block, -40 and 125 C |
 | static_error_monitor | at most 5 | ps | 2.905 to 20.71 | 4.707 to 20.38 | 0.915 to 10.42 | offset bench, extracted pump, PFD and filter with schematic receivers and bias block, 8 mismatch samples |
 | ref_idle_edges | at most 0 |  | 0 to 0 | 0 to 0 | 0 to 0 | refidle bench, schematic receiver, divide-by-4 and monitor input, extracted PFD, source stopped four ways, 8 mismatch samples |
+| ref_idle_edges_fast_hot_low | at most 0 |  | not held | not held | 0 to 0 | refidle bench beside fast at ff with bcs passives, 1.14/1.425 V, 125 C, schematic receiver and divide-by-4, extracted PFD, 8 mismatch samples |
 | monitor_zero_shift | at least -0.5 and at most 0.5 | ps | -0.0277 to -0.024 | -0.0249 to -0.0221 | -0.0285 to -0.0236 | offset bench, schematic monitor and receivers, extracted PFD, at the extracted pump's zeros, 8 mismatch samples |
 
 Four rows are missed: static_error (20.7, 20.4 and 10.4 ps against 10), the project's static_error_monitor (5 ps),
