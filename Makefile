@@ -54,9 +54,9 @@ window: venv
 
 # Output buffer at typical, at fast and at the slow-and-cold crossing
 outbuf:
-	signoff sim $(CONFIG) outbuf --corner tt --out build/signoff/outbuf_tt
-	signoff sim $(CONFIG) outbuf --corner fast --out build/signoff/outbuf_fast
-	signoff sim $(CONFIG) outbuf --corner slow --at temp=-40 --out build/signoff/outbuf_slow_cold
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) outbuf --corner tt --out build/signoff/outbuf_tt
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) outbuf --corner fast --out build/signoff/outbuf_fast
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) outbuf --corner slow --at temp=-40 --out build/signoff/outbuf_slow_cold
 
 # Both divide-by-4 paths at one corner, then at fast with a low supply and hot
 johnson: venv

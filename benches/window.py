@@ -104,6 +104,7 @@ def main():
             print(f"{name}_{crossing} = {found[name]}")
     print(f"cpu_s = {corner.cpu_seconds():.1f}")
 
+
 if __name__ == "__main__":
     try:
         main()
