@@ -435,6 +435,14 @@ At fast, with the feedback 300 ps early, the PFD settled into the reading a peri
 A PFD between two fixed edges holds whichever reading its first edge gives it. The fit now holds the PFD reset
 until 0.3 ns before the earlier edge of each pair, and the same corner reads -13.6 fC at -300 ps.
 
+### Settling error at slow after the oscillator's high-edge mend (open)
+
+The settling run at slow ended 20.77 ps from lock over its last eight reference cycles against 20, where it read
+4.66 ps before (loop bench, clean-clone CI runs at commits 45a190f and f992182). The mend moved the slow
+corner's lock point at 15.75 GHz from 0.512 to 0.612 V, with 609 MHz/V there and a zero of net charge of +6.5 ps
+without mismatch (+6.2 ps before). Whether the error is settling still under way at 2.5 us or the zero at the new
+lock point has not been traced, and no mend has been tried yet.
+
 ## Johnson divide-by-4
 
 ### Operating point of the reference path at -40 C
