@@ -52,30 +52,31 @@ xr_ctat_y_top core_y tap_y vss rppd w=2u l=204.91u b=0  $ 106 kohm in all, Vbe s
 xr_ctat_y_bottom tap_y vss vss rppd w=2u l=610.49u b=0
 
 * CORE AMPLIFIER
-* The taps sit at three quarters of Vbe so the NMOS pair stays on at -40 C, even
-* in the state where both transistors are still off.
+* The taps sit at three quarters of Vbe, which leaves the tail device 0.26 to 0.33 V
+* (operating points at ss and ff at -40 and 125 C, and at tt, 27 C).
 xr_tail vdda amp_bias vss rppd w=0.5u l=230u b=0  $ about 10 uA, independent of the core
 xm_amp_bias amp_bias amp_bias vss vss sg13_lv_nmos w=2u l=4u ng=1
 xm_amp_tail amp_tail amp_bias vss vss sg13_lv_nmos w=2u l=4u ng=1
 xm_amp_in_y amp_load tap_y amp_tail vss sg13_lv_nmos w=60u l=6u ng=6  $ large, as its offset is a share of the PTAT voltage
 xm_amp_in_x gate tap_x amp_tail vss sg13_lv_nmos w=60u l=6u ng=6
-xm_amp_load amp_load amp_load vdda vdda sg13_lv_pmos w=8u l=8u ng=1  $ low gm for a small share of the offset
-xm_amp_mirror gate amp_load vdda vdda sg13_lv_pmos w=8u l=8u ng=1
+xm_amp_load amp_load amp_load vdda vdda sg13_lv_pmos w=16u l=16u ng=2  $ low gm and 256 um2 for a small share of the offset
+xm_amp_mirror gate amp_load vdda vdda sg13_lv_pmos w=16u l=16u ng=2
 xc_amp_comp gate vdda cap_cmim w=20u l=20u  $ dominant pole on the mirror gate
 
 * START-UP
-* The sense copy must beat the resistor only at full current. At -40 C the core can
-* otherwise rest with both transistors off and the dividers alone carrying about
-* 40% of the current, a state the amplifier cannot tell from the right one.
-xm_sense_copy sense_diode gate vdda vdda sg13_lv_pmos w=20u l=8u ng=2
-xm_sense_diode sense_diode sense_diode vss vss sg13_lv_nmos w=8u l=4u ng=2
-xr_sense vdd sense vss rppd w=0.5u l=192u b=0  $ 12 uA at most, below the 20 uA copy
-xm_sense sense sense_diode vss vss sg13_lv_nmos w=8u l=4u ng=2
-* The start path is two long devices in series. Any current it leaks into gate must be
-* balanced by the amplifier, which offsets the PTAT share; one 1/2 um device leaked
-* 0.2 uA at ff and 125 C and raised every tap by 2%.
-xm_start gate sense start_stack vss sg13_lv_nmos w=1u l=20u ng=1  $ weak, only opens the mirror
-xm_start_stack start_stack sense vss vss sg13_lv_nmos w=1u l=20u ng=1
+* The core has a second state: at -40 C both transistors can rest off, with the dividers
+* alone carrying about 40% of the current and the taps equal, which the amplifier cannot
+* tell from the right state. A copy of one x transistor tells the two apart, as it
+* conducts only once the core's junctions do. Until it sinks more
+* than the pull-down on ok, the start device pulls gate down. All of it runs on vdda.
+xq_detect detect core_x vss vss npn13G2 Nx=1  $ base current only from core_x; 1.3 to 2.6 uA once started
+xm_detect_diode detect detect vdda vdda sg13_lv_pmos w=2u l=4u ng=1  $ holds the collector near vdda - Vsg, out of saturation
+xm_detect_copy ok detect vdda vdda sg13_lv_pmos w=4u l=4u ng=2  $ twice the detector current into ok
+xm_ok_pull ok amp_bias vss vss sg13_lv_nmos w=0.5u l=8u ng=1  $ about 1 uA, an eighth of the amplifier's bias diode
+* Source and well on gate, so that the body effect does not take its overdrive at
+* -40 C; once started, ok sits near vdda and holds it off with its gate above its source.
+xm_start vss ok gate gate sg13_lv_pmos w=4u l=1u ng=1  $ several uA against the gate node's 30 pF
+cw_ok ok vss 2f  $ wire
 
 * VDDA OUTPUTS, 100 UA EACH
 xm_out_vco ib_vco gate vdda vdda sg13_lv_pmos w=100u l=8u ng=10  $ ten units

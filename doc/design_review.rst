@@ -4,7 +4,7 @@ Design review
 The cases below are the findings of the LACOS design review: R1 to R11 on the plan before design work, S1 to
 S5 on the revised plan, T1 to T8 on the first loop's netlists, failure notes and a quick temperature run, U1
 to U7 on the drawn pump, the monitor and the flow, and V1 to V8 on the drawn PFD and filter, the crossings and
-the settling runs.
+the settling runs; W1 came from a supply-ramp run with mismatch.
 Each was worked as a concrete case, the plan was changed for it, and no limit was eased. The last column names
 the run or row that covers each case, or the part that will once it is built.
 
@@ -348,3 +348,8 @@ the run or row that covers each case, or the part that will once it is built.
        1 GHz through the first stage's output buffers, with the offset bench's loads on ref and fb.
      - Project row settle_zero_gap (loop bench, the settling run's mean over its last 0.5 us within 3 ps of its
        detector fit's zero at every corner) and row lock_corners.
+   * - W1
+     - At -40 C and low supplies the bias core could rest off, at 40% current.
+     - High
+     - An HBT copy of a core transistor releases a start device on the mirror gate once the core conducts.
+     - Rows startup_bias and startup_bias_tt_low_cold (startup bench).

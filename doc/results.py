@@ -31,6 +31,8 @@ SOURCES = {
     "outbuf": "outbuf bench, schematic, at -40 and 125 C",
     "bias": "bias bench, schematic, 8 mismatch samples, at -40 and 125 C",
     "window": "window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples",
+    "startup": "startup bench, schematic bias block and window with the extracted pump and filter, supplies from 0 V "
+               "in 10 ns and in 20 us, 8 mismatch samples",
     "johnson": "johnson bench, schematic, extracted PFD as load, at -40 and 125 C",
     "divider": "divider bench, schematic, extracted PFD as load, at -40 and 125 C",
     "walk": "walk bench, schematic on the bias block, -40 and 125 C",

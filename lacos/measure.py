@@ -425,3 +425,23 @@ def mean_after(time, value, start):
     times = np.concatenate([[start], time[inside]])
     values = np.concatenate([[np.interp(start, time, value)], value[inside]])
     return float(np.trapezoid(values, times) / (times[-1] - times[0]))
+
+
+def time_in_band(time, value, low, high, start):
+    """The time after start from which value stays inside low to high to the end of the trace: 0 where it is inside
+    from start on, None where it ends outside."""
+    time, value = _trace(time, value)
+    if not low < high:
+        raise MeasureError(f"the band {low:.4g} to {high:.4g} is empty")
+    if not np.isfinite(start) or not time[0] <= start < time[-1]:
+        raise MeasureError(f"the trace from {time[0]:.4g} to {time[-1]:.4g} s does not run past {start:.4g} s")
+    outside = (value < low) | (value > high)
+    if outside[-1]:
+        return None
+    if not np.any(outside):
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    # the band's edge between the last point outside and the next, by linear interpolation
+    edge = low if value[last] < low else high
+    t0, t1, v0, v1 = time[last], time[last + 1], value[last], value[last + 1]
+    return float(max(t0 + (edge - v0) * (t1 - t0) / (v1 - v0), start) - start)

@@ -614,3 +614,28 @@ def test_mean_after_refuses_a_start_outside_the_trace(start):
     time = np.linspace(0.0, 100e-9, 101)
     with pytest.raises(measure.MeasureError):
         measure.mean_after(time, np.zeros_like(time), start)
+
+
+def test_time_in_band_of_a_known_settling():
+    time = np.linspace(0.0, 100e-6, 100001)
+    value = 0.6 * (1 - np.exp(-time / 5e-6))
+    # inside 2% of 0.6 V once exp(-t/tau) < 0.02, that is from tau ln 50, whatever the start before it
+    expected = 5e-6 * np.log(50.0)
+    assert measure.time_in_band(time, value, 0.588, 0.612, 0.0) == pytest.approx(expected, rel=1e-4)
+    assert measure.time_in_band(time, value, 0.588, 0.612, 5e-6) == pytest.approx(expected - 5e-6, rel=1e-4)
+    assert measure.time_in_band(time, 1.2 - value, 0.588, 0.612, 0.0) == pytest.approx(expected, rel=1e-4)
+
+
+def test_time_in_band_is_zero_inside_from_the_start_and_none_outside_at_the_end():
+    time = np.linspace(0.0, 10e-6, 101)
+    assert measure.time_in_band(time, np.full_like(time, 0.6), 0.588, 0.612, 0.0) == 0.0
+    # a state that rests low all run, and one that leaves the band again before the end
+    assert measure.time_in_band(time, np.full_like(time, 0.26), 0.588, 0.612, 0.0) is None
+    assert measure.time_in_band(time, np.where(time < 9e-6, 0.6, 0.3), 0.588, 0.612, 0.0) is None
+
+
+@pytest.mark.parametrize("low, high, start", [(0.612, 0.588, 0.0), (0.588, 0.612, 10e-6), (0.588, 0.612, float("nan"))])
+def test_time_in_band_refuses_an_empty_band_or_a_start_outside_the_trace(low, high, start):
+    time = np.linspace(0.0, 10e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.time_in_band(time, np.full_like(time, 0.6), low, high, start)

@@ -278,7 +278,7 @@ requirements.txt, and the sign-off benches run with that environment first on th
 | layout/ | the layout scripts of the pump, the PFD and the filter (pump.py, pfd.py, filter.py) with their shared drawing functions (drawing.py), the script that draws their pictures (plot.py) and the one that joins the extracted fingers (merge_fingers.py) |
 | rtl/ | the logic, one SystemVerilog module a file, with its timing constants in lacos_pkg.sv |
 | flow/ | the logic's OpenROAD flow script (run.sh, also the sign-off bench flow), its flow settings, constraints and timing script |
-| benches/ | sign-off benches (vco.py, pump.py, window.py, johnson.py, bias.py, divider.py, walk.py, offset.py, spur.py, model.py, loop.py, logic.py, refidle.py with refidle.sp, pfd.py with pfd.sp, filter.py with filter.sp, pumpamp.py with pumpamp.sp), the output buffer bench (outbuf.py with outbuf.sp), the full transistor run (fullrun.py, with fullrun.toml, which only `make fullrun` runs), the block decks under blocks/ and the logic's cocotb cases and testbench under logic/ |
+| benches/ | sign-off benches (vco.py, pump.py, window.py, johnson.py, bias.py, divider.py, walk.py, offset.py, spur.py, model.py, loop.py, logic.py, refidle.py with refidle.sp, pfd.py with pfd.sp, filter.py with filter.sp, pumpamp.py with pumpamp.sp, startup.py with startup.sp), the output buffer bench (outbuf.py with outbuf.sp), the full transistor run (fullrun.py, with fullrun.toml, which only `make fullrun` runs), the block decks under blocks/ and the logic's cocotb cases and testbench under logic/ |
 | lacos/ | measurements, the ngspice runner, the stimuli, block fits and closed-loop runs that the model and loop benches share, the loop model, its cold start and jitter estimate, and the plant that the logic bench drives |
 | signoff/ | the sign-off configurations (lacos.toml for the IP, pump.toml, pfd.toml and filter.toml for the drawn blocks), their locked limits and the pending list |
 | doc/ | datasheet, design review, failure notes and plots |

@@ -52,6 +52,16 @@ high). Status reaches pclk through two-stage synchronisers qualified by valid bi
 
 ## Start-up
 
+Hold the logic's rst_n asserted (low) for at least 10 us after both supplies are within range (vdd at least 1.14 V
+and vdda at least 1.425 V). The bias block starts on its own as the supplies rise; a search released before it has
+settled runs on the wrong currents and lock window. 10 us is where rows startup_bias and startup_bias_tt_low_cold
+read the window taps, vmid and the pump reference, each within 1% of its working value (startup bench: both
+supplies from 0 V in 10 ns and in 20 us with every node at 0 V, the schematic bias block and window with the drawn
+pump and filter, 8 mismatch samples at tt, slow and fast at -40 and 125 C and at tt, 1.14/1.425 V, -40 C). Over 800
+samples by `signoff sim` (40 at each of 14 process, supply and temperature cases and 120 at each of the ss_bcs and
+ff_wcs crossings), every start came within 1% of the working values for good by 5.56 us after the ramp, at ss,
+1.14/1.425 V, 125 C, where vmid recharges the filter.
+
 After reset the logic presets vctrl to vmid, sets the bank to 10000 and runs five successive-approximation
 decisions on counts of the feedback at fvco/32, then counts the centre code and the neighbour on the side of
 its error and keeps the nearer. It freezes the band, releases preset and enables the pump, waits 3 us for the

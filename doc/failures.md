@@ -227,6 +227,50 @@ At vctrl = 0.35 V (tt) the net charge was +0.89 fC per cycle, about 18 ps of equ
 ### Bias start-up at slow and cold
 On a supply ramp at ss, 1.14/1.425 V and -40 C, the reference core settled with both transistors off. The dividers carried the whole current (about 40% of nominal) and the amplifier, whose input taps were then near 0.24 V, was off. The sense copy sank no more than the start-up resistor supplied, so the start-up device stayed nearly off. We moved the amplifier taps to three quarters of Vbe, doubled the sense copy and halved the sense resistor, so the sense node stays high until the core is near full current. The ramp now ends at 91 to 113 uA per output at tt, slow, fast and the slow-and-cold crossing.
 
+### Bias start-up: the low state with mismatch
+
+A supply-ramp run with mismatch at ss, 1.14/1.425 V and -40 C found a sample of the bias block resting with its
+core transistors off, at vmid 0.26 V, vhi 0.33 V and a 6.8 uA pump reference, and the bias bench (an operating
+point) could not see it. In that state the two dividers carry the current alone and hold the amplifier's taps
+equal, so the amplifier has nothing to correct. The start path sensed the mirror's current: a copy of 20 uA at full
+current against a 95 kohm resistor from vdd. At 40% current the copy still sank 8 uA, so the sense node sat near
+0.36 V, below the threshold of the two long start devices at -40 C, and mismatch between the copy, its mirror and
+the core decided whether they conducted at all.
+
+The startup bench (benches/startup.sp) ramps both supplies from 0 V with every node at 0 V, in 10 ns and in 20 us,
+with the top level's pump, filter and window on the block, and reads the taps, vmid and the pump reference 10 us
+after the ramp against the same sample's operating point. On the old block, `signoff sim` with 8 samples at
+slow_cold and at tt, 1.14/1.425 V, -40 C gave 50 to 96% from the working values at 10 us in every sample; runs of
+60 us with 40 samples took 14 to 32 us at slow_cold and 12 to 23 us at the tt case to come within 2% (none of those
+80 samples rested to the end of its run in this bench).
+
+Fix: the start-up now tells the two states apart by the core's junction current. An HBT with its base on core_x
+copies one x transistor's current (1.3 to 2.6 uA at the corners' operating points, and only leakage while the
+junctions are off) into a PMOS diode on vdda; twice that current pulls a node ok up against a pull-down of about 1
+uA from the amplifier's own resistor bias. While ok is low a PMOS with source and well on the mirror gate pulls the
+gate down. Once started, ok sits within 0.06 V of vdda (operating points at ss and ff, -40 and 125 C, and tt, 27 C)
+and holds that device off with its gate above its source. The start-up runs from vdda alone, and the block no
+longer draws the sense path's 20 uA from vdda and 11 uA from vdd.
+
+The old start path's leakage had raised the taps by up to 0.09% at 125 C (operating points, no mismatch), and the
+new devices move the kit's mismatch draws of every device after them, so bias_ladder_worst at fast read 2.067%
+(fast, 125 C, sample 8 of 8; 40 samples: mean of the worst 0.964% against 0.987% before, 1 of 40 over 2% against
+0). Two attempts to win it back failed: the ladder mirror at four times its area with 16 um length raised the worst
+to 2.771% (its longer channel moved the taps about 0.2% down at ff, 125 C), and the amplifier's input pair at 120/12 um
+moved every tap about 0.4% up and gave 2.093%. The amplifier's loads at 16/16 um, four times their area at the same
+W/L, halve their mismatch (sigma goes with the root of the area) and leave the taps' nominals within 0.07%:
+bias_ladder_worst reads 1.969% at fast and 1.846% at slow (8 samples), 1.969% over 40 samples at fast, 125 C.
+
+With the new start-up and those loads, `signoff sim` of the startup bench with 40 samples (seeds 1 to 40) at each
+of 14 cases, ss with wcs passives, tt and ff with bcs passives, each at 1.14/1.425 and 1.26/1.575 V at -40 and 125
+C and ss also at the two mixed supply pairs at -40 C, and at the ss_bcs and ff_wcs crossings at -40 and 125 C and
+at 1.14/1.425 V, -40 C, ran 800 samples: every one left the low state, the largest distance from the working values
+10 us after the ramp was 0.040% (ss, 1.14/1.425 V, -40 C), and the slowest came within 1% of them for good 5.56 us
+after the ramp (ss, 1.14/1.425 V, 125 C), where vmid recharges the filter through the preset switch. A run took 11
+to 18 CPU seconds. In a first set of those runs, with the default tolerances, 3 to 12 samples of 40 at 125 C or the
+high supplies stopped on a time step too small in an HBT about 0.115 us into the 10 ns ramp; the deck now runs
+Gear's method with abstol 1e-10 and reltol 1e-4, which ran all of them.
+
 ### Window references over corners
 Without trim, vlo and vhi move with the HBT corner through Vbe. After centring, vhi is 0.764, 0.775 and 0.795 V at slow, tt and fast, and vlo is 0.410, 0.416 and 0.427 V. That is -2.3% at slow against the 2% band. At the slow-and-cold crossing vhi is 0.753 V (-3.4%) and vlo 0.405 V (-3.7%). The ladder was later moved to four taps fed from vdda (see "Bias window ladder").
 
