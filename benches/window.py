@@ -54,7 +54,10 @@ def body():
         # or two of 8 samples at fast. The core's smallest branch carries 0.25 uA. With the trapezoidal rule the
         # bias block's HBT thermal node went to NaN at the inner high trip in ff_wcs sample 1; Gear's method ran
         # it, and in sample 2 it moved every trip point, offset and hysteresis by under 0.07 mV at the same CPU.
-        ".options abstol=1e-10 method=gear",
+        # With the bias block's junction-sensing start-up, Gear's method stopped on a time step too small in the
+        # core's HBTs at a comparator flip in 3 of 48 crossing samples (ff_wcs 4 and 7, core_low_analog_high 8);
+        # reltol 1e-4 ran all three, and in ff_wcs sample 1 it moved the trip points by under 0.02 mV at the same CPU.
+        ".options abstol=1e-10 reltol=1e-4 method=gear",
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"tran {STEP:.3g} {STOP:.6g} 0 {STEP:.3g}",
         "wrdata window.dat v(vctrl) " + " ".join(f"v({name})" for name in outputs + list(TAPS)) + " i(vvddw)",
