@@ -38,7 +38,7 @@ def references():
             *(f"cw{tap} {tap} 0 20f" for tap in TAPS)]
 
 
-def body():
+def body(method):
     ramp = (f"0 {LOW} {HOLD} {LOW} {HOLD + RAMP} {HIGH} {2 * HOLD + RAMP} {HIGH} "
             f"{2 * HOLD + 2 * RAMP} {LOW} {STOP} {LOW}")
     outputs = [name for name, *_ in COMPARATORS]
@@ -54,10 +54,9 @@ def body():
         # or two of 8 samples at fast. The core's smallest branch carries 0.25 uA. With the trapezoidal rule the
         # bias block's HBT thermal node went to NaN at the inner high trip in ff_wcs sample 1; Gear's method ran
         # it, and in sample 2 it moved every trip point, offset and hysteresis by under 0.07 mV at the same CPU.
-        # With the bias block's junction-sensing start-up, Gear's method stopped on a time step too small in the
-        # core's HBTs at a comparator flip in 3 of 48 crossing samples (ff_wcs 4 and 7, core_low_analog_high 8);
-        # reltol 1e-4 ran all three, and in ff_wcs sample 1 it moved the trip points by under 0.02 mV at the same CPU.
-        ".options abstol=1e-10 reltol=1e-4 method=gear",
+        # With the bias block's junction-sensing start-up, Gear's method stops on a time step too small in the
+        # core's HBTs at a comparator flip in a few crossing samples, and trap runs them (figures()).
+        f".options abstol=1e-10 method={method}",
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"tran {STEP:.3g} {STOP:.6g} 0 {STEP:.3g}",
         "wrdata window.dat v(vctrl) " + " ".join(f"v({name})" for name in outputs + list(TAPS)) + " i(vvddw)",
@@ -66,7 +65,18 @@ def body():
 
 def figures(corner):
     """Trip points, hysteresis and offsets of the four comparators, the kick on vctrl and the static power."""
-    corner.run("window", "window comparators over a slow vctrl ramp", body())
+    title = "window comparators over a slow vctrl ramp"
+    try:
+        corner.run("window", title, body("gear"))
+    except SimulationError as error:
+        # A time step too small in the bias block's HBTs has stopped either method on some samples: Gear's method
+        # in ff_wcs samples 4 and 7 and core_low_analog_high sample 8 with this bias block, trap in ff_wcs sample 1
+        # with the one before (doc/failures.md). Trap ran the three that Gear stopped, and the two agree on the
+        # trip points within 0.07 mV, so such a sample runs again on trap, and says so.
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"{corner.name}: Gear's method stopped on a time step too small; run again with trap")
+        corner.run("window", title, body("trap"))
     data = table(corner.folder / "window.dat")
     time, vctrl = data["time"], data["v(vctrl)"]
     if time[-1] < STOP * (1 - 1e-6) or vctrl.min() > LOW + 0.01 or vctrl.max() < HIGH - 0.01:

@@ -821,6 +821,16 @@ sim` at each, schematic window and bias block, extracted filter), with every win
 within 0.05 mV of the trap figures of the clean-clone CI run at commit 455af2e. The bench now uses Gear's method
 at the 0.1 us step; a sample costs 47 to 48 CPU seconds as before.
 
+After the bias block's start-up was rebuilt (see "Bias start-up: the low state with mismatch"), `make crossings` at
+commit 37cebec stopped three window-bench samples of 48 on a time step too small at a comparator flip, 2.5 to 3.5
+ms into the ramp, in the core's HBTs or its transfer node: ff_wcs samples 4 and 7 and core_low_analog_high sample
+8. The bias block's nodes were still within 0.1 uV there in a run that went through, so the block does not ring.
+Rerun by hand, all three ran with trap and with reltol 1e-4 added to Gear's method (on ff_wcs sample 1 reltol 1e-4
+moved the trip points by under 0.02 mV at the same CPU time). With reltol 1e-4 `make crossings` at commit f9e08b5
+then stopped slow_cold sample 8 at 3.83 ms, which Gear's method at the default reltol and trap both ran. Since each
+setting stops a different sample, the bench runs Gear's method at the default reltol and runs a sample that it
+stops again on trap, printing a line that says so.
+
 ## Bias window ladder
 
 ### Taps drifted with vdd, temperature and the start-up leak
