@@ -165,11 +165,12 @@ fitted tuning curve, for a reason not yet traced.
 
 The six crossings of process, supply, temperature and passives (slow and cold, fast and hot at low supply, ss
 with bcs passives, ff with wcs passives, and the core and analog supplies apart both ways) are run outside CI by
-`make crossings`, and doc/crossings.md holds each block's rows there, made at commit 1f96595 with the drawn PFD,
+`make crossings`, and doc/crossings.md holds each block's rows there, made at commit d9af8c0 with the drawn PFD,
 pump and filter. Each case that once failed at a crossing is also a row that CI runs, in its block's bench beside
 the nearest sign-off corner (lacos/spice.py writes the crossing's corners, temperature and supplies into that
-bench's own decks). The window taps at ff, 125 C and low supply and the output swing at ss with bcs passives
-still miss there, and they are listed in signoff/pending.
+bench's own decks). The window taps at ff, 125 C and low supply, at ff with wcs passives at 125 C and at ss
+with bcs passives at 125 C, and the output swing at ss with bcs passives still miss there, and they are listed
+in signoff/pending.
 
 ## Run time
 
