@@ -100,12 +100,13 @@ and in doc/window.md.
 | PFD and pump zero of net charge at lock, no mismatch, dump node held at vctrl | -1.99 ps | +8.38 ps | -3.12 ps | loop bench fit (feedback late), fb through the last TSPC stage, extracted PFD and pump |
 | Settling run's mean error over its last 0.5 us, and its standard deviation | -1.29 ps, 0.37 ps | +8.53 ps, 0.07 ps | -2.46 ps, 0.01 ps | loop bench, 3.5 us settling run from vmid |
 | Closed-loop bandwidth and phase margin, 15.5 and 16.0 GHz | 1.19, 1.21 MHz; 66.8, 66.9 deg | 1.15, 1.22 MHz; 68.3, 68.6 deg | 1.39, 1.48 MHz; 65.7, 66.3 deg | model bench, with the detector's gain at zero skew |
-| Static phase error over 0.35 to 0.85 V, 8 mismatch samples | 3.8 to 10.9 ps | 4.0 to 21.3 ps | 2.0 to 9.1 ps | offset bench, extracted PFD, pump and filter |
+| Static phase error over 0.35 to 0.85 V, 8 mismatch samples | 1.1 to 10.9 ps | 9.5 to 22.1 ps | 1.1 to 9.5 ps | offset bench, extracted PFD, pump and filter |
 | Reference spur | -86.5 dBc | -87.0 dBc | -85.8 dBc | spur bench, extracted PFD, pump and filter |
 
 Every figure in this table is from the clean-clone CI runs (`signoff run` on every configuration in signoff/)
-at commits 455af2e and 15994c8, which printed the same figures. The README and doc/results.md give every row of
-the second. The static phase error misses the specification's 10 ps at tt and slow (pending). The filter's values are those the loop bench fits to the
+at commits 455af2e, 15994c8 and 80db3be, which printed the same figures but for the static phase error, from
+80db3be (the bias block's rebuilt start-up drew new mismatch for every device after it in the offset bench). The
+README and doc/results.md give every row of the last. The static phase error misses the specification's 10 ps at tt and slow (pending). The filter's values are those the loop bench fits to the
 extracted filter at each corner; its drawn values at typical are R 6.54 kohm, C1 97.4 pF (12 units) and C2
 1.42 pF.
 
@@ -216,7 +217,7 @@ for a reason not yet traced (full_run in signoff/pending).
 Every row of the specification and of the project's own rows, with the worst figure at each corner (or the range
 over mismatch samples and temperatures), is below. The table is copied from doc/results.md, which doc/results.py
 generates from the values of the last whole run: `signoff run` on signoff/pump.toml, signoff/filter.toml,
-signoff/pfd.toml and signoff/lacos.toml, run by .ci/run from a clean clone at commit 15994c8. The source column
+signoff/pfd.toml and signoff/lacos.toml, run by .ci/run from a clean clone at commit 80db3be. The source column
 says which blocks were extracted. Every other block is a schematic, and a figure from the model is from the model
 fitted to those blocks at the same corner. A row held at tt alone reads "not held" at slow and fast.
 
@@ -228,30 +229,30 @@ fitted to those blocks at the same corner. A row held at tt alone reads "not hel
 | range_low | at most 15.5 | GHz | 14.37 | 13.74 | 15.08 | vco bench, schematic |
 | range_high | at least 16.0 | GHz | 16.94 | 16.27 | 17.67 | vco bench, schematic |
 | band_overlap | at least 30 | % | 299.1 | 232.1 | 378.5 | vco bench, schematic |
-| pump_mismatch | at most 2 | % | 0.015 to 0.928 | 0.075 to 0.721 | 0.016 to 1.1 | pump bench, extracted pump with the schematic bias block, 20 mismatch samples |
+| pump_mismatch | at most 2 | % | 0.029 to 0.916 | 0.009 to 0.801 | 0.067 to 1.031 | pump bench, extracted pump with the schematic bias block, 20 mismatch samples |
 | spur | at most -42 | dBc | -86.52 | -86.97 | -85.77 | spur bench, extracted pump, PFD and filter with schematic window and oscillator |
 | spur_stretch (stretch) | at most -45 | dBc | -86.52 | -86.97 | -85.77 | spur bench, extracted pump, PFD and filter with schematic window and oscillator |
-| static_error | at most 10 | ps | 3.79 to 10.95 | 4.037 to 21.27 | 1.99 to 9.078 | offset bench, extracted pump, PFD and filter with schematic receivers and bias block, 8 mismatch samples |
-| monitor_error | at most 8 | ps | 0.354 to 4.441 | 3.808 to 10.08 | 1.903 to 5.828 | offset bench, schematic monitor and receivers, extracted PFD, at the extracted pump's zeros, 8 mismatch samples |
-| window_high | at most 0.85 | V | 0.7988 to 0.8122 | 0.7969 to 0.8137 | 0.7986 to 0.8099 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
-| window_low | at least 0.35 | V | 0.3861 to 0.3929 | 0.3867 to 0.395 | 0.3861 to 0.3917 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
-| bandwidth | at least 0.8 and at most 2.4 | MHz | 1.193 to 1.211 | 1.146 to 1.223 | 1.389 to 1.481 | model bench, model fitted to blocks (extracted pump, PFD and filter, other blocks schematic) |
-| phase_margin | at least 55 | deg | 66.8 to 66.92 | 68.31 to 68.61 | 65.71 to 66.29 | model bench, model fitted to blocks (extracted pump, PFD and filter, other blocks schematic) |
-| jitter | at most 1.2 | ps | not held | 0.99 | not held | model bench, estimate from .noise device noise and simulated sensitivities (extracted pump and filter) |
+| static_error | at most 10 | ps | 1.075 to 10.88 | 9.517 to 22.12 | 1.105 to 9.488 | offset bench, extracted pump, PFD and filter with schematic receivers and bias block, 8 mismatch samples |
+| monitor_error | at most 8 | ps | 0.385 to 4.392 | 2.67 to 14.27 | 1.491 to 6.657 | offset bench, schematic monitor and receivers, extracted PFD, at the extracted pump's zeros, 8 mismatch samples |
+| window_high | at most 0.85 | V | 0.7995 to 0.8121 | 0.7976 to 0.8133 | 0.7992 to 0.8094 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_low | at least 0.35 | V | 0.3838 to 0.3916 | 0.3844 to 0.3934 | 0.3836 to 0.3907 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| bandwidth | at least 0.8 and at most 2.4 | MHz | 1.194 to 1.212 | 1.146 to 1.223 | 1.389 to 1.482 | model bench, model fitted to blocks (extracted pump, PFD and filter, other blocks schematic) |
+| phase_margin | at least 55 | deg | 66.8 to 66.92 | 68.32 to 68.61 | 65.72 to 66.29 | model bench, model fitted to blocks (extracted pump, PFD and filter, other blocks schematic) |
+| jitter | at most 1.2 | ps | not held | 0.9897 | not held | model bench, estimate from .noise device noise and simulated sensitivities (extracted pump and filter) |
 | lock_time_stretch (stretch) | at most 10 | us | 22.34 | 22.34 | 22.34 | model bench, cold start of the model fitted to blocks (extracted pump and filter) |
 | lock_tt | at most 20 | ps | 1.83 | not held | not held | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and dividers ahead of the last TSPC stage, bias block as DC) |
 | lock_corners | at most 20 | ps | 1.83 | 8.64 | 2.48 | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and dividers ahead of the last TSPC stage, bias block as DC) |
-| lock_start | at least 300 | ps | 377.8 | 396.2 | 395.5 | loop bench, settling and transistor runs (extracted pump and filter) |
+| lock_start | at least 300 | ps | 377.8 | 396.2 | 395.4 | loop bench, settling and transistor runs (extracted pump and filter) |
 | lock_window | at least 0.35 and at most 0.85 | V | 0.501 | 0.6116 | 0.5825 | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and dividers ahead of the last TSPC stage, bias block as DC) |
 | lock_count | at most 0 |  | 0 | 0 | 0 | loop bench, transistor run (extracted pump, PFD and filter, other blocks schematic) |
-| lock_correction | at least 1 | ps | 19.33 | 21.93 | 23.3 | loop bench, transistor run (extracted pump, PFD and filter, other blocks schematic) |
+| lock_correction | at least 1 | ps | 19.33 | 21.92 | 23.32 | loop bench, transistor run (extracted pump, PFD and filter, other blocks schematic) |
 | model_agreement | at most 20 | % | 3.2 | 2 | 3.3 | loop bench, settling run against the model |
-| power | at most 60 | mW | 34.83 | not held | not held | loop bench, transistor run (extracted pump, PFD and filter, other blocks schematic) |
+| power | at most 60 | mW | 34.8 | not held | not held | loop bench, transistor run (extracted pump, PFD and filter, other blocks schematic) |
 | logic_bench | at most 0 |  | 0 | not held | not held | logic bench, RTL in Icarus around the model |
 | flow_setup | at least 0 | ns | 1.216 | not held | not held | flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate |
 | flow_hold | at least 0 | ns | 0.0806 | not held | not held | flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate |
 | flow_violations | at most 0 |  | 0 | not held | not held | flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate |
-| pump_mismatch_ff_wcs | at most 2 | % | not held | not held | 0.05 to 1.212 | pump bench beside fast at ff with wcs passives, 1.26/1.575 V, -40 C, extracted pump with the schematic bias block, 20 mismatch samples |
+| pump_mismatch_ff_wcs | at most 2 | % | not held | not held | 0.091 to 1.105 | pump bench beside fast at ff with wcs passives, 1.26/1.575 V, -40 C, extracted pump with the schematic bias block, 20 mismatch samples |
 | range_low_inner | at most 15.5 | GHz | 14.43 | 13.79 | 15.14 | vco bench, schematic |
 | range_high_inner | at least 16.0 | GHz | 16.82 | 16.16 | 17.53 | vco bench, schematic |
 | kvco_low_edge | at least 300 | MHz/V | 377.5 | 309.5 | 429.7 | vco bench, schematic |
@@ -265,40 +266,42 @@ fitted to those blocks at the same corner. A row held at tt alone reads "not hel
 | outbuf_swing_ss_bcs | at least 0.6 | V | not held | 0.5504 | not held | outbuf bench beside slow at ss with bcs passives and wcs HBTs, 1.14/1.425 V, 125 C, schematic |
 | cold_lock_low | at least 0.5 | V | 0.568 | 0.5241 | 0.5563 | model bench, cold start of the model fitted to blocks (extracted pump and filter) |
 | cold_lock_high | at most 0.7 | V | 0.6555 | 0.6517 | 0.6408 | model bench, cold start of the model fitted to blocks (extracted pump and filter) |
-| bias_vlo | at least -2 and at most 2 | % | -1.419 to 0.923 | -1.083 to 1.243 | -1.897 to 0.552 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
-| bias_vlo_inner | at least -2 and at most 2 | % | -1.396 to 0.812 | -1.077 to 1.115 | -1.853 to 0.506 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
-| bias_vhi_inner | at least -2 and at most 2 | % | -1.366 to 0.636 | -1.066 to 0.919 | -1.801 to 0.425 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
-| bias_vhi | at least -2 and at most 2 | % | -1.384 to 0.696 | -1.09 to 0.973 | -1.811 to 0.486 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
-| bias_vmid | at least -2 and at most 2 | % | -1.148 to 0.69 | -1.713 to 0.109 | -0.745 to 1.099 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
-| bias_ladder_worst | at most 2 | % | 0.175 to 1.419 | 0.432 to 1.713 | 0.122 to 1.897 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
-| bias_ladder_worst_fast_hot_low | at most 2 | % | not held | not held | 0.979 to 2.784 | bias bench beside fast at ff with bcs passives, 1.14/1.425 V, 125 C, schematic, 8 mismatch samples |
-| bias_ladder_worst_ff_wcs | at most 2 | % | not held | not held | 0.196 to 1.186 | bias bench beside fast at ff with wcs passives, 1.26/1.575 V, -40 C, schematic, 8 mismatch samples |
-| window_inner_high | at least 0.67 and at most 0.73 | V | 0.7014 to 0.712 | 0.7006 to 0.7143 | 0.7008 to 0.7097 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
-| window_inner_low | at least 0.47 and at most 0.53 | V | 0.4859 to 0.4931 | 0.486 to 0.4955 | 0.4861 to 0.4917 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
-| window_offset_high | at least -15 and at most 15 | mV | -2.638 to 1.642 | -2.827 to 1.623 | -2.508 to 1.598 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
-| window_offset_low | at least -15 and at most 15 | mV | -4.842 to 3.021 | -4.811 to 2.954 | -4.988 to 3.136 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
-| window_offset_inner_high | at least -15 and at most 15 | mV | -1.513 to 1.062 | -1.634 to 1.244 | -1.385 to 0.8955 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
-| window_offset_inner_low | at least -15 and at most 15 | mV | -4.921 to 4.365 | -4.871 to 4.311 | -5.081 to 4.498 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
-| window_hysteresis | at least 5 | mV | 12.12 to 13.22 | 12.37 to 13.61 | 11.23 to 12.26 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
-| window_inner_high_slow_cold | at least 0.67 and at most 0.73 | V | not held | 0.7015 to 0.7103 | not held | window bench beside slow at ss, wcs, 1.14/1.425 V, -40 C, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
-| window_inner_low_slow_cold | at least 0.47 and at most 0.53 | V | not held | 0.4883 to 0.4939 | not held | window bench beside slow at ss, wcs, 1.14/1.425 V, -40 C, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| bias_vlo | at least -2 and at most 2 | % | -1.37 to 0.343 | -1.019 to 0.678 | -1.866 to 0.063 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
+| bias_vlo_inner | at least -2 and at most 2 | % | -1.494 to 0.475 | -1.16 to 0.793 | -1.969 to 0.256 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
+| bias_vhi_inner | at least -2 and at most 2 | % | -1.425 to 0.59 | -1.11 to 0.889 | -1.878 to 0.443 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
+| bias_vhi | at least -2 and at most 2 | % | -1.374 to 0.686 | -1.064 to 0.979 | -1.819 to 0.562 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
+| bias_vmid | at least -2 and at most 2 | % | -1.302 to 1.026 | -1.846 to 0.456 | -0.921 to 1.419 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
+| bias_ladder_worst | at most 2 | % | 0.181 to 1.494 | 0.455 to 1.846 | 0.093 to 1.969 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
+| bias_ladder_worst_fast_hot_low | at most 2 | % | not held | not held | 1.055 to 2.836 | bias bench beside fast at ff with bcs passives, 1.14/1.425 V, 125 C, schematic, 8 mismatch samples |
+| bias_ladder_worst_ff_wcs | at most 2 | % | not held | not held | 0.288 to 1.236 | bias bench beside fast at ff with wcs passives, 1.26/1.575 V, -40 C, schematic, 8 mismatch samples |
+| startup_bias | at most 1 | % | 0 to 0.004 | 0.028 to 0.039 | 0 to 0.001 | startup bench, schematic bias block and window with the extracted pump and filter, supplies from 0 V in 10 ns and in 20 us, 8 mismatch samples |
+| startup_bias_tt_low_cold | at most 1 | % | 0.001 to 0.001 | not held | not held | startup bench, schematic bias block and window with the extracted pump and filter, supplies from 0 V in 10 ns and in 20 us, 8 mismatch samples |
+| window_inner_high | at least 0.67 and at most 0.73 | V | 0.7021 to 0.7128 | 0.7011 to 0.714 | 0.7015 to 0.7107 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_inner_low | at least 0.47 and at most 0.53 | V | 0.4859 to 0.4936 | 0.486 to 0.4956 | 0.4861 to 0.4923 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_offset_high | at least -15 and at most 15 | mV | -2.259 to 1.01 | -2.324 to 0.9183 | -2.269 to 1.085 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_offset_low | at least -15 and at most 15 | mV | -4.366 to 3.195 | -4.26 to 3.03 | -4.61 to 3.416 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_offset_inner_high | at least -15 and at most 15 | mV | -5.156 to 4.636 | -5.261 to 4.716 | -5.098 to 4.553 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_offset_inner_low | at least -15 and at most 15 | mV | -4.082 to 4.455 | -4.142 to 4.441 | -4.109 to 4.479 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_hysteresis | at least 5 | mV | 11.51 to 13.77 | 11.63 to 14.48 | 10.64 to 12.75 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_inner_high_slow_cold | at least 0.67 and at most 0.73 | V | not held | 0.7019 to 0.7111 | not held | window bench beside slow at ss, wcs, 1.14/1.425 V, -40 C, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
+| window_inner_low_slow_cold | at least 0.47 and at most 0.53 | V | not held | 0.4881 to 0.4944 | not held | window bench beside slow at ss, wcs, 1.14/1.425 V, -40 C, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
 | johnson_sequence | at most 0 |  | 0 to 0 | 0 to 0 | 0 to 0 | johnson bench, schematic, extracted PFD as load, at -40 and 125 C |
 | johnson_duty | at least 45 and at most 55 | % | 49.96 to 49.98 | 49.94 to 49.98 | 49.95 to 49.95 | johnson bench, schematic, extracted PFD as load, at -40 and 125 C |
 | converter_duty | at least 45 and at most 55 | % | 49.68 to 49.76 | 50.35 to 53.56 | 49.13 to 49.16 | divider bench, schematic, extracted PFD as load, at -40 and 125 C |
 | divider_ratio | at least 32 and at most 32 |  | 32 to 32 | 32 to 32 | 32 to 32 | divider bench, schematic, extracted PFD as load, at -40 and 125 C |
 | divider_ratio_ss_bcs | at least 32 and at most 32 |  | not held | 32 | not held | divider bench beside slow at ss with bcs passives and wcs HBTs, 1.14/1.425 V, 125 C, schematic, extracted PFD as load |
-| temperature_walk | at most 50 | mV | 20 | 43.8 | 10.3 | walk bench, schematic on the bias block, -40 and 125 C |
+| temperature_walk | at most 50 | mV | 19.9 | 43.8 | 10.1 | walk bench, schematic on the bias block, -40 and 125 C |
 | pumpamp_replica_unity | at least 20 | MHz | 30.91 | 22.73 | 41.79 | pumpamp bench, both amplifiers in the extracted pump with the schematic bias block, loops broken by Tian's method, at 0.35, 0.60 and 0.85 V |
-| pumpamp_replica_margin | at least 60 | deg | 69.53 | 70.96 | 67.02 | pumpamp bench, both amplifiers in the extracted pump with the schematic bias block, loops broken by Tian's method, at 0.35, 0.60 and 0.85 V |
+| pumpamp_replica_margin | at least 60 | deg | 69.53 | 70.96 | 67.03 | pumpamp bench, both amplifiers in the extracted pump with the schematic bias block, loops broken by Tian's method, at 0.35, 0.60 and 0.85 V |
 | pumpamp_dump_unity | at least 20 | MHz | 36.35 | 28.39 | 47.1 | pumpamp bench, both amplifiers in the extracted pump with the schematic bias block, loops broken by Tian's method, at 0.35, 0.60 and 0.85 V |
 | pumpamp_dump_margin | at least 60 | deg | 69.75 | 72.57 | 66.51 | pumpamp bench, both amplifiers in the extracted pump with the schematic bias block, loops broken by Tian's method, at 0.35, 0.60 and 0.85 V |
 | pumpamp_dump_ramp | at most 2 | mV | 0.5574 | 0.9931 | 0.4299 | pumpamp bench, extracted pump with the schematic bias block, vctrl ramped through R1 onto C2 at 0.35 V/us |
-| pumpamp_dump_offset | at most 0.3 | mV | 0.1561 | 0.179 | 0.1467 | pumpamp bench, extracted pump with the schematic bias block, at 0.85 V, sigma of 8 mismatch samples |
-| static_error_monitor | at most 5 | ps | 3.79 to 10.95 | 4.037 to 21.27 | 1.99 to 9.078 | offset bench, extracted pump, PFD and filter with schematic receivers and bias block, 8 mismatch samples |
+| pumpamp_dump_offset | at most 0.3 | mV | 0.2276 | 0.2566 | 0.2143 | pumpamp bench, extracted pump with the schematic bias block, at 0.85 V, sigma of 8 mismatch samples |
+| static_error_monitor | at most 5 | ps | 1.075 to 10.88 | 9.517 to 22.12 | 1.105 to 9.488 | offset bench, extracted pump, PFD and filter with schematic receivers and bias block, 8 mismatch samples |
 | ref_idle_edges | at most 0 |  | 0 to 0 | 0 to 0 | 0 to 0 | refidle bench, schematic receiver, divide-by-4 and monitor input, extracted PFD, source stopped four ways, 8 mismatch samples |
 | ref_idle_edges_fast_hot_low | at most 0 |  | not held | not held | 0 to 0 | refidle bench beside fast at ff with bcs passives, 1.14/1.425 V, 125 C, schematic receiver and divide-by-4, extracted PFD, 8 mismatch samples |
-| settle_zero_gap | at most 3 | ps | 0.7 | 0.15 | 0.66 | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and dividers ahead of the last TSPC stage, bias block as DC) |
-| monitor_zero_shift | at least -0.5 and at most 0.5 | ps | -0.0278 to -0.024 | -0.0249 to -0.0221 | -0.0286 to -0.0235 | offset bench, schematic monitor and receivers, extracted PFD, at the extracted pump's zeros, 8 mismatch samples |
+| settle_zero_gap | at most 3 | ps | 0.7 | 0.15 | 0.65 | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and dividers ahead of the last TSPC stage, bias block as DC) |
+| monitor_zero_shift | at least -0.5 and at most 0.5 | ps | -0.0278 to -0.0241 | -0.0249 to -0.0221 | -0.0286 to -0.0235 | offset bench, schematic monitor and receivers, extracted PFD, at the extracted pump's zeros, 8 mismatch samples |
 
 Four rows are missed: static_error at tt and slow (10.9 and 21.3 ps against 10), the project's
 static_error_monitor (5 ps), monitor_error at slow (10.08 ps against 8) and static_error_pfd_drawn at tt and slow
