@@ -67,8 +67,8 @@ xc_amp_comp gate vdda cap_cmim w=20u l=20u  $ dominant pole on the mirror gate
 * The core has a second state: at -40 C both transistors can rest off, with the dividers
 * alone carrying about 40% of the current and the taps equal, which the amplifier cannot
 * tell from the right state. A copy of one x transistor tells the two apart, as it
-* conducts only once the core's junctions do. Until it sinks more
-* than the pull-down on ok, the start device pulls gate down. All of it runs on vdda.
+* conducts only once the core's junctions do. Until it sinks more than the pull-down
+* on ok, the start device pulls gate down. All of it runs on vdda.
 xq_detect detect core_x vss vss npn13G2 Nx=1  $ base current only from core_x; 1.3 to 2.6 uA once started
 xm_detect_diode detect detect vdda vdda sg13_lv_pmos w=2u l=4u ng=1  $ holds the collector near vdda - Vsg, out of saturation
 xm_detect_copy ok detect vdda vdda sg13_lv_pmos w=4u l=4u ng=2  $ twice the detector current into ok

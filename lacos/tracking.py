@@ -1,6 +1,6 @@
 import numpy as np
 
-from lacos.measure import MeasureError, _trace
+from lacos.measure import MeasureError, _trace, time_in_band
 
 
 class NotSettled(MeasureError):
@@ -69,11 +69,6 @@ def step_settling(time, value, start, step, band, span):
     if np.any(outside[times >= time[-1] - span]):
         raise NotSettled(f"value is still more than {band:.4g} from its final level in the trace's last "
                          f"{span:.4g} s")
-    settled = start
-    if np.any(outside):
-        last = np.nonzero(outside)[0][-1]
-        edge = final + band * np.sign(values[last] - final)
-        settled = times[last] + (edge - values[last]) * (times[last + 1] - times[last]) / (values[last + 1] -
-                                                                                          values[last])
+    settling = time_in_band(time, value, final - band, final + band, start)
     overshoot = max(0.0, float(np.max((values - final) * np.sign(step))))
-    return float(settled - start), 100 * overshoot / abs(move)
+    return settling, 100 * overshoot / abs(move)
