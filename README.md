@@ -176,46 +176,43 @@ in signoff/pending.
 
 ## Run time
 
-The last whole run was `bash .ci/run` on a clean clone at commit 80db3be, with the shared documents beside it and
-an empty HOME, on this eight-core machine with nothing else running. It took 40.6 minutes of wall time and 273 CPU
-minutes with the package install, the tests, the layouts and their extractions. signoff/pump.toml (two cores),
-signoff/filter.toml and signoff/pfd.toml (one core each) ran beside signoff/lacos.toml. The pump and the filter
-ended SIGNOFF PASS, and the PFD SIGNOFF OPEN (its row static_error_pfd_drawn is pending). The run of
-signoff/lacos.toml took 39.6 minutes (36.6 for the spec check and 2.9 for the two faults) and ended SIGNOFF OPEN.
-That is within the 45 minutes that a whole run may take, and 10.6 minutes over the specification's aim of 30. The
-loop bench, 27 to 28 CPU minutes a corner on one thread, is the longest chain.
-The run before, at commit 15994c8, had no startup bench and took 38.2 minutes.
+The last whole run was `bash .ci/run` on a clean clone at commit d3fabf4, with the shared documents beside it and
+an empty HOME, on this eight-core machine with nothing else running. It took 36.8 minutes of wall time and 244 CPU
+minutes with the package install, the tests, the layouts and their extractions, within the 45 minutes that a whole
+run may take and 6.8 minutes over the specification's aim of 30. The pump and the filter ended SIGNOFF PASS, and
+the PFD and the IP SIGNOFF OPEN with every miss on signoff/pending. Every row printed the same figures as the run
+at commit 80db3be (40.6 minutes, 273 CPU minutes), from which the results table above is made. The loop bench, 26
+to 27 CPU minutes a corner on one thread, is the longest chain.
 
 The CPU time that each command bench printed, summed over its runs at each corner, is below (doc/runtime.md,
-generated from the same run). Together the benches took 252 CPU minutes, 12 over the 240 budgeted; the startup
-bench took 15.9 of them over its 56 runs. The loop bench took 27.4 to 28.4 CPU minutes a corner (budget 30), the
-model bench 5.4 to 8.1 and the vco bench 6.2 to 7.4 (budget 12). The window bench takes about 55 CPU seconds a
-sample at its 0.1 us step, and at slow it also runs the slow-and-cold crossing. The pumpamp bench takes 10 to 13
-CPU seconds a run. The faults print none. A bench named with a configuration in parentheses is from that
+generated from the run at commit d3fabf4). Together the benches took 224 CPU minutes, against the 240 budgeted; the
+startup bench took 15.2 of them over its 56 runs. The loop bench took 25.7 to 27.2 CPU minutes a corner (budget
+30). The window bench takes about 55 CPU seconds a sample at its 0.1 us step, and at slow it also runs the slow-
+and-cold crossing. The faults print none. A bench named with a configuration in parentheses is from that
 configuration.
 
 | Bench | tt | slow | fast | without a corner |
 |---|---|---|---|---|
-| bias | 0.3 min in 16 runs | 0.3 min in 16 runs | 0.4 min in 16 runs |  |
-| divider | 0.7 min in 2 runs | 1.1 min in 2 runs | 0.8 min in 2 runs |  |
+| bias | 0.2 min in 16 runs | 0.2 min in 16 runs | 0.3 min in 16 runs |  |
+| divider | 0.7 min in 2 runs | 1.2 min in 2 runs | 0.9 min in 2 runs |  |
 | filter (filter) | 0.0 min in 1 runs | 0.0 min in 1 runs | 0.0 min in 1 runs |  |
-| flow | 5.8 min in 1 runs |  |  |  |
+| flow | 5.3 min in 1 runs |  |  |  |
 | johnson | 0.4 min in 2 runs | 0.4 min in 2 runs | 0.4 min in 2 runs |  |
-| logic | 1.1 min in 1 runs |  |  |  |
-| loop | 27.5 min in 1 runs | 27.4 min in 1 runs | 28.4 min in 1 runs |  |
-| model | 5.4 min in 1 runs | 8.1 min in 1 runs | 5.8 min in 1 runs |  |
-| offset | 8.1 min in 8 runs | 9.2 min in 8 runs | 6.4 min in 8 runs |  |
+| logic | 0.8 min in 1 runs |  |  |  |
+| loop | 25.7 min in 1 runs | 25.9 min in 1 runs | 27.2 min in 1 runs |  |
+| model | 4.0 min in 1 runs | 6.4 min in 1 runs | 4.6 min in 1 runs |  |
+| offset | 6.7 min in 8 runs | 8.0 min in 8 runs | 6.7 min in 8 runs |  |
 | outbuf | 0.1 min in 2 runs | 0.2 min in 2 runs | 0.1 min in 2 runs |  |
-| pfd (pfd) | 5.0 min in 20 runs | 5.5 min in 20 runs | 5.1 min in 20 runs |  |
-| pump | 0.7 min in 20 runs | 0.7 min in 20 runs | 2.0 min in 20 runs |  |
-| pump (pump) | 1.3 min in 20 runs | 1.4 min in 20 runs | 1.5 min in 20 runs |  |
-| pumpamp | 1.5 min in 9 runs | 1.7 min in 9 runs | 1.8 min in 9 runs |  |
-| refidle | 2.1 min in 8 runs | 2.1 min in 8 runs | 3.6 min in 8 runs |  |
-| spur | 0.7 min in 1 runs | 0.8 min in 1 runs | 0.8 min in 1 runs |  |
-| startup | 6.7 min in 24 runs | 4.9 min in 16 runs | 4.3 min in 16 runs |  |
-| vco | 6.2 min in 1 runs | 6.9 min in 1 runs | 7.4 min in 1 runs |  |
-| walk | 1.4 min in 1 runs | 1.4 min in 1 runs | 1.4 min in 1 runs |  |
-| window | 7.5 min in 8 runs | 17.8 min in 8 runs | 9.1 min in 8 runs |  |
+| pfd (pfd) | 4.4 min in 20 runs | 4.3 min in 20 runs | 4.8 min in 20 runs |  |
+| pump | 0.5 min in 20 runs | 0.5 min in 20 runs | 1.7 min in 20 runs |  |
+| pump (pump) | 1.1 min in 20 runs | 1.1 min in 20 runs | 1.2 min in 20 runs |  |
+| pumpamp | 1.8 min in 9 runs | 1.8 min in 9 runs | 1.5 min in 9 runs |  |
+| refidle | 1.9 min in 8 runs | 1.8 min in 8 runs | 3.8 min in 8 runs |  |
+| spur | 0.6 min in 1 runs | 0.6 min in 1 runs | 0.7 min in 1 runs |  |
+| startup | 6.6 min in 24 runs | 4.4 min in 16 runs | 4.2 min in 16 runs |  |
+| vco | 5.2 min in 1 runs | 5.6 min in 1 runs | 6.1 min in 1 runs |  |
+| walk | 1.5 min in 1 runs | 1.5 min in 1 runs | 1.6 min in 1 runs |  |
+| window | 6.9 min in 8 runs | 13.5 min in 8 runs | 6.7 min in 8 runs |  |
 
 The CI run of the commit before (6ef3997, with 2.5 us settling runs and otherwise the same benches) took 78.8
 minutes. There the PFD's configuration alone, whose bench and block did not change, took 57.8 minutes for its
