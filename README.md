@@ -117,11 +117,11 @@ model is from the model fitted to those blocks.
 | monitor_zero_shift | at least -0.5 and at most 0.5 | ps | -0.0278 to -0.0241 | -0.0249 to -0.0221 | -0.0286 to -0.0235 | offset bench, schematic monitor and receivers, extracted PFD, at the extracted pump's zeros, 8 mismatch samples |
 
 Three rows are missed and stay in signoff/pending. On the drawn PFD, pump and filter, static_error reaches 10.9,
-21.3 and 9.1 ps at tt, slow and fast against 10 (1, 6 and 0 of 8 samples over), and the project's
-static_error_monitor row misses its 5 ps in 18 of 24 samples (6, 7 and 5). The worst zeros lie at the window
+22.1 and 9.5 ps at tt, slow and fast against 10 (2, 7 and 0 of 8 samples over), and the project's
+static_error_monitor row misses its 5 ps in 17 of 24 samples (4, 8 and 5). The worst zeros lie at the window
 ends, where the pump's steering pairs and the dump buffer's offset, acting on the up source in triode, spread a
 zero, and the rebuilt PFD's own share is 2.4 ps at 0.60 V and tt (doc/offset.md and the failure notes). The
-monitor reads within 4.44 and 5.83 ps of that static error at tt and fast, and within 10.08 ps at slow against 8
+monitor reads within 4.39 and 6.66 ps of that static error at tt and fast, and within 14.27 ps at slow against 8
 (monitor_error, 2 of 8 samples over), where the largest zeros are read with the slow corner's step 60% long. On
 the drawn PFD alone static_error_pfd_drawn reaches 23.4 ps at slow (17 of its 20 samples there over 10 ps),
 because the PFD's drivers are set for zero net charge with the pump, which at slow asks for a down pulse about
@@ -131,9 +131,9 @@ The pump's replica amplifier and dump buffer were rebuilt to run ten times faste
 bench, both loops broken by Tian's method in the extracted pump). The replica loop crosses unity at 22.7 MHz or
 more with 67.0 deg or more of margin, and the dump loop at 28.4 MHz or more with 66.5 deg, against 20 MHz and
 60 deg. The dump node lies within 0.99 mV of vctrl on a 0.35 V/us ramp against 2 mV, and the dump offset's sigma
-is 0.147 to 0.179 mV against 0.3 mV. With the rebuilt amplifiers the pump's up and down mismatch rose from at
-most 0.68% to at most 1.10% at the three corners and from 0.72% to 1.21% at ff with wcs passives, within 2%
-(pump_mismatch, 20 samples); which device sets the rise was not traced.
+is 0.214 to 0.257 mV against 0.3 mV. With the rebuilt amplifiers the pump's up and down mismatch is at most
+1.031% at the three corners and 1.105% at ff with wcs passives, within 2% (pump_mismatch, 20 samples); the
+rebuild raised it, and which device sets the rise was not traced.
 
 With fast amplifiers the settling run no longer rings. It drives fb through the real last TSPC stage, as the
 offset bench does, runs 3.5 us from the preset at vmid, and ends within 0.70, 0.15 and 0.66 ps of its own

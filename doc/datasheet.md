@@ -303,8 +303,8 @@ fitted to those blocks at the same corner. A row held at tt alone reads "not hel
 | settle_zero_gap | at most 3 | ps | 0.7 | 0.15 | 0.65 | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and dividers ahead of the last TSPC stage, bias block as DC) |
 | monitor_zero_shift | at least -0.5 and at most 0.5 | ps | -0.0278 to -0.0241 | -0.0249 to -0.0221 | -0.0286 to -0.0235 | offset bench, schematic monitor and receivers, extracted PFD, at the extracted pump's zeros, 8 mismatch samples |
 
-Four rows are missed: static_error at tt and slow (10.9 and 21.3 ps against 10), the project's
-static_error_monitor (5 ps), monitor_error at slow (10.08 ps against 8) and static_error_pfd_drawn at tt and slow
+Four rows are missed: static_error at tt and slow (10.9 and 22.1 ps against 10), the project's
+static_error_monitor (5 ps), monitor_error at slow (14.27 ps against 8) and static_error_pfd_drawn at tt and slow
 (11.0 and 23.4 ps against 10).
 The pump's steering pairs and its dump buffer's offset set most of the static error's spread at the window ends
 (doc/offset.md and the failure notes). The stretch row lock_time_stretch misses its 10 us with 22.3 us.
