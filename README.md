@@ -177,7 +177,7 @@ in signoff/pending.
 ## Run time
 
 The last whole run was `bash .ci/run` on a clean clone at commit d3fabf4, with the shared documents beside it and
-an empty HOME, on this eight-core machine with nothing else running. It took 36.8 minutes of wall time and 244 CPU
+an empty HOME, on an eight-core machine with nothing else running. It took 36.8 minutes of wall time and 244 CPU
 minutes with the package install, the tests, the layouts and their extractions, within the 45 minutes that a whole
 run may take and 6.8 minutes over the specification's aim of 30. The pump and the filter ended SIGNOFF PASS, and
 the PFD and the IP SIGNOFF OPEN with every miss on signoff/pending. Every row printed the same figures as the run
@@ -214,10 +214,15 @@ configuration.
 | walk | 1.5 min in 1 runs | 1.5 min in 1 runs | 1.6 min in 1 runs |  |
 | window | 6.9 min in 8 runs | 13.5 min in 8 runs | 6.7 min in 8 runs |  |
 
-The CI run of the commit before (6ef3997, with 2.5 us settling runs and otherwise the same benches) took 78.8
-minutes. There the PFD's configuration alone, whose bench and block did not change, took 57.8 minutes for its
-spec check against 20.5 here, so that machine ran about three times slower than this one; why was not traced.
-The runs before it took 23.4 minutes (commit f992182) and 31.8 minutes (commit 5bd60d1).
+The run time depends on the machine. `bash .ci/run` on a clean clone at commit a892c37 (documents alone changed
+since d3fabf4), with the shared documents beside it and an empty HOME, on an eight-core machine with 2.0 GHz Xeon
+cores and nothing else running, took 78.6 minutes of wall time, over the 45 minutes, and its benches 487 CPU
+minutes against 224, 1.6 to 2.9 times each figure above of a minute or more (the loop bench 50.0 to 52.5 CPU
+minutes a corner). Every row printed the same figure as at commit 80db3be, and the exit code was 0. On that
+machine, idle, the walk bench at tt took 155.6 CPU seconds (`signoff sim signoff/lacos.toml walk --corner tt`)
+against 1.5 minutes in the table, 1.7 times; why the benches in the whole run took longer still was not traced. An
+earlier machine ran the PFD's configuration three times slower than the one of the table (57.8 against 20.5
+minutes for its spec check).
 
 ## Use
 
