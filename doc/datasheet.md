@@ -216,8 +216,9 @@ for a reason not yet traced (full_run in signoff/pending).
 
 Every row of the specification and of the project's own rows, with the worst figure at each corner (or the range
 over mismatch samples and temperatures), is below. The table is copied from doc/results.md, which doc/results.py
-generates from the values of the last whole run: `signoff run` on signoff/pump.toml, signoff/filter.toml,
-signoff/pfd.toml and signoff/lacos.toml, run by .ci/run from a clean clone at commit 80db3be. The source column
+generates from the values of `signoff run` on signoff/pump.toml, signoff/filter.toml, signoff/pfd.toml and
+signoff/lacos.toml, run by .ci/run from a clean clone at commit 80db3be. Since then circuits/ and layout/ changed
+only by a comment, and the last whole run, at commit a892c37, printed the same figure in every row. The source column
 says which blocks were extracted. Every other block is a schematic, and a figure from the model is from the model
 fitted to those blocks at the same corner. A row held at tt alone reads "not held" at slow and fast.
 
