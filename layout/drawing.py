@@ -1,3 +1,4 @@
+import math
 import sys
 
 import pya
@@ -6,7 +7,7 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
     "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
     "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0), "tv1": (125, 0),
-    "m3text": (30, 25), "m4text": (50, 25),
+    "m3text": (30, 25), "m4text": (50, 25), "psd": (14, 0),
 }
 WIRE = 0.3          # Metal3 and Metal4 wire width
 PAD = 0.4           # metal square around every via
@@ -166,3 +167,18 @@ def capacitor(sheet, nodes, params, x, y):
 def well_tap(sheet, kind, net, x0, x1, y):
     place(sheet, "ntap1" if kind == "p" else "ptap1", {"w": f"{x1 - x0:.2f}u", "l": "1u"}, x0, y - 2.3)
     return [(net, x0 + 0.7, y - 1.8, 1)]
+
+
+# CHECKS
+def beyond_ties(sheet, reach):
+    """Centres of the parts of N+Activ outside NWell (Activ with no pSD) that lie farther than reach from
+    every substrate tie (contacted P+Activ outside NWell). Each tie is grown into an octagon whose corners
+    lie on the circle of that radius, so each part left out is surely beyond it."""
+    def region(layer):
+        return pya.Region(sheet.top.begin_shapes_rec(sheet.index[layer]))
+    activ, nwell, psd = region("activ"), region("nwell"), region("psd")
+    ties = ((activ & psd) - nwell).interacting(region("cont"))
+    grow = round(reach * math.cos(math.pi / 8) / sheet.layout.dbu)
+    far = ((activ - psd) - nwell) - ties.sized(grow, grow, 1)
+    return [(part.bbox().center().x * sheet.layout.dbu, part.bbox().center().y * sheet.layout.dbu)
+            for part in far.each()]

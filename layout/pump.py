@@ -42,6 +42,8 @@ TRACK = 0.6         # Metal4 track and Metal3 spine pitch
 STEERING = (3, 4)   # rows of the sources and steering switches
 CLEAR = 0.8         # from a link to any other riser
 VIA_CLEAR = 0.65    # from a link to a riser of its own net, for the via and pad spaces
+LU_REACH = 20.0     # LU.b: every part of N+Activ outside NWell within this of a substrate tie
+TIE_REACH = 18.0    # a substrate row taller than this over its tie strip gets a second strip along its top
 
 sheet = Sheet("pump")
 
@@ -79,6 +81,11 @@ for kind, names in ROWS:
         x, row_top = right + GAP, max(row_top, high)
     if rail:
         taps += drawing.well_tap(sheet, kind, rail, X0 - 2.2, x, y)
+    if kind == "n" and row_top - y + 1.3 > TIE_REACH:  # the row's outline over the top of its strip
+        # The strip below reaches only TIE_REACH up the row, and the rows above may be shorter or in NWell,
+        # so a tall substrate row carries its own second strip, 0.5 um over its gate bars.
+        taps += drawing.well_tap(sheet, kind, rail, X0 - 2.2, x, row_top + 2.7)
+        row_top += 1.4
     if kind == "p":
         drawing.rect(sheet, "nwell", X0 - 2.7, y - 2.8, x + 0.5, row_top)
     channels.append((row_top + 0.6, taps))
@@ -146,6 +153,15 @@ for net, x in spines.items():
 unlabelled = set(PORTS) - set(tracks)
 if unlabelled:
     fail(f"pump layout: ports with no wire: {' '.join(sorted(unlabelled))}")
+
+# LATCH-UP
+# The kit's deck flags an N+ shape only when the whole of it lies beyond LU.b's reach, so a tall finger that
+# a tie reaches at one end passes there. The script measures every part of each shape instead, against the
+# octagon that fits inside the circle of LU_REACH around each substrate tie.
+far = drawing.beyond_ties(sheet, LU_REACH)
+if far:
+    fail("pump layout: N+Activ beyond the substrate ties' reach (LU.b) at "
+         + ", ".join(f"({x:.2f}, {y:.2f})" for x, y in far))
 
 GDS.parent.mkdir(parents=True, exist_ok=True)
 sheet.layout.write(str(GDS))

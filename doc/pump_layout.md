@@ -6,8 +6,8 @@ that places the kit's SG13_dev PCells and draws every wire as a path with its vi
 (doc/filter_layout.md, doc/pfd_layout.md) share. `make layout` writes build/gds/pump.gds, and `make layout-plot`
 draws doc/pump_layout.png from it with layout/plot.py. The script reads each device's w, l and ng, and the rppd and
 cap_cmim sizes, from circuits/pump.sp when it runs, so a resized device only lengthens its row. It stops if a device
-of the schematic is not placed, if a finger width is off the 10 nm grid (the PCell would draw it without contacts) or
-if a port has no wire.
+of the schematic is not placed, if a finger width is off the 10 nm grid (the PCell would draw it without contacts),
+if a port has no wire or if any part of an NMOS's active area lies beyond the latch-up rule's reach (below).
 
 ![Pump layout](pump_layout.png)
 
@@ -32,6 +32,13 @@ Metal1, the sources are joined on Metal1 below the device and the drains on Meta
 tap strip runs under every transistor row, ptap1 tied to vss in the substrate rows and ntap1 tied to vdd in the
 NWell rows. vss is the only substrate ground. The tap strip is the only n-tap of an NWell row, so no PMOS finger is
 wider than about 15 um, which keeps every point of its active area within the 20 um of the latch-up rule (LU.a).
+The latch-up rule LU.b asks the same of every part of the N+ active area outside NWell, to a substrate tie. A
+substrate row that stands more than 18 um over its strip (rows 1, 2 and 7, whose mirror and input fingers are 20
+to 24 um wide) has a second ptap1 strip along its top, 0.5 um over its gate bars, with its own riser to the vss
+track of the channel above, since the row above it may be shorter or in NWell. The script then grows every
+contacted P+ tie outside NWell into the octagon that fits inside a 20 um circle around it and stops if any N+
+active area outside NWell is left over. The kit's KLayout deck checks LU.b on whole shapes and flags only an N+
+shape that lies wholly beyond 20 um, so a finger whose foot is near a tie passes it whatever its height.
 
 Above each row is a channel of Metal4 tracks at a 0.6 um pitch, one for every net the row reaches. Every device
 terminal rises on Metal3 to its track. A net that reaches more than one channel gets a Metal3 spine beside the rows,
@@ -72,9 +79,9 @@ From `signoff run signoff/pump.toml -j 2` and `signoff extract signoff/pump.toml
 
 | Figure | Value |
 |---|---|
-| Area | 107,860 um² (381.1 x 283.0 um) |
-| Wiring capacitance, all nets | 4394 fF |
-| vctrl, dump, rep, vbp, vbd wiring | 403, 320, 122, 140, 109 fF |
+| Area | 109,452 um² (381.1 x 287.2 um) |
+| Wiring capacitance, all nets | 4416 fF |
+| vctrl, dump, rep, vbp, vbd wiring | 406, 321, 123, 141, 110 fF |
 | Dump buffer fold nodes wiring | 211, 206 fF |
 | DRC, LVS | clean, 73 devices and 11 ports matched |
 
