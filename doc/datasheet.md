@@ -88,25 +88,24 @@ and in doc/window.md.
 |---|---|---|---|---|
 | Divide ratio | 32 | 32 | 32 | three CML and two TSPC divide-by-2 stages |
 | Pump current at the lock points (0.501, 0.612 and 0.583 V), mean of up and down | 36.2 uA | 31.8 uA | 42.6 uA | loop bench fit, extracted pump |
-| Detector gain at zero skew at the 15.5 and 16.0 GHz lock points, over the pump current | 1.18, 1.14 | 1.24, 1.22 | 1.22, 1.20 | model bench, detector fit through the last TSPC stage, extracted PFD and pump |
+| Detector gain at zero skew at the 15.5 and 16.0 GHz lock points, over the pump current | 1.18, 1.14 | 1.24, 1.21 | 1.21, 1.20 | model bench, detector fit through the last TSPC stage, extracted PFD and pump |
 | Loop filter, drawn | R 6.54 kohm, C1 97.5 pF, C2 1.41 pF | R 7.33 kohm, C1 107 pF, C2 1.55 pF | R 5.84 kohm, C1 87.8 pF, C2 1.27 pF | loop bench fit of the extracted filter (rppd and cap_cmim) |
 | Pump's own load on vctrl | 1.91 pF | 1.91 pF | 1.88 pF | loop bench fit, extracted pump |
 | Load of the window's comparators on vctrl | 274 fF | 327 fF | 294 fF | loop bench fit, schematic window |
-| Replica amplifier loop: unity-gain frequency, phase margin (worst of 0.35, 0.60, 0.85 V) | 30.9 MHz, 69.5 deg | 22.7 MHz, 71.0 deg | 41.8 MHz, 67.0 deg | pumpamp bench, extracted pump |
-| Dump buffer loop: unity-gain frequency, phase margin (worst of 0.35, 0.60, 0.85 V) | 36.4 MHz, 69.8 deg | 28.4 MHz, 72.6 deg | 47.1 MHz, 66.5 deg | pumpamp bench, extracted pump |
+| Replica amplifier loop: unity-gain frequency, phase margin (worst of 0.35, 0.60, 0.85 V) | 30.7 MHz, 69.6 deg | 22.6 MHz, 71.0 deg | 41.5 MHz, 67.1 deg | pumpamp bench, extracted pump |
+| Dump buffer loop: unity-gain frequency, phase margin (worst of 0.35, 0.60, 0.85 V) | 36.4 MHz, 69.8 deg | 28.4 MHz, 72.6 deg | 47.1 MHz, 66.55 deg | pumpamp bench, extracted pump |
 | PFD reset pulse | 162 ps | 230 ps | 115 ps | loop bench fit, extracted PFD and pump |
 | Oscillator gain at lock, 15.75 GHz | 591 MHz/V | 609 MHz/V | 692 MHz/V | loop bench fit, schematic |
 | Lock voltage, 15.75 GHz | 0.501 V | 0.612 V | 0.583 V | loop bench fit, schematic |
-| PFD and pump zero of net charge at lock, no mismatch, dump node held at vctrl | -1.99 ps | +8.38 ps | -3.12 ps | loop bench fit (feedback late), fb through the last TSPC stage, extracted PFD and pump |
-| Settling run's mean error over its last 0.5 us, and its standard deviation | -1.29 ps, 0.37 ps | +8.53 ps, 0.07 ps | -2.46 ps, 0.01 ps | loop bench, 3.5 us settling run from vmid |
-| Closed-loop bandwidth and phase margin, 15.5 and 16.0 GHz | 1.19, 1.21 MHz; 66.8, 66.9 deg | 1.15, 1.22 MHz; 68.3, 68.6 deg | 1.39, 1.48 MHz; 65.7, 66.3 deg | model bench, with the detector's gain at zero skew |
-| Static phase error over 0.35 to 0.85 V, 8 mismatch samples | 1.1 to 10.9 ps | 9.5 to 22.1 ps | 1.1 to 9.5 ps | offset bench, extracted PFD, pump and filter |
-| Reference spur | -86.5 dBc | -87.0 dBc | -85.8 dBc | spur bench, extracted PFD, pump and filter |
+| PFD and pump zero of net charge at lock, no mismatch, dump node held at vctrl | -1.96 ps | +8.83 ps | -3.09 ps | loop bench fit (feedback late), fb through the last TSPC stage, extracted PFD and pump |
+| Settling run's mean error over its last 0.5 us, and its standard deviation | -1.27 ps, 0.38 ps | +8.98 ps, 0.07 ps | -2.35 ps, 0.01 ps | loop bench, 3.5 us settling run from vmid |
+| Closed-loop bandwidth and phase margin, 15.5 and 16.0 GHz | 1.19, 1.21 MHz; 66.8, 66.9 deg | 1.145, 1.22 MHz; 68.3, 68.6 deg | 1.39, 1.48 MHz; 65.7, 66.3 deg | model bench, with the detector's gain at zero skew |
+| Static phase error over 0.35 to 0.85 V, 8 mismatch samples | 1.0 to 12.3 ps | 1.7 to 25.7 ps | 3.9 to 12.9 ps | offset bench, extracted PFD, pump and filter |
+| Reference spur | -86.6 dBc | -87.1 dBc | -85.85 dBc | spur bench, extracted PFD, pump and filter |
 
-Every figure in this table is from the clean-clone CI runs (`signoff run` on every configuration in signoff/)
-at commits 455af2e, 15994c8 and 80db3be, which printed the same figures but for the static phase error, from
-80db3be (the bias block's rebuilt start-up drew new mismatch for every device after it in the offset bench). The
-README and doc/results.md give every row of the last. The static phase error misses the specification's 10 ps at tt and slow (pending). The filter's values are those the loop bench fits to the
+Every figure in this table is from the clean-clone CI run (`signoff run` on every configuration in signoff/) at
+commit baea215; the README and doc/results.md give every row of it. The static phase error misses the
+specification's 10 ps at every corner (pending). The filter's values are those the loop bench fits to the
 extracted filter at each corner; its drawn values at typical are R 6.54 kohm, C1 97.4 pF (12 units) and C2
 1.42 pF.
 
@@ -164,10 +163,11 @@ errors are counted over 23 steps of each path after 8 ns of start-up.
 The monitor sits on the PFD's input nets and reads the static phase error through the MONITOR register. The
 logic's binary search finds the largest code at which the delayed reference still leads, and the reading is
 (code - 32) x 0.82 ps, the feedback's lag behind the reference, with no trim. doc/monitor.md describes the block.
+The offset bench's figures below are from the clean-clone CI run at commit baea215.
 
 | Figure | tt | slow | fast | Source |
 |---|---|---|---|---|
-| Reading less the static error, 8 mismatch samples (at most 8 ps) | 4.75 ps | 9.55 ps | 7.95 ps | offset bench, schematic monitor, extracted PFD, pump and filter |
+| Reading less the static error, 8 mismatch samples (at most 8 ps) | 4.88 ps | 12.22 ps (missed) | 6.85 ps | offset bench, schematic monitor, extracted PFD, pump and filter |
 | Mean step, 8 mismatch samples | 0.809 to 0.842 ps | 1.298 to 1.345 ps | 0.527 to 0.547 ps | offset bench, schematic monitor |
 | Largest step error, 8 mismatch samples | 0.52 ps | 0.71 ps | 0.32 ps | offset bench, schematic monitor |
 | Move of the skew at the PFD inputs from code 0 to 63, at 0.6 V | 0.028 ps | 0.025 ps | 0.029 ps | offset bench, schematic monitor, extracted PFD, 8 mismatch samples |
@@ -217,43 +217,42 @@ for a reason not yet traced (full_run in signoff/pending).
 Every row of the specification and of the project's own rows, with the worst figure at each corner (or the range
 over mismatch samples and temperatures), is below. The table is copied from doc/results.md, which doc/results.py
 generates from the values of `signoff run` on signoff/pump.toml, signoff/filter.toml, signoff/pfd.toml and
-signoff/lacos.toml, run by .ci/run from a clean clone at commit 80db3be. Since then circuits/ and layout/ changed
-only by a comment, and the last whole run, at commit a892c37, printed the same figure in every row. The source column
+signoff/lacos.toml, run by .ci/run from a clean clone at commit baea215. The source column
 says which blocks were extracted. Every other block is a schematic, and a figure from the model is from the model
 fitted to those blocks at the same corner. A row held at tt alone reads "not held" at slow and fast.
 
 | Row | Limit | Unit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| pump_mismatch_drawn | at most 2 | % | 0.1 to 0.841 | 0.073 to 0.702 | 0.096 to 0.978 | pump bench, extracted pump alone, 20 mismatch samples |
+| pump_mismatch_drawn | at most 2 | % | 0.026 to 1.041 | 0.039 to 0.805 | 0.048 to 1.301 | pump bench, extracted pump alone, 20 mismatch samples |
 | phase_margin_filter_drawn | at least 55 | deg | 68.37 | 72.27 | 63.2 | filter bench, AC impedance of the extracted filter alone |
-| static_error_pfd_drawn | at most 10 | ps | 0.147 to 10.97 | 6.162 to 23.41 | 0.038 to 7.397 | pfd bench, extracted PFD alone between schematic receiver and divider stage, extracted pump as load, 20 mismatch samples |
+| static_error_pfd_drawn | at most 10 | ps | 0.15 to 10.95 | 6.165 to 23.39 | 0.057 to 7.388 | pfd bench, extracted PFD alone between schematic receiver and divider stage, extracted pump as load, 20 mismatch samples |
 | range_low | at most 15.5 | GHz | 14.37 | 13.74 | 15.08 | vco bench, schematic |
 | range_high | at least 16.0 | GHz | 16.94 | 16.27 | 17.67 | vco bench, schematic |
 | band_overlap | at least 30 | % | 299.1 | 232.1 | 378.5 | vco bench, schematic |
-| pump_mismatch | at most 2 | % | 0.029 to 0.916 | 0.009 to 0.801 | 0.067 to 1.031 | pump bench, extracted pump with the schematic bias block, 20 mismatch samples |
-| spur | at most -42 | dBc | -86.52 | -86.97 | -85.77 | spur bench, extracted pump, PFD and filter with schematic window and oscillator |
-| spur_stretch (stretch) | at most -45 | dBc | -86.52 | -86.97 | -85.77 | spur bench, extracted pump, PFD and filter with schematic window and oscillator |
-| static_error | at most 10 | ps | 1.075 to 10.88 | 9.517 to 22.12 | 1.105 to 9.488 | offset bench, extracted pump, PFD and filter with schematic receivers and bias block, 8 mismatch samples |
-| monitor_error | at most 8 | ps | 0.385 to 4.392 | 2.67 to 14.27 | 1.491 to 6.657 | offset bench, schematic monitor and receivers, extracted PFD, at the extracted pump's zeros, 8 mismatch samples |
+| pump_mismatch | at most 2 | % | 0.047 to 1.407 | 0.078 to 1.192 | 0.005 to 1.586 | pump bench, extracted pump with the schematic bias block, 20 mismatch samples |
+| spur | at most -42 | dBc | -86.64 | -87.11 | -85.85 | spur bench, extracted pump, PFD and filter with schematic window and oscillator |
+| spur_stretch (stretch) | at most -45 | dBc | -86.64 | -87.11 | -85.85 | spur bench, extracted pump, PFD and filter with schematic window and oscillator |
+| static_error | at most 10 | ps | 1.041 to 12.29 | 1.679 to 25.74 | 3.943 to 12.87 | offset bench, extracted pump, PFD and filter with schematic receivers and bias block, 8 mismatch samples |
+| monitor_error | at most 8 | ps | 0.419 to 4.876 | 2.007 to 12.22 | 0.763 to 6.851 | offset bench, schematic monitor and receivers, extracted PFD, at the extracted pump's zeros, 8 mismatch samples |
 | window_high | at most 0.85 | V | 0.7995 to 0.8121 | 0.7976 to 0.8133 | 0.7992 to 0.8094 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
 | window_low | at least 0.35 | V | 0.3838 to 0.3916 | 0.3844 to 0.3934 | 0.3836 to 0.3907 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
-| bandwidth | at least 0.8 and at most 2.4 | MHz | 1.194 to 1.212 | 1.146 to 1.223 | 1.389 to 1.482 | model bench, model fitted to blocks (extracted pump, PFD and filter, other blocks schematic) |
-| phase_margin | at least 55 | deg | 66.8 to 66.92 | 68.32 to 68.61 | 65.72 to 66.29 | model bench, model fitted to blocks (extracted pump, PFD and filter, other blocks schematic) |
-| jitter | at most 1.2 | ps | not held | 0.9897 | not held | model bench, estimate from .noise device noise and simulated sensitivities (extracted pump and filter) |
+| bandwidth | at least 0.8 and at most 2.4 | MHz | 1.192 to 1.209 | 1.145 to 1.222 | 1.386 to 1.478 | model bench, model fitted to blocks (extracted pump, PFD and filter, other blocks schematic) |
+| phase_margin | at least 55 | deg | 66.77 to 66.89 | 68.3 to 68.6 | 65.68 to 66.26 | model bench, model fitted to blocks (extracted pump, PFD and filter, other blocks schematic) |
+| jitter | at most 1.2 | ps | not held | 0.9907 | not held | model bench, estimate from .noise device noise and simulated sensitivities (extracted pump and filter) |
 | lock_time_stretch (stretch) | at most 10 | us | 22.34 | 22.34 | 22.34 | model bench, cold start of the model fitted to blocks (extracted pump and filter) |
-| lock_tt | at most 20 | ps | 1.83 | not held | not held | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and dividers ahead of the last TSPC stage, bias block as DC) |
-| lock_corners | at most 20 | ps | 1.83 | 8.64 | 2.48 | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and dividers ahead of the last TSPC stage, bias block as DC) |
+| lock_tt | at most 20 | ps | 1.81 | not held | not held | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and dividers ahead of the last TSPC stage, bias block as DC) |
+| lock_corners | at most 20 | ps | 1.81 | 9.09 | 2.37 | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and dividers ahead of the last TSPC stage, bias block as DC) |
 | lock_start | at least 300 | ps | 377.8 | 396.2 | 395.4 | loop bench, settling and transistor runs (extracted pump and filter) |
 | lock_window | at least 0.35 and at most 0.85 | V | 0.501 | 0.6116 | 0.5825 | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and dividers ahead of the last TSPC stage, bias block as DC) |
 | lock_count | at most 0 |  | 0 | 0 | 0 | loop bench, transistor run (extracted pump, PFD and filter, other blocks schematic) |
-| lock_correction | at least 1 | ps | 19.33 | 21.92 | 23.32 | loop bench, transistor run (extracted pump, PFD and filter, other blocks schematic) |
-| model_agreement | at most 20 | % | 3.2 | 2 | 3.3 | loop bench, settling run against the model |
+| lock_correction | at least 1 | ps | 19.38 | 22.01 | 23.36 | loop bench, transistor run (extracted pump, PFD and filter, other blocks schematic) |
+| model_agreement | at most 20 | % | 3.2 | 1.9 | 3.3 | loop bench, settling run against the model |
 | power | at most 60 | mW | 34.8 | not held | not held | loop bench, transistor run (extracted pump, PFD and filter, other blocks schematic) |
 | logic_bench | at most 0 |  | 0 | not held | not held | logic bench, RTL in Icarus around the model |
 | flow_setup | at least 0 | ns | 1.216 | not held | not held | flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate |
 | flow_hold | at least 0 | ns | 0.0806 | not held | not held | flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate |
 | flow_violations | at most 0 |  | 0 | not held | not held | flow bench, routed logic timed at the kit's slow and fast corners with a 5% derate |
-| pump_mismatch_ff_wcs | at most 2 | % | not held | not held | 0.091 to 1.105 | pump bench beside fast at ff with wcs passives, 1.26/1.575 V, -40 C, extracted pump with the schematic bias block, 20 mismatch samples |
+| pump_mismatch_ff_wcs | at most 2 | % | not held | not held | 0.017 to 1.717 | pump bench beside fast at ff with wcs passives, 1.26/1.575 V, -40 C, extracted pump with the schematic bias block, 20 mismatch samples |
 | range_low_inner | at most 15.5 | GHz | 14.43 | 13.79 | 15.14 | vco bench, schematic |
 | range_high_inner | at least 16.0 | GHz | 16.82 | 16.16 | 17.53 | vco bench, schematic |
 | kvco_low_edge | at least 300 | MHz/V | 377.5 | 309.5 | 429.7 | vco bench, schematic |
@@ -275,7 +274,7 @@ fitted to those blocks at the same corner. A row held at tt alone reads "not hel
 | bias_ladder_worst | at most 2 | % | 0.181 to 1.494 | 0.455 to 1.846 | 0.093 to 1.969 | bias bench, schematic, 8 mismatch samples, at -40 and 125 C |
 | bias_ladder_worst_fast_hot_low | at most 2 | % | not held | not held | 1.055 to 2.836 | bias bench beside fast at ff with bcs passives, 1.14/1.425 V, 125 C, schematic, 8 mismatch samples |
 | bias_ladder_worst_ff_wcs | at most 2 | % | not held | not held | 0.288 to 1.236 | bias bench beside fast at ff with wcs passives, 1.26/1.575 V, -40 C, schematic, 8 mismatch samples |
-| startup_bias | at most 1 | % | 0 to 0.004 | 0.028 to 0.039 | 0 to 0.001 | startup bench, schematic bias block and window with the extracted pump and filter, supplies from 0 V in 10 ns and in 20 us, 8 mismatch samples |
+| startup_bias | at most 1 | % | 0 to 0.004 | 0.027 to 0.046 | 0 to 0 | startup bench, schematic bias block and window with the extracted pump and filter, supplies from 0 V in 10 ns and in 20 us, 8 mismatch samples |
 | startup_bias_tt_low_cold | at most 1 | % | 0.001 to 0.001 | not held | not held | startup bench, schematic bias block and window with the extracted pump and filter, supplies from 0 V in 10 ns and in 20 us, 8 mismatch samples |
 | window_inner_high | at least 0.67 and at most 0.73 | V | 0.7021 to 0.7128 | 0.7011 to 0.714 | 0.7015 to 0.7107 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
 | window_inner_low | at least 0.47 and at most 0.53 | V | 0.4859 to 0.4936 | 0.486 to 0.4956 | 0.4861 to 0.4923 | window bench, schematic with the bias block's ladder and the extracted filter, 8 mismatch samples |
@@ -292,20 +291,20 @@ fitted to those blocks at the same corner. A row held at tt alone reads "not hel
 | divider_ratio | at least 32 and at most 32 |  | 32 to 32 | 32 to 32 | 32 to 32 | divider bench, schematic, extracted PFD as load, at -40 and 125 C |
 | divider_ratio_ss_bcs | at least 32 and at most 32 |  | not held | 32 | not held | divider bench beside slow at ss with bcs passives and wcs HBTs, 1.14/1.425 V, 125 C, schematic, extracted PFD as load |
 | temperature_walk | at most 50 | mV | 19.9 | 43.8 | 10.1 | walk bench, schematic on the bias block, -40 and 125 C |
-| pumpamp_replica_unity | at least 20 | MHz | 30.91 | 22.73 | 41.79 | pumpamp bench, both amplifiers in the extracted pump with the schematic bias block, loops broken by Tian's method, at 0.35, 0.60 and 0.85 V |
-| pumpamp_replica_margin | at least 60 | deg | 69.53 | 70.96 | 67.03 | pumpamp bench, both amplifiers in the extracted pump with the schematic bias block, loops broken by Tian's method, at 0.35, 0.60 and 0.85 V |
-| pumpamp_dump_unity | at least 20 | MHz | 36.35 | 28.39 | 47.1 | pumpamp bench, both amplifiers in the extracted pump with the schematic bias block, loops broken by Tian's method, at 0.35, 0.60 and 0.85 V |
-| pumpamp_dump_margin | at least 60 | deg | 69.75 | 72.57 | 66.51 | pumpamp bench, both amplifiers in the extracted pump with the schematic bias block, loops broken by Tian's method, at 0.35, 0.60 and 0.85 V |
-| pumpamp_dump_ramp | at most 2 | mV | 0.5574 | 0.9931 | 0.4299 | pumpamp bench, extracted pump with the schematic bias block, vctrl ramped through R1 onto C2 at 0.35 V/us |
-| pumpamp_dump_offset | at most 0.3 | mV | 0.2276 | 0.2566 | 0.2143 | pumpamp bench, extracted pump with the schematic bias block, at 0.85 V, sigma of 8 mismatch samples |
-| static_error_monitor | at most 5 | ps | 1.075 to 10.88 | 9.517 to 22.12 | 1.105 to 9.488 | offset bench, extracted pump, PFD and filter with schematic receivers and bias block, 8 mismatch samples |
+| pumpamp_replica_unity | at least 20 | MHz | 30.71 | 22.58 | 41.54 | pumpamp bench, both amplifiers in the extracted pump with the schematic bias block, loops broken by Tian's method, at 0.35, 0.60 and 0.85 V |
+| pumpamp_replica_margin | at least 60 | deg | 69.56 | 71.01 | 67.06 | pumpamp bench, both amplifiers in the extracted pump with the schematic bias block, loops broken by Tian's method, at 0.35, 0.60 and 0.85 V |
+| pumpamp_dump_unity | at least 20 | MHz | 36.37 | 28.4 | 47.12 | pumpamp bench, both amplifiers in the extracted pump with the schematic bias block, loops broken by Tian's method, at 0.35, 0.60 and 0.85 V |
+| pumpamp_dump_margin | at least 60 | deg | 69.8 | 72.62 | 66.55 | pumpamp bench, both amplifiers in the extracted pump with the schematic bias block, loops broken by Tian's method, at 0.35, 0.60 and 0.85 V |
+| pumpamp_dump_ramp | at most 2 | mV | 0.5564 | 0.9916 | 0.4293 | pumpamp bench, extracted pump with the schematic bias block, vctrl ramped through R1 onto C2 at 0.35 V/us |
+| pumpamp_dump_offset | at most 0.3 | mV | 0.2687 | 0.2826 | 0.2627 | pumpamp bench, extracted pump with the schematic bias block, at 0.85 V, sigma of 8 mismatch samples |
+| static_error_monitor | at most 5 | ps | 1.041 to 12.29 | 1.679 to 25.74 | 3.943 to 12.87 | offset bench, extracted pump, PFD and filter with schematic receivers and bias block, 8 mismatch samples |
 | ref_idle_edges | at most 0 |  | 0 to 0 | 0 to 0 | 0 to 0 | refidle bench, schematic receiver, divide-by-4 and monitor input, extracted PFD, source stopped four ways, 8 mismatch samples |
 | ref_idle_edges_fast_hot_low | at most 0 |  | not held | not held | 0 to 0 | refidle bench beside fast at ff with bcs passives, 1.14/1.425 V, 125 C, schematic receiver and divide-by-4, extracted PFD, 8 mismatch samples |
-| settle_zero_gap | at most 3 | ps | 0.7 | 0.15 | 0.65 | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and dividers ahead of the last TSPC stage, bias block as DC) |
-| monitor_zero_shift | at least -0.5 and at most 0.5 | ps | -0.0278 to -0.0241 | -0.0249 to -0.0221 | -0.0286 to -0.0235 | offset bench, schematic monitor and receivers, extracted PFD, at the extracted pump's zeros, 8 mismatch samples |
+| settle_zero_gap | at most 3 | ps | 0.7 | 0.15 | 0.74 | loop bench, settling run (extracted pump, PFD and filter, behavioural oscillator and dividers ahead of the last TSPC stage, bias block as DC) |
+| monitor_zero_shift | at least -0.5 and at most 0.5 | ps | -0.0278 to -0.0238 | -0.0249 to -0.0221 | -0.0285 to -0.0235 | offset bench, schematic monitor and receivers, extracted PFD, at the extracted pump's zeros, 8 mismatch samples |
 
-Four rows are missed: static_error at tt and slow (10.9 and 22.1 ps against 10), the project's
-static_error_monitor (5 ps), monitor_error at slow (14.27 ps against 8) and static_error_pfd_drawn at tt and slow
+Four rows are missed: static_error at tt, slow and fast (12.3, 25.7 and 12.9 ps against 10), the project's
+static_error_monitor (5 ps), monitor_error at slow (12.22 ps against 8) and static_error_pfd_drawn at tt and slow
 (11.0 and 23.4 ps against 10).
 The pump's steering pairs and its dump buffer's offset set most of the static error's spread at the window ends
 (doc/offset.md and the failure notes). The stretch row lock_time_stretch misses its 10 us with 22.3 us.

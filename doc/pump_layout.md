@@ -74,8 +74,8 @@ about half as much to simulate. Each joined device's mismatch follows its summed
 
 ## Results
 
-From `signoff run signoff/pump.toml -j 2` and `signoff extract signoff/pump.toml pump` on the present floorplan
-(capacitance only):
+From `signoff run signoff/pump.toml -j 2` in the clean-clone CI run at commit baea215 and `signoff extract
+signoff/pump.toml pump` on the present floorplan (capacitance only):
 
 | Figure | Value |
 |---|---|
@@ -84,12 +84,13 @@ From `signoff run signoff/pump.toml -j 2` and `signoff extract signoff/pump.toml
 | vctrl, dump, rep, vbp, vbd wiring | 406, 321, 123, 141, 110 fF |
 | Dump buffer fold nodes wiring | 211, 206 fF |
 | DRC, LVS | clean, 73 devices and 11 ports matched |
+| The kit's full KLayout deck (run_drc.py, every table) | only the density rules M1.j to M5.j, AFil.g, TM1.c and TM2.c, for a block not yet filled |
 
 | Corner | Mismatch over 0.35 to 0.85 V, 20 samples | CPU |
 |---|---|---|
-| tt | 0.100 to 0.841 % | 133 s |
-| slow | 0.073 to 0.702 % | 145 s |
-| fast | 0.096 to 0.978 % | 156 s |
+| tt | 0.026 to 1.041 % | 76 s |
+| slow | 0.039 to 0.805 % | 76 s |
+| fast | 0.048 to 1.301 % | 76 s |
 
 These are the row pump_mismatch_drawn from that run. The same run caught both planted faults: the via left out of
 the vbp spine in the channel above the vbp diode's row fails LVS, and the replica integrator's inputs swapped fail
