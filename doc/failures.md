@@ -1727,10 +1727,10 @@ each in none. `make layout` now gives KLayout build/klayout as its TMPDIR, one f
 ### NMOS fingers beyond the substrate ties' reach
 Three parts of the pump's NMOS active area lay more than 20 um from every substrate tie (LU.b): the tops of the
 dump buffer's 24 um mirror fingers in row 2, past the end of row 3's shorter strip, and of the replica
-integrator's 20 um mirror fingers in row 7, under an NWell row. Each substrate row had one tie strip, along its foot, and the kit's KLayout deck checks
-LU.b on whole shapes, passing any shape that a tie's reach touches at all. Every substrate row taller than 18 um over its strip
-now has a second strip along its top, and layout/pump.py stops if any part of the N+ active area outside NWell is
-beyond 20 um of a tie. The pump is 4.2 um taller.
+integrator's 20 um mirror fingers in row 7, under an NWell row. Each substrate row had one tie strip, along its
+foot, and the kit's KLayout deck checks LU.b on whole shapes, passing any shape that a tie's reach touches at all.
+Every substrate row taller than 18 um over its strip now has a second strip along its top, and layout/pump.py
+stops if any part of the N+ active area outside NWell is beyond 20 um of a tie. The pump is 4.2 um taller.
 
 ## Pump amplifiers
 
