@@ -201,9 +201,9 @@ time has not been cut.
 
 The CPU time that each command bench printed, summed over its runs at each corner, is below (doc/runtime.md,
 generated from the run at commit baea215). The startup bench took 15.7 of the 257.5 minutes over its 56 runs, and
-the loop bench 30.0 to 31.0 CPU minutes a corner (budget 30, over it at fast). The window bench takes about 56 CPU seconds a sample
-at its 0.1 us step at tt, and at slow it also runs the slow-and-cold crossing. The faults print none. A bench
-named with a configuration in parentheses is from that configuration.
+the loop bench 30.0 to 31.0 CPU minutes a corner (budget 30, over it at fast). The window bench takes about 56 CPU
+seconds a sample at its 0.1 us step at tt, and at slow it also runs the slow-and-cold crossing. The faults print
+none. A bench named with a configuration in parentheses is from that configuration.
 
 | Bench | tt | slow | fast | without a corner |
 |---|---|---|---|---|

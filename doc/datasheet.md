@@ -217,9 +217,9 @@ for a reason not yet traced (full_run in signoff/pending).
 Every row of the specification and of the project's own rows, with the worst figure at each corner (or the range
 over mismatch samples and temperatures), is below. The table is copied from doc/results.md, which doc/results.py
 generates from the values of `signoff run` on signoff/pump.toml, signoff/filter.toml, signoff/pfd.toml and
-signoff/lacos.toml, run by .ci/run from a clean clone at commit baea215. The source column
-says which blocks were extracted. Every other block is a schematic, and a figure from the model is from the model
-fitted to those blocks at the same corner. A row held at tt alone reads "not held" at slow and fast.
+signoff/lacos.toml, run by .ci/run from a clean clone at commit baea215. The source column says which blocks were
+extracted. Every other block is a schematic, and a figure from the model is from the model fitted to those blocks
+at the same corner. A row held at tt alone reads "not held" at slow and fast.
 
 | Row | Limit | Unit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
