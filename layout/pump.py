@@ -81,11 +81,12 @@ for kind, names in ROWS:
         x, row_top = right + GAP, max(row_top, high)
     if rail:
         taps += drawing.well_tap(sheet, kind, rail, X0 - 2.2, x, y)
-    if kind == "n" and row_top - y + 1.3 > TIE_REACH:  # the row's outline over the top of its strip
-        # The strip below reaches only TIE_REACH up the row, and the rows above may be shorter or in NWell,
-        # so a tall substrate row carries its own second strip, 0.5 um over its gate bars.
-        taps += drawing.well_tap(sheet, kind, rail, X0 - 2.2, x, row_top + 2.7)
-        row_top += 1.4
+    # well_tap draws its 1 um strip from 2.3 to 1.3 um below the y it is given. The strip below a row reaches
+    # only TIE_REACH up it, and the row above may be shorter or in NWell, so a taller substrate row carries a
+    # second strip of its own, 0.4 um over its outline (0.5 um over its gate bars).
+    if kind == "n" and row_top - (y - 1.3) > TIE_REACH:
+        taps += drawing.well_tap(sheet, kind, rail, X0 - 2.2, x, row_top + 0.4 + 2.3)
+        row_top += 0.4 + 1.0
     if kind == "p":
         drawing.rect(sheet, "nwell", X0 - 2.7, y - 2.8, x + 0.5, row_top)
     channels.append((row_top + 0.6, taps))

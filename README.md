@@ -173,11 +173,10 @@ fitted tuning curve, for a reason not yet traced.
 The six crossings of process, supply, temperature and passives (slow and cold, fast and hot at low supply, ss
 with bcs passives, ff with wcs passives, and the core and analog supplies apart both ways) are run outside CI by
 `make crossings`, and doc/crossings.md holds each block's rows there, made at commit 49f51e9 with the drawn PFD,
-pump and filter. There the pump's mismatch is at most 1.787% (slow and cold), against 1.106% at commit d9af8c0:
-Magic lists the pump's devices in another order since its tie strips were added, so each sample draws other
-mismatch values. The same slow-and-cold run on the new extraction with its devices put back in the old order read
-1.106% again (`signoff sim crossings/crossings.toml pump --corner slow_cold`). Each case that once failed at a
-crossing is also a row that CI runs, in its block's bench beside
+pump and filter. There the pump's mismatch is at most 1.787% (slow and cold), against 1.106% at commit d9af8c0,
+from other mismatch draws (Results; `signoff sim crossings/crossings.toml pump --corner slow_cold` on the new
+extraction with its devices in the old order read 1.106%). Each case that once failed at a crossing is also a row
+that CI runs, in its block's bench beside
 the nearest sign-off corner (lacos/spice.py writes the crossing's corners, temperature and supplies into that
 bench's own decks). The window taps at ff, 125 C and low supply, at ff with wcs passives at 125 C and at ss
 with bcs passives at 125 C, and the output swing at ss with bcs passives still miss there, and they are listed
